@@ -1,0 +1,379 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# FILE INPUT
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def _find_fault(lines, offset, columns, path):
+    for number, line in enumerate(lines, start=offset + 1):
+        tokens = line.split()
+        if tokens and len(tokens) != columns:
+            raise MeasurementError(
+                f"{path}:{number}: {len(tokens)} columns where the file has {columns}")
+        for token in tokens:
+            if not _is_number(token):
+                raise MeasurementError(f"{path}:{number}: non-numeric value {token!r}")
+    raise MeasurementError(f"{path}: numeric data could not be read")
+
+
+def _check_header(header, names, single_scale, path):
+    if single_scale:
+        expected = ["time"] + list(names)
+    else:
+        expected = [label for name in names for label in ("time", name)]
+    if [label.lower() for label in header] != [label.lower() for label in expected]:
+        raise MeasurementError(
+            f"{path}: header {' '.join(header)!r} does not match {' '.join(expected)!r}")
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file and return (time, {name: values}).
+
+    Both layouts are accepted: a time column before every vector (the default)
+    and one time column first (set wr_singlescale). A header line written under
+    set wr_vecnames must name the vectors in the order given.
+    """
+    path = Path(path)
+    names = list(names)
+    if not names:
+        raise MeasurementError("read_wrdata needs at least one vector name")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"repeated vector name in {names}")
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such waveform file")
+
+    text_lines = path.read_text().splitlines()
+    first = next((index for index, line in enumerate(text_lines) if line.strip()), None)
+    if first is None:
+        raise MeasurementError(f"{path}: file is empty")
+
+    tokens = text_lines[first].split()
+    columns = len(tokens)
+    multi_columns = 2 * len(names)
+    single_columns = len(names) + 1
+    if columns not in (multi_columns, single_columns):
+        raise MeasurementError(
+            f"{path}:{first + 1}: {columns} columns, expected {multi_columns} "
+            f"(time before each vector) or {single_columns} (one time column) "
+            f"for {len(names)} vectors")
+    single_scale = columns == single_columns
+
+    # Optional header
+    if not _is_number(tokens[0]):
+        _check_header(tokens, names, single_scale, path)
+        first += 1
+    body = text_lines[first:]
+    if not any(line.strip() for line in body):
+        raise MeasurementError(f"{path}: header but no data")
+
+    # Fast read, with a line by line search for the fault when it fails
+    try:
+        data = np.loadtxt(body, dtype=float, comments=None, ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or data.shape[1] != columns:
+        _find_fault(body, first, columns, path)
+    line_numbers = [number for number, line in enumerate(body, start=first + 1) if line.strip()]
+    if not np.all(np.isfinite(data)):
+        row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
+        raise MeasurementError(f"{path}:{line_numbers[row]}: value is not finite")
+
+    # Time columns
+    time = data[:, 0]
+    if single_scale:
+        if columns >= 4 and columns % 2 == 0 and all(
+                np.array_equal(data[:, index], time) for index in range(2, columns, 2)):
+            raise MeasurementError(
+                f"{path}: columns look like time before each of {columns // 2} vectors, "
+                f"not one time column and {len(names)} vectors")
+        vectors = [data[:, 1 + index] for index in range(len(names))]
+    else:
+        for index in range(1, len(names)):
+            if not np.array_equal(data[:, 2 * index], time):
+                raise MeasurementError(
+                    f"{path}: time column of {names[index]!r} differs from the first")
+        vectors = [data[:, 2 * index + 1] for index in range(len(names))]
+
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        row = int(np.argmax(steps <= 0)) + 1
+        raise MeasurementError(
+            f"{path}:{line_numbers[row]}: time {time[row]:.8e} does not increase "
+            f"from {time[row - 1]:.8e}")
+
+    return time, dict(zip(names, vectors))
+
+
+# ARGUMENT CHECKS
+
+def _samples(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError(f"time and value shapes differ: {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise MeasurementError("need at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("samples contain a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not increase")
+    return t, v
+
+
+def _edges(edges, label):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasurementError(f"{label} edges must be a flat list of times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{label} edges are not in increasing order")
+    return edges
+
+
+def _reference_period(ref_edges, period):
+    if period is not None:
+        if period <= 0:
+            raise MeasurementError(f"reference period must be positive, got {period}")
+        return float(period)
+    if ref_edges.size < 2:
+        raise MeasurementError("need two reference edges to find the period")
+    return float(np.median(np.diff(ref_edges)))
+
+
+# EDGES AND FREQUENCY
+
+def crossings(t, v, level, edge):
+    """Times at which v crosses level upward ('rise') or downward ('fall'),
+    interpolated linearly between samples."""
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    t, v = _samples(t, v)
+
+    above = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(edges):
+    """Mean frequency of a list of edge times, from the slope of a
+    least-squares line through edge time against edge number."""
+    edges = _edges(edges, "clock")
+    if edges.size < 2:
+        raise MeasurementError("need at least two edges for a frequency")
+    index = np.arange(edges.size, dtype=float)
+    index -= index.mean()
+    period = np.dot(index, edges - edges.mean()) / np.dot(index, index)
+    return 1.0 / period
+
+
+# PHASE ERROR
+
+@dataclass(frozen=True)
+class PhaseErrors:
+    times: np.ndarray    # ref edge of each error
+    errors: np.ndarray   # fb minus ref, positive when fb lags
+    missed: np.ndarray   # ref edges with no fb edge in reach
+
+
+def phase_errors(ref_edges, fb_edges, period=None, record=None):
+    """Signed error fb - ref at every ref rising edge, positive when fb lags
+    (the DCO is slow).
+
+    The fb edge nearest each ref edge within half a reference period is used.
+    A ref edge with none is listed in missed and gets no error. With record
+    given as (start, end), ref edges whose half-period window leaves the record
+    are not judged at all. The period defaults to the median ref spacing.
+    """
+    ref_edges = _edges(ref_edges, "ref")
+    fb_edges = _edges(fb_edges, "fb")
+    half = _reference_period(ref_edges, period) / 2
+
+    if record is not None:
+        start, end = record
+        inside = (ref_edges - half >= start) & (ref_edges + half <= end)
+        ref_edges = ref_edges[inside]
+
+    times, errors, missed = [], [], []
+    for ref in ref_edges:
+        low = np.searchsorted(fb_edges, ref - half, side="left")
+        high = np.searchsorted(fb_edges, ref + half, side="left")
+        if low == high:
+            missed.append(ref)
+            continue
+        candidates = fb_edges[low:high]
+        nearest = candidates[np.argmin(np.abs(candidates - ref))]
+        times.append(ref)
+        errors.append(nearest - ref)
+
+    return PhaseErrors(np.array(times), np.array(errors), np.array(missed))
+
+
+@dataclass(frozen=True)
+class EdgeCount:
+    ref_times: np.ndarray  # ref edges in the window
+    counts: np.ndarray     # fb edges belonging to each
+
+    @property
+    def fb_per_ref(self):
+        return float(self.counts.mean())
+
+    @property
+    def ok(self):
+        return bool(np.all(self.counts == 1))
+
+
+def edge_count_check(ref_edges, fb_edges, t0, t1, period=None):
+    """Number of fb rising edges belonging to each ref rising edge in [t0, t1].
+
+    An fb edge belongs to the ref edge nearest to it, so a locked loop whose fb
+    dithers around ref still counts exactly one per ref edge. Boundaries are
+    the midpoints between ref edges, and half a period beyond the first and
+    last ones.
+    """
+    ref_edges = _edges(ref_edges, "ref")
+    fb_edges = _edges(fb_edges, "fb")
+    if t1 <= t0:
+        raise MeasurementError(f"empty window [{t0}, {t1}]")
+    half = _reference_period(ref_edges, period) / 2
+
+    middles = (ref_edges[:-1] + ref_edges[1:]) / 2
+    lower = np.concatenate(([ref_edges[0] - half], middles))
+    upper = np.concatenate((middles, [ref_edges[-1] + half]))
+
+    chosen = (ref_edges >= t0) & (ref_edges <= t1)
+    if not np.any(chosen):
+        raise MeasurementError(f"no ref edge in [{t0}, {t1}]")
+    counts = (np.searchsorted(fb_edges, upper[chosen], side="left")
+              - np.searchsorted(fb_edges, lower[chosen], side="left"))
+    return EdgeCount(ref_edges[chosen], counts)
+
+
+# SETTLING AND LOCK
+
+def worst_abs(values):
+    """Largest magnitude in values."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasurementError("no values to take the worst of")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("values contain a number that is not finite")
+    return float(np.max(np.abs(values)))
+
+
+def _settle_index(errors, band):
+    outside = np.flatnonzero(np.abs(errors) > band)
+    if outside.size == 0:
+        return 0
+    if outside[-1] == errors.size - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def _error_series(times, errors, band):
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise MeasurementError(f"time and error shapes differ: {times.shape} and {errors.shape}")
+    if times.size == 0:
+        raise MeasurementError("no phase errors to judge")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasurementError("phase errors contain a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("error times do not increase")
+    if band <= 0:
+        raise MeasurementError(f"band must be positive, got {band}")
+    return times, errors
+
+
+def settle_time(times, errors, band):
+    """First time from which |error| <= band holds to the end of the record,
+    or None when the last error is outside the band."""
+    times, errors = _error_series(times, errors, band)
+    index = _settle_index(errors, band)
+    return None if index is None else float(times[index])
+
+
+@dataclass(frozen=True)
+class LockVerdict:
+    locked: bool
+    settle_time: float | None  # None when never settled
+    worst_error: float         # largest |error| from settle_time, or from hold_from
+    cycles_held: int           # errors after the settling one
+    missed: int                # missed fb edges from settle_time, or from hold_from
+
+
+def lock_verdict(times, errors, band, hold_from, min_cycles, missed=()):
+    """Judge lock on the errors at or after hold_from.
+
+    The loop is locked when the errors settle inside the band, stay there to
+    the end, at least min_cycles errors follow the settling one, and no fb edge
+    is missed from the settling time on (missed takes PhaseErrors.missed).
+    """
+    times, errors = _error_series(times, errors, band)
+    if min_cycles < 1:
+        raise MeasurementError(f"min_cycles must be at least 1, got {min_cycles}")
+    judged = times >= hold_from
+    if not np.any(judged):
+        raise MeasurementError(f"no phase error at or after {hold_from}")
+    times, errors = times[judged], errors[judged]
+    missed = np.asarray(missed, dtype=float)
+
+    index = _settle_index(errors, band)
+    if index is None:
+        return LockVerdict(False, None, worst_abs(errors), 0, int(np.sum(missed >= hold_from)))
+
+    settled_at = float(times[index])
+    cycles_held = errors.size - index - 1
+    missed_after = int(np.sum(missed >= settled_at))
+    locked = cycles_held >= min_cycles and missed_after == 0
+    return LockVerdict(locked, settled_at, worst_abs(errors[index:]), cycles_held, missed_after)
+
+
+# POWER
+
+def average_power(t, v, i, t0, t1):
+    """Mean power delivered by a supply source over [t0, t1], in watts.
+
+    ngspice counts a voltage source's current as positive when it enters the
+    positive terminal and flows through the source, so a source that delivers
+    power shows a negative current. The result is the mean of -v * i, positive
+    for a delivering source. v can be a constant. The power is integrated by
+    the trapezoid rule on the simulator's own time points, with the window ends
+    interpolated.
+    """
+    t, i = _samples(t, i)
+    v = np.asarray(v, dtype=float)
+    if v.shape not in ((), t.shape):
+        raise MeasurementError(f"supply voltage shape {v.shape} fits neither a constant nor {t.shape}")
+    v = np.broadcast_to(v, t.shape)
+    if not np.all(np.isfinite(v)):
+        raise MeasurementError("supply voltage contains a value that is not finite")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasurementError(
+            f"window [{t0}, {t1}] is empty or outside the record [{t[0]}, {t[-1]}]")
+
+    power = -v * i
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, power)], power[inside],
+                             [np.interp(t1, t, power)]))
+    energy = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
+    return float(energy / (t1 - t0))

@@ -1,0 +1,109 @@
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# ngspice prints these for a run that must not be trusted
+FATAL = re.compile(
+    r"^\s*(error\b|.*\berror:|.*simulation\(s\) aborted|.*timestep too small"
+    r"|.*singular matrix|.*could not find a valid modelname|.*unknown subckt"
+    r"|.*no such vector|.*measure .* failed)",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    work: Path
+
+    @classmethod
+    def from_environment(cls):
+        def need(name):
+            value = os.environ.get(name, "")
+            if not value:
+                raise SimulationError(f"{name} is not set: run this bench through signoff")
+            return value
+
+        corner = cls(need("SIGNOFF_CORNER"), float(need("SIGNOFF_VDD")),
+                     float(need("SIGNOFF_TEMP")), Path(need("SIGNOFF_HEADER")),
+                     Path(need("SIGNOFF_NETLIST")), Path(need("SIGNOFF_DIR")))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        corner.work.mkdir(parents=True, exist_ok=True)
+        return corner
+
+
+def stdcell_library(names, work):
+    """Run-time copy of the few kit standard cells a deck uses, so ngspice
+    does not parse the whole library."""
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    if not source.is_file():
+        raise SimulationError(f"{source} does not exist")
+    wanted = {f"sky130_fd_sc_hd__{name}" for name in names}
+    kept, keep = [], False
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            keep = words[1] in wanted
+            if keep:
+                wanted.discard(words[1])
+        if keep:
+            kept.append(line)
+        if keep and words and words[0].lower() == ".ends":
+            keep = False
+    if wanted:
+        raise SimulationError(f"standard cells not found: {sorted(wanted)}")
+    path = Path(work) / "stdcells.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def run(deck_text, name, work):
+    """Run one ngspice deck in batch mode and return (log text, CPU seconds).
+
+    A non-zero exit, a fatal message in the log or a missing 'done' echo from
+    the deck's control block is a failed simulation."""
+    work = Path(work)
+    deck = work / f"{name}.sp"
+    log = work / f"{name}.log"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with log.open("w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    if status.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {status.returncode}, see {log}")
+    fatal = FATAL.search(text)
+    if fatal:
+        raise SimulationError(f"{deck}: {fatal.group(0).strip()} (see {log})")
+    if "deck done" not in text:
+        raise SimulationError(f"{deck}: the control block did not finish, see {log}")
+    return text, cpu
+
+
+def values(text, names):
+    """Read 'name = number' lines that a deck printed, the last of each."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+        if not matches:
+            raise SimulationError(f"the deck printed no value for {name}")
+        found[name] = float(matches[-1])
+    return found

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers with no part in it,
+working concrete cases through it. A second reading of the plan added four
+cases (R1 to R4). Each row gives the failing case, its severity, the fix and
+the test or run that covers it. Where that test comes with a later part, the
+row says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Band search, acquisition, a 64-code trim pass 2 and reacquisition
+       came to 25 to 40 µs against the 20 µs lock limit.
+     - blocking
+     - Cold start runs trim pass 1, band search, then pass 2 as a short walk
+       to both plateau edges before acquisition. Relock keeps the trim.
+     - ``lock_time`` row from the model, relock from +1% and -1% at every
+       corner. Later part: the model and the sequencer.
+   * - 2
+     - A full fine step as proportional gain gave a tracking bandwidth near
+       15 MHz, which passes the reference floor.
+     - serious
+     - Tracking gear Kp = 1/16 and Ki = 1/1024 of a fine step, applied
+       through a first-order sigma-delta on two dither units.
+     - ``rtl/tb`` unit bench (fractional Kp reaches the dither stream with
+       the right mean), the ``loop`` bench holding lock in the tracking gear.
+       Later part: the ``bandwidth`` and ``dj`` rows from the model.
+   * - 3
+     - Kp = 16 with a 25-step residual drove a 64-unit bank to its end, and
+       the integrator wound up.
+     - blocking
+     - 128-unit bank, integral preset, Kp = 8 in acquisition, the integral
+       clamped and never the sum, end-of-range loss of lock in tracking only.
+     - ``rtl/tb`` clamp cases at both ends, the ``loop`` bench starting from
+       a preset found by its own block runs. Later part: model run at the
+       worst residual at each corner.
+   * - 4
+     - A wrong early decision of a W = 64 band search left up to 8.2 MHz of
+       residual against a 6.4 MHz half-span.
+     - serious
+     - W = 192 counts of the chosen band and its neighbour keep the nearer.
+     - Later part: logic bench case near a band edge, ``lock_time`` row.
+   * - 5
+     - A 2-bit phase count reads a stopped divider, or one at 400 MHz or
+       1.2 GHz, as locked.
+     - serious
+     - 6-bit Gray counter of ``fb`` edges plus the Johnson state.
+     - Later part: logic bench cases with a stopped and a wrong-rate
+       divider.
+   * - 6
+     - At ss the top trim code sat at the dropout edge, and a plateau cut off
+       at code 63 went unreported.
+     - serious
+     - Trim range set from the corners with four codes of room at both ends.
+       A plateau touching code 0 or 63 is TRIM_FAIL.
+     - Later part: ``divider`` bench printing the trimmed code and its
+       distance from both ends, ``ldo`` bench at 1.69 V, logic bench case.
+   * - 7
+     - A 1 µs transistor loop was too short for settling, lock detection and
+       a phase step, and the CPU budget did not add up.
+     - serious
+     - About 200 reference cycles. The cost per step is measured on the
+       first run at typical, and the two-run form is used where a corner
+       would take over 30 minutes.
+     - ``loop`` bench, whose CPU time per corner is in the README.
+   * - 8
+     - 4 mA of tail current gave about 0.71 V of swing, not 0.8 V.
+     - minor
+     - 5 mA of tail current, gm of at least 21 mS a device at ss.
+     - ``loop`` bench, which prints the tank amplitude at its preset codes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trimmed cold at -40 °C and then run hot, the ring drifts by more than
+       its margin of about two codes. Relock keeps the trim and counts through
+       an unlocked divider, so it fails until a reset.
+     - serious
+     - The sequencer reruns the trim search before the band search when a
+       relock fails or the counts show the divider unlocked.
+     - Later part: model case trimming at one temperature end and running at
+       the other, at every corner.
+   * - R2
+     - With the DCO 6% fast, pass 1 centres the ring near 2.57 GHz and the
+       band search towards 2.40 GHz leaves the ring's range, so the count
+       reads the ring's own rate and the search runs to the lowest band.
+     - serious
+     - After pass 1, the sequencer steps the band towards 2.4 GHz in steps of
+       under 3% and re-centres the trim after each, then searches locally.
+     - Later part: cold start in the model at every corner.
+   * - R3
+     - A start up to 5 ns from alignment and the integral left off by the
+       acquisition limit cycle at the gear shift take the relock to about
+       20.3 µs.
+     - serious
+     - Release the feedback dividers on a reference edge before acquisition,
+       load the averaged integral at the gear shift, and report the lock time
+       as the worst over starting phases.
+     - Later part: ``lock_time`` row over starting phases from the model.
+   * - R4
+     - Dither units inverted against the thermometer bank still lock in
+       acquisition. In 30 tracking cycles the wrong-way drift stays far inside
+       the lock window, so the loop run passes.
+     - serious
+     - The loop script measures each dither unit's sign and size on
+       transistors and hands them to the settling run, which runs in the
+       tracking gear long enough to show the drift.
+     - ``loop`` bench, its ``dither_ratio`` figure and the goal on it.

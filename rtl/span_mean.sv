@@ -1,0 +1,93 @@
+// Mean effective code over the whole limit-cycle periods of a lock window.
+`timescale 1ns/1ps
+
+module span_mean #(
+  parameter int W = 20  // unsigned fixed point, FRAC fractional bits as given
+) (
+  input  logic         clk,
+  input  logic         load,
+  input  logic         window,  // last cycle of a lock window
+  input  logic         bbpd,
+  input  logic [W-1:0] code,    // mean effective code of this cycle
+  output logic [W-1:0] mean,
+  output logic         ready    // mean holds the last window's span
+);
+
+  // The span runs from the first to the last early-to-late flip of the
+  // detector in the window. The phase has just crossed zero at both ends, so
+  // the mean over it is the code that holds the frequency, to within one
+  // cycle's phase step over the span.
+
+  localparam int D = W + 6;  // up to 63 cycles of code
+
+  logic         bbpd_q, started, flip;
+  logic [D-1:0] total, span_total;
+  logic [5:0]   count, span_count;
+
+  assign flip = bbpd && !bbpd_q;
+
+  // SPAN
+  always_ff @(posedge clk) begin
+    bbpd_q <= load ? 1'b0 : bbpd;
+    if (load || window) begin
+      started    <= 1'b0;
+      total      <= '0;
+      count      <= '0;
+      span_total <= '0;
+      span_count <= '0;
+    end else begin
+      if (flip) begin
+        started    <= 1'b1;
+        span_total <= total;
+        span_count <= count;
+      end
+      if (flip || started) begin
+        total <= total + D'(code);
+        count <= count + 6'd1;
+      end
+    end
+  end
+
+  // DIVISION
+  // Restoring division, one quotient bit a cycle, so the mean is ready D
+  // cycles after the window closes.
+  logic [5:0]   divisor;
+  logic [6:0]   remainder, trial;
+  logic [D-1:0] quotient;
+  logic [5:0]   steps;
+  logic         busy;
+
+  assign trial = {remainder[5:0], quotient[D-1]};
+
+  always_ff @(posedge clk) begin
+    if (load) begin
+      busy  <= 1'b0;
+      ready <= 1'b0;
+      quotient <= '0;
+      steps <= '0;
+    end else if (window) begin
+      ready     <= 1'b0;
+      busy      <= (span_count != 6'd0);
+      divisor   <= span_count;
+      quotient  <= span_total;
+      remainder <= '0;
+      steps     <= 6'(D);
+    end else if (busy) begin
+      if (trial >= {1'b0, divisor}) begin
+        remainder <= trial - {1'b0, divisor};
+        quotient  <= {quotient[D-2:0], 1'b1};
+      end else begin
+        remainder <= trial;
+        quotient  <= {quotient[D-2:0], 1'b0};
+      end
+      steps <= steps - 6'd1;
+      if (steps == 6'd1) begin
+        busy  <= 1'b0;
+        ready <= 1'b1;
+      end
+    end
+  end
+
+  assign mean = W'(quotient);
+
+endmodule

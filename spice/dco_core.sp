@@ -1,0 +1,24 @@
+.subckt dco_core vdd vss en vbn tp tn
+
+* CROSS-COUPLED PAIR
+* 100 um keeps gm at 21 mS a device at ss with 2.5 mA each
+xm1 tp tn tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=5.8 ps=26.4
+xm2 tn tp tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=5.8 ps=26.4
+
+* TAIL
+* 450 um, not 500, because the tail's Vds sits 0.2 V above the reference diode and adds 10%
+xm3 tail gate vss vss sky130_fd_pr__nfet_01v8 w=450 l=1 nf=45 ad=66.7 as=66.7 pd=26.1 ps=46.4
+
+* ENABLE
+xm4 gate en vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5 gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* WIRING
+cwtp tp vss 15f
+cwtn tn vss 15f
+cwtail tail vss 10f
+cwgate gate vss 5f
+
+.ends dco_core

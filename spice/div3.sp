@@ -1,0 +1,70 @@
+.subckt div3 vreg vdd vss inj d3
+
+* RING
+xdn1 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ lvt keeps the stage gain above 2 down to 0.9 V, twice minimum length for flicker
+xdn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ as xdn1
+xdn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ as xdn1
+
+* INJECTION COUPLING
+* The load gates rest at vss rather than at the injbuf trip point, so the loads have a
+* full vreg of gate drive and f0 moves about 2% a trim code instead of 4%.
+xcc inj g sky130_fd_pr__cap_mim_m3_1 w=7 l=7                 $ 100 fF, about five times the three load gates
+xrg g vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5          $ about 26 k, 2.6 ns with xcc so the lock phase settles fast
+
+* LOADS AND SYNCHRONIZER
+xlp1 n1 g vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7
++ ad=0.27 as=0.27 pd=2.42 ps=2.42                             $ width sets 3*f0 = 2.4 GHz at vreg = 1.2 V, twice minimum length for flicker
+xlp2 n2 g vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7
++ ad=0.27 as=0.27 pd=2.42 ps=2.42                             $ as xlp1
+xlp3 n3 g vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7
++ ad=0.27 as=0.27 pd=2.42 ps=2.42                             $ as xlp1
+cw_n1 n1 vss 1f
+cw_n2 n2 vss 1f
+cw_n3 n3 vss 1f
+cw_g g vss 1f
+
+* RESTORER INPUT, NODE 1
+xan1 a1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                             $ minimum, little load on the ring
+xap1 a1 n1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                             $ lvt minimum length, twice xan1 for a mid-rail trip point
+
+* LEVEL SHIFTER
+xsn1 x a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ must flip the cross-coupled pair with only 0.9 V of gate drive
+xsn2 y n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ as xsn1, n1 is the complement of a1
+xsp1 x y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                             $ weak enough to lose to xsn1 at 0.9 V, fast enough at 1.4 GHz
+xsp2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                             $ as xsp1
+
+* OUTPUT DRIVER
+xon d3 x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                             $ edges near 100 ps into the 10 fF tspc_div4 clock
+xop d3 x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.49 as=0.49 pd=3.94 ps=3.94                             $ twice xon for equal edges
+
+* DUMMY LOADS, NODES 2 AND 3
+* Copies of the restorer input and the gates it drives, because the lock range needs
+* three equal phases.
+xan2 a2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                             $ as xan1
+xap2 a2 n2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                             $ as xap1
+xgn2 vss a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ gate of xsn1
+xhn2 vss n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ gate of xsn2
+xan3 a3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                             $ as xan1
+xap3 a3 n3 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                             $ as xap1
+xgn3 vss a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ gate of xsn1
+xhn3 vss n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ gate of xsn2
+.ends div3

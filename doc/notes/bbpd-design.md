@@ -1,0 +1,72 @@
+# bbpd: sense-amplifier bang-bang detector
+
+The detector is a StrongARM sense amplifier clocked by `ref`, with `fb` and `fbb` on its input pair. While `ref` is low the four PMOS precharge op, on, dp and dn to vdd. On the rising edge of `ref` the tail releases the pair, and op falls when `fb` is above `fbb`. Equal minimum inverters buffer op and on into a NOR SR latch, which holds through the next precharge, and an inverter on qb drives `out`. An equal dummy inverter loads q.
+
+We made two changes to the textbook cell, each with its own note:
+- An always-on bridge between dp and dn keeps the latch regenerating when the inputs cross during the decision (see "bbpd: sense amplifier stalls when fb crosses during regeneration").
+- The buffers keep the latch state off op and on (see "bbpd: latch gates on op and on gave a 2 ps hysteresis").
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V |
+| `ref` | in | 100 MHz reference, clocks the tail and the precharge devices |
+| `fb`, `fbb` | in | feedback clock and its complement from `tspc_div2` |
+| `out` | out | 1 when `fb` leads `ref`, valid 2 ns after the `ref` rising edge until the next one |
+
+The cell holds 28 MOSFETs: 12 in the sense amplifier, 4 in the buffers, 8 in the latch and 4 in the output and dummy inverters. Every device is at L = 0.15 µm. The input pair is 1 µm wide, the tail 2 µm.
+
+## Sampling point
+
+The sense amplifier integrates the input difference for a few tens of picoseconds after the tail turns on, so the decision flips when the `fb` edge comes after the `ref` edge by a fixed delay. This is a static phase offset between `fb` and `ref` in lock and does not widen the detector's dead zone. Note that it moves with the corner, so the model must take it from the corner's own run.
+
+## Testbench
+
+`benches/blocks/bbpd_tb.sp` (and `bbpd_tb_ss.sp`, `bbpd_tb_ff.sp`, which differ only in the header) drives `ref` from a pulse through a `sky130_fd_sc_hd__inv_2` loaded by 7 fF of clock input and wire. `fb` and `fbb` come from complementary 60 ps pulses through 200 Ω with the top level's wire loads and one logic input on `fb`. The skew is the `fb` rising edge minus the `ref` rising edge at the pins, at vdd/2. Before each measured cycle one cycle sets `out` to the opposite of the expected decision, so every row shows a real transition. `out` is loaded by 5 fF of standard-cell input and 2 fF of wire.
+
+We first drove `fb` and `fbb` from `sky130_fd_sc_hd__inv_1` cells. Their edges were 130 ps rising and 30 ps falling, far from the divider's, so the 200 Ω source is used instead.
+
+The offset is found by bisection to 0.05 ps, once after a 0 and once after a 1. The table then runs skews around that point. The run uses trap with a 2 ps maximum step, and a 0.5 ps step gave the same flip point within the bisection step on the first cut of the cell.
+
+## Results at tt
+
+Schematic, `benches/blocks/bbpd_tb.sp`, 1.8 V, 27 °C.
+
+| Skew from the flip point | Pin skew | Decision | Settling after the `ref` edge | Supply current |
+|---|---|---|---|---|
+| −200 ps | −152.7 ps | 1 | 310 ps | 5.4 µA |
+| −20 ps | 27.4 ps | 1 | 328 ps | 5.4 µA |
+| −1 ps | 46.4 ps | 1 | 391 ps | 5.7 µA |
+| −0.1 ps | 47.4 ps | 1 | 458 ps | 5.9 µA |
+| +0.1 ps | 47.6 ps | 0 | 547 ps | 4.7 µA |
+| +1 ps | 48.5 ps | 0 | 487 ps | 4.5 µA |
+| +20 ps | 67.5 ps | 0 | 426 ps | 4.2 µA |
+| +200 ps | 247.4 ps | 0 | 390 ps | 4.3 µA |
+
+Settling is the time for which `out` is more than 10% of the supply away from its final value after the `ref` edge. The second cycle of every row repeats the decision, and `out` never left its value between 2 ns and the next edge.
+
+| Figure | Value |
+|---|---|
+| Offset, previous decision 0 | 47.45 ps |
+| Offset, previous decision 1 | 47.45 ps |
+| Kickback on `fb` held high at the `ref` edge | 8.6 mV |
+| Kickback on `fbb` held low at the `ref` edge | 0.3 mV |
+| Charge drawn by `fb` over its rising edge, as Q/vdd | 1.6 fF |
+| Charge drawn by `fbb` over its falling edge, as Q/vdd | 0.4 fF |
+
+The two input devices are the same size, so `fb` and `fbb` carry the same small-signal load. The charges over an edge differ because the tail is floating near vdd − Vth when the edge lands. The bench takes about 120 s of CPU time for about 40 transients.
+
+## Results at ss and ff
+
+Schematic, `benches/blocks/bbpd_tb_ss.sp` (1.71 V, 125 °C) and `benches/blocks/bbpd_tb_ff.sp` (1.89 V, −40 °C). Every row of the skew table gave the right decision at both corners.
+
+| Figure | ss | ff |
+|---|---|---|
+| Offset, previous decision 0 | 64.03 ps | 34.98 ps |
+| Offset, previous decision 1 | 64.08 ps | 34.98 ps |
+| Slowest settling (+0.1 ps from the flip point) | 766 ps | 392 ps |
+| Supply current | 4.3 to 6.0 µA | 4.2 to 6.0 µA |
+| Kickback on `fb` held high | 6.0 mV | 10.7 mV |
+
+The offset moves by 29 ps between the corners, which the loop sees as a static phase shift of `fb`. The crossings have not been run.
