@@ -23,7 +23,7 @@ LOCK_BAND = 10e-12
 FULL_LOOP_CYCLES = 200
 INLOCK_CYCLES = 10
 MAX_LOOP_MINUTES = 30
-WARMUP = 40e-9
+WARMUP = 30e-9
 IN_LOCK_START = 15e-12
 
 
@@ -61,18 +61,18 @@ def dc_lines(names, levels, vdd, prefix="v"):
 # the middle of the codes at which it divides by exactly three, the plateau
 # that the logic's trim search will find once the sequencer exists.
 
-TRIM_CODES = list(range(0, 64, 2))
+TRIM_CODES = list(range(0, 64, 3))
 TANK_SWING = 0.55
 
 
 def divides_by_three(edges, tolerance=1e-3):
-    if edges.size < 21:
+    if edges.size < 17:
         return False
-    halves = (edges[-21:-10], edges[-11:])
+    halves = (edges[-17:-8], edges[-9:])
     return all(abs(3 * measure.frequency(half) / F_TARGET - 1) < tolerance for half in halves)
 
 
-def trim_run(corner, stop=40e-9):
+def trim_run(corner, stop=30e-9):
     alters = []
     for code in TRIM_CODES:
         sets = "\n".join(f"alter vtrim{bit} dc={corner.vdd if level else 0}"
@@ -293,8 +293,9 @@ vrefsrc refn 0 pulse({corner.vdd} 0 {first - edge / 2} {edge} {edge} {T_REF / 2 
 xrefdrv refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
 
 * FEEDBACK, SLIGHTLY SLOW
-vfb fbs 0 pulse(0 {corner.vdd} {first + SWEEP_FROM - edge / 2} {edge} {edge} {period_fb / 2 - edge} {period_fb})
-vfbb fbbs 0 pulse({corner.vdd} 0 {first + SWEEP_FROM - edge / 2} {edge} {edge} {period_fb / 2 - edge} {period_fb})
+* smooth edges without breakpoints, which would crowd those of the reference
+bfb fbs 0 v = {corner.vdd / 2} * (1 + tanh(100 * sin(2 * pi * (time - {first + SWEEP_FROM}) / {period_fb})))
+bfbb fbbs 0 v = {corner.vdd / 2} * (1 - tanh(100 * sin(2 * pi * (time - {first + SWEEP_FROM}) / {period_fb})))
 rfb fbs fb 200
 rfbb fbbs fbb 200
 cw_fb fb 0 4f
@@ -356,11 +357,12 @@ def logic_lines():
 + ] loop
 .model loop d_cosim simulation="ivlng" sim_args=["pecsamp_ctrl_loop.vvp"]
 adrive [
-{wrap(analog_in + ["lockd", "geard"], width=8)}
+{wrap(analog_in, width=8)}
 + ] [
-{wrap(analog_out + ["lock", "gear"], width=8)}
+{wrap(analog_out, width=8)}
 + ] driver
-.model driver dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} t_rise=50p t_fall=50p"""
+* The lines are driven by inverters, the cheapest cell, so the bridge inverts.
+.model driver dac_bridge out_low={{vdd}} out_high=0 out_undef={{vdd / 2}} t_rise=50p t_fall=50p"""
 
 
 # TRANSISTOR LOOP
@@ -370,8 +372,8 @@ adrive [
 
 REF_EDGE = 50e-12
 TRAIN_A_FIRST = 1e-9
-TRAIN_A_PULSES = 4
-RESET_RELEASE = 21e-9
+TRAIN_A_PULSES = 3
+RESET_RELEASE = 11e-9
 LOOP_VECTORS = ["ref", "refs", "fb", "ph0", "bbpd", "code", "idd"]
 
 
@@ -383,9 +385,9 @@ def transistor_deck(corner, trim, band, preset, stop, train_b=None):
                         + list(zip(bus("trim", TRIM_BITS), bits(trim, TRIM_BITS))) + [("en", 1)]):
         high, low = (name, f"{name}_nc") if level else (f"{name}_nc", name)
         ties.append(f"xtie_{name} 0 0 vddd vddd {high} {low} sky130_fd_sc_hd__conb_1")
-    drivers = [f"xdrv_fine{unit} fin{unit} 0 0 vddd vddd fine{unit} sky130_fd_sc_hd__buf_1"
+    drivers = [f"xdrv_fine{unit} fin{unit} 0 0 vddd vddd fine{unit} sky130_fd_sc_hd__inv_1"
                for unit in range(FINE_UNITS)]
-    drivers += [f"xdrv_dith{unit} din{unit} 0 0 vddd vddd dith{unit} sky130_fd_sc_hd__buf_1"
+    drivers += [f"xdrv_dith{unit} din{unit} 0 0 vddd vddd dith{unit} sky130_fd_sc_hd__inv_1"
                 for unit in range(2)]
     loads = [f"xload_{name} {name} 0 0 vddd vddd {name}_in sky130_fd_sc_hd__buf_1"
              for name in ("fb", "ph0", "ph1")]
@@ -467,10 +469,12 @@ def transistor_run(corner, trim, tuning, offset, cycles=INLOCK_CYCLES, start_err
     (corner.work / "loop.txt").rename(corner.work / "prerun.txt")
     half = corner.vdd / 2
     fb_edges = measure.crossings(t, wave["fb"], half, "rise")
-    fb_edges = fb_edges[fb_edges > WARMUP / 2]
-    if fb_edges.size < 2:
-        raise SimulationError(f"fb does not run in the pre-run ({fb_edges.size} edges after {WARMUP / 2:.1e} s)")
-    fb_period = 1 / measure.frequency(fb_edges)
+    ph0_edges = measure.crossings(t, wave["ph0"], half, "rise")
+    fb_edges, ph0_edges = fb_edges[fb_edges > WARMUP / 2], ph0_edges[ph0_edges > WARMUP / 2]
+    if fb_edges.size < 1 or ph0_edges.size < 3:
+        raise SimulationError(f"the dividers do not run in the pre-run ({fb_edges.size} fb and "
+                              f"{ph0_edges.size} ph0 edges after {WARMUP / 2:.1e} s)")
+    fb_period = 2 / measure.frequency(ph0_edges)
     ref_pin = measure.crossings(t, wave["ref"], half, "rise")
     ref_source = measure.crossings(t, wave["refs"], half, "rise")
     driver_delay = float(np.median(ref_pin[:TRAIN_A_PULSES] - ref_source[:TRAIN_A_PULSES]))

@@ -8,7 +8,8 @@ module lock_detect #(
   input  logic clk,
   input  logic clear,
   input  logic bbpd,
-  input  logic ready,   // mean code of the last window is valid
+  input  logic ready,   // mean code of the last two windows is valid
+  input  logic agree,   // and the two windows gave the same code
   output logic window,  // last cycle of the window
   output logic lock,
   output logic gear     // 0 acquisition, 1 tracking
@@ -16,7 +17,7 @@ module lock_detect #(
 
   logic [5:0] cycle, run, run_d;
   logic [6:0] ones, ones_d;
-  logic       bbpd_q, steady, short_run, balanced;
+  logic       bbpd_q, steady, short_run, balanced, lock_previous;
 
   // WINDOW OF 64 DECISIONS
   // A phase transient inside the window shows as a run longer than the
@@ -47,14 +48,21 @@ module lock_detect #(
 
   // LOCK AND GEAR
   // Lock is held once the gear has shifted. Loss of lock needs the phase
-  // count, which the balance of a bang-bang detector cannot give.
+  // count, which the balance of a bang-bang detector cannot give. The gear
+  // shifts only after two balanced windows in a row whose mean codes agree,
+  // because a reference phase step inside a window can leave it balanced
+  // while its mean code is off by half a step.
   always_ff @(posedge clk) begin
     if (clear) begin
-      lock <= 1'b0;
-      gear <= 1'b0;
+      lock          <= 1'b0;
+      lock_previous <= 1'b0;
+      gear          <= 1'b0;
     end else begin
-      if (window && !gear) lock <= balanced;
-      if (lock && ready)   gear <= 1'b1;
+      if (window && !gear) begin
+        lock          <= balanced;
+        lock_previous <= lock;
+      end
+      if (lock && lock_previous && ready && agree) gear <= 1'b1;
     end
   end
 

@@ -20,7 +20,7 @@ module pecsamp_ctrl_loop #(
   logic [6:0]      code;
   logic [FRAC:0]   residue;
   logic [7+FRAC:0] integral, effective, mean;
-  logic            ready;
+  logic            ready, agree;
   logic [127:0]    fine_d;
   logic            window;
 
@@ -46,9 +46,12 @@ module pecsamp_ctrl_loop #(
   always_ff @(posedge clk) fine <= fine_d;
 
   // LOCK
-  span_mean #(.W(8 + FRAC)) averager (.clk, .load, .window, .bbpd, .code(effective), .mean, .ready);
+  // Windows whose mean codes differ by more than 1/8 step are not handed over.
+  span_mean #(.W(8 + FRAC), .TOLERANCE(1 << (FRAC - 3))) averager (
+    .clk, .load, .window, .bbpd, .code(effective), .mean, .ready, .agree
+  );
 
-  lock_detect detector (.clk, .clear(load), .bbpd, .ready, .window, .lock, .gear);
+  lock_detect detector (.clk, .clear(load), .bbpd, .ready, .agree, .window, .lock, .gear);
 
   initial assert (PRESET >= 1 && PRESET <= 128) else $fatal(1, "PRESET out of range");
 

@@ -185,56 +185,62 @@ module tb_logic;
   endtask
 
   // SPAN MEAN
-  logic            span_load = 1'b1, span_window = 1'b0, span_bbpd = 1'b0, span_ready;
+  logic            span_load = 1'b1, span_window = 1'b0, span_bbpd = 1'b0, span_ready, span_agree;
   logic [7+FRAC:0] span_code, span_mean;
 
-  span_mean #(.W(8 + FRAC)) span_dut (
+  span_mean #(.W(8 + FRAC), .TOLERANCE(ONE / 8)) span_dut (
     .clk, .load(span_load), .window(span_window), .bbpd(span_bbpd), .code(span_code),
-    .mean(span_mean), .ready(span_ready)
+    .mean(span_mean), .ready(span_ready), .agree(span_agree)
   );
 
-  task automatic test_span(input int period, input int highs, input int base);
-    longint total = 0;
-    int count = 0, flips = 0, expected, ready_at = -1;
+  task automatic test_span(input int period, input int highs, input int base, input int offset);
+    longint total;
+    int count, flips, means[2], expected, ready_at = -1;
     logic previous = 1'b0;
     span_load = 1'b1;
     span_window = 1'b0;
     span_bbpd = 1'b0;
     tick();
     span_load = 1'b0;
-    for (int k = 0; k < 64; k++) begin
-      span_bbpd = (k % period) >= (period - highs);
-      span_code = 20'(base + (k % period) * 777);
-      span_window = (k == 63);
-      if (span_bbpd && !previous) begin
-        flips++;
-        if (flips > 1) begin
-          expected = int'(total / count);
+    for (int window = 0; window < 2; window++) begin
+      total = 0;
+      count = 0;
+      flips = 0;
+      for (int k = 0; k < 64; k++) begin
+        span_bbpd = (k % period) >= (period - highs);
+        span_code = 20'(base + window * offset + (k % period) * 777);
+        span_window = (k == 63);
+        if (span_bbpd && !previous && k != 63) begin
+          flips++;
+          if (flips > 1) means[window] = int'(total / count);
         end
+        if (flips > 0 && k != 63) begin
+          total += span_code;
+          count++;
+        end
+        previous = span_bbpd;
+        tick();
       end
-      if (flips > 0) begin
-        total += span_code;
-        count++;
-      end
-      previous = span_bbpd;
-      tick();
     end
     span_window = 1'b0;
     for (int k = 0; k < 40; k++) begin
       tick();
       if (span_ready && ready_at < 0) ready_at = k;
     end
-    check(span_mean == expected, $sformatf("span mean over whole periods (period %0d): %0d, expected %0d",
-                                           period, span_mean, expected));
+    expected = (means[0] + means[1] + 1) / 2;
+    check(span_mean == expected, $sformatf("span mean of two windows (period %0d, offset %0d): %0d, expected %0d",
+                                           period, offset, span_mean, expected));
     check(ready_at >= 0 && ready_at < 30, "span mean ready within 30 cycles of the window");
+    check(span_agree == (offset <= ONE / 8), $sformatf("windows %0d/%0d apart %0s", offset, ONE,
+                                                        offset <= ONE / 8 ? "agree" : "disagree"));
   endtask
 
   // LOCK DETECTOR
-  logic lock_clear = 1'b1, lock_bbpd = 1'b0, lock_ready = 1'b0;
+  logic lock_clear = 1'b1, lock_bbpd = 1'b0, lock_ready = 1'b0, lock_agree = 1'b1;
   logic lock_window, lock_flag, lock_gear;
 
   lock_detect lock_dut (
-    .clk, .clear(lock_clear), .bbpd(lock_bbpd), .ready(lock_ready),
+    .clk, .clear(lock_clear), .bbpd(lock_bbpd), .ready(lock_ready), .agree(lock_agree),
     .window(lock_window), .lock(lock_flag), .gear(lock_gear)
   );
 
@@ -252,7 +258,8 @@ module tb_logic;
         1: lock_bbpd = 1'b0;                         // stuck
         2: lock_bbpd = (k == 20) ? 1'b1 : (k > 20 && k < 26) ? 1'b0 : k[1];  // a run of 5 in window 0
         3: lock_bbpd = (k % 64 < 8) ? 1'b1 : k[0];   // 36 of 64 late
-        4: lock_bbpd = (k < 100) ? k[0] : 1'b1;      // locks, then a long run
+        4: lock_bbpd = (k < 150) ? k[0] : 1'b1;      // locks, then a long run
+        6: lock_bbpd = (k == 80) ? k[0] : (k > 80 && k < 86) ? 1'b1 : k[0];  // a run of 5 in window 1
         default: lock_bbpd = k[2];                   // runs of 4
       endcase
       tick();
@@ -264,8 +271,14 @@ module tb_logic;
   task automatic test_lock();
     int lock_at, gear_at;
     lock_run(0, 200, lock_at, gear_at);
-    check(lock_at == 63 && gear_at == 64, $sformatf("balanced window locks at 63, shifts at 64 (%0d, %0d)",
-                                                    lock_at, gear_at));
+    check(lock_at == 63 && gear_at == 128, $sformatf("balanced window locks at 63, shifts after the second (%0d, %0d)",
+                                                     lock_at, gear_at));
+    lock_run(6, 300, lock_at, gear_at);
+    check(gear_at == 256, $sformatf("a spoilt window between balanced ones delays the shift (%0d)", gear_at));
+    lock_agree = 1'b0;
+    lock_run(0, 300, lock_at, gear_at);
+    lock_agree = 1'b1;
+    check(lock_at == 63 && gear_at < 0, "balanced windows with disagreeing means never shift");
     lock_run(5, 200, lock_at, gear_at);
     check(lock_at == 63, "runs of 4 still lock");
     lock_run(1, 300, lock_at, gear_at);
@@ -275,7 +288,7 @@ module tb_logic;
     lock_run(3, 300, lock_at, gear_at);
     check(lock_at < 0, "36 of 64 is not balanced");
     lock_run(4, 300, lock_at, gear_at);
-    check(lock_at == 63 && lock_flag && lock_gear, "lock and gear hold in tracking");
+    check(lock_at == 63 && gear_at == 128 && lock_flag && lock_gear, "lock and gear hold in tracking");
   endtask
 
   // CLOSED LOOP ON A CYCLE MODEL
@@ -315,6 +328,132 @@ module tb_logic;
                     offset, phase, shift_at, worst));
   endtask
 
+  // DCO CODE AND HANDOVER ON A CYCLE MODEL
+  // One loop a preset, each closed around its own phase model. The code the
+  // DCO sees (bank and dither lines high) is compared with integral plus
+  // proportional term, and the integral handed to the tracking gear with the
+  // lock code.
+  function automatic int preset_of(input int n);
+    case (n)
+      0: preset_of = 1;
+      1: preset_of = 2;
+      2: preset_of = 64;
+      3: preset_of = 65;
+      4: preset_of = 127;
+      default: preset_of = 128;
+    endcase
+  endfunction
+
+  logic [5:0]   case_rst_n = '0, case_bbpd = '0, case_gear;
+  logic [127:0] case_fine[6];
+  logic [1:0]   case_dith[6];
+  int           case_integral[6], case_base[6];
+
+  for (genvar n = 0; n < 6; n++) begin : cases
+    logic lock_unused;
+
+    pecsamp_ctrl_loop #(.PRESET(preset_of(n))) dut (
+      .clk, .rst_n(case_rst_n[n]), .bbpd(case_bbpd[n]),
+      .fine(case_fine[n]), .dith(case_dith[n]), .lock(lock_unused), .gear(case_gear[n])
+    );
+
+    assign case_integral[n] = int'(dut.filter.integral_q);
+    assign case_base[n]     = int'(dut.filter.base_q);
+  end
+
+  // Mean of DCO code minus expected code, in 1/ONE steps, over one stretch
+  function automatic real code_error(input longint seen, input longint expected, input int cycles);
+    code_error = real'(seen * ONE - expected) / real'(cycles);
+  endfunction
+
+  task automatic test_code(input int n, input real lock_code, input real lead, input real step);
+    real    theta = lead, ideal;
+    int     code = preset_of(n), shift_at = -1, restart = 0, thermometer, expected;
+    int     acquisition = 0, first = 0, steady = 0;
+    longint seen[3] = '{0, 0, 0}, wanted[3] = '{0, 0, 0};
+    real    worst = 0.0;
+    string  name;
+    logic   gear;
+
+    case_rst_n[n] = 1'b0;
+    case_bbpd[n] = 1'b0;
+    tick();
+    tick();
+    case_rst_n[n] = 1'b1;
+    tick();
+    tick();
+
+    for (int k = 0; k < 1400; k++) begin
+      if (k == 80) theta += step;
+      case_bbpd[n] = theta > 0.0;
+      theta += (code - lock_code) * 0.8333 / 2.0;
+      gear = case_gear[n];
+      tick();
+      code = ones({case_dith[n], case_fine[n]});
+      theta += (code - lock_code) * 0.8333 / 2.0;
+
+      // Expected code for this edge
+      if (!gear) begin
+        thermometer = case_base[n] + (case_bbpd[n] ? -8 : 8);
+        thermometer = thermometer < 0 ? 0 : thermometer > 127 ? 127 : thermometer;
+        expected = thermometer * ONE + case_integral[n] - case_base[n] * ONE;
+      end else
+        expected = case_integral[n] + (case_bbpd[n] ? -ONE / 16 : ONE / 16);
+
+      if (gear && shift_at < 0) begin
+        shift_at = k;
+        restart = case_integral[n];
+      end
+
+      if (shift_at < 0) begin
+        seen[0] += code;
+        wanted[0] += expected;
+        acquisition++;
+      end else if (k - shift_at < 256) begin
+        seen[1] += code;
+        wanted[1] += expected;
+        first++;
+      end else if (k - shift_at >= 600 && k - shift_at < 856) begin
+        seen[2] += code;
+        wanted[2] += expected;
+        steady++;
+      end
+      if (shift_at >= 0 && k - shift_at >= 100 && (theta > worst || -theta > worst))
+        worst = theta > 0.0 ? theta : -theta;
+    end
+
+    name = $sformatf("preset %0d, lock code %0.3f, lead %0.0f ps, step %0.0f ps", preset_of(n), lock_code, lead, step);
+    check(acquisition >= 128 && code_error(seen[0], wanted[0], acquisition) <= ONE / 64 &&
+          code_error(seen[0], wanted[0], acquisition) >= -ONE / 64,
+          $sformatf("%s: acquisition code error %0.4f over %0d cycles", name,
+                    code_error(seen[0], wanted[0], acquisition) / ONE, acquisition));
+    check(first == 256 && code_error(seen[1], wanted[1], first) <= ONE / 64 &&
+          code_error(seen[1], wanted[1], first) >= -ONE / 64,
+          $sformatf("%s: code error after the shift %0.4f", name, code_error(seen[1], wanted[1], first) / ONE));
+    check(steady == 256 && code_error(seen[2], wanted[2], steady) <= ONE / 64 &&
+          code_error(seen[2], wanted[2], steady) >= -ONE / 64,
+          $sformatf("%s: code error in tracking %0.4f", name, code_error(seen[2], wanted[2], steady) / ONE));
+    ideal = real'(restart) / ONE - lock_code;
+    check(ideal <= 0.1875 && ideal >= -0.1875,
+          $sformatf("%s: integral handed over %0.4f from the lock code (shift at %0d)", name, ideal, shift_at));
+    check(worst < 10.0, $sformatf("%s: phase within 10 ps from 100 cycles after the shift (%0.2f ps)", name, worst));
+  endtask
+
+  // The presets at the ends of the bank start 21 steps from the lock code,
+  // the residual the band search leaves, because the acquisition gear's
+  // proportional term cannot balance the detector against a bank end.
+  task automatic test_codes();
+    real lowest, lock_code;
+    for (int n = 0; n < 6; n++) begin
+      lowest = preset_of(n) < 3 ? preset_of(n) + 20.5 : preset_of(n) > 126 ? preset_of(n) - 21.5 : preset_of(n) - 0.5;
+      for (int fraction = 0; fraction < 4; fraction++) begin
+        lock_code = lowest + 0.125 + 0.25 * fraction;
+        test_code(n, lock_code, -30.0 + 20.0 * fraction, 0.0);
+        test_code(n, lock_code, 30.0 - 20.0 * fraction, 20.0);
+      end
+    end
+  endtask
+
   // RUN
   int sdm_inputs[6] = '{0, 1, 1365, ONE, ONE + 2731, 2 * ONE - 1};
 
@@ -322,13 +461,15 @@ module tb_logic;
     test_therm();
     foreach (sdm_inputs[k]) test_sdm(sdm_inputs[k]);
     test_pi();
-    test_span(8, 4, 70 * ONE);
-    test_span(7, 3, 40 * ONE + 123);
-    test_span(9, 5, 100 * ONE + 4000);
+    test_span(8, 4, 70 * ONE, 0);
+    test_span(7, 3, 40 * ONE + 123, ONE / 8);
+    test_span(9, 5, 100 * ONE + 4000, ONE / 8 + 1);
+    test_span(8, 4, 64 * ONE + 99, ONE / 2);
     test_lock();
     test_loop(4.5, 30.0);
     test_loop(-6.0, -30.0);
     test_loop(0.3, 12.0);
+    test_codes();
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $stop(0);
     $finish(0);

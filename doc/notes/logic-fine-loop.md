@@ -12,7 +12,7 @@ and the register block are not part of it.
 | `pi_filter` | integral and proportional paths, split of the code between thermometer and dither |
 | `sdm` | first-order sigma-delta of the sub-step remainder onto `dith[1:0]` |
 | `therm` | 7-bit code to `fine[127:0]`, `fine[k]` = 1 for k < code |
-| `span_mean` | mean effective code over the last lock window, handed to the tracking gear |
+| `span_mean` | mean effective code over the last two lock windows, handed to the tracking gear when they agree |
 | `lock_detect` | balance of the detector over 64-cycle windows, lock flag and gear |
 | `pecsamp_ctrl_loop` | top level with reset synchronizer and registered bank outputs |
 
@@ -52,6 +52,11 @@ tracking gear starts from. Lock is re-judged at every window end until the
 gear shifts, then held. Loss of lock needs the phase count and comes with
 the phase counter.
 
+A reference phase step can also fall inside a window without a long run. The
+gear therefore shifts only after two balanced windows in a row whose span
+means differ by 1/8 step or less, and the tracking gear starts from their
+average. The shift comes two windows after the start at the earliest.
+
 The tracking gear's proportional term moves the phase by only 0.05 ps a cycle.
 It cannot hold a frequency error larger than 1/16 step, while the integral
 swings by about a step in the acquisition limit cycle. At the shift the
@@ -60,7 +65,7 @@ between the first and the last early-to-late flip of the detector in the last
 balanced window. The phase has just crossed zero at both ends, so the mean is
 the code that holds the frequency to within about 8/N steps, where N is the
 span in cycles (50 to 63). The division takes 26 cycles, and the gear shifts
-when it is done, about 27 cycles after the window.
+when it is done, about 27 cycles after the second agreeing window.
 
 ## Ports of pecsamp_ctrl_loop
 
@@ -89,9 +94,10 @@ with status 1 on a failure.
 | clamp | integral holds at 128 and at 1, thermometer saturates, the proportional term still acts |
 | split | code + remainder equals integral + proportional term on every cycle in both gears |
 | thermometer in tracking | no change over 2000 cycles of balanced decisions |
-| span mean | exact mean over whole periods for spans of 8, 7 and 9 cycles, ready within 30 cycles |
-| lock | balanced window locks at cycle 63 and shifts at 64, runs of 4 lock, a run of 5 spoils its window, 36 of 64 is unbalanced, a stuck detector never locks, lock and gear hold in tracking |
+| span mean | exact average of two windows over whole periods for spans of 8, 7 and 9 cycles, ready within 30 cycles, `agree` for windows 0 and 1/8 step apart and not for 1/8 + 2⁻¹² or 1/2 |
+| lock | balanced window locks at cycle 63 and shifts at 128 after the second, a spoilt window between balanced ones delays the shift to 256, disagreeing means never shift, runs of 4 lock, a run of 5 spoils its window, 36 of 64 is unbalanced, a stuck detector never locks, lock and gear hold in tracking |
 | closed loop on a cycle model | shift before cycle 400 and phase within 1.5 ps over cycles 700 to 800, for 4.5, −6 and 0.3 steps of frequency error |
+| DCO code and handover | presets 1, 2, 64, 65, 127 and 128, four lock codes across a step (21 steps inside the bank for the end presets), each with and without a 20 ps step at cycle 80: mean of bank plus dither lines high within 1/64 step of integral plus proportional term over acquisition, the 256 cycles after the shift and 256 cycles from 600 after it, integral handed over within 3/16 step of the lock code, phase within 10 ps from 100 cycles after the shift |
 | reset | no unknown output from the first edge in reset with `bbpd` unknown, effective code equal to the preset, then 400 cycles of random decisions with no unknown output |
 
 Mutations of the Ki, Kp, sign, run limit and dither order were each caught by
