@@ -65,14 +65,7 @@ TRIM_CODES = list(range(0, 64, 3))
 TANK_SWING = 0.55
 
 
-def divides_by_three(edges, tolerance=1e-3):
-    if edges.size < 17:
-        return False
-    halves = (edges[-17:-8], edges[-9:])
-    return all(abs(3 * measure.frequency(half) / F_TARGET - 1) < tolerance for half in halves)
-
-
-def trim_run(corner, stop=30e-9):
+def trim_run(corner, stop=40e-9):
     alters = []
     for code in TRIM_CODES:
         sets = "\n".join(f"alter vtrim{bit} dc={corner.vdd if level else 0}"
@@ -116,20 +109,10 @@ echo deck done
         t, wave = measure.read_wrdata(corner.work / f"trim{code}.txt", ["d3", "vreg"])
         edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "rise")
         late = t >= stop / 2
-        table.append((code, float(np.mean(wave["vreg"][late])), divides_by_three(edges)))
-    runs, current = [], []
-    for code, _, ok in table:
-        if ok:
-            current.append(code)
-        elif current:
-            runs.append(current)
-            current = []
-    if current:
-        runs.append(current)
-    if not runs:
+        table.append((code, float(np.mean(wave["vreg"][late])), measure.divides_by(edges, F_TARGET / 3, 3e-3, 0.03)))
+    plateau = measure.longest_run([code for code, _, _ in table], [ok for _, _, ok in table])
+    if plateau is None:
         return Trim(None, table, cpu, plateau=None)
-    longest = max(runs, key=len)
-    plateau = (longest[0], longest[-1])
     return Trim((plateau[0] + plateau[1]) // 2, table, cpu, plateau=plateau)
 
 
@@ -320,17 +303,8 @@ echo deck done
     ref_edges = measure.crossings(t, wave["ref"], half, "rise")
     fb_edges = measure.crossings(t, wave["fb"], half, "rise")
     errors = measure.phase_errors(ref_edges, fb_edges)
-    skews, decisions = [], []
-    for ref, skew in zip(errors.times, errors.errors):
-        sample = ref + 3e-9
-        decisions.append(np.interp(sample, t, wave["out"]) > half)
-        skews.append(skew)
-    skews, decisions = np.array(skews), np.array(decisions)
-    flips = np.flatnonzero(decisions[:-1] & ~decisions[1:])
-    if flips.size != 1 or np.any(~decisions[:flips[0] + 1]) or np.any(decisions[flips[0] + 1:]):
-        raise SimulationError(f"detector decisions do not flip once from fb leading to fb lagging: "
-                              f"{decisions.astype(int).tolist()}")
-    offset = float((skews[flips[0]] + skews[flips[0] + 1]) / 2)
+    decisions = [int(np.interp(ref + 3e-9, t, wave["out"]) > half) for ref in errors.times]
+    offset = measure.balance_point(errors.errors, decisions)
     return offset, cpu
 
 
@@ -502,12 +476,8 @@ def transistor_run(corner, trim, tuning, offset, cycles=INLOCK_CYCLES, start_err
     # correction: each fb period follows the code held over it, so the change of
     # the phase slope from cycle to cycle must oppose the change of the code
     codes = np.array([np.interp(edge + T_REF * 0.75, t, wave["code"]) for edge in found.times])
-    slopes = np.diff(errors)
-    applied = (codes[:-1] + np.concatenate(([tuning.preset], codes[:-2]))) / 2
-    design = np.column_stack([np.ones_like(applied), applied])
-    fit, *_ = np.linalg.lstsq(design, slopes, rcond=None)
     expected = -tuning.kfine * T_REF / tuning.f_preset
-    gain_ratio = float(fit[1] / expected) if np.ptp(applied) > 0 else 0.0
+    gain_ratio = measure.correction_gain(errors, codes, tuning.preset) / expected
 
     power = measure.average_power(t, corner.vdd, wave["idd"], *window)
     worst_late = measure.worst_abs(errors[len(errors) // 2:])

@@ -377,3 +377,84 @@ def average_power(t, v, i, t0, t1):
                              [np.interp(t1, t, power)]))
     energy = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
     return float(energy / (t1 - t0))
+
+
+# LOOP BENCH
+
+def divides_by(edges, rate, tolerance, spread, periods=16):
+    """True when the last `periods` edge intervals run at `rate`: their mean
+    within `tolerance` and every one within `spread` (both relative). An
+    injection-locked divider whose supply still drifts keeps every interval
+    close, while one that slips shows an interval off by a whole input cycle.
+    A clock with too few edges does not divide."""
+    edges = _edges(edges, "clock")
+    if rate <= 0 or tolerance <= 0 or spread <= 0 or periods < 2:
+        raise MeasurementError(f"rate, tolerance, spread and periods must be positive: "
+                               f"{rate}, {tolerance}, {spread}, {periods}")
+    if edges.size < periods + 1:
+        return False
+    intervals = np.diff(edges[-periods - 1:]) * rate
+    return bool(abs(np.mean(intervals) - 1) < tolerance and np.all(np.abs(intervals - 1) < spread))
+
+
+def longest_run(codes, flags):
+    """First and last code of the longest run of consecutive entries whose flag
+    is set, from a table in increasing code order; None when no flag is set.
+    The lower run wins a tie."""
+    codes = np.asarray(codes)
+    flags = np.asarray(flags, dtype=bool)
+    if codes.ndim != 1 or codes.shape != flags.shape or codes.size == 0:
+        raise MeasurementError(f"codes and flags must be equal flat lists, got {codes.shape} and {flags.shape}")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasurementError("codes are not in increasing order")
+    best, start = None, None
+    for index, flag in enumerate(np.append(flags, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if best is None or index - start > best[1] - best[0] + 1:
+                best = (start, index - 1)
+            start = None
+    return None if best is None else (codes[best[0]].item(), codes[best[1]].item())
+
+
+def balance_point(skews, decisions):
+    """Skew at which a bang-bang detector's decision flips, from decisions
+    taken at increasing skews. Decisions must be 1 (fb leads) up to one point
+    and 0 after it; the flip is placed midway between the two skews."""
+    skews = np.asarray(skews, dtype=float)
+    decisions = np.asarray(decisions)
+    if skews.ndim != 1 or skews.shape != decisions.shape or skews.size < 2:
+        raise MeasurementError(f"skews and decisions must be equal flat lists, got {skews.shape} and {decisions.shape}")
+    if np.any(np.diff(skews) <= 0):
+        raise MeasurementError("skews are not in increasing order")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasurementError("decisions must be 0 or 1")
+    decisions = decisions.astype(bool)
+    flips = np.flatnonzero(decisions[:-1] & ~decisions[1:])
+    if flips.size != 1 or not np.all(decisions[:flips[0] + 1]) or np.any(decisions[flips[0] + 1:]):
+        raise MeasurementError(f"decisions do not flip once from 1 to 0: {decisions.astype(int).tolist()}")
+    return float((skews[flips[0]] + skews[flips[0] + 1]) / 2)
+
+
+def correction_gain(errors, codes, before):
+    """Change of the phase slope per unit of code, by least squares.
+
+    errors[k] is the phase error (fb minus ref) at reference edge k and codes[k]
+    the code applied from half a cycle after edge k, so the fb period between
+    edges k and k+1 sees the mean of codes[k-1] and codes[k]; before is the
+    code ahead of the first edge. A loop that corrects the right way has a
+    negative gain, because a higher code shortens the fb period."""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.ndim != 1 or errors.shape != codes.shape or errors.size < 3:
+        raise MeasurementError(f"need three or more errors and codes of equal length, got {errors.shape} and {codes.shape}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise MeasurementError("errors or codes contain a value that is not finite")
+    slopes = np.diff(errors)
+    applied = (codes[:-1] + np.concatenate(([before], codes[:-2]))) / 2
+    if np.ptp(applied) == 0:
+        raise MeasurementError("the code never changed, so the gain cannot be fitted")
+    design = np.column_stack([np.ones_like(applied), applied])
+    fit, *_ = np.linalg.lstsq(design, slopes, rcond=None)
+    return float(fit[1])

@@ -127,3 +127,58 @@ Second review
        transistors and hands them to the settling run, which runs in the
        tracking gear long enough to show the drift.
      - ``loop`` bench, its ``dither_ratio`` figure and the goal on it.
+
+Review of the gear shift
+------------------------
+
+The loop runs showed the tracking gear losing phase after the shift, so the
+plan's two gears were changed: the loop leaves acquisition only after two
+balanced windows whose span means agree, and an intermediate gear (Kp = 1,
+Ki = 1/32) runs for one window before tracking starts from its own span mean.
+A reviewer with no part in the change worked it through a cycle model at fine
+steps of 176, 200 and 251 kHz. With the change, no start of 452 passed 10 ps in
+tracking (worst 2.3 ps), against 108 starts (worst 16.1 ps) with the agreement
+test alone at 251 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A 20 ps reference step inside the intermediate window lands in its
+       span mean and leaves tracking 0.34 to 0.67 step off, so the phase
+       reaches 44 to 138 ps and stays outside 10 ps for 8 to 34 µs.
+     - serious
+     - Restart the span after a run of more than 8 equal decisions, require
+       a span of at least 32 cycles, and repeat the window a bounded number of
+       times before a relock.
+     - ``rtl/tb`` closed-loop cases with a step inside the intermediate
+       window. Open until the logic carries the fix (``gear-handover`` in
+       ``signoff/pending``).
+   * - G2
+     - Lock, the intermediate window and 30 tracking cycles take 286 to 414
+       cycles, which no transistor loop within 30 minutes a corner can hold.
+     - serious
+     - The transistor loop uses the two-run form: the settling run of 400
+       cycles on behavioural DCO and dividers, and ten cycles on transistors
+       started in lock.
+     - ``loop`` bench, both runs at every corner.
+   * - G3
+     - With the intermediate gear, the 1/8-step agreement before leaving
+       acquisition buys no accuracy and costs up to 3.8 µs of lock time at
+       251 kHz.
+     - moderate
+     - Widen the agreement to 1/2 step.
+     - Open with G1.
+   * - G4
+     - Pull-in from up to ±5 ns takes up to 8.7 µs in acquisition against the
+       4 µs budgeted, leaving 1.1 µs of margin on the 20 µs lock limit at
+       251 kHz.
+     - moderate
+     - Re-budget acquisition from the model over starting phases.
+     - Later part: ``lock_time`` row from the model over starting phases.

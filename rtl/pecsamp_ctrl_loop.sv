@@ -19,10 +19,11 @@ module pecsamp_ctrl_loop #(
   logic            load;
   logic [6:0]      code;
   logic [FRAC:0]   residue;
-  logic [7+FRAC:0] integral, effective, mean;
+  logic [7+FRAC:0] integral, effective, mean, latest, handover;
   logic            ready, agree;
   logic [127:0]    fine_d;
-  logic            window;
+  logic            window, restart;
+  logic [1:0]      gear_state;  // 0 acquisition, 1 intermediate, 2 tracking
 
   // RESET
   always_ff @(posedge clk or negedge rst_n)
@@ -35,7 +36,7 @@ module pecsamp_ctrl_loop #(
   // bbpd settles 2 ns after the rising reference edge and is taken here on the
   // falling edge, so the path from the detector is a half-cycle path.
   pi_filter #(.FRAC(FRAC)) filter (
-    .clk, .load, .preset(8'(PRESET)), .gear, .bbpd, .mean,
+    .clk, .load, .preset(8'(PRESET)), .gear(gear_state), .bbpd, .mean(handover),
     .code, .residue, .effective, .integral
   );
 
@@ -45,13 +46,20 @@ module pecsamp_ctrl_loop #(
 
   always_ff @(posedge clk) fine <= fine_d;
 
-  // LOCK
-  // Windows whose mean codes differ by more than 1/8 step are not handed over.
+  // LOCK AND GEARS
+  // Acquisition windows whose mean codes differ by more than 1/8 step are not
+  // handed over. The intermediate gear starts from the average of the last two
+  // acquisition windows, and tracking from the one intermediate window.
   span_mean #(.W(8 + FRAC), .TOLERANCE(1 << (FRAC - 3))) averager (
-    .clk, .load, .window, .bbpd, .code(effective), .mean, .ready, .agree
+    .clk, .load, .window, .restart, .bbpd, .code(effective), .mean, .latest, .ready, .agree
   );
 
-  lock_detect detector (.clk, .clear(load), .bbpd, .ready, .agree, .window, .lock, .gear);
+  lock_detect detector (
+    .clk, .clear(load), .bbpd, .ready, .agree, .window, .restart, .lock, .gear(gear_state)
+  );
+
+  assign handover = gear_state[1] ? latest : mean;
+  assign gear     = gear_state[1];
 
   initial assert (PRESET >= 1 && PRESET <= 128) else $fatal(1, "PRESET out of range");
 

@@ -7,9 +7,9 @@ module pi_filter #(
   input  logic            clk,
   input  logic            load,       // holds the integral at preset
   input  logic [7:0]      preset,     // 1 to 128
-  input  logic            gear,       // 0 acquisition, 1 tracking
+  input  logic [1:0]      gear,       // 0 acquisition, 1 intermediate, 2 tracking
   input  logic            bbpd,       // 1 when fb leads ref
-  input  logic [7+FRAC:0] mean,       // integral to restart from in tracking
+  input  logic [7+FRAC:0] mean,       // integral to restart from at a gear shift
   output logic [6:0]      code,       // thermometer code for this edge
   output logic [FRAC:0]   residue,    // dither input for this edge, 0 to 2
   output logic [7+FRAC:0] effective,  // code + residue
@@ -23,34 +23,44 @@ module pi_filter #(
   // only after the integral has drifted by at least half a step. The sigma-delta
   // carries the remainder plus the fractional proportional term (±1/16 in
   // tracking), which stays inside the two dither units' range of 0 to 2. The
-  // integer proportional term (±8 in acquisition) is added to the thermometer.
-  // The mean effective code is then integral + proportional term in both gears,
-  // except where base ± 8 runs past the bank's ends in acquisition.
+  // integer proportional terms (±8 in acquisition, ±1 in the intermediate
+  // gear) are added to the thermometer, because ±1 on the remainder would
+  // leave that range. The mean effective code is then integral + proportional
+  // term in every gear, except where the base plus the integer term runs past
+  // the bank's ends.
 
   localparam int W = 10 + FRAC;
   localparam logic signed [W-1:0] ONE      = W'(1) <<< FRAC;
   localparam logic signed [W-1:0] KI_ACQ   = ONE >>> 2;
+  localparam logic signed [W-1:0] KI_MID   = ONE >>> 5;
   localparam logic signed [W-1:0] KI_TRACK = ONE >>> 10;
   localparam logic signed [W-1:0] KP_TRACK = ONE >>> 4;
   localparam int                  KP_ACQ   = 8;
+  localparam int                  KP_MID   = 1;
+
+  localparam logic [1:0] ACQUISITION  = 2'd0;
+  localparam logic [1:0] INTERMEDIATE = 2'd1;
+  localparam logic [1:0] TRACKING     = 2'd2;
   localparam logic signed [W-1:0] LOW      = ONE;
   localparam logic signed [W-1:0] HIGH     = ONE <<< 7;
 
-  logic signed [W-1:0] integral_q, integral_d, sum, restart, preset_fixed;
+  logic signed [W-1:0] integral_q, integral_d, sum, step_integral, restart, preset_fixed;
   logic signed [W-1:0] remainder_q, remainder_d;
   logic [6:0]          base_q, base_d;
-  logic signed [8:0]   code_sum;
+  logic signed [8:0]   code_sum, step_code;
   logic [FRAC:0]       step_track;
-  logic                gear_q, shift;
+  logic [1:0]          gear_q;
+  logic                shift, tracking;
 
   initial assert (FRAC >= 10) else $fatal(1, "pi_filter needs FRAC >= 10");
 
   // INTEGRAL PATH
-  // At the shift to tracking the integral restarts from the mean effective
-  // code of the last lock window. The integral alone swings by a step in the
+  // At each gear shift the integral restarts from the mean effective code of
+  // the last lock windows. The integral alone swings by a step in the
   // acquisition limit cycle, and the tracking gear's 1/16-step proportional
   // term cannot hold more than 1/16 step of frequency error.
-  assign shift = gear && !gear_q && !load;
+  assign shift    = (gear != gear_q) && !load;
+  assign tracking = (gear == TRACKING);
 
   always_comb begin
     preset_fixed = W'(preset) <<< FRAC;
@@ -61,8 +71,12 @@ module pi_filter #(
     if (restart < LOW)  restart = LOW;
     if (restart > HIGH) restart = HIGH;
 
-    if (gear) sum = bbpd ? integral_q - KI_TRACK : integral_q + KI_TRACK;
-    else      sum = bbpd ? integral_q - KI_ACQ   : integral_q + KI_ACQ;
+    case (gear)
+      ACQUISITION:  step_integral = KI_ACQ;
+      INTERMEDIATE: step_integral = KI_MID;
+      default:      step_integral = KI_TRACK;
+    endcase
+    sum = bbpd ? integral_q - step_integral : integral_q + step_integral;
 
     if (load)            integral_d = preset_fixed;
     else if (shift)      integral_d = restart;
@@ -83,12 +97,12 @@ module pi_filter #(
 
   // PROPORTIONAL PATH
   assign step_track = KP_TRACK[FRAC:0];
-  assign residue    = (load || !gear) ? remainder_d[FRAC:0]
+  assign residue    = (load || !tracking) ? remainder_d[FRAC:0]
                     : bbpd ? remainder_d[FRAC:0] - step_track : remainder_d[FRAC:0] + step_track;
 
   always_comb begin
-    code_sum = {2'b00, base_d};
-    if (!load && !gear) code_sum = bbpd ? code_sum - 9'(KP_ACQ) : code_sum + 9'(KP_ACQ);
+    step_code = (load || tracking) ? 9'sd0 : (gear == INTERMEDIATE) ? 9'(KP_MID) : 9'(KP_ACQ);
+    code_sum  = bbpd ? {2'b00, base_d} - step_code : {2'b00, base_d} + step_code;
   end
 
   assign code      = (code_sum < 0) ? 7'd0 : (code_sum > 127) ? 7'd127 : code_sum[6:0];
@@ -97,7 +111,7 @@ module pi_filter #(
   always_ff @(posedge clk) begin
     integral_q <= integral_d;
     base_q     <= base_d;
-    gear_q     <= load ? 1'b0 : gear;
+    gear_q     <= load ? ACQUISITION : gear;
   end
 
   assign integral = integral_q[7+FRAC:0];
@@ -108,6 +122,7 @@ module pi_filter #(
       else $error("integral out of range");
     assert (remainder_d >= ONE / 4 && remainder_d <= (ONE * 7) / 4)
       else $error("thermometer base lost the integral");
+    assert (gear != 2'd3) else $error("gear state 3");
   end
 
 endmodule

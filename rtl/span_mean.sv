@@ -8,9 +8,11 @@ module span_mean #(
   input  logic         clk,
   input  logic         load,
   input  logic         window,  // last cycle of a lock window
+  input  logic         restart, // the span starts again, the division goes on
   input  logic         bbpd,
   input  logic [W-1:0] code,    // mean effective code of this cycle
   output logic [W-1:0] mean,     // average of the last two windows' spans
+  output logic [W-1:0] latest,   // the last window's span alone
   output logic         ready,    // mean is valid
   output logic         agree     // the two spans are within TOLERANCE
 );
@@ -34,8 +36,8 @@ module span_mean #(
 
   // SPAN
   always_ff @(posedge clk) begin
-    bbpd_q <= load ? 1'b0 : bbpd;
-    if (load || window) begin
+    bbpd_q <= load ? 1'b0 : bbpd || restart;  // as in lock_detect
+    if (load || window || restart) begin
       started    <= 1'b0;
       total      <= '0;
       count      <= '0;
@@ -104,6 +106,7 @@ module span_mean #(
   assign average    = ({1'b0, W'(quotient)} + {1'b0, last} + (W+1)'(1)) >> 1;
   assign difference = (W'(quotient) > last) ? W'(quotient) - last : last - W'(quotient);
   assign mean       = average[W-1:0];
+  assign latest     = W'(quotient);
   assign agree      = ready && last_valid && (difference <= W'(TOLERANCE));
 
 endmodule

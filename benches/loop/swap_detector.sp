@@ -20,6 +20,7 @@
 .param TEDGE=50p
 .param TSTART=1n
 .param RREF=50
+* ref pin delay behind the source, measured in a first run
 .param TBUF=94p
 .param TRESET=25n
 .param TGRID={TSTART + TEDGE / 2 + TBUF - 25p}

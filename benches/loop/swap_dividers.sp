@@ -11,8 +11,6 @@
 .param KFINE=206e3
 .param KDITH=206e3
 .param CODE0=65
-.param BALANCE=47p
-.param LEAD=30p
 .param STEP_CYCLE=80
 .param STEP=20p
 .param CYCLES=400
@@ -21,10 +19,11 @@
 .param TREF=10n
 .param TEDGE=50p
 * The dividers start in an arbitrary state, so the reference is placed
-* against fb instead. TSTART puts fb LEAD ahead of the balance point and comes
+* against fb instead. TSTART puts fb about 30 ps ahead of the balance point and comes
 * from a short run of this deck with the logic still in reset.
 .param TSTART=5.3048n
 .param RREF=50
+* ref pin delay behind the source, measured in a first run
 .param TBUF=94p
 .param TRESET={TSTART + 24n}
 .param TGRID={TSTART + TEDGE / 2 + TBUF - 25p}

@@ -16,21 +16,23 @@
 .param KDITH=206e3
 .param CODE0=65
 .param SWING=0.55
-.param BALANCE=47p
-.param LEAD=30p
-.param STEP_CYCLE=80
+* About 70 cycles fit in 15 CPU minutes, so the step comes earlier than in
+* the other decks.
+.param STEP_CYCLE=40
 .param STEP=20p
-.param CYCLES=400
+.param CYCLES=70
 
 .param VDD=1.8
 .param TREF=10n
 .param TEDGE=50p
 * The ring and the dividers start in an arbitrary state, so the reference is placed
-* against fb instead. TSTART puts fb LEAD ahead of the balance point and comes
+* against fb instead. TSTART puts fb about 30 ps ahead of the balance point and comes
 * from a short run of this deck with the logic still in reset.
-.param TSTART=1n
+.param TSTART=6.594n
 .param RREF=50
+* ref pin delay behind the source, measured in a first run
 .param TBUF=94p
+* Reset is held two cycles longer than in the other decks while the ring locks.
 .param TRESET={TSTART + 44n}
 .param TGRID={TSTART + TEDGE / 2 + TBUF - 25p}
 .csparam tstop={CYCLES * TREF}

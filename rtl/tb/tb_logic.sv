@@ -72,7 +72,8 @@ module tb_logic;
   endtask
 
   // PI FILTER
-  logic            pi_load = 1'b1, pi_gear = 1'b0, pi_bbpd = 1'b0;
+  logic            pi_load = 1'b1, pi_bbpd = 1'b0;
+  logic [1:0]      pi_gear = 2'd0;
   logic [7:0]      pi_preset;
   logic [7+FRAC:0] pi_mean, pi_effective, pi_integral;
   logic [6:0]      pi_code;
@@ -85,7 +86,7 @@ module tb_logic;
 
   task automatic pi_reset(input int preset);
     pi_preset = 8'(preset);
-    pi_gear = 1'b0;
+    pi_gear = 2'd0;
     pi_bbpd = 1'b0;
     pi_mean = '0;
     pi_load = 1'b1;
@@ -94,7 +95,7 @@ module tb_logic;
     pi_load = 1'b0;
   endtask
 
-  task automatic test_ramp(input bit gear, input bit bbpd, input int step, input int cycles);
+  task automatic test_ramp(input int gear, input bit bbpd, input int step, input int cycles);
     int previous;
     bit exact = 1'b1;
     pi_bbpd = bbpd;
@@ -118,15 +119,37 @@ module tb_logic;
     check(pi_integral == 64 * ONE && pi_code == 63 && pi_residue == ONE,
           "preset 64 loads integral 64, thermometer 63 and one dither unit");
 
-    // Ki in both gears
-    test_ramp(1'b0, 1'b0, ONE / 4, 16);
-    test_ramp(1'b0, 1'b1, ONE / 4, 16);
-    pi_mean = pi_integral;
-    pi_gear = 1'b1;
+    // Ki in every gear
+    test_ramp(0, 1'b0, ONE / 4, 16);
+    test_ramp(0, 1'b1, ONE / 4, 16);
+    pi_mean = pi_integral + ONE / 8 + 5;
+    pi_gear = 2'd1;
+    tick();
+    check(pi_integral == pi_mean, "shift to the intermediate gear restarts the integral from the mean");
+    test_ramp(1, 1'b0, ONE / 32, 64);
+    test_ramp(1, 1'b1, ONE / 32, 64);
+    pi_mean = pi_integral - ONE / 16 + 3;
+    pi_gear = 2'd2;
     tick();
     check(pi_integral == pi_mean, "shift to tracking restarts the integral from the mean");
-    test_ramp(1'b1, 1'b0, ONE / 1024, 200);
-    test_ramp(1'b1, 1'b1, ONE / 1024, 200);
+    test_ramp(2, 1'b0, ONE / 1024, 200);
+    test_ramp(2, 1'b1, ONE / 1024, 200);
+
+    // Intermediate gear's Kp of one step goes to the thermometer
+    pi_reset(64);
+    pi_mean = 70 * ONE + ONE / 2;
+    pi_gear = 2'd1;
+    tick();
+    exact = 1'b1;
+    for (int k = 0; k < 64; k++) begin
+      pi_bbpd = k[1];
+      #1;
+      if (int'(pi_code) != int'(pi_dut.base_d) + (pi_bbpd ? -1 : 1) ||
+          pi_residue != pi_dut.remainder_d[FRAC:0] || pi_residue < ONE / 4 || pi_residue > ONE * 7 / 4)
+        exact = 1'b0;
+      tick();
+    end
+    check(exact, "intermediate gear adds one step on the thermometer and leaves the dither the remainder");
 
     // Clamp at both ends, sum left free
     pi_reset(120);
@@ -149,11 +172,11 @@ module tb_logic;
     check(pi_code == 8, "proportional term acts at the lower clamp");
 
     // Split: code + residue = integral + proportional term
-    for (int gear = 0; gear < 2; gear++) begin
+    for (int gear = 0; gear < 3; gear++) begin
       pi_reset(64);
-      if (gear) begin
+      if (gear > 0) begin
         pi_mean = pi_integral;
-        pi_gear = 1'b1;
+        pi_gear = 2'(gear);
         tick();
       end
       exact = 1'b1;
@@ -162,7 +185,7 @@ module tb_logic;
         #1;
         expected = pi_effective;
         tick();
-        proportional = gear ? ONE / 16 : 8 * ONE;
+        proportional = gear == 2 ? ONE / 16 : gear == 1 ? ONE : 8 * ONE;
         if (expected != int'(pi_integral) + (pi_bbpd ? -proportional : proportional)) exact = 1'b0;
       end
       check(exact, $sformatf("code + residue equals integral + proportional term (gear %0d)", gear));
@@ -171,7 +194,7 @@ module tb_logic;
     // Thermometer holds still in tracking
     pi_reset(50);
     pi_mean = pi_integral + ONE / 3;
-    pi_gear = 1'b1;
+    pi_gear = 2'd2;
     tick();
     last_code = pi_code;
     changes = 0;
@@ -185,12 +208,13 @@ module tb_logic;
   endtask
 
   // SPAN MEAN
-  logic            span_load = 1'b1, span_window = 1'b0, span_bbpd = 1'b0, span_ready, span_agree;
-  logic [7+FRAC:0] span_code, span_mean;
+  logic            span_load = 1'b1, span_window = 1'b0, span_restart = 1'b0, span_bbpd = 1'b0;
+  logic            span_ready, span_agree;
+  logic [7+FRAC:0] span_code, span_mean, span_latest;
 
   span_mean #(.W(8 + FRAC), .TOLERANCE(ONE / 8)) span_dut (
-    .clk, .load(span_load), .window(span_window), .bbpd(span_bbpd), .code(span_code),
-    .mean(span_mean), .ready(span_ready), .agree(span_agree)
+    .clk, .load(span_load), .window(span_window), .restart(span_restart), .bbpd(span_bbpd),
+    .code(span_code), .mean(span_mean), .latest(span_latest), .ready(span_ready), .agree(span_agree)
   );
 
   task automatic test_span(input int period, input int highs, input int base, input int offset);
@@ -230,65 +254,151 @@ module tb_logic;
     expected = (means[0] + means[1] + 1) / 2;
     check(span_mean == expected, $sformatf("span mean of two windows (period %0d, offset %0d): %0d, expected %0d",
                                            period, offset, span_mean, expected));
+    check(span_latest == means[1], $sformatf("span mean of the last window (period %0d): %0d, expected %0d",
+                                             period, span_latest, means[1]));
     check(ready_at >= 0 && ready_at < 30, "span mean ready within 30 cycles of the window");
     check(span_agree == (offset <= ONE / 8), $sformatf("windows %0d/%0d apart %0s", offset, ONE,
                                                         offset <= ONE / 8 ? "agree" : "disagree"));
   endtask
 
+  // A restart drops the span so far and keeps the last result. The first
+  // decision after it must not open a span, so codes of 90 around it must not
+  // reach the mean of the window that follows.
+  task automatic test_span_restart();
+    bit held = 1'b1;
+    int ready_at = -1;
+    span_load = 1'b1;
+    span_window = 1'b0;
+    span_restart = 1'b0;
+    span_bbpd = 1'b0;
+    tick();
+    span_load = 1'b0;
+
+    // Window at 60, then its division
+    for (int k = 0; k < 104; k++) begin
+      span_bbpd = k[2];
+      span_code = 20'(60 * ONE);
+      span_window = (k == 63);
+      tick();
+    end
+    span_window = 1'b0;
+
+    // Part of a window at 100, then the restart
+    for (int k = 0; k < 20; k++) begin
+      span_bbpd = (k < 19) ? k[1] : 1'b0;
+      span_code = 20'(100 * ONE);
+      span_restart = (k == 19);
+      tick();
+      held &= span_ready;
+    end
+    span_restart = 1'b0;
+
+    // One window at 50, preceded by a late-early-late swing at 90
+    for (int j = 0; j < 64; j++) begin
+      span_bbpd = (j < 4) ? 1'b1 : (j < 8) ? 1'b0 : ((j - 8) % 8) < 4;
+      span_code = 20'((j < 8 ? 90 : 50) * ONE);
+      span_window = (j == 63);
+      tick();
+      if (j < 63) held &= span_ready;
+    end
+    span_window = 1'b0;
+    for (int k = 0; k < 40; k++) begin
+      tick();
+      if (span_ready && ready_at < 0) ready_at = k;
+    end
+    check(held, "restart keeps the previous result ready");
+    check(ready_at >= 0 && ready_at < 30 && span_latest == 50 * ONE && span_mean == 55 * ONE,
+          $sformatf("window after a restart averages only its own span (%0d, mean %0d)",
+                    span_latest, span_mean));
+  endtask
+
   // LOCK DETECTOR
-  logic lock_clear = 1'b1, lock_bbpd = 1'b0, lock_ready = 1'b0, lock_agree = 1'b1;
-  logic lock_window, lock_flag, lock_gear;
+  logic       lock_clear = 1'b1, lock_bbpd = 1'b0, lock_ready = 1'b0, lock_agree = 1'b1;
+  logic       lock_window, lock_restart, lock_flag;
+  logic [1:0] lock_gear;
 
   lock_detect lock_dut (
     .clk, .clear(lock_clear), .bbpd(lock_bbpd), .ready(lock_ready), .agree(lock_agree),
-    .window(lock_window), .lock(lock_flag), .gear(lock_gear)
+    .window(lock_window), .restart(lock_restart), .lock(lock_flag), .gear(lock_gear)
   );
 
-  task automatic lock_run(input int pattern, input int cycles, output int lock_at, output int gear_at);
+  // With divide set, ready falls at each window and rises 26 cycles later, as
+  // span_mean's does. Otherwise it is held high.
+  task automatic lock_run(input int pattern, input int cycles, input bit divide,
+                          output int lock_at, output int middle_at, output int track_at);
+    int busy = 0, restarts = 0;
+    bit window;
     lock_clear = 1'b1;
     lock_ready = 1'b1;
     lock_bbpd = 1'b0;
     tick();
     lock_clear = 1'b0;
     lock_at = -1;
-    gear_at = -1;
+    middle_at = -1;
+    track_at = -1;
     for (int k = 0; k < cycles; k++) begin
       case (pattern)
         0: lock_bbpd = k[0];                         // alternating
         1: lock_bbpd = 1'b0;                         // stuck
         2: lock_bbpd = (k == 20) ? 1'b1 : (k > 20 && k < 26) ? 1'b0 : k[1];  // a run of 5 in window 0
         3: lock_bbpd = (k % 64 < 8) ? 1'b1 : k[0];   // 36 of 64 late
-        4: lock_bbpd = (k < 150) ? k[0] : 1'b1;      // locks, then a long run
+        4: lock_bbpd = (k < 200) ? k[0] : 1'b1;      // tracks, then a long run
         6: lock_bbpd = (k == 80) ? k[0] : (k > 80 && k < 86) ? 1'b1 : k[0];  // a run of 5 in window 1
+        7: lock_bbpd = (k > 150 && k < 156) ? 1'b1 : k[0];                  // a run of 5 in the intermediate span
+        8: lock_bbpd = (k >= 128 && k < 136) ? 1'b1 : k[0];                 // a run of 9 before its first flip
         default: lock_bbpd = k[2];                   // runs of 4
       endcase
+      window = lock_window;
+      restarts += lock_restart;
       tick();
+      if (divide) begin
+        if (window) busy = 26;
+        else if (busy > 0) busy--;
+        lock_ready = (busy == 0);
+      end
       if (lock_flag && lock_at < 0) lock_at = k;
-      if (lock_gear && gear_at < 0) gear_at = k;
+      if (lock_gear == 2'd1 && middle_at < 0) middle_at = k;
+      if (lock_gear == 2'd2 && track_at < 0) track_at = k;
+    end
+    if (restarts != 0 && restarts != 2) begin
+      middle_at = -2;
+      track_at = -2;
     end
   endtask
 
   task automatic test_lock();
-    int lock_at, gear_at;
-    lock_run(0, 200, lock_at, gear_at);
-    check(lock_at == 63 && gear_at == 128, $sformatf("balanced window locks at 63, shifts after the second (%0d, %0d)",
-                                                     lock_at, gear_at));
-    lock_run(6, 300, lock_at, gear_at);
-    check(gear_at == 256, $sformatf("a spoilt window between balanced ones delays the shift (%0d)", gear_at));
+    int lock_at, middle_at, track_at;
+    lock_run(0, 300, 1'b0, lock_at, middle_at, track_at);
+    check(lock_at == 63 && middle_at == 128 && track_at == 193,
+          $sformatf("balanced window locks at 63, intermediate gear after the second, tracking a window later (%0d, %0d, %0d)",
+                    lock_at, middle_at, track_at));
+    lock_run(0, 300, 1'b1, lock_at, middle_at, track_at);
+    check(middle_at == 154 && track_at == 245,
+          $sformatf("each shift waits for the span mean, 91 cycles in the intermediate gear (%0d, %0d)",
+                    middle_at, track_at));
+    lock_run(6, 400, 1'b0, lock_at, middle_at, track_at);
+    check(middle_at == 256 && track_at == 321,
+          $sformatf("a spoilt window between balanced ones delays the shift (%0d, %0d)", middle_at, track_at));
     lock_agree = 1'b0;
-    lock_run(0, 300, lock_at, gear_at);
+    lock_run(0, 400, 1'b0, lock_at, middle_at, track_at);
     lock_agree = 1'b1;
-    check(lock_at == 63 && gear_at < 0, "balanced windows with disagreeing means never shift");
-    lock_run(5, 200, lock_at, gear_at);
-    check(lock_at == 63, "runs of 4 still lock");
-    lock_run(1, 300, lock_at, gear_at);
-    check(lock_at < 0 && gear_at < 0, "stuck detector never locks");
-    lock_run(2, 200, lock_at, gear_at);
+    check(lock_at == 63 && middle_at < 0 && track_at < 0, "balanced windows with disagreeing means never shift");
+    lock_run(5, 300, 1'b0, lock_at, middle_at, track_at);
+    check(lock_at == 63 && track_at == 193, "runs of 4 still lock and track");
+    lock_run(1, 300, 1'b0, lock_at, middle_at, track_at);
+    check(lock_at < 0 && middle_at < 0, "stuck detector never locks");
+    lock_run(2, 200, 1'b0, lock_at, middle_at, track_at);
     check(lock_at == 127, $sformatf("a run of 5 spoils its window (lock at %0d)", lock_at));
-    lock_run(3, 300, lock_at, gear_at);
+    lock_run(3, 300, 1'b0, lock_at, middle_at, track_at);
     check(lock_at < 0, "36 of 64 is not balanced");
-    lock_run(4, 300, lock_at, gear_at);
-    check(lock_at == 63 && gear_at == 128 && lock_flag && lock_gear, "lock and gear hold in tracking");
+    lock_run(7, 400, 1'b0, lock_at, middle_at, track_at);
+    check(middle_at == 128 && track_at == 257,
+          $sformatf("a run of 5 in the intermediate span delays tracking by a window (%0d)", track_at));
+    lock_run(8, 300, 1'b0, lock_at, middle_at, track_at);
+    check(middle_at == 128 && track_at == 193,
+          $sformatf("a run before the intermediate span opens is ignored (%0d)", track_at));
+    lock_run(4, 400, 1'b0, lock_at, middle_at, track_at);
+    check(lock_at == 63 && track_at == 193 && lock_flag && lock_gear == 2'd2, "lock and gear hold in tracking");
   endtask
 
   // CLOSED LOOP ON A CYCLE MODEL
@@ -331,8 +441,8 @@ module tb_logic;
   // DCO CODE AND HANDOVER ON A CYCLE MODEL
   // One loop a preset, each closed around its own phase model. The code the
   // DCO sees (bank and dither lines high) is compared with integral plus
-  // proportional term, and the integral handed to the tracking gear with the
-  // lock code.
+  // proportional term, and the integral handed to each gear with the lock
+  // code.
   function automatic int preset_of(input int n);
     case (n)
       0: preset_of = 1;
@@ -346,7 +456,7 @@ module tb_logic;
 
   logic [5:0]   case_rst_n = '0, case_bbpd = '0, case_gear;
   logic [127:0] case_fine[6];
-  logic [1:0]   case_dith[6];
+  logic [1:0]   case_dith[6], case_state[6];
   int           case_integral[6], case_base[6];
 
   for (genvar n = 0; n < 6; n++) begin : cases
@@ -359,6 +469,7 @@ module tb_logic;
 
     assign case_integral[n] = int'(dut.filter.integral_q);
     assign case_base[n]     = int'(dut.filter.base_q);
+    assign case_state[n]    = dut.gear_state;
   end
 
   // Mean of DCO code minus expected code, in 1/ONE steps, over one stretch
@@ -366,14 +477,18 @@ module tb_logic;
     code_error = real'(seen * ONE - expected) / real'(cycles);
   endfunction
 
+  function automatic bit bounded(input real value, input real limit);
+    bounded = value <= limit && value >= -limit;
+  endfunction
+
   task automatic test_code(input int n, input real lock_code, input real lead, input real step);
-    real    theta = lead, ideal;
-    int     code = preset_of(n), shift_at = -1, restart = 0, thermometer, expected;
-    int     acquisition = 0, first = 0, steady = 0;
-    longint seen[3] = '{0, 0, 0}, wanted[3] = '{0, 0, 0};
-    real    worst = 0.0;
+    real    theta = lead, middle_error, track_error, worst = 0.0, error[4];
+    int     code = preset_of(n), middle_at = -1, track_at = -1, thermometer, expected, proportional;
+    int     cycles[4] = '{0, 0, 0, 0};
+    longint seen[4] = '{0, 0, 0, 0}, wanted[4] = '{0, 0, 0, 0};
+    int     stretch;
     string  name;
-    logic   gear;
+    logic [1:0] state;
 
     case_rst_n[n] = 1'b0;
     case_bbpd[n] = 1'b0;
@@ -383,60 +498,66 @@ module tb_logic;
     tick();
     tick();
 
-    for (int k = 0; k < 1400; k++) begin
+    for (int k = 0; k < 1600; k++) begin
       if (k == 80) theta += step;
       case_bbpd[n] = theta > 0.0;
       theta += (code - lock_code) * 0.8333 / 2.0;
-      gear = case_gear[n];
+      state = case_state[n];
       tick();
       code = ones({case_dith[n], case_fine[n]});
       theta += (code - lock_code) * 0.8333 / 2.0;
 
       // Expected code for this edge
-      if (!gear) begin
-        thermometer = case_base[n] + (case_bbpd[n] ? -8 : 8);
+      if (state != 2'd2) begin
+        proportional = state == 2'd1 ? 1 : 8;
+        thermometer = case_base[n] + (case_bbpd[n] ? -proportional : proportional);
         thermometer = thermometer < 0 ? 0 : thermometer > 127 ? 127 : thermometer;
         expected = thermometer * ONE + case_integral[n] - case_base[n] * ONE;
       end else
         expected = case_integral[n] + (case_bbpd[n] ? -ONE / 16 : ONE / 16);
 
-      if (gear && shift_at < 0) begin
-        shift_at = k;
-        restart = case_integral[n];
+      if (state == 2'd1 && middle_at < 0) begin
+        middle_at = k;
+        middle_error = real'(case_integral[n]) / ONE - lock_code;
+      end
+      if (state == 2'd2 && track_at < 0) begin
+        track_at = k;
+        track_error = real'(case_integral[n]) / ONE - lock_code;
       end
 
-      if (shift_at < 0) begin
-        seen[0] += code;
-        wanted[0] += expected;
-        acquisition++;
-      end else if (k - shift_at < 256) begin
-        seen[1] += code;
-        wanted[1] += expected;
-        first++;
-      end else if (k - shift_at >= 600 && k - shift_at < 856) begin
-        seen[2] += code;
-        wanted[2] += expected;
-        steady++;
+      // Stretches: acquisition, intermediate, 256 cycles after the shift to tracking, 256 from 600 after it
+      if (middle_at < 0)                                      stretch = 0;
+      else if (track_at < 0)                                  stretch = 1;
+      else if (k - track_at < 256)                            stretch = 2;
+      else if (k - track_at >= 600 && k - track_at < 856)     stretch = 3;
+      else                                                    stretch = -1;
+      if (stretch >= 0) begin
+        seen[stretch] += code;
+        wanted[stretch] += expected;
+        cycles[stretch]++;
       end
-      if (shift_at >= 0 && k - shift_at >= 100 && (theta > worst || -theta > worst))
-        worst = theta > 0.0 ? theta : -theta;
+
+      if (track_at >= 0 && (theta > worst || -theta > worst)) worst = theta > 0.0 ? theta : -theta;
     end
 
+    foreach (error[s]) error[s] = cycles[s] > 0 ? code_error(seen[s], wanted[s], cycles[s]) / ONE : 1.0;
     name = $sformatf("preset %0d, lock code %0.3f, lead %0.0f ps, step %0.0f ps", preset_of(n), lock_code, lead, step);
-    check(acquisition >= 128 && code_error(seen[0], wanted[0], acquisition) <= ONE / 64 &&
-          code_error(seen[0], wanted[0], acquisition) >= -ONE / 64,
-          $sformatf("%s: acquisition code error %0.4f over %0d cycles", name,
-                    code_error(seen[0], wanted[0], acquisition) / ONE, acquisition));
-    check(first == 256 && code_error(seen[1], wanted[1], first) <= ONE / 64 &&
-          code_error(seen[1], wanted[1], first) >= -ONE / 64,
-          $sformatf("%s: code error after the shift %0.4f", name, code_error(seen[1], wanted[1], first) / ONE));
-    check(steady == 256 && code_error(seen[2], wanted[2], steady) <= ONE / 64 &&
-          code_error(seen[2], wanted[2], steady) >= -ONE / 64,
-          $sformatf("%s: code error in tracking %0.4f", name, code_error(seen[2], wanted[2], steady) / ONE));
-    ideal = real'(restart) / ONE - lock_code;
-    check(ideal <= 0.1875 && ideal >= -0.1875,
-          $sformatf("%s: integral handed over %0.4f from the lock code (shift at %0d)", name, ideal, shift_at));
-    check(worst < 10.0, $sformatf("%s: phase within 10 ps from 100 cycles after the shift (%0.2f ps)", name, worst));
+    check(cycles[0] >= 128 && bounded(error[0], 1.0 / 64),
+          $sformatf("%s: acquisition code error %0.4f over %0d cycles", name, error[0], cycles[0]));
+    check(bounded(error[1], 1.0 / 64),
+          $sformatf("%s: intermediate code error %0.4f over %0d cycles", name, error[1], cycles[1]));
+    check(cycles[2] == 256 && bounded(error[2], 1.0 / 64),
+          $sformatf("%s: code error after the shift %0.4f", name, error[2]));
+    check(cycles[3] == 256 && bounded(error[3], 1.0 / 64),
+          $sformatf("%s: code error in tracking %0.4f", name, error[3]));
+    check(bounded(middle_error, 0.1875),
+          $sformatf("%s: integral handed to the intermediate gear %0.4f from the lock code (at %0d)",
+                    name, middle_error, middle_at));
+    check(cycles[1] == 91,
+          $sformatf("%s: intermediate gear for %0d cycles", name, cycles[1]));
+    check(bounded(track_error, 1.0 / 16),
+          $sformatf("%s: integral handed to tracking %0.4f from the lock code (at %0d)", name, track_error, track_at));
+    check(worst < 10.0, $sformatf("%s: phase within 10 ps from the shift to tracking (%0.2f ps)", name, worst));
   endtask
 
   // The presets at the ends of the bank start 21 steps from the lock code,
@@ -465,6 +586,7 @@ module tb_logic;
     test_span(7, 3, 40 * ONE + 123, ONE / 8);
     test_span(9, 5, 100 * ONE + 4000, ONE / 8 + 1);
     test_span(8, 4, 64 * ONE + 99, ONE / 2);
+    test_span_restart();
     test_lock();
     test_loop(4.5, 30.0);
     test_loop(-6.0, -30.0);
