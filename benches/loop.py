@@ -490,7 +490,7 @@ def transistor_run(corner, trim, tuning, offset, cycles=INLOCK_CYCLES, start_err
 # own dither gain, around the same logic. The behavioural detector samples fb at
 # the ref pin, so its balance point is zero skew.
 
-SETTLE_CYCLES = 400
+SETTLE_CYCLES = 800
 SETTLE_LEAD = 30e-12
 STEP_CYCLE = 80
 STEP_SIZE = 20e-12

@@ -154,12 +154,15 @@ test alone at 251 kHz.
        span mean and leaves tracking 0.34 to 0.67 step off, so the phase
        reaches 44 to 138 ps and stays outside 10 ps for 8 to 34 µs.
      - serious
-     - Restart the span after a run of more than 8 equal decisions, require
-       a span of at least 32 cycles, and repeat the window a bounded number of
-       times before a relock.
-     - ``rtl/tb`` closed-loop cases with a step inside the intermediate
-       window. Open until the logic carries the fix (``gear-handover`` in
-       ``signoff/pending``).
+     - A run of more than four equal decisions after the span opens spoils
+       the intermediate window, and the gear runs another. The two decisions
+       right after the shift, which still see acquisition's last code, cannot
+       open the span.
+     - ``rtl/tb`` closed-loop cases with the 20 ps step, which require the
+       phase within 10 ps from the shift to tracking onward, and a cycle-model
+       sweep of 1440 starts at four fine steps (worst 2.16 ps in tracking).
+       A bench case that places the step inside the intermediate window on
+       purpose is still to come (``gear-handover`` in ``signoff/pending``).
    * - G2
      - Lock, the intermediate window and 30 tracking cycles take 286 to 414
        cycles, which no transistor loop within 30 minutes a corner can hold.
@@ -174,7 +177,7 @@ test alone at 251 kHz.
        251 kHz.
      - moderate
      - Widen the agreement to 1/2 step.
-     - Open with G1.
+     - Not done yet (``gear-handover`` in ``signoff/pending``).
    * - G4
      - Pull-in from up to ±5 ns takes up to 8.7 µs in acquisition against the
        4 µs budgeted, leaving 1.1 µs of margin on the 20 µs lock limit at

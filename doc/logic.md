@@ -10,11 +10,17 @@ register block are not written yet, and stand in `signoff/pending`.
 
 | Module | Function |
 |---|---|
-| `pi_filter` | proportional-integral filter on the bang-bang decision, acquisition gear Kp = 8 and Ki = 1/4, tracking gear Kp = 1/16 and Ki = 1/1024 (fine steps), integral clamped to the bank and preset from the block runs |
+| `pi_filter` | proportional-integral filter on the bang-bang decision, acquisition gear Kp = 8 and Ki = 1/4, intermediate gear Kp = 1 and Ki = 1/32, tracking gear Kp = 1/16 and Ki = 1/1024 (fine steps), integral clamped to the bank and preset from the block runs |
 | `sdm` | first-order sigma-delta of the fractional code onto the two dither units |
 | `therm` | 7-bit integer code to the 128-unit thermometer |
-| `lock_detect` | detector balance over 64 reference cycles, which shifts the gear to tracking |
+| `span_mean` | mean effective code over whole limit-cycle periods of a lock window, which the integral restarts from at each shift |
+| `lock_detect` | detector balance over 64-cycle windows; two balanced windows whose means agree end acquisition, and one clean window of the intermediate gear starts tracking |
 | `pecsamp_ctrl_loop` | the closed-loop top of these modules, driven through `d_cosim` in the loop decks |
+
+The intermediate gear was added after the loop runs, because the tracking
+gear holds only 1/16 step of frequency error at the handover (see
+`doc/design_review.rst`, gear shift). Tracking starts 91 or more cycles after
+acquisition ends.
 
 The lock detector of the loop runs on detector balance alone. The plan's
 phase condition (unwrapped phase within ±1 count) needs the phase counter,

@@ -22,7 +22,7 @@ loop must then be run instead.
   the fine step and the dither step, with its sign) and a behavioural
   detector, around the same RTL. It starts in the acquisition gear with a
   30 ps phase error, takes a 20 ps reference phase step at cycle 80, detects
-  lock, shifts to tracking and runs to cycle 400.
+  lock, passes through the intermediate gear to tracking and runs to cycle 800.
 - The in-lock run has every block on transistors and runs ten reference
   cycles. A pre-run of 30 ns, with the logic held at its preset, finds where
   `fb` falls. The main run repeats it and then places the reference so that

@@ -23,7 +23,8 @@ integral alone, as in both older gears.
   A window that is not clean is followed by another one.
 - The two decisions after the shift still see the acquisition gear's last
   code of ±8 steps. `lock_detect` and `span_mean` keep them from opening the
-  span, because a flip there starts the span up to 7 ps away from zero.
+  span, because a flip there can start the span several picoseconds away
+  from zero.
 
 The Kp of one step goes to the thermometer with the acquisition gear's Kp of
 eight. On the dither it would push the sigma-delta's input (the remainder of
@@ -43,16 +44,16 @@ proportional term, and it moves the phase by 1/16 × 0.83 ps a cycle at
 200 kHz a step. The acquisition limit cycle swings the code by ±8 steps, so
 the mean over a span between two flips is off by up to Kp/N of a step, and
 the phase at the shift can be anywhere in that limit cycle (up to about 7 ps).
-An earlier sweep of the cycle model at 200 kHz a step, with tracking started
-straight from the average of the two acquisition windows, handed over up to
-0.144 step and let 56 of 452 starts pass 10 ps after the shift (worst
-12.75 ps).
+An earlier sweep of the cycle model at 200 kHz a step (lock codes 63.5 to
+65.9, leads of −40 to +40 ps), with tracking started straight from the average
+of the two acquisition windows, handed over up to 0.144 step and let 56 of 452
+starts pass 10 ps after the shift (worst 12.75 ps).
 
 With a Kp of one step the limit cycle is eight times smaller, so the span
 mean of one window is good to about 1/N of a step, and the phase at the
-handover is within about one step's move. Ki = 1/32 removes the acquisition
-gear's residual frequency error of up to a third of a step within the first
-few cycles of the window.
+handover is within a couple of steps' move (1.9 ps at worst in the sweep
+below). Ki = 1/32 takes up the residual frequency error from acquisition, up
+to 0.37 step, in about a dozen cycles, well inside the window.
 
 ## Results
 
@@ -69,6 +70,8 @@ error: 0.733 ps at 176 kHz, 0.833 ps at 200 kHz, 0.858 ps at 206 kHz and
 |---|---|---|---|---|---|---|---|---|
 | 176 kHz | none | 180 | 180 | 1.53 ps | 0.023 step | 0.18 step | 8.9 ps | 246 to 566 |
 | 176 kHz | 20 ps | 180 | 180 | 1.52 ps | 0.025 step | 0.14 step | 8.9 ps | 374 to 694 |
+| 200 kHz | none | 180 | 180 | 1.58 ps | 0.027 step | 0.15 step | 10.3 ps | 246 to 566 |
+| 200 kHz | 20 ps | 180 | 180 | 1.67 ps | 0.025 step | 0.14 step | 10.3 ps | 374 to 566 |
 | 206 kHz | none | 180 | 180 | 1.80 ps | 0.025 step | 0.15 step | 10.6 ps | 246 to 566 |
 | 206 kHz | 20 ps | 180 | 180 | 1.80 ps | 0.021 step | 0.20 step | 10.6 ps | 246 to 630 |
 | 251 kHz | none | 180 | 180 | 1.82 ps | 0.031 step | 0.13 step | 12.9 ps | 246 to 502 |
@@ -76,13 +79,15 @@ error: 0.733 ps at 176 kHz, 0.833 ps at 200 kHz, 0.858 ps at 206 kHz and
 
 Every start stays within 10 ps from the shift to tracking on. The larger
 phase inside the intermediate gear is the acquisition limit cycle's, which
-the gear pulls in at one step's move a cycle. In 2 of the 1080 starts the
+the gear pulls in at one step's move a cycle. In 2 of the 1440 starts the
 first intermediate window was not clean and a second one was used.
 
 The tracking gear takes its first decision at cycle 246 after acquisition
 starts at the earliest (2.46 µs), against 155 before. Without the reference
-step, 206 of 540 starts track from cycle 246 and 268 from cycle 310. With
-the step, most (454 of 540) track from cycle 374, because the window that
-holds the step is not used. The 0.91 µs of the intermediate gear replaces the
-1 µs allowed for settling after the gear shift in the relock budget, since
-the phase needs no further settling once tracking starts.
+step, 268 of 720 starts track from cycle 246 and 358 from cycle 310. With
+the step, most (608 of 720) track from cycle 374, because the window that
+holds the step is not used. The latest start tracks from cycle 694.
+
+The 0.91 µs of the intermediate gear takes the place of the 1 µs allowed for
+settling after the gear shift in the relock budget, because the phase needs no
+further settling once tracking starts.

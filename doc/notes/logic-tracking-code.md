@@ -44,3 +44,7 @@ tenths of a step, leads from −40 to +40 ps) handed the integral over within
 100 cycles of tracking (up to 12.4 ps). Most of that is the phase left by the
 acquisition limit cycle at the shift (up to 7.2 ps), which the tracking gear
 removes at about 0.05 ps a cycle.
+
+The intermediate gear described in `logic-gear-shift.md` now stands between
+acquisition and tracking and takes up that phase and frequency residue before
+tracking starts.
