@@ -65,21 +65,30 @@ TRIM_CODES = list(range(0, 64, 3))
 TANK_SWING = 0.55
 
 
-def trim_run(corner, stop=40e-9):
-    alters = []
-    for code in TRIM_CODES:
-        sets = "\n".join(f"alter vtrim{bit} dc={corner.vdd if level else 0}"
-                         for bit, level in enumerate(bits(code, TRIM_BITS)))
-        alters.append(f"""{sets}
-tran 8p {stop * 1e9:.1f}n
-wrdata trim{code}.txt v(d3) v(vreg)""")
+TRIM_FIRST = 100e-9
+TRIM_SEGMENT = 40e-9
+
+
+def trim_run(corner):
+    # one transient, the code stepping upwards as the logic's first pass does,
+    # so the regulator carries the running ring's load into every code
+    starts = [0.0] + [TRIM_FIRST + index * TRIM_SEGMENT for index in range(len(TRIM_CODES) - 1)]
+    stop = starts[-1] + TRIM_SEGMENT
+    lines = []
+    for bit in range(TRIM_BITS):
+        points = [f"0 {corner.vdd * bits(TRIM_CODES[0], TRIM_BITS)[bit]}"]
+        for before, after, start in zip(TRIM_CODES, TRIM_CODES[1:], starts[1:]):
+            old, new = bits(before, TRIM_BITS)[bit], bits(after, TRIM_BITS)[bit]
+            if old != new:
+                points += [f"{start:.4e} {corner.vdd * old}", f"{start + 50e-12:.4e} {corner.vdd * new}"]
+        lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
     deck = f"""pecsamp loop: divider lock against trim at {corner.name}
 {include_lines(corner)}
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {corner.vdd}
 ven en 0 {corner.vdd}
-{dc_lines(bus("trim", TRIM_BITS), bits(0, TRIM_BITS), corner.vdd)}
+{chr(10).join(lines)}
 
 * TANK AT 2.4 GHZ
 * through half the tank's parallel resistance
@@ -98,18 +107,22 @@ xdiv4 vdd 0 d3 ph0 ph1 tspc_div4
 .control
 set num_threads=1
 option method=trap
-{chr(10).join(alters)}
+tran 8p {stop * 1e9:.1f}n 0 8p
+wrdata trim.txt v(d3) v(vreg)
 echo deck done
 .endc
 .end
 """
     _, cpu = spice.run(deck, "trim", corner.work)
+    t, wave = measure.read_wrdata(corner.work / "trim.txt", ["d3", "vreg"])
+    edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "rise")
     table = []
-    for code in TRIM_CODES:
-        t, wave = measure.read_wrdata(corner.work / f"trim{code}.txt", ["d3", "vreg"])
-        edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "rise")
-        late = t >= stop / 2
-        table.append((code, float(np.mean(wave["vreg"][late])), measure.divides_by(edges, F_TARGET / 3, 3e-3, 0.03)))
+    for code, start in zip(TRIM_CODES, starts):
+        end = start + (TRIM_FIRST if start == 0 else TRIM_SEGMENT)
+        judged = edges[(edges > end - TRIM_SEGMENT / 2) & (edges <= end)]
+        late = (t > end - TRIM_SEGMENT / 4) & (t <= end)
+        locked = measure.divides_by(judged, F_TARGET / 3, 3e-3, 0.03, periods=12)
+        table.append((code, float(np.mean(wave["vreg"][late])), locked))
     plateau = measure.longest_run([code for code, _, _ in table], [ok for _, _, ok in table])
     if plateau is None:
         return Trim(None, table, cpu, plateau=None)
@@ -122,6 +135,14 @@ class Trim:
     table: list
     cpu: float
     plateau: tuple | None
+
+    @property
+    def vreg(self):
+        """Ring supply at the chosen code while the ring divides, for the
+        other runs' initial condition: the regulator's 100 pF takes about
+        100 ns to reach it from the operating point of a stopped ring."""
+        codes = [code for code, _, _ in self.table]
+        return float(np.interp(self.code, codes, [vreg for _, vreg, _ in self.table]))
 
 
 # DCO TUNING
@@ -179,15 +200,15 @@ vref ref 0 0
 
 * CODES
 {line_sources(corner, segments)}
-{dc_lines(bus("trim", TRIM_BITS), bits(trim, TRIM_BITS), corner.vdd)}
+{dc_lines(bus("trim", TRIM_BITS), bits(trim.code, TRIM_BITS), corner.vdd)}
 
 * IP, COIL AND LOADS
 {ip_instance()}
 xcoil coilp coiln vdd coil_pi
 cload clk_out 0 150f
 
-* start-up kick
-.ic v(coilp)={corner.vdd + 0.0005} v(coiln)={corner.vdd - 0.0005}
+* start-up kick, ring supply as it runs
+.ic v(coilp)={corner.vdd + 0.0005} v(coiln)={corner.vdd - 0.0005} v(xip.vreg)={trim.vreg:.4f}
 
 .control
 set num_threads=1
@@ -356,7 +377,7 @@ def transistor_deck(corner, trim, band, preset, stop, train_b=None):
     vdd = corner.vdd
     ties = []
     for name, level in (list(zip(bus("band", BAND_BITS), bits(band, BAND_BITS)))
-                        + list(zip(bus("trim", TRIM_BITS), bits(trim, TRIM_BITS))) + [("en", 1)]):
+                        + list(zip(bus("trim", TRIM_BITS), bits(trim.code, TRIM_BITS))) + [("en", 1)]):
         high, low = (name, f"{name}_nc") if level else (f"{name}_nc", name)
         ties.append(f"xtie_{name} 0 0 vddd vddd {high} {low} sky130_fd_sc_hd__conb_1")
     drivers = [f"xdrv_fine{unit} fin{unit} 0 0 vddd vddd fine{unit} sky130_fd_sc_hd__inv_1"
@@ -407,8 +428,8 @@ cload clk_out 0 150f
 * effective code, a probe only
 bcode code 0 v = ({code_terms} + v(dith0) + v(dith1)) / {vdd}
 
-* start-up kick
-.ic v(coilp)={vdd + 0.0005} v(coiln)={vdd - 0.0005}
+* start-up kick, ring supply as it runs
+.ic v(coilp)={vdd + 0.0005} v(coiln)={vdd - 0.0005} v(xip.vreg)={trim.vreg:.4f}
 
 .control
 set num_threads=1
@@ -574,7 +595,7 @@ def main():
     print(f"trim_plateau_low = {trim.plateau[0]}")
     print(f"trim_plateau_high = {trim.plateau[1]}")
 
-    tuning = dco_runs(corner, trim.code)
+    tuning = dco_runs(corner, trim)
     for setting, frequency, amplitude in tuning.table:
         print(f"# band {setting.band} fine {setting.fine} dither {setting.dither}: "
               f"{frequency / 1e9:.5f} GHz, {amplitude:.3f} V peak differential")
@@ -589,7 +610,7 @@ def main():
     print(f"detector_offset_ps = {offset * 1e12:.2f}")
 
     # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
-    inlock = transistor_run(corner, trim.code, tuning, offset)
+    inlock = transistor_run(corner, trim, tuning, offset)
     print("# transistor run, errors against the detector's balance point (ps): "
           + " ".join(f"{error * 1e12:.1f}" for error in inlock.errors))
     print(f"inlock_count_ok = {int(inlock.count_ok)}")

@@ -34,12 +34,14 @@ The script finds its starting point at the corner before the loop runs.
 
 | Run | What it does | Result used |
 |---|---|---|
-| trim | ring, injection buffer, regulator and bias, injected at 2.4 GHz with the tank's swing, every third trim code | the middle of the longest run of codes that divide by exactly three |
+| trim | ring, injection buffer, regulator and bias, injected at 2.4 GHz with the tank's swing, in one transient that steps up every third trim code (100 ns for the first, 40 ns for each after) | the middle of the longest run of codes whose last 12 `d3` periods all lie within 3% of 1.25 ns and average within 0.3% of it, and the ring supply there |
 | tuning | the whole analog top at fixed codes, band 0 and band 31, then fine codes 89 and 41 and the dither units at the chosen band in one transient each | band, fine preset, fine step, dither step, amplitude |
 | detector | the StrongARM with `fb` walking past `ref` by 1 ps a cycle | the skew at which its decision flips |
 
 The trim run stands in for the logic's plateau search, which comes with the
-sequencer.
+sequencer. The tuning and in-lock runs start with the ring supply at the value
+the trim run found, because the regulator's 100 pF takes about 100 ns to
+carry the running ring's load from the operating point of a stopped ring.
 
 ## Figures
 

@@ -46,14 +46,16 @@ fb edge taken before the logic leaves reset.
 | Step | Deck (run) | Behavioural | Transistors (schematic) | Reference cycles | Locked | CPU s | Remark |
 |---|---|---|---|---|---|---|---|
 | 1 | `benches/loop/behavioural.sp` as committed (`step1_asis`) | DCO, dividers, detector | none | 200 | no | 73 | The deck's own settings (preset 64, 200 kHz, 200 cycles). Lock flag at cycle 196, no gear shift before the end |
-| 1a | `behavioural.sp` with the tt settings, as the loop bench's settling run sets them (`step1_tt400`) | DCO, dividers, detector | none | 400 | no | 137 | Lock at 132, shift at 159, then the phase walks to +67 ps by cycle 400 (see the handover note) |
+| 1a | `behavioural.sp` with the tt settings, as the loop bench's settling run sets them (`step1_tt400`) | DCO, dividers, detector | none | 400 | no | 137 | Lock at 132, shift at 159, then the phase walks to +67 ps by cycle 400 (`notes/swap-handover-step.md`) |
+| 1b | as 1a, on the later logic with the two-window check and an intermediate gear (`step1b`) | DCO, dividers, detector | none | 400 | no | 151 | Within ±10 ps from cycle 83 to the end, lock at 132, error within ±2 ps from cycle 291, tracking from 378. Only 22 tracking cycles (worst 1.2 ps) fit before the end, so the rule needs about 410 cycles |
 | 2 | `benches/loop/swap_detector.sp` (`step2`) | DCO, dividers | `bbpd`, ref buffer | 400 | yes | 431 | Balance point 44.3 ps. Start −27 ps, within ±10 ps from cycle 83, lock 196, shift 223, tracking worst 3.5 ps over 177 cycles |
-| 3 | `benches/loop/swap_dividers.sp` (`step3`) | DCO with an 800 MHz output | `tspc_div4`, `tspc_div2`, `bbpd`, a `buf_2` for the ring's restorer | 400 | yes | 899 | Balance point 51.1 ps. Start −38.8 ps, within ±10 ps from cycle 148, lock 196, shift 223, tracking worst 7.9 ps over 176 cycles |
-| 4 | `benches/loop/swap_ring.sp` (`step4`) | tank voltages | `bias`, `ldo` at trim 20, `injbuf`, `div3`, `tspc_div4`, `tspc_div2`, `bbpd` | 45 | | | |
+| 3 | `benches/loop/swap_dividers.sp` (`step3`) | DCO with an 800 MHz output | `tspc_div4`, `tspc_div2`, `bbpd`, ref buffer, a `buf_2` for the ring's restorer | 400 | yes | 899 | Balance point 51.1 ps. Start −38.8 ps, within ±10 ps from cycle 148, lock 196, shift 223, tracking worst 7.9 ps over 176 cycles |
+| 4 | `benches/loop/swap_ring.sp` (`step4`) | tank voltages, through 140 Ω a side | `bias`, `ldo` at trim 20, `injbuf`, `div3`, `tspc_div4`, `tspc_div2`, `bbpd`, ref buffer | 70 | not reached | 830 | Acquisition only, since 70 cycles end at the first lock window. Against step 3's balance point: start −66 ps (`notes/swap-ring-start.md`), in the limit cycle from cycle 9, limit cycle −7 to +12 ps (its own mean is 53.5 ps after the ref pin), the step at cycle 40 back within ±10 ps in four cycles, one fb edge for every ref edge, vreg 1.136 V |
 | 5 | `benches/loop.py`, ten cycles started in lock | none | every analog block | 10 | | | filled from the loop bench |
 
 Steps 1 to 4 ran on the loop logic as first committed, before the two-window
-gear shift. Row 1b repeats step 1 on the logic with that change.
+gear shift. The placement runs of steps 3 and 4 took a further 14 and 75 CPU
+seconds.
 
 ## What each step showed
 
@@ -62,7 +64,9 @@ gear shift. Row 1b repeats step 1 on the logic with that change.
   stands. With the tt settings and 400 cycles the acquisition gear pulls in
   the 30 ps start within eight cycles and the 20 ps step within three, but the
   lock window that set the tracking code held the step, and the tracking gear
-  then drifted off by 0.4 step.
+  then drifted off by 0.4 step. The later logic keeps the phase within ±2 ps
+  from cycle 291, but it shifts to tracking so late that 400 cycles
+  leave 22 tracking cycles, short of the 30 that the rule asks for.
 - Step 2. The transistor detector leaves the loop's dynamics as they were.
   Its balance point of 44.3 ps, against the 47 ps of the loop bench's detector
   run, moved the start error to −27 ps. The tracking limit cycle is 5.2 ps
@@ -71,3 +75,11 @@ gear shift. Row 1b repeats step 1 on the logic with that change.
   51.1 ps. The acquisition limit cycle reaches 13 ps against that point, so the
   error enters ±10 ps for good only at cycle 148. After the shift an 8 ps
   offset decays in about 60 cycles to a limit cycle within ±1 ps.
+- Step 4. The regulator, bias, injection buffer and ring cost 12 CPU seconds a
+  reference cycle against 2.2 for step 3, so the run stops in the acquisition
+  gear. The ring divided by exactly three throughout, and its acquisition limit
+  cycle (19 ps peak to peak, centred on 53.5 ps) and step response match step
+  3's (19.5 ps, centred on 54.1 ps). The ring and its supply therefore move
+  the balance point by less than 1 ps. The start was 36 ps further out than
+  placed because vreg settles from its operating point over the first 100 ns.
+- Step 5 is the loop bench's own run and its row is left for that bench.

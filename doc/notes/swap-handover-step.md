@@ -20,4 +20,7 @@ The fix belongs in the lock detector and the handover. The gear must shift
 only after two balanced windows in a row whose span means agree (within 1/8
 step), and the next gear then starts from their average. The rows of the swap
 table were run on the logic before that change. Row 1b repeats step 1 on the
-later logic, which has the two-window check and an intermediate gear.
+later logic, which has the two-window check and an intermediate gear. Its
+phase stays within ±10 ps from cycle 83 to the end and within ±2 ps from
+cycle 291, but tracking starts only at cycle 378, so a 400-cycle
+settling run leaves 22 tracking cycles where the rule needs 30.
