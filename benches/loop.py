@@ -163,6 +163,7 @@ class Tuning:
     kfine: float
     kdith: float
     amplitude: float
+    build_up: float | None
     table: list
     cpu: float
 
@@ -228,7 +229,8 @@ echo deck done
         inside = edges[(edges >= start) & (edges <= end)]
         late = (t >= start) & (t <= end)
         results.append((measure.frequency(inside), float(np.max(wave["vd"][late]))))
-    return results, cpu
+    build_up = measure.first_reach(t, wave["vd"], 0.9 * results[0][1])
+    return results, cpu, build_up
 
 
 def dco_runs(corner, trim):
@@ -236,8 +238,8 @@ def dco_runs(corner, trim):
 
     # band from the two ends, linear in 1/f^2 since the coarse units are equal
     ends = [Setting(0, 64, 1), Setting(31, 64, 1)]
-    found, cpu = tuning_run(corner, trim, [(0.0, ends[0]), (35e-9, ends[1])],
-                            [(15e-9, 35e-9), (48e-9, 65e-9)], 65e-9, "band_ends")
+    found, cpu, build_up = tuning_run(corner, trim, [(0.0, ends[0]), (35e-9, ends[1])],
+                                      [(15e-9, 35e-9), (48e-9, 65e-9)], 65e-9, "band_ends")
     table += [(setting, f, amplitude) for setting, (f, amplitude) in zip(ends, found)]
     inverse = [1 / f ** 2 for f, _ in found]
     guess = (1 / F_TARGET ** 2 - inverse[0]) / (inverse[1] - inverse[0]) * 31
@@ -250,7 +252,7 @@ def dco_runs(corner, trim):
                     Setting(band, 88, 0), Setting(band, 40, 1)]
         segments = list(zip([0.0, 40e-9, 52e-9, 76e-9, 88e-9], settings))
         windows = [(25e-9, 40e-9), (42e-9, 52e-9), (54e-9, 76e-9), (78e-9, 88e-9), (95e-9, 110e-9)]
-        found, spent = tuning_run(corner, trim, segments, windows, 110e-9, f"band{band}")
+        found, spent, _ = tuning_run(corner, trim, segments, windows, 110e-9, f"band{band}")
         cpu += spent
         table += [(setting, f, amplitude) for setting, (f, amplitude) in zip(settings, found)]
         f_high, f_low = found[0][0], found[4][0]
@@ -268,7 +270,7 @@ def dco_runs(corner, trim):
     preset = int(round(min(FINE_UNITS, max(1, preset))))
     f_preset = f_high + kfine * (preset - 89)
     amplitude = found[0][1]
-    return Tuning(band, preset, f_preset, kfine, kdith, amplitude, table, cpu)
+    return Tuning(band, preset, f_preset, kfine, kdith, amplitude, build_up, table, cpu)
 
 
 # DETECTOR OFFSET
@@ -605,6 +607,9 @@ def main():
     print(f"fine_step_khz = {tuning.kfine / 1e3:.2f}")
     print(f"dither_ratio = {tuning.kdith / tuning.kfine:.3f}")
     print(f"amplitude_v = {tuning.amplitude:.3f}")
+    if tuning.build_up is None:
+        raise SimulationError("the DCO never reached 90% of its amplitude in the tuning run")
+    print(f"startup_ns = {tuning.build_up * 1e9:.2f}")
 
     offset, detector_cpu = detector_run(corner)
     print(f"detector_offset_ps = {offset * 1e12:.2f}")

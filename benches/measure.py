@@ -458,3 +458,21 @@ def correction_gain(errors, codes, before):
     design = np.column_stack([np.ones_like(applied), applied])
     fit, *_ = np.linalg.lstsq(design, slopes, rcond=None)
     return float(fit[1])
+
+
+def first_reach(t, v, level):
+    """First time at which |v| reaches level, interpolated between samples;
+    None when it never does. An oscillator's build-up time is the first time
+    its swing reaches 90% of its settled amplitude."""
+    t, v = _samples(t, v)
+    if not level > 0:
+        raise MeasurementError(f"level must be positive, got {level}")
+    magnitude = np.abs(v)
+    above = np.flatnonzero(magnitude >= level)
+    if above.size == 0:
+        return None
+    index = above[0]
+    if index == 0:
+        return float(t[0])
+    fraction = (level - magnitude[index - 1]) / (magnitude[index] - magnitude[index - 1])
+    return float(t[index - 1] + fraction * (t[index] - t[index - 1]))

@@ -123,10 +123,13 @@ Second review
        acquisition. In 30 tracking cycles the wrong-way drift stays far inside
        the lock window, so the loop run passes.
      - serious
-     - The loop script measures each dither unit's sign and size on
-       transistors and hands them to the settling run, which runs in the
-       tracking gear long enough to show the drift.
-     - ``loop`` bench, its ``dither_ratio`` figure and the goal on it.
+     - The loop script measures the dither units' step with its sign on
+       transistors at every corner and hands it to the settling run, which
+       runs 800 cycles, so at least 30 in the tracking gear.
+     - ``loop`` bench (``dither_ratio`` and ``locked``). Run once outside CI
+       at tt with the tt tuning figures: the settling run with the dither
+       step inverted reached 241 ps of phase error in tracking and was not
+       locked, while the same run with the measured sign held within 0.7 ps.
 
 Review of the gear shift
 ------------------------

@@ -163,3 +163,31 @@ def test_correction_gain_refuses_constant_code_and_bad_input():
         measure.correction_gain([1e-12, 2e-12, 3e-12], [64, 72], 64)
     with pytest.raises(MeasurementError):
         measure.correction_gain([1e-12, np.nan, 3e-12, 1e-12], [64, 72, 56, 72], 64)
+
+
+# BUILD-UP
+
+def test_first_reach_of_a_growing_sine():
+    t = np.sort(np.concatenate((np.linspace(0, 20e-9, 4001), [3.3001e-9, 7.7003e-9])))
+    envelope = 1e-3 * np.exp(t / 2e-9)
+    v = envelope * np.cos(2 * np.pi * 2.4e9 * t)
+    reach = measure.first_reach(t, v, 0.5)
+    grow = 2e-9 * np.log(0.5 / 1e-3)
+    assert grow - 0.01e-9 <= reach <= grow + 1 / (2 * 2.4e9) + 0.01e-9
+    assert measure.first_reach(t, v, 1.0) > reach
+
+
+def test_first_reach_sees_negative_swing_and_never():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.where(t > 0.5e-9, -1.0, 0.0)
+    assert measure.first_reach(t, v, 0.8) == pytest.approx(0.5e-9, abs=0.011e-9)
+    assert measure.first_reach(t, v, 2.0) is None
+
+
+def test_first_reach_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.first_reach([0, 1e-9], [0, 1], 0)
+    with pytest.raises(MeasurementError):
+        measure.first_reach([1e-9, 0], [0, 1], 0.5)
+    with pytest.raises(MeasurementError):
+        measure.first_reach([0, 1e-9], [0, np.nan], 0.5)

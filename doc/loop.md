@@ -51,6 +51,7 @@ carry the running ring's load from the operating point of a stopped ring.
 | `settle_ns` | settling | time from the first active cycle until the phase error stays inside ±10 ps to the end |
 | `step_settle_ns` | settling | time from the 20 ps step until the error is back inside ±10 ps |
 | `inlock_gain_ratio` | in-lock | the fitted change of the phase slope against the code, over its value from the tuning runs; near 1 when the correction has the right sign and size |
+| `amplitude_v`, `startup_ns` | tuning | peak differential tank swing at the preset band, and the time from a 1 mV kick until the swing first reaches 90% of its settled value |
 | `power_mw` | in-lock | supply power of the analog blocks and the coil's centre tap over the ten cycles |
 | `cpu_s` | all | CPU time of the bench's own simulations |
 
