@@ -78,7 +78,8 @@ First review
      - 4 mA of tail current gave about 0.71 V of swing, not 0.8 V.
      - minor
      - 5 mA of tail current, gm of at least 21 mS a device at ss.
-     - ``loop`` bench, which prints the tank amplitude at its preset codes.
+     - ``loop`` bench, which prints the tank amplitude at its preset band and
+       the build-up time from a 1 mV kick.
 
 Second review
 -------------
