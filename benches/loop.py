@@ -108,21 +108,27 @@ xdiv4 vdd 0 d3 ph0 ph1 tspc_div4
 set num_threads=1
 option method=trap
 tran 8p {stop * 1e9:.1f}n 0 8p
-wrdata trim.txt v(d3) v(vreg)
+wrdata trim.txt v(d3) v(xdiv3.n1) v(vreg)
 echo deck done
 .endc
 .end
 """
     _, cpu = spice.run(deck, "trim", corner.work)
-    t, wave = measure.read_wrdata(corner.work / "trim.txt", ["d3", "vreg"])
+    t, wave = measure.read_wrdata(corner.work / "trim.txt", ["d3", "ring", "vreg"])
     edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "rise")
     table = []
     for code, start in zip(TRIM_CODES, starts):
         end = start + (TRIM_FIRST if start == 0 else TRIM_SEGMENT)
+        late = (t > end - TRIM_SEGMENT / 2) & (t <= end)
+        vreg = float(np.mean(wave["vreg"][late]))
+
+        # the ring node itself must run at a third of the input, because the
+        # restorer can drop every other cycle of a ring that runs at 1.6 GHz
+        ring = measure.crossings(t[late], wave["ring"][late], vreg / 2, "rise")
         judged = edges[(edges > end - TRIM_SEGMENT / 2) & (edges <= end)]
-        late = (t > end - TRIM_SEGMENT / 4) & (t <= end)
-        locked = measure.divides_by(judged, F_TARGET / 3, 3e-3, 0.03, periods=12)
-        table.append((code, float(np.mean(wave["vreg"][late])), locked))
+        locked = (measure.divides_by(judged, F_TARGET / 3, 3e-3, 0.03, periods=12)
+                  and measure.divides_by(ring, F_TARGET / 3, 3e-3, 0.03, periods=12))
+        table.append((code, vreg, locked))
     plateau = measure.longest_run([code for code, _, _ in table], [ok for _, _, ok in table])
     if plateau is None:
         return Trim(None, table, cpu, plateau=None)

@@ -34,7 +34,7 @@ The script finds its starting point at the corner before the loop runs.
 
 | Run | What it does | Result used |
 |---|---|---|
-| trim | ring, injection buffer, regulator and bias, injected at 2.4 GHz with the tank's swing, in one transient that steps up every third trim code (100 ns for the first, 40 ns for each after) | the middle of the longest run of codes whose last 12 `d3` periods all lie within 3% of 1.25 ns and average within 0.3% of it, and the ring supply there |
+| trim | ring, injection buffer, regulator and bias, injected at 2.4 GHz with the tank's swing, in one transient that steps up every third trim code (100 ns for the first, 40 ns for each after) | the middle of the longest run of codes whose last 12 periods of `d3` and of the ring node `n1` all lie within 3% of 1.25 ns and average within 0.3% of it, and the ring supply there |
 | tuning | the whole analog top at fixed codes, band 0 and band 31, then fine codes 89 and 41 and the dither units at the chosen band in one transient each | band, fine preset, fine step, dither step, amplitude |
 | detector | the StrongARM with `fb` walking past `ref` by 1 ps a cycle | the skew at which its decision flips |
 
