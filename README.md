@@ -32,12 +32,47 @@ with the reference, and the logic closes the loop on the DCO's fine bank.
 
 ## Results
 
-Every figure below comes from one run of the `loop` bench at the typical
-corner (tt, 1.80 V, 27 °C), `signoff sim signoff/pecsamp.toml loop --corner tt`,
-on the schematic with junction areas and estimated wire loads. The settling run
-uses behavioural blocks and says so.
+Every figure below comes from the `loop` bench on the schematic of every
+block, with junction areas and estimated wire loads, at tt (1.80 V, 27 °C), ss
+(1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, −40 °C, low
+resistors and capacitors). The settling run uses behavioural blocks and says
+so.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Run | From |
+|---|---|---|---|---|---|
+| Lock (`locked`, rows `lock_tt` and `lock`) | 1 | 1 | 1 | both runs below | |
+| Settling to ±10 ps from a 30 ps start | 820 ns | 810 ns | 830 ns | settling run, 800 cycles | behavioural DCO, dividers and detector, RTL |
+| Back inside ±10 ps after the 20 ps step | 20 ns | 10 ns | 30 ns | settling run | behavioural |
+| First tracking cycle | 377 | 377 | 505 | settling run | behavioural |
+| Worst phase error in tracking | 2.45 ps | 0.78 ps | 1.57 ps | settling run | behavioural |
+| `fb` edges a reference edge, `ph0` edges an `fb` edge | 1, 2 | 1, 2 | 1, 2 | in-lock run, 10 cycles | schematic |
+| Correction against the tuning runs' gain (`inlock_gain_ratio`) | 1.01 | 0.98 | 1.02 | in-lock run | schematic |
+| Supply power of the analog blocks (row `power`, tt only) | 14.80 mW | 12.97 mW | 17.42 mW | in-lock run | schematic |
+| Trim code, and the plateau that divides by three | 22 (18 to 27) | 31 (21 to 42) | 13 (12 to 15) | trim block run | schematic |
+| Band and fine preset | 15, 65 | 23, 78 | 5, 66 | tuning block run | schematic |
+| Fine step at the preset band | 196.1 kHz | 195.4 kHz | 198.9 kHz | tuning block run | schematic |
+| Dither step over fine step | 1.12 | 1.05 | 1.08 | tuning block run | schematic |
+| Tank swing, peak differential | 1.14 V | 1.05 V | 1.29 V | tuning block run | schematic |
+| DCO build-up from a 1 mV kick to 90% | 5.6 ns | 7.2 ns | 4.0 ns | tuning block run | schematic |
+| Detector balance point (`fb` after `ref`) | 38.0 ps | 52.5 ps | 28.1 ps | detector block run | schematic |
+| CPU time of the bench | 2868 s | 2587 s | 3214 s | all runs of the bench | |
+| Whole transistor loop of 200 cycles, projected | 245 min | 200 min | 300 min | from the in-lock run's cost | |
+
+The figures come from the CI run of `signoff run signoff/pecsamp.toml` on
+commit "Trim run checks the ring node", made on this machine with the three
+corners in parallel (54 minutes of wall time). The whole loop on transistors
+would take 200 to 300 CPU minutes a corner, measured from the in-lock run's
+cost per reference cycle, against the 30 minutes a corner that the
+specification allows. The bench therefore uses the specification's two-run
+form at every corner: the settling run on behavioural DCO and dividers fitted
+to the corner's own block runs, and ten reference cycles on transistors
+started in lock. `doc/loop.md` describes both, and `doc/loop_swaps.md` records
+how the blocks were brought onto transistors one group at a time.
+
+Random jitter, spurs, the DCO's and divider's own ranges, the regulator's
+supply rejection, the model and the logic's flow are not measured yet. The
+verdict of that run is SIGNOFF OPEN, and `signoff/pending` lists every row,
+cell and fault still open with its reason.
 
 ## Sign-off
 

@@ -10,9 +10,10 @@ enable), the reference reaches the IP through 50 Ω and a `buf_2`, and
 
 ## Two runs
 
-A whole loop of about 200 reference cycles on transistors costs about an hour
-of CPU time at tt (63 CPU seconds a reference cycle, measured on the first
-run), against the 30 minutes a corner that the specification allows. The
+A whole loop of about 200 reference cycles on transistors would cost 200 to
+300 CPU minutes a corner (245 at tt), projected from the in-lock run's cost
+per reference cycle in the CI run, against the 30 minutes a corner that the
+specification allows. The
 bench therefore uses the specification's two-run form, and it stops with an
 error if the measured cost ever falls under 30 minutes, because the whole
 loop must then be run instead.
@@ -57,5 +58,6 @@ carry the running ring's load from the operating point of a stopped ring.
 
 The in-lock run's phase errors are measured against the detector's balance
 point from the detector run, which was 38 ps of `fb` lag at tt. That run drives
-`fb` with smooth 35 ps edges, not the divider's own, so the errors carry a
-static offset of a few ps.
+`fb` with smooth 35 ps edges, not the divider's own, so the errors can carry a
+static offset. In the CI run they stayed between −1 and 22 ps over the ten
+cycles at every corner.
