@@ -15,7 +15,6 @@ from spice import ROOT, SimulationError  # noqa: E402
 
 F_TARGET = 2.4e9
 T_REF = 10e-9
-N_DIV = 24
 BAND_BITS = 5
 FINE_UNITS = 128
 TRIM_BITS = 6
@@ -380,7 +379,7 @@ RESET_RELEASE = 11e-9
 LOOP_VECTORS = ["ref", "refs", "fb", "ph0", "bbpd", "code", "idd"]
 
 
-def transistor_deck(corner, trim, band, preset, stop, train_b=None):
+def transistor_deck(corner, trim, band, stop, train_b=None):
     cells = spice.stdcell_library(["buf_1", "buf_2", "inv_1", "conb_1"], corner.work)
     vdd = corner.vdd
     ties = []
@@ -395,11 +394,9 @@ def transistor_deck(corner, trim, band, preset, stop, train_b=None):
     loads = [f"xload_{name} {name} 0 0 vddd vddd {name}_in sky130_fd_sc_hd__buf_1"
              for name in ("fb", "ph0", "ph1")]
     code_terms = " + ".join(f"v(fine{unit})" for unit in range(FINE_UNITS))
-    train_b_line = "" if train_b is None else (
+    train_b_line = "rrefb refs refa 1m" if train_b is None else (
         f"vrefb refs refa pulse(0 {vdd} {train_b - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} "
         f"{T_REF / 2 - REF_EDGE} {T_REF})")
-    if train_b is None:
-        train_b_line = "rrefb refs refa 1m"
     return f"""pecsamp loop: closed loop on transistors at {corner.name}
 {include_lines(corner, ROOT / "spice/pecsamp_analog.sp", ROOT / "spice/coil_pi.sp", cells)}
 
@@ -463,10 +460,8 @@ class InLock:
 
 
 def transistor_run(corner, trim, tuning, offset, cycles=INLOCK_CYCLES, start_error=IN_LOCK_START):
-    compile_logic(corner, tuning.preset)
-
     # pre-run: where fb falls with the logic held in reset
-    deck = transistor_deck(corner, trim, tuning.band, tuning.preset, WARMUP)
+    deck = transistor_deck(corner, trim, tuning.band, WARMUP)
     _, cpu_pre = spice.run(deck, "prerun", corner.work)
     t, wave = measure.read_wrdata(corner.work / "loop.txt", LOOP_VECTORS)
     (corner.work / "loop.txt").rename(corner.work / "prerun.txt")
@@ -487,7 +482,7 @@ def transistor_run(corner, trim, tuning, offset, cycles=INLOCK_CYCLES, start_err
     first_ref = next_fb - offset - start_error
     train_b = first_ref - driver_delay
     stop = first_ref + (cycles + 0.6) * T_REF
-    deck = transistor_deck(corner, trim, tuning.band, tuning.preset, stop, train_b)
+    deck = transistor_deck(corner, trim, tuning.band, stop, train_b)
     _, cpu = spice.run(deck, "inlock", corner.work)
     t, wave = measure.read_wrdata(corner.work / "loop.txt", LOOP_VECTORS)
 
@@ -547,7 +542,6 @@ def set_parameters(text, values):
 
 
 def settling_run(corner, tuning):
-    compile_logic(corner, tuning.preset)
     source = ROOT / "benches/loop/behavioural.sp"
     text = set_parameters(source.read_text(), {
         "F0": f"{tuning.f_preset:.6e}", "KFINE": f"{tuning.kfine:.6e}", "KDITH": f"{tuning.kdith:.6e}",
@@ -621,6 +615,8 @@ def main():
     print(f"detector_offset_ps = {offset * 1e12:.2f}")
 
     # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
+    # both loop runs read the logic compiled here, with the preset as a parameter
+    compile_logic(corner, tuning.preset)
     inlock = transistor_run(corner, trim, tuning, offset)
     print("# transistor run, errors against the detector's balance point (ps): "
           + " ".join(f"{error * 1e12:.1f}" for error in inlock.errors))

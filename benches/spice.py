@@ -97,13 +97,3 @@ def run(deck_text, name, work):
         raise SimulationError(f"{deck}: the control block did not finish, see {log}")
     return text, cpu
 
-
-def values(text, names):
-    """Read 'name = number' lines that a deck printed, the last of each."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-        if not matches:
-            raise SimulationError(f"the deck printed no value for {name}")
-        found[name] = float(matches[-1])
-    return found

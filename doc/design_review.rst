@@ -140,8 +140,8 @@ plan's two gears were changed: the loop leaves acquisition only after two
 balanced windows whose span means agree, and an intermediate gear (Kp = 1,
 Ki = 1/32) runs for one window before tracking starts from its own span mean.
 An independent review, with no part in the change, worked it through a cycle
-model at fine steps of 176, 200 and 251 kHz. With the change, no start of 452 passed 10 ps in
-tracking (worst 2.3 ps), against 108 starts (worst 16.1 ps) with the agreement
+model at fine steps of 176, 200 and 251 kHz. In that model, with the change, no
+start of 452 passed 10 ps in tracking (worst 2.3 ps), against 108 starts (worst 16.1 ps) with the agreement
 test alone at 251 kHz.
 
 .. list-table::

@@ -40,7 +40,7 @@ so.
 
 | Figure | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|
-| Lock (`locked`, rows `lock_tt` and `lock`) | 1 | 1 | 1 | both runs below | |
+| Lock (`locked`, rows `lock_tt` and `lock`) | 1 | 1 | 1 | settling and in-lock runs | behavioural settling run and schematic in-lock run |
 | Settling to ±10 ps from a 30 ps start | 820 ns | 810 ns | 830 ns | settling run, 800 cycles | behavioural DCO, dividers and detector, RTL |
 | Back inside ±10 ps after the 20 ps step | 20 ns | 10 ns | 30 ns | settling run | behavioural |
 | First tracking cycle | 377 | 377 | 505 | settling run | behavioural |

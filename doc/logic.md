@@ -20,7 +20,7 @@ register block are not written yet, and stand in `signoff/pending`.
 The intermediate gear was added after the loop runs, because the tracking
 gear holds only 1/16 step of frequency error at the handover (see
 `doc/design_review.rst`, gear shift). Tracking starts 91 or more cycles after
-acquisition ends.
+acquisition ends (cycle model of the logic in Icarus).
 
 The lock detector of the loop runs on detector balance alone. The plan's
 phase condition (unwrapped phase within ±1 count) needs the phase counter,

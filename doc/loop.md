@@ -59,5 +59,5 @@ carry the running ring's load from the operating point of a stopped ring.
 The in-lock run's phase errors are measured against the detector's balance
 point from the detector run, which was 38 ps of `fb` lag at tt. That run drives
 `fb` with smooth 35 ps edges, not the divider's own, so the errors can carry a
-static offset. In the CI run they stayed between −1 and 22 ps over the ten
-cycles at every corner.
+static offset. In the CI run (schematic) they stayed between −1 and 22 ps over
+the ten cycles at every corner.

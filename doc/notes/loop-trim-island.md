@@ -2,7 +2,8 @@
 
 At ff the trim run found two plateaus of codes at which `d3` ran at exactly
 800 MHz: codes 12 to 15 and codes 54 to 60, and took the longer, upper one
-(CI run of the loop bench, ff). A run at code 57 with the ring node recorded
+(a whole CI run of the loop bench at ff on the schematic, stopped after its
+trim run). A run at code 57 with the ring node recorded
 showed `xdiv3.n1` at 1600 MHz: the ring was locked at two thirds of the input,
 and the level restorer dropped every other cycle, so `d3` still gave 800 MHz.
 The trim run now also requires the ring node to run at a third of the input.
