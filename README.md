@@ -55,13 +55,13 @@ so.
 | Tank swing, peak differential | 1.14 V | 1.05 V | 1.29 V | tuning block run | schematic |
 | DCO build-up from a 1 mV kick to 90% | 5.6 ns | 7.2 ns | 4.0 ns | tuning block run | schematic |
 | Detector balance point (`fb` after `ref`) | 38.0 ps | 52.5 ps | 28.1 ps | detector block run | schematic |
-| CPU time of the bench | 2868 s | 2587 s | 3214 s | all runs of the bench | |
-| Whole transistor loop of 200 cycles, projected | 245 min | 200 min | 300 min | from the in-lock run's cost | |
+| CPU time of the bench | 2637 s | 2415 s | 2915 s | all runs of the bench | |
+| Whole transistor loop of 200 cycles, projected | 225 min | 197 min | 261 min | from the in-lock run's cost | |
 
 The figures come from the CI run of `signoff run signoff/pecsamp.toml` on
-commit "Trim run checks the ring node", made on this machine with the three
-corners in parallel (54 minutes of wall time). The whole loop on transistors
-would take 200 to 300 CPU minutes a corner, measured from the in-lock run's
+commit "Drop dead code from the loop bench and compile the logic once", made on
+this machine with the three corners in parallel (about 55 minutes of wall
+time). The whole loop on transistors would take 197 to 261 CPU minutes a corner, measured from the in-lock run's
 cost per reference cycle, against the 30 minutes a corner that the
 specification allows. The bench therefore uses the specification's two-run
 form at every corner: the settling run on behavioural DCO and dividers fitted

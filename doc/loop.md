@@ -10,8 +10,8 @@ enable), the reference reaches the IP through 50 Ω and a `buf_2`, and
 
 ## Two runs
 
-A whole loop of about 200 reference cycles on transistors would cost 200 to
-300 CPU minutes a corner (245 at tt), projected from the in-lock run's cost
+A whole loop of about 200 reference cycles on transistors would cost 197 to
+261 CPU minutes a corner (225 at tt), projected from the in-lock run's cost
 per reference cycle in the CI run, against the 30 minutes a corner that the
 specification allows. The
 bench therefore uses the specification's two-run form, and it stops with an

@@ -51,7 +51,7 @@ fb edge taken before the logic leaves reset.
 | 2 | `benches/loop/swap_detector.sp` (`step2`) | DCO, dividers | `bbpd`, ref buffer | 400 | yes | 431 | Balance point 44.3 ps. Start −27 ps, within ±10 ps from cycle 83, lock 196, shift 223, tracking worst 3.5 ps over 177 cycles |
 | 3 | `benches/loop/swap_dividers.sp` (`step3`) | DCO with an 800 MHz output | `tspc_div4`, `tspc_div2`, `bbpd`, ref buffer, a `buf_2` for the ring's restorer | 400 | yes | 899 | Balance point 51.1 ps. Start −38.8 ps, within ±10 ps from cycle 148, lock 196, shift 223, tracking worst 7.9 ps over 176 cycles |
 | 4 | `benches/loop/swap_ring.sp` (`step4`) | tank voltages, through 140 Ω a side | `bias`, `ldo` at trim 20, `injbuf`, `div3`, `tspc_div4`, `tspc_div2`, `bbpd`, ref buffer | 70 | not reached | 830 | Acquisition only, since 70 cycles end at the first lock window. Against step 3's balance point: start −66 ps (`notes/swap-ring-start.md`), in the limit cycle from cycle 9, limit cycle −7 to +12 ps (its own mean is 53.5 ps after the ref pin), the step at cycle 40 back within ±10 ps in four cycles, one fb edge for every ref edge, vreg 1.136 V |
-| 5 | `benches/loop.py`, ten cycles started in lock (CI run, tt) | none | every analog block | 10 | yes, count and correction | about 72 a reference cycle | One `fb` edge a reference edge and two `ph0` edges an `fb` edge, correction 1.01 of the tuning runs' gain, errors from −1 to 16 ps against the detector run's balance point, 14.8 mW |
+| 5 | `benches/loop.py`, ten cycles started in lock (CI run, tt) | none | every analog block | 10 | yes, count and correction | about 67 a reference cycle | One `fb` edge a reference edge and two `ph0` edges an `fb` edge, correction 1.01 of the tuning runs' gain, errors from −1 to 16 ps against the detector run's balance point, 14.8 mW |
 
 Steps 1 to 4 ran on the loop logic as first committed, before the two-window
 gear shift. The placement runs of steps 3 and 4 took a further 14 and 75 CPU
