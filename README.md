@@ -60,7 +60,7 @@ so.
 
 The figures come from the CI run of `signoff run signoff/pecsamp.toml` on
 commit "Drop dead code from the loop bench and compile the logic once", made on
-this machine with the three corners in parallel (about 55 minutes of wall
+this machine with the three corners in parallel (about 50 minutes of wall
 time). The whole loop on transistors would take 197 to 261 CPU minutes a corner, measured from the in-lock run's
 cost per reference cycle, against the 30 minutes a corner that the
 specification allows. The bench therefore uses the specification's two-run
