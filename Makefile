@@ -34,3 +34,4 @@ clean:
 	rm -rf build spec
 
 include rtl/rtl.mk
+-include benches/loop/loop.mk
