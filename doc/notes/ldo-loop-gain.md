@@ -1,5 +1,5 @@
-# Regulator compensation and loop gain
+# Regulator loop gain capped near 3
 
-A 5T amplifier driving the pass gate directly gave two poles below 1 MHz, one at the pass gate and one at the 100 pF output, and the loop had no phase margin. Miller compensation from the gate to vreg would have split them, but it ties the gate to vreg at 1 MHz, so the pass device sees the whole supply ripple on its gate-source voltage.
+The first regulator put a res_high_po resistor across the error amplifier's output to keep the gate pole above the crossover of an output-dominant loop. That capped the amplifier gain near 3, and with a 0.35 um pass device the DC loop gain was 5.4 (tt), 3.5 (ss) and 8.0 (ff). Supply ripple reached 0.87, 1.94 and 0.30 mV on vreg with a clean reference, and the trim law moved by about eight codes between the bench's 2.4 kohm load and the divider.
 
-We keep the gate tracking vdd and make the output pole dominant instead. A res_high_po resistor between the mirror's diode node and the gate caps the amplifier gain near 3, which keeps the gate pole above the crossover of about 10 MHz. No DC current flows in it because both ends sit at the same voltage in balance. The cost is a low DC loop gain (10 to 15), so load regulation is about 220 ohm and the DC line rejection is about 15 dB. The ladder's segment lengths were refitted in simulation with the bench load, so the finite gain is already in the trim law at typical.
+Fix: the gain cap is gone and the gate pole is made dominant by a capacitor to vdd. Most of the output capacitor sits behind a resistor whose zero cancels the output pole, so the loop holds with the divider stopped and running. The pass device is L = 0.5 um and the input pair and load are long. DC loop gain is now above 40 dB at every corner (`benches/ldo.sp`).
