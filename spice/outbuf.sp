@@ -16,8 +16,10 @@ xrv4 vcm2 vcm3 vss sky130_fd_pr__res_high_po w=0.35 l=19.6
 xrv5 vcm3 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.6
 
 * CML STAGE
-xm1 on gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ switches fully at 0.25 V input
-xm2 op gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pair's p-well is isolated and tied to the tail, because its gates ride up to
+* 2.1 V at ff and would overstress the oxide against a substrate at vss.
+xm1 on gp tail tail sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ switches fully at 0.25 V input
+xm2 op gn tail tail sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ 600 uA at 10 uA/um
 xrlp vdd on vss sky130_fd_pr__res_high_po w=1.41 l=5.3            $ 1.5 kOhm, 0.9 V swing
 xrln vdd op vss sky130_fd_pr__res_high_po w=1.41 l=5.3
@@ -53,6 +55,7 @@ cwgp gp vss 1f
 cwgn gn vss 1f
 cwon on vss 2f
 cwop op vss 2f
+cwwell tail vdd 40f                                                $ p-well to deep n-well, 100 um2, a fixed capacitor as in dco_core
 cwsp sp vss 1f
 cwsn sn vss 1f
 cwxp xp vss 2f
