@@ -1,12 +1,17 @@
-.subckt tspc_div2 vdd vss clk fb fbb
+.subckt tspc_div2 vdd vss clk fb fbb rst
 
 * MASTER, transparent while clk is low
+* rst holds master low, which sets slave_x high through xsp1, and pulls state
+* low, so fb is low and the first fb edge after release is a rising one at
+* the first ph0 rise.
 xmp1 master_a fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pull-up, 200 MHz needs no more
 xmp2 master_x clk master_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pull-up
 xmn1 master_x fbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xmp3 master_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pull-up
+xmr1 master_r rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ reset cut, 200 MHz allows a third device in the stack
+xmp3 master_b clk master_r vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pull-up
 xmp4 master master_x master_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pull-up
 xmn2 master master_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xmr2 master rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, nothing fights it
 
 * SLAVE, transparent while clk is high
 xsp1 slave_x master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the stacked nmos
@@ -15,6 +20,7 @@ xsn2 slave_a master vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 xsp2 state slave_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the splitter
 xsn3 state clk slave_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pull-down
 xsn4 slave_b slave_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pull-down
+xsr1 state rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, slave_x high keeps xsp2 off
 
 * PHASE SPLITTER
 * The transmission gate copies state with about the delay of the inverter
@@ -38,5 +44,7 @@ cwstateb state_b vss 0.5f
 cwstated state_d vss 0.5f
 cwmaster master vss 0.3f
 cwslave slave_x vss 0.3f
+cwmasterr master_r vss 0.2f
+cwrst rst vss 1f
 
 .ends tspc_div2

@@ -22,8 +22,8 @@ vprobe4 clk clk_div4 0
 vprobe2 ph0 clk_div2 0
 
 * DIVIDERS
-xdiv4 vdd_div4 0 clk_div4 ph0 ph1 tspc_div4
-xdiv2 vdd_div2 0 clk_div2 fb fbb tspc_div2
+xdiv4 vdd_div4 0 clk_div4 ph0 ph1 0 tspc_div4
+xdiv2 vdd_div2 0 clk_div2 fb fbb 0 tspc_div2
 
 * LOADS
 * Each logic input is a standard-cell input of about 5 fF, and each detector

@@ -16,8 +16,8 @@ xdrvn clk source 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.1
 cwclk clk 0 5f
 
 * DIVIDERS
-xdiv4 vdd_div4 0 clk ph0 ph1 tspc_div4
-xdiv2 vdd_div2 0 ph0 fb fbb tspc_div2
+xdiv4 vdd_div4 0 clk ph0 ph1 0 tspc_div4
+xdiv2 vdd_div2 0 ph0 fb fbb 0 tspc_div2
 
 * LOADS
 * Logic and detector inputs of about 5 fF each, as in tspc_tb.sp.

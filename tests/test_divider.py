@@ -1,0 +1,238 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import divider  # noqa: E402
+import measure  # noqa: E402
+from spice import SimulationError  # noqa: E402
+
+F_IN = 2.4e9
+
+
+def clock(rate, count=20, start=1e-9):
+    return start + np.arange(count) / rate
+
+
+# DIVIDER STATE
+
+def test_state_third_when_ring_and_d3_run_at_a_third():
+    assert divider.ring_state(clock(F_IN / 3), clock(F_IN / 3, start=1.1e-9), F_IN) == "third"
+
+
+def test_state_island_when_ring_runs_at_two_thirds():
+    # the restorer drops every other cycle, so d3 alone looks right
+    ring = clock(2 * F_IN / 3, count=40)
+    assert divider.ring_state(ring, clock(F_IN / 3), F_IN) == "island"
+
+
+def test_state_island_a_little_off_two_thirds():
+    # ff, codes 45 to 63: the ring held at 1.602 to 1.603 GHz
+    assert divider.ring_state(clock(1.603e9, count=40), clock(0.8e9), F_IN) == "island"
+    assert divider.ring_state(clock(1.603e9, count=40), clock(1.6e9, count=40), F_IN) == "island"
+    assert divider.ring_state(clock(1.39e9, count=40), clock(1.39e9, count=40), F_IN) == "none"
+
+
+def test_state_island_with_alternating_intervals():
+    # ff, code 50: two ring periods of 1.114 and 0.886 of 1/1.6 GHz, three input cycles together
+    steps = np.tile([1.114, 0.886], 20) / 1.6e9
+    ring = 1e-9 + np.concatenate([[0.0], np.cumsum(steps)])
+    assert divider.ring_state(ring, clock(0.8e9), F_IN) == "island"
+    assert divider.ring_state(ring * 1.05, clock(0.8e9), F_IN) == "none"
+
+
+def test_state_none_for_other_ratios():
+    assert divider.ring_state(clock(F_IN / 2), clock(F_IN / 2), F_IN) == "none"
+    assert divider.ring_state(clock(F_IN / 6), clock(F_IN / 6), F_IN) == "none"
+    assert divider.ring_state(clock(0.81e9), clock(0.81e9), F_IN) == "none"
+
+
+def test_state_needs_d3_as_well_as_the_ring():
+    # ring and d3 swapped in rate: d3 at two thirds is no divide-by-three
+    assert divider.ring_state(clock(F_IN / 3), clock(2 * F_IN / 3, count=40), F_IN) == "none"
+    assert divider.ring_state(clock(F_IN / 3), clock(F_IN / 6), F_IN) == "none"
+
+
+def test_state_none_for_a_stopped_ring():
+    assert divider.ring_state(np.array([]), np.array([]), F_IN) == "none"
+
+
+def test_state_rejects_garbled_edges_and_input_rate():
+    with pytest.raises(measure.MeasurementError):
+        divider.ring_state(clock(F_IN / 3)[::-1], clock(F_IN / 3), F_IN)
+    with pytest.raises(measure.MeasurementError):
+        divider.ring_state(clock(F_IN / 3), clock(F_IN / 3), 0)
+
+
+# LOCK EDGES
+
+def fake_range(low, high, islands=()):
+    calls = []
+
+    def test(f_in):
+        calls.append(f_in)
+        return low <= f_in <= high or any(a <= f_in <= b for a, b in islands)
+    return test, calls
+
+
+def test_edges_found_on_both_sides_to_the_bisection_step():
+    test, _ = fake_range(2.21e9, 2.61e9)
+    low, low_bad, _ = divider.lock_edge(test, F_IN, -0.05, -0.03, 4)
+    high, high_bad, _ = divider.lock_edge(test, F_IN, 0.05, 0.03, 4)
+    assert low_bad < 2.21e9 <= low < 2.21e9 + 0.03 * F_IN / 16 + 1e6
+    assert high_bad > 2.61e9 >= high > 2.61e9 - 0.03 * 2.6e9 / 16 - 1e6
+
+
+def test_edge_bisects_below_the_first_step_when_it_fails():
+    test, calls = fake_range(2.35e9, 2.45e9)
+    low, bad, tried = divider.lock_edge(test, F_IN, -0.05, -0.03, 4)
+    assert calls[0] == pytest.approx(2.28e9)
+    assert 2.35e9 <= low < 2.35e9 + 0.12e9 / 16 + 1e6
+    assert len(tried) == 5
+
+
+def test_edge_ignores_an_island_beyond_the_first_failure():
+    test, _ = fake_range(2.25e9, 2.55e9, islands=[(1.9e9, 2.1e9)])
+    low, _, _ = divider.lock_edge(test, F_IN, -0.05, -0.03, 4)
+    assert 2.25e9 <= low < 2.26e9
+
+
+def test_edge_reports_a_range_that_never_ends():
+    test, _ = fake_range(0, 1e12)
+    good, bad, tried = divider.lock_edge(test, F_IN, 0.05, 0.03, 4, steps_max=3)
+    assert bad is None and len(tried) == 3 and good > F_IN
+
+
+def test_edge_rejects_mixed_steps():
+    test, _ = fake_range(2.2e9, 2.6e9)
+    with pytest.raises(measure.MeasurementError):
+        divider.lock_edge(test, F_IN, -0.05, 0.03, 4)
+    with pytest.raises(measure.MeasurementError):
+        divider.lock_edge(test, F_IN, 0, 0.03, 4)
+
+
+# PLATEAUS
+
+def test_coarse_plateau_takes_the_longer_run_and_its_middle():
+    rows = [(code, 1.0, "none") for code in range(0, 64, 4)]
+    for index in (2, 3):
+        rows[index] = (rows[index][0], 1.0, "third")
+    for index in (8, 9, 10, 11):
+        rows[index] = (rows[index][0], 1.0, "third")
+    assert divider.coarse_plateau(rows) == (32, 44, 36)
+    flipped = [(code, vreg, "third" if index in (2, 3, 4, 5) else "none")
+               for index, (code, vreg, _) in enumerate(rows)]
+    assert divider.coarse_plateau(flipped) == (8, 20, 12)
+    assert divider.coarse_plateau([(0, 1.0, "none"), (4, 1.0, "island")]) is None
+
+
+# DECKS AND RUNS
+
+def test_trim_sources_step_the_right_bits():
+    lines = divider.trim_sources([5, 6], [0.0, 40e-9], 1.8).splitlines()
+    assert lines[0] == "vtrim0 trim0 0 pwl(0 1.8 4.00000e-08 1.8 4.00500e-08 0.0)"
+    assert lines[1] == "vtrim1 trim1 0 pwl(0 0.0 4.00000e-08 0.0 4.00500e-08 1.8)"
+    assert lines[2] == "vtrim2 trim2 0 pwl(0 1.8)"
+    assert lines[3] == "vtrim3 trim3 0 pwl(0 0.0)"
+
+
+def setup(tmp_path):
+    return divider.Setup("tt", 1.8, 27.0, tmp_path / "header", tmp_path / "cells", tmp_path, False)
+
+
+def write_run(tmp_path, name, log_shifts, vref=0.6):
+    t = np.linspace(0, 10e-9, 101)
+    rows = np.column_stack([t, np.sin(t * 1e9), t, np.cos(t * 1e9), t, np.full_like(t, 1.2),
+                            t, np.full_like(t, vref)])
+    np.savetxt(tmp_path / f"{name}.txt", rows)
+    return "\n".join(f"@m.xdiv3.{device}.msky130_fd_pr__nfet_01v8_lvt[delvto] = {shift}"
+                     for device, shift in zip(divider.RING_DEVICES, log_shifts))
+
+
+def test_read_run_returns_waves_and_threshold_shifts(tmp_path):
+    log = write_run(tmp_path, "run", [-0.01, 0.002, 0.004])
+    t, wave, shifts = divider.read_run(setup(tmp_path), "run", log)
+    assert shifts == (-0.01, 0.002, 0.004)
+    assert wave["vreg"][0] == pytest.approx(1.2) and t.size == 101
+
+
+def test_read_run_fails_without_its_shifts_or_its_file(tmp_path):
+    log = write_run(tmp_path, "run", [0.0, 0.0, 0.0])
+    with pytest.raises(SimulationError):
+        divider.read_run(setup(tmp_path), "run", "\n".join(log.splitlines()[:2]))
+    with pytest.raises(SimulationError):
+        divider.read_run(setup(tmp_path), "run", log + "\n" + log)
+    with pytest.raises(FileNotFoundError):
+        divider.read_run(setup(tmp_path), "missing", log)
+
+
+def test_read_run_fails_when_the_bias_started_in_its_other_state(tmp_path):
+    log = write_run(tmp_path, "run", [0.0, 0.0, 0.0], vref=1.21)
+    with pytest.raises(SimulationError):
+        divider.read_run(setup(tmp_path), "run", log)
+
+
+def test_window_measures_both_clocks_and_the_supply():
+    t = np.arange(0, 40e-9, 10e-12)
+    wave = {"ring": 0.6 + 0.5 * np.sin(2 * np.pi * 0.8e9 * t),
+            "d3": 0.9 + 0.9 * np.sin(2 * np.pi * 0.8e9 * t),
+            "vreg": np.full_like(t, 1.2)}
+    ring, d3, vreg = divider.window(t, wave, 20.1e-9, 40e-9, 1.8)
+    assert vreg == pytest.approx(1.2)
+    assert measure.frequency(ring) == pytest.approx(0.8e9, rel=1e-4)
+    assert len(d3) == 15
+    with pytest.raises(measure.MeasurementError):
+        divider.window(t, wave, 50e-9, 60e-9, 1.8)
+
+
+def test_deck_keeps_its_elements_for_every_run(tmp_path):
+    one = divider.deck(setup(tmp_path), "a", [3], [0.0], 50e-9, 2.3e9)
+    two = divider.deck(setup(tmp_path), "b", [40, 41], [0.0, 20e-9], 80e-9, 2.5e9, temp=125)
+    names = [[line.split()[0] for line in text.splitlines()
+              if line[:1].isalpha() and not line.startswith(("divider", "set", "option", "tran",
+                                                             "wrdata", "print", "echo"))]
+             for text in (one, two)]
+    assert names[0] == names[1]
+    assert "option temp=125" in two and "option temp" not in one
+
+
+# OPERATING POINT
+
+def test_log_with_a_singular_matrix_inside_completed_source_stepping_is_accepted():
+    text = ("Note: Starting source stepping\nWarning: singular matrix:  check node xinj.gp\n"
+            "Note: Source stepping completed\ndeck done\n")
+    assert divider.accepted_log(text)
+
+
+def test_log_with_a_singular_matrix_elsewhere_or_unfinished_is_refused():
+    assert not divider.accepted_log("Warning: singular matrix:  check node x\ndeck done\n")
+    assert not divider.accepted_log("Note: Starting source stepping\nWarning: singular matrix:  check node x\n"
+                                    "Warning: source stepping failed\ndeck done\n")
+    assert not divider.accepted_log("Note: Starting source stepping\nWarning: singular matrix:  check node x\n"
+                                    "Note: Source stepping completed\n")
+    assert not divider.accepted_log("Note: Starting source stepping\nNote: Source stepping completed\n"
+                                    "Error: timestep too small\ndeck done\n")
+
+
+def failing_run(message, log_text):
+    def run(text, name, work):
+        (Path(work) / f"{name}.log").write_text(log_text)
+        raise SimulationError(message)
+    return run
+
+
+def test_run_deck_tells_a_failed_search_from_other_failures(tmp_path, monkeypatch):
+    stepping = "Note: Starting source stepping\nWarning: singular matrix:  check node x\n"
+    monkeypatch.setattr(divider.spice, "run", failing_run("x.sp: Warning: singular matrix",
+                                                          stepping + "Warning: source stepping failed\ndeck done\n"))
+    with pytest.raises(divider.OperatingPointError):
+        divider.run_deck("deck", "x", tmp_path)
+    monkeypatch.setattr(divider.spice, "run", failing_run("x.sp: Error: timestep too small", "deck done\n"))
+    with pytest.raises(SimulationError) as caught:
+        divider.run_deck("deck", "x", tmp_path)
+    assert not isinstance(caught.value, divider.OperatingPointError)
+    monkeypatch.setattr(divider.spice, "run", failing_run("x.sp: Warning: singular matrix",
+                                                          stepping + "Note: Source stepping completed\ndeck done\n"))
+    assert divider.run_deck("deck", "x", tmp_path).endswith("deck done\n")
