@@ -2,26 +2,71 @@
 `timescale 1ns/1ps
 
 module sdm #(
-  parameter int FRAC = 12
+  parameter int FRAC = 12,
+  parameter int N    = 1   // residue cases an outcome
 ) (
-  input  logic          clk,
-  input  logic          load,     // clears the accumulator
-  input  logic [FRAC:0] residue,  // 0 to 2 in fine steps
-  output logic [1:0]    dith      // thermometer, dith[0] fills first
+  input  logic                   clk,
+  input  logic                   load,         // clears the accumulator
+  input  logic                   bbpd,         // selects the outcome at the flops
+  input  logic [N-1:0][FRAC+1:0] first_slow,   // residue case k is first + second, 0 to 2 in fine steps
+  input  logic [N-1:0][FRAC+1:0] second_slow,
+  input  logic [N-1:0]           choice_slow,  // one-hot, for bbpd = 0
+  input  logic [N-1:0][FRAC+1:0] first_fast,
+  input  logic [N-1:0][FRAC+1:0] second_fast,
+  input  logic [N-1:0]           choice_fast,  // for bbpd = 1
+  output logic [1:0]             dith          // thermometer, dith[0] fills first
 );
 
   logic [FRAC-1:0] accumulator;
-  logic [FRAC+1:0] sum;
-  logic [1:0]      units;
 
-  assign sum   = (load ? '0 : {2'b00, accumulator}) + {1'b0, residue};
-  assign units = sum[FRAC+1:FRAC];
+  // BOTH OUTCOMES
+  // The accumulator is added to every case before the choice, because
+  // the choice comes from the filter's compares late in the cycle. Each sum
+  // is below 3 steps, so FRAC + 2 bits hold it exactly. Load takes the first
+  // case alone and acts only at the choice, to keep it out of the adders.
+  for (genvar b = 0; b < 2; b++) begin : outcome
+    logic [N-1:0][FRAC+1:0] sums;
+    logic [FRAC+1:0]        sum, loaded;
+    logic [1:0]             units, lines;
 
-  always_ff @(posedge clk) begin
-    accumulator <= load ? '0 : sum[FRAC-1:0];
-    dith        <= {units == 2'd2, units != 2'd0};
+    for (genvar k = 0; k < N; k++) begin : candidate
+      assign sums[k] = (FRAC + 2)'(accumulator)
+                     + ((b == 1) ? first_fast[k] + second_fast[k] : first_slow[k] + second_slow[k]);
+    end
+
+    assign loaded = (b == 1) ? first_fast[0] + second_fast[0] : first_slow[0] + second_slow[0];
+
+    always_comb begin
+      sum = '0;
+      for (int k = 0; k < N; k++)
+        if ((b == 1) ? choice_fast[k] : choice_slow[k]) sum = sum | sums[k];
+      if (load) sum = loaded;
+    end
+
+    assign units = sum[FRAC+1:FRAC];
+    assign lines = {units == 2'd2, units != 2'd0};
   end
 
-  always @(posedge clk) if (load === 1'b0) assert (units != 2'd3) else $error("sdm input above 2");
+  logic [FRAC-1:0] accumulator_next;
+  logic [1:0]      lines_next;
+
+  pick #(.W(FRAC + 2)) late (
+    .select(bbpd),
+    .low({load ? {FRAC{1'b0}} : outcome[0].sum[FRAC-1:0], outcome[0].lines}),
+    .high({load ? {FRAC{1'b0}} : outcome[1].sum[FRAC-1:0], outcome[1].lines}),
+    .out({accumulator_next, lines_next})
+  );
+
+  always_ff @(posedge clk) begin
+    accumulator <= accumulator_next;
+    dith        <= lines_next;
+  end
+
+  // CHECKS
+  always @(posedge clk) if (load === 1'b0) begin
+    assert (choice_slow != '0 && (choice_slow & (choice_slow - 1'b1)) == '0
+            && choice_fast != '0 && (choice_fast & (choice_fast - 1'b1)) == '0) else $error("sdm choice not one-hot");
+    assert ((bbpd ? outcome[1].units : outcome[0].units) != 2'd3) else $error("sdm input above 2");
+  end
 
 endmodule

@@ -23,28 +23,15 @@ model).
 
 The fix is in `span_mean` and `lock_detect`. `span_mean` keeps the previous
 window's result, hands on the average of the last two, and asserts `agree`
-when they differ by 1/8 step or less. The gear shifts only after two balanced
-windows in a row whose means agree. A window that holds a phase step therefore
-disagrees with both of its neighbours and is never used. This costs one
-window (0.64 µs) of relock time, and two after a step.
+when they are close. The gear shifts only after two balanced windows in a row
+whose means agree. A window that holds a phase step therefore disagrees with
+both of its neighbours and is never used. This costs one window (0.64 µs) of
+relock time, and two after a step.
 
-Results from the cycle model in `tb_logic.sv` (0.833 ps a cycle per step,
-half-cycle latency, presets 64 and 65, 8 lock codes, leads from −30 to +30 ps,
-with and without a 20 ps step at cycle 80):
-
-| Figure | Before | After |
-|---|---|---|
-| integral handed over, worst distance from the lock code | 0.36 step | under 3/16 step |
-| phase from 100 cycles after the shift, worst | 39 ps | under 10 ps |
-| DCO code against integral + proportional term, 256-cycle mean | within 1/256 | within 1/256 |
-
-A wider sweep of the same cycle model (452 starts, lock codes 64.0 to 65.9 in
-tenths of a step, leads from −40 to +40 ps) handed the integral over within
-0.144 step of the lock code. In 5 starts the phase still passed 10 ps after
-100 cycles of tracking (up to 12.4 ps). Most of that is the phase left by the
-acquisition limit cycle at the shift (up to 7.2 ps), which the tracking gear
-removes at about 0.05 ps a cycle.
-
-The intermediate gear described in `logic-gear-shift.md` now stands between
-acquisition and tracking and takes up that phase and frequency residue before
-tracking starts.
+The agreement was first 1/8 step. That still left starts whose phase passed
+10 ps in tracking, mostly from the phase left by the acquisition limit cycle
+at the shift, which the tracking gear removes at about 0.05 ps a cycle. The
+intermediate gear in `logic-gear-shift.md` now takes up that phase and
+frequency residue before tracking starts, and the agreement is 1/2 step. The
+cases with a step at cycle 80 in `make logic-test` and the sweep of `make
+logic-gear-sweep` cover it.
