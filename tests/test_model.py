@@ -1,0 +1,348 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+T = model.T_REF
+
+
+# PARAMETER FILE
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    model.write_parameters(path, {"dco_fine_step_hz": 200.1e3, "bbpd_offset_ps": -36.5})
+    assert model.read_parameters(path) == {"dco_fine_step_hz": 200.1e3, "bbpd_offset_ps": -36.5}
+
+
+def test_parameters_skip_comments(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("# fit\n\nldo_tau_ns 35\n")
+    assert model.read_parameters(path) == {"ldo_tau_ns": 35.0}
+
+
+@pytest.mark.parametrize("text", ["ldo_tau_ns\n", "ldo_tau_ns 3 5\n", "ldo_tau_ns fast\n", "# only\n"])
+def test_parameters_garbled(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        model.read_parameters(path)
+
+
+def test_parameters_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.read_parameters(tmp_path / "none.txt")
+
+
+def test_window_edges_not_swapped():
+    """The lowest DCO rate that locks comes from the upper vreg edge."""
+    window = model.Window(1.0, 1.2, 180e-6, False)
+    divider = model.DividerFit([0.8, 1.0, 1.1, 1.2], [0.0, 500e6, 600e6, 700e6], window,
+                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0)
+    dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.414e9}, 200e3, 230e3, 0.1, 760e-9,
+                       15, 64, 1.1, 5e-9, 0.0)
+    detector = model.DetectorFit(36e-12, 0.0, 1e-12, 450e-12, 0.0)
+    corner = type("Corner", (), {"vdd": 1.8})()
+    values = model.model_parameters(corner, dco, divider, detector)
+    # speed 1 + (1/6 per 100 mV) around 1.1 V, so the edges sit at 5/6 and 7/6
+    assert values["div_window_low_hz"] == pytest.approx(2.4e9 / (7 / 6), rel=1e-9)
+    assert values["div_window_high_hz"] == pytest.approx(2.4e9 / (5 / 6), rel=1e-9)
+    assert values["div_free_rate_hz"] == pytest.approx(600e6)
+    assert values["ldo_vreg_code_10"] == pytest.approx(1.0)
+    assert values["bbpd_offset_ps"] == pytest.approx(36.0)
+    assert values["dco_rail_tau_ns"] == pytest.approx(760.0)
+
+
+# BLOCK FITS
+
+def test_read_wave_drops_a_repeated_time(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0 1.0\n 1e-9 2.0\n 1e-9 2.0000001\n 2e-9 3.0\n")
+    t, wave = model.read_wave(path, ["v"])
+    assert t.tolist() == [0.0, 1e-9, 2e-9]
+    assert wave["v"].tolist() == [1.0, 2.0, 3.0]
+
+
+def test_read_wave_still_refuses_time_going_back(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0 1.0\n 2e-9 2.0\n 1e-9 3.0\n")
+    with pytest.raises(MeasurementError):
+        model.read_wave(path, ["v"])
+
+
+def test_read_wave_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.read_wave(tmp_path / "none.txt", ["v"])
+
+
+def test_ring_speed_known_line():
+    rate, slope = model.ring_speed([1.0, 1.2, 1.4], [500e6, 700e6, 900e6], 1.2)
+    assert rate == pytest.approx(700e6)
+    assert slope == pytest.approx(1e9 / 700e6)
+
+
+def test_ring_speed_needs_two_running():
+    with pytest.raises(MeasurementError):
+        model.ring_speed([1.0, 1.2], [0.0, 700e6], 1.2)
+
+
+def test_locked_spans_sees_a_slip():
+    period = 1 / 800e6
+    edges = list(np.arange(40) * period)
+    # a whole input cycle lost after edge 40, then locked again
+    edges += list(edges[-1] + period * 4 / 3 + np.arange(40) * period)
+    spans = model.locked_spans(np.array(edges), 800e6)
+    assert len(spans) == 2
+    assert spans[0][1] < edges[40] <= spans[1][0]
+
+
+def test_plateau_from_ramp_finds_the_locked_span():
+    step = 20 * PS
+    t = np.arange(0, 400 * NS, step)
+    vreg = 1.0 + (t / (400 * NS)) * 0.4
+    locked = (vreg > 1.1) & (vreg < 1.3)
+    # d3 divides 2.4 GHz by three inside, and runs 20% slow outside
+    rate = np.where(locked, 800e6, 640e6)
+    phase = np.cumsum(rate) * step
+    d3 = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+    window = model.plateau_from_ramp(t, vreg, d3, d3 * vreg / 1.8, -np.full_like(t, 1e-4), 1.8, 20 * NS)
+    assert window.low == pytest.approx(1.1, abs=0.01)
+    assert window.high == pytest.approx(1.3, abs=0.01)
+    assert window.ring_current == pytest.approx(1e-4)
+    assert not window.truncated
+
+
+def test_time_constant_known_exponential():
+    t = np.linspace(0, 1000 * NS, 20001)
+    v = np.where(t < 50 * NS, 1.0, 1.05 - 0.05 * np.exp(-(t - 50 * NS) / (40 * NS)))
+    assert model.time_constant(t, v, 50 * NS) == pytest.approx(40 * NS, rel=0.01, abs=0)
+
+
+def test_time_constant_needs_a_step():
+    t = np.linspace(0, 100 * NS, 101)
+    with pytest.raises(MeasurementError):
+        model.time_constant(t, np.ones_like(t), 50 * NS)
+
+
+def test_following_delay():
+    causes = np.arange(10) * 1.25 * NS
+    effects = causes[::2] + 90 * PS
+    assert model.following_delay(causes, effects, 0.6 * NS) == pytest.approx(90 * PS, rel=1e-6, abs=0)
+
+
+def test_parse_echo():
+    text = "vreg_code 1 0.91\nnoise\nvreg_code 0 0.9\n"
+    assert model.parse_echo(text, "vreg_code", 2) == [0.9, 0.91]
+    with pytest.raises(MeasurementError):
+        model.parse_echo(text, "vreg_code", 3)
+    with pytest.raises(MeasurementError):
+        model.parse_echo(text + "vreg_code 1 0.92\n", "vreg_code", 2)
+
+
+def test_band_law_knot_needs_both_neighbours():
+    bands = {13: 2.37e9, 14: 2.386e9, 15: 2.4e9, 16: 2.414e9}
+    dco = model.DcoFit(2.2e9, 2.65e9, 15, bands, 200e3, 230e3, 1.0, 0.0, 14, 70, 1.1, 5e-9, 0.0)
+    assert dco.knot == 14
+    dco.chosen = 13
+    assert dco.knot == 15
+
+
+def test_rail_response_known_split():
+    # a 64-unit step of 12.8 MHz, a tenth at once, the rest with 760 ns
+    fast, tau = model.rail_response(2.39e9, 2.4028e9, 2.39e9 + 1.28e6, 5e12, 5e12 + 0.9 * 12.8e6 / 760e-9, 64)
+    assert fast == pytest.approx(0.1)
+    assert tau == pytest.approx(760e-9, rel=1e-6, abs=0)
+
+
+def test_rail_response_whole_step_at_once():
+    assert model.rail_response(2.39e9, 2.4028e9, 2.4027e9, 0.0, 0.0, 64) == (1.0, 0.0)
+
+
+def test_rail_response_fast_rest_counts_as_at_once():
+    assert model.rail_response(2.39e9, 2.4028e9, 2.40107e9, 0.0, 0.1 * 12.8e6 / 1e-9, 64) == (1.0, 0.0)
+
+
+def test_rail_response_wrong_sign():
+    with pytest.raises(MeasurementError):
+        model.rail_response(2.4028e9, 2.39e9, 2.39e9, 0.0, 0.0, 64)
+
+
+def test_band_choice():
+    assert model.band_near(2.2e9, 2.43e9, 2.65e9) == 14
+    with pytest.raises(MeasurementError):
+        model.band_near(2.2e9, 2.1e9, 2.65e9)
+    bands = {14: 2.384e9, 15: 2.398e9, 16: 2.412e9}
+    assert model.choose_band(bands, 200e3, 2.398e9) == (15, 74)
+    assert model.choose_band({14: 2.372e9, 15: 2.386e9, 16: 2.401e9}, 200e3, 2.386e9)[0] == 16
+    assert model.choose_band({17: 2.399e9, 18: 2.413e9, 19: 2.427e9}, 200e3, 2.413e9)[0] == 17
+    with pytest.raises(MeasurementError):
+        model.choose_band({14: 2.28e9, 15: 2.30e9, 16: 2.32e9}, 200e3, 2.30e9)
+
+
+def test_flip_points_hysteresis_sign():
+    skews = np.array([0, 1, 2, 3, 3, 2, 1, 0]) * PS
+    # flips at 1.5 ps walking up after ones, at 0.5 ps walking down after zeros
+    decisions = np.array([1, 1, 0, 0, 0, 0, 0, 1])
+    after_one, after_zero = model.flip_points(skews, decisions, 4)
+    assert after_one == pytest.approx(1.5 * PS, abs=0)
+    assert after_zero == pytest.approx(0.5 * PS, abs=0)
+
+
+def test_flip_points_wrong_length():
+    with pytest.raises(MeasurementError):
+        model.flip_points(np.zeros(7), np.zeros(7), 4)
+
+
+# MODEL LOG
+
+def write_log(path, ref, fb, cycles, extra=""):
+    lines = [f"r {edge / NS:.6f}" for edge in ref] + [f"f {edge / NS:.6f}" for edge in fb]
+    lines += [f"c {row[0] / NS:.6f} " + " ".join(str(int(value)) for value in row[1:]) for row in cycles]
+    path.write_text("\n".join(lines) + "\n" + extra)
+
+
+def test_log_and_detector_error_sign(tmp_path):
+    ref = 1 * NS + np.arange(20) * T
+    fb = ref + 40 * PS
+    cycles = [[edge + T / 2, 0, 0, 0, 64, 1, 0] for edge in ref]
+    write_log(tmp_path / "log.txt", ref, fb, cycles, "s 150.0 0 0.01 0.5\n")
+    log = model.read_log(tmp_path / "log.txt")
+    assert len(log.steps) == 1
+    assert log.steps[0][0] / NS == pytest.approx(150.0)
+    assert log.steps[0][1:] == (0, 0.01)
+    times, errors, missed = model.detector_errors(log, 36 * PS)
+    assert np.allclose(errors / PS, 4.0)
+    assert missed.size == 0
+
+
+@pytest.mark.parametrize("line", ["c 1.0 0 0 0 64 1\n", "q 1.0\n", "r one\n"])
+def test_log_garbled(tmp_path, line):
+    ref = 1 * NS + np.arange(5) * T
+    write_log(tmp_path / "log.txt", ref, ref, [[ref[0], 0, 0, 0, 64, 1, 0]], line)
+    with pytest.raises(MeasurementError):
+        model.read_log(tmp_path / "log.txt")
+
+
+def test_log_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.read_log(tmp_path / "none.txt")
+
+
+def test_peak_to_peak_known_cycle():
+    times = np.arange(400) * T
+    errors = 0.5 * PS * np.sin(2 * np.pi * np.arange(400) / 7) + np.where(times < 100 * T, 30 * PS, 0)
+    assert model.peak_to_peak(times, errors, 100 * T) == pytest.approx(1.0 * PS, rel=0.03, abs=0)
+
+
+def test_peak_to_peak_empty_and_bad():
+    with pytest.raises(MeasurementError):
+        model.peak_to_peak([0.0, T], [0.0, 1.0], 5 * T)
+    with pytest.raises(MeasurementError):
+        model.peak_to_peak([0.0, T, 2 * T], [0.0, np.nan, 1.0], 0.0)
+
+
+# JITTER TRANSFER
+
+def modulated(frequency, amplitude, gain, lag, cycles=2000, offset=0.0):
+    index = np.arange(cycles)
+    nominal = 1 * NS + index * T
+    ref = nominal + amplitude * np.sin(2 * np.pi * frequency * nominal)
+    fb = nominal * (1 + offset) + 30 * PS + gain * amplitude * np.sin(2 * np.pi * frequency * nominal - lag)
+    return ref, fb
+
+
+def test_transfer_known_gain_and_lag():
+    ref, fb = modulated(1e6, 1 * PS, 0.5, math.radians(30))
+    gain = model.transfer(ref, fb, 1e6, ref[0], 15)
+    assert abs(gain) == pytest.approx(0.5, rel=0.01)
+    assert math.degrees(np.angle(gain)) == pytest.approx(-30, abs=0.5)
+
+
+def test_transfer_unity_despite_frequency_offset():
+    ref, fb = modulated(2e6, 1 * PS, 1.0, 0.0, offset=1e-6)
+    assert abs(model.transfer(ref, fb, 2e6, ref[0], 30)) == pytest.approx(1.0, rel=0.01)
+
+
+def test_transfer_missing_fb():
+    ref, fb = modulated(1e6, 1 * PS, 0.5, 0.0)
+    with pytest.raises(MeasurementError):
+        model.transfer(ref, np.delete(fb, 100), 1e6, ref[0], 15)
+
+
+def test_corner_frequency_first_order():
+    frequencies = np.array([0.25, 0.5, 1, 1.5, 2, 3, 4]) * 1e6
+    gains = 1 / np.sqrt(1 + (frequencies / 1.2e6) ** 2)
+    assert model.corner_frequency(frequencies, gains) == pytest.approx(1.2e6, rel=0.05)
+
+
+def test_corner_frequency_never_below():
+    assert model.corner_frequency([1e6, 2e6], [1.0, 0.9]) is None
+
+
+def test_corner_frequency_bad_input():
+    with pytest.raises(MeasurementError):
+        model.corner_frequency([2e6, 1e6], [1.0, 0.5])
+    with pytest.raises(MeasurementError):
+        model.corner_frequency([1e6, 2e6], [0.5, 0.4])
+    with pytest.raises(MeasurementError):
+        model.corner_frequency([1e6], [1.0])
+
+
+# RELOCK
+
+def test_settle_after_known_relock():
+    times = np.arange(300) * T
+    errors = np.where(times < 120 * T, 200 * PS, 2 * PS)
+    assert model.settle_after(times, errors, 50 * T, 300 * T) == pytest.approx(70 * T, abs=0)
+
+
+def test_settle_after_stopped_fb():
+    times = np.arange(100) * T
+    assert model.settle_after(times, np.zeros(100), 50 * T, 300 * T) is None
+
+
+def test_stage_times_detect_then_band():
+    cycles = np.array([[k * T, 0, 0, 0, 64, 1, 9 if k < 10 or k >= 30 else 5] for k in range(40)], dtype=float)
+    stages = model.stage_times(cycles, 0.0, 40 * T)
+    assert stages["detect"] == pytest.approx(10 * T, abs=0)
+    assert stages["band"] == pytest.approx(20 * T, abs=0)
+    assert stages["track"] == pytest.approx(10 * T, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_relock_either_order(order):
+    found = [model.Relock(0, 0.01, 0.0, 12e-6, {}), model.Relock(1, -0.01, 0.0, 15e-6, {})][::order]
+    assert model.worst(found).time == 15e-6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_relock_never_settled(order):
+    found = [model.Relock(0, 0.01, 0.0, 12e-6, {}), model.Relock(1, -0.01, 0.0, None, {})][::order]
+    assert model.worst(found).time is None
+
+
+def test_worst_relock_empty():
+    with pytest.raises(MeasurementError):
+        model.worst([])
+
+
+# NETLIST HELPERS
+
+def test_instance_ties_reset_and_refuses_unknown_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tspc_div4 vdd vss clk ph0\n+ ph1 rst\n.ends\n")
+    line = model.instance(netlist, "xdiv4", "tspc_div4",
+                          {"vdd": "vdd", "vss": "0", "clk": "d3", "ph0": "ph0", "ph1": "ph1"})
+    assert line == "xdiv4 vdd 0 d3 ph0 ph1 0 tspc_div4"
+    with pytest.raises(model.SimulationError):
+        model.instance(netlist, "xdiv4", "tspc_div4", {"vdd": "vdd"})
+    with pytest.raises(model.SimulationError):
+        model.instance(netlist, "xdiv4", "tspc_div4", {"vdd": "vdd", "vss": "0", "clk": "d3", "ph0": "a",
+                                                       "ph1": "b", "reset_n": "c"})
