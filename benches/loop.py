@@ -1,8 +1,11 @@
+import argparse
+import dataclasses
 import math
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,15 +18,20 @@ from spice import ROOT, SimulationError  # noqa: E402
 
 F_TARGET = 2.4e9
 T_REF = 10e-9
+REF_EDGE = 50e-12
 BAND_BITS = 5
 FINE_UNITS = 128
 TRIM_BITS = 6
 LOCK_BAND = 10e-12
 FULL_LOOP_CYCLES = 200
-INLOCK_CYCLES = 10
 MAX_LOOP_MINUTES = 30
-WARMUP = 30e-9
-IN_LOCK_START = 15e-12
+WORKERS = 2
+ACQUISITION_KP = 8
+
+# XSPICE drops trtol to 1 when a deck holds A devices, which costs about a
+# third more steps for no gain at our maximum step. Every loop deck sets it
+# back to the default of the block runs.
+XSPICE_TRTOL = "set xtrtol=7"
 
 
 def bus(name, count):
@@ -44,28 +52,86 @@ def include_lines(corner, *extra):
     return "\n".join(lines)
 
 
-def ip_instance(name="xip"):
-    ports = (["vdd", "0", "en", "ref", "coilp", "coiln", "clk_out"] + bus("band", BAND_BITS)
-             + bus("fine", FINE_UNITS) + ["dith0", "dith1"] + bus("trim", TRIM_BITS)
-             + ["bbpd_out", "ph0", "ph1", "fb"])
-    return f"{name} {ports[0]}\n{wrap(ports[1:])}\n+ pecsamp_analog"
+def subckt_ports(path, name):
+    """Port list of a subcircuit, read from its file so that a port added by
+    the block's designer shows up here as a clear error, not a wrong net."""
+    text = Path(path).read_text()
+    found = re.search(rf"^\.subckt\s+{name}\b(.*?)^(?!\+)", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if found is None:
+        raise SimulationError(f"{path} has no subcircuit {name}")
+    words = found.group(1).replace("\n+", " ").split()
+    return [word for word in words if "=" not in word]
+
+
+def ip_instance(nets=None, name="xip"):
+    """Instance of pecsamp_analog with its ports taken from the file. nets
+    maps a port to the bench's net where the name differs."""
+    nets = {"vss": "0", "div_reset": "0", **(nets or {})}
+    ports = subckt_ports(ROOT / "spice/pecsamp_analog.sp", "pecsamp_analog")
+    unknown = [port for port in ports if port not in nets and port not in KNOWN_IP_PORTS]
+    if unknown:
+        raise SimulationError(f"pecsamp_analog has ports the loop bench does not know: {unknown}")
+    connected = [nets.get(port, port) for port in ports]
+    return f"{name} {connected[0]}\n{wrap(connected[1:])}\n+ pecsamp_analog"
+
+
+KNOWN_IP_PORTS = set(["vdd", "vss", "en", "ref", "coilp", "coiln", "clk_out", "bbpd_out", "ph0", "ph1", "fb",
+                      "dith0", "dith1", "div_reset"]
+                     + bus("band", BAND_BITS) + bus("fine", FINE_UNITS) + bus("trim", TRIM_BITS))
 
 
 def dc_lines(names, levels, vdd, prefix="v"):
     return "\n".join(f"{prefix}{name} {name} 0 {vdd if level else 0}" for name, level in zip(names, levels))
 
 
+STDCELLS = ["buf_1", "buf_2", "inv_1", "conb_1"]
+
+
+def stdcells(corner):
+    """The kit cells of every deck, copied once into the run folder before any
+    two runs go side by side, so that no run reads the file while another
+    writes it."""
+    path = corner.work / "stdcells.spice"
+    if not path.is_file():
+        spice.stdcell_library(STDCELLS, corner.work)
+    return path
+
+
+def side_by_side(*jobs):
+    """Run independent block runs in their own ngspice processes, at most
+    WORKERS at once, and return their results in order."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
 # TRIM
 # The ring is injected at 2.4 GHz with the tank's swing and the trim is set to
 # the middle of the codes at which it divides by exactly three, the plateau
-# that the logic's trim search will find once the sequencer exists.
+# that the logic's trim search finds. Every third code is enough for a
+# starting point, and the divider bench steps one code at a time.
 
 TRIM_CODES = list(range(0, 64, 3))
 TANK_SWING = 0.55
+TRIM_FIRST = 60e-9
+TRIM_SEGMENT = 30e-9
+TRIM_JUDGED = 15e-9
 
 
-TRIM_FIRST = 100e-9
-TRIM_SEGMENT = 40e-9
+@dataclass
+class Trim:
+    code: int | None
+    table: list
+    cpu: float
+    plateau: tuple | None
+
+    @property
+    def vreg(self):
+        """Ring supply at the chosen code while the ring divides, for the
+        other runs' initial condition: the regulator's 100 pF takes about
+        100 ns to reach it from the operating point of a stopped ring."""
+        codes = [code for code, _, _ in self.table]
+        return float(np.interp(self.code, codes, [vreg for _, vreg, _ in self.table]))
 
 
 def trim_run(corner):
@@ -81,6 +147,7 @@ def trim_run(corner):
             if old != new:
                 points += [f"{start:.4e} {corner.vdd * old}", f"{start + 50e-12:.4e} {corner.vdd * new}"]
         lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
+    div4 = divider_instance("xdiv4", "tspc_div4", {"clk": "d3", "ph0": "ph0", "ph1": "ph1"})
     deck = f"""pecsamp loop: divider lock against trim at {corner.name}
 {include_lines(corner)}
 
@@ -101,11 +168,12 @@ xbias vdd 0 en vbn vref bias
 xldo vdd 0 en vbn vref {" ".join(bus("trim", TRIM_BITS))} vreg ldo
 xinj vreg 0 tp tn inj injbuf
 xdiv3 vreg vdd 0 inj d3 div3
-xdiv4 vdd 0 d3 ph0 ph1 tspc_div4
+{div4}
 
 .control
 set num_threads=1
 option method=trap
+save d3 xdiv3.n1 vreg
 tran 8p {stop * 1e9:.1f}n 0 8p
 wrdata trim.txt v(d3) v(xdiv3.n1) v(vreg)
 echo deck done
@@ -118,15 +186,15 @@ echo deck done
     table = []
     for code, start in zip(TRIM_CODES, starts):
         end = start + (TRIM_FIRST if start == 0 else TRIM_SEGMENT)
-        late = (t > end - TRIM_SEGMENT / 2) & (t <= end)
+        late = (t > end - TRIM_JUDGED) & (t <= end)
         vreg = float(np.mean(wave["vreg"][late]))
 
         # the ring node itself must run at a third of the input, because the
         # restorer can drop every other cycle of a ring that runs at 1.6 GHz
         ring = measure.crossings(t[late], wave["ring"][late], vreg / 2, "rise")
-        judged = edges[(edges > end - TRIM_SEGMENT / 2) & (edges <= end)]
-        locked = (measure.divides_by(judged, F_TARGET / 3, 3e-3, 0.03, periods=12)
-                  and measure.divides_by(ring, F_TARGET / 3, 3e-3, 0.03, periods=12))
+        judged = edges[(edges > end - TRIM_JUDGED) & (edges <= end)]
+        locked = (measure.divides_by(judged, F_TARGET / 3, 3e-3, 0.03, periods=10)
+                  and measure.divides_by(ring, F_TARGET / 3, 3e-3, 0.03, periods=10))
         table.append((code, vreg, locked))
     plateau = measure.longest_run([code for code, _, _ in table], [ok for _, _, ok in table])
     if plateau is None:
@@ -134,20 +202,14 @@ echo deck done
     return Trim((plateau[0] + plateau[1]) // 2, table, cpu, plateau=plateau)
 
 
-@dataclass
-class Trim:
-    code: int | None
-    table: list
-    cpu: float
-    plateau: tuple | None
-
-    @property
-    def vreg(self):
-        """Ring supply at the chosen code while the ring divides, for the
-        other runs' initial condition: the regulator's 100 pF takes about
-        100 ns to reach it from the operating point of a stopped ring."""
-        codes = [code for code, _, _ in self.table]
-        return float(np.interp(self.code, codes, [vreg for _, vreg, _ in self.table]))
+def divider_instance(name, cell, nets):
+    """A TSPC divider with its reset, if it has one, held low."""
+    ports = subckt_ports(ROOT / "spice" / f"{cell}.sp", cell)
+    known = {"vdd": "vdd", "vss": "0", "rst": "0", **nets}
+    missing = [port for port in ports if port not in known]
+    if missing:
+        raise SimulationError(f"{cell} has ports the loop bench does not know: {missing}")
+    return f"{name} {' '.join(known[port] for port in ports)} {cell}"
 
 
 # DCO TUNING
@@ -196,6 +258,7 @@ def line_sources(corner, segments):
 
 
 def tuning_run(corner, trim, segments, windows, stop, name):
+    nets = {"vss": "0", "div_reset": "0"}
     deck = f"""pecsamp loop: DCO tuning at {corner.name}
 {include_lines(corner, ROOT / "spice/pecsamp_analog.sp", ROOT / "spice/coil_pi.sp")}
 
@@ -209,7 +272,7 @@ vref ref 0 0
 {dc_lines(bus("trim", TRIM_BITS), bits(trim.code, TRIM_BITS), corner.vdd)}
 
 * IP, COIL AND LOADS
-{ip_instance()}
+{ip_instance(nets)}
 xcoil coilp coiln vdd coil_pi
 cload clk_out 0 150f
 
@@ -219,6 +282,7 @@ cload clk_out 0 150f
 .control
 set num_threads=1
 option method=trap
+save coilp coiln
 tran 8p {stop * 1e9:.1f}n 0 8p
 let vd = v(coilp) - v(coiln)
 wrdata {name}.txt vd
@@ -238,102 +302,211 @@ echo deck done
     return results, cpu, build_up
 
 
+# Windows open 2 ns after a code change, 9 ns after the kick for the build-up.
+# The coarse switches' bias takes some 10 ns to settle after a band change.
+BAND_ENDS_SEGMENTS = [0.0, 25e-9]
+BAND_ENDS_WINDOWS = [(10e-9, 25e-9), (37e-9, 50e-9)]
+BAND_ENDS_STOP = 50e-9
+FINE_HIGH, FINE_LOW = 88, 40
+FINE_STARTS = [0.0, 20e-9, 28e-9, 38e-9, 46e-9, 56e-9]
+FINE_WINDOWS = [(11e-9, 20e-9), (22e-9, 28e-9), (30e-9, 38e-9), (40e-9, 46e-9), (48e-9, 56e-9), (58e-9, 66e-9)]
+FINE_STOP = 66e-9
+
+
+def window_centre(index):
+    return sum(FINE_WINDOWS[index]) / 2
+
+
 def dco_runs(corner, trim):
     table = []
 
     # band from the two ends, linear in 1/f^2 since the coarse units are equal
     ends = [Setting(0, 64, 1), Setting(31, 64, 1)]
-    found, cpu, build_up = tuning_run(corner, trim, [(0.0, ends[0]), (35e-9, ends[1])],
-                                      [(15e-9, 35e-9), (48e-9, 65e-9)], 65e-9, "band_ends")
+    found, cpu, build_up = tuning_run(corner, trim, list(zip(BAND_ENDS_SEGMENTS, ends)),
+                                      BAND_ENDS_WINDOWS, BAND_ENDS_STOP, "band_ends")
     table += [(setting, f, amplitude) for setting, (f, amplitude) in zip(ends, found)]
     inverse = [1 / f ** 2 for f, _ in found]
     guess = (1 / F_TARGET ** 2 - inverse[0]) / (inverse[1] - inverse[0]) * 31
     band = int(min(31, max(0, math.floor(guess))))
+    band_step = (found[1][0] - found[0][0]) / 31
 
-    # fine slope, then the dither units in the order 0, 2, 0 so that the drift
-    # of the tail and switch bias cancels to first order
+    # The tank still drifts by about a fine step every 10 ns after start-up,
+    # so the high code is taken on both sides of the low one and the dither
+    # units in the order 0, 2, 0, which cancels a linear drift.
     for _ in range(3):
-        settings = [Setting(band, 88, 1), Setting(band, 88, 0), Setting(band, 88, 2),
-                    Setting(band, 88, 0), Setting(band, 40, 1)]
-        segments = list(zip([0.0, 40e-9, 52e-9, 76e-9, 88e-9], settings))
-        windows = [(25e-9, 40e-9), (42e-9, 52e-9), (54e-9, 76e-9), (78e-9, 88e-9), (95e-9, 110e-9)]
-        found, spent, _ = tuning_run(corner, trim, segments, windows, 110e-9, f"band{band}")
+        settings = [Setting(band, FINE_HIGH, 1), Setting(band, FINE_HIGH, 0), Setting(band, FINE_HIGH, 2),
+                    Setting(band, FINE_HIGH, 0), Setting(band, FINE_LOW, 1), Setting(band, FINE_HIGH, 1)]
+        found, spent, _ = tuning_run(corner, trim, list(zip(FINE_STARTS, settings)), FINE_WINDOWS,
+                                     FINE_STOP, f"band{band}")
         cpu += spent
         table += [(setting, f, amplitude) for setting, (f, amplitude) in zip(settings, found)]
-        f_high, f_low = found[0][0], found[4][0]
-        kfine = (f_high - f_low) / (88 - 40)
+        f_high = float(np.interp(window_centre(4), [window_centre(0), window_centre(5)],
+                                 [found[0][0], found[5][0]]))
+        kfine = (f_high - found[4][0]) / (FINE_HIGH - FINE_LOW)
         kdith = (found[2][0] - (found[1][0] + found[3][0]) / 2) / 2
-        preset = 89 + (F_TARGET - f_high) / kfine if kfine > 0 else float("nan")
+        f_high = found[5][0]
+        preset = FINE_HIGH + 1 + (F_TARGET - f_high) / kfine if kfine > 0 else float("nan")
         if not 24 <= preset <= 104:
             if kfine <= 0 or (preset > 104 and band == 31) or (preset < 24 and band == 0):
                 break
-            band = band + 1 if preset > 104 else band - 1
+            # jump by the whole offset in bands, at least one
+            offset = (F_TARGET - (f_high + kfine * (64 - FINE_HIGH - 1))) / band_step
+            jump = int(round(offset)) or (1 if preset > 104 else -1)
+            band = int(min(31, max(0, band + jump)))
             continue
         break
     if not kfine > 0:
-        raise SimulationError(f"the fine bank does not raise the frequency at band {band}: {kfine:.3e} Hz a unit")
-    preset = int(round(min(FINE_UNITS, max(1, preset))))
-    f_preset = f_high + kfine * (preset - 89)
-    amplitude = found[0][1]
+        raise SimulationError(f"the fine bank does not raise the frequency at band {settings[0].band}: "
+                              f"{kfine:.3e} Hz a unit")
+    if not 24 <= preset <= 104:
+        raise SimulationError(f"no band tried puts 2.4 GHz between fine codes 24 and 104: code {preset:.0f} "
+                              f"at band {settings[0].band}, fine step {kfine / 1e3:.1f} kHz")
+    band = settings[0].band
+    preset = int(round(preset))
+    f_preset = f_high + kfine * (preset - FINE_HIGH - 1)
+    amplitude = found[5][1]
     return Tuning(band, preset, f_preset, kfine, kdith, amplitude, build_up, table, cpu)
 
 
-# DETECTOR OFFSET
-# fb walks past ref by SWEEP_STEP a cycle, so the cycle where the decision
-# flips gives the skew at which the detector balances.
+# REFERENCE AND PLACEMENT
+# Every loop deck drives ref from pulse trains in series, through 50 ohm and a
+# kit buf_2, with an inv_1 as the logic's clock input. Train A clocks the logic
+# in reset while the blocks start. The transient then stops, the control block
+# finds the last fb edge and places train B against it, so that fb starts a
+# chosen skew from the ref pin, and resumes. Train C repeats B after a step.
 
-SWEEP_FROM = -40e-12
-SWEEP_STEP = 1e-12
-SWEEP_CYCLES = 200
+TRAIN_A_PULSES = 2
+RESET_RELEASE = 3e-9
+# The ring's start pulls vreg down, and the ring slips while the regulator
+# recovers over some 50 ns, so fb is placed only after that.
+PLACE_AT = 60e-9
+PLACE_MARGIN = 1.5e-9
+
+
+def reference_lines(vdd, cycles_b):
+    width = T_REF / 2 - REF_EDGE
+    return f"""* REFERENCE
+vrefa refa 0 pulse(0 {vdd} {1e-9 - REF_EDGE / 2:.4e} {REF_EDGE} {REF_EDGE} {width:.4e} {T_REF} {TRAIN_A_PULSES})
+vrefb refb refa pulse(0 {vdd} 1 {REF_EDGE} {REF_EDGE} {width:.4e} {T_REF} {cycles_b})
+vrefc refs refb pulse(0 {vdd} 1 {REF_EDGE} {REF_EDGE} {width:.4e} {T_REF})
+rref refs refr 50
+xrefdrv refr 0 0 vddd vddd ref sky130_fd_sc_hd__buf_2
+xclkinv ref 0 0 vddd vddd refn sky130_fd_sc_hd__inv_1
+cw_ref ref 0 3f"""
+
+
+def placement_lines(vdd, fb_period, offset, step, cycles_b):
+    """Control lines that stop at PLACE_AT, place train B so that the next fb
+    edge comes `offset` after the ref pin, and train C `step` later in phase.
+    The fb period is the one the DCO was tuned to, because the divider's own
+    edges still carry the start-up."""
+    half = vdd / 2
+    width = T_REF / 2 - REF_EDGE
+    window = PLACE_AT - T_REF - 0.5e-9
+    return f"""stop when time > {PLACE_AT:.4e}
+tran 8p $&tstop 0 8p
+
+* PLACEMENT
+meas tran source_edge when v(refs)={half} rise={TRAIN_A_PULSES}
+meas tran pin_edge when v(ref)={half} rise={TRAIN_A_PULSES}
+meas tran fb_edge when v(fb)={half} rise=1 td={window:.4e}
+let next_fb = fb_edge + {fb_period:.9e} * ceil(({PLACE_AT + PLACE_MARGIN:.4e} - fb_edge) / {fb_period:.9e})
+let start_b = next_fb - {offset:.6e} - (pin_edge - source_edge) - {REF_EDGE / 2:.4e}
+let start_c = start_b + {cycles_b * T_REF + step:.6e}
+echo "placement: next fb edge $&next_fb, train B from $&start_b"
+alter @vrefb[pulse] = [ 0 {vdd} $&start_b {REF_EDGE} {REF_EDGE} {width:.4e} {T_REF} {cycles_b} ]
+alter @vrefc[pulse] = [ 0 {vdd} $&start_c {REF_EDGE} {REF_EDGE} {width:.4e} {T_REF} ]
+delete all
+resume"""
+
+
+def first_edges(ref_edges, count):
+    """The pin edges of trains B and C: those after train A."""
+    late = ref_edges[ref_edges > PLACE_AT]
+    if late.size < count:
+        raise measure.MeasurementError(f"{late.size} ref edges after the placement, expected {count}")
+    return late[:count]
+
+
+# DETECTOR BALANCE
+# The StrongARM behind the TSPC dividers' own fb and fbb, with d3 from a kit
+# buf_2 that stands for the ring's restorer. d3 runs slow by WALK per reference
+# cycle in fb, so the skew at the detector grows by that much every edge and
+# the decision flips once, at the balance point of the in-lock run.
+
+WALK = 2.5e-12
+WALK_FROM = 20e-12
+WALK_CYCLES = 32
+
+
+@dataclass
+class Detector:
+    balance: float
+    ref_delay: float
+    cpu: float
 
 
 def detector_run(corner):
-    edge = 60e-12
-    first = 2e-9
-    cells = spice.stdcell_library(["inv_2"], corner.work)
-    period_fb = T_REF + SWEEP_STEP
-    deck = f"""pecsamp loop: detector balance point at {corner.name}
+    cells = stdcells(corner)
+    vdd = corner.vdd
+    f_d3 = 8 / (T_REF + WALK)
+    div4 = divider_instance("xdiv4", "tspc_div4", {"clk": "d3", "ph0": "ph0", "ph1": "ph1"})
+    div2 = divider_instance("xdiv2", "tspc_div2", {"clk": "ph0", "fb": "fb", "fbb": "fbb"})
+    stop = PLACE_AT + PLACE_MARGIN + (WALK_CYCLES + 1) * T_REF
+    deck = f"""pecsamp loop: detector balance behind the dividers at {corner.name}
 {include_lines(corner, cells)}
 
 * SUPPLIES
-vdd vdd 0 {corner.vdd}
-vddd vddd 0 {corner.vdd}
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
 
-* REFERENCE THROUGH A STANDARD CELL
-vrefsrc refn 0 pulse({corner.vdd} 0 {first - edge / 2} {edge} {edge} {T_REF / 2 - edge} {T_REF})
-xrefdrv refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
+{reference_lines(vdd, WALK_CYCLES + 1)}
 
-* FEEDBACK, SLIGHTLY SLOW
-* smooth edges without breakpoints, which would crowd those of the reference
-bfb fbs 0 v = {corner.vdd / 2} * (1 + tanh(100 * sin(2 * pi * (time - {first + SWEEP_FROM}) / {period_fb})))
-bfbb fbbs 0 v = {corner.vdd / 2} * (1 - tanh(100 * sin(2 * pi * (time - {first + SWEEP_FROM}) / {period_fb})))
-rfb fbs fb 200
-rfbb fbbs fbb 200
+* RING OUTPUT
+* 36 ps edges into the restorer's stand-in
+bd3 d3s 0 v = {vdd / 2} * (1 + tanh(12 * sin(2 * pi * {f_d3:.9e} * time)))
+xrestore d3s 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
+
+* DIVIDERS AND DETECTOR
+{div4}
+{div2}
+xpd vdd 0 ref fb fbb out bbpd
+
+* LOADS AND WIRES
+cw_d3 d3 0 3f
+cw_ph0 ph0 0 4f
 cw_fb fb 0 4f
 cw_fbb fbb 0 3f
-
-* DETECTOR
-xpd vdd 0 ref fb fbb out bbpd
-cl_out out 0 5f
+xload_fb fb 0 0 vddd vddd fb_in sky130_fd_sc_hd__buf_1
+xload_ph0 ph0 0 0 vddd vddd ph0_in sky130_fd_sc_hd__buf_1
+xload_ph1 ph1 0 0 vddd vddd ph1_in sky130_fd_sc_hd__buf_1
+xload_out out 0 0 vddd vddd out_in sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
 option method=trap
-tran 2p {(SWEEP_CYCLES + 0.5) * T_REF * 1e9:.1f}n 0 5p
-wrdata detector.txt v(ref) v(fb) v(out)
+let tstop = {stop:.6e}
+save ref refs fb ph0 out
+{placement_lines(vdd, T_REF + WALK, WALK_FROM, 0.0, WALK_CYCLES + 1)}
+wrdata detector.txt v(ref) v(refs) v(fb) v(out)
 echo deck done
 .endc
 .end
 """
     _, cpu = spice.run(deck, "detector", corner.work)
-    t, wave = measure.read_wrdata(corner.work / "detector.txt", ["ref", "fb", "out"])
-    half = corner.vdd / 2
+    t, wave = measure.read_wrdata(corner.work / "detector.txt", ["ref", "refs", "fb", "out"])
+    half = vdd / 2
     ref_edges = measure.crossings(t, wave["ref"], half, "rise")
+    source_edges = measure.crossings(t, wave["refs"], half, "rise")
     fb_edges = measure.crossings(t, wave["fb"], half, "rise")
-    errors = measure.phase_errors(ref_edges, fb_edges)
-    decisions = [int(np.interp(ref + 3e-9, t, wave["out"]) > half) for ref in errors.times]
-    offset = measure.balance_point(errors.errors, decisions)
-    return offset, cpu
+    walk = first_edges(ref_edges, WALK_CYCLES)
+    found = measure.phase_errors(walk, fb_edges, period=T_REF)
+    if found.missed.size:
+        raise measure.MeasurementError(f"{found.missed.size} ref edges of the walk have no fb edge")
+    decisions = [int(np.interp(edge + 3e-9, t, wave["out"]) > half) for edge in found.times]
+    balance = measure.balance_point(found.errors, decisions)
+    ref_delay = float(np.median(ref_edges[:TRAIN_A_PULSES] - source_edges[:TRAIN_A_PULSES]))
+    return Detector(balance, ref_delay, cpu)
 
 
 # LOGIC
@@ -350,10 +523,13 @@ def compile_logic(corner, preset):
     return target
 
 
-def logic_lines():
+def logic_lines(vdd, inverted):
+    """The loop logic in Icarus and a bridge onto lines fin0 to fin127, din0,
+    din1. An inverting bridge feeds inverter drivers."""
     digital = [f"f{unit}" for unit in reversed(range(FINE_UNITS))] + ["d1", "d0", "lockd", "geard"]
-    analog_in = [f"f{unit}" for unit in range(FINE_UNITS)] + ["d0", "d1"]
-    analog_out = [f"fin{unit}" for unit in range(FINE_UNITS)] + ["din0", "din1"]
+    analog_in = [f"f{unit}" for unit in range(FINE_UNITS)] + ["d0", "d1", "lockd", "geard"]
+    analog_out = [f"fin{unit}" for unit in range(FINE_UNITS)] + ["din0", "din1", "lock", "gear"]
+    low, high = (vdd, 0) if inverted else (0, vdd)
     return f"""alogic [clk rstn bbpd] [
 {wrap(digital, width=8)}
 + ] loop
@@ -363,40 +539,53 @@ adrive [
 + ] [
 {wrap(analog_out, width=8)}
 + ] driver
-* The lines are driven by inverters, the cheapest cell, so the bridge inverts.
-.model driver dac_bridge out_low={{vdd}} out_high=0 out_undef={{vdd / 2}} t_rise=50p t_fall=50p"""
+.model driver dac_bridge out_low={low} out_high={high} out_undef={vdd / 2} t_rise=50p t_fall=50p"""
 
 
-# TRANSISTOR LOOP
-# Every analog block as transistors, the logic in Icarus, each control line
-# from a kit standard cell. Train A clocks the logic in reset while the DCO
-# and dividers start. Train B is placed against fb as the pre-run found it.
+# IN-LOCK RUN ON TRANSISTORS
+# Every analog block as transistors, the logic in Icarus. The run starts with
+# fb lagging the detector's balance point by INLOCK_START, and after
+# INLOCK_CYCLES edges a reference step puts fb the same distance ahead, so one
+# run shows the correction from both sides.
 
-REF_EDGE = 50e-12
-TRAIN_A_FIRST = 1e-9
-TRAIN_A_PULSES = 3
-RESET_RELEASE = 11e-9
-LOOP_VECTORS = ["ref", "refs", "fb", "ph0", "bbpd", "code", "idd"]
+INLOCK_START = 30e-12
+INLOCK_CYCLES = 7
+INLOCK_VECTORS = ["ref", "refs", "fb", "ph0", "bbpd", "code", "logic", "idd"]
+# Lines this far from the preset are driven by inverters. The others are
+# held by tie cells, because in 14 cycles the acquisition gear moves the
+# code by at most Kp plus 14 integral steps of 1/4, and the run checks it.
+DRIVEN_SPAN = 16
+CORRECTION_THRESHOLD = 5e-12
+MIN_MOVE = ACQUISITION_KP / 2
+GAIN_WINDOW = (0.8, 1.25)
 
 
-def transistor_deck(corner, trim, band, stop, train_b=None):
-    cells = spice.stdcell_library(["buf_1", "buf_2", "inv_1", "conb_1"], corner.work)
+def driven_units(preset):
+    return max(0, preset - DRIVEN_SPAN), min(FINE_UNITS, preset + DRIVEN_SPAN)
+
+
+def transistor_deck(corner, trim, tuning, offset):
+    cells = stdcells(corner)
     vdd = corner.vdd
+    low, high = driven_units(tuning.preset)
     ties = []
-    for name, level in (list(zip(bus("band", BAND_BITS), bits(band, BAND_BITS)))
-                        + list(zip(bus("trim", TRIM_BITS), bits(trim.code, TRIM_BITS))) + [("en", 1)]):
-        high, low = (name, f"{name}_nc") if level else (f"{name}_nc", name)
-        ties.append(f"xtie_{name} 0 0 vddd vddd {high} {low} sky130_fd_sc_hd__conb_1")
+    for name, level in (list(zip(bus("band", BAND_BITS), bits(tuning.band, BAND_BITS)))
+                        + list(zip(bus("trim", TRIM_BITS), bits(trim.code, TRIM_BITS))) + [("en", 1)]
+                        + [(f"fine{unit}", int(unit < low)) for unit in range(FINE_UNITS)
+                           if not low <= unit < high]):
+        upper, lower = (name, f"{name}_nc") if level else (f"{name}_nc", name)
+        ties.append(f"xtie_{name} 0 0 vddd vddd {upper} {lower} sky130_fd_sc_hd__conb_1")
     drivers = [f"xdrv_fine{unit} fin{unit} 0 0 vddd vddd fine{unit} sky130_fd_sc_hd__inv_1"
-               for unit in range(FINE_UNITS)]
+               for unit in range(low, high)]
     drivers += [f"xdrv_dith{unit} din{unit} 0 0 vddd vddd dith{unit} sky130_fd_sc_hd__inv_1"
                 for unit in range(2)]
     loads = [f"xload_{name} {name} 0 0 vddd vddd {name}_in sky130_fd_sc_hd__buf_1"
              for name in ("fb", "ph0", "ph1")]
-    code_terms = " + ".join(f"v(fine{unit})" for unit in range(FINE_UNITS))
-    train_b_line = "rrefb refs refa 1m" if train_b is None else (
-        f"vrefb refs refa pulse(0 {vdd} {train_b - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} "
-        f"{T_REF / 2 - REF_EDGE} {T_REF})")
+    bank_terms = " + ".join(f"v(fine{unit})" for unit in range(FINE_UNITS))
+    logic_terms = " + ".join(f"v(fin{unit})" for unit in range(FINE_UNITS))
+    cycles = 2 * INLOCK_CYCLES
+    stop = PLACE_AT + PLACE_MARGIN + (cycles + 0.6) * T_REF
+    nets = {"vss": "0", "div_reset": "0"}
     return f"""pecsamp loop: closed loop on transistors at {corner.name}
 {include_lines(corner, ROOT / "spice/pecsamp_analog.sp", ROOT / "spice/coil_pi.sp", cells)}
 
@@ -405,42 +594,45 @@ def transistor_deck(corner, trim, band, stop, train_b=None):
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 
-* REFERENCE
-vrefa refa 0 pulse(0 {vdd} {TRAIN_A_FIRST - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF} {TRAIN_A_PULSES})
-{train_b_line}
-rref refs refr 50
-xrefdrv refr 0 0 vddd vddd ref sky130_fd_sc_hd__buf_2
-xclkinv ref 0 0 vddd vddd refn sky130_fd_sc_hd__inv_1
+{reference_lines(vdd, INLOCK_CYCLES)}
 
 * RESET
-vrst rsts 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + REF_EDGE} {vdd})
+* a pulse rather than a level from time zero, because the logic's
+* asynchronous reset acts on an edge that Icarus does not see at start-up
+vrst rsts 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + REF_EDGE:.4e} {vdd})
 
 * LOGIC
 abridge [refn rsts bbpd_out] [clk rstn bbpd] threshold
 .model threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-{logic_lines()}
+{logic_lines(vdd, inverted=True)}
 
 * CONTROL LINES
+* inverters on the lines the code can reach, ties on the rest
 {chr(10).join(drivers)}
 {chr(10).join(ties)}
 
 * IP, COIL AND LOADS
-{ip_instance()}
+{ip_instance(nets)}
 xcoil coilp coiln vdd coil_pi
 cload clk_out 0 150f
 {chr(10).join(loads)}
 
-* effective code, a probe only
-bcode code 0 v = ({code_terms} + v(dith0) + v(dith1)) / {vdd}
+* PROBES
+* code at the bank, and the thermometer count that the logic drives
+bcode code 0 v = ({bank_terms} + v(dith0) + v(dith1)) / {vdd}
+blogic logic 0 v = {FINE_UNITS} - ({logic_terms}) / {vdd}
 
 * start-up kick, ring supply as it runs
 .ic v(coilp)={vdd + 0.0005} v(coiln)={vdd - 0.0005} v(xip.vreg)={trim.vreg:.4f}
 
 .control
 set num_threads=1
+{XSPICE_TRTOL}
 option method=trap
-tran 8p {stop * 1e9:.3f}n 0 8p
-wrdata loop.txt v(ref) v(refs) v(fb) v(ph0) v(bbpd_out) v(code) i(vdd)
+let tstop = {stop:.6e}
+save ref refs fb ph0 bbpd_out code logic vdd#branch
+{placement_lines(vdd, 24 / tuning.f_preset, offset + INLOCK_START, INLOCK_START, INLOCK_CYCLES)}
+wrdata loop.txt v(ref) v(refs) v(fb) v(ph0) v(bbpd_out) v(code) v(logic) i(vdd)
 rusage cputime
 echo deck done
 .endc
@@ -451,80 +643,119 @@ echo deck done
 @dataclass
 class InLock:
     count_ok: bool
+    corrections: measure.Corrections
+    settled: tuple
+    limit_band: float
+    starts: tuple
     gain_ratio: float
-    worst_late: float
+    own_balance: float | None
+    code_range: tuple
+    inside_driven: bool
     errors: list
     power: float
     cpu: float
     cpu_per_cycle: float
 
+    @property
+    def ok(self):
+        return (self.count_ok and self.corrections.ok and all(self.settled) and self.inside_driven
+                and GAIN_WINDOW[0] <= self.gain_ratio <= GAIN_WINDOW[1])
 
-def transistor_run(corner, trim, tuning, offset, cycles=INLOCK_CYCLES, start_error=IN_LOCK_START):
-    # pre-run: where fb falls with the logic held in reset
-    deck = transistor_deck(corner, trim, tuning.band, WARMUP)
-    _, cpu_pre = spice.run(deck, "prerun", corner.work)
-    t, wave = measure.read_wrdata(corner.work / "loop.txt", LOOP_VECTORS)
-    (corner.work / "loop.txt").rename(corner.work / "prerun.txt")
-    half = corner.vdd / 2
-    fb_edges = measure.crossings(t, wave["fb"], half, "rise")
-    ph0_edges = measure.crossings(t, wave["ph0"], half, "rise")
-    fb_edges, ph0_edges = fb_edges[fb_edges > WARMUP / 2], ph0_edges[ph0_edges > WARMUP / 2]
-    if fb_edges.size < 1 or ph0_edges.size < 3:
-        raise SimulationError(f"the dividers do not run in the pre-run ({fb_edges.size} fb and "
-                              f"{ph0_edges.size} ph0 edges after {WARMUP / 2:.1e} s)")
-    fb_period = 2 / measure.frequency(ph0_edges)
-    ref_pin = measure.crossings(t, wave["ref"], half, "rise")
-    ref_source = measure.crossings(t, wave["refs"], half, "rise")
-    driver_delay = float(np.median(ref_pin[:TRAIN_A_PULSES] - ref_source[:TRAIN_A_PULSES]))
 
-    # train B puts ref at the detector's balance point less the start error
-    next_fb = fb_edges[-1] + fb_period * math.ceil((WARMUP + 1.5e-9 - fb_edges[-1]) / fb_period)
-    first_ref = next_fb - offset - start_error
-    train_b = first_ref - driver_delay
-    stop = first_ref + (cycles + 0.6) * T_REF
-    deck = transistor_deck(corner, trim, tuning.band, stop, train_b)
+def judge_in_lock(errors, codes, before, cycles, limit_band):
+    """The two halves of the in-lock run: corrections after every large error
+    oppose it, and each half falls into the limit cycle and stays there for
+    two or more edges before its end."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size != 2 * cycles:
+        raise measure.MeasurementError(f"{errors.size} errors where the run has {2 * cycles} edges")
+    corrections = measure.correction_signs(errors, codes, before, CORRECTION_THRESHOLD, MIN_MOVE)
+    settled = []
+    for half in (slice(0, cycles), slice(cycles, 2 * cycles)):
+        part = errors[half]
+        index = np.arange(part.size, dtype=float)
+        verdict = measure.lock_verdict(index, part, limit_band, 0, 2)
+        settled.append(verdict.locked)
+    return corrections, tuple(settled)
+
+
+def transistor_run(corner, trim, tuning, detector):
+    deck = transistor_deck(corner, trim, tuning, detector.balance)
     _, cpu = spice.run(deck, "inlock", corner.work)
-    t, wave = measure.read_wrdata(corner.work / "loop.txt", LOOP_VECTORS)
+    t, wave = measure.read_wrdata(corner.work / "loop.txt", INLOCK_VECTORS, repeated_times=True)
+    half = corner.vdd / 2
+    cycles = 2 * INLOCK_CYCLES
 
-    ref_edges = measure.crossings(t, wave["ref"], half, "rise")
-    ref_edges = ref_edges[ref_edges > first_ref - T_REF / 4]
+    ref_edges = first_edges(measure.crossings(t, wave["ref"], half, "rise"), cycles)
     fb_edges = measure.crossings(t, wave["fb"], half, "rise")
     ph0_edges = measure.crossings(t, wave["ph0"], half, "rise")
     window = (ref_edges[0], ref_edges[-1])
     count = measure.edge_count_check(ref_edges, fb_edges, *window, period=T_REF)
-    ph0_per_fb = np.sum((ph0_edges > window[0]) & (ph0_edges <= window[1])) / max(1, ref_edges.size - 1)
+    ph0_per_fb = np.sum((ph0_edges > window[0]) & (ph0_edges <= window[1])) / (ref_edges.size - 1)
     found = measure.phase_errors(ref_edges, fb_edges, period=T_REF)
-    errors = found.errors - offset
     count_ok = count.ok and found.missed.size == 0 and abs(ph0_per_fb - 2) < 1e-9
+    if not count_ok:
+        return InLock(False, measure.Corrections(0, 0, ()), (False, False), 0.0, (math.nan, math.nan),
+                      math.nan, None, (math.nan, math.nan), False, [], math.nan, cpu, cpu / (t[-1] / T_REF))
+    errors = found.errors - detector.balance
 
-    # correction: each fb period follows the code held over it, so the change of
-    # the phase slope from cycle to cycle must oppose the change of the code
-    codes = np.array([np.interp(edge + T_REF * 0.75, t, wave["code"]) for edge in found.times])
+    # the code each edge sets is read where every line has settled
+    codes = np.array([np.interp(edge + T_REF * 0.75, t, wave["code"]) for edge in ref_edges])
+    kp_ps = ACQUISITION_KP * tuning.kfine / tuning.f_preset * T_REF
+    limit_band = 2 * kp_ps
+    corrections, settled = judge_in_lock(errors, codes, tuning.preset, INLOCK_CYCLES, limit_band)
+
+    # correction gain over both halves, with the reference step taken out
+    continuous = errors.copy()
+    continuous[INLOCK_CYCLES:] += INLOCK_START
     expected = -tuning.kfine * T_REF / tuning.f_preset
-    gain_ratio = measure.correction_gain(errors, codes, tuning.preset) / expected
+    gain_ratio = measure.correction_gain(continuous, codes, tuning.preset) / expected
+
+    decisions = [int(np.interp(edge + 3e-9, t, wave["bbpd"]) > half) for edge in ref_edges]
+    try:
+        own_balance, _ = measure.decision_boundary(found.errors, decisions)
+    except measure.MeasurementError:
+        own_balance = None
+
+    low, high = driven_units(tuning.preset)
+    after = t > ref_edges[0]
+    count_logic = wave["logic"][after]
+    code_range = (float(np.min(count_logic)), float(np.max(count_logic)))
+    inside = low - 0.5 <= code_range[0] and code_range[1] <= high + 0.5
 
     power = measure.average_power(t, corner.vdd, wave["idd"], *window)
-    worst_late = measure.worst_abs(errors[len(errors) // 2:])
-    return InLock(bool(count_ok), gain_ratio, worst_late, errors.tolist(), power,
-                  cpu_pre + cpu, cpu / ((stop - 0) / T_REF))
+    return InLock(True, corrections, settled, limit_band, (errors[0], errors[INLOCK_CYCLES]), gain_ratio,
+                  own_balance, code_range, inside, errors.tolist(), power, cpu, cpu / (t[-1] / T_REF))
 
 
 # SETTLING RUN
 # Behavioural DCO and dividers fitted to this corner's tuning runs, with their
-# own dither gain, around the same logic. The behavioural detector samples fb at
-# the ref pin, so its balance point is zero skew.
+# own dither gain, around the same logic, and the StrongARM on transistors.
+# The behavioural fb leaves through 200 ohm, which stands for the tspc_div2
+# drivers. The errors are taken against the detector's own decisions in the
+# run, because its balance point depends on the edge it sees.
 
-SETTLE_CYCLES = 800
-SETTLE_LEAD = 30e-12
+SETTLE_CYCLES = 640
+SETTLE_START = 40e-12
 STEP_CYCLE = 80
 STEP_SIZE = 20e-12
 TRACKING_HOLD = 30
-SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(gear)", "v(lock)", "v(code)", "v(decision)"]
+SETTLE_RESET = 25e-9
+SETTLE_VECTORS = ["ref", "fb", "gear", "lock", "code", "out"]
+# 50 steps an fb cycle, with a breakpoint every GRID_STEP from 40 ps before
+# to 120 ps after each ref edge at the pin, where fb crosses and the detector
+# decides.
+SETTLE_STEP = 200e-12
+GRID_STEP = 8e-12
+GRID_SPAN = (-40e-12, 120e-12)
 
 
 @dataclass
 class Settling:
     verdict: measure.LockVerdict
+    balance: float
+    disagree: int
+    start_error: float
     settle_ns: float
     step_settle_ns: float
     shift_cycle: int
@@ -533,65 +764,160 @@ class Settling:
     cpu: float
 
 
-def set_parameters(text, values):
-    for name, value in values.items():
-        text, count = re.subn(rf"^\.param {name}=.*$", f".param {name}={value}", text, flags=re.MULTILINE)
-        if count != 1:
-            raise SimulationError(f"the behavioural deck has no single .param {name}")
-    return text
+def grid_lines(ref_pin):
+    start = ref_pin + GRID_SPAN[0]
+    count = int(round((GRID_SPAN[1] - GRID_SPAN[0]) / GRID_STEP))
+    points = ["0 0"] + [f"{start + index * GRID_STEP:.5e} {index % 2}" for index in range(count + 1)]
+    points.append(f"{T_REF:.4e} 0")
+    return f"vgrid grid 0 pwl({' '.join(points)}) r=0\nrgrid grid 0 1k"
 
 
-def settling_run(corner, tuning):
-    source = ROOT / "benches/loop/behavioural.sp"
-    text = set_parameters(source.read_text(), {
-        "F0": f"{tuning.f_preset:.6e}", "KFINE": f"{tuning.kfine:.6e}", "KDITH": f"{tuning.kdith:.6e}",
-        "CODE0": tuning.preset, "LEAD": f"{SETTLE_LEAD:.3e}", "STEP_CYCLE": STEP_CYCLE,
-        "STEP": f"{STEP_SIZE:.3e}", "CYCLES": SETTLE_CYCLES, "VDD": corner.vdd})
-    text = text.replace(".include dco_behavioural.inc",
-                        f".include {ROOT / 'benches/loop/dco_behavioural.inc'}")
-    text = text.replace("rusage time elapsed tranpoints", "rusage time elapsed tranpoints\necho deck done")
-    _, cpu = spice.run(text, "settling", corner.work)
-    t, wave = measure.read_wrdata(corner.work / "loop_behavioural.txt", SETTLE_VECTORS)
+def settling_deck(corner, tuning, detector):
+    cells = stdcells(corner)
+    vdd = corner.vdd
+    width = T_REF / 2 - REF_EDGE
+    first = 1e-9 - REF_EDGE / 2
+    # fb leads the balance point by SETTLE_START at the first edge after reset
+    lead = SETTLE_START - detector.balance - detector.ref_delay - 1e-9
+    gains = [f"gfine{unit} 0 code fin{unit} 0 {1 / vdd:.6e}" for unit in range(FINE_UNITS)]
+    gains += [f"gdith{unit} 0 code din{unit} 0 {tuning.kdith / (tuning.kfine * vdd):.6e}" for unit in range(2)]
+    return f"""pecsamp loop: settling with the detector on transistors at {corner.name}
+{include_lines(corner, cells, ROOT / "benches/loop/dco_behavioural.inc")}
 
-    half = corner.vdd / 2
-    ref_edges = measure.crossings(t, wave["v(ref)"], half, "rise")
-    fb_edges = measure.crossings(t, wave["v(fb)"], half, "rise")
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+
+* REFERENCE
+* the second train takes over after STEP_CYCLE edges, STEP_SIZE later
+vrefa refa 0 pulse(0 {vdd} {first:.4e} {REF_EDGE} {REF_EDGE} {width:.4e} {T_REF} {STEP_CYCLE})
+vrefb refs refa pulse(0 {vdd} {first + STEP_CYCLE * T_REF + STEP_SIZE:.6e} {REF_EDGE} {REF_EDGE} {width:.4e} {T_REF})
+rref refs refr 50
+xrefdrv refr 0 0 vddd vddd ref sky130_fd_sc_hd__buf_2
+xclkinv ref 0 0 vddd vddd refn sky130_fd_sc_hd__inv_1
+cw_ref ref 0 3f
+
+* SAMPLING GRID
+* The truncation test alone lets the step grow past the fb edge while the
+* sense amplifier integrates, which blurs the decision, so breakpoints hold
+* the step fine around every ref edge.
+{grid_lines(1e-9 + detector.ref_delay)}
+
+* RESET
+vrstn rstna 0 pwl(0 0 {SETTLE_RESET:.4e} 0 {SETTLE_RESET + REF_EDGE:.4e} {vdd})
+vrun run 0 pwl(0 0 {SETTLE_RESET:.4e} 0 {SETTLE_RESET + REF_EDGE:.4e} 1)
+
+* DETECTOR
+xpd vdd 0 ref fb fbb out bbpd
+cw_out out 0 2f
+abridge [refn rstna out] [clk rstn bbpd] threshold
+.model threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+
+* LOGIC
+{logic_lines(vdd, inverted=False)}
+
+* EFFECTIVE CODE
+rcode code 0 1
+{chr(10).join(gains)}
+
+* DCO AND DIVIDERS
+xdco code run fbs fbbs phase dco_behavioural f0={tuning.f_preset:.6e} kfine={tuning.kfine:.6e}
++ code0={tuning.preset} lead={lead:.6e} vdd={vdd}
+rfb fbs fb 200
+rfbb fbbs fbb 200
+cw_fb fb 0 4f
+cw_fbb fbb 0 3f
+xload_fb fb 0 0 vddd vddd fb_in sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+{XSPICE_TRTOL}
+option method=trap numdgt=12
+save ref fb gear lock code out
+tran 20p {SETTLE_CYCLES * T_REF * 1e9:.1f}n 0 {SETTLE_STEP * 1e12:.0f}p uic
+wrdata settling.txt v(ref) v(fb) v(gear) v(lock) v(code) v(out)
+echo deck done
+.endc
+.end
+"""
+
+
+def settling_run(corner, tuning, detector):
+    _, cpu = spice.run(settling_deck(corner, tuning, detector), "settling", corner.work)
+    t, wave = measure.read_wrdata(corner.work / "settling.txt", SETTLE_VECTORS, repeated_times=True)
+    return judge_settling(t, wave, corner.vdd, cpu)
+
+
+def judge_settling(t, wave, vdd, cpu):
+    half = vdd / 2
+    ref_edges = measure.crossings(t, wave["ref"], half, "rise")
+    ref_edges = ref_edges[ref_edges > SETTLE_RESET]
+    fb_edges = measure.crossings(t, wave["fb"], half, "rise")
     found = measure.phase_errors(ref_edges, fb_edges, period=T_REF, record=(t[0], t[-1]))
+    decisions = [int(np.interp(edge + 3e-9, t, wave["out"]) > half) for edge in found.times]
+    balance, disagree = measure.decision_boundary(found.errors, decisions)
+    errors = found.errors - balance
     start = found.times[0]
-    verdict = measure.lock_verdict(found.times, found.errors, LOCK_BAND, start, TRACKING_HOLD,
-                                   missed=found.missed)
-    step_time = found.times[STEP_CYCLE] if found.times.size > STEP_CYCLE else found.times[-1]
-    after_step = found.times >= step_time
-    step_settle = measure.settle_time(found.times[after_step], found.errors[after_step], LOCK_BAND)
 
-    shifts = measure.crossings(t, wave["v(gear)"], half, "rise")
+    # acquisition up to the step, and the step's recovery up to the gear shift
+    step_edge = 1e-9 + STEP_CYCLE * T_REF
+    step_time = found.times[np.searchsorted(found.times, step_edge)]
+    shifts = measure.crossings(t, wave["gear"], half, "rise")
+    shift = shifts[0] if shifts.size else t[-1]
+    acquired = measure.part_settle_time(found.times, errors, LOCK_BAND, start, step_time)
+    recovered = measure.part_settle_time(found.times, errors, LOCK_BAND, step_time, shift)
+    verdict = measure.lock_verdict(found.times, errors, LOCK_BAND, start, TRACKING_HOLD, missed=found.missed)
+
     if shifts.size:
         shift_cycle = int(np.searchsorted(found.times, shifts[0]))
-        tracking = found.errors[found.times > shifts[0]]
+        tracking = errors[found.times > shifts[0]]
     else:
         shift_cycle, tracking = -1, np.array([])
     tracking_worst = measure.worst_abs(tracking) if tracking.size else float("inf")
-    lock_end = wave["v(lock)"][-1] > half
+    lock_end = wave["lock"][-1] > half
     holds = verdict.locked and lock_end and tracking.size >= TRACKING_HOLD and tracking_worst <= LOCK_BAND
     verdict = measure.LockVerdict(holds, verdict.settle_time, verdict.worst_error,
                                   verdict.cycles_held, verdict.missed)
-    settle_ns = (verdict.settle_time - start) * 1e9 if verdict.settle_time is not None else float("nan")
-    step_ns = (step_settle - step_time) * 1e9 if step_settle is not None else float("nan")
-    return Settling(verdict, settle_ns, step_ns, shift_cycle, int(tracking.size), tracking_worst, cpu)
+    settle_ns = (acquired - start) * 1e9 if acquired is not None else float("nan")
+    step_ns = (recovered - step_time) * 1e9 if recovered is not None else float("nan")
+    return Settling(verdict, balance, disagree, float(errors[0]), settle_ns, step_ns, shift_cycle,
+                    int(tracking.size), tracking_worst, cpu)
+
+
+def print_settling(settling):
+    print(f"settling_balance_ps = {settling.balance * 1e12:.2f}")
+    print(f"settling_disagree = {settling.disagree}")
+    print(f"settling_start_ps = {settling.start_error * 1e12:.1f}")
+    print(f"settle_ns = {settling.settle_ns:.1f}")
+    print(f"step_settle_ns = {settling.step_settle_ns:.1f}")
+    print(f"gear_shift_cycle = {settling.shift_cycle}")
+    print(f"tracking_cycles = {settling.tracking_cycles}")
+    print(f"tracking_worst_ps = {settling.tracking_worst * 1e12:.2f}")
+    print(f"settling_locked = {int(settling.verdict.locked)}")
 
 
 def main():
+    parser = argparse.ArgumentParser(description="closed loop at the corner that signoff sets")
+    parser.add_argument("--dither-sign", type=int, choices=(1, -1), default=1,
+                        help="-1 inverts the dither step in the settling run, which must then lose lock")
+    options = parser.parse_args()
     started = time.time()
     corner = spice.Corner.from_environment()
+    stale = corner.work / "stdcells.spice"
+    if stale.is_file():
+        stale.unlink()
+    stdcells(corner)
 
     # BLOCK RUNS
-    trim = trim_run(corner)
+    trim, detector = side_by_side(lambda: trim_run(corner), lambda: detector_run(corner))
     for code, vreg, ok in trim.table:
         print(f"# trim {code}: vreg {vreg:.4f} V, {'divides by three' if ok else 'not locked'}")
+    print(f"detector_balance_ps = {detector.balance * 1e12:.2f}")
+    print(f"ref_delay_ps = {detector.ref_delay * 1e12:.1f}")
     if trim.code is None:
         print("# no trim code divides 2.4 GHz by three")
         print("locked = 0")
-        print(f"cpu_s = {trim.cpu:.1f}")
+        print(f"cpu_s = {trim.cpu + detector.cpu:.1f}")
         return
     print(f"trim_code = {trim.code}")
     print(f"trim_plateau_low = {trim.plateau[0]}")
@@ -611,38 +937,47 @@ def main():
         raise SimulationError("the DCO never reached 90% of its amplitude in the tuning run")
     print(f"startup_ns = {tuning.build_up * 1e9:.2f}")
 
-    offset, detector_cpu = detector_run(corner)
-    print(f"detector_offset_ps = {offset * 1e12:.2f}")
-
-    # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
-    # both loop runs read the logic compiled here, with the preset as a parameter
+    # LOOP RUNS
+    # both read the logic compiled here, with the preset as a parameter
     compile_logic(corner, tuning.preset)
-    inlock = transistor_run(corner, trim, tuning, offset)
-    print("# transistor run, errors against the detector's balance point (ps): "
+    if options.dither_sign < 0:
+        inverted = dataclasses.replace(tuning, kdith=-tuning.kdith)
+        settling = settling_run(corner, inverted, detector)
+        print_settling(settling)
+        print(f"cpu_s = {trim.cpu + detector.cpu + tuning.cpu + settling.cpu:.1f}")
+        return
+    inlock, settling = side_by_side(lambda: transistor_run(corner, trim, tuning, detector),
+                                    lambda: settling_run(corner, tuning, detector))
+
+    print("# in-lock run, errors against the detector's balance point (ps): "
           + " ".join(f"{error * 1e12:.1f}" for error in inlock.errors))
     print(f"inlock_count_ok = {int(inlock.count_ok)}")
+    print(f"inlock_start_late_ps = {inlock.starts[0] * 1e12:.1f}")
+    print(f"inlock_start_early_ps = {inlock.starts[1] * 1e12:.1f}")
+    print(f"inlock_moves_late = {inlock.corrections.late}")
+    print(f"inlock_moves_early = {inlock.corrections.early}")
+    print(f"inlock_wrong_moves = {len(inlock.corrections.wrong)}")
+    print(f"inlock_limit_band_ps = {inlock.limit_band * 1e12:.2f}")
+    print(f"inlock_settled = {int(all(inlock.settled))}")
     print(f"inlock_gain_ratio = {inlock.gain_ratio:.3f}")
-    print(f"inlock_worst_ps = {inlock.worst_late * 1e12:.2f}")
+    if inlock.own_balance is not None:
+        print(f"inlock_own_balance_ps = {inlock.own_balance * 1e12:.2f}")
+    print(f"inlock_code_low = {inlock.code_range[0]:.2f}")
+    print(f"inlock_code_high = {inlock.code_range[1]:.2f}")
     print(f"power_mw = {inlock.power * 1e3:.3f}")
-    full_minutes = inlock.cpu_per_cycle * (FULL_LOOP_CYCLES + WARMUP / T_REF) / 60
+    full_minutes = inlock.cpu_per_cycle * FULL_LOOP_CYCLES / 60
     print(f"full_loop_minutes = {full_minutes:.1f}")
     if full_minutes <= MAX_LOOP_MINUTES:
         raise SimulationError(f"the whole transistor loop would take {full_minutes:.1f} minutes here, "
                               f"so it must be run in place of the two-run form")
 
-    # SETTLING RUN
-    settling = settling_run(corner, tuning)
-    print(f"settle_ns = {settling.settle_ns:.1f}")
-    print(f"step_settle_ns = {settling.step_settle_ns:.1f}")
-    print(f"gear_shift_cycle = {settling.shift_cycle}")
-    print(f"tracking_cycles = {settling.tracking_cycles}")
-    print(f"tracking_worst_ps = {settling.tracking_worst * 1e12:.2f}")
-    print(f"settling_locked = {int(settling.verdict.locked)}")
+    print_settling(settling)
 
-    correction_ok = 0.5 <= inlock.gain_ratio <= 2.0
-    locked = settling.verdict.locked and inlock.count_ok and correction_ok
+    locked = settling.verdict.locked and inlock.ok
     print(f"locked = {int(locked)}")
-    cpu = trim.cpu + tuning.cpu + detector_cpu + inlock.cpu + settling.cpu
+    cpu = trim.cpu + detector.cpu + tuning.cpu + inlock.cpu + settling.cpu
+    print(f"# CPU of the runs: trim {trim.cpu:.0f} s, detector {detector.cpu:.0f} s, tuning {tuning.cpu:.0f} s, "
+          f"in-lock {inlock.cpu:.0f} s, settling {settling.cpu:.0f} s")
     print(f"cpu_s = {cpu:.1f}")
     print(f"# wall {time.time() - started:.0f} s")
 

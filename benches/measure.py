@@ -40,12 +40,15 @@ def _check_header(header, names, single_scale, path):
             f"{path}: header {' '.join(header)!r} does not match {' '.join(expected)!r}")
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, repeated_times=False):
     """Read an ngspice wrdata file and return (time, {name: values}).
 
     Both layouts are accepted: a time column before every vector (the default)
     and one time column first (set wr_singlescale). A header line written under
-    set wr_vecnames must name the vectors in the order given.
+    set wr_vecnames must name the vectors in the order given. With
+    repeated_times, samples that repeat the previous time to the printed
+    precision (XSPICE event iterations) are dropped, keeping the last; time
+    that goes backwards is still an error.
     """
     path = Path(path)
     names = list(names)
@@ -107,6 +110,12 @@ def read_wrdata(path, names):
                 raise MeasurementError(
                     f"{path}: time column of {names[index]!r} differs from the first")
         vectors = [data[:, 2 * index + 1] for index in range(len(names))]
+
+    if repeated_times:
+        keep = np.append(np.diff(time) != 0, True)
+        time = time[keep]
+        vectors = [vector[keep] for vector in vectors]
+        line_numbers = [number for number, kept in zip(line_numbers, keep) if kept]
 
     steps = np.diff(time)
     if np.any(steps <= 0):
@@ -476,3 +485,86 @@ def first_reach(t, v, level):
         return float(t[0])
     fraction = (level - magnitude[index - 1]) / (magnitude[index] - magnitude[index - 1])
     return float(t[index - 1] + fraction * (t[index] - t[index - 1]))
+
+
+# CORRECTION SIGN AND SETTLING BY PART
+
+@dataclass(frozen=True)
+class Corrections:
+    late: int          # judged moves after edges where fb lagged by more than the threshold
+    early: int         # and where it led
+    wrong: tuple       # edge indices whose move went the wrong way
+
+    @property
+    def ok(self):
+        return not self.wrong and self.late > 0 and self.early > 0
+
+
+def correction_signs(errors, codes, held, threshold, min_move):
+    """Check that the code after every large error opposes it.
+
+    errors[k] is fb minus ref less the detector's balance point at edge k,
+    positive when fb lags, and codes[k] the code applied from half a cycle
+    after edge k. held is the code ahead of the first edge, and each move is
+    taken from it, because a proportional kick stands on an integral that
+    creeps by a fraction of a step a cycle. A move smaller than min_move is
+    not judged. After an edge whose error exceeds the threshold in size the
+    move must have the error's sign, because a lagging fb needs a faster DCO
+    and so a higher code. Both sides must show a judged move."""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.ndim != 1 or errors.shape != codes.shape or errors.size == 0:
+        raise MeasurementError(f"errors and codes must be equal flat lists, got {errors.shape} and {codes.shape}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes)) and np.isfinite(held)):
+        raise MeasurementError("errors or codes contain a value that is not finite")
+    if not (threshold > 0 and min_move > 0):
+        raise MeasurementError(f"threshold and min_move must be positive, got {threshold} and {min_move}")
+    moves = codes - held
+    judged = (np.abs(errors) > threshold) & (np.abs(moves) >= min_move)
+    wrong = np.flatnonzero(judged & (np.sign(moves) != np.sign(errors)))
+    late = int(np.sum(judged & (errors > 0)))
+    early = int(np.sum(judged & (errors < 0)))
+    return Corrections(late, early, tuple(int(index) for index in wrong))
+
+
+def part_settle_time(times, errors, band, start, stop):
+    """Settling inside one part of a record: the first edge time in
+    [start, stop) from which |error| <= band holds up to stop, or None when
+    the last error of the part is outside the band. Edges outside the part
+    are not looked at, so a later step or gear shift cannot lengthen it."""
+    times, errors = _error_series(times, errors, band)
+    if not stop > start:
+        raise MeasurementError(f"empty part [{start}, {stop})")
+    inside = (times >= start) & (times < stop)
+    if not np.any(inside):
+        raise MeasurementError(f"no phase error in [{start}, {stop})")
+    return settle_time(times[inside], errors[inside], band)
+
+
+def decision_boundary(errors, decisions):
+    """Skew at which a bang-bang detector flips, from a closed-loop record of
+    errors (fb minus ref) and the decision taken at each (1 when fb leads).
+
+    The boundary is the threshold that the fewest decisions disagree with,
+    midway between the two neighbouring errors. Returns (boundary, number of
+    decisions that disagree). A record with one kind of decision has none."""
+    errors = np.asarray(errors, dtype=float)
+    decisions = np.asarray(decisions)
+    if errors.ndim != 1 or errors.shape != decisions.shape or errors.size < 2:
+        raise MeasurementError(f"errors and decisions must be equal flat lists, got {errors.shape} and {decisions.shape}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("errors contain a value that is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasurementError("decisions must be 0 or 1")
+    if np.all(decisions == decisions[0]):
+        raise MeasurementError(f"every decision is {int(decisions[0])}, so the detector never flipped")
+    order = np.argsort(errors, kind="stable")
+    ordered_errors, ordered = errors[order], decisions[order].astype(int)
+
+    # disagreements with the threshold placed after the first k sorted errors
+    ones_after = np.concatenate(([0], np.cumsum(ordered[::-1])))[::-1]
+    zeros_before = np.concatenate(([0], np.cumsum(1 - ordered)))
+    disagree = zeros_before + ones_after
+    split = int(np.argmin(disagree[1:-1])) + 1
+    boundary = (ordered_errors[split - 1] + ordered_errors[split]) / 2
+    return float(boundary), int(disagree[split])

@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -81,15 +80,16 @@ def run(deck_text, name, work):
     deck = work / f"{name}.sp"
     log = work / f"{name}.log"
     deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # wait4 gives this process's own CPU time, so runs can go side by side
     with log.open("w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if status.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {status.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {process.returncode}, see {log}")
     fatal = FATAL.search(text)
     if fatal:
         raise SimulationError(f"{deck}: {fatal.group(0).strip()} (see {log})")

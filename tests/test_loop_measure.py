@@ -191,3 +191,199 @@ def test_first_reach_refuses_bad_input():
         measure.first_reach([1e-9, 0], [0, 1], 0.5)
     with pytest.raises(MeasurementError):
         measure.first_reach([0, 1e-9], [0, np.nan], 0.5)
+
+
+# CYCLE MODEL OF THE IN-LOCK RUN
+
+STEP_PS = 0.83e-12  # phase moved in one reference cycle by one fine step
+
+
+def bang_bang(start, cycles, step_at=None, step=30e-12, detector=1, dco=1, before=64.0):
+    """Errors (fb minus ref, positive when fb lags) at each edge and the code
+    applied half a cycle after it, for a Kp = 8, Ki = 1/4 loop. detector = -1
+    swaps the decision, dco = -1 makes a higher code slow the DCO."""
+    errors, codes = [], []
+    error, integral, previous = start, 0.0, before
+    for k in range(cycles):
+        if k == step_at:
+            error -= step
+        errors.append(error)
+        fast = (error < 0) if detector > 0 else (error >= 0)
+        integral += -0.25 if fast else 0.25
+        code = before + integral + (-8 if fast else 8)
+        codes.append(code)
+        applied = (previous + code) / 2
+        error -= dco * STEP_PS * (applied - before) + 0.1e-12
+        previous = code
+    return np.array(errors), np.array(codes)
+
+
+def judge(errors, codes, cycles=7):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop
+    return loop.judge_in_lock(errors, codes, 64.0, cycles, 2 * 8 * STEP_PS)
+
+
+def test_right_loop_passes_from_both_sides():
+    errors, codes = bang_bang(30e-12, 14, step_at=7)
+    assert errors[0] > 25e-12 and errors[7] < -20e-12
+    corrections, settled = judge(errors, codes)
+    assert corrections.ok and corrections.late >= 1 and corrections.early >= 1
+    assert settled == (True, True)
+
+
+def test_inverted_detector_fails():
+    errors, codes = bang_bang(30e-12, 14, step_at=7, detector=-1)
+    corrections, settled = judge(errors, codes)
+    assert not corrections.ok
+    assert 0 in corrections.wrong
+    assert settled != (True, True)
+
+
+def test_inverted_bank_fails_on_the_limit_cycle():
+    # the code moves the right way, but the DCO answers the wrong way round
+    errors, codes = bang_bang(30e-12, 14, step_at=7, dco=-1)
+    corrections, settled = judge(errors, codes)
+    assert settled != (True, True)
+    assert abs(errors[6]) > 30e-12
+
+
+def test_one_side_only_is_not_enough():
+    errors, codes = bang_bang(30e-12, 14)
+    corrections, _ = judge(errors, codes)
+    assert corrections.early == 0 or corrections.late == 0 or corrections.ok
+    late_only = measure.correction_signs(errors[:3], codes[:3], 64.0, 5e-12, 4)
+    assert late_only.late >= 1 and late_only.early == 0 and not late_only.ok
+
+
+def test_gain_of_the_run_with_the_step_taken_out():
+    errors, codes = bang_bang(30e-12, 14, step_at=7)
+    continuous = errors.copy()
+    continuous[7:] += 30e-12
+    gain = measure.correction_gain(continuous, codes, 64.0)
+    assert gain == pytest.approx(-STEP_PS, rel=1e-6)
+    errors, codes = bang_bang(30e-12, 14, step_at=7, dco=-1)
+    continuous = errors.copy()
+    continuous[7:] += 30e-12
+    assert measure.correction_gain(continuous, codes, 64.0) == pytest.approx(STEP_PS, rel=1e-6)
+
+
+def test_judge_refuses_a_short_record():
+    errors, codes = bang_bang(30e-12, 12, step_at=7)
+    with pytest.raises(MeasurementError):
+        judge(errors, codes)
+
+
+# CORRECTION SIGNS
+
+def test_correction_signs_pick_moves_and_signs():
+    errors = np.array([20, 12, 4, -8, -6, 3]) * 1e-12
+    codes = [72, 72.25, 73, 57, 57.5, 73]
+    found = measure.correction_signs(errors, codes, 64, 5e-12, 4)
+    assert (found.late, found.early, found.wrong) == (2, 2, ())
+    flipped = measure.correction_signs(-errors, codes, 64, 5e-12, 4)
+    assert flipped.wrong == (0, 1, 3, 4) and not flipped.ok
+
+
+def test_correction_signs_from_the_held_code():
+    # the same codes are right about 64 and wrong about 80
+    errors = [20e-12, -20e-12]
+    assert measure.correction_signs(errors, [72, 56], 64, 5e-12, 4).ok
+    assert measure.correction_signs(errors, [72, 56], 80, 5e-12, 4).wrong == (0,)
+
+
+def test_correction_signs_ignore_small_errors_and_moves():
+    found = measure.correction_signs([4e-12, -4e-12, 9e-12], [72, 56, 66], 64, 5e-12, 4)
+    assert (found.late, found.early, found.wrong) == (0, 0, ())
+    assert not found.ok
+
+
+def test_correction_signs_refuse_garbled_input():
+    with pytest.raises(MeasurementError):
+        measure.correction_signs([1e-12, 2e-12], [64], 64, 5e-12, 4)
+    with pytest.raises(MeasurementError):
+        measure.correction_signs([1e-12, np.nan], [64, 72], 64, 5e-12, 4)
+    with pytest.raises(MeasurementError):
+        measure.correction_signs([1e-12], [64], 64, 0, 4)
+
+
+# SETTLING BY PART
+
+def settling_record():
+    times = np.arange(200) * 10e-9
+    errors = 30e-12 * np.exp(-np.arange(200) / 3.0)
+    errors[80:] += 20e-12 * np.exp(-np.arange(120) / 2.0)
+    errors[150] = 15e-12  # the gear shift's own transient
+    return times, errors
+
+
+def test_acquisition_and_step_each_from_their_own_part():
+    times, errors = settling_record()
+    acquired = measure.part_settle_time(times, errors, 10e-12, times[0], times[80])
+    recovered = measure.part_settle_time(times, errors, 10e-12, times[80], times[150])
+    # 30 exp(-k/3) falls to 10 ps after k = 3 ln 3 = 3.3, and 20 exp(-k/2) after k = 2 ln 2 = 1.4
+    assert acquired == pytest.approx(times[4])
+    assert recovered == pytest.approx(times[82])
+    assert measure.settle_time(times, errors, 10e-12) == pytest.approx(times[151])
+
+
+def test_part_settle_time_none_when_the_part_ends_outside():
+    times, errors = settling_record()
+    assert measure.part_settle_time(times, errors, 10e-12, times[0], times[2]) is None
+
+
+def test_part_settle_time_refuses_empty_parts():
+    times, errors = settling_record()
+    with pytest.raises(MeasurementError):
+        measure.part_settle_time(times, errors, 10e-12, times[50], times[50])
+    with pytest.raises(MeasurementError):
+        measure.part_settle_time(times, errors, 10e-12, 5e-6, 6e-6)
+
+
+# DECISION BOUNDARY
+
+def test_decision_boundary_in_a_limit_cycle():
+    errors = np.array([52, 47, 55, 49, 44, 53, 50.5, 48]) * 1e-12
+    decisions = (errors < 50.2e-12).astype(int)
+    boundary, disagree = measure.decision_boundary(errors, decisions)
+    assert boundary == pytest.approx(49.75e-12)
+    assert disagree == 0
+    reordered = measure.decision_boundary(errors[::-1], decisions[::-1])
+    assert reordered[0] == pytest.approx(boundary)
+
+
+def test_decision_boundary_counts_a_noisy_decision():
+    errors = np.array([40, 45, 48, 51, 55, 60]) * 1e-12
+    boundary, disagree = measure.decision_boundary(errors, [1, 1, 0, 1, 0, 0])
+    assert disagree == 1
+    assert 45e-12 <= boundary <= 53e-12
+
+
+def test_decision_boundary_refuses_one_sided_or_garbled_records():
+    with pytest.raises(MeasurementError):
+        measure.decision_boundary([1e-12, 2e-12, 3e-12], [1, 1, 1])
+    with pytest.raises(MeasurementError):
+        measure.decision_boundary([1e-12, 2e-12], [1, 2])
+    with pytest.raises(MeasurementError):
+        measure.decision_boundary([1e-12, np.nan], [1, 0])
+    with pytest.raises(MeasurementError):
+        measure.decision_boundary([1e-12], [1])
+
+
+# REPEATED TIME POINTS
+
+def test_repeated_times_keep_the_last_sample(tmp_path):
+    path = tmp_path / "events.txt"
+    path.write_text(" 1.0e-9 0.1\n 2.0e-9 0.2\n 2.0e-9 0.3\n 2.0e-9 0.4\n 3.0e-9 0.5\n")
+    t, wave = measure.read_wrdata(path, ["v"], repeated_times=True)
+    assert t.tolist() == [1e-9, 2e-9, 3e-9]
+    assert wave["v"].tolist() == [0.1, 0.4, 0.5]
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path, ["v"])
+
+
+def test_repeated_times_still_refuse_time_going_back(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" 1.0e-9 0.1\n 2.0e-9 0.2\n 1.5e-9 0.3\n")
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path, ["v"], repeated_times=True)

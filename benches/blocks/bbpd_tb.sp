@@ -1,7 +1,7 @@
-bbpd testbench: decision, settling, supply current and offset at tt
-.include build/dev/header_tt.spice
+bbpd testbench: decision, settling, supply current and offset
+.include header.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include spice/bbpd.sp
+.include $ROOT/spice/bbpd.sp
 
 * skew is the fb rising edge minus the ref rising edge at the pins, both at vdd/2
 .param sk=0 prior=20e-12 cal=0 tr=60e-12 h={tr/2}

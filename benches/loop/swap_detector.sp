@@ -1,7 +1,7 @@
 * pecsamp closed loop with the bbpd on transistors: behavioural DCO and dividers, loop logic in Icarus through d_cosim
 
-.include /work/main/build/dev/header_tt.spice
-.include /work/main/spice/bbpd.sp
+.include header.spice
+.include $ROOT/spice/bbpd.sp
 .include stdcells.spice
 
 * CORNER PARAMETERS

@@ -1,9 +1,9 @@
 * pecsamp closed loop with tspc_div4, tspc_div2 and bbpd on transistors: behavioural DCO and ring, loop logic in Icarus through d_cosim
 
-.include /work/main/build/dev/header_tt.spice
-.include /work/main/spice/bbpd.sp
-.include /work/main/spice/tspc_div4.sp
-.include /work/main/spice/tspc_div2.sp
+.include header.spice
+.include $ROOT/spice/bbpd.sp
+.include $ROOT/spice/tspc_div4.sp
+.include $ROOT/spice/tspc_div2.sp
 .include stdcells.spice
 
 * CORNER PARAMETERS
@@ -61,8 +61,8 @@ xrestore d800 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
 cw_d3 d3 0 3f
 
 * DIVIDERS
-xdiv4 vdd 0 d3 ph0 ph1 tspc_div4
-xdiv2 vdd 0 ph0 fb fbb tspc_div2
+xdiv4 vdd 0 d3 ph0 ph1 0 tspc_div4
+xdiv2 vdd 0 ph0 fb fbb 0 tspc_div2
 cw_ph0 ph0 0 4f
 cw_fb fb 0 4f
 cw_fbb fbb 0 3f

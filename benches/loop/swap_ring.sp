@@ -1,13 +1,13 @@
 * pecsamp closed loop with bias, ldo, injbuf, div3, tspc_div4, tspc_div2 and bbpd on transistors: behavioural tank, loop logic in Icarus through d_cosim
 
-.include /work/main/build/dev/header_tt.spice
-.include /work/main/spice/bias.sp
-.include /work/main/spice/ldo.sp
-.include /work/main/spice/injbuf.sp
-.include /work/main/spice/div3.sp
-.include /work/main/spice/bbpd.sp
-.include /work/main/spice/tspc_div4.sp
-.include /work/main/spice/tspc_div2.sp
+.include header.spice
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/ldo.sp
+.include $ROOT/spice/injbuf.sp
+.include $ROOT/spice/div3.sp
+.include $ROOT/spice/bbpd.sp
+.include $ROOT/spice/tspc_div4.sp
+.include $ROOT/spice/tspc_div2.sp
 .include stdcells.spice
 
 * CORNER PARAMETERS
@@ -88,8 +88,8 @@ cw_inj inj 0 2f
 cw_d3 d3 0 3f
 
 * DIVIDERS
-xdiv4 vdd 0 d3 ph0 ph1 tspc_div4
-xdiv2 vdd 0 ph0 fb fbb tspc_div2
+xdiv4 vdd 0 d3 ph0 ph1 0 tspc_div4
+xdiv2 vdd 0 ph0 fb fbb 0 tspc_div2
 cw_ph0 ph0 0 4f
 cw_fb fb 0 4f
 cw_fbb fbb 0 3f

@@ -1,63 +1,197 @@
 # Closed loop
 
 The `loop` bench (`benches/loop.py`) closes the PLL at one corner on the
-schematic of every analog block, with the logic in Icarus through `d_cosim`.
-signoff runs it at tt, ss and ff and passes the corner's model header and the
-blocks' netlist. Every control line of the IP is driven by a kit standard cell
-(`inv_1` for the fine and dither lines, `conb_1` ties for band, trim and
-enable), the reference reaches the IP through 50 Ω and a `buf_2`, and
-`clk_out` carries 150 fF.
+schematic of every analog block, with the loop logic in Icarus through
+`d_cosim`. signoff runs it at tt, ss and ff and passes the corner's model
+header and the blocks' netlist. Every control line of the IP is driven by a
+kit standard cell, the reference reaches the IP through 50 Ω and a `buf_2`,
+and `clk_out` carries 150 fF.
 
-## Two runs
-
-A whole loop of about 200 reference cycles on transistors would cost 197 to
-261 CPU minutes a corner (225 at tt), projected from the in-lock run's cost
-per reference cycle in the CI run, against the 30 minutes a corner that the
-specification allows. The
+A whole loop of 200 reference cycles on transistors would cost far more than
+the 30 CPU minutes a corner that the specification allows (the bench prints
+the projection as `full_loop_minutes` from the in-lock run's own cost). The
 bench therefore uses the specification's two-run form, and it stops with an
-error if the measured cost ever falls under 30 minutes, because the whole
-loop must then be run instead.
+error if the projection ever falls under 30 minutes, because the whole loop
+must then be run instead.
 
-- The settling run (`benches/loop/behavioural.sp`) has a behavioural DCO and
-  dividers fitted to the corner's own block runs (the frequency at the preset,
-  the fine step and the dither step, with its sign) and a behavioural
-  detector, around the same RTL. It starts in the acquisition gear with a
-  30 ps phase error, takes a 20 ps reference phase step at cycle 80, detects
-  lock, passes through the intermediate gear to tracking and runs to cycle 800.
-- The in-lock run has every block on transistors and runs ten reference
-  cycles. A pre-run of 30 ns, with the logic held at its preset, finds where
-  `fb` falls. The main run repeats it and then places the reference so that
-  `fb` lags the detector's balance point by 15 ps.
+## Runs
 
-## Block runs
+The bench makes six transients, each in its own ngspice process. Runs that do
+not depend on each other go side by side, two at a time, and the tuning run
+is two transients in a row.
 
-The script finds its starting point at the corner before the loop runs.
+| Order | Run | Circuit | Result used |
+|---|---|---|---|
+| 1 | trim | bias, regulator, injection buffer, ring and `tspc_div4`, the ring injected at 2.4 GHz with the tank's swing through 140 Ω a side, the trim code stepping up every third code in one transient | the middle of the longest run of codes whose last periods of `d3` and of the ring node `n1` all run at 800 MHz, and the ring supply there |
+| 1 | detector | `tspc_div4`, `tspc_div2` and the detector, `d3` from a kit `buf_2` standing in for the ring's restorer, run so that `fb` walks past `ref` by 2.5 ps a cycle from 20 ps | the skew at which the decision flips behind the dividers' own `fb` and `fbb`, and the delay of the reference buffer |
+| 2 | tuning | the whole analog top at fixed codes, first band 0 and band 31, then fine codes 88 and 40 and the dither units at the chosen band | band, fine preset, fine step, dither step with its sign, amplitude, build-up |
+| 3 | in-lock | every analog block on transistors and the logic, 14 reference cycles | count, correction sign and size, power |
+| 3 | settling | behavioural DCO and dividers fitted to the tuning run, the detector on transistors and the logic, 640 reference cycles | acquisition, step recovery, lock and tracking |
 
-| Run | What it does | Result used |
-|---|---|---|
-| trim | ring, injection buffer, regulator and bias, injected at 2.4 GHz with the tank's swing, in one transient that steps up every third trim code (100 ns for the first, 40 ns for each after) | the middle of the longest run of codes whose last 12 periods of `d3` and of the ring node `n1` all lie within 3% of 1.25 ns and average within 0.3% of it, and the ring supply there |
-| tuning | the whole analog top at fixed codes, band 0 and band 31, then fine codes 89 and 41 and the dither units at the chosen band in one transient each | band, fine preset, fine step, dither step, amplitude |
-| detector | the StrongARM with `fb` walking past `ref` by 1 ps a cycle | the skew at which its decision flips |
+The trim run stands in for the logic's plateau search until the sequencer
+runs in the loop. The tuning and in-lock runs start with the ring supply at
+the value the trim run found.
 
-The trim run stands in for the logic's plateau search, which comes with the
-sequencer. The tuning and in-lock runs start with the ring supply at the value
-the trim run found, because the regulator's 100 pF takes about 100 ns to
-carry the running ring's load from the operating point of a stopped ring.
+## In-lock run
+
+The in-lock run is one transient on transistors:
+- A reset pulse and two reference pulses take the logic through reset while
+  the DCO builds up and the ring and dividers start. The logic holds the
+  preset code.
+- At 60 ns the transient stops. The control block finds the last `fb` edge,
+  places the next reference train so that `fb` lags the detector's balance
+  point by 30 ps, and resumes. No pre-run is needed, because the `fb` period
+  at the preset is known from the tuning run. The wait is set by the
+  regulator: when the ring starts, vreg dips and the ring slips until the
+  regulator has recovered, some 50 ns later.
+- After seven edges the reference steps 30 ps later, which puts `fb` about
+  30 ps ahead of the balance point, and seven more edges follow.
+
+This is the cheapest form we found that shows the correction from both sides
+in one run. Separate runs for the two sides would each pay for the operating
+point and the start-up again.
+
+The balance point is the detector run's, taken behind the transistor
+dividers, because the detector flips at a skew that depends on the edge it
+sees. The run prints its own balance point from its decisions as a check.
+
+Only the fine lines within 16 codes of the preset are driven by inverters
+from the logic. The others are held by `conb_1` tie cells at the level the
+logic gives them, which saves some 190 devices. In 14 cycles the
+acquisition gear moves the code by at most 8 plus 14 integral steps of 1/4,
+and the run fails if the logic's thermometer count leaves the driven lines.
+
+XSPICE lowers `trtol` to 1 when a deck holds A devices. The loop decks set it
+back to 7 (`set xtrtol=7`), the value of every block run, with the maximum
+step unchanged.
+
+The in-lock run passes when all of these hold:
+- one `fb` edge for each reference edge and two `ph0` edges for each `fb`
+  edge;
+- after every edge with more than 5 ps of error, the code applied half a
+  cycle later, where it stands 4 or more codes from the preset (half the
+  acquisition gear's Kp), stands on the side that reduces the error, and such
+  codes are seen on both sides;
+- in each half the error falls inside the limit cycle, twice the phase that
+  Kp moves in one cycle, and stays there for at least the last two edges;
+- the fitted change of the phase slope against the code is 0.8 to 1.25 times
+  its value from the tuning run, with the reference step taken out;
+- the logic's code stays on the driven lines.
+
+## Settling run
+
+The settling run has a behavioural DCO and dividers
+(`benches/loop/dco_behavioural.inc`) fitted to the corner's tuning run (the
+frequency at the preset, the fine step and the dither step with its sign),
+the StrongARM detector on transistors with the same reference buffer, and the
+same logic. `fb` leaves the behavioural dividers through 200 Ω, which stands
+for the `tspc_div2` drivers. The run starts with `fb` 40 ps ahead of the
+detector run's balance point, takes a 20 ps reference step at cycle 80,
+detects lock, passes through the intermediate gear to tracking and runs to
+cycle 640.
+
+The run's maximum step is 200 ps, 50 steps an `fb` cycle, and a breakpoint
+every 8 ps from 40 ps before to 120 ps after each `ref` edge at the pin keeps
+the step fine where `fb` crosses and the detector decides. Without the grid
+the truncation test let the step grow across the `fb` edge and the decisions
+blurred.
+
+The behavioural `fb` edge is faster than the dividers' own, so the detector
+balances about 10 ps earlier on it (table below). The errors of this run are therefore taken
+against the balance point of its own decisions, the skew that the fewest
+decisions disagree with (`settling_disagree` counts them).
+
+The run is locked when the error settles inside ±10 ps and stays there to the
+end, the lock flag is high at the end, the gear has shifted, and 30 or more
+cycles in the tracking gear stay inside ±10 ps. Acquisition and the step are
+judged on their own parts of the record: `settle_ns` runs from the first
+active edge to the last entry into ±10 ps before the step, and
+`step_settle_ns` from the step to the last entry before the gear shift.
 
 ## Figures
 
 | Figure | Run | Meaning |
 |---|---|---|
-| `locked` | both | 1 when the settling run settles inside ±10 ps and holds lock for 30 or more tracking cycles, and the in-lock run shows one `fb` edge a reference edge, two `ph0` edges an `fb` edge and a correction of the right sign and size |
-| `settle_ns` | settling | time from the first active cycle until the phase error stays inside ±10 ps to the end |
-| `step_settle_ns` | settling | time from the 20 ps step until the error is back inside ±10 ps |
-| `inlock_gain_ratio` | in-lock | the fitted change of the phase slope against the code, over its value from the tuning runs; near 1 when the correction has the right sign and size |
-| `amplitude_v`, `startup_ns` | tuning | peak differential tank swing at the preset band, and the time from a 1 mV kick until the swing first reaches 90% of its settled value |
-| `power_mw` | in-lock | supply power of the analog blocks and the coil's centre tap over the ten cycles |
+| `locked` | both | 1 when the settling run is locked and the in-lock run passes |
+| `inlock_start_late_ps`, `inlock_start_early_ps` | in-lock | error at the first edge of each half |
+| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | in-lock | judged code moves on each side, and those that went the wrong way |
+| `inlock_settled` | in-lock | 1 when both halves fall into the limit cycle (`inlock_limit_band_ps`) |
+| `inlock_gain_ratio` | in-lock | fitted correction gain over the tuning run's |
+| `inlock_own_balance_ps` | in-lock | balance point of the run's own decisions, a check on `detector_balance_ps` |
+| `inlock_code_low`, `inlock_code_high` | in-lock | range of the logic's thermometer count |
+| `power_mw` | in-lock | supply power of the analog blocks and the coil's centre tap over the 14 cycles |
+| `detector_balance_ps` | detector | `fb` after the `ref` pin at which the decision flips |
+| `settling_balance_ps`, `settling_start_ps` | settling | balance point of the run's decisions, and the start error against it |
+| `settle_ns`, `step_settle_ns` | settling | acquisition from the start error, and recovery from the 20 ps step |
+| `gear_shift_cycle`, `tracking_cycles`, `tracking_worst_ps` | settling | first cycle in the next gear, cycles in tracking and the largest error there |
 | `cpu_s` | all | CPU time of the bench's own simulations |
 
-The in-lock run's phase errors are measured against the detector's balance
-point from the detector run, which was 38 ps of `fb` lag at tt. That run drives
-`fb` with smooth 35 ps edges, not the divider's own, so the errors can carry a
-static offset. In the CI run (schematic) they stayed between −1 and 22 ps over
-the ten cycles at every corner.
+## Dither sign
+
+`make loop-dither-sign` runs the block runs and the settling run at tt with
+the measured dither step inverted. A loop whose dither units act against the
+bank still locks in acquisition, so only the tracking gear shows it. The
+target fails unless the settling run loses lock. It was not run this round.
+
+## Results
+
+We ran the bench twice at tt this round, both on the schematic of every block
+with junction areas and estimated wire loads.
+
+- The validation run was made by hand with the corner's header from
+  `scripts/dev_header.sh tt`, on the blocks of this round except `dco_core`,
+  `dco_coarse` and `dco_fine`, which were those of the previous commit. Its
+  in-lock and settling runs are as committed. Its trim, detector and tuning
+  runs came from an earlier revision of the bench with 40 ns trim segments,
+  a 2 ps detector walk and a shorter first tuning transient.
+- The tree run is `signoff sim signoff/pecsamp.toml loop --corner tt` on the
+  blocks as they stood at the end of the round.
+
+| Figure | Validation run, tt | Tree run, tt |
+|---|---|---|
+| Trim code (plateau) | 24 (18 to 30) | 30 (27 to 33) |
+| `detector_balance_ps` | 53.43 | 52.49 |
+| Band, fine preset | 15, 52 | 17, 75 |
+| `fine_step_khz`, `dither_ratio` | 207.6, 1.05 | 11.78, 2.47 |
+| `inlock_start_late_ps`, `inlock_start_early_ps` | 21.4, −30.7 | 30.4, −8.3 |
+| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 5, 5, 0 | 7, 7, 0 |
+| `inlock_settled` | 1 | 0 |
+| `inlock_gain_ratio` | 0.886 | 1.002 |
+| `inlock_own_balance_ps` | 53.65 | 60.14 |
+| `power_mw` | 13.96 | 13.95 |
+| `settling_balance_ps`, `settling_disagree` | 43.19, 0 | 43.17, 15 |
+| `settling_start_ps` | −26.8 | −28.6 |
+| `settle_ns`, `step_settle_ns` | 40, 40 | 340, 160 |
+| `gear_shift_cycle`, `tracking_cycles`, `tracking_worst_ps` | 375, 262, 0.53 | 439, 198, 0.25 |
+| `settling_locked`, `locked` | 1, 1 | 1, 0 |
+| CPU of the in-lock and settling runs | 648 s, 150 s | 765 s, 167 s |
+| `cpu_s` | not summed (runs of two revisions) | 1490 s |
+
+In the tree run the fine bank under rework gave a step of 11.8 kHz against
+the 200 kHz that the logic's gears assume. The acquisition gear then moves
+the phase by about 1 ps a cycle and cannot pull in a 30 ps start in seven
+cycles, so the first half never settles and the step puts the second half
+only 8 ps early. The correction still had the right sign at every judged
+edge and the right size (`inlock_gain_ratio` 1.002). The loop's verdict there
+follows from that block, not from the bench.
+
+The tree run's CPU was 1490 s (trim 148 s, detector 80 s, tuning 331 s over
+three transients because the first band missed, in-lock 765 s, settling
+167 s) on a machine shared with other runs, against the 1200 s that we aim
+for. The in-lock run is half of it, and a third of that is the 60 ns wait for
+the regulator to recover from the ring's start. The tuning run has since been
+given a settling time after the band change and a band jump sized from the
+band step, which are not in these runs.
+
+ss and ff were run once each with the tree's blocks (`signoff sim` with
+`--corner ss` and `--corner ff`), and neither gave a loop figure:
+- At ss the trim run found codes 39 to 48 (trim 43) and the detector balanced
+  at 75.0 ps behind a reference buffer of 126 ps. The tuning run tried bands
+  31, 30 and 29 with a fine step of 27 kHz and found none that puts 2.4 GHz
+  inside fine codes 24 to 104. That revision of the bench went on with an
+  unmeasured band, and the run was stopped by hand. The bench now stops
+  there with an error.
+- At ff the trim run found a single code, 15, with codes 12 and 18 outside
+  the ring's lock, and the detector balanced at 42.6 ps. The tuning run
+  stopped because the fine bank lowered the frequency by 1.6 kHz a unit.
+
