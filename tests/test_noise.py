@@ -1,0 +1,279 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+_spec = importlib.util.spec_from_file_location(
+    "noise_model", Path(__file__).resolve().parents[1] / "model/noise.py")
+noise = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(noise)
+NoiseError = noise.NoiseError
+
+CARRIER = 2.4e9
+RATE = 100e6
+PS = 1e-12
+
+
+# UNITS AND INTEGRALS
+
+def test_reference_floor_in_time_units():
+    expected = 2e-15 / (2 * math.pi * RATE) ** 2
+    assert noise.dbc_to_jitter(-150, RATE) == pytest.approx(expected, rel=1e-12)
+    assert noise.jitter_to_dbc(expected, RATE) == pytest.approx(-150, abs=1e-9)
+
+
+def test_white_phase_noise_integrates_to_its_known_jitter():
+    offsets = np.geomspace(1e3, 1e8, 50)
+    psd = np.full_like(offsets, noise.dbc_to_jitter(-120, CARRIER))
+    expected = math.sqrt(2e-12 * (50e6 - 10e3)) / (2 * math.pi * CARRIER)
+    assert noise.integrated_rms(offsets, psd) == pytest.approx(expected, rel=1e-3)
+    assert noise.integrated_rms(offsets, 2 * psd) == pytest.approx(expected * math.sqrt(2), rel=1e-3)
+
+
+def test_one_over_f_squared_integrates_to_its_known_jitter():
+    offsets = np.geomspace(1e3, 1e8, 30)
+    level = noise.dbc_to_jitter(-100, CARRIER)
+    psd = level * (1e6 / offsets) ** 2
+    expected = math.sqrt(level * 1e12 * (1 / 10e3 - 1 / 50e6))
+    assert noise.integrated_rms(offsets, psd) == pytest.approx(expected, rel=1e-3)
+
+
+def test_spectrum_short_of_the_band_fails():
+    offsets = np.geomspace(1e5, 1e8, 30)
+    with pytest.raises(NoiseError, match="covers"):
+        noise.integrated_rms(offsets, np.ones_like(offsets))
+
+
+def test_spectrum_with_nan_fails():
+    offsets = np.geomspace(1e3, 1e8, 30)
+    psd = np.ones_like(offsets)
+    psd[4] = np.nan
+    with pytest.raises(NoiseError):
+        noise.integrated_rms(offsets, psd)
+
+
+def test_sampled_white_noise_holds_its_variance_below_half_the_rate():
+    sigma = 0.1 * PS
+    psd = noise.sampled_white(sigma, RATE)
+    assert psd * RATE / 2 == pytest.approx(sigma ** 2, rel=1e-12)
+
+
+# LOOP
+
+def test_proportional_loop_has_its_known_bandwidth():
+    gain_per_cycle = 0.06
+    step = 0.8 * PS
+    loop = noise.Loop(RATE, kp=1 / 16, ki=0.0, step_time=step, latency=0.0)
+    detector = gain_per_cycle / (loop.kp * step)
+
+    # H = g / (z - 1 + g), so |H| = 1/sqrt(2) where |z - (1 - g)| = g sqrt(2)
+    pole = 1 - gain_per_cycle
+    cosine = (1 + pole ** 2 - 2 * gain_per_cycle ** 2) / (2 * pole)
+    expected = math.acos(cosine) / (2 * math.pi) * RATE
+    assert loop.bandwidth(detector) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(gain_per_cycle * RATE / (2 * math.pi), rel=0.05)
+    assert loop.bandwidth(2 * detector) == pytest.approx(2 * expected, rel=0.05)
+
+
+def test_transfers_add_to_one_and_pass_the_right_ends():
+    loop = noise.Loop(RATE, 1 / 16, 1 / 1024, 0.83 * PS, 0.5)
+    detector = noise.detector_gain(0.7 * PS)
+    low, high = np.array([1e3]), np.array([40e6])
+    total = loop.input_transfer(low, detector) + loop.dco_transfer(low, detector)
+    assert total[0] == pytest.approx(1.0, abs=1e-12)
+    assert abs(loop.input_transfer(low, detector)[0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(loop.dco_transfer(low, detector)[0]) < 1e-3
+    assert abs(loop.dco_transfer(high, detector)[0]) == pytest.approx(1.0, abs=0.1)
+
+
+def test_tracking_gear_gives_about_one_megahertz():
+    loop = noise.Loop(RATE, 1 / 16, 1 / 1024, 0.83 * PS, 0.5)
+    bandwidth = loop.bandwidth(noise.detector_gain(0.7 * PS))
+    assert 0.7e6 < bandwidth < 1.6e6
+
+
+def test_latency_out_of_range_fails():
+    loop = noise.Loop(RATE, 1 / 16, 1 / 1024, 0.83 * PS, 1.5)
+    with pytest.raises(NoiseError, match="latency"):
+        loop.open_loop([1e6], 1e12)
+
+
+def test_detector_gain_of_a_gaussian_error():
+    assert noise.detector_gain(1 * PS) == pytest.approx(math.sqrt(2 / math.pi) * 1e12, rel=1e-12)
+    with pytest.raises(NoiseError):
+        noise.detector_gain(0.0)
+
+
+def test_detector_error_is_self_consistent():
+    loop = noise.Loop(RATE, 1 / 16, 1 / 1024, 0.83 * PS, 0.5)
+    level = noise.sampled_white(0.2 * PS, RATE)
+    dither = 0.24 * PS
+    sigma, gain = noise.settle_detector(loop, lambda f: np.full_like(f, level), np.zeros_like, dither)
+    frequencies = noise.grid(RATE)
+    error = level * np.abs(loop.dco_transfer(frequencies, gain)) ** 2
+    expected = math.sqrt(np.trapezoid(error, frequencies) + dither ** 2)
+    assert sigma == pytest.approx(expected, rel=1e-4)
+    assert gain == pytest.approx(noise.detector_gain(sigma), rel=1e-12)
+
+
+def test_largest_part_in_both_orders():
+    assert noise.largest({"reference": 1.0, "DCO": 3.0}) == "DCO"
+    assert noise.largest({"DCO": 3.0, "reference": 1.0}) == "DCO"
+    with pytest.raises(NoiseError):
+        noise.largest({})
+
+
+# IMPULSE SENSITIVITY FUNCTION
+
+def synthetic_crossings(sensitivity, charge, kicks=24, period=1 / CARRIER, spacing=3e-9, drift=0.0):
+    """Crossings of an oscillator whose kicks advance it by sensitivity(phase) * charge."""
+    kick_times = 5.05e-9 + np.arange(kicks) * (spacing + period / kicks)
+    count = int((kick_times[-1] + spacing) / period)
+    crossings = np.arange(count) * period + drift * (np.arange(count) / count) ** 2
+    for kick in kick_times:
+        previous = crossings[crossings <= kick][-1]
+        phase = 2 * math.pi * (kick - previous) / period
+        crossings[crossings > kick] -= sensitivity(phase) * charge / (2 * math.pi) * period
+    return crossings, kick_times
+
+
+def test_isf_of_a_known_oscillator():
+    charge = 30e-15
+    crossings, kicks = synthetic_crossings(lambda phase: 4e11 * math.cos(phase), charge, drift=2e-12)
+    found = noise.isf_from_crossings(crossings, kicks, charge, settle=1.5e-9)
+    expected = 4e11 * np.cos(found.phases)
+    assert np.max(np.abs(found.sensitivity - expected)) < 5e-3 * 4e11
+    assert found.period == pytest.approx(1 / CARRIER, rel=1e-4)
+    assert found.at([0.0])[0] == pytest.approx(4e11, rel=1e-2)
+
+
+def test_isf_sign_follows_the_kick():
+    charge = 30e-15
+    advancing, kicks = synthetic_crossings(lambda phase: 3e11, charge)
+    delaying, _ = synthetic_crossings(lambda phase: -3e11, charge)
+    assert np.all(noise.isf_from_crossings(advancing, kicks, charge, 1.5e-9).sensitivity > 2.9e11)
+    assert np.all(noise.isf_from_crossings(delaying, kicks, charge, 1.5e-9).sensitivity < -2.9e11)
+
+
+def test_isf_with_a_missing_crossing_fails():
+    crossings, kicks = synthetic_crossings(lambda phase: 1e11, 30e-15)
+    with pytest.raises(NoiseError, match="one a period"):
+        noise.isf_from_crossings(np.delete(crossings, 40), kicks, 30e-15, 1.5e-9)
+
+
+def test_isf_with_too_few_crossings_fails():
+    crossings, kicks = synthetic_crossings(lambda phase: 1e11, 30e-15)
+    with pytest.raises(NoiseError, match="too few"):
+        noise.isf_from_crossings(crossings[:30], kicks, 30e-15, 1.5e-9)
+
+
+# DCO DEVICE NOISE
+
+def held(tp, tn, both, points=16, frequencies=None):
+    frequencies = np.geomspace(1e3, 1e10, 29) if frequencies is None else frequencies
+    shape = (points, frequencies.size)
+    return noise.HeldNoise(frequencies, np.broadcast_to(tp, shape).copy(),
+                           np.broadcast_to(tn, shape).copy(), np.broadcast_to(both, shape).copy())
+
+
+def test_white_current_on_a_sinusoidal_isf():
+    density, peak = 1e-22, 2e11
+    phases = 2 * math.pi * np.arange(16) / 16
+    source = held(density, 0.0, density)
+    psd = noise.dco_jitter_psd(source, peak * np.cos(phases), -peak * np.cos(phases), [1e6], CARRIER)
+    expected = peak ** 2 * density / 2 / (2 * math.pi * 1e6) ** 2 / (2 * math.pi * CARRIER) ** 2
+    assert psd[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_flicker_current_on_the_isf_mean():
+    frequencies = np.geomspace(1e3, 1e10, 29)
+    flicker = 1e-20 * 1e6 / frequencies
+    mean = 5e10
+    source = held(flicker, 0.0, flicker, frequencies=frequencies)
+    psd = noise.dco_jitter_psd(source, np.full(16, mean), np.zeros(16), [1e6], CARRIER)
+    expected = mean ** 2 * 1e-20 / (2 * math.pi * 1e6) ** 2 / (2 * math.pi * CARRIER) ** 2
+    assert psd[0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_differential_source_adds_on_opposite_sensitivities():
+    density, peak = 1e-22, 2e11
+    phases = 2 * math.pi * np.arange(16) / 16
+    weight_p, weight_n = peak * np.cos(phases), -peak * np.cos(phases)
+    opposite = noise.dco_jitter_psd(held(density, density, 0.0), weight_p, weight_n, [1e6], CARRIER)
+    common = noise.dco_jitter_psd(held(density, density, 4 * density), weight_p, weight_n, [1e6], CARRIER)
+    single = noise.dco_jitter_psd(held(density, 0.0, density), weight_p, weight_n, [1e6], CARRIER)
+    assert opposite[0] == pytest.approx(4 * single[0], rel=1e-6)
+    assert common[0] == pytest.approx(0.0, abs=1e-6 * single[0])
+
+
+def test_held_noise_with_a_negative_density_fails():
+    with pytest.raises(NoiseError, match="negative"):
+        noise.signed_currents(held(-1e-22, 0.0, 1e-22))
+
+
+def test_bias_points_must_match_the_sensitivity():
+    with pytest.raises(NoiseError, match="bias points"):
+        noise.dco_jitter_psd(held(1e-22, 0.0, 1e-22, points=8), np.ones(16), np.ones(16), [1e6], CARRIER)
+
+
+# SIMULATOR FILES
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_noise_table_by_device(tmp_path):
+    header = ("frequency inoise_spectrum onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8 "
+              "onoise.m.xcore.xm1.msky130_fd_pr__nfet_01v8.id onoise_r.xcoil.rp onoise_r.xcoil.rp_thermal "
+              "onoise_r.xout.xrbp.rbody onoise_r.xout.xrbp.rhead onoise_rdummy onoise_spectrum")
+    rows = ["1e3 0 3e-12 2e-12 4e-12 4e-12 1e-12 2e-12 7 9", "1e4 0 1e-12 1e-12 4e-12 4e-12 1e-12 2e-12 7 9"]
+    table = noise.read_table(write(tmp_path / "held.txt", header + "\n" + "\n".join(rows) + "\n"))
+    found = noise.device_spectra(table)
+    assert set(found) == {"xcore.xm1", "xcoil", "xout.xrbp"}
+    assert found["xcore.xm1"][0] == pytest.approx(9e-24)
+    assert found["xout.xrbp"][0] == pytest.approx(5e-24)
+
+
+def test_missing_noise_table_fails(tmp_path):
+    with pytest.raises(NoiseError, match="does not exist"):
+        noise.read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_noise_table_fails(tmp_path):
+    path = write(tmp_path / "bad.txt", "frequency onoise_spectrum\n1e3 2e-9\n1e4 abc\n")
+    with pytest.raises(NoiseError, match="not numbers"):
+        noise.read_table(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = write(tmp_path / "short.txt", "frequency onoise_spectrum\n1e3 2e-9\n1e4\n")
+    with pytest.raises(NoiseError):
+        noise.read_table(path)
+
+
+def test_nan_in_noise_table_fails(tmp_path):
+    path = write(tmp_path / "nan.txt", "frequency onoise_spectrum\n1e3 nan\n")
+    with pytest.raises(NoiseError):
+        noise.read_table(path)
+
+
+def test_table_without_devices_fails(tmp_path):
+    table = noise.read_table(write(tmp_path / "empty.txt", "frequency onoise_spectrum\n1e3 1e-9\n"))
+    with pytest.raises(NoiseError, match="no device"):
+        noise.device_spectra(table)
+
+
+def test_isf_with_clustered_kicks_fails():
+    period = 1 / CARRIER
+    crossings, kicks = synthetic_crossings(lambda phase: 1e11, 30e-15, spacing=7 * period - period / 24)
+    with pytest.raises(NoiseError, match="unsampled"):
+        noise.isf_from_crossings(crossings, kicks, 30e-15, 1.5e-9)
+
+
+def test_loop_that_cannot_hold_its_noise_fails():
+    loop = noise.Loop(RATE, 1 / 16, 1 / 1024, 0.83 * PS, 0.5)
+    with pytest.raises(NoiseError, match="agrees"):
+        noise.settle_detector(loop, lambda f: np.full_like(f, 1e-10), np.zeros_like, 0.0)
