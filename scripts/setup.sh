@@ -2,7 +2,7 @@
 # Python packages for the benches, the model and the tests.
 set -eu
 python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp yosys sta signoff; do
   command -v $tool >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 test -f /usr/local/lib/ngspice/ivlng.vpi || { echo "setup: ngspice's ivlng.vpi is missing" >&2; exit 1; }
