@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pecsamp.toml
 STAMP := build/setup.stamp
 
-.PHONY: all loop test unit signoff setup headers clean
+.PHONY: all loop test unit signoff setup headers clean ring-temperature crossings
 
 # MAIN JOB
 all: loop
@@ -26,6 +26,22 @@ $(STAMP): scripts/setup.sh
 	bash scripts/setup.sh
 	@mkdir -p build && touch $@
 
+# OUTSIDE CI
+# Each corner's ring plateau at both temperature ends, behind the vref law
+ring-temperature: $(STAMP)
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) ring_plateau --corner $$corner --at temp=-40,125 --out build/ring_temperature/$$corner || exit 1; \
+	done
+
+# Each block's shortest bench at the crossings of the corners. A failing
+# crossing does not stop the others; the target fails at the end.
+crossings: $(STAMP)
+	status=0; for corner in ss_cold ff_hot_low ss_passives_low ff_passives_high; do \
+	  signoff sim benches/crossings.toml bias ldo dco divider --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1 || status=1; \
+	  tail -n 20 build/crossings_$$corner.log; \
+	done; exit $$status
+
 headers:
 	@mkdir -p build/dev
 	for corner in tt ss ff; do scripts/dev_header.sh $$corner > build/dev/header_$$corner.spice; done
@@ -34,4 +50,4 @@ clean:
 	rm -rf build spec
 
 include rtl/rtl.mk
--include benches/loop/loop.mk
+include benches/loop/loop.mk

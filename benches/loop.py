@@ -108,10 +108,12 @@ def side_by_side(*jobs):
 # TRIM
 # The ring is injected at 2.4 GHz with the tank's swing and the trim is set to
 # the middle of the codes at which it divides by exactly three, the plateau
-# that the logic's trim search finds. Every third code is enough for a
-# starting point, and the divider bench steps one code at a time.
+# that the logic's trim search finds. A pass over every third code finds the
+# plateau, and a second pass steps one code at a time from two codes beyond
+# each of its possible edges, because a plateau at ff can be five codes wide.
 
 TRIM_CODES = list(range(0, 64, 3))
+TRIM_BEYOND = 4
 TANK_SWING = 0.55
 TRIM_FIRST = 60e-9
 TRIM_SEGMENT = 30e-9
@@ -135,14 +137,28 @@ class Trim:
 
 
 def trim_run(corner):
+    table, cpu = trim_pass(corner, TRIM_CODES, "trim")
+    plateau = measure.longest_run([code for code, _, _ in table], [ok for _, _, ok in table])
+    if plateau is None:
+        return Trim(None, table, cpu, plateau=None)
+
+    codes = list(range(max(plateau[0] - TRIM_BEYOND, 0), min(plateau[1] + TRIM_BEYOND, 2 ** TRIM_BITS - 1) + 1))
+    fine, more = trim_pass(corner, codes, "trim_fine")
+    plateau = measure.longest_run([code for code, _, _ in fine], [ok for _, _, ok in fine])
+    if plateau is None:
+        return Trim(None, fine, cpu + more, plateau=None)
+    return Trim((plateau[0] + plateau[1]) // 2, fine, cpu + more, plateau=plateau)
+
+
+def trim_pass(corner, codes, name):
     # one transient, the code stepping upwards as the logic's first pass does,
     # so the regulator carries the running ring's load into every code
-    starts = [0.0] + [TRIM_FIRST + index * TRIM_SEGMENT for index in range(len(TRIM_CODES) - 1)]
+    starts = [0.0] + [TRIM_FIRST + index * TRIM_SEGMENT for index in range(len(codes) - 1)]
     stop = starts[-1] + TRIM_SEGMENT
     lines = []
     for bit in range(TRIM_BITS):
-        points = [f"0 {corner.vdd * bits(TRIM_CODES[0], TRIM_BITS)[bit]}"]
-        for before, after, start in zip(TRIM_CODES, TRIM_CODES[1:], starts[1:]):
+        points = [f"0 {corner.vdd * bits(codes[0], TRIM_BITS)[bit]}"]
+        for before, after, start in zip(codes, codes[1:], starts[1:]):
             old, new = bits(before, TRIM_BITS)[bit], bits(after, TRIM_BITS)[bit]
             if old != new:
                 points += [f"{start:.4e} {corner.vdd * old}", f"{start + 50e-12:.4e} {corner.vdd * new}"]
@@ -175,16 +191,16 @@ set num_threads=1
 option method=trap
 save d3 xdiv3.n1 vreg
 tran 8p {stop * 1e9:.1f}n 0 8p
-wrdata trim.txt v(d3) v(xdiv3.n1) v(vreg)
+wrdata {name}.txt v(d3) v(xdiv3.n1) v(vreg)
 echo deck done
 .endc
 .end
 """
-    _, cpu = spice.run(deck, "trim", corner.work)
-    t, wave = measure.read_wrdata(corner.work / "trim.txt", ["d3", "ring", "vreg"])
+    _, cpu = spice.run(deck, name, corner.work)
+    t, wave = measure.read_wrdata(corner.work / f"{name}.txt", ["d3", "ring", "vreg"])
     edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "rise")
     table = []
-    for code, start in zip(TRIM_CODES, starts):
+    for code, start in zip(codes, starts):
         end = start + (TRIM_FIRST if start == 0 else TRIM_SEGMENT)
         late = (t > end - TRIM_JUDGED) & (t <= end)
         vreg = float(np.mean(wave["vreg"][late]))
@@ -196,10 +212,7 @@ echo deck done
         locked = (measure.divides_by(judged, F_TARGET / 3, 3e-3, 0.03, periods=10)
                   and measure.divides_by(ring, F_TARGET / 3, 3e-3, 0.03, periods=10))
         table.append((code, vreg, locked))
-    plateau = measure.longest_run([code for code, _, _ in table], [ok for _, _, ok in table])
-    if plateau is None:
-        return Trim(None, table, cpu, plateau=None)
-    return Trim((plateau[0] + plateau[1]) // 2, table, cpu, plateau=plateau)
+    return table, cpu
 
 
 def divider_instance(name, cell, nets):
@@ -377,9 +390,10 @@ def dco_runs(corner, trim):
 
 TRAIN_A_PULSES = 2
 RESET_RELEASE = 3e-9
-# The ring's start pulls vreg down, and the ring slips while the regulator
-# recovers over some 50 ns, so fb is placed only after that.
-PLACE_AT = 60e-9
+# The ring's start pulls vreg away from its running level, and the ring slips,
+# or runs at two thirds of its input, until the regulator has settled. That
+# took up to 200 ns at tt and ss, so fb is placed only after it.
+PLACE_AT = 220e-9
 PLACE_MARGIN = 1.5e-9
 
 
@@ -549,7 +563,7 @@ adrive [
 # run shows the correction from both sides.
 
 INLOCK_START = 30e-12
-INLOCK_CYCLES = 7
+INLOCK_CYCLES = 10
 INLOCK_VECTORS = ["ref", "refs", "fb", "ph0", "bbpd", "code", "logic", "idd"]
 # Lines this far from the preset are driven by inverters. The others are
 # held by tie cells, because in 14 cycles the acquisition gear moves the

@@ -100,12 +100,13 @@ def pulse_train(name, node, times, charge):
 
 # TRIM
 # The ring is injected with the tank's swing through half the tank's parallel
-# resistance, and the code steps up every fourth code from 10 to 54 in one
-# transient. The middle of the longest run of codes that divide by three is
-# used, and the ring's delay behind the injection across that run, fitted
-# against vreg, is its supply sensitivity.
+# resistance, and the code steps up every second code from 12 to 52 in one
+# transient, so that a plateau of a few codes still holds three of them. The
+# middle of the longest run of codes that divide by three is used, and the
+# ring's delay behind the injection across that run, fitted against vreg, is
+# its supply sensitivity.
 
-TRIM_CODES = list(range(10, 58, 4))
+TRIM_CODES = list(range(12, 54, 2))
 TRIM_FIRST = 40e-9
 TRIM_SEGMENT = 30e-9
 TRIM_WINDOW = 12e-9

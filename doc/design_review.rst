@@ -26,7 +26,8 @@ First review
      - Cold start runs trim pass 1, band search, then pass 2 as a short walk
        to both plateau edges before acquisition. Relock keeps the trim.
      - ``lock_time`` row from the model, relock from +1% and -1% at every
-       corner. Later part: the model and the sequencer.
+       corner with each stage printed, and ``cold_start_us`` (``model``
+       bench).
    * - 2
      - A full fine step as proportional gain gave a tracking bandwidth near
        15 MHz, which passes the reference floor.
@@ -34,38 +35,42 @@ First review
      - Tracking gear Kp = 1/16 and Ki = 1/1024 of a fine step, applied
        through a first-order sigma-delta on two dither units.
      - ``rtl/tb`` unit bench (fractional Kp reaches the dither stream with
-       the right mean), the ``loop`` bench holding lock in the tracking gear.
-       Later part: the ``bandwidth`` and ``dj`` rows from the model.
+       the right mean), the ``loop`` bench holding lock in the tracking gear,
+       and the ``bandwidth`` and ``dj`` rows from the model.
    * - 3
      - Kp = 16 with a 25-step residual drove a 64-unit bank to its end, and
        the integrator wound up.
      - blocking
      - 128-unit bank, integral preset, Kp = 8 in acquisition, the integral
        clamped and never the sum, end-of-range loss of lock in tracking only.
-     - ``rtl/tb`` clamp cases at both ends, the ``loop`` bench starting from
-       a preset found by its own block runs. Later part: model run at the
-       worst residual at each corner.
+     - ``rtl/tb`` clamp cases at both ends, the ``logic`` bench's
+       ``outside`` case, and the ``dco`` bench, which prints the band search's
+       residual plus Kp in fine steps at every corner
+       (``search_residual_steps``, against the 64 of half the bank).
    * - 4
      - A wrong early decision of a W = 64 band search left up to 8.2 MHz of
        residual against a 6.4 MHz half-span.
      - serious
      - W = 192 counts of the chosen band and its neighbour keep the nearer.
-     - Later part: logic bench case near a band edge, ``lock_time`` row.
+     - ``logic`` bench, case ``band_edge`` over many start phases, and the
+       ``lock_time`` row.
    * - 5
      - A 2-bit phase count reads a stopped divider, or one at 400 MHz or
        1.2 GHz, as locked.
      - serious
      - 6-bit Gray counter of ``fb`` edges plus the Johnson state.
-     - Later part: logic bench cases with a stopped and a wrong-rate
-       divider.
+     - ``logic`` bench, cases ``stopped``, ``ratio2`` (400 MHz) and
+       ``ratio6`` (1.2 GHz).
    * - 6
      - At ss the top trim code sat at the dropout edge, and a plateau cut off
        at code 63 went unreported.
      - serious
      - Trim range set from the corners with four codes of room at both ends.
        A plateau touching code 0 or 63 is TRIM_FAIL.
-     - Later part: ``divider`` bench printing the trimmed code and its
-       distance from both ends, ``ldo`` bench at 1.69 V, logic bench case.
+     - ``divider`` bench, which prints the trimmed code and its distance
+       from both ends; ``ldo`` bench, which prints the highest code that keeps
+       the loop gain at 1.69 V and the lowest working code; ``logic`` bench,
+       case ``edge63``.
    * - 7
      - A 1 µs transistor loop was too short for settling, lock detection and
        a phase step, and the CPU budget did not add up.
@@ -78,8 +83,8 @@ First review
      - 4 mA of tail current gave about 0.71 V of swing, not 0.8 V.
      - minor
      - 5 mA of tail current, gm of at least 21 mS a device at ss.
-     - ``loop`` bench, which prints the tank amplitude at its preset band and
-       the build-up time from a 1 mV kick.
+     - ``dco`` bench, which prints amplitude, gm, start-up margin and
+       build-up time at every corner.
 
 Second review
 -------------
@@ -100,8 +105,11 @@ Second review
      - serious
      - The sequencer reruns the trim search before the band search when a
        relock fails or the counts show the divider unlocked.
-     - Later part: model case trimming at one temperature end and running at
-       the other, at every corner.
+     - ``logic`` bench, case ``temperature`` (a lock-window step on the
+       model after lock, retrim before the band search), at the model's tt
+       defaults. The same case at every corner needs the model's temperature
+       coefficients fitted, which are still defaults (``case-retrim`` in
+       ``signoff/pending``).
    * - R2
      - With the DCO 6% fast, pass 1 centres the ring near 2.57 GHz and the
        band search towards 2.40 GHz leaves the ring's range, so the count
@@ -109,7 +117,8 @@ Second review
      - serious
      - After pass 1, the sequencer steps the band towards 2.4 GHz in steps of
        under 3% and re-centres the trim after each, then searches locally.
-     - Later part: cold start in the model at every corner.
+     - ``logic`` bench, case ``walk``; ``model`` bench, ``cold_start_us`` at
+       tt, ss and ff, which runs the walk.
    * - R3
      - A start up to 5 ns from alignment and the integral left off by the
        acquisition limit cycle at the gear shift take the relock to about
@@ -118,7 +127,11 @@ Second review
      - Release the feedback dividers on a reference edge before acquisition,
        load the averaged integral at the gear shift, and report the lock time
        as the worst over starting phases.
-     - Later part: ``lock_time`` row over starting phases from the model.
+     - ``lock_time`` row, the worst of 16 relocks spread over the reference
+       period at every corner (``model`` bench). The logic bench checks that
+       every release of ``div_reset`` falls on a clock edge. The analog top
+       does not bring the dividers' reset out yet (``case-start-phase`` in
+       ``signoff/pending``).
    * - R4
      - Dither units inverted against the thermometer bank still lock in
        acquisition. In 30 tracking cycles the wrong-way drift stays far inside
@@ -127,10 +140,10 @@ Second review
      - The loop script measures the dither units' step with its sign on
        transistors at every corner and hands it to the settling run, which
        runs 800 cycles, so at least 30 in the tracking gear.
-     - ``loop`` bench (``dither_ratio`` and ``locked``). Run once outside CI
-       at tt with the tt tuning figures: the settling run with the dither
-       step inverted reached 241 ps of phase error in tracking and was not
-       locked, while the same run with the measured sign held within 0.7 ps.
+     - ``loop`` bench (``dither_ratio`` and ``locked``), and ``make
+       loop-dither-sign``, which repeats the settling run with the dither
+       step inverted and fails if that run is called locked. The target has
+       not been run on the present blocks.
 
 Review of the gear shift
 ------------------------
@@ -140,9 +153,9 @@ plan's two gears were changed: the loop leaves acquisition only after two
 balanced windows whose span means agree, and an intermediate gear (Kp = 1,
 Ki = 1/32) runs for one window before tracking starts from its own span mean.
 An independent review, with no part in the change, worked it through a cycle
-model at fine steps of 176, 200 and 251 kHz. In that model, with the change, no
-start of 452 passed 10 ps in tracking (worst 2.3 ps), against 108 starts (worst 16.1 ps) with the agreement
-test alone at 251 kHz.
+model. ``make logic-gear-sweep`` now runs that sweep on the present logic: 600
+starts, none outside 10 ps in tracking, worst 1.91 ps (cycle model, not a
+circuit).
 
 .. list-table::
    :header-rows: 1
@@ -163,17 +176,18 @@ test alone at 251 kHz.
        right after the shift, which still see acquisition's last code, cannot
        open the span.
      - ``rtl/tb`` closed-loop cases with the 20 ps step, which require the
-       phase within 10 ps from the shift to tracking onward, and a cycle-model
-       sweep of 1440 starts at four fine steps (worst 2.16 ps in tracking).
-       A bench case that places the step inside the intermediate window on
-       purpose is still to come (``gear-handover`` in ``signoff/pending``).
+       phase within 10 ps from the shift to tracking onward; the ``logic``
+       bench's ``gear_step`` case, which places the step 20 cycles into the
+       intermediate gear; ``make logic-gear-sweep`` (600 starts, worst
+       1.91 ps in tracking, cycle model).
    * - G2
      - Lock, the intermediate window and 30 tracking cycles take 286 to 414
        cycles, which no transistor loop within 30 minutes a corner can hold.
      - serious
-     - The transistor loop uses the two-run form: the settling run of 400
-       cycles on behavioural DCO and dividers, and ten cycles on transistors
-       started in lock.
+     - The transistor loop uses the two-run form: the settling run of 640
+       cycles on behavioural DCO and dividers with the StrongARM detector on
+       transistors, and the in-lock run on transistors from both sides of the
+       balance point.
      - ``loop`` bench, both runs at every corner.
    * - G3
      - With the intermediate gear, the 1/8-step agreement before leaving
@@ -181,11 +195,121 @@ test alone at 251 kHz.
        251 kHz.
      - moderate
      - Widen the agreement to 1/2 step.
-     - Not done yet (``gear-handover`` in ``signoff/pending``).
+     - ``rtl/tb`` and the ``logic`` bench, which run the wider agreement.
    * - G4
      - Pull-in from up to ±5 ns takes up to 8.7 µs in acquisition against the
        4 µs budgeted, leaving 1.1 µs of margin on the 20 µs lock limit at
        251 kHz.
      - moderate
      - Re-budget acquisition from the model over starting phases.
-     - Later part: ``lock_time`` row from the model over starting phases.
+     - ``lock_time`` row (``model`` bench), which prints each stage of the
+       slowest relock at every corner.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was read block by block, and the suspect cases were
+simulated on copies of the blocks at single corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The bias NMOS above the degeneration resistor sat in triode, so
+       ``vref`` followed vdd (0.49 to 0.71 V from 1.7 to 1.9 V) and
+       temperature, and ``vreg`` with it. A ring trimmed cold lost lock hot.
+     - blocking
+     - Every core device saturated with margin from 1.71 V at both
+       temperature ends, ``vref`` filtered, and a ``vref`` temperature law
+       of about +330 ppm/K chosen from the ring's plateau at both ends.
+     - ``bias`` bench (``vref`` at 1.71, 1.80 and 1.89 V, each core device's
+       Vds - Vdsat); ``ring_plateau`` bench through ``make
+       ring-temperature``; ``ldo_ripple`` row with bias and regulator on the
+       rippled supply; ``div_drift_stretch`` row (``divider`` bench).
+   * - L2
+     - A resistor capped the regulator's amplifier gain near 3, and the DC
+       loop gain was 3.5 to 8. The bench's resistive load put the trim law
+       about 8 codes off the running divider's.
+     - serious
+     - Five-transistor OTA with long devices and no gain cap, a longer pass
+       device, compensation that holds with the divider stopped and running,
+       and the bench loaded by the divider.
+     - ``ldo`` bench: ``ldo_ripple`` row, loop gain and phase margin with the
+       divider stopped and running, trim law under that load.
+   * - L3
+     - Gate oxides on the tank saw up to 2.5 V (fine varactors, off coarse
+       switches, the pair's gates).
+     - serious
+     - Fine varactors on rails AC-coupled from the tank and held at vdd/2,
+       coarse plates held at vdd/2 when off, the pair and the output
+       buffer's input pair in isolated p-wells tied to their tails.
+     - ``dco_oxide`` row (``dco`` bench), which names the device that sets
+       it.
+   * - L4
+     - The in-lock run fitted the DCO's and dividers' gain whatever the
+       detector and logic did, so a loop that corrects the wrong way passed.
+     - blocking
+     - The in-lock run starts 30 ps late and takes a reference step to 30 ps
+       early, against the balance point measured behind the transistor
+       dividers. Every code move after an error above 5 ps must oppose it,
+       both halves must fall into the limit cycle, and the gain ratio must lie
+       within 0.8 to 1.25.
+     - ``lock_tt`` and ``lock`` rows (``loop`` bench); tests
+       ``test_inverted_detector_fails``,
+       ``test_inverted_bank_fails_on_the_limit_cycle`` and
+       ``test_right_loop_passes_from_both_sides``.
+   * - L5
+     - The settling run's detector was an ideal flip-flop.
+     - serious
+     - The StrongARM on transistors in the settling run.
+     - ``loop`` bench.
+   * - L6
+     - The settling time was taken over a record that held the 20 ps step.
+     - serious
+     - Acquisition and step recovery are two figures, each from its own part
+       of the record.
+     - ``test_acquisition_and_step_each_from_their_own_part``.
+   * - L7
+     - ``bbpd`` to ``fine[64]`` arrived at 28.4 ns against 9.7 ns at the slow
+       corner.
+     - blocking
+     - Both next states of the fine code and the dither are formed from
+       registers, and ``bbpd`` selects at the bank flops. ``effective`` is
+       registered, and assertions stay out of the gate netlist.
+     - ``make logic-timing`` until the flow exists; the ``flow_setup`` row
+       after it.
+   * - L8
+     - Assertions never failed a bench, expected values came from the
+       design, and reset was applied once.
+     - serious
+     - Assertion failures fail the bench, expected values are computed in
+       the bench, reset is pulsed during a division and at each gear shift
+       with an unknown check at every edge, and the lock code is placed
+       outside the bank.
+     - ``make logic-test``, ``logic_bench`` and ``reset_unknowns`` rows.
+   * - L9
+     - The trim run stepped three codes at a time.
+     - serious
+     - One-code steps across the plateau and two codes beyond it.
+     - ``divider`` bench.
+   * - L10
+     - The loop bench alone took 40 to 49 CPU minutes a corner, and a later
+       CI machine may have 2 cores.
+     - serious
+     - Block runs side by side, no pre-run, sweeps cut to what the bench
+       needs.
+     - The CPU table in the README, from the CI run that made it.
+   * - L11
+     - Figures rested on uncommitted files, machine paths and old runs.
+     - serious
+     - Swap decks take the root from make; the gear sweep, the
+       inverted-dither run and the ring's temperature plateaus are make
+       targets; per-corner copies of block decks are gone; old figures were
+       corrected or removed.
+     - Reading the documents against the targets.

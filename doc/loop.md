@@ -22,10 +22,10 @@ is two transients in a row.
 
 | Order | Run | Circuit | Result used |
 |---|---|---|---|
-| 1 | trim | bias, regulator, injection buffer, ring and `tspc_div4`, the ring injected at 2.4 GHz with the tank's swing through 140 Ω a side, the trim code stepping up every third code in one transient | the middle of the longest run of codes whose last periods of `d3` and of the ring node `n1` all run at 800 MHz, and the ring supply there |
+| 1 | trim | bias, regulator, injection buffer, ring and `tspc_div4`, the ring injected at 2.4 GHz with the tank's swing through 140 Ω a side, the trim code stepping up every third code in one transient, then one code at a time from four codes beyond each end of that plateau in a second | the middle of the longest run of codes in the second pass whose last periods of `d3` and of the ring node `n1` all run at 800 MHz, and the ring supply there |
 | 1 | detector | `tspc_div4`, `tspc_div2` and the detector, `d3` from a kit `buf_2` standing in for the ring's restorer, run so that `fb` walks past `ref` by 2.5 ps a cycle from 20 ps | the skew at which the decision flips behind the dividers' own `fb` and `fbb`, and the delay of the reference buffer |
 | 2 | tuning | the whole analog top at fixed codes, first band 0 and band 31, then fine codes 88 and 40 and the dither units at the chosen band | band, fine preset, fine step, dither step with its sign, amplitude, build-up |
-| 3 | in-lock | every analog block on transistors and the logic, 14 reference cycles | count, correction sign and size, power |
+| 3 | in-lock | every analog block on transistors and the logic, 20 reference cycles | count, correction sign and size, power |
 | 3 | settling | behavioural DCO and dividers fitted to the tuning run, the detector on transistors and the logic, 640 reference cycles | acquisition, step recovery, lock and tracking |
 
 The trim run stands in for the logic's plateau search until the sequencer
@@ -44,8 +44,10 @@ The in-lock run is one transient on transistors:
   at the preset is known from the tuning run. The wait is set by the
   regulator: when the ring starts, vreg dips and the ring slips until the
   regulator has recovered, some 50 ns later.
-- After seven edges the reference steps 30 ps later, which puts `fb` about
-  30 ps ahead of the balance point, and seven more edges follow.
+- After ten edges the reference steps 30 ps later, which puts `fb` about
+  30 ps ahead of the balance point, and ten more edges follow. The
+  acquisition gear pulls in about 6 ps a cycle at ss, so a half of seven
+  edges left no room to show the error held inside the limit cycle.
 
 This is the cheapest form we found that shows the correction from both sides
 in one run. Separate runs for the two sides would each pay for the operating
@@ -57,8 +59,8 @@ sees. The run prints its own balance point from its decisions as a check.
 
 Only the fine lines within 16 codes of the preset are driven by inverters
 from the logic. The others are held by `conb_1` tie cells at the level the
-logic gives them, which saves some 190 devices. In 14 cycles the
-acquisition gear moves the code by at most 8 plus 14 integral steps of 1/4,
+logic gives them, which saves some 190 devices. In 20 cycles the
+acquisition gear moves the code by at most 8 plus 20 integral steps of 1/4,
 and the run fails if the logic's thermometer count leaves the driven lines.
 
 XSPICE lowers `trtol` to 1 when a deck holds A devices. The loop decks set it
@@ -119,7 +121,7 @@ active edge to the last entry into ±10 ps before the step, and
 | `inlock_gain_ratio` | in-lock | fitted correction gain over the tuning run's |
 | `inlock_own_balance_ps` | in-lock | balance point of the run's own decisions, a check on `detector_balance_ps` |
 | `inlock_code_low`, `inlock_code_high` | in-lock | range of the logic's thermometer count |
-| `power_mw` | in-lock | supply power of the analog blocks and the coil's centre tap over the 14 cycles |
+| `power_mw` | in-lock | supply power of the analog blocks and the coil's centre tap over the 20 cycles |
 | `detector_balance_ps` | detector | `fb` after the `ref` pin at which the decision flips |
 | `settling_balance_ps`, `settling_start_ps` | settling | balance point of the run's decisions, and the start error against it |
 | `settle_ns`, `step_settle_ns` | settling | acquisition from the start error, and recovery from the 20 ps step |

@@ -55,8 +55,8 @@ after 32 units are switched at the end of the kicks.
 
 The ring's trim code comes from the bench's own trim run. The ring, its
 injection buffer, the regulator and bias are injected at 2.4 GHz with the
-tank's swing (0.55 V a side through 140 Ω), and the code steps from 10 to 54 in
-steps of four, 30 ns each, in one transient. A code divides by three when the
+tank's swing (0.55 V a side through 140 Ω), and the code steps from 12 to 52 in
+steps of two, 30 ns each, in one transient. A code divides by three when the
 last 12 ns of both `d3` and the ring node run at 800 MHz. The middle of the
 longest run of such codes is used, and the DCO transient starts with `vreg` at
 the value found there. The band is fixed at 15, the middle of the 32 bands,

@@ -97,7 +97,7 @@ sideband of 20·log10(Δf / (π · 50 MHz)), which is −58 dBc for the planned
 The main deck of an earlier tt run of the bench (trim code 27, band 17, the
 blocks of that moment) was rerun by hand with a 5 ps maximum step in place of
 8 ps. A 4 ps step stopped at 36 ns with a time step too small
-(`doc/notes/spur-step-check.md`).
+(`doc/notes/simulator-pitfalls.md`).
 
 | Figure at tt | 8 ps | 5 ps |
 |---|---|---|

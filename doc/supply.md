@@ -46,34 +46,37 @@ mirror `vbn` (DCO tail, output buffer, regulator tail) see the same ratios.
 
 At fixed supply the ring slows as it warms, so vreg must rise with temperature
 for a ring trimmed at one temperature end to stay in lock at the other. We
-measured the ring's lock plateau at both ends in a hand run of the schematic
-(not a committed deck): `injbuf`, `div3` and `tspc_div4` injected at 2.4 GHz
+measure the ring's lock plateau at both ends with the `ring_plateau` bench
+(`benches/ring_plateau.py`, run by `make ring-temperature` at each corner with
+`--at temp=-40,125`): `injbuf`, `div3` and `tspc_div4` injected at 2.4 GHz
 with 0.55 V peak on each tank node through 140 Ω, as the loop bench's trim run
-does, with vreg from a DC source through 5 Ω and 100 pF. vreg stepped in 25 mV
-steps every 40 ns, and a step counted as locked when d3 and the ring node both
-ran at 800 MHz within 0.3% over their last 12 periods. The plateau edges are therefore known to
-25 mV.
+does, with vreg from a stiff source through 5 Ω and 100 pF. vreg steps by
+25 mV every 40 ns, and a step counts as locked when d3 and the ring node both
+run at 800 MHz within 0.3% over their last 12 periods. The plateau edges are
+therefore known to 25 mV.
 
-| Process, vdd | −40 °C | 27 °C | 125 °C | Middle, −40 to 125 °C |
-|---|---|---|---|---|
-| tt, 1.80 V | 1.025 to 1.175 V | 1.050 to 1.225 V | 1.050 to 1.275 V | +62.5 mV, +335 ppm/K |
-| ss, 1.71 V | 1.125 to 1.300 V | | 1.150 to 1.425 V | +75 mV, +364 ppm/K |
-| ff, 1.89 V | 0.975 to 1.075 V | | 1.000 to 1.150 V | +50 mV, +295 ppm/K |
+| Process, vdd | −40 °C | 125 °C | Middle, −40 to 125 °C |
+|---|---|---|---|
+| tt, 1.80 V | 1.025 to 1.175 V | 1.050 to 1.275 V | +62.5 mV, +335 ppm/K |
+| ss, 1.71 V | 1.125 to 1.300 V | 1.150 to 1.425 V | +75 mV, +364 ppm/K |
+| ff, 1.89 V | 0.975 to 1.075 V | 0.975 to 1.150 V | +37.5 mV, +221 ppm/K |
 
-The lower edge hardly moves with temperature and the upper edge moves most. We
-set vref, and with it vreg at a fixed code, to rise by about +330 ppm/K. The
-bias bench measures +328 ppm/K at tt, +237 ppm/K at ss and +482 ppm/K at ff
-(at each corner's supply). From these slopes, a code trimmed to the plateau
-middle at one end gives the following vreg at the other end.
+The figures are from `make ring-temperature` on the schematic. The lower edge
+hardly moves with temperature and the upper edge moves most. We set vref, and
+with it vreg at a fixed code, to rise by about +330 ppm/K. The bias bench
+measures +328 ppm/K at tt, +237 ppm/K at ss and +482 ppm/K at ff (at each
+corner's supply). From these slopes, a code trimmed to the plateau middle at
+one end gives the following vreg at the other end.
 
 | Process | Trimmed at −40 °C, vreg at 125 °C | Trimmed at 125 °C, vreg at −40 °C |
 |---|---|---|
 | tt | 1.161 V (plateau 1.050 to 1.275 V) | 1.102 V (plateau 1.025 to 1.175 V) |
 | ss | 1.260 V (plateau 1.150 to 1.425 V) | 1.239 V (plateau 1.125 to 1.300 V) |
-| ff | 1.109 V (plateau 1.000 to 1.150 V) | 0.994 V (plateau 0.975 to 1.075 V) |
+| ff | 1.107 V (plateau 0.975 to 1.150 V) | 0.984 V (plateau 0.975 to 1.075 V) |
 
-Every case stays inside the other end's plateau, by at least 18 mV (ff, trimmed
-hot), which is more than the half step of a whole code. The table scales vreg
+Every case stays inside the other end's plateau, by at least 9 mV (ff, trimmed
+hot), which is more than the half step of a whole code (6.25 mV) but less than
+the 25 mV to which the plateau edges are known. The table scales vreg
 with vref alone, because the ladder's ratio does not move with temperature. The
 stretch row `div_drift_stretch` is judged on the divider's own bench,
 which this note does not run.
@@ -206,8 +209,6 @@ The trim law under the running load, from the bench's second regulator:
 
 ## Not covered
 
-- The ring's temperature plateaus come from a hand run, not from a committed
-  deck or make target.
 - The ldo bench finds the trimmed code to two codes. Its swept vreg values are
   not settled, and after the MSB step (code 28 to 32) vreg can dip below the
   previous code's value, so code 32 read as unlocked inside the ss plateau.
