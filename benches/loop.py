@@ -695,7 +695,14 @@ def judge_in_lock(errors, codes, before, cycles, limit_band):
 
 def transistor_run(corner, trim, tuning, detector):
     deck = transistor_deck(corner, trim, tuning, detector.balance)
-    _, cpu = spice.run(deck, "inlock", corner.work)
+
+    # ngspice with d_cosim has died on a signal in this run at tt, twice, and
+    # the same deck then ran to its end alone, so a crash is run once more
+    try:
+        _, cpu = spice.run(deck, "inlock", corner.work)
+    except spice.SimulatorCrash as crash:
+        print(f"# in-lock run crashed and runs once more: {crash}")
+        _, cpu = spice.run(deck, "inlock", corner.work)
     t, wave = measure.read_wrdata(corner.work / "loop.txt", INLOCK_VECTORS, repeated_times=True)
     half = corner.vdd / 2
     cycles = 2 * INLOCK_CYCLES
@@ -960,8 +967,10 @@ def main():
         print_settling(settling)
         print(f"cpu_s = {trim.cpu + detector.cpu + tuning.cpu + settling.cpu:.1f}")
         return
-    inlock, settling = side_by_side(lambda: transistor_run(corner, trim, tuning, detector),
-                                    lambda: settling_run(corner, tuning, detector))
+    # one after the other, because the in-lock run crashed at start beside
+    # the settling run, both under d_cosim in one folder
+    settling = settling_run(corner, tuning, detector)
+    inlock = transistor_run(corner, trim, tuning, detector)
 
     print("# in-lock run, errors against the detector's balance point (ps): "
           + " ".join(f"{error * 1e12:.1f}" for error in inlock.errors))

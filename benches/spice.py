@@ -19,6 +19,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class SimulatorCrash(SimulationError):
+    """ngspice itself was ended by a signal, which says nothing of the circuit."""
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -89,7 +93,8 @@ def run(deck_text, name, work):
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     if process.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {process.returncode}, see {log}")
+        crash = SimulatorCrash if process.returncode < 0 else SimulationError
+        raise crash(f"{deck}: ngspice exited with {process.returncode}, see {log}")
     fatal = FATAL.search(text)
     if fatal:
         raise SimulationError(f"{deck}: {fatal.group(0).strip()} (see {log})")

@@ -32,47 +32,75 @@ with the reference, and the logic closes the loop on the DCO's fine bank.
 
 ## Results
 
-Every figure below comes from the `loop` bench on the schematic of every
-block, with junction areas and estimated wire loads, at tt (1.80 V, 27 °C), ss
-(1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, −40 °C, low
-resistors and capacitors). The settling run uses behavioural blocks and says
-so.
+Every figure below comes from the CI run of `make test` (`signoff run
+signoff/pecsamp.toml`) on a clean clone of the commit "Loop bench: trim
+plateau in one-code steps, ten cycles each side, reference placed after the
+regulator settles", on the schematic of every block with junction areas and
+estimated wire loads. The corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C,
+high resistors and capacitors) and ff (1.89 V, −40 °C, low resistors and
+capacitors). Model figures come from the real-number model fitted at the
+corner by the `model` bench. Random jitter is an estimate (ngspice has no
+periodic noise analysis). No block is drawn yet, so nothing comes from an
+extracted layout.
 
-| Figure | tt | ss | ff | Run | From |
-|---|---|---|---|---|---|
-| Lock (`locked`, rows `lock_tt` and `lock`) | 1 | 1 | 1 | settling and in-lock runs | behavioural settling run and schematic in-lock run |
-| Settling to ±10 ps from a 30 ps start | 820 ns | 810 ns | 830 ns | settling run, 800 cycles | behavioural DCO, dividers and detector, RTL |
-| Back inside ±10 ps after the 20 ps step | 20 ns | 10 ns | 30 ns | settling run | behavioural |
-| First tracking cycle | 377 | 377 | 505 | settling run | behavioural |
-| Worst phase error in tracking | 2.45 ps | 0.78 ps | 1.57 ps | settling run | behavioural |
-| `fb` edges a reference edge, `ph0` edges an `fb` edge | 1, 2 | 1, 2 | 1, 2 | in-lock run, 10 cycles | schematic |
-| Correction against the tuning runs' gain (`inlock_gain_ratio`) | 1.01 | 0.98 | 1.02 | in-lock run | schematic |
-| Supply power of the analog blocks (row `power`, tt only) | 14.80 mW | 12.97 mW | 17.42 mW | in-lock run | schematic |
-| Trim code, and the plateau that divides by three | 22 (18 to 27) | 31 (21 to 42) | 13 (12 to 15) | trim block run | schematic |
-| Band and fine preset | 15, 65 | 23, 78 | 5, 66 | tuning block run | schematic |
-| Fine step at the preset band | 196.1 kHz | 195.4 kHz | 198.9 kHz | tuning block run | schematic |
-| Dither step over fine step | 1.12 | 1.05 | 1.08 | tuning block run | schematic |
-| Tank swing, peak differential | 1.14 V | 1.05 V | 1.29 V | tuning block run | schematic |
-| DCO build-up from a 1 mV kick to 90% | 5.6 ns | 7.2 ns | 4.0 ns | tuning block run | schematic |
-| Detector balance point (`fb` after `ref`) | 38.0 ps | 52.5 ps | 28.1 ps | detector block run | schematic |
-| CPU time of the bench | 2637 s | 2415 s | 2915 s | all runs of the bench | |
-| Whole transistor loop of 200 cycles, projected | 225 min | 197 min | 261 min | from the in-lock run's cost | |
+| Row | Limit | tt | ss | ff | State | Bench | From |
+|---|---|---|---|---|---|---|---|
+| `dco_low`, lowest frequency | ≤ 2.34 GHz | 2.180 | 2.051 | 2.321 | met | `dco` | schematic |
+| `dco_high`, highest frequency | ≥ 2.46 GHz | 2.621 | 2.488 | 2.764 | met | `dco` | schematic |
+| `dco_overlap`, adjacent bands | ≥ 25% | 42.2 | 31.0 | 52.4 | met | `dco` | schematic |
+| `dco_fine_step`, largest | ≤ 300 kHz | 237.6 | 198.9 | 282.5 | met | `dco` | schematic |
+| `dco_fine_span` | ≥ 1.33 coarse steps | 1.73 | 1.44 | 2.10 | met | `dco` | schematic |
+| `dco_oxide`, 1.8 V devices on the tank | ≤ 1.95 V | 1.654 | 1.582 | 1.736 | met | `dco` | schematic |
+| `div_low`, at the trimmed code | ≤ 2.28 GHz | 2.071 | 2.139 | 2.058 | met | `divider` | schematic |
+| `div_high`, at the trimmed code | ≥ 2.52 GHz | ≥ 2.778 | ≥ 2.778 | ≥ 2.778 | met | `divider` | schematic |
+| `div_low_mismatch`, 4 samples at tt | ≤ 2.28 GHz | 2.058 (worst) | | | met | `divider` | schematic |
+| `div_high_mismatch`, 4 samples at tt | ≥ 2.52 GHz | ≥ 2.778 | | | met | `divider` | schematic |
+| `div_drift_stretch` (stretch) | 1 | 1 | 1 | 1 | met | `divider` | schematic |
+| `spur_50m` | ≤ −42 dBc (stretch −45) | −58.4 | −59.0 | −58.3 | met | `spur` | schematic |
+| `spur_100m` | ≤ −42 dBc (stretch −45) | −85.4 | −84.0 | −82.2 | met | `spur` | schematic |
+| `ldo_ripple`, 20 mV at 1 MHz | ≤ 1 mV | 0.34 | 0.75 | 0.15 | met | `ldo` | schematic |
+| `dj`, tracking limit cycle | ≤ 5 ps pp | 1.13 | 0.93 | 1.00 | met | `model` | model |
+| `lock_time`, relock from ±1% | ≤ 20 µs | 14.80 | 14.75 | 16.04 | met | `model` | model |
+| `bandwidth` (stretch) | 0.5 to 2 MHz | 1.45 | 1.37 | 1.41 | met | `model` | model |
+| `rj`, 10 kHz to 50 MHz (estimate) | ≤ 1.5 ps rms (stretch 1.0) | 0.58 | | | met | `noise` | model, estimate |
+| `lock_tt`, `lock`, loop on transistors | 1 | see below | see below | see below | see below | `loop` | behavioural settling run and schematic in-lock run |
+| `power`, analog blocks in the loop | ≤ 35 mW | see below | | | | `loop` | schematic |
+| `model_agreement` | ≤ 20% | not built | | | open | `loop` | |
+| `logic_bench`, failures | 0 | 0 | | | met | `logic` | RTL around the model |
+| `logic_trim_fail` | 1 | 1 | | | met | `logic` | RTL around the model |
+| `reset_unknowns` | 0 | 0 | | | met | `reset` | RTL |
+| `flow_violations`, `flow_setup`, `flow_hold` | 0, ≥ 0, ≥ 0 | not built | | | open | `flow` | |
 
-The figures come from the CI run of `signoff run signoff/pecsamp.toml` on
-commit "Drop dead code from the loop bench and compile the logic once", made on
-this machine with the three corners in parallel (about 50 minutes of wall
-time). The whole loop on transistors would take 197 to 261 CPU minutes a corner, measured from the in-lock run's
-cost per reference cycle, against the 30 minutes a corner that the
-specification allows. The bench therefore uses the specification's two-run
-form at every corner: the settling run on behavioural DCO and dividers fitted
-to the corner's own block runs, and ten reference cycles on transistors
-started in lock. `doc/loop.md` describes both, and `doc/loop_swaps.md` records
-how the blocks were brought onto transistors one group at a time.
+A "≥" divider figure is a bound, because the ring still locked at the bench's
+last outward step. Cold start, which is reported and not bounded, took 97.9,
+150.3 and 108.8 µs in the model at tt, ss and ff.
 
-Random jitter, spurs, the DCO's and divider's own ranges, the regulator's
-supply rejection, the model and the logic's flow are not measured yet. The
-verdict of that run is SIGNOFF OPEN, and `signoff/pending` lists every row,
-cell and fault still open with its reason.
+The `loop` bench uses the specification's two-run form, because the whole
+transistor loop would take over 90 CPU minutes a corner, projected from the
+in-lock run's cost. The settling run has behavioural DCO and dividers fitted
+at the corner and the StrongARM detector on transistors. The in-lock run has
+every block on transistors and starts 30 ps late, then steps to 30 ps early,
+against the balance point measured behind the transistor dividers.
+`doc/loop.md` gives both runs and their figures.
+
+Before placement, `make logic-timing` gives `pecsamp_ctrl` +0.467 ns of
+setup slack and +0.615 ns of hold slack at the kit's ss_100C_1v60 Liberty
+with a 5% derate (synthesis netlist, ideal clocks). The flow's own figures
+come with the flow.
+
+CPU time of each bench in that run, from the benches' own `cpu_s`:
+
+| Bench | tt | ss | ff | Runs |
+|---|---|---|---|---|
+| `dco` | 470 s | 456 s | 546 s | 3 |
+| `divider` | 308 s | 297 s | 352 s | 3, and 4 mismatch samples of 256 to 302 s |
+| `ldo` | not printed | not printed | not printed | 3 (7.7 to 8.8 CPU minutes each in the bench's own runs, `doc/supply.md`) |
+| `spur` | 608 s | 570 s | 662 s | 3 |
+| `model` | 280 s | 338 s | 258 s | 3 |
+| `noise` | 421 s | | | tt only |
+| `loop` | see below | | | 3 |
+
+LOOP_PARAGRAPH
 
 ## Sign-off
 
@@ -91,15 +119,27 @@ make test     # unit tests, logic benches and the whole signoff run (what CI run
 
 Each sets itself up on a fresh machine (`scripts/setup.sh` installs numpy,
 scipy, matplotlib and pytest through pip and checks for ngspice, Icarus,
-signoff and the sky130A PDK).
+Yosys, OpenSTA, signoff and the sky130A PDK).
+
+Longer runs stay outside CI and are recorded where their figures are used:
+
+| Target | What it runs | Recorded in |
+|---|---|---|
+| `make logic-timing` | Yosys (`read_slang`) to the kit's ss_100C_1v60 Liberty and OpenSTA at 100 MHz, 7 ns on `bbpd`, 5% derate | below |
+| `make logic-gear-sweep` | the gear handover over 600 starts on a cycle model | `doc/logic.md` |
+| `make ring-temperature` | the ring's plateau against vreg at both temperature ends of each corner | `doc/supply.md` |
+| `make crossings` | the bias, ldo, dco and divider benches at the four crossings of the corners | `doc/crossings.md` |
+| `make loop-dither-sign` | the settling run with the dither step inverted, which must lose lock | `doc/loop.md` |
+| `make loop-swaps`, `make bbpd-bench` | the loop's block swaps and the detector's own bench | `doc/loop_swaps.md`, `doc/detector.md` |
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the analog top `pecsamp_analog` |
-| `rtl/` | the loop logic in SystemVerilog and its Icarus testbenches |
-| `benches/` | the loop bench (`loop.py`), its measurements, the behavioural loop and the block testbenches |
+| `rtl/` | the logic (`pecsamp_ctrl`) in SystemVerilog and its Icarus testbenches |
+| `model/` | the real-number model of every block, its testbenches, and the noise budget (`noise.py`) |
+| `benches/` | one bench a row group (`dco`, `divider`, `ldo`, `spur`, `model`, `noise`, `loop`), their measurements, the behavioural loop and the block testbenches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | block ports, logic, loop, design review and the design notes |
-| `tests/` | unit tests of the measurements, with their input cases |
+| `doc/` | the blocks, logic, model, loop, noise, crossings, design review and the design notes |
+| `tests/` | unit tests of the measurements with their input cases, and the planted faults (`tests/faults/`) |

@@ -38,12 +38,13 @@ The in-lock run is one transient on transistors:
 - A reset pulse and two reference pulses take the logic through reset while
   the DCO builds up and the ring and dividers start. The logic holds the
   preset code.
-- At 60 ns the transient stops. The control block finds the last `fb` edge,
-  places the next reference train so that `fb` lags the detector's balance
-  point by 30 ps, and resumes. No pre-run is needed, because the `fb` period
-  at the preset is known from the tuning run. The wait is set by the
-  regulator: when the ring starts, vreg dips and the ring slips until the
-  regulator has recovered, some 50 ns later.
+- At 220 ns the transient stops. The control block finds the last `fb`
+  edge, places the next reference train so that `fb` lags the detector's
+  balance point by 30 ps, and resumes. No pre-run is needed, because the
+  `fb` period at the preset is known from the tuning run. The wait is set by
+  the regulator: vreg starts away from its running level, and the ring slips,
+  or runs at two thirds of its input, until the regulator has settled, which
+  took up to 200 ns at tt and ss (`doc/notes/loop-regulator-settle.md`).
 - After ten edges the reference steps 30 ps later, which puts `fb` about
   30 ps ahead of the balance point, and ten more edges follow. The
   acquisition gear pulls in about 6 ps a cycle at ss, so a half of seven
@@ -137,63 +138,11 @@ target fails unless the settling run loses lock. It was not run this round.
 
 ## Results
 
-We ran the bench twice at tt this round, both on the schematic of every block
-with junction areas and estimated wire loads.
+The figures of the earlier rounds came from blocks that have since changed,
+and from decks that included `dco_fine` with its supply port lost (see
+`doc/notes/simulator-pitfalls.md`), so they are removed. The runs of this
+round are those of the CI run named in the README, on the schematic of every
+block, and one `signoff sim signoff/pecsamp.toml loop --corner tt` after the
+in-lock run was made to follow the settling run.
 
-- The validation run was made by hand with the corner's header from
-  `scripts/dev_header.sh tt`, on the blocks of this round except `dco_core`,
-  `dco_coarse` and `dco_fine`, which were those of the previous commit. Its
-  in-lock and settling runs are as committed. Its trim, detector and tuning
-  runs came from an earlier revision of the bench with 40 ns trim segments,
-  a 2 ps detector walk and a shorter first tuning transient.
-- The tree run is `signoff sim signoff/pecsamp.toml loop --corner tt` on the
-  blocks as they stood at the end of the round.
-
-| Figure | Validation run, tt | Tree run, tt |
-|---|---|---|
-| Trim code (plateau) | 24 (18 to 30) | 30 (27 to 33) |
-| `detector_balance_ps` | 53.43 | 52.49 |
-| Band, fine preset | 15, 52 | 17, 75 |
-| `fine_step_khz`, `dither_ratio` | 207.6, 1.05 | 11.78, 2.47 |
-| `inlock_start_late_ps`, `inlock_start_early_ps` | 21.4, −30.7 | 30.4, −8.3 |
-| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 5, 5, 0 | 7, 7, 0 |
-| `inlock_settled` | 1 | 0 |
-| `inlock_gain_ratio` | 0.886 | 1.002 |
-| `inlock_own_balance_ps` | 53.65 | 60.14 |
-| `power_mw` | 13.96 | 13.95 |
-| `settling_balance_ps`, `settling_disagree` | 43.19, 0 | 43.17, 15 |
-| `settling_start_ps` | −26.8 | −28.6 |
-| `settle_ns`, `step_settle_ns` | 40, 40 | 340, 160 |
-| `gear_shift_cycle`, `tracking_cycles`, `tracking_worst_ps` | 375, 262, 0.53 | 439, 198, 0.25 |
-| `settling_locked`, `locked` | 1, 1 | 1, 0 |
-| CPU of the in-lock and settling runs | 648 s, 150 s | 765 s, 167 s |
-| `cpu_s` | not summed (runs of two revisions) | 1490 s |
-
-In the tree run the fine bank under rework gave a step of 11.8 kHz against
-the 200 kHz that the logic's gears assume. The acquisition gear then moves
-the phase by about 1 ps a cycle and cannot pull in a 30 ps start in seven
-cycles, so the first half never settles and the step puts the second half
-only 8 ps early. The correction still had the right sign at every judged
-edge and the right size (`inlock_gain_ratio` 1.002). The loop's verdict there
-follows from that block, not from the bench.
-
-The tree run's CPU was 1490 s (trim 148 s, detector 80 s, tuning 331 s over
-three transients because the first band missed, in-lock 765 s, settling
-167 s) on a machine shared with other runs, against the 1200 s that we aim
-for. The in-lock run is half of it, and a third of that is the 60 ns wait for
-the regulator to recover from the ring's start. The tuning run has since been
-given a settling time after the band change and a band jump sized from the
-band step, which are not in these runs.
-
-ss and ff were run once each with the tree's blocks (`signoff sim` with
-`--corner ss` and `--corner ff`), and neither gave a loop figure:
-- At ss the trim run found codes 39 to 48 (trim 43) and the detector balanced
-  at 75.0 ps behind a reference buffer of 126 ps. The tuning run tried bands
-  31, 30 and 29 with a fine step of 27 kHz and found none that puts 2.4 GHz
-  inside fine codes 24 to 104. That revision of the bench went on with an
-  unmeasured band, and the run was stopped by hand. The bench now stops
-  there with an error.
-- At ff the trim run found a single code, 15, with codes 12 and 18 outside
-  the ring's lock, and the detector balanced at 42.6 ps. The tuning run
-  stopped because the fine bank lowered the frequency by 1.6 kHz a unit.
-
+LOOP_TABLE

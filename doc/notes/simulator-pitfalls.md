@@ -41,6 +41,13 @@ and benches named.
   fourfold. The isolated p-wells of the pair and the output buffer are fixed
   capacitors to vdd at their reverse-biased value (150 fF and 40 fF).
 
+- **A d_cosim run died on a signal beside another.** The loop bench's
+  in-lock run at tt ended with signal 11 and an empty log twice, both times
+  while the settling run, also under `d_cosim`, ran in the same folder. The
+  same deck ran to its end alone. The two runs now go one after the other,
+  and a run that dies on a signal is run once more and says so in the
+  bench's output.
+
 ## Icarus under d_cosim and in testbenches
 
 - **Ports wider than 32 bits.** `d_cosim` with Icarus passes only the low 32
