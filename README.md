@@ -63,8 +63,8 @@ extracted layout.
 | `lock_time`, relock from ±1% | ≤ 20 µs | 14.80 | 14.75 | 16.04 | met | `model` | model |
 | `bandwidth` (stretch) | 0.5 to 2 MHz | 1.45 | 1.37 | 1.41 | met | `model` | model |
 | `rj`, 10 kHz to 50 MHz (estimate) | ≤ 1.5 ps rms (stretch 1.0) | 0.58 | | | met | `noise` | model, estimate |
-| `lock_tt`, `lock`, loop on transistors | 1 | see below | see below | see below | see below | `loop` | behavioural settling run and schematic in-lock run |
-| `power`, analog blocks in the loop | ≤ 35 mW | see below | | | | `loop` | schematic |
+| `lock_tt`, `lock`, loop on transistors | 1 | no value (simulator crash) | 0 | 1 | missed at tt and ss | `loop` | behavioural settling run and schematic in-lock run |
+| `power`, analog blocks in the loop | ≤ 35 mW | no value (simulator crash) | 13.66 | 14.58 | missed at tt (no value) | `loop` | schematic |
 | `model_agreement` | ≤ 20% | not built | | | open | `loop` | |
 | `logic_bench`, failures | 0 | 0 | | | met | `logic` | RTL around the model |
 | `logic_trim_fail` | 1 | 1 | | | met | `logic` | RTL around the model |
@@ -98,9 +98,25 @@ CPU time of each bench in that run, from the benches' own `cpu_s`:
 | `spur` | 608 s | 570 s | 662 s | 3 |
 | `model` | 280 s | 338 s | 258 s | 3 |
 | `noise` | 421 s | | | tt only |
-| `loop` | see below | | | 3 |
+| `loop` | crashed | 2252 s | 2089 s | 3 |
 
-LOOP_PARAGRAPH
+The run took 55 minutes of wall time and 228 CPU minutes on 8 cores, over
+the 200 CPU minutes that CI aims at, and its verdict was SIGNOFF FAIL:
+- At tt, ngspice died on signal 11 at the start of the in-lock run, beside
+  the settling run under `d_cosim` in the same folder, so `lock_tt`, `lock`
+  and `power` had no value. The same deck had run to its end alone. The
+  in-lock run now follows the settling run and is run once more after a
+  simulator crash; that change has not been through CI.
+- At ss the settling run locked (40 ns to settle, 0.84 ps worst in
+  tracking), but in the in-lock run the ring slipped before the first judged
+  edge, which started 290 ps early, so `locked` was 0. The trim code of the
+  loop bench's staircase (40) lies below the settled plateau middle of the
+  ldo bench (42), and the run starts vreg away from its settled level
+  (`trim-lag` in `signoff/pending`).
+- At ff the loop locked: both halves of the in-lock run settled with every
+  move opposing the error (gain ratio 1.04), and the settling run held
+  0.75 ps in tracking.
+
 
 ## Sign-off
 

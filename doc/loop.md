@@ -145,4 +145,21 @@ round are those of the CI run named in the README, on the schematic of every
 block, and one `signoff sim signoff/pecsamp.toml loop --corner tt` after the
 in-lock run was made to follow the settling run.
 
-LOOP_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Trim code (plateau of the one-code pass) | 28 (25 to 32) | 40 (35 to 46) | 18 (17 to 19) |
+| `detector_balance_ps` | | 74.83 | 43.10 |
+| `inlock_start_late_ps`, `inlock_start_early_ps` | crashed | −290.0, −224.0 | 30.5, −33.6 |
+| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | crashed | 0, 20, 0 | 5, 8, 0 |
+| `inlock_settled`, `inlock_gain_ratio` | crashed | 0, −2.43 | 1, 1.04 |
+| `power_mw` | crashed | 13.66 | 14.58 |
+| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | | 40, 40, 0.84 | 40, 30, 0.75 |
+| `settling_locked`, `locked` | | 1, 0 | 1, 1 |
+| `cpu_s` | | 2252 | 2089 |
+
+The figures are from the CI run named in the README (schematic; the settling
+run with behavioural DCO and dividers). At tt the in-lock run died on a
+signal at its start, and the bench printed no settling figures after it. At
+ss the ring slipped before the first judged edge, so the errors start far
+off and the gain ratio means nothing. The tt run after the change to one run
+after the other had not finished when this page was written.
