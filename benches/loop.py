@@ -636,8 +636,12 @@ cload clk_out 0 150f
 bcode code 0 v = ({bank_terms} + v(dith0) + v(dith1)) / {vdd}
 blogic logic 0 v = {FINE_UNITS} - ({logic_terms}) / {vdd}
 
-* start-up kick, ring supply as it runs
-.ic v(coilp)={vdd + 0.0005} v(coiln)={vdd - 0.0005} v(xip.vreg)={trim.vreg:.4f}
+* start-up kick
+* vreg starts at the regulator's own operating point, which its loop gain
+* holds within a few mV of the running level; the trim staircase's value at
+* the code lay 21 to 32 mV low, and the ring at ss then stayed unlocked for
+* over 200 ns while vreg settled
+.ic v(coilp)={vdd + 0.0005} v(coiln)={vdd - 0.0005}
 
 .control
 set num_threads=1
