@@ -29,8 +29,10 @@ is two transients in a row.
 | 3 | settling | behavioural DCO and dividers fitted to the tuning run, the detector on transistors and the logic, 640 reference cycles | acquisition, step recovery, lock and tracking |
 
 The trim run stands in for the logic's plateau search until the sequencer
-runs in the loop. The tuning and in-lock runs start with the ring supply at
-the value the trim run found.
+runs in the loop. The tuning run starts with the ring supply at the value the
+trim run found. The in-lock run starts it at the regulator's own operating
+point, because the trim staircase's value lay 21 to 32 mV below the running
+level and the ring at ss then took over 200 ns to lock.
 
 ## In-lock run
 
