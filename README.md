@@ -113,9 +113,8 @@ the 200 CPU minutes that CI aims at, and its verdict was SIGNOFF FAIL:
   loop bench's staircase (40) lies below the settled plateau middle of the
   ldo bench (42), and the run starts vreg away from its settled level
   (`trim-lag` in `signoff/pending`). The in-lock run now starts vreg at the
-  regulator's own operating point. A 120 ns cut of the ss in-lock deck run by
-  hand that way had the ring locked from 7 ns on. The whole loop bench has
-  not been run with that change.
+  regulator's own operating point. The loop bench has not been run with
+  that change.
 - At ff the loop locked: both halves of the in-lock run settled with every
   move opposing the error (gain ratio 1.04), and the settling run held
   0.75 ps in tracking.
