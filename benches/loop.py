@@ -109,8 +109,9 @@ def side_by_side(*jobs):
 # The ring is injected at 2.4 GHz with the tank's swing and the trim is set to
 # the middle of the codes at which it divides by exactly three, the plateau
 # that the logic's trim search finds. A pass over every third code finds the
-# plateau, and a second pass steps one code at a time from two codes beyond
-# each of its possible edges, because a plateau at ff can be five codes wide.
+# plateau, and a second pass steps one code at a time from four codes beyond
+# it, two for the coarse step and two more, because a plateau at ff can be
+# three codes wide.
 
 TRIM_CODES = list(range(0, 64, 3))
 TRIM_BEYOND = 4
@@ -129,9 +130,9 @@ class Trim:
 
     @property
     def vreg(self):
-        """Ring supply at the chosen code while the ring divides, for the
-        other runs' initial condition: the regulator's 100 pF takes about
-        100 ns to reach it from the operating point of a stopped ring."""
+        """Ring supply at the chosen code on the trim staircase, for the
+        tuning run's initial condition. It lies tens of mV below the settled
+        level, so the in-lock run does not use it."""
         codes = [code for code, _, _ in self.table]
         return float(np.interp(self.code, codes, [vreg for _, vreg, _ in self.table]))
 
