@@ -20,13 +20,13 @@ instances are repeated.
 | `ldo` | `vdd vss en vbn vref trim0 trim1 trim2 trim3 trim4 trim5 vreg` | 1.8 V |
 | `dco_core` | `vdd vss en vbn tp tn` | 1.8 V |
 | `dco_coarse` | `tp tn band0 band1 band2 band3 band4 vdd vss` | 1.8 V |
-| `dco_fine` | `tp tn fine0 … fine127 dith0 dith1 vdd vss` | 1.8 V |
+| `dco_fine` | `vdd vss tp tn fine0 … fine127 dith0 dith1` | 1.8 V |
 | `coil_pi` | `tp tn ct` | benches only |
 | `outbuf` | `vdd vss vbn tp tn clk_out` | 1.8 V |
 | `injbuf` | `vreg vss tp tn inj` | vreg |
 | `div3` | `vreg vdd vss inj d3` | vreg, 1.8 V |
-| `tspc_div4` | `vdd vss clk ph0 ph1` | 1.8 V |
-| `tspc_div2` | `vdd vss clk fb fbb` | 1.8 V |
+| `tspc_div4` | `vdd vss clk ph0 ph1 rst` | 1.8 V |
+| `tspc_div2` | `vdd vss clk fb fbb rst` | 1.8 V |
 | `bbpd` | `vdd vss ref fb fbb out` | 1.8 V |
 | `pecsamp_analog` | `vdd vss en ref coilp coiln clk_out band0 … band4 fine0 … fine127 dith0 dith1 trim0 … trim5 bbpd_out ph0 ph1 fb` | 1.8 V |
 
