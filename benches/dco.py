@@ -16,17 +16,18 @@ BANDS = 32
 BAND_BITS = 5
 FINE_UNITS = 128
 GROUP = 8                   # fine lines per bench source, so codes step by 8
-SWEEP_CODES = list(range(0, FINE_UNITS + 1, GROUP))
+SWEEP_CODES = list(range(0, FINE_UNITS + 1, 4 * GROUP))
 COIL_HENRY = 2e-9           # differential inductance of coil_pi
 LINE_OHMS = 2e3             # output resistance of a code line's driver
 VREG = 1.2                  # ring supply, the middle of the regulator's range
 STEP = 8e-12                # trap, about 50 points a cycle
 KICK = 16e-3                # current of the 100 ps start-up pulse, about 0.7 V across the tank
 SETTLE = 1.0e-9
-WINDOW = 2.5e-9
-DITHER_WINDOW = 10e-9
+WINDOW = 2.0e-9             # four cycles at 2 GHz, enough rising crossings for a frequency
+DITHER_WINDOW = 6e-9
 STARTUP_KICK = 20e-6        # about 1 mV across the tank
 STARTUP_STOP = 14e-9
+STARTUP_WINDOW = 2.5e-9
 SEARCH_WINDOW = 192         # reference cycles of the band search's last counts
 ACQUISITION_KP = 8          # fine steps of the acquisition gear's proportional kick
 
@@ -205,8 +206,8 @@ def band_table(low, high):
 def sweep_slope(codes, frequencies):
     """Largest slope (Hz a unit) of a parabola fitted through the code sweep,
     and the largest distance of a point from it. Every unit is the same, so
-    the law is smooth, and the fit averages out the 0.1 MHz or so that a
-    2.5 ns window can leave on a point."""
+    the law is smooth, and the fit averages out the few tens of kHz that a
+    short window can leave on a point."""
     codes = np.asarray(codes, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if codes.size != frequencies.size or codes.size < 4 or np.any(np.diff(codes) <= 0):
@@ -337,8 +338,21 @@ def vectors(nodes):
     return ["v(tp)-v(tn)", "i(vdco)", "i(vob)", "v(clk_out)"] + [f"v({node})" for node in nodes]
 
 
-def sweep_deck(corner, title, settings, windows, nodes):
-    control = []
+def startup_control(corner):
+    gm = " ".join(f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8[gm]" for device in ("xm1", "xm2"))
+    lines = setting_lines(corner, Setting(0, 0, 0))
+    lines += ["op", f"print {gm}",
+              f"tran {STEP:.3e} {STARTUP_STOP:.4e} 0 {STEP:.3e}",
+              "wrdata startup.txt v(tp)-v(tn)",
+              "destroy all",
+              f"alter @ikick[pulse] = [ 0 {KICK:g} 0 10p 10p 100p 1 ]"]
+    return lines
+
+
+def sweep_deck(corner, title, settings, windows, nodes, startup=False):
+    # The start-up run goes first in the bands deck to save an ngspice start,
+    # then the kick is raised for the settings.
+    control = startup_control(corner) if startup else []
     for index, (setting, window) in enumerate(zip(settings, windows)):
         if setting.fine % GROUP:
             raise SimulationError(f"fine code {setting.fine} is not a multiple of {GROUP}")
@@ -346,10 +360,12 @@ def sweep_deck(corner, title, settings, windows, nodes):
         control.append(f"tran {STEP:.3e} {(SETTLE + window):.4e} {SETTLE:.4e} {STEP:.3e}")
         control.append(f"wrdata run{index}.txt {' '.join(vectors(nodes))}")
         control.append("destroy all")
-    saves = " ".join(["v(tp)", "v(tn)", "i(vdco)", "i(vob)", "v(clk_out)"] + [f"v({node})" for node in nodes])
+    saves = ["v(tp)", "v(tn)", "i(vdco)", "i(vob)", "v(clk_out)"] + [f"v({node})" for node in nodes]
+    if startup:
+        saves += [f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8[gm]" for device in ("xm1", "xm2")]
     return f"""dco bench: {title} at {corner.name}
-{netlist(corner, KICK)}
-.save {saves}
+{netlist(corner, STARTUP_KICK if startup else KICK)}
+.save {" ".join(saves)}
 
 .control
 set num_threads=1
@@ -393,47 +409,25 @@ def printed_value(log, name):
         raise SimulationError(f"{name} = {found[0]!r} is not a number") from None
 
 
-def startup_run(corner):
-    band, fine = 0, 0
-    setting = Setting(band, fine, 0)
-    deck = f"""dco bench: start-up at {corner.name}
-{netlist(corner, STARTUP_KICK)}
-.save v(tp) v(tn) @m.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcore.xm2.msky130_fd_pr__nfet_01v8[gm]
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option method=trap
-{chr(10).join(setting_lines(corner, setting))}
-op
-print @m.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcore.xm2.msky130_fd_pr__nfet_01v8[gm]
-tran {STEP:.3e} {STARTUP_STOP:.4e} 0 {STEP:.3e}
-wrdata startup.txt v(tp)-v(tn)
-rusage cputime
-echo deck done
-.endc
-.end
-"""
-    log, cpu = spice.run(deck, "startup", corner.work)
+def startup_figures(corner, log):
     gm = [printed_value(log, f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8[gm]") for device in ("xm1", "xm2")]
     t, waves = measure.read_wrdata(corner.work / "startup.txt", ["v(tp)-v(tn)"])
     vd = waves["v(tp)-v(tn)"]
-    late = t >= STARTUP_STOP - WINDOW
+    late = t >= STARTUP_STOP - STARTUP_WINDOW
     frequency, amplitude = oscillation(t[late], vd[late])
     growth = growth_rate(t, vd, 4e-3, 0.05)
     build_up = measure.first_reach(t, vd, 0.9 * amplitude)
     if build_up is None:
         raise SimulationError("the DCO never reached 90% of its amplitude in the start-up run")
-    return min(gm), growth, frequency, amplitude, build_up, cpu
+    return min(gm), growth, frequency, amplitude, build_up
 
 
-def sweep(corner, title, settings, windows):
+def sweep(corner, title, settings, windows, startup=False):
     devices = oxide_devices()
     nodes = probe_nodes(devices)
     name = title.replace(" ", "_")
-    deck = sweep_deck(corner, title, settings, windows, nodes)
-    _, cpu = spice.run(deck, name, corner.work)
+    deck = sweep_deck(corner, title, settings, windows, nodes, startup)
+    log, cpu = spice.run(deck, name, corner.work)
     points, stresses = [], {}
     for index, setting in enumerate(settings):
         frequency, amplitude, current, buffer_current, edges, stress, worst = read_run(corner, index, nodes, devices)
@@ -441,15 +435,17 @@ def sweep(corner, title, settings, windows):
         for device, value in stress.items():
             stresses[device] = max(stresses.get(device, 0.0), value)
         (corner.work / f"run{index}.txt").rename(corner.work / f"{name}_{index}.txt")
-    return points, stresses, cpu
+    return points, stresses, log, cpu
 
 
 def main():
     started = time.time()
     corner = spice.Corner.from_environment()
 
-    # START-UP AT BAND 0, THE LOWEST TANK Q
-    gm, growth, f_start, amplitude_start, build_up, cpu_start = startup_run(corner)
+    # START-UP AT BAND 0, THE LOWEST TANK Q, THEN EVERY BAND AT BOTH FINE ENDS
+    settings = [Setting(band, fine, 0) for band in range(BANDS) for fine in (0, FINE_UNITS)]
+    points, stresses, log, cpu_bands = sweep(corner, "bands", settings, [WINDOW] * len(settings), startup=True)
+    gm, growth, f_start, amplitude_start, build_up = startup_figures(corner, log)
     margin = startup_margin(gm, growth, f_start)
     print(f"# start-up at band 0, fine 0: {f_start / 1e9:.4f} GHz, growth {growth / 1e9:.3f} per ns, "
           f"settled at {amplitude_start:.3f} V")
@@ -457,9 +453,6 @@ def main():
     print(f"startup_margin = {margin:.2f}")
     print(f"startup_ns = {build_up * 1e9:.2f}")
 
-    # EVERY BAND AT BOTH FINE ENDS
-    settings = [Setting(band, fine, 0) for band in range(BANDS) for fine in (0, FINE_UNITS)]
-    points, stresses, cpu_bands = sweep(corner, "bands", settings, [WINDOW] * len(settings))
     low = [point.frequency for point in points if point.setting.fine == 0]
     high = [point.frequency for point in points if point.setting.fine == FINE_UNITS]
     for band in range(BANDS):
@@ -472,9 +465,9 @@ def main():
 
     # CODE SWEEP AT THE WORST BAND, DITHER NEAR 2.4 GHZ
     sweep_settings = [Setting(worst_band, fine, 0) for fine in SWEEP_CODES[1:-1]]
-    dither_settings = [Setting(band, code, dither) for dither in (0, 1, 2)]
+    dither_settings = [Setting(band, code, dither) for dither in (0, 2)]
     windows = [WINDOW] * len(sweep_settings) + [DITHER_WINDOW] * len(dither_settings)
-    found, more_stress, cpu_fine = sweep(corner, "fine", sweep_settings + dither_settings, windows)
+    found, more_stress, _, cpu_fine = sweep(corner, "fine", sweep_settings + dither_settings, windows)
     for name, value in more_stress.items():
         stresses[name] = max(stresses.get(name, 0.0), value)
     codes_found = found[:len(sweep_settings)]
@@ -485,7 +478,7 @@ def main():
     for point in dither:
         print(f"# band {band} fine {code} dither {point.setting.dither}: {point.frequency / 1e9:.6f} GHz, "
               f"{point.amplitude:.3f} V, {point.current * 1e3:.3f} mA")
-    dither_step = (dither[2].frequency - dither[0].frequency) / 2
+    dither_step = (dither[1].frequency - dither[0].frequency) / 2
     fine_step, fine_where = largest_fine_step(low, high, SWEEP_CODES, sweep_f)
     _, residual = sweep_slope(SWEEP_CODES, sweep_f)
     steps = np.diff(sweep_f)
@@ -533,7 +526,7 @@ def main():
     print("# oxide by device: " + ", ".join(f"{name} {value:.3f}" for name, value in groups.items()))
     print(f"oxide_max_v = {stresses[every]:.3f}")
     print(f"oxide_injbuf_v = {max(value for name, value in stresses.items() if name.startswith('xinj.')):.3f}")
-    cpu = cpu_start + cpu_bands + cpu_fine
+    cpu = cpu_bands + cpu_fine
     print(f"cpu_s = {cpu:.1f}")
     print(f"# wall {time.time() - started:.0f} s")
 

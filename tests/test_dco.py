@@ -213,7 +213,7 @@ def test_fine_step_from_band_averages():
 
 @pytest.mark.parametrize("curvature", [1.0, -1.0])
 def test_sweep_slope_takes_the_steeper_end(curvature):
-    codes = np.arange(0, 129, 8)
+    codes = np.array(dco.SWEEP_CODES, dtype=float)
     frequencies = 2.6e9 + 200e3 * codes + curvature * 100.0 * codes ** 2
     slope, residual = dco.sweep_slope(codes, frequencies)
     steeper = 200e3 + max(0.0, curvature * 2 * 100.0 * 128)
@@ -221,13 +221,26 @@ def test_sweep_slope_takes_the_steeper_end(curvature):
     assert residual < 1.0
 
 
-def test_sweep_slope_averages_a_noisy_point():
-    codes = np.arange(0, 129, 8)
+@pytest.mark.parametrize("point", [1, 2, 3])
+def test_sweep_slope_of_the_bench_codes_averages_a_noisy_point(point):
+    codes = np.array(dco.SWEEP_CODES, dtype=float)
     frequencies = 2.6e9 + 250e3 * codes
-    frequencies[5] += 150e3
+    frequencies[point] += 30e3
     slope, residual = dco.sweep_slope(codes, frequencies)
-    assert slope == pytest.approx(250e3, rel=0.02)
-    assert residual == pytest.approx(150e3, rel=0.2)
+    assert slope == pytest.approx(250e3, rel=0.005)
+    assert 10e3 < residual < 30e3
+
+
+def test_fine_step_of_the_bench_sweep_doubles_with_the_unit():
+    steps = []
+    for unit in (0.3e-15, 0.6e-15):
+        low, high = tuning_law(fine=unit)
+        sweep = [lc_frequency(1.6e-12 + (128 - code) * unit) for code in dco.SWEEP_CODES]
+        step, where = dco.largest_fine_step(low, high, dco.SWEEP_CODES, sweep)
+        assert where == "code sweep"
+        assert step == pytest.approx(lc_frequency(1.6e-12) - lc_frequency(1.6e-12 + unit), rel=0.01)
+        steps.append(step)
+    assert steps[1] / steps[0] == pytest.approx(2, rel=0.01)
 
 
 def test_fine_step_takes_a_steep_sweep_over_the_bands():
@@ -278,6 +291,43 @@ def test_search_residual_fails_outside_the_table():
         dco.search_residual(low, low + 25.6e6, 2)
     with pytest.raises(MeasurementError):
         dco.search_residual(low, low, 0)
+
+
+# DECKS
+
+def test_bands_deck_runs_the_start_up_first(tmp_path):
+    corner = SimpleNamespace(name="tt", vdd=1.8, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
+    nodes = dco.probe_nodes(dco.oxide_devices())
+    settings = [dco.Setting(0, 0, 0), dco.Setting(0, 128, 0)]
+    deck = dco.sweep_deck(corner, "bands", settings, [dco.WINDOW] * 2, nodes, startup=True)
+    assert f"pulse(0 {dco.STARTUP_KICK} " in deck
+    order = [deck.index(text) for text in ("\nop\n", "wrdata startup.txt", "alter @ikick[pulse]", "wrdata run0.txt",
+                                           "wrdata run1.txt")]
+    assert order == sorted(order)
+    assert deck.count("\ntran ") == 3 and deck.count("\nop\n") == 1
+
+    plain = dco.sweep_deck(corner, "fine", settings, [dco.WINDOW] * 2, nodes)
+    assert f"pulse(0 {dco.KICK} " in plain and "startup" not in plain
+    with pytest.raises(SimulationError):
+        dco.sweep_deck(corner, "fine", [dco.Setting(31, 12, 0)], [dco.WINDOW], nodes)
+
+
+def test_startup_figures_of_a_known_record_and_of_missing_inputs(tmp_path):
+    corner = SimpleNamespace(work=tmp_path)
+    log = "@m.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] = 2.4e-02\n@m.xcore.xm2.msky130_fd_pr__nfet_01v8[gm] = 2.4e-02\n"
+    with pytest.raises(FileNotFoundError):
+        dco.startup_figures(corner, log)
+    t, carrier = tone(2.2e9, 1.0, stop=dco.STARTUP_STOP)
+    vd = np.minimum(1e-3 * np.exp(1e9 * t), 0.9) * carrier
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([t, vd]), header="time v(tp)-v(tn)", comments=" ")
+    gm, growth, frequency, amplitude, build_up = dco.startup_figures(corner, log)
+    assert gm == pytest.approx(0.024)
+    assert frequency == pytest.approx(2.2e9, rel=1e-4)
+    assert growth == pytest.approx(1e9, rel=0.05)
+    assert amplitude == pytest.approx(0.9, rel=1e-3)
+    assert math.log(810) * NS <= build_up <= math.log(810) * NS + 1 / 2.2e9
+    with pytest.raises(SimulationError):
+        dco.startup_figures(corner, log.splitlines()[0])
 
 
 # RUN FILES

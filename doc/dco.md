@@ -112,17 +112,27 @@ cell's output resistance.
 Each setting is its own transient from its own operating point, so the
 plates and rails start settled. A 100 ps current pulse across the tank starts
 the oscillation at about two thirds of its swing. The run settles for 1 ns
-and is measured over the next 2.5 ns (10 ns for the dither settings), with
-trap steps of 8 ps. A separate run from a 1 mV kick at band 0 and fine 0, the
-lowest tank Q, gives the start-up figures. The bench runs 83 transients in
-three ngspice decks.
+and is measured over the next 2 ns (6 ns for the two dither settings), with
+trap steps of 8 ps. A 2 ns window holds four cycles of the lowest band at ss,
+which is the least that gives a frequency from four rising crossings. A run
+from a 1 mV kick at band 0 and fine 0, the lowest tank Q, gives the start-up
+figures. It goes first in the bands deck, and the kick is then raised for the
+settings. The bench runs 70 transients in two ngspice decks: the start-up
+run and the 64 band ends, then three codes of the sweep and the two dither
+settings.
+
+The swing is still settling in the window, because the kick starts it below
+its final level, and the frequency follows the swing. A printed frequency
+therefore belongs to this settle time and window. The band table and the
+code sweep use the same pair, which lets the sweep take its end codes from
+the band runs. The dither step compares two runs with the same window.
 
 | Figure | Definition |
 |---|---|
 | `fmin_ghz`, `fmax_ghz` | lowest and highest frequency over every band at fine 0 and fine 128 |
 | `overlap_pct` | smallest of f(b, 128) − f(b+1, 0) over the wider span of bands b and b+1, in percent |
 | `fine_span_steps` | smallest of span(b) over the band step from b to b+1, the step being the mean of the steps at fine 0 and at fine 128 |
-| `fine_step_khz` | largest change per fine unit: each band's span over 128, and the steepest point of a parabola through the 17-code sweep (0 to 128 by 8) at the band with the widest span |
+| `fine_step_khz` | largest change per fine unit: each band's span over 128, and the steepest point of a parabola through the 5-code sweep (0 to 128 by 32) at the band with the widest span |
 | `dither_step_khz`, `dither_ratio` | half the change from no dither unit to both, at the band and code nearest 2.4 GHz, and its ratio to that band's fine step |
 | `band_2g4`, `fine_2g4`, `fine_step_2g4_khz` | the band whose span holds 2.4 GHz nearest its middle code, the code (to 8 units) and the band's mean fine step |
 | `search_residual_steps` | at that band, half the larger band step to a neighbour plus 2.4 GHz / (8 · 192), in fine steps, plus the acquisition gear's Kp of 8; it must stay within half the bank (64) |
@@ -147,60 +157,68 @@ every corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lowest frequency (GHz), at most 2.34 | 2.1796 | 2.0511 | 2.3205 |
-| Highest frequency (GHz), at least 2.46 | 2.6209 | 2.4880 | 2.7640 |
-| Smallest band overlap (%), at least 25 | 42.2 | 31.0 | 52.4 |
-| Largest fine step (kHz), at most 300 | 237.6 | 198.9 | 282.5 |
-| Smallest fine span (band steps), at least 1.33 | 1.726 | 1.442 | 2.101 |
-| Largest gate-oxide voltage (V), at most 1.95 | 1.654 | 1.582 | 1.736 |
-| Largest band step (MHz) | 16.93 | 17.04 | 16.76 |
+| Lowest frequency (GHz), at most 2.34 | 2.1795 | 2.0509 | 2.3208 |
+| Highest frequency (GHz), at least 2.46 | 2.6221 | 2.4885 | 2.7646 |
+| Smallest band overlap (%), at least 25 | 43.1 | 31.2 | 52.0 |
+| Largest fine step (kHz), at most 300 | 238.3 | 199.6 | 282.6 |
+| Smallest fine span (band steps), at least 1.33 | 1.753 | 1.447 | 2.086 |
+| Largest gate-oxide voltage (V), at most 1.95 | 1.654 | 1.579 | 1.736 |
+| Largest band step (MHz) | 16.94 | 17.06 | 16.74 |
 | Band nearest 2.4 GHz | 17 | 26 | 6 |
-| Fine code there | 96 | 104 | 72 |
-| Fine step there (kHz) | 189.1 | 179.6 | 197.4 |
-| Dither step there (kHz) | 188.3 | 179.3 | 194.9 |
-| Dither step over fine step | 0.996 | 0.999 | 0.988 |
-| Band-search residual plus Kp (fine steps), at most 64 | 51.8 | 60.2 | 45.0 |
-| Swing at 2.4 GHz (V, peak differential) | 1.083 | 1.135 | 1.071 |
-| Smallest swing, any band (V) | 0.862 | 0.770 | 0.996 |
-| Largest swing, any band (V) | 1.242 | 1.186 | 1.302 |
-| DCO current at 2.4 GHz (mA) | 4.981 | 5.304 | 4.830 |
-| DCO power at 2.4 GHz (mW) | 8.97 | 9.07 | 9.13 |
+| Fine code there | 96 | 96 | 64 |
+| Fine step there (kHz) | 189.8 | 180.2 | 198.1 |
+| Dither step there (kHz) | 189.2 | 179.1 | 194.2 |
+| Dither step over fine step | 0.997 | 0.994 | 0.980 |
+| Band-search residual plus Kp (fine steps), at most 64 | 51.7 | 60.1 | 44.9 |
+| Swing at 2.4 GHz (V, peak differential) | 1.083 | 1.133 | 1.070 |
+| Smallest swing, any band (V) | 0.847 | 0.757 | 0.985 |
+| Largest swing, any band (V) | 1.224 | 1.174 | 1.296 |
+| DCO current at 2.4 GHz (mA) | 5.002 | 5.311 | 4.866 |
+| DCO power at 2.4 GHz (mW) | 9.00 | 9.08 | 9.20 |
 | Pair gm at band 0 (mS) | 23.94 | 21.54 | 33.07 |
 | Start-up loop gain gm Rp / 2 at band 0 | 2.47 | 2.12 | 3.20 |
 | Build-up to 90% from 1 mV (ns) | 7.99 | 9.94 | 5.56 |
-| Output buffer power (mW) | 4.55 | 4.18 | 4.95 |
-| clk_out rise, 10 to 90% (ps) | 48.8 | 60.6 | 40.3 |
-| clk_out fall, 90 to 10% (ps) | 41.5 | 52.6 | 33.7 |
-| clk_out duty cycle (%) | 51.12 | 51.13 | 50.98 |
+| Output buffer power (mW) | 4.54 | 4.22 | 4.91 |
+| clk_out rise, 10 to 90% (ps) | 48.8 | 60.6 | 40.2 |
+| clk_out fall, 90 to 10% (ps) | 41.5 | 52.7 | 33.7 |
+| clk_out duty cycle (%) | 50.98 | 50.82 | 50.94 |
 | Injection buffer input oxide (V) | 1.145 | 1.147 | 1.139 |
-| CPU time of the bench (s) | 469.3 | 457.7 | 499.8 |
+| CPU time of the bench (s) | 334.4 | 296.2 | 484.6 |
+
+The sweep at band 31 lies within 11 kHz (tt), 9 kHz (ss) and 22 kHz (ff) of
+its parabola, about a tenth of a fine step, so five codes fix the slope well
+inside the row's margin.
 
 The largest gate-oxide voltage of each device on the tank, over every
 measured window of the bench:
 
 | Device | tt (V) | ss (V) | ff (V) |
 |---|---|---|---|
-| Pair `xm1` | 1.303 | 1.290 | 1.336 |
-| Pair `xm2` | 1.305 | 1.287 | 1.334 |
+| Pair `xm1` | 1.296 | 1.271 | 1.328 |
+| Pair `xm2` | 1.291 | 1.277 | 1.331 |
 | Tail `xm3` | 0.880 | 0.902 | 0.866 |
 | Coarse switches | 1.654 | 1.565 | 1.736 |
-| Fine varactors | 1.521 | 1.450 | 1.586 |
-| Output buffer pair `xm1` | 1.465 | 1.582 | 1.341 |
-| Output buffer pair `xm2` | 1.466 | 1.580 | 1.341 |
+| Fine varactors | 1.517 | 1.446 | 1.584 |
+| Output buffer pair `xm1` | 1.463 | 1.579 | 1.340 |
+| Output buffer pair `xm2` | 1.465 | 1.577 | 1.340 |
 | Injection buffer `xnp` | 1.145 | 1.147 | 1.137 |
-| Injection buffer `xpp` | 1.123 | 1.095 | 1.124 |
+| Injection buffer `xpp` | 1.123 | 1.094 | 1.124 |
 | Injection buffer dummy `xnn` | 1.145 | 1.145 | 1.139 |
 | Injection buffer dummy `xpn` | 1.114 | 1.070 | 1.126 |
 
 The output buffer's input pair sets the largest oxide voltage at ss, and the
 on coarse switches set it at tt and ff. The injection buffer stays below
-1.15 V.
+1.15 V. The swing is still growing in the window, so these voltages are read
+before it has fully settled.
 
 The loop bench tunes the DCO itself. Near 2.4 GHz it will find a fine step of
-179 to 197 kHz, and the band search's worst residual plus the acquisition
-kick comes to 60 of the 64 steps available at ss. The CPU time of the bench
-moves with the machine's load, and these runs shared the machine at a load
-average of 7 to 11.
+180 to 198 kHz, and the band search's worst residual plus the acquisition
+kick comes to 60 of the 64 steps available at ss.
+
+The CPU time of the bench moves with the machine's load, and these runs
+shared the machine at a load average of 4 to 8. At ff every operating point
+falls back to gmin stepping (the notes in the ngspice logs of the ff run),
+which adds to the cost of each of the 70 transients there.
 
 Not run yet: mismatch, the crossings of supply and temperature, and the
 tank on the regulator's own `vreg`. The phase noise is the noise bench's.
