@@ -1,6 +1,7 @@
 import os
 import re
 import resource
+import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -18,7 +19,7 @@ TRIM_BITS = 6
 CODES = 2 ** TRIM_BITS
 TANK_SWING = 0.55           # V peak on each tank node
 SOURCE_RES = 140            # about half the tank's parallel resistance
-STEPS_PER_CYCLE = 25        # of the input, so 75 a cycle of the ring
+STEPS_PER_CYCLE = 17        # of the input, so 51 a cycle of the ring
 
 # coarse pass, upwards as the logic's first pass
 COARSE_CODES = list(range(0, CODES, 4)) + [CODES - 1]
@@ -29,19 +30,23 @@ COARSE_SEGMENT = 20e-9
 FINE_FIRST = 60e-9          # from the operating point of a stopped ring
 FINE_SEGMENT = 30e-9          # the regulator settles from a glitch at a multi-bit step
 LAG = 4                     # codes the coarse pass's supply may trail its code
+REACH = 8                   # codes the plateau often runs on above the coarse one
 BEYOND = 2                  # failing codes past each plateau end
+EXTENSION = 8               # codes added above the fine pass in one run
 
 # lock tests at one code, each from the operating point of a stopped ring
 TEST_SETTLE = 60e-9
 TEST_PERIODS = 8
 FIRST_STEP = 0.05           # the row's own limits
 EDGE_STEP = 0.05
-OUTWARD_STEPS = 3
-BISECTIONS = 3
+OUTWARD_STEPS = 2
+BISECTIONS = 1
 
 # operating point of the bias, about 0.6 V, and the searches tried in turn
 VREF_START = (0.45, 0.75)
 OPERATING_POINT = ("noopiter gminsteps=20", "gminsteps=40", "noopiter")
+NGSPICE = ("ngspice", "-b")
+POLL = 0.5                  # s between looks at a running log
 
 # other temperature ends
 TEMPERATURES = (-40.0, 125.0)
@@ -208,6 +213,12 @@ echo deck done
 # completed search after it, leaves a sound operating point
 STEPPING = re.compile(r"Starting source stepping.*?Source stepping completed", re.DOTALL)
 
+# a failed search, which the finished log would be refused for
+FAILED_SEARCH = re.compile(r"singular matrix.*?source stepping failed", re.DOTALL | re.IGNORECASE)
+
+# vref in the initial transient solution
+START_VREF = re.compile(r"Initial Transient Solution.*?^vref\s+(\S+)\s*$", re.DOTALL | re.MULTILINE)
+
 
 class StartError(SimulationError):
     pass
@@ -226,11 +237,59 @@ def accepted_log(text):
     return spice.FATAL.search(outside) is None
 
 
+def early_failure(log):
+    """Why a run that is still going will be refused, or None."""
+    if FAILED_SEARCH.search(log):
+        return OperatingPointError("the operating-point search failed")
+    start = START_VREF.search(log)
+    if start and not VREF_START[0] < float(start.group(1)) < VREF_START[1]:
+        return StartError(f"vref starts at {float(start.group(1)):.3f} V, a false operating point")
+    return None
+
+
+def run_ngspice(text, name, work):
+    """Log of one ngspice run, checked as spice.run checks it. A search that
+    failed or found the false solution shows in the log within a second or
+    two, and the run is ended there, so that a mismatch sample does not spend
+    a whole staircase on each search that fails."""
+    work = Path(work)
+    deck = work / f"{name}.sp"
+    log = work / f"{name}.log"
+    deck.write_text(text)
+    with log.open("w") as out:
+        process = subprocess.Popen([*NGSPICE, deck.name], cwd=work, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        while True:
+            pid, status, _ = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            failure = early_failure(log.read_text(errors="replace"))
+            if failure:
+                process.kill()
+                _, status, _ = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+                raise type(failure)(f"{deck}: {failure}, see {log}")
+            time.sleep(POLL)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    result = log.read_text(errors="replace")
+    if process.returncode != 0:
+        crash = spice.SimulatorCrash if process.returncode < 0 else SimulationError
+        raise crash(f"{deck}: ngspice exited with {process.returncode}, see {log}")
+    fatal = spice.FATAL.search(result)
+    if fatal:
+        raise SimulationError(f"{deck}: {fatal.group(0).strip()} (see {log})")
+    if "deck done" not in result:
+        raise SimulationError(f"{deck}: the control block did not finish, see {log}")
+    return result
+
+
 def run_deck(text, name, work):
     """Log of one run. A failed operating-point search raises
     OperatingPointError, so that the run can be tried with another search."""
     try:
-        log, _ = spice.run(text, name, work)
+        log = run_ngspice(text, name, work)
+    except (OperatingPointError, StartError):
+        raise
     except SimulationError as error:
         log = (Path(work) / f"{name}.log").read_text(errors="replace")
         if "singular matrix" not in str(error):
@@ -272,6 +331,7 @@ class Bench:
         self.runs = 0
         self.shifts = None
         self.table = {}             # code: (vreg, state), the last pass wins
+        self.walked = set()         # codes judged in a one-code walk
         self.search = OPERATING_POINT[0]
 
     def simulate(self, name, codes, starts, stop, f_in, temp=None):
@@ -318,6 +378,7 @@ class Bench:
 
     def walk(self, name, codes):
         durations = [FINE_FIRST] + [FINE_SEGMENT] * (len(codes) - 1)
+        self.walked.update(codes)
         return self.staircase(name, codes, durations)
 
     def fine(self, low, high):
@@ -332,7 +393,7 @@ class Bench:
             low = first
             extension += 1
         while high < CODES - 1 and any(state == "third" for _, _, state in rows[-BEYOND:]):
-            last = min(high + 4, CODES - 1)
+            last = min(high + EXTENSION, CODES - 1)
             rows = rows[:-1] + self.walk(f"extend{extension}", list(range(high, last + 1)))
             high = last
             extension += 1
@@ -367,6 +428,15 @@ def coarse_plateau(rows):
     return codes[run[0]], codes[run[1]], codes[(run[0] + run[1]) // 2]
 
 
+def island_walk(table, walked):
+    """Codes of a one-code walk across the island codes that no such walk has
+    judged yet, starting LAG + 3 codes below the first, or an empty list."""
+    islands = sorted(code for code, (_, state) in table.items() if state == "island" and code not in walked)
+    if not islands:
+        return []
+    return list(range(max(islands[0] - LAG - 3, 0), min(islands[-1] + 3, CODES - 1) + 1))
+
+
 def main():
     started = time.time()
     setup = setup_from_environment()
@@ -385,20 +455,27 @@ def main():
         rows = bench.staircase("coarse2", shifted, [COARSE_FIRST] + [COARSE_SEGMENT] * (len(shifted) - 1))
         found = coarse_plateau(rows)
 
-    # FINE PASS AND ISLAND
-    # The regulator trails a fast staircase, so the plateau sits up to LAG codes
-    # below where the coarse pass saw it.
+    # FINE PASS
+    # The regulator trails a fast staircase, so the plateau can start up to LAG
+    # codes below where the coarse pass saw it. After a four-code step the ring
+    # often fails to lock where a one-code walk holds it, so the plateau usually
+    # ends well above the coarse one, by ten codes at ss.
     if found is not None:
         low, high, _ = found
-        walked = bench.fine(max(low - 4 - LAG - BEYOND, 0), min(high + BEYOND, CODES - 1))
-    islands = sorted(code for code, (_, state) in bench.table.items() if state == "island")
-    if islands:
-        first, last = max(islands[0] - LAG - 3, 0), min(islands[-1] + 3, CODES - 1)
-        bench.walk("island", list(range(first, last + 1)))
+        walked = bench.fine(max(low - 4 - LAG - BEYOND, 0), min(high + REACH + BEYOND, CODES - 1))
+
+    # ISLAND
+    # Only island codes that no one-code walk has judged yet are walked again.
+    # A sample leaves the island out, because no row reads it there.
+    if not setup.sample:
+        codes = island_walk(bench.table, bench.walked)
+        if codes:
+            bench.walk("island", codes)
     for code in sorted(bench.table):
         vreg, state = bench.table[code]
         print(f"# trim {code}: vreg {vreg:.4f} V, {state}")
-    print(f"island_codes = {sum(state == 'island' for _, state in bench.table.values())}")
+    if not setup.sample:
+        print(f"island_codes = {sum(state == 'island' for _, state in bench.table.values())}")
 
     if found is None:
         print("# no trim code divides 2.4 GHz by three")

@@ -1,4 +1,5 @@
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -105,6 +106,34 @@ def test_edge_reports_a_range_that_never_ends():
     assert bad is None and len(tried) == 3 and good > F_IN
 
 
+def test_bench_edge_stops_one_step_past_the_limit():
+    test, calls = fake_range(2.0e9, 2.9e9)
+    low, bad, _ = divider.lock_edge(test, F_IN, -divider.FIRST_STEP, -divider.EDGE_STEP,
+                                    divider.BISECTIONS, divider.OUTWARD_STEPS)
+    high, high_bad, _ = divider.lock_edge(test, F_IN, divider.FIRST_STEP, divider.EDGE_STEP,
+                                          divider.BISECTIONS, divider.OUTWARD_STEPS)
+    assert bad is None and low == pytest.approx(2.166e9)
+    assert high_bad is None and high == pytest.approx(2.646e9)
+    assert len(calls) == 4
+
+
+def test_bench_edge_bisects_once_past_the_limit():
+    test, calls = fake_range(2.2e9, 2.55e9)
+    low, bad, _ = divider.lock_edge(test, F_IN, -0.05, -0.05, 1, 2)
+    high, high_bad, _ = divider.lock_edge(test, F_IN, 0.05, 0.05, 1, 2)
+    assert low == pytest.approx(2.223e9) and bad == pytest.approx(2.166e9)
+    assert high == pytest.approx(2.52e9) and high_bad == pytest.approx(2.583e9)
+    assert len(calls) == 6
+
+
+def test_edge_that_fails_at_the_limit_fails_the_row():
+    test, calls = fake_range(2.3e9, 2.5e9)
+    low, bad, _ = divider.lock_edge(test, F_IN, -0.05, -0.05, 0, 2)
+    assert low == F_IN and bad == pytest.approx(2.28e9) and len(calls) == 1
+    low, bad, _ = divider.lock_edge(test, F_IN, -0.05, -0.05, 1, 2)
+    assert 2.3e9 <= low < 2.4e9 and len(calls) == 3
+
+
 def test_edge_rejects_mixed_steps():
     test, _ = fake_range(2.2e9, 2.6e9)
     with pytest.raises(measure.MeasurementError):
@@ -126,6 +155,24 @@ def test_coarse_plateau_takes_the_longer_run_and_its_middle():
                for index, (code, vreg, _) in enumerate(rows)]
     assert divider.coarse_plateau(flipped) == (8, 20, 12)
     assert divider.coarse_plateau([(0, 1.0, "none"), (4, 1.0, "island")]) is None
+
+
+# ISLAND WALK
+
+def test_island_walk_covers_only_codes_no_walk_has_judged():
+    table = {code: (1.0, "none") for code in range(0, 64, 4)}
+    table.update({18: (1.0, "island"), 44: (1.4, "island"), 52: (1.5, "island"), 60: (1.6, "third")})
+    walked = set(range(14, 27))
+    assert divider.island_walk(table, walked) == list(range(37, 56))
+    table[63] = (1.6, "island")
+    assert divider.island_walk(table, walked) == list(range(37, 64))
+
+
+def test_island_walk_is_empty_when_every_island_was_walked():
+    table = {18: (1.0, "island"), 19: (1.0, "third"), 2: (0.8, "island")}
+    assert divider.island_walk(table, {2, 18, 19}) == []
+    assert divider.island_walk(table, {18, 19}) == list(range(0, 6))
+    assert divider.island_walk({}, set()) == []
 
 
 # DECKS AND RUNS
@@ -225,14 +272,67 @@ def failing_run(message, log_text):
 
 def test_run_deck_tells_a_failed_search_from_other_failures(tmp_path, monkeypatch):
     stepping = "Note: Starting source stepping\nWarning: singular matrix:  check node x\n"
-    monkeypatch.setattr(divider.spice, "run", failing_run("x.sp: Warning: singular matrix",
-                                                          stepping + "Warning: source stepping failed\ndeck done\n"))
+    monkeypatch.setattr(divider, "run_ngspice", failing_run("x.sp: Warning: singular matrix",
+                                                    stepping + "Warning: source stepping failed\ndeck done\n"))
     with pytest.raises(divider.OperatingPointError):
         divider.run_deck("deck", "x", tmp_path)
-    monkeypatch.setattr(divider.spice, "run", failing_run("x.sp: Error: timestep too small", "deck done\n"))
+    monkeypatch.setattr(divider, "run_ngspice", failing_run("x.sp: Error: timestep too small", "deck done\n"))
     with pytest.raises(SimulationError) as caught:
         divider.run_deck("deck", "x", tmp_path)
     assert not isinstance(caught.value, divider.OperatingPointError)
-    monkeypatch.setattr(divider.spice, "run", failing_run("x.sp: Warning: singular matrix",
-                                                          stepping + "Note: Source stepping completed\ndeck done\n"))
+    monkeypatch.setattr(divider, "run_ngspice", failing_run("x.sp: Warning: singular matrix",
+                                                    stepping + "Note: Source stepping completed\ndeck done\n"))
     assert divider.run_deck("deck", "x", tmp_path).endswith("deck done\n")
+
+
+# EARLY END OF A RUN
+
+STEPPING_FAILED = ("Note: Starting source stepping\nWarning: singular matrix:  check node xinj.gp\n"
+                   "Warning: source stepping failed\nNote: Transient op started\n")
+START = "Initial Transient Solution\n----\nvdd    1.8\nvref    {}\nvreg    1.09\n"
+
+
+def test_early_failure_finds_a_failed_search_and_a_false_start():
+    assert isinstance(divider.early_failure(STEPPING_FAILED), divider.OperatingPointError)
+    assert isinstance(divider.early_failure(START.format(1.21)), divider.StartError)
+    assert isinstance(divider.early_failure(START.format(0.2)), divider.StartError)
+
+
+def test_early_failure_passes_a_sound_or_unfinished_start():
+    completed = STEPPING_FAILED.replace("Warning: source stepping failed", "Note: Source stepping completed")
+    assert divider.early_failure(completed + START.format(0.6007)) is None
+    assert divider.early_failure("Note: Starting source stepping\nWarning: singular matrix:  check node x\n") is None
+    assert divider.early_failure("Initial Transient Solution\n----\nvdd    1.8\n") is None
+    assert divider.early_failure("") is None
+
+
+def fake_ngspice(monkeypatch, script):
+    monkeypatch.setattr(divider, "NGSPICE", ("sh", "-c", script, "ngspice"))
+    monkeypatch.setattr(divider, "POLL", 0.05)
+
+
+def test_run_ngspice_ends_a_run_whose_search_failed(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, f"printf '{STEPPING_FAILED}'; exec sleep 20")
+    started = time.time()
+    with pytest.raises(divider.OperatingPointError):
+        divider.run_ngspice("deck", "x", tmp_path)
+    assert time.time() - started < 10
+    fake_ngspice(monkeypatch, f"printf '{START.format(1.21)}'; exec sleep 20")
+    with pytest.raises(divider.StartError):
+        divider.run_ngspice("deck", "x", tmp_path)
+    assert time.time() - started < 20
+
+
+def test_run_ngspice_returns_a_finished_log_and_refuses_a_bad_one(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, f"printf '{START.format(0.6)}'; sleep 0.2; echo deck done")
+    assert divider.run_ngspice("deck", "x", tmp_path).endswith("deck done\n")
+    assert (tmp_path / "x.sp").read_text() == "deck"
+    fake_ngspice(monkeypatch, "echo deck done; exit 1")
+    with pytest.raises(SimulationError):
+        divider.run_ngspice("deck", "x", tmp_path)
+    fake_ngspice(monkeypatch, "echo 'Error: timestep too small'; echo deck done")
+    with pytest.raises(SimulationError):
+        divider.run_ngspice("deck", "x", tmp_path)
+    fake_ngspice(monkeypatch, "echo running")
+    with pytest.raises(SimulationError):
+        divider.run_ngspice("deck", "x", tmp_path)

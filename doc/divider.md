@@ -75,7 +75,7 @@ The `divider` bench (`benches/divider.py`) runs the bias, the regulator, the
 injection buffer, the ring and `tspc_div4` together. The tank nodes are driven
 with 0.55 V peak a side through 140 Ω, about half the tank's parallel
 resistance, and `ph0` and `ph1` carry the `tspc_div2` clock input and logic
-inputs. Every run uses 25 points a cycle of the input, which is 75 a cycle of
+inputs. Every run uses 17 points a cycle of the input, which is 51 a cycle of
 the ring.
 
 A divider state is judged on the last 10 ns of a window:
@@ -91,24 +91,31 @@ The bench makes these runs in order:
 1. A coarse pass up the codes 0, 4, 8 and so on to 63, 20 ns each, in one
    transient, so the regulator carries the running ring from code to code.
 2. A fine pass up one code at a time, 30 ns each, from ten codes below the
-   lowest coarse code that divides to two codes above the highest. The pass
-   is extended downwards or upwards while either end code still divides, so
-   it always ends with two failing codes past each end of the plateau. The
-   regulator trails a fast staircase by several codes, which is why the fine
-   pass starts well below the coarse plateau. Each code is held for 30 ns,
-   because at 20 ns the dips of `vreg` where several trim bits change at
-   once broke the ff plateau into pieces.
-3. If any code is on the island, one more pass up one code at a time across
-   it, so that `island_codes` counts every such code.
+   lowest coarse code that divides to ten codes above the highest. The pass
+   is extended downwards by four codes or upwards by eight while either of
+   the two codes at an end still divides, so it always ends with two failing
+   codes past each end of the plateau. The regulator trails a fast staircase
+   by several codes, which is why the fine pass starts well below the coarse
+   plateau. After a four-code step the ring often fails to lock at codes
+   where a one-code walk holds it, so the fine plateau can end well above
+   the coarse one (eight codes above at tt and ten at ss). Each code is held for 30 ns, because at 20 ns the
+   dips of `vreg` where several trim bits change at once broke the ff
+   plateau into pieces.
+3. If a code on the island has not been judged by a one-code walk, one more
+   pass up one code at a time across such codes, from seven codes below the
+   first, so that `island_codes` counts every island code.
 4. Lock tests at the trim code, each a run from the operating point, with
    70 ns at one input rate and the last eight ring periods judged. Each edge
-   is tried at the row's own limit (2.28 and 2.52 GHz) and then 5% further at
-   a time, at most twice, and the first failure is bisected three times. An
-   edge that still locks after the last step is printed at that step, so
-   the figure is a bound.
+   is tried at the row's own limit (2.28 and 2.52 GHz) and 5% further, and
+   the first failure is bisected once. An edge that still locks 5% past the
+   limit is printed there, so the figure is a bound.
 5. At nominal corners, a lock test at 2.4 GHz at the other temperature end of
    the corner's process and supply (both ends at tt), with the trim code
    unchanged.
+
+A mismatch sample makes the same runs without the island pass and the
+temperature test, so it prints neither `island_codes` nor `drift_hold`. No
+row reads either of them in a sample.
 
 The trim code is the middle of the longest run of codes that divide by three
 in the fine pass, the lower one when the run has an even length. Only upward
@@ -125,6 +132,13 @@ that worked last, and the bench fails when all three do. A singular matrix
 met inside a completed source-stepping search is accepted. The transient
 search that ngspice tries after a failed search is cut to 2 ns with
 `optran`, which must come before the `option` line or it changes the search.
+
+The bench watches the log of each run and ends the run as soon as the
+search has failed (a singular matrix followed by failed source stepping) or
+the initial solution has `vref` outside 0.45 to 0.75 V. Both show within
+about a second, and either would void the run at its end. In mismatch
+samples at tt the first two searches often fail at one code, and before the
+watch each failed attempt cost a whole staircase or lock test.
 
 signoff passes a mismatch sample to a command bench as a model header with
 `MC_MM_SWITCH=1` and its own seed, and sets `SIGNOFF_SEED`. Every run of the
@@ -150,50 +164,88 @@ first.
 ## Results
 
 All figures are from the schematic, printed by the `divider` bench through
-`signoff sim signoff/pecsamp.toml divider --corner CORNER -j 1` with the
-bias and regulator as they stood at the time of the runs. Both were being
-redesigned, so the codes will move.
+`signoff sim signoff/pecsamp.toml divider --corner CORNER -j 1` (samples
+with `--samples 2`, the smallest count that signoff takes).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trim code | 26 | 41 | 19 |
-| Plateau that divides by three | 21 to 32 | 33 to 49 | 17 to 22 |
-| Codes to the plateau ends, below and above | 5, 6 | 8, 8 | 2, 3 |
-| Codes to the range ends, below and above | 26, 37 | 41, 22 | 19, 44 |
-| `vreg` at the trim code | 1.124 V | 1.338 V | 1.045 V |
-| Lowest locked input (row `div_low`, at most 2.28 GHz) | 2.0848 GHz | 2.1945 GHz | 2.1945 GHz |
-| Highest locked input (row `div_high`, at least 2.52 GHz) | at least 2.7783 GHz | at least 2.7783 GHz | at least 2.7783 GHz |
+| Trim code | 26 | 39 | 18 |
+| Plateau that divides by three | 21 to 32 | 33 to 46 | 17 to 20 |
+| Codes to the plateau ends, below and above | 5, 6 | 6, 7 | 1, 2 |
+| Codes to the range ends, below and above | 26, 37 | 39, 24 | 18, 45 |
+| `vreg` at the trim code | 1.132 V | 1.348 V | 1.015 V |
+| Lowest locked input (row `div_low`, at most 2.28 GHz) | at most 2.166 GHz | at most 2.166 GHz | at most 2.166 GHz |
+| Highest locked input (row `div_high`, at least 2.52 GHz) | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz |
 | 2.4 GHz divides by three at the other temperature end (`div_drift_stretch`) | 1 (−40 and 125 °C) | 1 (−40 °C) | 1 (125 °C) |
-| Codes with the ring at two thirds of the input | 0 | 0 | 19 (43, 45 to 47, 49 to 63) |
-| ngspice runs, CPU time | 15, 275 s | 15, 305 s | 14, 374 s |
+| Codes with the ring at two thirds of the input | 1 (18) | 0 | 18 (45 to 47, 49 to 63) |
+| ngspice runs, CPU time | 8, 148 s | 8, 172 s | 8, 225 s |
 
-Two mismatch samples at tt (`--samples 2`, seeds 1 and 2) gave a spread of
-the ring drivers' threshold shifts of 10.0 and 12.9 mV, trim code 26 and the
-plateau 21 to 32 in both, lowest locked inputs of 2.0712 and 2.0577 GHz (the
-second a bound) and highest locked inputs of at least 2.7783 GHz, at 303 and
-261 s of CPU time. The rows ask for four samples, and samples 3 and 4 were
-not run.
+The CPU times above were taken on a busy machine. The next section compares
+the bench before and after on an equally loaded one.
 
-The low edges are the last locked points of a bisection whose next failed
-point lies 14 MHz lower. The high edges are bounds, because every corner
-still locked at 2.7783 GHz, the last outward step.
+Both edges locked 5% past their limits at every corner, so every lock figure
+is a bound. The bench as it was before the changes in the next section, run
+on the same cells, found the same trim codes and plateaus.
 
-The trim law is not monotonic in these runs. Where several trim bits change
-at once, `vreg` after 30 ns sits below that of the code before it, by 45 mV
-at code 16 at ff and by 100 mV at code 32 at ss. At ff this cut codes 13 to
-15 off the plateau, so the trim code sits two codes from its lower end,
-under the four codes of margin that the trim range needs. At ss code 32
-does not divide, and the plateau found is 33 to 49 rather than 26 to 49.
+Two mismatch samples at tt (seeds 1 and 2) gave a spread of the ring
+drivers' threshold shifts of 10.0 and 12.9 mV, trim code 26 and the plateau
+21 to 32 in both, and locked at 2.166 and 2.646 GHz, at 142 and 139 s of CPU
+time. The rows ask for four samples, and samples 3 and 4 were not run.
 
-At ff the ring runs at two thirds of the input from code 43 up, and above
-code 55 the restorer hides it in `d3` at most codes. The ss plateau reaches
-code 49, so no end of the code range removes the island without cutting the
-ss plateau. `doc/notes/div3-island.md` records the measurements and the
-fixes that remain. The ring was not changed.
+The trim law is not monotonic. Where several trim bits change at once,
+`vreg` after 30 ns sits below that of the code before it, by 34 mV at code
+16 at ff and by 106 mV at code 32 at ss. At ff this cuts codes 13 to 15 off
+the plateau, so the trim code sits one code from its lower end, under the
+four codes of margin that the trim range needs. At ss code 32 does not
+divide, and the plateau found starts at 33. Code 21 at ff runs 0.2% slow at
+the end of its window, right at the limit, and was judged either way in
+runs that reached it by different walks.
 
-The bench took 275 to 374 s of CPU time a corner, over the 5 minutes that
-the CI budget allows. The island pass at ff and the repeated operating-point
-searches cost the most.
+At ff the ring runs at two thirds of the input from code 45 up, except at
+code 48, and above code 55 the restorer hides it in `d3` at most codes. The
+ss plateau reaches code 46, with codes 48 and 49 dividing again, so no end
+of the code range removes the island without cutting the ss plateau.
+`doc/notes/div3-island.md` records the measurements and the fixes that
+remain. The ring was not changed.
+
+## Bench CPU time
+
+We cut the bench's CPU time as follows. Every judged figure is still found
+in the same way, with fewer lock tests.
+
+- 17 points a cycle of the input instead of 25, which still gives 51 a
+  cycle of the ring. On the same cells every code kept its state at tt, and
+  at ss all but code 49 above the plateau. `vreg` moved by 3 mV on average,
+  and every lock test kept its verdict. Code 21 at ff, above, divided in one
+  run at 17 points and not at 25 over the same walk, and its ring rate
+  differed by 0.03%. A coarse pass at ff needs 23% fewer Newton iterations
+  than at 25 points.
+- Lock tests stop 5% past each limit and bisect a failure once, which
+  leaves four tests where there were up to nine.
+- The fine pass runs on to ten codes above the coarse plateau and extends
+  by eight codes, which saves runs that each restarted the regulator.
+- The island pass skips island codes that a one-code walk has already
+  judged, which removes it at tt, and mismatch samples leave it out.
+- A run whose search has failed is ended at once.
+
+Through signoff, on a less busy machine, the bench before these changes took
+245, 252 and 273 s at tt, ss and ff and 243 s for sample 1. To compare on an
+equally loaded machine, the bench before and after was run by hand side by
+side on two cores, on the signoff model headers and cells of the runs above.
+
+| Run | Time points before | after | CPU time before | after |
+|---|---|---|---|---|
+| tt | 136 600 | 60 000 | 275 s | 132 s |
+| ss | 147 000 | 79 300 | 249 s | 147 s |
+| ff | 148 700 | 91 600 | 220 s | 155 s |
+| tt, mismatch seed 1 | 95 300 | 54 200 | 291 s | 116 s |
+
+The time points before do not count the runs that a failed search voided,
+which took two whole coarse passes in the sample. Hand runs do not get
+signoff's ngspice settings, and they did not draw the same mismatch as
+signoff's sample 1, whose threshold-shift spread was 10.0 mV against
+19.2 mV by hand. At ff the island pass is 37% of the time points, and it
+is what keeps ff the most expensive corner.
 
 ## Reset release
 
