@@ -63,6 +63,10 @@ va5 ta5 0 dc 0 pwl(0 0)
 set num_threads=1
 option method=trap klu
 
+* vectors read below
+save v(vsups) v(vref) v(vdd) v(vreg) v(d3) v(xdiv3.n1) vamp#branch
+save v(vrega) v(vrefa) v(xac.fb) vampac#branch
+
 * BIAS POINT
 op
 set vdd_corner = "$&v(vsups)"
@@ -73,8 +77,9 @@ echo "vref_v = $vref_bias"
 * TRIM SWEEP UNDER THE RUNNING DIVIDER
 * A code divides by three when both d3 and the ring node run at exactly 800 MHz over
 * each half of 16 cycles in the last 22 ns of its segment. The ring node is checked too,
-* because the restorer can hide a ring running at 1.6 GHz.
-tran 8p 685n 0 8p
+* because the restorer can hide a ring running at 1.6 GHz. The 16 ps step gives 78 points a
+* cycle of these 800 MHz nodes and 26 of the injection.
+tran 16p 685n 0 16p
 let vhalf = $vdd_corner/2
 let ring = v(xdiv3.n1) - v(vreg)/2
 set index = 0
@@ -195,7 +200,9 @@ echo "crossover_mhz_stopped = $&crossover_mhz_stopped"
 
 * RIPPLE RUN AT THE TRIMMED CODE
 * 20 mV at 1 MHz on the shared supply. The copy, still without a load, steps up one code
-* at 0.6 us.
+* at 0.6 us. The 32 ps step gives only 13 points a cycle at 2.4 GHz and 39 at 800 MHz. It is
+* kept because this run measures a 1 MHz amplitude and an average current, which moved by
+* under 2% against a 16 ps step at every corner, and d3 is still checked below.
 foreach bit_index 0 1 2 3 4 5
   let level = $vdd_corner*(floor($centre/2^$bit_index) - 2*floor($centre/2^($bit_index + 1)))
   set bit$bit_index = "$&level"
@@ -217,7 +224,7 @@ alter @va4[pwl] = [ 0 $bit4 0.6e-6 $bit4 0.60005e-6 $up4 ]
 alter va5 dc = $bit5
 alter @va5[pwl] = [ 0 $bit5 0.6e-6 $bit5 0.60005e-6 $up5 ]
 alter @vsup[sin] = [ $vdd_corner 0.02 1e6 ]
-tran 16p 1.15u 0 16p
+tran 32p 1.15u 0 32p
 
 * the 1 MHz component over the last whole microsecond
 * A least-squares fit of offset, slope, sine and cosine, because vreg still drifts by about
@@ -291,8 +298,8 @@ alter rla = $rrun
 echo "load_ua = $iload"
 
 * TRIM LAW UNDER THE RUNNING LOAD
-* Every fourth code on the copy, loaded as above
-foreach code 0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63
+* Every eighth code on the copy, loaded as above
+foreach code 0 8 16 24 32 40 48 56 63
   foreach bit_index 0 1 2 3 4 5
     let level = $vdd_corner*(floor($code/2^$bit_index) - 2*floor($code/2^($bit_index + 1)))
     set bit$bit_index = "$&level"

@@ -136,9 +136,11 @@ It runs as follows:
 
 1. A transient holds code 4 for 80 ns and then steps every fourth code from 12
    to 52, 55 ns each, and judges lock over the last 22 ns of each code as the
-   trim run does. The trimmed code is the middle of the longest run of locked
-   codes, rounded down, so it is known to two codes. vreg is not fully settled
-   within 55 ns, so the swept vreg values are printed but not used as the law.
+   trim run does. Its 16 ps time step gives 78 points a cycle of d3 and the
+   ring node, the two signals whose periods are judged. The trimmed code is the
+   middle of the longest run of locked codes, rounded down, so it is known to
+   two codes. vreg is not fully settled within 55 ns, so the swept vreg values
+   are printed but not used as the law.
 2. A second regulator on the same bias and supply, with only its ladder as
    load, gives the stopped loop gain. The loop gain is read as
    T = x / (1 − x), with x the feedback node's response to an AC signal on its
@@ -146,14 +148,41 @@ It runs as follows:
 3. With the trimmed code on both regulators and 20 mV at 1 MHz on the supply, a
    1.15 µs transient gives `ripple_mv`, the 1 MHz amplitude of vreg from a
    least-squares fit of offset, slope, sine and cosine over the last 1 µs. The
-   copy steps up one code at 0.6 µs for the settling time. This run uses a 16 ps
-   time step, 26 points a cycle at 2.4 GHz, and the bench checks that d3 still
-   runs at 800 MHz through it (`ripple_run_divides`). The main regulator's
-   average current in this run, less the copy's own current, is the divider's
-   load.
+   copy steps up one code at 0.6 µs for the settling time. This run uses a 32 ps
+   time step, 13 points a cycle at 2.4 GHz and 39 at 800 MHz, and the bench
+   checks that d3 still runs at 800 MHz through it (`ripple_run_divides`). The
+   main regulator's average current in this run, less the copy's own current,
+   is the divider's load.
 4. The copy then takes that load as a resistor and gives the running loop gain,
-   the trim law at every fourth code, and at 1.69 V the highest code whose DC
-   loop gain is still 30 dB.
+   the trim law at every eighth code and at code 63, and at 1.69 V the highest
+   code whose DC loop gain is still 30 dB.
+
+### Run time
+
+The two transients take nearly all of the bench's CPU time, and neither can be
+made shorter. We ran the previous deck's two transients by hand at tt, the
+ripple run at the trimmed code 24, with their waveforms saved. vreg was still
+rising at the end of the 80 ns lead-in, and the ring locked 22 to 26 ns after
+the step into codes 20 and 24, against the 33 ns left before the judged
+window. Refitting the ripple run's vreg over a 1 µs window that starts at
+0.10 or 0.05 µs instead of 0.15 µs gave 0.41 and 0.58 mV instead of 0.34 mV,
+because vreg still carries its start-up drift.
+
+We coarsened the time steps instead. The previous deck ran the sweep at 8 ps
+and the ripple run at 16 ps. Against it, the present deck finds the same
+locked codes at every corner. The swept vreg values moved by at most 0.7 mV,
+and the worst period error of a locked code by at most 0.17 · 10⁻³ against the
+3 · 10⁻³ that counts as lock. The divider load moved by at most 0.5%, and
+`ripple_mv` by 0.2% (tt), 0.4% (ss) and 0.1% (ff), each upwards.
+
+The CPU times below are user and system time of `signoff sim
+signoff/pecsamp.toml ldo` at each corner, one core a run, on a machine shared
+with other runs.
+
+| CPU time, one core | tt | ss | ff |
+|---|---|---|---|
+| Previous deck | 398 s | 401 s | 459 s |
+| Present deck | 260 s | 197 s | 255 s |
 
 ## Results
 
@@ -180,7 +209,7 @@ signoff/pecsamp.toml ldo` at each corner.
 | Codes that divide by three (sweep) | 20 to 28 | 36 to 48 | 16 to 20 |
 | Trimmed code | 24 | 42 | 18 |
 | Lowest swept code at which d3 toggles, and the trimmed code's distance from it | 4, 20 codes | 4, 38 codes | 4, 14 codes |
-| Divider load in the ripple run | 170 µA | 236 µA | 155 µA |
+| Divider load in the ripple run | 171 µA | 237 µA | 155 µA |
 | Own current (amplifier, ladder, trim inverters) | 42.2 µA | 39.1 µA | 47.0 µA |
 | DC loop gain, stopped / running | 58.3 / 60.3 dB | 42.7 / 53.5 dB | 63.5 / 63.3 dB |
 | Phase margin, stopped / running | 57.3 / 52.9° | 59.7 / 58.4° | 57.9 / 48.5° |
@@ -190,7 +219,6 @@ signoff/pecsamp.toml ldo` at each corner.
 | One-code step on the unloaded copy, settled within 1 mV | 13.1 mV, 0.30 µs | 13.7 mV, 0.11 µs | 13.3 mV, 0.18 µs |
 | Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.102 V | 61, 0.095 V | 63, 0.117 V |
 | Trimmed code below that highest code | 39 codes | 19 codes | 45 codes |
-| CPU time of the bench | 462 s | 466 s | 528 s |
 
 The trim law under the running load, from the bench's second regulator:
 
@@ -212,7 +240,7 @@ The trim law under the running load, from the bench's second regulator:
 - The ldo bench finds the trimmed code to two codes. Its swept vreg values are
   not settled, and after the MSB step (code 28 to 32) vreg can dip below the
   previous code's value, so code 32 read as unlocked inside the ss plateau.
-- The ldo bench takes 7.7 to 8.8 CPU minutes a corner, against a budget of 5.
+- The ldo bench takes up to 4.3 CPU minutes a corner, above its share of 4.
 - The loop gain with the divider running is an AC analysis with the divider's
   average current as a resistor, not a periodic analysis of the running ring.
 - Mismatch and the crossings (slow and cold, fast and hot at low supply) have
