@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from trim import divides_by_three, trim_search  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from spice import ROOT, SimulationError  # noqa: E402
 
@@ -19,9 +20,12 @@ TRIM_BITS = 6
 OFFSETS = (50e6, 100e6)
 
 # main run, as written in benches/spur.sp
-SETTLE = 25e-9
-RECORD = 160e-9
+STEP = "8.33p"  # 50 points a 2.4 GHz cycle
+SETTLE = 5e-9
+RECORD = 150e-9
 RUN_STOP = SETTLE + RECORD
+SWING_SPAN = 20e-9
+SWING_TOLERANCE = 0.05
 RECORD_VECTORS = ["clk_out", "tank", "fine64", "d3", "ring", "fb", "ref", "vreg"]
 
 
@@ -131,6 +135,34 @@ def sidebands(t, v, start, length, offsets, step=RESAMPLE_STEP, half_width=HALF_
     return Sidebands(carrier, lower, upper)
 
 
+def swing_change(t, v, start, stop, span=SWING_SPAN):
+    """Rms swing of v over the first span of [start, stop] relative to the
+    last span, less one."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError(f"time and value shapes differ: {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("the record holds a value that is not finite")
+    if span <= 0 or 2 * span > stop - start:
+        raise MeasurementError(f"two spans of {span * 1e9:.1f} ns do not fit in "
+                               f"{(stop - start) * 1e9:.1f} ns")
+    if t.size < 2 or t[0] > start or t[-1] < stop:
+        raise MeasurementError(f"the record does not cover {start:.4e} to {stop:.4e} s")
+
+    def rms(begin):
+        inside = (t >= begin) & (t <= begin + span)
+        if np.count_nonzero(inside) < 8:
+            raise MeasurementError(f"fewer than 8 samples from {begin:.4e} s")
+        times = t[inside]
+        return math.sqrt(np.trapezoid(v[inside] ** 2, times) / (times[-1] - times[0]))
+
+    first, last = rms(start), rms(stop - span)
+    if last <= 0:
+        raise MeasurementError("the record ends with no swing")
+    return first / last - 1
+
+
 def toggle_step(edges, rises, falls, guard=1e-9):
     """Frequency step in Hz that the toggling line makes, positive when the
     line high runs faster. Each stretch between line edges, less a guard after
@@ -184,176 +216,7 @@ def code_lines(names, levels, vdd):
 
 
 # TRIM
-# Two cheap runs in place of a walk through the codes, because the regulator
-# takes longer to settle than a walk can give each code. First the ring and its
-# injection buffer, injected at 2.4 GHz with the tank's swing, run from a slow
-# supply ramp, which gives the window of vreg in which they divide by three and
-# the current they draw there. Then the regulator's operating point at every
-# code, loaded by that current, picks the code nearest the middle of the window.
-# Both runs set a code up for the main run and measure nothing that it reports.
-
-RAMP_FROM = 0.7
-RAMP_TO = 1.7
-RAMP_TIME = 400e-9
-RAMP_HOLD = 10e-9
-RAMP_WINDOW = 10e-9
-TANK_SWING = 0.55
-
-
-@dataclass
-class Trim:
-    code: int
-    vreg: float
-    window: tuple
-    law: list
-    cpu: float
-
-
-def ring_window(corner):
-    stop = RAMP_HOLD + RAMP_TIME
-    deck = f"""pecsamp spur: ring window against its supply at {corner.name}
-.include {corner.header}
-.include {corner.netlist}
-
-* SUPPLIES
-vdd vdd 0 {corner.vdd}
-vramp vreg 0 pwl(0 {RAMP_FROM} {RAMP_HOLD:.4e} {RAMP_FROM} {stop:.4e} {RAMP_TO})
-
-* TANK AT 2.4 GHZ
-* through half the tank's parallel resistance
-vtp tps 0 sin({corner.vdd} {TANK_SWING} {F_TARGET})
-vtn tns 0 sin({corner.vdd} {-TANK_SWING} {F_TARGET})
-rtp tps tp 140
-rtn tns tn 140
-
-* RING
-xinj vreg 0 tp tn inj injbuf
-xdiv3 vreg vdd 0 inj d3 div3
-xdiv4 vdd 0 d3 ph0 ph1 0 tspc_div4
-
-.control
-set num_threads=1
-option method=trap
-tran 8p {stop * 1e9:.1f}n 0 8p
-let iring = -i(vramp)
-wrdata ring.txt v(d3) v(xdiv3.n1) v(vreg) iring
-echo deck done
-.endc
-.end
-"""
-    _, cpu = spice.run(deck, "ring", corner.work)
-    t, wave = measure.read_wrdata(corner.work / "ring.txt", ["d3", "ring", "vreg", "iring"])
-    table = []
-    for end in np.arange(RAMP_HOLD + RAMP_WINDOW, t[-1] + 1e-12, RAMP_WINDOW / 2):
-        inside = (t > end - RAMP_WINDOW) & (t <= end)
-        vreg = float(np.mean(wave["vreg"][inside]))
-        current = float(np.mean(wave["iring"][inside]))
-        # the lock phase follows the ramp, which moves the mean period by up to 0.5%
-        ok = divides_by_three(t[inside], wave["d3"][inside], wave["ring"][inside], corner.vdd, vreg, F_TARGET,
-                              periods=6, tolerance=1e-2)
-        table.append((vreg, current, ok))
-    return lock_window(table), cpu
-
-
-def lock_window(table):
-    """Lowest and highest supply of the longest run of windows that divide by
-    three, and the current drawn at its middle, from (vreg, current, divides)
-    rows in rising vreg. A run that reaches either end of the ramp fails,
-    because the window may go on beyond it."""
-    if not table:
-        raise MeasurementError("the ring run gave no windows")
-    levels = [vreg for vreg, _, _ in table]
-    if any(after <= before for before, after in zip(levels, levels[1:])):
-        raise MeasurementError("the ring supply does not rise through the ramp")
-    run = measure.longest_run(list(range(len(table))), [ok for _, _, ok in table])
-    if run is None:
-        raise MeasurementError("the ring divides by three nowhere on the supply ramp")
-    if run[0] == 0 or run[1] == len(table) - 1:
-        raise MeasurementError(f"the ring divides by three up to an end of the ramp "
-                               f"({levels[run[0]]:.3f} to {levels[run[1]]:.3f} V)")
-    low, high = levels[run[0]], levels[run[1]]
-    middle = min(range(run[0], run[1] + 1), key=lambda index: abs(levels[index] - (low + high) / 2))
-    return low, high, table[middle][1]
-
-
-def trim_law(corner, current, target):
-    """Regulator output at every code, loaded by the ring's current at the
-    target supply, from one operating point a code."""
-    load = target / current
-    steps = []
-    for code in range(2 ** TRIM_BITS):
-        steps += [f"alter @vtrim{bit}[dc] = {corner.vdd * level}"
-                  for bit, level in enumerate(bits(code, TRIM_BITS))]
-        steps += ["op", "let level = v(vreg)", f"echo code {code} $&level >> law.txt"]
-    deck = f"""pecsamp spur: regulator law at {corner.name}
-.include {corner.header}
-.include {corner.netlist}
-
-* SUPPLIES AND TRIM
-vdd vdd 0 {corner.vdd}
-ven en 0 {corner.vdd}
-{code_lines([f"trim{bit}" for bit in range(TRIM_BITS)], [0] * TRIM_BITS, corner.vdd)}
-
-* REGULATOR WITH THE RING'S LOAD
-xbias vdd 0 en vbn vref bias
-xldo vdd 0 en vbn vref trim0 trim1 trim2 trim3 trim4 trim5 vreg ldo
-rload vreg 0 {load:.1f}
-
-.control
-set num_threads=1
-{chr(10).join(steps)}
-echo deck done
-.endc
-.end
-"""
-    # ngspice's notes on stderr can split a printed line, so the levels go to a file
-    table = corner.work / "law.txt"
-    if table.exists():
-        table.unlink()
-    _, cpu = spice.run(deck, "law", corner.work)
-    return read_law(table.read_text()), cpu
-
-
-def read_law(text):
-    """Regulator output by code from the law run's lines 'code N vreg'."""
-    law = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if len(words) != 3 or words[0] != "code" or not words[1].isdigit():
-            raise MeasurementError(f"law line {number}: {line!r} is not 'code N vreg'")
-        try:
-            level = float(words[2])
-        except ValueError:
-            level = math.nan
-        if not math.isfinite(level):
-            raise MeasurementError(f"law line {number}: vreg {words[2]!r} is not a number")
-        law[int(words[1])] = level
-    if sorted(law) != list(range(2 ** TRIM_BITS)):
-        missing = sorted(set(range(2 ** TRIM_BITS)) - set(law))
-        raise MeasurementError(f"the regulator law lacks codes {missing[:8]}")
-    return [law[code] for code in range(2 ** TRIM_BITS)]
-
-
-def trim_search(corner):
-    (low, high, current), cpu_ring = ring_window(corner)
-    target = (low + high) / 2
-    law, cpu_law = trim_law(corner, current, target)
-    code = int(np.argmin(np.abs(np.array(law) - target)))
-    if abs(law[code] - target) > (high - low) / 4:
-        raise SimulationError(f"no trim code comes within a quarter of the ring's window of {target:.3f} V "
-                              f"(nearest: code {code} at {law[code]:.3f} V)")
-    return Trim(code, law[code], (low, high), law, cpu_ring + cpu_law)
-
-
-def divides_by_three(t, d3, ring, vdd, vreg, f_input, periods=8, tolerance=3e-3):
-    """Both the restored output and the ring node itself, because the level
-    restorer can drop every other cycle of a ring that runs at two thirds of
-    the input."""
-    rate = f_input / 3
-    d3_edges = measure.crossings(t, d3, vdd / 2, "rise")
-    ring_edges = measure.crossings(t, ring, vreg / 2, "rise")
-    return (measure.divides_by(d3_edges, rate, tolerance, 0.03, periods)
-            and measure.divides_by(ring_edges, rate, tolerance, 0.03, periods))
+# The settled trim search of benches/trim.py, shared with the loop bench.
 
 
 # BAND
@@ -362,8 +225,8 @@ def divides_by_three(t, d3, ring, vdd, vreg, f_input, periods=8, tolerance=3e-3)
 # settle. The coarse units are equal, so 1/f^2 is close to linear in the band
 # and the band nearest 2.4 GHz follows from the two ends.
 
-BAND_STOP = 12e-9
-BAND_WINDOW = (5e-9, 12e-9)
+BAND_STOP = 8e-9
+BAND_WINDOW = (4e-9, 8e-9)
 
 
 @dataclass
@@ -381,11 +244,11 @@ def band_end(corner, trim, band):
 .include {corner.netlist}
 .include {ROOT / "spice/pecsamp_analog.sp"}
 .include {ROOT / "spice/coil_pi.sp"}
+.include {corner.work / "stdcells.spice"}
 
 * SUPPLIES AND CODES
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vref ref 0 0
 vfhi fhi 0 {vdd}
 vflo flo 0 0
 {code_lines([f"band{bit}" for bit in range(BAND_BITS)], bits(band, BAND_BITS), vdd)}
@@ -394,15 +257,21 @@ vflo flo 0 0
 * IP AND COIL
 xip vdd 0 en ref coilp coiln clk_out band0 band1 band2 band3 band4
 + {fine} fhi flo
-+ trim0 trim1 trim2 trim3 trim4 trim5 bbpd_out ph0 ph1 fb pecsamp_analog
++ trim0 trim1 trim2 trim3 trim4 trim5 bbpd_out ph0 ph1 fb 0 pecsamp_analog
 xcoil coilp coiln vdd coil_pi
 cload clk_out 0 150f
 .ic v(coilp)={vdd + 0.0005} v(coiln)={vdd - 0.0005} v(xip.vreg)={trim.vreg:.4f}
 
+* REFERENCE HELD LOW
+* Driven through the main run's cell, because with ref tied to a source the
+* operating point at tt fell back to gmin stepping, a third of the run's CPU time.
+xrefdrv 0 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+
 .control
 set num_threads=1
-option method=trap
-tran 8p {BAND_STOP * 1e9:.1f}n 0 8p
+option method=trap klu
+save v(coilp) v(coiln)
+tran {STEP} {BAND_STOP * 1e9:.1f}n 0 {STEP}
 let tank = v(coilp) - v(coiln)
 wrdata band{band}.txt tank
 echo deck done
@@ -417,6 +286,7 @@ echo deck done
 
 
 def band_search(corner, trim):
+    spice.stdcell_library(["buf_1", "buf_2", "inv_1"], corner.work)
     (f_first, cpu_first), (f_last, cpu_last) = (band_end(corner, trim, band) for band in (0, 31))
     return Band(band_rule(f_first, f_last), (f_first, f_last), cpu_first + cpu_last)
 
@@ -438,6 +308,7 @@ class SpurRun:
     clk_out: Sidebands
     tank: Sidebands
     step: float
+    swing: float
     divides: bool
     cpu: float
 
@@ -473,10 +344,11 @@ def spur_run(corner, trim, band):
     line_falls = measure.crossings(t[inside], wave["fine64"][inside], corner.vdd / 2, "fall")
     tank_edges = measure.crossings(t[inside], wave["tank"][inside], 0.0, "rise")
     step = toggle_step(tank_edges, line_rises, line_falls)
+    swing = swing_change(t, wave["tank"], start, min(t[-1], RUN_STOP))
     divides = (divides_by_three(t[inside], wave["d3"][inside], wave["ring"][inside], corner.vdd, vreg,
                                 tank.carrier, periods=64)
                and measure.divides_by(fb_edges, tank.carrier / 24, 3e-3, 0.01, periods=8))
-    return SpurRun(clk_out, tank, step, divides, cpu)
+    return SpurRun(clk_out, tank, step, swing, divides, cpu)
 
 
 def main():
@@ -500,6 +372,11 @@ def main():
     run = spur_run(corner, trim, band)
     if not run.divides:
         raise SimulationError("the divider does not divide the carrier by 24 in the spur run")
+    print(f"# tank swing over the first {SWING_SPAN * 1e9:.0f} ns of the record is {run.swing:+.2%} "
+          f"against the last")
+    if abs(run.swing) > SWING_TOLERANCE:
+        raise SimulationError(f"the tank's swing changes by {run.swing:+.1%} across the record, "
+                              f"so the record does not start settled")
     print(f"carrier_ghz = {run.clk_out.carrier / 1e9:.5f}")
     print(f"fine_step_khz = {run.step / 1e3:.2f}")
     for label, found in (("", run.clk_out), ("tank_", run.tank)):

@@ -57,7 +57,7 @@ xip vdd 0 en ref coilp coiln clk_out
 + flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo flo
 + fhi flo
 + trim0 trim1 trim2 trim3 trim4 trim5
-+ bbpd_out ph0 ph1 fb
++ bbpd_out ph0 ph1 fb 0
 + pecsamp_analog
 
 * COIL AND LOADS
@@ -74,8 +74,9 @@ xload_pd bbpd_out 0 0 vddd vddd pd_in sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 set wr_singlescale
-option method=trap
-tran 8p 185n 0 8p
+option method=trap klu
+save v(clk_out) v(coilp) v(coiln) v(fine64) v(xip.d3) v(xip.xdiv3.n1) v(fb) v(ref) v(xip.vreg)
+tran 8.33p 155n 0 8.33p
 let tank = v(coilp) - v(coiln)
 wrdata spur.txt v(clk_out) tank v(fine64) v(xip.d3) v(xip.xdiv3.n1) v(fb) v(ref) v(xip.vreg)
 rusage cputime

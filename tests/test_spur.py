@@ -104,15 +104,16 @@ def test_unequal_sidebands_in_both_orders(upper_db, lower_db):
 # FAULTY INPUT
 
 def test_record_shorter_than_the_window_fails():
-    t = simulator_times(stop=150e-9)
+    t = simulator_times(stop=spur.RUN_STOP - 5e-9)
     with pytest.raises(MeasurementError):
         levels(t, np.sin(2 * np.pi * CARRIER * t))
 
 
-def test_window_too_short_to_separate_50_mhz_fails():
+@pytest.mark.parametrize("length", [120e-9, spur.RECORD - 5e-9])
+def test_window_too_short_to_separate_50_mhz_fails(length):
     t = simulator_times()
     with pytest.raises(MeasurementError):
-        spur.sidebands(t, np.sin(2 * np.pi * CARRIER * t), START, 120e-9, spur.OFFSETS)
+        spur.sidebands(t, np.sin(2 * np.pi * CARRIER * t), START, length, spur.OFFSETS)
 
 
 def test_bad_samples_fail():
@@ -163,6 +164,15 @@ def test_truncated_record_fails(tmp_path):
     write_record(tmp_path / "spur.txt", np.linspace(0, 0.6 * spur.RUN_STOP, 2000))
     with pytest.raises(MeasurementError):
         spur.read_record(tmp_path / "spur.txt")
+
+
+def test_main_deck_runs_to_the_end_of_the_record():
+    deck = (Path(__file__).resolve().parents[1] / "benches/spur.sp").read_text()
+    tran = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1
+    step, stop, _, limit = tran[0][1:]
+    assert step == limit == spur.STEP
+    assert float(stop.rstrip("n")) * 1e-9 == pytest.approx(spur.RUN_STOP)
 
 
 # SET-UP RULES
@@ -222,42 +232,44 @@ def test_toggle_step_needs_alternating_edges():
         spur.toggle_step(edges, rises[:2], falls[:1])
 
 
-# TRIM SET-UP
+# SETTLED RECORD
 
-def window_rows(flags, start=0.8, step=0.01):
-    return [(start + step * index, 1e-4 + 1e-7 * index, flag) for index, flag in enumerate(flags)]
-
-
-def test_lock_window_takes_the_longest_run():
-    flags = [False] * 5 + [True] * 3 + [False] * 4 + [True] * 11 + [False] * 6
-    low, high, current = spur.lock_window(window_rows(flags))
-    assert (low, high) == pytest.approx((0.92, 1.02))
-    assert current == pytest.approx(1e-4 + 1e-7 * 17)
+def swelling_carrier(first, last, stop=spur.RUN_STOP):
+    """Carrier whose amplitude moves linearly from first at the start of the
+    record to last at its end."""
+    t = simulator_times(stop)
+    amplitude = first + (last - first) * np.clip((t - START) / (stop - START), 0, 1)
+    return t, amplitude * np.sin(2 * np.pi * CARRIER * t)
 
 
-@pytest.mark.parametrize("flags", [[True] * 6 + [False] * 10, [False] * 10 + [True] * 6, [False] * 16])
-def test_lock_window_at_a_ramp_end_or_nowhere_fails(flags):
+@pytest.mark.parametrize("first, last", [(1.0, 1.0), (0.8, 1.0), (1.0, 0.8)])
+def test_swing_change_reads_a_linear_envelope(first, last):
+    t, v = swelling_carrier(first, last)
+    span, stop = spur.SWING_SPAN, spur.RUN_STOP
+    # mean envelope over the first and the last span
+    share = span / 2 / (stop - START)
+    expected = (first + (last - first) * share) / (last - (last - first) * share) - 1
+    assert spur.swing_change(t, v, START, stop) == pytest.approx(expected, abs=2e-3)
+
+
+def test_swing_change_flags_a_start_up():
+    t, v = swelling_carrier(0.5, 1.0)
+    assert spur.swing_change(t, v, START, spur.RUN_STOP) < -spur.SWING_TOLERANCE
+    t, v = swelling_carrier(1.0, 0.5)
+    assert spur.swing_change(t, v, START, spur.RUN_STOP) > spur.SWING_TOLERANCE
+
+
+def test_swing_change_with_bad_input_fails():
+    t, v = swelling_carrier(1.0, 1.0)
+    broken = v.copy()
+    broken[len(v) // 3] = np.inf
     with pytest.raises(MeasurementError):
-        spur.lock_window(window_rows(flags))
-
-
-def law_log(values):
-    return "\n".join(f"code {code} {value}" for code, value in enumerate(values)) + "\n"
-
-
-def test_regulator_law_read_in_code_order():
-    values = [0.8 + 0.0125 * code for code in range(64)]
-    assert spur.read_law(law_log(values)) == pytest.approx(values)
-    assert spur.read_law(law_log(values[::-1])) == pytest.approx(values[::-1])
-
-
-def test_regulator_law_with_a_missing_or_garbled_code_fails():
-    values = [f"{0.8 + 0.0125 * code:.4e}" for code in range(64)]
+        spur.swing_change(t, broken, START, spur.RUN_STOP)
     with pytest.raises(MeasurementError):
-        spur.read_law(law_log(values[:63]))
+        spur.swing_change(t, v[:-1], START, spur.RUN_STOP)
     with pytest.raises(MeasurementError):
-        spur.read_law(law_log(values) + "v(vreg) = 1.2\n")
-    for garbled in ("nan?", "nan"):
-        values[17] = garbled
-        with pytest.raises(MeasurementError):
-            spur.read_law(law_log(values))
+        spur.swing_change(t, v, START, spur.RUN_STOP + 10e-9)
+    with pytest.raises(MeasurementError):
+        spur.swing_change(t, v, START, START + 30e-9)
+    with pytest.raises(MeasurementError):
+        spur.swing_change(t, np.zeros_like(v), START, spur.RUN_STOP)

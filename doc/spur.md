@@ -16,7 +16,7 @@ the DCO runs at the band and trim that the bench finds for itself.
 | `ref` | 100 MHz pulse with 50 ps edges, through 50 Ω into a `buf_2` |
 | `fine64` | an `inv_1` whose input changes 0.3 ns after every falling edge of the reference, where the bank flops of the logic switch |
 | `fine0` to `fine63`, `dith0` | held at vdd |
-| `fine65` to `fine127`, `dith1` | held at 0 V |
+| `fine65` to `fine127`, `dith1`, `div_reset` | held at 0 V |
 | `band0` to `band4`, `trim0` to `trim5`, `en` | DC levels from the set-up runs |
 | `coilp`, `coiln` | `coil_pi`, centre tap at vdd |
 | `clk_out` | 150 fF |
@@ -26,8 +26,9 @@ Only the toggling line has a standard-cell driver. The static lines come
 from DC sources, which saves 254 transistors. A line held at a rail carries
 nothing at the offsets measured.
 
-The run lasts 185 ns at `trap` with an 8 ps maximum step (52 points a
-2.4 GHz cycle). The tank starts from a 1 mV kick and the ring supply from the
+The run lasts 155 ns at `trap` with an 8.33 ps maximum step (50 points a
+2.4 GHz cycle). It uses the KLU solver and saves only the nine vectors that it
+writes. The tank starts from a 1 mV kick and the ring supply from the
 regulator's settled output at the chosen code.
 
 ## Set-up
@@ -45,10 +46,12 @@ row judges.
 - Regulator law. The bias and the regulator, loaded by a resistor that draws
   the ring's current at the middle of the window, give vreg at all 64 codes
   from operating points. The code nearest the middle of the window is used.
-- Band. The whole top runs 12 ns at band 0 and 12 ns at band 31, each from its
-  own operating point, and the tank frequency is counted from 5 to 12 ns. The
+- Band. The whole top runs 8 ns at band 0 and 8 ns at band 31, each from its
+  own operating point, and the tank frequency is counted from 4 to 8 ns. The
   coarse units are equal, so 1/f² is taken as linear in the band, and the band
-  nearest 2.4 GHz is used.
+  nearest 2.4 GHz is used. `ref` is held low through the same `buf_2` as in
+  the main run. Tied straight to a source, it sent the operating point at tt
+  into gmin stepping, which took a third of each run's CPU time.
 
 The trim found this way lies inside the ring's lock range, but it is not the
 centre of the plateau that the logic's trim search would find. The main run
@@ -59,23 +62,25 @@ does not hold.
 
 ## Measurement
 
-The spectrum is taken of `clk_out` over the last 160 ns of the run, which is
-eight periods of the toggle. The record is resampled every 4 ps by cubic
+The spectrum is taken of `clk_out` over the last 150 ns of the run, which is
+7.5 periods of the toggle. The record is resampled every 4 ps by cubic
 interpolation through the four nearest simulator points, because linear
 interpolation leaves an error that follows the step pattern, and the step
 pattern repeats with the reference edges. A four-term Blackman-Harris window
 is applied before the FFT.
 
-- The bins are 6.25 MHz wide, so the sidebands lie 8 and 16 bins from the
+- The bins are 6.67 MHz wide, so the sidebands lie 7.5 and 15 bins from the
   carrier.
 - The window's main lobe spans 4 bins either side and its sidelobes are at
   −92 dB or lower.
 - Carrier and sidebands are each the power summed over the 7 bins nearest
   their frequency, which holds all but −45 dB of a main lobe wherever the tone
   falls between bins, so no scalloping correction is needed.
-- The bands around 50 and 100 MHz (31 to 69 and 81 to 119 MHz) do not overlap,
-  and their nearest bins lie at least 4.5 bins from the carrier, where its
-  leakage is below −92 dBc.
+- The bands around 50 and 100 MHz (about 30 to 70 and 80 to 120 MHz) do not
+  overlap, and their nearest bins lie at least 4 bins from the carrier, outside
+  its main lobe, where its leakage is below −92 dBc.
+- 150 ns is the shortest record that keeps that distance. The measurement
+  refuses a shorter one, and `tests/test_spur.py` checks that 145 ns fails.
 - A clean carrier sampled on uneven 5 to 8 ps steps reads below −90 dBc at
   both offsets (`tests/test_spur.py`), which leaves more than 30 dB of range
   below the −58 dBc that the plan expects.
@@ -92,24 +97,55 @@ drift linear in time cancels. Square FM by a step Δf at 50 MHz gives a first
 sideband of 20·log10(Δf / (π · 50 MHz)), which is −58 dBc for the planned
 200 kHz step.
 
-## Time step
+## Start of the record
 
-The main deck of an earlier tt run of the bench (trim code 27, band 17, the
-blocks of that moment) was rerun by hand with a 5 ps maximum step in place of
-8 ps. A 4 ps step stopped at 36 ns with a time step too small
-(`doc/notes/simulator-pitfalls.md`).
+The record starts 5 ns into the run. We checked this on the 185 ns run of
+the earlier version of the bench at tt (`signoff sim`, the current blocks,
+trim code 28, band 18). At 5 ns the tank had grown from its kick to 1.05 V
+peak, against 1.09 V at 10 ns and 1.07 V at the end. The regulator output
+overshot to 1.19 V at 2 ns and was back within 1 mV of its final 1.153 V
+after about 60 ns, so the new record contains that recovery. Read over its
+old record and over the new one, that run gave these figures.
 
-| Figure at tt | 8 ps | 5 ps |
+| Figure at tt | 25 to 185 ns | 5 to 155 ns |
 |---|---|---|
-| Carrier | 2.40003 GHz | 2.40181 GHz |
-| Fine step | 12.54 kHz | 13.60 kHz |
-| Spur at 50 MHz, lower and upper | −80.46, −80.48 dBc | −80.90, −80.94 dBc |
-| Spur at 100 MHz, lower and upper | −84.24, −84.45 dBc | −93.91, −94.30 dBc |
+| Carrier | 2.40647 GHz | 2.40639 GHz |
+| Fine step | 186.80 kHz | 186.78 kHz |
+| Spur at 50 MHz, lower and upper | −58.36, −58.37 dBc | −58.43, −58.43 dBc |
+| Spur at 100 MHz, lower and upper | −85.44, −85.49 dBc | −84.87, −84.60 dBc |
 
-The 50 MHz figure holds within 0.5 dB. The 100 MHz figure falls by about
-10 dB with the finer step, so at 8 ps it is set by the simulator's own error
-near the reference edges rather than by the circuit, and it reads high. The row
-is judged on that pessimistic figure.
+The 50 MHz figure moves by 0.07 dB. The 100 MHz figure moves by 0.8 dB, which
+is within the scatter of the simulator's own error at that offset (see below).
+
+The bench checks at every corner that the tank's rms swing over the first
+20 ns of the record lies within 5% of that over the last 20 ns, and fails
+otherwise.
+
+## Time step and solver
+
+The first column below is the run of the earlier version named above. Its
+main deck was then rerun by hand with the same codes, first on KLU with the
+short save list at 8 ps and then also at 8.33 ps. All three are read over the
+old record from 25 to 185 ns.
+
+| Figure at tt | Sparse, 8 ps | KLU, 8 ps | KLU, 8.33 ps |
+|---|---|---|---|
+| Carrier | 2.40647 GHz | 2.40647 GHz | 2.40623 GHz |
+| Fine step | 186.80 kHz | 186.80 kHz | 183.96 kHz |
+| Spur at 50 MHz, lower and upper | −58.36, −58.37 dBc | −58.36, −58.37 dBc | −58.68, −58.67 dBc |
+| Spur at 100 MHz, lower and upper | −85.44, −85.49 dBc | −85.44, −85.49 dBc | −82.39, −82.63 dBc |
+| CPU time of the run | 466 s | 340 s | 336 s |
+
+KLU and the short save list leave every figure unchanged to 0.01 dB and take
+27% less CPU time. The 8.33 ps step moves the 50 MHz figure by 0.3 dB, which
+is small against its 13 dB margin to the stretch limit.
+
+The 100 MHz figure rises by 3 dB for a 4% longer step, so it is set by the
+simulator's own error near the reference edges rather than by the circuit,
+and it reads high. The row is judged on that pessimistic figure, which stays
+about 40 dB inside its limit. A finer step was not rerun on the current
+blocks. A 4 ps step stopped at 36 ns with a time step too small
+(`doc/notes/simulator-pitfalls.md`).
 
 ## Figures
 
@@ -126,44 +162,57 @@ is judged on that pessimistic figure.
 ## Results
 
 `signoff sim signoff/pecsamp.toml spur --corner CORNER -j 1`, one corner at a
-time, on the schematic. The DCO, regulator and divider blocks were being
-reworked while these runs were made, so the figures hold for the working
-tree of that moment and will move with those blocks.
+time, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Ring window | 1.088 to 1.225 V | 1.163 to 1.438 V | 1.000 to 1.088 V |
-| Trim code, vreg | 28, 1.153 V | 36, 1.304 V | 20, 1.046 V |
-| Band | 17 | 26 | 6 |
-| Carrier | 2.40003 GHz | 2.39748 GHz | 2.40572 GHz |
-| Fine step | 12.84 kHz | 25.78 kHz | 5.36 kHz |
-| Spur at 50 MHz, lower and upper | −79.93, −80.03 dBc | −75.61, −75.92 dBc | −85.11, −85.47 dBc |
-| Spur at 100 MHz, lower and upper | −84.53, −84.59 dBc | −84.26, −84.85 dBc | −81.90, −82.44 dBc |
-| Tank spur at 50 and 100 MHz | −80.24, −82.51 dBc | −75.15, −82.28 dBc | −84.24, −80.66 dBc |
-| CPU time of the set-up runs | 105 s | 139 s | 146 s |
-| CPU time of the main run | 485 s | 448 s | 494 s |
-| CPU time of the bench (`cpu_s`) | 590 s | 586 s | 639 s |
+| Trim code, vreg | 28, 1.153 V | 37, 1.294 V | 20, 1.040 V |
+| Band | 18 | 27 | 6 |
+| Carrier | 2.40615 GHz | 2.40674 GHz | 2.39766 GHz |
+| Fine step | 184.10 kHz | 178.44 kHz | 183.97 kHz |
+| Tank swing, first against last 20 ns of the record | +1.31% | +0.62% | +1.08% |
+| Spur at 50 MHz, lower and upper | −58.52, −58.52 dBc | −59.00, −59.04 dBc | −58.38, −58.40 dBc |
+| Spur at 100 MHz, lower and upper | −84.26, −84.25 dBc | −82.60, −82.63 dBc | −87.28, −87.06 dBc |
+| Tank spur at 50 and 100 MHz | −58.37, −82.45 dBc | −58.88, −81.04 dBc | −58.07, −82.05 dBc |
+| CPU time of the trim search | 53 s | 41 s | 66 s |
+| CPU time of the band runs | 34 s | 28 s | 55 s |
+| CPU time of the main run | 252 s | 313 s | 312 s |
+| CPU time of the bench (`cpu_s`) | 339 s | 383 s | 433 s |
 
-Both rows and both stretch rows are met at every corner. The fine step in
-the current blocks is 5 to 26 kHz, well below the planned 200 kHz, and the
-50 MHz spur follows it. Square FM by the measured step alone gives −81.8 dBc
-at tt, −75.7 dBc at ss and −89.3 dBc at ff, so the fine step is the main
-source at tt and ss. At ff the measured spur lies about 4 dB above that
-level, so another path contributes there. It has not been traced. Scaled to
-the planned 200 kHz step the ss figure becomes −57.8 dBc, which agrees with the
-architecture's −58 dBc and still meets the specification's −42 dBc and its
-stretch −45 dBc.
+Both rows and both stretch rows are met at every corner. Square FM by the
+measured fine step alone gives −58.62 dBc at tt, −58.89 dBc at ss and
+−58.63 dBc at ff, within 0.3 dB of the measured 50 MHz spur, so the fine
+step is its source at every corner.
+
+The earlier version of the bench (185 ns from a 25 ns start, 8 ps, Sparse
+solver, 12 ns band runs) was run on the same blocks, at tt with `signoff sim`
+and at ss and ff by hand from the same files with the model header of
+`scripts/dev_header.sh`.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `spur50_dbc`, earlier and now | −58.36, −58.52 dBc | −58.99, −59.00 dBc | −58.30, −58.38 dBc |
+| `spur100_dbc`, earlier and now | −85.44, −84.25 dBc | −84.02, −82.60 dBc | −82.23, −87.06 dBc |
+| `cpu_s`, earlier and now | 561 s, 339 s | 544 s, 383 s | 464 s, 433 s |
+
+CPU time on this shared machine moves with its load by more than the change
+itself at ff. A second ff run of the new bench took 468 s with the same
+figures. Run side by side at ff over 30 ns, the earlier main deck took 92 s
+and the new one 70 s, and the record is 16% shorter besides.
 
 ## Limits of the bench
 
 - The loop is open, so the carrier sits where the band rule and code 64 put
   it, and `fb` runs at a 24th of it rather than at exactly 100 MHz. The
-  carrier lay within 6 MHz of 2.4 GHz at every corner, so `fb` ran within
-  0.25 MHz of 100 MHz, far inside one bin, and the divider's and the
+  carrier lay within 7 MHz of 2.4 GHz at every corner, so `fb` ran within
+  0.3 MHz of 100 MHz, far inside one bin, and the divider's and the
   reference's contributions fall in the same band, as they would in lock.
 - The reference reaches the IP through a standard cell from an ideal supply,
   and the IP's own supply is ideal. Spurs carried by a shared supply or the
   substrate are not part of this bench.
-- The bench costs about 10 CPU minutes a corner against the six minutes
-  planned for it. The main run alone takes about 8 minutes, because the whole
-  top runs at 2.4 to 3 CPU seconds per nanosecond at an 8 ps step.
+- The bench costs 5.7 to 7.8 CPU minutes a corner against the six minutes
+  planned for it. The whole top runs at 1.6 to 2.3 CPU seconds per nanosecond,
+  and the record cannot be shorter than 150 ns with this window. At ff the
+  trim search takes 66 s, and the operating point of every whole-top run
+  falls back to gmin stepping, which costs about 6 to 8 s a run.

@@ -34,19 +34,25 @@ and benches named.
   refuses one that goes back), and echoes its values after the last point.
 - **"timestep too small" at a reference edge.** The spur deck at a 4 ps
   maximum step stopped at 35.975 ns on a falling edge of the reference
-  source, with and without `rshunt`. The cause was not found. The step check
-  of `doc/spur.md` was made at 5 ps instead.
+  source, with and without `rshunt`. The cause was not found. A step check
+  of the spur bench was made at 5 ps instead; it came from blocks that have
+  since changed and is no longer quoted.
 - **The kit's deep n-well diode.** `diode_pw2dn` takes its area in the kit's
   own units (1 µm² is `area=1e12 perim=4e6`) and slowed the DCO transient
   fourfold. The isolated p-wells of the pair and the output buffer are fixed
   capacitors to vdd at their reverse-biased value (150 fF and 40 fF).
 
-- **A d_cosim run died on a signal beside another.** The loop bench's
-  in-lock run at tt ended with signal 11 and an empty log twice, both times
-  while the settling run, also under `d_cosim`, ran in the same folder. The
-  same deck ran to its end alone. The two runs now go one after the other,
-  and a run that dies on a signal is run once more and says so in the
-  bench's output.
+- **ngspice 45 dies on a signal while it reads the in-lock deck.** The
+  loop bench's in-lock run ended with signal 11 and an empty log at tt in one
+  CI run and at ss and ff in a later `signoff sim`, each time at once and
+  again on a rerun. It needs the init file that signoff writes
+  (`ngbehavior=hsa` with its other settings) and happens or not by the
+  layout of the heap: the same deck ran with the init file in a folder of
+  another name, or with its comments shortened. valgrind shows reads of
+  memory freed by a `realloc` while the deck is read. `spice.run_retried`
+  runs a crashed deck again with a padding comment after the title, up to
+  three times, and the loop bench prints each crash. By hand the ss deck
+  crashed unpadded and with 144 characters of padding, and ran with 48 and 96.
 
 ## Icarus under d_cosim and in testbenches
 
