@@ -12,8 +12,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import agreement  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+import trim as trim_search  # noqa: E402
 from spice import ROOT, SimulationError  # noqa: E402
 
 F_TARGET = 2.4e9
@@ -106,115 +108,9 @@ def side_by_side(*jobs):
 
 
 # TRIM
-# The ring is injected at 2.4 GHz with the tank's swing and the trim is set to
-# the middle of the codes at which it divides by exactly three, the plateau
-# that the logic's trim search finds. A pass over every third code finds the
-# plateau, and a second pass steps one code at a time from four codes beyond
-# it, two for the coarse step and two more, because a plateau at ff can be
-# three codes wide.
-
-TRIM_CODES = list(range(0, 64, 3))
-TRIM_BEYOND = 4
-TANK_SWING = 0.55
-TRIM_FIRST = 60e-9
-TRIM_SEGMENT = 30e-9
-TRIM_JUDGED = 15e-9
-
-
-@dataclass
-class Trim:
-    code: int | None
-    table: list
-    cpu: float
-    plateau: tuple | None
-
-    @property
-    def vreg(self):
-        """Ring supply at the chosen code on the trim staircase, for the
-        tuning run's initial condition. It lies tens of mV below the settled
-        level, so the in-lock run does not use it."""
-        codes = [code for code, _, _ in self.table]
-        return float(np.interp(self.code, codes, [vreg for _, vreg, _ in self.table]))
-
-
-def trim_run(corner):
-    table, cpu = trim_pass(corner, TRIM_CODES, "trim")
-    plateau = measure.longest_run([code for code, _, _ in table], [ok for _, _, ok in table])
-    if plateau is None:
-        return Trim(None, table, cpu, plateau=None)
-
-    codes = list(range(max(plateau[0] - TRIM_BEYOND, 0), min(plateau[1] + TRIM_BEYOND, 2 ** TRIM_BITS - 1) + 1))
-    fine, more = trim_pass(corner, codes, "trim_fine")
-    plateau = measure.longest_run([code for code, _, _ in fine], [ok for _, _, ok in fine])
-    if plateau is None:
-        return Trim(None, fine, cpu + more, plateau=None)
-    return Trim((plateau[0] + plateau[1]) // 2, fine, cpu + more, plateau=plateau)
-
-
-def trim_pass(corner, codes, name):
-    # one transient, the code stepping upwards as the logic's first pass does,
-    # so the regulator carries the running ring's load into every code
-    starts = [0.0] + [TRIM_FIRST + index * TRIM_SEGMENT for index in range(len(codes) - 1)]
-    stop = starts[-1] + TRIM_SEGMENT
-    lines = []
-    for bit in range(TRIM_BITS):
-        points = [f"0 {corner.vdd * bits(codes[0], TRIM_BITS)[bit]}"]
-        for before, after, start in zip(codes, codes[1:], starts[1:]):
-            old, new = bits(before, TRIM_BITS)[bit], bits(after, TRIM_BITS)[bit]
-            if old != new:
-                points += [f"{start:.4e} {corner.vdd * old}", f"{start + 50e-12:.4e} {corner.vdd * new}"]
-        lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
-    div4 = divider_instance("xdiv4", "tspc_div4", {"clk": "d3", "ph0": "ph0", "ph1": "ph1"})
-    deck = f"""pecsamp loop: divider lock against trim at {corner.name}
-{include_lines(corner)}
-
-* SUPPLIES AND CONTROLS
-vdd vdd 0 {corner.vdd}
-ven en 0 {corner.vdd}
-{chr(10).join(lines)}
-
-* TANK AT 2.4 GHZ
-* through half the tank's parallel resistance
-vtp tps 0 sin({corner.vdd} {TANK_SWING} {F_TARGET})
-vtn tns 0 sin({corner.vdd} {-TANK_SWING} {F_TARGET})
-rtp tps tp 140
-rtn tns tn 140
-
-* DIVIDER
-xbias vdd 0 en vbn vref bias
-xldo vdd 0 en vbn vref {" ".join(bus("trim", TRIM_BITS))} vreg ldo
-xinj vreg 0 tp tn inj injbuf
-xdiv3 vreg vdd 0 inj d3 div3
-{div4}
-
-.control
-set num_threads=1
-option method=trap
-save d3 xdiv3.n1 vreg
-tran 8p {stop * 1e9:.1f}n 0 8p
-wrdata {name}.txt v(d3) v(xdiv3.n1) v(vreg)
-echo deck done
-.endc
-.end
-"""
-    _, cpu = spice.run(deck, name, corner.work)
-    t, wave = measure.read_wrdata(corner.work / f"{name}.txt", ["d3", "ring", "vreg"])
-    edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "rise")
-    table = []
-    for code, start in zip(codes, starts):
-        end = start + (TRIM_FIRST if start == 0 else TRIM_SEGMENT)
-        late = (t > end - TRIM_JUDGED) & (t <= end)
-        vreg = float(np.mean(wave["vreg"][late]))
-
-        # the ring node itself must run at a third of the input, because the
-        # restorer can drop every other cycle of a ring that runs at 1.6 GHz
-        ring = measure.crossings(t[late], wave["ring"][late], vreg / 2, "rise")
-        judged = edges[(edges > end - TRIM_JUDGED) & (edges <= end)]
-        locked = (measure.divides_by(judged, F_TARGET / 3, 3e-3, 0.03, periods=10)
-                  and measure.divides_by(ring, F_TARGET / 3, 3e-3, 0.03, periods=10))
-        table.append((code, vreg, locked))
-    return table, cpu
-
+# The settled trim search (benches/trim.py): the ring's window of vreg from a
+# slow ramp, and the regulator's operating point at every code under the
+# ring's load, so vreg starts where it settles.
 
 def divider_instance(name, cell, nets):
     """A TSPC divider with its reset, if it has one, held low."""
@@ -363,9 +259,11 @@ def dco_runs(corner, trim):
         if not 24 <= preset <= 104:
             if kfine <= 0 or (preset > 104 and band == 31) or (preset < 24 and band == 0):
                 break
-            # jump by the whole offset in bands, at least one
+            # jump by the offset in bands, truncated and at least one, because
+            # the ends' average band step is some 10% under the step near
+            # 2.4 GHz and a rounded jump overshot by one band at tt and ss
             offset = (F_TARGET - (f_high + kfine * (64 - FINE_HIGH - 1))) / band_step
-            jump = int(round(offset)) or (1 if preset > 104 else -1)
+            jump = int(offset) or (1 if preset > 104 else -1)
             band = int(min(31, max(0, band + jump)))
             continue
         break
@@ -391,10 +289,13 @@ def dco_runs(corner, trim):
 
 TRAIN_A_PULSES = 2
 RESET_RELEASE = 3e-9
-# The ring's start pulls vreg away from its running level, and the ring slips,
-# or runs at two thirds of its input, until the regulator has settled. That
-# took up to 200 ns at tt and ss, so fb is placed only after it.
-PLACE_AT = 220e-9
+# the dividers leave reset where the logic's clock rises, on the falling edge
+# of the first reference pulse, as the sequencer releases div_reset
+DIV_RELEASE = 1e-9 + T_REF / 2
+# The in-lock run starts vreg at the regulator's operating point, and the
+# DCO's frequency still moves by up to 1% while the tank and the ring start:
+# within 0.1% after 60 ns at tt and ss, so fb is placed at 100 ns.
+PLACE_AT = 100e-9
 PLACE_MARGIN = 1.5e-9
 
 
@@ -600,7 +501,7 @@ def transistor_deck(corner, trim, tuning, offset):
     logic_terms = " + ".join(f"v(fin{unit})" for unit in range(FINE_UNITS))
     cycles = 2 * INLOCK_CYCLES
     stop = PLACE_AT + PLACE_MARGIN + (cycles + 0.6) * T_REF
-    nets = {"vss": "0", "div_reset": "0"}
+    nets = {"vss": "0", "div_reset": "div_reset"}
     return f"""pecsamp loop: closed loop on transistors at {corner.name}
 {include_lines(corner, ROOT / "spice/pecsamp_analog.sp", ROOT / "spice/coil_pi.sp", cells)}
 
@@ -615,6 +516,9 @@ vddd vddd 0 {vdd}
 * a pulse rather than a level from time zero, because the logic's
 * asynchronous reset acts on an edge that Icarus does not see at start-up
 vrst rsts 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + REF_EDGE:.4e} {vdd})
+* the dividers' reset stands in for the sequencer's flop, which the loop logic lacks
+vdivrst divrsts 0 pwl(0 {vdd} {DIV_RELEASE - REF_EDGE / 2:.4e} {vdd} {DIV_RELEASE + REF_EDGE / 2:.4e} 0)
+xdivrst divrsts 0 0 vddd vddd div_reset sky130_fd_sc_hd__buf_1
 
 * LOGIC
 abridge [refn rsts bbpd_out] [clk rstn bbpd] threshold
@@ -638,10 +542,9 @@ bcode code 0 v = ({bank_terms} + v(dith0) + v(dith1)) / {vdd}
 blogic logic 0 v = {FINE_UNITS} - ({logic_terms}) / {vdd}
 
 * start-up kick
-* vreg starts at the regulator's own operating point, which its loop gain
-* holds within a few mV of the running level; the trim staircase's value at
-* the code lay 21 to 32 mV low, and the ring at ss then stayed unlocked for
-* over 200 ns while vreg settled
+* vreg starts at the regulator's own operating point, not at a set value,
+* because the ring slipped for over 200 ns at ss while vreg settled from one
+* set 20 to 30 mV low
 .ic v(coilp)={vdd + 0.0005} v(coiln)={vdd - 0.0005}
 
 .control
@@ -701,13 +604,9 @@ def judge_in_lock(errors, codes, before, cycles, limit_band):
 def transistor_run(corner, trim, tuning, detector):
     deck = transistor_deck(corner, trim, tuning, detector.balance)
 
-    # ngspice with d_cosim has died on a signal in this run at tt, twice, and
-    # the same deck then ran to its end alone, so a crash is run once more
-    try:
-        _, cpu = spice.run(deck, "inlock", corner.work)
-    except spice.SimulatorCrash as crash:
-        print(f"# in-lock run crashed and runs once more: {crash}")
-        _, cpu = spice.run(deck, "inlock", corner.work)
+    _, cpu, crashes = spice.run_retried(deck, "inlock", corner.work)
+    for crash in crashes:
+        print(f"# in-lock run crashed and runs again with a padded deck: {crash}")
     t, wave = measure.read_wrdata(corner.work / "loop.txt", INLOCK_VECTORS, repeated_times=True)
     half = corner.vdd / 2
     cycles = 2 * INLOCK_CYCLES
@@ -869,7 +768,9 @@ echo deck done
 
 
 def settling_run(corner, tuning, detector):
-    _, cpu = spice.run(settling_deck(corner, tuning, detector), "settling", corner.work)
+    _, cpu, crashes = spice.run_retried(settling_deck(corner, tuning, detector), "settling", corner.work)
+    for crash in crashes:
+        print(f"# settling run crashed and runs again with a padded deck: {crash}")
     t, wave = measure.read_wrdata(corner.work / "settling.txt", SETTLE_VECTORS, repeated_times=True)
     return judge_settling(t, wave, corner.vdd, cpu)
 
@@ -935,19 +836,14 @@ def main():
     stdcells(corner)
 
     # BLOCK RUNS
-    trim, detector = side_by_side(lambda: trim_run(corner), lambda: detector_run(corner))
-    for code, vreg, ok in trim.table:
-        print(f"# trim {code}: vreg {vreg:.4f} V, {'divides by three' if ok else 'not locked'}")
+    trim, detector = side_by_side(lambda: trim_search.trim_search(corner), lambda: detector_run(corner))
+    print("# regulator law (V by code): " + " ".join(f"{level:.4f}" for level in trim.law))
+    print(f"trim_window_low_v = {trim.window[0]:.4f}")
+    print(f"trim_window_high_v = {trim.window[1]:.4f}")
+    print(f"trim_code = {trim.code}")
+    print(f"trim_vreg = {trim.vreg:.4f}")
     print(f"detector_balance_ps = {detector.balance * 1e12:.2f}")
     print(f"ref_delay_ps = {detector.ref_delay * 1e12:.1f}")
-    if trim.code is None:
-        print("# no trim code divides 2.4 GHz by three")
-        print("locked = 0")
-        print(f"cpu_s = {trim.cpu + detector.cpu:.1f}")
-        return
-    print(f"trim_code = {trim.code}")
-    print(f"trim_plateau_low = {trim.plateau[0]}")
-    print(f"trim_plateau_high = {trim.plateau[1]}")
 
     tuning = dco_runs(corner, trim)
     for setting, frequency, amplitude in tuning.table:
@@ -993,6 +889,15 @@ def main():
     print(f"inlock_code_low = {inlock.code_range[0]:.2f}")
     print(f"inlock_code_high = {inlock.code_range[1]:.2f}")
     print(f"power_mw = {inlock.power * 1e3:.3f}")
+
+    # MODEL AGAINST TRANSISTORS
+    compared = None
+    if inlock.count_ok:
+        compared = agreement.compare(corner.work, tuning, inlock.errors, INLOCK_CYCLES, INLOCK_START)
+        agreement.print_agreement(compared)
+    else:
+        print("# the in-lock run has no errors, so the model is not compared with it")
+
     full_minutes = inlock.cpu_per_cycle * FULL_LOOP_CYCLES / 60
     print(f"full_loop_minutes = {full_minutes:.1f}")
     if full_minutes <= MAX_LOOP_MINUTES:
@@ -1003,9 +908,10 @@ def main():
 
     locked = settling.verdict.locked and inlock.ok
     print(f"locked = {int(locked)}")
-    cpu = trim.cpu + detector.cpu + tuning.cpu + inlock.cpu + settling.cpu
+    model_cpu = compared.cpu if compared else 0.0
+    cpu = trim.cpu + detector.cpu + tuning.cpu + inlock.cpu + settling.cpu + model_cpu
     print(f"# CPU of the runs: trim {trim.cpu:.0f} s, detector {detector.cpu:.0f} s, tuning {tuning.cpu:.0f} s, "
-          f"in-lock {inlock.cpu:.0f} s, settling {settling.cpu:.0f} s")
+          f"in-lock {inlock.cpu:.0f} s, settling {settling.cpu:.0f} s, model {model_cpu:.1f} s")
     print(f"cpu_s = {cpu:.1f}")
     print(f"# wall {time.time() - started:.0f} s")
 

@@ -102,3 +102,26 @@ def run(deck_text, name, work):
         raise SimulationError(f"{deck}: the control block did not finish, see {log}")
     return text, cpu
 
+
+
+# ngspice 45 reads freed memory while it reads a large deck under the
+# compatibility mode that signoff's init file sets, and dies on a signal or
+# not by the layout of its heap (the in-lock deck at ss and ff in one build
+# folder, at tt in another). A comment after the title line moves the layout,
+# so a crash is run again with a longer one, a few times.
+CRASH_RETRIES = 3
+
+
+def run_retried(deck_text, name, work, retries=CRASH_RETRIES):
+    """run(), with a crashed simulator tried again on a padded deck. Returns
+    (log text, CPU seconds, crashes)."""
+    title, _, rest = deck_text.partition("\n")
+    crashes = []
+    for attempt in range(retries + 1):
+        padding = f"* heap padding {'.' * (48 * attempt)}\n" if attempt else ""
+        try:
+            text, cpu = run(f"{title}\n{padding}{rest}", name, work)
+            return text, cpu, crashes
+        except SimulatorCrash as crash:
+            crashes.append(str(crash))
+    raise SimulatorCrash(f"ngspice crashed {len(crashes)} times on {name}: {crashes[-1]}")

@@ -129,9 +129,9 @@ Second review
        as the worst over starting phases.
      - ``lock_time`` row, the worst of 16 relocks spread over the reference
        period at every corner (``model`` bench). The logic bench checks that
-       every release of ``div_reset`` falls on a clock edge. The analog top
-       does not bring the dividers' reset out yet (``case-start-phase`` in
-       ``signoff/pending``).
+       every release of ``div_reset`` falls on a clock edge. ``pecsamp_analog``
+       brings ``div_reset`` out to both TSPC dividers, and the ``loop``
+       bench's in-lock run releases it where the logic's clock rises.
    * - R4
      - Dither units inverted against the thermometer bank still lock in
        acquisition. In 30 tracking cycles the wrong-way drift stays far inside
@@ -303,7 +303,12 @@ simulated on copies of the blocks at single corners.
        CI machine may have 2 cores.
      - serious
      - Block runs side by side, no pre-run, sweeps cut to what the bench
-       needs.
+       needs. The trim code comes from the regulator's settled law
+       (``benches/trim.py``) and the in-lock run starts vreg at the
+       regulator's operating point, so the reference is placed at 100 ns in
+       place of 220 ns; the band jump is truncated, which saves a tuning run
+       at tt and ss. The dco, divider, ldo and spur benches took shorter
+       windows and steps where their figures were shown to hold.
      - The CPU table in the README, from the CI run that made it.
    * - L11
      - Figures rested on uncommitted files, machine paths and old runs.

@@ -8,7 +8,7 @@
 + fine80 fine81 fine82 fine83 fine84 fine85 fine86 fine87 fine88 fine89 fine90 fine91 fine92 fine93 fine94 fine95
 + fine96 fine97 fine98 fine99 fine100 fine101 fine102 fine103 fine104 fine105 fine106 fine107 fine108 fine109 fine110 fine111
 + fine112 fine113 fine114 fine115 fine116 fine117 fine118 fine119 fine120 fine121 fine122 fine123 fine124 fine125 fine126 fine127
-+ dith0 dith1 trim0 trim1 trim2 trim3 trim4 trim5 bbpd_out ph0 ph1 fb
++ dith0 dith1 trim0 trim1 trim2 trim3 trim4 trim5 bbpd_out ph0 ph1 fb div_reset
 
 * BIAS AND REGULATOR
 xbias vdd vss en vbn vref bias
@@ -34,8 +34,8 @@ xinj vreg vss coilp coiln inj injbuf
 
 * DIVIDERS
 xdiv3 vreg vdd vss inj d3 div3
-xdiv4 vdd vss d3 ph0 ph1 vss tspc_div4
-xdiv2 vdd vss ph0 fb fbb vss tspc_div2
+xdiv4 vdd vss d3 ph0 ph1 div_reset tspc_div4
+xdiv2 vdd vss ph0 fb fbb div_reset tspc_div2
 
 * DETECTOR
 xpd vdd vss ref fb fbb bbpd_out bbpd
@@ -47,4 +47,5 @@ cw_ph0 ph0 vss 4f
 cw_fb fb vss 4f
 cw_fbb fbb vss 3f
 cw_inj inj vss 2f
+cw_div_reset div_reset vss 3f
 .ends pecsamp_analog

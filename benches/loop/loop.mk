@@ -67,5 +67,5 @@ bbpd-bench: benches/blocks/bbpd_tb.sp spice/bbpd.sp
 	mkdir -p $(LOOP_BUILD)/bbpd_$(LOOP_CORNER)
 	scripts/dev_header.sh $(LOOP_CORNER) > $(LOOP_BUILD)/bbpd_$(LOOP_CORNER)/header.spice
 	cd $(LOOP_BUILD)/bbpd_$(LOOP_CORNER) && ROOT=$(CURDIR) $(NGSPICE) -b $(CURDIR)/benches/blocks/bbpd_tb.sp > bbpd.log 2>&1
-	grep -a '^offset\|^failures\|^"\|^skew\|^ *-\?[0-9]' $(LOOP_BUILD)/bbpd_$(LOOP_CORNER)/bbpd.log
+	grep -a '^offset\|^failures\|^FAIL\|^"\|^skew\|^ *-\?[0-9]' $(LOOP_BUILD)/bbpd_$(LOOP_CORNER)/bbpd.log
 	grep -q 'failures: 0' $(LOOP_BUILD)/bbpd_$(LOOP_CORNER)/bbpd.log

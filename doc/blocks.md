@@ -28,7 +28,7 @@ instances are repeated.
 | `tspc_div4` | `vdd vss clk ph0 ph1 rst` | 1.8 V |
 | `tspc_div2` | `vdd vss clk fb fbb rst` | 1.8 V |
 | `bbpd` | `vdd vss ref fb fbb out` | 1.8 V |
-| `pecsamp_analog` | `vdd vss en ref coilp coiln clk_out band0 … band4 fine0 … fine127 dith0 dith1 trim0 … trim5 bbpd_out ph0 ph1 fb` | 1.8 V |
+| `pecsamp_analog` | `vdd vss en ref coilp coiln clk_out band0 … band4 fine0 … fine127 dith0 dith1 trim0 … trim5 bbpd_out ph0 ph1 fb div_reset` | 1.8 V |
 
 ## Signals between blocks
 
@@ -42,3 +42,4 @@ instances are repeated.
 | `d3` | `div3` | `tspc_div4` | 800 MHz, CMOS at 1.8 V after the level restorer |
 | `ph0` | `tspc_div4` | `tspc_div2`, logic | 200 MHz, Johnson state bit 0 |
 | `fb`, `fbb` | `tspc_div2` | `bbpd`, logic | 100 MHz feedback clock and its complement |
+| `div_reset` | logic | `tspc_div4`, `tspc_div2` | holds both dividers in reset while high, released on a clock edge |

@@ -22,31 +22,35 @@ is two transients in a row.
 
 | Order | Run | Circuit | Result used |
 |---|---|---|---|
-| 1 | trim | bias, regulator, injection buffer, ring and `tspc_div4`, the ring injected at 2.4 GHz with the tank's swing through 140 Ω a side, the trim code stepping up every third code in one transient, then one code at a time from four codes beyond each end of that plateau in a second | the middle of the longest run of codes in the second pass whose last periods of `d3` and of the ring node `n1` all run at 800 MHz, and the ring supply there |
+| 1 | trim | the injection buffer, ring and `tspc_div4` on a supply ramp from 0.7 to 1.7 V over 400 ns, injected at 2.4 GHz with the tank's swing through 140 Ω a side, then bias and regulator at an operating point a code, loaded by the ring's current (`benches/trim.py`) | the window of vreg in which `d3` and the ring node `n1` run at 800 MHz, and the code whose settled vreg lies nearest its middle |
 | 1 | detector | `tspc_div4`, `tspc_div2` and the detector, `d3` from a kit `buf_2` standing in for the ring's restorer, run so that `fb` walks past `ref` by 2.5 ps a cycle from 20 ps | the skew at which the decision flips behind the dividers' own `fb` and `fbb`, and the delay of the reference buffer |
 | 2 | tuning | the whole analog top at fixed codes, first band 0 and band 31, then fine codes 88 and 40 and the dither units at the chosen band | band, fine preset, fine step, dither step with its sign, amplitude, build-up |
 | 3 | in-lock | every analog block on transistors and the logic, 20 reference cycles | count, correction sign and size, power |
 | 3 | settling | behavioural DCO and dividers fitted to the tuning run, the detector on transistors and the logic, 640 reference cycles | acquisition, step recovery, lock and tracking |
 
 The trim run stands in for the logic's plateau search until the sequencer
-runs in the loop. The tuning run starts with the ring supply at the value the
-trim run found. The in-lock run starts it at the regulator's own operating
-point, because the trim staircase's value lay 21 to 32 mV below the running
-level and the ring at ss then took over 200 ns to lock.
+runs in the loop. It takes the regulator's settled level at each code, because
+the regulator does not follow a staircase of 30 ns a code, and the plateau
+found on one lay up to four codes off (`doc/notes/div3-trim-staircase.md`).
+The spur bench uses the same search. The tuning run starts with the ring
+supply at the chosen code's settled level, and the in-lock run at the
+regulator's own operating point.
 
 ## In-lock run
 
 The in-lock run is one transient on transistors:
 - A reset pulse and two reference pulses take the logic through reset while
   the DCO builds up and the ring and dividers start. The logic holds the
-  preset code.
-- At 220 ns the transient stops. The control block finds the last `fb`
+  preset code. The TSPC dividers are held by the IP's `div_reset` until the
+  first reference pulse falls, where the logic's clock rises, through a kit
+  `buf_1` that stands in for the sequencer's flop.
+- At 100 ns the transient stops. The control block finds the last `fb`
   edge, places the next reference train so that `fb` lags the detector's
   balance point by 30 ps, and resumes. No pre-run is needed, because the
   `fb` period at the preset is known from the tuning run. The wait is set by
-  the regulator: vreg starts away from its running level, and the ring slips,
-  or runs at two thirds of its input, until the regulator has settled, which
-  took up to 200 ns at tt and ss (`doc/notes/loop-regulator-settle.md`).
+  the start of the tank and the ring, whose frequency moves by up to 1% in
+  the first few tens of nanoseconds. With vreg started at a set value 20 to
+  30 mV low, the wait had been 220 ns (`doc/notes/loop-regulator-settle.md`).
 - After ten edges the reference steps 30 ps later, which puts `fb` about
   30 ps ahead of the balance point, and ten more edges follow. The
   acquisition gear pulls in about 6 ps a cycle at ss, so a half of seven

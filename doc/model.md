@@ -193,6 +193,89 @@ sets the bandwidth at.
 - The temperature coefficients of vreg and of the ring are knobs, not fits,
   because the bench runs at one temperature a corner.
 
+## Agreement with the transistor loop
+
+The row `model_agreement` compares the model with the transistors on the
+loop's response to a phase step. The transistor side is the `loop` bench's
+in-lock run, with every analog block as transistors and `pecsamp_ctrl_loop`
+in Icarus under `d_cosim`. There fb starts 30 ps late of the detector's
+balance point, and after 10 reference edges a reference step of 30 ps puts it
+about 30 ps early. Right after that run, the same bench calls
+`benches/agreement.py`, which runs `model/tb_model_agreement.sv` in Icarus
+with the same logic and the same `PRESET`.
+
+The model bench is set up from the `loop` bench's own DCO tuning runs at the
+same corner, not from the `model` bench's fit:
+- `dco_model` runs at `f_preset` at the preset code, with the fine step
+  `kfine` and the dither step `kdith`. The tuning run counts a dither unit as
+  one code, so the preset code is `PRESET − 1` lines with one dither unit on.
+- The ring is locked throughout, and the TSPC dividers keep their default
+  delays, which only shift every fb edge by the same amount.
+- The detector samples at zero offset, with no hysteresis, window or noise, so
+  the model's errors are taken against its balance point just as the
+  transistor errors are taken against the StrongARM's.
+- The logic leaves reset on two reference pulses while the DCO starts. Once
+  the dividers run, the first placed reference edge comes the transistor run's
+  first measured error ahead of an fb edge, and the reference steps by the
+  same amount at the same edge.
+
+Both records are reduced the same way. The errors are fb after ref at every
+reference edge (nearest fb edge, `measure.phase_errors`). In each half of the
+run the acquisition gear's proportional kick walks the error back towards the
+balance point, and we fit a straight line by least squares to that walk. The
+fit runs from the second edge of the half to the first edge whose error has
+the other sign. The first interval is left out because the code from before
+the start still acts for half of it, and it is used only when the error
+crosses at once.
+
+Half the difference of the two slopes is the correction an edge, the loop's
+gain in time (Kp · kfine / f · T_ref plus the integral's creep). Their mean is
+a frequency offset that drifts both halves alike. On transistors the DCO runs
+up to about a fine step off the frequency its tuning run measured, because
+the tank still drifts after start-up, and the model cannot know it. So the
+row's figure compares the gains:
+
+    agreement_pct = 100 · |gain_model − gain_transistor| / |gain_transistor|
+
+at most 20% at tt, ss and ff. The per-half figures and both offsets are
+printed beside it. On straight walks a model with twice the gain reads 100%,
+one with half the gain 50%, and one that walks the wrong way 200%. In
+`tests/test_agreement.py` the model bench with its DCO gain reversed reads
+85% against its own record.
+
+| Figure | Meaning |
+|---|---|
+| `inlock_slope_late_ps`, `inlock_slope_early_ps` | approach slope of the transistor run in the half that starts late and the one that starts early, ps an edge |
+| `model_slope_late_ps`, `model_slope_early_ps` | the same for the model |
+| `agreement_late_pct`, `agreement_early_pct` | relative difference of the slopes in each half |
+| `inlock_gain_ps`, `model_gain_ps` | correction an edge, half the difference of the slopes |
+| `inlock_offset_ps`, `model_offset_ps` | frequency offset, the mean of the slopes, ps an edge |
+| `agreement_pct` | relative difference of the gains, the row's figure |
+| `agreement_cpu_s` | CPU time of compiling and running the model bench |
+
+The comparison stops the bench with an error, as a failed simulation does,
+when the model bench does not compile or run, when its log is missing, garbled
+or short, when a model reference edge has no fb edge, when the model's first
+error misses the transistor run's by more than 0.1 ps, or when the transistor
+error moves by less than 0.01 ps an edge in a half. A transistor loop that
+corrects the wrong way still gets a figure, because the lock rows judge the
+loop and this row judges only the model.
+
+Note that the model leaves out what the tuning runs do not measure: the part
+of a fine step that follows the bank's AC-coupled rail, the tank's drift after
+start-up and the detector's metastability. Any of these on transistors shows
+up as a difference in slope.
+
+`tests/test_agreement.py` checks the fit and the figure on straight walks
+with known slopes (identical records, a model at twice and half the gain, the
+wrong sign, unequal halves in both orders, a common offset taken out), a
+missing or garbled log, a bench
+that does not compile, and the model bench itself, whose walk must match its
+proportional kick to within 10%.
+
+The comparison has not yet run inside the `loop` bench through signoff, so
+this note gives no result for it.
+
 ## Results
 
 The `model` bench was run through `signoff sim` at tt, ss and ff on the

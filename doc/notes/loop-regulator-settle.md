@@ -14,7 +14,8 @@ chosen code, which comes from a staircase of 30 ns a code that the regulator
 does not follow (21 mV low at tt, 32 mV at ss), and placed the reference at
 60 ns, while vreg was still moving.
 
-The reference is now placed at 220 ns. ff had locked with the 60 ns
-placement. Starting the run from the regulator's settled operating point at the
-chosen code would save most of the wait, and is still to be done (`ci-cpu`
-and `trim-lag` in `signoff/pending`).
+The reference was then placed at 220 ns, which cost some 300 CPU seconds a
+corner. The fix: the in-lock run starts vreg at the regulator's own operating
+point, the trim code comes from the regulator's settled law
+(`benches/trim.py`), and the reference is placed at 100 ns. The loop bench
+then locked at tt, ss and ff (`signoff sim ... loop`, schematic).
