@@ -33,55 +33,60 @@ with the reference, and the logic closes the loop on the DCO's fine bank.
 ## Results
 
 Every figure below comes from the CI run of `make test` (`signoff run
-signoff/pecsamp.toml`) on a clean clone of the commit "Loop bench: trim
-plateau in one-code steps, ten cycles each side, reference placed after the
-regulator settles", on the schematic of every block with junction areas and
-estimated wire loads. The corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C,
-high resistors and capacitors) and ff (1.89 V, −40 °C, low resistors and
-capacitors). Model figures come from the real-number model fitted at the
-corner by the `model` bench. Random jitter is an estimate (ngspice has no
-periodic noise analysis). No block is drawn yet, so nothing comes from an
-extracted layout.
+signoff/pecsamp.toml`) on a clean clone of the commit "Loop bench: settled
+trim, fb placed at 100 ns, band jump truncated, crash retry on a padded deck,
+model agreement, div_reset on the analog top, detector fault", on the
+schematic of every block with junction areas and estimated wire loads. The
+corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high resistors and
+capacitors) and ff (1.89 V, −40 °C, low resistors and capacitors). Model
+figures come from the real-number model fitted at the corner by the `model`
+bench. Random jitter is an estimate (ngspice has no periodic noise analysis).
+No block is drawn yet, so nothing comes from an extracted layout.
 
 | Row | Limit | tt | ss | ff | State | Bench | From |
 |---|---|---|---|---|---|---|---|
 | `dco_low`, lowest frequency | ≤ 2.34 GHz | 2.180 | 2.051 | 2.321 | met | `dco` | schematic |
-| `dco_high`, highest frequency | ≥ 2.46 GHz | 2.621 | 2.488 | 2.764 | met | `dco` | schematic |
-| `dco_overlap`, adjacent bands | ≥ 25% | 42.2 | 31.0 | 52.4 | met | `dco` | schematic |
-| `dco_fine_step`, largest | ≤ 300 kHz | 237.6 | 198.9 | 282.5 | met | `dco` | schematic |
-| `dco_fine_span` | ≥ 1.33 coarse steps | 1.73 | 1.44 | 2.10 | met | `dco` | schematic |
-| `dco_oxide`, 1.8 V devices on the tank | ≤ 1.95 V | 1.654 | 1.582 | 1.736 | met | `dco` | schematic |
-| `div_low`, at the trimmed code | ≤ 2.28 GHz | 2.071 | 2.139 | 2.058 | met | `divider` | schematic |
-| `div_high`, at the trimmed code | ≥ 2.52 GHz | ≥ 2.778 | ≥ 2.778 | ≥ 2.778 | met | `divider` | schematic |
-| `div_low_mismatch`, 4 samples at tt | ≤ 2.28 GHz | 2.058 (worst) | | | met | `divider` | schematic |
-| `div_high_mismatch`, 4 samples at tt | ≥ 2.52 GHz | ≥ 2.778 | | | met | `divider` | schematic |
+| `dco_high`, highest frequency | ≥ 2.46 GHz | 2.622 | 2.489 | 2.765 | met | `dco` | schematic |
+| `dco_overlap`, adjacent bands | ≥ 25% | 43.1 | 31.2 | 52.0 | met | `dco` | schematic |
+| `dco_fine_step`, largest | ≤ 300 kHz | 238.3 | 199.6 | 282.6 | met | `dco` | schematic |
+| `dco_fine_span` | ≥ 1.33 coarse steps | 1.75 | 1.45 | 2.09 | met | `dco` | schematic |
+| `dco_oxide`, 1.8 V devices on the tank | ≤ 1.95 V | 1.654 | 1.579 | 1.736 | met | `dco` | schematic |
+| `div_low`, at the trimmed code | ≤ 2.28 GHz | ≤ 2.166 | ≤ 2.166 | ≤ 2.166 | met | `divider` | schematic |
+| `div_high`, at the trimmed code | ≥ 2.52 GHz | ≥ 2.646 | ≥ 2.646 | ≥ 2.646 | met | `divider` | schematic |
+| `div_low_mismatch`, 4 samples at tt | ≤ 2.28 GHz | ≤ 2.166 (all) | | | met | `divider` | schematic |
+| `div_high_mismatch`, 4 samples at tt | ≥ 2.52 GHz | ≥ 2.646 (all) | | | met | `divider` | schematic |
 | `div_drift_stretch` (stretch) | 1 | 1 | 1 | 1 | met | `divider` | schematic |
-| `spur_50m` | ≤ −42 dBc (stretch −45) | −58.4 | −59.0 | −58.3 | met | `spur` | schematic |
-| `spur_100m` | ≤ −42 dBc (stretch −45) | −85.4 | −84.0 | −82.2 | met | `spur` | schematic |
+| `spur_50m` | ≤ −42 dBc (stretch −45) | −58.6 | −59.0 | −58.4 | met | `spur` | schematic |
+| `spur_100m` | ≤ −42 dBc (stretch −45) | −84.4 | −82.6 | −87.1 | met | `spur` | schematic |
 | `ldo_ripple`, 20 mV at 1 MHz | ≤ 1 mV | 0.34 | 0.75 | 0.15 | met | `ldo` | schematic |
 | `dj`, tracking limit cycle | ≤ 5 ps pp | 1.13 | 0.93 | 1.00 | met | `model` | model |
 | `lock_time`, relock from ±1% | ≤ 20 µs | 14.80 | 14.75 | 16.04 | met | `model` | model |
 | `bandwidth` (stretch) | 0.5 to 2 MHz | 1.45 | 1.37 | 1.41 | met | `model` | model |
 | `rj`, 10 kHz to 50 MHz (estimate) | ≤ 1.5 ps rms (stretch 1.0) | 0.58 | | | met | `noise` | model, estimate |
-| `lock_tt`, `lock`, loop on transistors | 1 | no value (simulator crash) | 0 | 1 | missed at tt and ss | `loop` | behavioural settling run and schematic in-lock run |
-| `power`, analog blocks in the loop | ≤ 35 mW | no value (simulator crash) | 13.66 | 14.58 | missed at tt (no value) | `loop` | schematic |
-| `model_agreement` | ≤ 20% | not built | | | open | `loop` | |
+| `lock_tt`, `lock`, loop on transistors | 1 | 1 | 1 | 1 | met | `loop` | behavioural settling run and schematic in-lock run |
+| `power`, analog blocks in the loop | ≤ 35 mW | 13.95 | | | met | `loop` | schematic |
+| `model_agreement`, phase step | ≤ 20% | 1.8 | 6.5 | 1.5 | met | `loop` | model against schematic |
 | `logic_bench`, failures | 0 | 0 | | | met | `logic` | RTL around the model |
 | `logic_trim_fail` | 1 | 1 | | | met | `logic` | RTL around the model |
 | `reset_unknowns` | 0 | 0 | | | met | `reset` | RTL |
 | `flow_violations`, `flow_setup`, `flow_hold` | 0, ≥ 0, ≥ 0 | not built | | | open | `flow` | |
 
-A "≥" divider figure is a bound, because the ring still locked at the bench's
-last outward step. Cold start, which is reported and not bounded, took 97.9,
-150.3 and 108.8 µs in the model at tt, ss and ff.
+A "≤" or "≥" divider figure is a bound, because the ring still locked at the
+bench's test 5% beyond the row's limit. Cold start, which is reported and not
+bounded, took 97.9, 150.3 and 108.8 µs in the model at tt, ss and ff. Both
+planted faults were caught: the logic's (`logic_bench` fails) and the
+detector's output taken from the wrong latch node (`make bbpd-bench` reports
+every decision as a failure).
 
 The `loop` bench uses the specification's two-run form, because the whole
-transistor loop would take over 90 CPU minutes a corner, projected from the
+transistor loop would take 91 to 105 CPU minutes a corner, projected from the
 in-lock run's cost. The settling run has behavioural DCO and dividers fitted
 at the corner and the StrongARM detector on transistors. The in-lock run has
 every block on transistors and starts 30 ps late, then steps to 30 ps early,
-against the balance point measured behind the transistor dividers.
-`doc/loop.md` gives both runs and their figures.
+against the balance point measured behind the transistor dividers. The model
+is then run on the same phase step, and its correction an edge is compared
+with the transistors'. `doc/loop.md` gives both runs and their figures, and
+`doc/model.md` the comparison.
 
 Before placement, `make logic-timing` gives `pecsamp_ctrl` +0.467 ns of
 setup slack and +0.615 ns of hold slack at the kit's ss_100C_1v60 Liberty
@@ -92,33 +97,21 @@ CPU time of each bench in that run, from the benches' own `cpu_s`:
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| `dco` | 470 s | 456 s | 546 s | 3 |
-| `divider` | 308 s | 297 s | 352 s | 3, and 4 mismatch samples of 256 to 302 s |
-| `ldo` | not printed | not printed | not printed | 3 (7.7 to 8.8 CPU minutes each in the bench's own runs, `doc/supply.md`) |
-| `spur` | 608 s | 570 s | 662 s | 3 |
-| `model` | 280 s | 338 s | 258 s | 3 |
-| `noise` | 421 s | | | tt only |
-| `loop` | crashed | 2252 s | 2089 s | 3 |
+| `dco` | 353 s | 323 s | 410 s | 3 |
+| `divider` | 150 s | 190 s | 243 s | 3, and 4 mismatch samples of 132 to 143 s |
+| `ldo` | not printed | not printed | not printed | 3 (197 to 262 s each in the bench's own runs, `doc/supply.md`) |
+| `spur` | 390 s | 391 s | 416 s | 3 |
+| `model` | 255 s | 286 s | 284 s | 3 |
+| `noise` | 469 s | | | tt only |
+| `loop` | 1619 s | 1528 s | 1565 s | 3 |
 
-The run took 55 minutes of wall time and 228 CPU minutes on 8 cores, over
-the 200 CPU minutes that CI aims at, and its verdict was SIGNOFF FAIL:
-- At tt, ngspice died on signal 11 at the start of the in-lock run, beside
-  the settling run under `d_cosim` in the same folder, so `lock_tt`, `lock`
-  and `power` had no value. The same deck had run to its end alone. The
-  in-lock run now follows the settling run and is run once more after a
-  simulator crash; that change has not been through CI.
-- At ss the settling run locked (40 ns to settle, 0.84 ps worst in
-  tracking), but in the in-lock run the ring slipped before the first judged
-  edge, which started 290 ps early, so `locked` was 0. The trim code of the
-  loop bench's staircase (40) lies below the settled plateau middle of the
-  ldo bench (42), and the run starts vreg away from its settled level
-  (`trim-lag` in `signoff/pending`). The in-lock run now starts vreg at the
-  regulator's own operating point. The loop bench has not been run with
-  that change.
-- At ff the loop locked: both halves of the in-lock run settled with every
-  move opposing the error (gain ratio 1.04), and the settling run held
-  0.75 ps in tracking.
-
+The run took 46 minutes of wall time and 182 CPU minutes on 8 cores (user
+and system time of the whole `.ci/run`), within the 200 CPU minutes that CI
+may use; spread over 2 cores that would be about 91 minutes. Its verdict was SIGNOFF
+OPEN: every row was met except the three flow rows, which stand in
+`signoff/pending`. At ff ngspice died on signal 11 while it read the in-lock
+deck and ran it to its end with a padding comment
+(`doc/notes/simulator-pitfalls.md`).
 
 ## Sign-off
 

@@ -140,32 +140,35 @@ active edge to the last entry into ±10 ps before the step, and
 `make loop-dither-sign` runs the block runs and the settling run at tt with
 the measured dither step inverted. A loop whose dither units act against the
 bank still locks in acquisition, so only the tracking gear shows it. The
-target fails unless the settling run loses lock. It was not run this round.
+target fails unless the settling run loses lock. At tt it passed: with the
+dither step inverted the error took 240 ns to settle, the step 2.79 µs, the
+gear never shifted and `settling_locked` was 0 (`make loop-dither-sign`,
+behavioural settling run, 553 CPU seconds).
 
 ## Results
 
-The figures of the earlier rounds came from blocks that have since changed,
-and from decks that included `dco_fine` with its supply port lost (see
-`doc/notes/simulator-pitfalls.md`), so they are removed. The runs of this
-round are those of the CI run named in the README, on the schematic of every
-block, and one `signoff sim signoff/pecsamp.toml loop --corner tt` after the
-in-lock run was made to follow the settling run.
+The figures are from the CI run named in the README, on the schematic of
+every block; the settling run has the behavioural DCO and dividers, and the
+agreement figure compares the model with the in-lock run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trim code (plateau of the one-code pass) | 28 (25 to 32) | 40 (35 to 46) | 18 (17 to 19) |
-| `detector_balance_ps` | | 74.83 | 43.10 |
-| `inlock_start_late_ps`, `inlock_start_early_ps` | crashed | −290.0, −224.0 | 30.5, −33.6 |
-| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | crashed | 0, 20, 0 | 5, 8, 0 |
-| `inlock_settled`, `inlock_gain_ratio` | crashed | 0, −2.43 | 1, 1.04 |
-| `power_mw` | crashed | 13.66 | 14.58 |
-| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | | 40, 40, 0.84 | 40, 30, 0.75 |
-| `settling_locked`, `locked` | | 1, 0 | 1, 1 |
-| `cpu_s` | | 2252 | 2089 |
+| Trim code (window of vreg that divides by three) | 29 (1.088 to 1.238 V) | 38 (1.175 to 1.438 V) | 20 (1.000 to 1.088 V) |
+| Band, fine preset | 18, 30 | 27, 26 | 6, 76 |
+| `detector_balance_ps` | 54.61 | 74.83 | 42.88 |
+| `inlock_start_late_ps`, `inlock_start_early_ps` | 33.6, −29.3 | 31.6, −30.0 | 31.3, −24.6 |
+| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 7, 7, 0 | 5, 9, 0 | 7, 9, 0 |
+| `inlock_settled`, `inlock_gain_ratio` | 1, 0.980 | 1, 0.927 | 1, 1.011 |
+| `inlock_own_balance_ps` | 53.13 | 73.83 | 43.66 |
+| `inlock_gain_ps`, `model_gain_ps`, `agreement_pct` | 6.137, 6.249, 1.8 | 5.730, 6.104, 6.5 | 6.679, 6.578, 1.5 |
+| `inlock_offset_ps`, `model_offset_ps` | 0.000, −0.340 | −1.090, −0.613 | −0.478, −0.173 |
+| `power_mw` | 13.95 | 13.79 | 14.61 |
+| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 40, 30, 0.79 | 50, 30, 0.66 | 40, 20, 0.93 |
+| `settling_locked`, `locked` | 1, 1 | 1, 1 | 1, 1 |
+| `full_loop_minutes` | 98.4 | 90.7 | 104.9 |
+| `cpu_s` | 1619 | 1528 | 1565 |
 
-The figures are from the CI run named in the README (schematic; the settling
-run with behavioural DCO and dividers). At tt the in-lock run died on a
-signal at its start, and the bench printed no settling figures after it. At
-ss the ring slipped before the first judged edge, so the errors start far
-off and the gain ratio means nothing. The tt run after the change to one run
-after the other had not finished when this page was written.
+The in-lock run took 837 to 968 CPU seconds of each corner, the tuning runs
+266 to 373, the settling run about 160 and the trim search under 75. At ff
+the in-lock deck crashed ngspice once while it was read and ran with a
+padding comment.

@@ -273,8 +273,11 @@ missing or garbled log, a bench
 that does not compile, and the model bench itself, whose walk must match its
 proportional kick to within 10%.
 
-The comparison has not yet run inside the `loop` bench through signoff, so
-this note gives no result for it.
+In the CI run named in the README the figure was 1.8% at tt, 6.5% at ss and
+1.5% at ff (model against the schematic in-lock run). The per-half figures
+were up to 18.3% (ss, early half), where the transistor DCO ran 0.48 ps an
+edge faster than the model, some 115 kHz; `doc/loop.md` lists both gains and
+offsets.
 
 ## Results
 

@@ -161,45 +161,34 @@ blocks. A 4 ps step stopped at 36 ns with a time step too small
 
 ## Results
 
-`signoff sim signoff/pecsamp.toml spur --corner CORNER -j 1`, one corner at a
-time, on the schematic.
+From the CI run named in the README, on the schematic, with the trim search
+of `benches/trim.py` (its ring deck carries the top level's wire loads on
+`inj`, `d3` and `ph0`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Ring window | 1.088 to 1.225 V | 1.163 to 1.438 V | 1.000 to 1.088 V |
-| Trim code, vreg | 28, 1.153 V | 37, 1.294 V | 20, 1.040 V |
+| Ring window | 1.088 to 1.238 V | 1.175 to 1.438 V | 1.000 to 1.088 V |
+| Trim code, vreg | 29, 1.165 V | 38, 1.307 V | 20, 1.040 V |
 | Band | 18 | 27 | 6 |
-| Carrier | 2.40615 GHz | 2.40674 GHz | 2.39766 GHz |
-| Fine step | 184.10 kHz | 178.44 kHz | 183.97 kHz |
-| Tank swing, first against last 20 ns of the record | +1.31% | +0.62% | +1.08% |
-| Spur at 50 MHz, lower and upper | −58.52, −58.52 dBc | −59.00, −59.04 dBc | −58.38, −58.40 dBc |
-| Spur at 100 MHz, lower and upper | −84.26, −84.25 dBc | −82.60, −82.63 dBc | −87.28, −87.06 dBc |
-| Tank spur at 50 and 100 MHz | −58.37, −82.45 dBc | −58.88, −81.04 dBc | −58.07, −82.05 dBc |
-| CPU time of the trim search | 53 s | 41 s | 66 s |
-| CPU time of the band runs | 34 s | 28 s | 55 s |
-| CPU time of the main run | 252 s | 313 s | 312 s |
-| CPU time of the bench (`cpu_s`) | 339 s | 383 s | 433 s |
+| Carrier | 2.40613 GHz | 2.40673 GHz | 2.39766 GHz |
+| Fine step | 183.08 kHz | 178.44 kHz | 183.97 kHz |
+| Tank swing, first against last 20 ns of the record | +1.33% | +0.62% | +1.08% |
+| Spur at 50 MHz, lower and upper | −58.55, −58.56 dBc | −59.00, −59.04 dBc | −58.38, −58.40 dBc |
+| Spur at 100 MHz, lower and upper | −84.35, −84.48 dBc | −82.65, −82.63 dBc | −87.28, −87.06 dBc |
+| Tank spur at 50 and 100 MHz | −58.41, −82.76 dBc | −58.88, −81.05 dBc | −58.07, −82.05 dBc |
+| CPU time of the trim search | 66 s | 65 s | 69 s |
+| CPU time of the band runs | 37 s | 33 s | 53 s |
+| CPU time of the main run | 287 s | 293 s | 294 s |
+| CPU time of the bench (`cpu_s`) | 390 s | 391 s | 416 s |
 
-Both rows and both stretch rows are met at every corner. Square FM by the
-measured fine step alone gives −58.62 dBc at tt, −58.89 dBc at ss and
-−58.63 dBc at ff, within 0.3 dB of the measured 50 MHz spur, so the fine
-step is its source at every corner.
+Both rows and both stretch rows are met at every corner. In the bench's
+development runs, square FM by the measured fine step alone came within
+0.3 dB of the measured 50 MHz spur at every corner, so the fine step is its
+source.
 
-The earlier version of the bench (185 ns from a 25 ns start, 8 ps, Sparse
-solver, 12 ns band runs) was run on the same blocks, at tt with `signoff sim`
-and at ss and ff by hand from the same files with the model header of
-`scripts/dev_header.sh`.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| `spur50_dbc`, earlier and now | −58.36, −58.52 dBc | −58.99, −59.00 dBc | −58.30, −58.38 dBc |
-| `spur100_dbc`, earlier and now | −85.44, −84.25 dBc | −84.02, −82.60 dBc | −82.23, −87.06 dBc |
-| `cpu_s`, earlier and now | 561 s, 339 s | 544 s, 383 s | 464 s, 433 s |
-
-CPU time on this shared machine moves with its load by more than the change
-itself at ff. A second ff run of the new bench took 468 s with the same
-figures. Run side by side at ff over 30 ns, the earlier main deck took 92 s
-and the new one 70 s, and the record is 16% shorter besides.
+The shorter record, the 8.33 ps step and the KLU solver cut the bench from
+570 to 662 CPU seconds a corner in the CI run before them to 390 to 416 s in
+this one.
 
 ## Limits of the bench
 
@@ -211,8 +200,8 @@ and the new one 70 s, and the record is 16% shorter besides.
 - The reference reaches the IP through a standard cell from an ideal supply,
   and the IP's own supply is ideal. Spurs carried by a shared supply or the
   substrate are not part of this bench.
-- The bench costs 5.7 to 7.8 CPU minutes a corner against the six minutes
+- The bench costs 6.5 to 6.9 CPU minutes a corner against the six minutes
   planned for it. The whole top runs at 1.6 to 2.3 CPU seconds per nanosecond,
   and the record cannot be shorter than 150 ns with this window. At ff the
-  trim search takes 66 s, and the operating point of every whole-top run
+  trim search takes 69 s, and the operating point of every whole-top run
   falls back to gmin stepping, which costs about 6 to 8 s a run.
