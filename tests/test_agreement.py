@@ -1,5 +1,5 @@
+import dataclasses
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import agreement  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
@@ -31,17 +32,8 @@ def record(late_slope, early_slope):
     return np.array(half(30 * PS, late_slope * PS) + half(-33 * PS, early_slope * PS))
 
 
-@dataclass
-class Tuning:
-    band: int
-    preset: int
-    f_preset: float
-    kfine: float
-    kdith: float
-
-
 # the loop bench's DCO tuning at ff
-FF = Tuning(6, 76, 2.399991e9, 188.18e3, 201.9e3)
+FF = loop.Tuning(6, 76, 2.399991e9, 188.18e3, 201.9e3, amplitude=1.06, build_up=4e-9, table=[], cpu=0.0)
 
 
 # SLOPE
@@ -210,10 +202,10 @@ def test_model_against_itself_at_twice_its_gain_and_reversed(tmp_path):
     assert same.pct == pytest.approx(0, abs=0.1)
     assert same.model_errors == pytest.approx(list(errors), abs=0.01 * PS)
 
-    double = Tuning(FF.band, FF.preset, FF.f_preset, 2 * FF.kfine, 2 * FF.kdith)
+    double = dataclasses.replace(FF, kfine=2 * FF.kfine, kdith=2 * FF.kdith)
     doubled = agreement.compare(tmp_path, double, errors, CYCLES, 30 * PS)
     assert doubled.pct > 50
 
-    flipped = Tuning(FF.band, FF.preset, FF.f_preset, -FF.kfine, -FF.kdith)
+    flipped = dataclasses.replace(FF, kfine=-FF.kfine, kdith=-FF.kdith)
     wrong_sign = agreement.compare(tmp_path, flipped, errors, CYCLES, 30 * PS)
     assert wrong_sign.pct > 50
