@@ -111,7 +111,10 @@ may use; spread over 2 cores that would be about 91 minutes. Its verdict was SIG
 OPEN: every row was met except the three flow rows, which stand in
 `signoff/pending`. At ff ngspice died on signal 11 while it read the in-lock
 deck and ran it to its end with a padding comment
-(`doc/notes/simulator-pitfalls.md`).
+(`doc/notes/simulator-pitfalls.md`). A second CI run, on the commit "Agreement
+tests build the loop bench's own tuning record" (documents and one test file
+changed), gave every figure the same, SIGNOFF OPEN, in 46 minutes and 184 CPU
+minutes.
 
 ## Sign-off
 
