@@ -11,7 +11,9 @@ loop: $(STAMP)
 	signoff sim $(CONFIG) loop --corner tt
 
 # CI
-test: unit logic-test logic-reset signoff
+# The unit tests and the Icarus benches run beside signoff's long runs
+test: $(STAMP)
+	$(MAKE) --no-print-directory -j 4 --output-sync=target unit logic-test logic-reset signoff
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,8 +29,10 @@ DITHER_WINDOW = 6e-9
 STARTUP_KICK = 20e-6        # about 1 mV across the tank
 STARTUP_STOP = 14e-9
 STARTUP_WINDOW = 2.5e-9
+STARTUP_WEIGHT = STARTUP_STOP / 2   # in the deck split, as the start-up run costs less CPU a ns than a setting
 SEARCH_WINDOW = 192         # reference cycles of the band search's last counts
 ACQUISITION_KP = 8          # fine steps of the acquisition gear's proportional kick
+DECKS = 3                   # ngspice processes side by side in each sweep
 
 
 # DEVICES ON THE TANK
@@ -264,6 +267,37 @@ def search_residual(low, high, band, target=F_TARGET):
 
 # DECKS
 
+def partition(durations, decks, head=0.0):
+    """Split runs of the given simulated lengths, kept in order, into at most
+    decks contiguous groups of about equal simulated time, the first of which
+    also carries head seconds of start-up run. Returns (start, stop) pairs,
+    one for each group that holds a run, and always the first when head is
+    not zero."""
+    durations = [float(duration) for duration in durations]
+    if decks < 1 or head < 0 or any(not duration > 0 for duration in durations):
+        raise SimulationError(f"cannot split {durations} into {decks} decks after {head} s")
+    total = head + sum(durations)
+    groups, elapsed, start = [], head, 0
+    for deck in range(1, decks + 1):
+        target = total * deck / decks
+        stop = start
+        while stop < len(durations) and (deck == decks or elapsed + durations[stop] / 2 <= target):
+            elapsed += durations[stop]
+            stop += 1
+        if stop > start or (deck == 1 and head > 0):
+            groups.append((start, stop))
+        start = stop
+    return groups
+
+
+def side_by_side(*jobs):
+    """Run independent decks in their own ngspice processes, at most DECKS at
+    once, and return their results in order."""
+    with ThreadPoolExecutor(max_workers=DECKS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
@@ -349,21 +383,26 @@ def startup_control(corner):
     return lines
 
 
-def sweep_deck(corner, title, settings, windows, nodes, startup=False):
-    # The start-up run goes first in the bands deck to save an ngspice start,
-    # then the kick is raised for the settings.
+def record_name(title, index):
+    return f"{title.replace(' ', '_')}_{index}.txt"
+
+
+def sweep_deck(corner, title, settings, windows, nodes, first=0, startup=False):
+    # The start-up run goes first in the deck that starts at band 0 to save an
+    # ngspice start, then the kick is raised for the settings.
     control = startup_control(corner) if startup else []
-    for index, (setting, window) in enumerate(zip(settings, windows)):
+    for index, (setting, window) in enumerate(zip(settings, windows), start=first):
         if setting.fine % GROUP:
             raise SimulationError(f"fine code {setting.fine} is not a multiple of {GROUP}")
         control += setting_lines(corner, setting)
         control.append(f"tran {STEP:.3e} {(SETTLE + window):.4e} {SETTLE:.4e} {STEP:.3e}")
-        control.append(f"wrdata run{index}.txt {' '.join(vectors(nodes))}")
+        control.append(f"wrdata {record_name(title, index)} {' '.join(vectors(nodes))}")
         control.append("destroy all")
     saves = ["v(tp)", "v(tn)", "i(vdco)", "i(vob)", "v(clk_out)"] + [f"v({node})" for node in nodes]
     if startup:
         saves += [f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8[gm]" for device in ("xm1", "xm2")]
-    return f"""dco bench: {title} at {corner.name}
+    last = first + len(settings) - 1
+    return f"""dco bench: {title}, runs {first} to {last} at {corner.name}
 {netlist(corner, STARTUP_KICK if startup else KICK)}
 .save {" ".join(saves)}
 
@@ -381,9 +420,9 @@ echo deck done
 """
 
 
-def read_run(corner, index, nodes, devices):
+def read_run(corner, record, nodes, devices):
     names = vectors(nodes)
-    t, found = measure.read_wrdata(corner.work / f"run{index}.txt", names)
+    t, found = measure.read_wrdata(corner.work / record, names)
     waves = {node: found[f"v({node})"] for node in nodes}
     frequency, amplitude = oscillation(t, found[names[0]])
     stress = oxide_stress(waves, devices)
@@ -423,19 +462,28 @@ def startup_figures(corner, log):
 
 
 def sweep(corner, title, settings, windows, startup=False):
+    """Run the settings in up to DECKS decks side by side. Returns the points,
+    the worst oxide stress of each device, the log of the first deck (which
+    holds the start-up run) and the CPU seconds of each deck."""
     devices = oxide_devices()
     nodes = probe_nodes(devices)
     name = title.replace(" ", "_")
-    deck = sweep_deck(corner, title, settings, windows, nodes, startup)
-    log, cpu = spice.run(deck, name, corner.work)
+    groups = partition([SETTLE + window for window in windows], DECKS, STARTUP_WEIGHT if startup else 0.0)
+
+    def job(part, start, stop):
+        deck = sweep_deck(corner, title, settings[start:stop], windows[start:stop], nodes, start,
+                          startup and part == 0)
+        return lambda: spice.run(deck, f"{name}_deck{part}", corner.work)
+
+    runs = side_by_side(*[job(part, start, stop) for part, (start, stop) in enumerate(groups)])
     points, stresses = [], {}
     for index, setting in enumerate(settings):
-        frequency, amplitude, current, buffer_current, edges, stress, worst = read_run(corner, index, nodes, devices)
+        frequency, amplitude, current, buffer_current, edges, stress, worst = read_run(
+            corner, record_name(title, index), nodes, devices)
         points.append(Point(setting, frequency, amplitude, current, buffer_current, edges, stress[worst], worst))
         for device, value in stress.items():
             stresses[device] = max(stresses.get(device, 0.0), value)
-        (corner.work / f"run{index}.txt").rename(corner.work / f"{name}_{index}.txt")
-    return points, stresses, log, cpu
+    return points, stresses, runs[0][0], [cpu for _, cpu in runs]
 
 
 def main():
@@ -445,6 +493,7 @@ def main():
     # START-UP AT BAND 0, THE LOWEST TANK Q, THEN EVERY BAND AT BOTH FINE ENDS
     settings = [Setting(band, fine, 0) for band in range(BANDS) for fine in (0, FINE_UNITS)]
     points, stresses, log, cpu_bands = sweep(corner, "bands", settings, [WINDOW] * len(settings), startup=True)
+    bands_wall = time.time() - started
     gm, growth, f_start, amplitude_start, build_up = startup_figures(corner, log)
     margin = startup_margin(gm, growth, f_start)
     print(f"# start-up at band 0, fine 0: {f_start / 1e9:.4f} GHz, growth {growth / 1e9:.3f} per ns, "
@@ -526,9 +575,11 @@ def main():
     print("# oxide by device: " + ", ".join(f"{name} {value:.3f}" for name, value in groups.items()))
     print(f"oxide_max_v = {stresses[every]:.3f}")
     print(f"oxide_injbuf_v = {max(value for name, value in stresses.items() if name.startswith('xinj.')):.3f}")
-    cpu = cpu_bands + cpu_fine
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"# wall {time.time() - started:.0f} s")
+    wall = time.time() - started
+    print(f"# CPU of the bands decks {', '.join(f'{cpu:.0f}' for cpu in cpu_bands)} s in {bands_wall:.0f} s, "
+          f"of the fine decks {', '.join(f'{cpu:.0f}' for cpu in cpu_fine)} s in {wall - bands_wall:.0f} s")
+    print(f"cpu_s = {sum(cpu_bands) + sum(cpu_fine):.1f}")
+    print(f"# wall {wall:.0f} s")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -45,8 +44,6 @@ BISECTIONS = 1
 # operating point of the bias, about 0.6 V, and the searches tried in turn
 VREF_START = (0.45, 0.75)
 OPERATING_POINT = ("noopiter gminsteps=20", "gminsteps=40", "noopiter")
-NGSPICE = ("ngspice", "-b")
-POLL = 0.5                  # s between looks at a running log
 
 # other temperature ends
 TEMPERATURES = (-40.0, 125.0)
@@ -248,39 +245,11 @@ def early_failure(log):
 
 
 def run_ngspice(text, name, work):
-    """Log of one ngspice run, checked as spice.run checks it. A search that
-    failed or found the false solution shows in the log within a second or
-    two, and the run is ended there, so that a mismatch sample does not spend
-    a whole staircase on each search that fails."""
-    work = Path(work)
-    deck = work / f"{name}.sp"
-    log = work / f"{name}.log"
-    deck.write_text(text)
-    with log.open("w") as out:
-        process = subprocess.Popen([*NGSPICE, deck.name], cwd=work, stdout=out,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        while True:
-            pid, status, _ = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            failure = early_failure(log.read_text(errors="replace"))
-            if failure:
-                process.kill()
-                _, status, _ = os.wait4(process.pid, 0)
-                process.returncode = os.waitstatus_to_exitcode(status)
-                raise type(failure)(f"{deck}: {failure}, see {log}")
-            time.sleep(POLL)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    result = log.read_text(errors="replace")
-    if process.returncode != 0:
-        crash = spice.SimulatorCrash if process.returncode < 0 else SimulationError
-        raise crash(f"{deck}: ngspice exited with {process.returncode}, see {log}")
-    fatal = spice.FATAL.search(result)
-    if fatal:
-        raise SimulationError(f"{deck}: {fatal.group(0).strip()} (see {log})")
-    if "deck done" not in result:
-        raise SimulationError(f"{deck}: the control block did not finish, see {log}")
-    return result
+    """Log of one ngspice run. A search that failed or found the false
+    solution shows in the log within a second or two, and the run is ended
+    there, so that a mismatch sample does not spend a whole staircase on each
+    search that fails."""
+    return spice.run(text, name, work, watch=early_failure)[0]
 
 
 def run_deck(text, name, work):

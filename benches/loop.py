@@ -2,6 +2,7 @@ import argparse
 import dataclasses
 import math
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -311,22 +312,22 @@ xclkinv ref 0 0 vddd vddd refn sky130_fd_sc_hd__inv_1
 cw_ref ref 0 3f"""
 
 
-def placement_lines(vdd, fb_period, offset, step, cycles_b):
-    """Control lines that stop at PLACE_AT, place train B so that the next fb
+def placement_lines(vdd, fb_period, offset, step, cycles_b, place_at=PLACE_AT):
+    """Control lines that stop at place_at, place train B so that the next fb
     edge comes `offset` after the ref pin, and train C `step` later in phase.
     The fb period is the one the DCO was tuned to, because the divider's own
     edges still carry the start-up."""
     half = vdd / 2
     width = T_REF / 2 - REF_EDGE
-    window = PLACE_AT - T_REF - 0.5e-9
-    return f"""stop when time > {PLACE_AT:.4e}
+    window = place_at - T_REF - 0.5e-9
+    return f"""stop when time > {place_at:.4e}
 tran 8p $&tstop 0 8p
 
 * PLACEMENT
 meas tran source_edge when v(refs)={half} rise={TRAIN_A_PULSES}
 meas tran pin_edge when v(ref)={half} rise={TRAIN_A_PULSES}
 meas tran fb_edge when v(fb)={half} rise=1 td={window:.4e}
-let next_fb = fb_edge + {fb_period:.9e} * ceil(({PLACE_AT + PLACE_MARGIN:.4e} - fb_edge) / {fb_period:.9e})
+let next_fb = fb_edge + {fb_period:.9e} * ceil(({place_at + PLACE_MARGIN:.4e} - fb_edge) / {fb_period:.9e})
 let start_b = next_fb - {offset:.6e} - (pin_edge - source_edge) - {REF_EDGE / 2:.4e}
 let start_c = start_b + {cycles_b * T_REF + step:.6e}
 echo "placement: next fb edge $&next_fb, train B from $&start_b"
@@ -336,9 +337,9 @@ delete all
 resume"""
 
 
-def first_edges(ref_edges, count):
+def first_edges(ref_edges, count, place_at=PLACE_AT):
     """The pin edges of trains B and C: those after train A."""
-    late = ref_edges[ref_edges > PLACE_AT]
+    late = ref_edges[ref_edges > place_at]
     if late.size < count:
         raise measure.MeasurementError(f"{late.size} ref edges after the placement, expected {count}")
     return late[:count]
@@ -353,6 +354,8 @@ def first_edges(ref_edges, count):
 WALK = 2.5e-12
 WALK_FROM = 20e-12
 WALK_CYCLES = 32
+# no tank or ring to wait for, only the dividers' first edges
+DETECTOR_PLACE_AT = 30e-9
 
 
 @dataclass
@@ -368,7 +371,7 @@ def detector_run(corner):
     f_d3 = 8 / (T_REF + WALK)
     div4 = divider_instance("xdiv4", "tspc_div4", {"clk": "d3", "ph0": "ph0", "ph1": "ph1"})
     div2 = divider_instance("xdiv2", "tspc_div2", {"clk": "ph0", "fb": "fb", "fbb": "fbb"})
-    stop = PLACE_AT + PLACE_MARGIN + (WALK_CYCLES + 1) * T_REF
+    stop = DETECTOR_PLACE_AT + PLACE_MARGIN + (WALK_CYCLES + 1) * T_REF
     deck = f"""pecsamp loop: detector balance behind the dividers at {corner.name}
 {include_lines(corner, cells)}
 
@@ -403,7 +406,7 @@ set num_threads=1
 option method=trap
 let tstop = {stop:.6e}
 save ref refs fb ph0 out
-{placement_lines(vdd, T_REF + WALK, WALK_FROM, 0.0, WALK_CYCLES + 1)}
+{placement_lines(vdd, T_REF + WALK, WALK_FROM, 0.0, WALK_CYCLES + 1, DETECTOR_PLACE_AT)}
 wrdata detector.txt v(ref) v(refs) v(fb) v(out)
 echo deck done
 .endc
@@ -415,7 +418,7 @@ echo deck done
     ref_edges = measure.crossings(t, wave["ref"], half, "rise")
     source_edges = measure.crossings(t, wave["refs"], half, "rise")
     fb_edges = measure.crossings(t, wave["fb"], half, "rise")
-    walk = first_edges(ref_edges, WALK_CYCLES)
+    walk = first_edges(ref_edges, WALK_CYCLES, DETECTOR_PLACE_AT)
     found = measure.phase_errors(walk, fb_edges, period=T_REF)
     if found.missed.size:
         raise measure.MeasurementError(f"{found.missed.size} ref edges of the walk have no fb edge")
@@ -768,10 +771,15 @@ echo deck done
 
 
 def settling_run(corner, tuning, detector):
-    _, cpu, crashes = spice.run_retried(settling_deck(corner, tuning, detector), "settling", corner.work)
+    # its own folder and copy of the logic, because it runs beside the
+    # in-lock run and d_cosim reads the compiled logic from the working folder
+    work = corner.work / "settling"
+    work.mkdir(exist_ok=True)
+    shutil.copy(corner.work / "pecsamp_ctrl_loop.vvp", work)
+    _, cpu, crashes = spice.run_retried(settling_deck(corner, tuning, detector), "settling", work)
     for crash in crashes:
         print(f"# settling run crashed and runs again with a padded deck: {crash}")
-    t, wave = measure.read_wrdata(corner.work / "settling.txt", SETTLE_VECTORS, repeated_times=True)
+    t, wave = measure.read_wrdata(work / "settling.txt", SETTLE_VECTORS, repeated_times=True)
     return judge_settling(t, wave, corner.vdd, cpu)
 
 
@@ -836,7 +844,12 @@ def main():
     stdcells(corner)
 
     # BLOCK RUNS
-    trim, detector = side_by_side(lambda: trim_search.trim_search(corner), lambda: detector_run(corner))
+    # the tuning runs need only the trim, so they follow it beside the detector run
+    def trim_and_tuning():
+        trim = trim_search.trim_search(corner)
+        return trim, dco_runs(corner, trim)
+
+    (trim, tuning), detector = side_by_side(trim_and_tuning, lambda: detector_run(corner))
     print("# regulator law (V by code): " + " ".join(f"{level:.4f}" for level in trim.law))
     print(f"trim_window_low_v = {trim.window[0]:.4f}")
     print(f"trim_window_high_v = {trim.window[1]:.4f}")
@@ -845,7 +858,6 @@ def main():
     print(f"detector_balance_ps = {detector.balance * 1e12:.2f}")
     print(f"ref_delay_ps = {detector.ref_delay * 1e12:.1f}")
 
-    tuning = dco_runs(corner, trim)
     for setting, frequency, amplitude in tuning.table:
         print(f"# band {setting.band} fine {setting.fine} dither {setting.dither}: "
               f"{frequency / 1e9:.5f} GHz, {amplitude:.3f} V peak differential")
@@ -868,10 +880,8 @@ def main():
         print_settling(settling)
         print(f"cpu_s = {trim.cpu + detector.cpu + tuning.cpu + settling.cpu:.1f}")
         return
-    # one after the other, because the in-lock run crashed at start beside
-    # the settling run, both under d_cosim in one folder
-    settling = settling_run(corner, tuning, detector)
-    inlock = transistor_run(corner, trim, tuning, detector)
+    settling, inlock = side_by_side(lambda: settling_run(corner, tuning, detector),
+                                    lambda: transistor_run(corner, trim, tuning, detector))
 
     print("# in-lock run, errors against the detector's balance point (ps): "
           + " ".join(f"{error * 1e12:.1f}" for error in inlock.errors))

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -122,7 +123,11 @@ def stepped_sources(names, states, vdd):
 RAMP_SETTLE = 20e-9
 
 
-def divider_deck(corner, points, swing, name):
+def temperature_option(temp):
+    return "" if temp is None else f"option temp={temp:g}\n"
+
+
+def divider_deck(corner, points, swing, name, temp=None):
     """points: (time, vreg) corners of the supply's PWL."""
     netlist = corner.netlist
     # the run ends 1 ns after the last corner of the supply, because ngspice
@@ -159,7 +164,7 @@ cw_inj inj 0 2f
 .control
 set num_threads=1
 set numdgt=12
-option method=trap
+{temperature_option(temp)}option method=trap
 tran 8p {stop * 1e9:.2f}n 0 8p
 wrdata {name}.txt v(d3) v(xdiv3.n1) v(vreg) i(vvreg)
 rusage cputime
@@ -223,10 +228,12 @@ def plateau_from_ramp(t, vreg, d3, ring, current, vdd, ramp_start):
                   float(-np.mean(current[inside])), truncated)
 
 
-def window_run(corner, low, high, swing=TANK_SWING):
+def window_run(corner, low, high, swing=TANK_SWING, temp=None, name="window"):
     points = [(0.0, low), (RAMP_SETTLE, low), (RAMP_SETTLE + (high - low) / RAMP_RATE, high)]
-    _, cpu = simulate(divider_deck(corner, points, swing, "window"), "window", corner.work)
-    t, wave = read_wave(corner.work / "window.txt", ["d3", "ring", "vreg", "i"])
+    text, cpu = simulate(divider_deck(corner, points, swing, name, temp), name, corner.work)
+    if temp is not None:
+        check_temperature(text, temp, name)
+    t, wave = read_wave(corner.work / f"{name}.txt", ["d3", "ring", "vreg", "i"])
     window = plateau_from_ramp(t, wave["vreg"], wave["d3"], wave["ring"], wave["i"], corner.vdd, RAMP_SETTLE)
     return window, cpu
 
@@ -272,7 +279,7 @@ def ring_speed(levels, rates, centre):
 # Bias and regulator alone, loaded by a resistor that draws the ring's
 # running current at the plateau, one operating point a code.
 
-def regulator_deck(corner, load, codes):
+def regulator_deck(corner, load, codes, temp=None):
     # The values are echoed after the last operating point, because a note
     # that ngspice writes during one can land inside an echoed line.
     lines = []
@@ -293,7 +300,7 @@ rload vreg 0 {load:.1f}
 
 .control
 set num_threads=1
-{chr(10).join(lines)}
+{temperature_option(temp)}{chr(10).join(lines)}
 rusage cputime
 echo deck done
 .endc
@@ -320,9 +327,11 @@ def parse_echo(text, key, count):
     return [values[index] for index in range(count)]
 
 
-def regulator_run(corner, load):
+def regulator_run(corner, load, temp=None, name="regulator"):
     codes = list(range(TRIM_CODES))
-    text, cpu = simulate(regulator_deck(corner, load, codes), "regulator", corner.work)
+    text, cpu = simulate(regulator_deck(corner, load, codes, temp), name, corner.work)
+    if temp is not None:
+        check_temperature(text, temp, name)
     return parse_echo(text, "vreg_code", TRIM_CODES), cpu
 
 
@@ -822,6 +831,151 @@ def flip_points(skews, decisions, count):
     return after_one, after_zero
 
 
+# TEMPERATURE
+# The window and regulator runs again at the end of the temperature range
+# farther from the corner's, for the coefficients of vreg at the trim code
+# and of the ring's speed at the plateau centre. The ring's speed is taken
+# from where its lock window moves, not from its free-running rate, because
+# the two need not move together (at tt they move in opposite directions).
+
+TEMPERATURE_ENDS = (-40.0, 125.0)
+ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+# Ramp margins around the corner's window, in V below and above it. The
+# upper edge moves most, upwards as the die warms.
+MARGINS_WARMER = (0.06, 0.12)
+MARGINS_COOLER = (0.10, 0.06)
+
+
+def far_end(temp, ends=TEMPERATURE_ENDS):
+    return max(ends, key=lambda end: abs(end - temp))
+
+
+def check_temperature(text, temp, name):
+    """Every analysis in an ngspice log must have run at temp. The option is
+    set inside the control block, and a deck where it did not take would
+    give the corner's own figures."""
+    found = []
+    for value in ANALYSIS_TEMPERATURE.findall(text):
+        try:
+            found.append(float(value))
+        except ValueError:
+            raise measure.MeasurementError(f"{name}: unreadable analysis temperature {value!r}") from None
+    if not found:
+        raise measure.MeasurementError(f"{name}: the log names no analysis temperature")
+    wrong = sorted({value for value in found if abs(value - temp) > 1e-6})
+    if wrong:
+        raise measure.MeasurementError(f"{name}: analyses at {wrong} C where {temp:g} C was set")
+
+
+def locking_speed_ratio(centre, other_centre, slope):
+    """Ring speed at fixed vreg at the other temperature over the speed at
+    the corner's. The window's centre sits where the ring's speed puts
+    2.4 GHz in the middle of its lock range, so a centre that moves up by dv
+    means a ring slower by the speed that dv buys."""
+    for name, value in (("centre", centre), ("other centre", other_centre), ("slope", slope)):
+        if not (math.isfinite(value) and value > 0):
+            raise measure.MeasurementError(f"{name} is {value}, not a positive number")
+    speed = 1 + slope * (other_centre - centre)
+    if not speed > 0:
+        raise measure.MeasurementError(f"the window moved by {(other_centre - centre) * 1e3:.0f} mV, "
+                                       f"beyond the ring's speed law")
+    return 1 / speed
+
+
+def temperature_coefficients(vreg, other_vreg, ratio, span):
+    """vreg change in V a degree and relative ring speed change a degree,
+    from the corner to an end span degrees away."""
+    if not (math.isfinite(span) and span != 0):
+        raise measure.MeasurementError(f"no temperature span to fit over: {span}")
+    for name, value in (("vreg", vreg), ("other vreg", other_vreg), ("speed ratio", ratio)):
+        if not (math.isfinite(value) and value > 0):
+            raise measure.MeasurementError(f"{name} is {value}, not a positive number")
+    return (other_vreg - vreg) / span, (ratio - 1) / span
+
+
+@dataclass
+class TemperatureFit:
+    temp: float         # corner, degC
+    other: float        # the other end, degC
+    code: int           # trim code of the vreg fit
+    vregs: tuple        # vreg at code at temp and at other, V
+    vreg_tc: float      # V/degC
+    ring_tc: float      # 1/degC, at fixed vreg
+    window: Window      # at other
+    cpu: float
+
+    @property
+    def span(self):
+        return self.other - self.temp
+
+
+def temperature_fits(corner, divider):
+    other = far_end(corner.temp)
+    suffix = f"{other:.0f}".replace("-", "m")
+    below, above = MARGINS_WARMER if other > corner.temp else MARGINS_COOLER
+    low = max(0.8, divider.window.low - below)
+    high = min(corner.vdd - 0.1, divider.window.high + above)
+    window, cpu_window = window_run(corner, low, high, temp=other, name=f"window_{suffix}")
+    if window is None:
+        raise SimulationError(f"at {other:g} C the ring never divides 2.4 GHz by three "
+                              f"between {low:.3f} and {high:.3f} V")
+    if window.truncated:
+        raise measure.MeasurementError(f"at {other:g} C the divide-by-three window reaches an end of the ramp "
+                                       f"({low:.3f} to {high:.3f} V), so its centre is not known")
+    load = divider.centre / divider.window.ring_current
+    vregs, cpu_regulator = regulator_run(corner, load, other, f"regulator_{suffix}")
+    low_code, high_code = divider.plateau
+    code = (low_code + high_code) // 2
+    _, slope = divider.speed()
+    ratio = locking_speed_ratio(divider.centre, (window.low + window.high) / 2, slope)
+    vreg_tc, ring_tc = temperature_coefficients(divider.vregs[code], vregs[code], ratio, other - corner.temp)
+    return TemperatureFit(corner.temp, other, code, (divider.vregs[code], vregs[code]), vreg_tc, ring_tc,
+                          window, cpu_window + cpu_regulator)
+
+
+def print_temperature_fit(fit, values):
+    print(f"# vreg at code {fit.code}: {fit.vregs[0]:.4f} V at {fit.temp:g} C, {fit.vregs[1]:.4f} V at {fit.other:g} C")
+    print(f"temperature_other_c = {fit.other:g}")
+    print(f"div_window_other_low_v = {fit.window.low:.4f}")
+    print(f"div_window_other_high_v = {fit.window.high:.4f}")
+    print(f"vreg_tc_mv_per_c = {fit.vreg_tc * 1e3:.4f}")
+    print(f"ring_tc_ppm_per_c = {fit.ring_tc * 1e6:.1f}")
+    for step in (0.0, fit.span):
+        found = model_plateau(values, step)
+        codes = "none" if found is None else f"{found[0]} to {found[1]}"
+        print(f"# trim codes that lock in the fitted model at {fit.temp + step:g} C: {codes}")
+    print(f"temperature_fit_cpu_s = {fit.cpu:.1f}")
+
+
+def model_plateau(values, temperature_step, frequency=F_TARGET):
+    """The longest run of trim codes at which the fitted model's ring divides
+    frequency by three, temperature_step degrees from the corner, as (first,
+    last), or None. The law is that of div3_model and ldo_model."""
+    names = ["div_ring_slope_per_v", "div_vreg_fit_v", "div_vreg_min_v", "div_window_low_hz",
+             "div_window_high_hz", "ldo_vreg_tc_v_per_c", "div_ring_tc_per_c"]
+    names += [f"ldo_vreg_code_{code}" for code in range(TRIM_CODES)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise measure.MeasurementError(f"model parameters missing: {', '.join(missing[:4])}")
+    scale = 1 + values["div_ring_tc_per_c"] * temperature_step
+    runs, start = [], None
+    for code in range(TRIM_CODES + 1):
+        locks = False
+        if code < TRIM_CODES:
+            vreg = values[f"ldo_vreg_code_{code}"] + values["ldo_vreg_tc_v_per_c"] * temperature_step
+            speed = (1 + values["div_ring_slope_per_v"] * (vreg - values["div_vreg_fit_v"])) * scale
+            locks = (vreg >= values["div_vreg_min_v"] and speed > 0
+                     and values["div_window_low_hz"] * speed <= frequency <= values["div_window_high_hz"] * speed)
+        if locks and start is None:
+            start = code
+        elif not locks and start is not None:
+            runs.append((start, code - 1))
+            start = None
+    if not runs:
+        return None
+    return max(runs, key=lambda run: run[1] - run[0])
+
+
 # PARAMETER FILE
 
 def write_parameters(path, values):
@@ -900,7 +1054,7 @@ class DividerFit:
 BBPD_WINDOW = 0.2e-12
 
 
-def model_parameters(corner, dco, divider, detector):
+def model_parameters(corner, dco, divider, detector, temperature=None):
     rate, slope = divider.speed()
 
     def speed(level):
@@ -937,6 +1091,9 @@ def model_parameters(corner, dco, divider, detector):
         "bbpd_delay_ps": detector.delay * 1e12,
     }
     values.update({f"ldo_vreg_code_{code}": vreg for code, vreg in enumerate(divider.vregs)})
+    if temperature is not None:
+        values["ldo_vreg_tc_v_per_c"] = temperature.vreg_tc
+        values["div_ring_tc_per_c"] = temperature.ring_tc
     return values
 
 
@@ -945,7 +1102,8 @@ def model_parameters(corner, dco, divider, detector):
 # The model around the RTL in Icarus. Every run writes one line an event:
 # "r T" for a reference rise, "f T" for an fb rise, "c T bbpd gear lock fine
 # dith state" for each logic update, "s T index step shift" for a frequency
-# step and "t T index" for a wait that ran out, times in ns.
+# step, "t T index" for a wait that ran out, "m T code" for each trim code
+# and "d T degrees" for a temperature step, times in ns.
 
 def model_sources(bench):
     """The block models, the chosen testbench and the RTL. The loop bench
@@ -993,13 +1151,15 @@ class ModelLog:
     cycles: np.ndarray   # time s, bbpd, gear, lock, fine, dith, state per logic update
     steps: list          # (time s, index, relative DCO step now applied) of each step
     timeouts: list       # (time s, index) of each wait that ran out
+    trims: list          # (time s, code) from the reset release and at each change
+    temperatures: list   # (time s, degC from the corner) of each temperature step
 
 
 def read_log(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such model log")
-    ref, fb, cycles, steps, timeouts = [], [], [], [], []
+    ref, fb, cycles, steps, timeouts, trims, temperatures = [], [], [], [], [], [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         try:
@@ -1013,6 +1173,10 @@ def read_log(path):
                 steps.append((float(words[1]) * 1e-9, int(words[2]), float(words[3])))
             elif words[0] == "t" and len(words) == 3:
                 timeouts.append((float(words[1]) * 1e-9, int(words[2])))
+            elif words[0] == "m" and len(words) == 3:
+                trims.append((float(words[1]) * 1e-9, int(words[2])))
+            elif words[0] == "d" and len(words) == 3:
+                temperatures.append((float(words[1]) * 1e-9, float(words[2])))
             else:
                 raise ValueError
         except (ValueError, IndexError):
@@ -1021,7 +1185,7 @@ def read_log(path):
         raise measure.MeasurementError(f"{path}: {len(ref)} ref, {len(fb)} fb and {len(cycles)} logic lines")
     cycles = np.array(cycles, dtype=float)
     cycles[:, 0] *= 1e-9
-    return ModelLog(np.array(ref) * 1e-9, np.array(fb) * 1e-9, cycles, steps, timeouts)
+    return ModelLog(np.array(ref) * 1e-9, np.array(fb) * 1e-9, cycles, steps, timeouts, trims, temperatures)
 
 
 def detector_errors(log, offset):
@@ -1162,10 +1326,11 @@ class Relock:
 
 def relocks(log, offset):
     """Every relock of a run: from each frequency step to the time its error
-    stays inside 10 ps, up to the next step or the end of the record."""
+    stays inside 10 ps, up to the next step, the temperature step or the end
+    of the record."""
     times, errors, _ = detector_errors(log, offset)
     starts = [step[0] for step in log.steps]
-    ends = starts[1:] + [float(log.ref[-1])]
+    ends = starts[1:] + [log.temperatures[0][0] if log.temperatures else float(log.ref[-1])]
     found, applied = [], 0.0
     for (start, index, step), end in zip(log.steps, ends):
         took = settle_after(times, errors, start, end)
@@ -1182,6 +1347,65 @@ def worst(relocks_found):
     return max(relocks_found, key=lambda relock: math.inf if relock.time is None else relock.time)
 
 
+# TEMPERATURE STEP
+
+TRACK, TRIM = 9, 2
+
+
+@dataclass
+class TemperatureCase:
+    start: float         # s, the step
+    degrees: float       # from the corner
+    trim_before: int
+    trim_after: int
+    retrims: int         # entries into TRIM after the step
+    time: float | None   # s from the step to within the band, None when never
+    stages: dict
+    misses: list         # what failed, empty when the loop ends tracking and locked
+
+    @property
+    def relocked(self):
+        return not self.misses
+
+
+def trim_at(trims, time_point):
+    """Trim code in force at time_point, from the (time, code) records."""
+    earlier = [code for when, code in trims if when <= time_point]
+    if not earlier:
+        raise measure.MeasurementError(f"no trim code is recorded before {time_point:.4e} s")
+    return earlier[-1]
+
+
+def temperature_case(log, offset):
+    """The loop after the one temperature step of a run, or None when the run
+    has none because the loop was not tracking when the step was due."""
+    if not log.temperatures:
+        return None
+    if len(log.temperatures) > 1:
+        raise measure.MeasurementError(f"{len(log.temperatures)} temperature steps where one was run")
+    start, degrees = log.temperatures[0]
+    end = float(log.ref[-1])
+    if end <= start + 2 * T_REF:
+        raise measure.MeasurementError("the record ends at the temperature step")
+    times, errors, _ = detector_errors(log, offset)
+    took = settle_after(times, errors, start, end)
+    states = log.cycles[:, 6].astype(int)
+    after = np.flatnonzero(log.cycles[:, 0] >= start)
+    entered = [index for index in after if states[index] == TRIM and (index == 0 or states[index - 1] != TRIM)]
+    misses = []
+    if any(when > start for when, _ in log.timeouts):
+        misses.append("the wait for tracking ran out")
+    last = log.cycles[-1]
+    if int(last[6]) != TRACK or int(last[3]) != 1 or int(last[2]) != 2:
+        misses.append(f"the record ends in state {STATES.get(int(last[6]), int(last[6]))}, "
+                      f"lock {int(last[3])}, gear {int(last[2])}")
+    if took is None:
+        misses.append("the phase error is not within 10 ps at the end")
+    stages = stage_times(log.cycles, start, end if took is None else start + took)
+    return TemperatureCase(start, degrees, trim_at(log.trims, start), trim_at(log.trims, end), len(entered),
+                           took, stages, misses)
+
+
 # BENCH
 
 FREE_LEVELS = [0.8, 1.0, 1.15, 1.3, 1.45]
@@ -1193,6 +1417,7 @@ PM_PERIODS = [200, 100, 70, 50, 35, 25]   # reference cycles a modulation period
 PM_CYCLES = 3000
 RELOCKS = 16
 RELOCK_TIMEOUT = 6000           # cycles
+TEMPERATURE_WATCH = 2000        # cycles after the temperature step before the wait for tracking
 
 
 def block_fits(corner):
@@ -1312,15 +1537,16 @@ def loop_runs(corner, parameters, dco, divider, detector):
     return worst_pp, bandwidth, cpu
 
 
-def controller_runs(corner, parameters, detector):
-    """Cold start and relocks around the whole controller. None when
-    pecsamp_ctrl is not there to run."""
+def controller_runs(corner, parameters, temperature):
+    """Cold start, relocks and the step to the other temperature end around
+    the whole controller. None when pecsamp_ctrl is not there to run."""
     if not (ROOT / "rtl/pecsamp_ctrl.sv").is_file():
-        print("# rtl/pecsamp_ctrl.sv does not exist, so cold start and relock are not run")
+        print("# rtl/pecsamp_ctrl.sv does not exist, so cold start, relock and the temperature step are not run")
         return None
     vvp = compile_model(corner.work, "tb_model_ctrl", model_sources("tb_model_ctrl"), "model_ctrl")
     cpu = run_model(vvp, [f"+model_params={parameters}", "+log=relock.txt", f"+relocks={RELOCKS}",
-                          f"+phases={RELOCKS}", f"+timeout={RELOCK_TIMEOUT}"], corner.work, "relock")
+                          f"+phases={RELOCKS}", f"+timeout={RELOCK_TIMEOUT}", f"+temperature={temperature.span:g}",
+                          f"+watch={TEMPERATURE_WATCH}"], corner.work, "relock")
     log = read_log(corner.work / "relock.txt")
     return log, cpu
 
@@ -1332,10 +1558,17 @@ def main():
     # BLOCK FITS
     dco, divider, detector = block_fits(corner)
     print_fits(dco, divider, detector)
-    parameters = corner.work / "model_params.txt"
-    write_parameters(parameters, model_parameters(corner, dco, divider, detector))
     block_cpu = dco.cpu + divider.cpu + detector.cpu
     print(f"block_cpu_s = {block_cpu:.1f}")
+
+    # TEMPERATURE COEFFICIENTS
+    # With no temperature step the coefficients leave every other run as it
+    # was, so they go into the one parameter file.
+    temperature = temperature_fits(corner, divider)
+    values = model_parameters(corner, dco, divider, detector, temperature)
+    print_temperature_fit(temperature, values)
+    parameters = corner.work / "model_params.txt"
+    write_parameters(parameters, values)
 
     # LIMIT CYCLE AND BANDWIDTH
     dj, bandwidth, loop_cpu = loop_runs(corner, parameters, dco, divider, detector)
@@ -1345,14 +1578,44 @@ def main():
         print(f"bw_mhz = {bandwidth / 1e6:.3f}")
 
     # COLD START AND RELOCK
-    found = controller_runs(corner, parameters, detector)
+    # The temperature step follows the last relock in the same run, so it
+    # costs no cold start of its own.
+    found = controller_runs(corner, parameters, temperature)
     controller_cpu = 0.0
     if found is not None:
         log, controller_cpu = found
         report_controller(log, detector)
+        report_temperature(log, detector, temperature, controller_cpu)
 
-    print(f"cpu_s = {block_cpu + loop_cpu + controller_cpu:.1f}")
-    print(f"# model runs {loop_cpu + controller_cpu:.1f} s of CPU, wall {time.time() - started:.0f} s")
+    model_cpu = loop_cpu + controller_cpu
+    print(f"cpu_s = {block_cpu + temperature.cpu + model_cpu:.1f}")
+    print(f"# model runs {model_cpu:.1f} s of CPU, wall {time.time() - started:.0f} s")
+
+
+def report_temperature(log, detector, fit, run_cpu):
+    """A case that fails is printed as a miss and does not stop the bench.
+    The step's CPU is its share of the run's model time."""
+    label = f"temperature step from {fit.temp:g} to {fit.other:g} C"
+    case = temperature_case(log, detector.offset)
+    if case is None:
+        print(f"# MISS {label}: the loop was not tracking after the relocks, so the step was not run")
+        print("temperature_relocked = 0")
+        return
+    end = float(log.ref[-1])
+    share = run_cpu * (end - case.start) / (end - float(log.ref[0]))
+    print(f"# {label} at {case.start * 1e6:.2f} us, trim {case.trim_before}; "
+          f"{(end - case.start) * 1e6:.1f} us of model time after it, about {share:.1f} s of CPU")
+    for name, spent in case.stages.items():
+        print(f"# after the {label}, {name}: {spent * 1e6:.2f} us")
+    print(f"temperature_step_c = {case.degrees:g}")
+    print(f"temperature_trim_before = {case.trim_before}")
+    print(f"temperature_trim_after = {case.trim_after}")
+    print(f"temperature_retrims = {case.retrims}")
+    if case.time is not None:
+        print(f"temperature_relock_us = {case.time * 1e6:.2f}")
+    for miss in case.misses:
+        print(f"# MISS {label}: {miss}")
+    print(f"temperature_relocked = {int(case.relocked)}")
 
 
 def report_controller(log, detector):

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+import trim as trim_search  # noqa: E402
 from spice import ROOT, SimulationError  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("noise_model", ROOT / "model/noise.py")
@@ -99,107 +100,27 @@ def pulse_train(name, node, times, charge):
 
 
 # TRIM
-# The ring is injected with the tank's swing through half the tank's parallel
-# resistance, and the code steps up every second code from 12 to 52 in one
-# transient, so that a plateau of a few codes still holds three of them. The
-# middle of the longest run of codes that divide by three is used, and the
-# ring's delay behind the injection across that run, fitted against vreg, is
-# its supply sensitivity.
-
-TRIM_CODES = list(range(12, 54, 2))
-TRIM_FIRST = 40e-9
-TRIM_SEGMENT = 30e-9
-TRIM_WINDOW = 12e-9
-TANK_SWING = 0.55
-
+# The settled search of benches/trim.py. Its supply ramp also gives the ring's
+# delay behind the injection against vreg, fitted across the window in which
+# it divides by three, which is its supply sensitivity.
 
 @dataclass
 class Trim:
     code: int
     vreg: float
     delay_per_volt: float
-    table: list
+    window: tuple
+    law: list
     cpu: float
 
 
 def trim_run(corner):
-    starts = [0.0] + [TRIM_FIRST + index * TRIM_SEGMENT for index in range(len(TRIM_CODES) - 1)]
-    stop = starts[-1] + TRIM_SEGMENT
-    lines = []
-    for bit in range(6):
-        level = (TRIM_CODES[0] >> bit) & 1
-        points = [f"0 {corner.vdd * level}"]
-        for start, code in zip(starts[1:], TRIM_CODES[1:]):
-            after = (code >> bit) & 1
-            if after != level:
-                points += [f"{start:.4e} {corner.vdd * level}", f"{start + 50e-12:.4e} {corner.vdd * after}"]
-                level = after
-        lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
-    common = {"vdd": "vdd", "en": "en", "vbn": "vbn", "vref": "vref", "vreg": "vreg", "tp": "tp", "tn": "tn"}
-    netlist = corner.netlist
-    deck = f"""pecsamp noise: ring trim and supply sensitivity at {corner.name}
-{include_lines(corner)}
-
-* SUPPLIES AND CODES
-vdd vdd 0 {corner.vdd}
-ven en 0 {corner.vdd}
-{chr(10).join(lines)}
-
-* TANK AT 2.4 GHZ
-vtp tps 0 sin({corner.vdd} {TANK_SWING} {F_TARGET})
-vtn tns 0 sin({corner.vdd} {-TANK_SWING} {F_TARGET})
-rtp tps tp 140
-rtn tns tn 140
-
-* REGULATOR, INJECTION BUFFER AND RING
-{instance(netlist, "xbias", "bias", common)}
-{instance(netlist, "xldo", "ldo", common | {f"trim{bit}": f"trim{bit}" for bit in range(6)})}
-{instance(netlist, "xinj", "injbuf", common | {"inj": "inj"})}
-{instance(netlist, "xdiv3", "div3", common | {"inj": "inj", "d3": "d3"})}
-{instance(netlist, "xdiv4", "tspc_div4", common | {"clk": "d3", "ph0": "ph0", "ph1": "ph1"})}
-cw_inj inj 0 2f
-cw_d3 d3 0 3f
-cw_ph0 ph0 0 4f
-cw_ph1 ph1 0 4f
-
-.control
-set num_threads=1
-option method=trap
-tran 8p {stop * 1e9:.1f}n 0 8p
-wrdata trim.txt v(d3) v(xdiv3.n1) v(vreg)
-rusage cputime
-echo deck done
-.endc
-.end
-"""
-    _, cpu = spice.run(deck, "trim", corner.work)
-    t, wave = measure.read_wrdata(corner.work / "trim.txt", ["d3", "ring", "vreg"])
-    edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "rise")
-    period = 1 / F_TARGET
-    table = []
-    for code, start in zip(TRIM_CODES, starts):
-        end = start + (TRIM_FIRST if start == 0 else TRIM_SEGMENT)
-        late = (t > end - TRIM_WINDOW) & (t <= end)
-        vreg = float(np.mean(wave["vreg"][late]))
-        ring = measure.crossings(t[late], wave["ring"][late], vreg / 2, "rise")
-        judged = edges[(edges > end - TRIM_WINDOW) & (edges <= end)]
-        locked = (measure.divides_by(judged, F_TARGET / 3, 3e-3, 0.03, periods=8)
-                  and measure.divides_by(ring, F_TARGET / 3, 3e-3, 0.03, periods=8))
-        angle = float(np.angle(np.mean(np.exp(2j * math.pi * judged / period)))) if judged.size else 0.0
-        table.append((code, vreg, locked, angle))
-    plateau = measure.longest_run([row[0] for row in table], [row[2] for row in table])
-    if plateau is None:
-        raise SimulationError("no trim code divides 2.4 GHz by three")
-    inside = [row for row in table if plateau[0] <= row[0] <= plateau[1]]
-    if len(inside) < 3:
-        raise SimulationError(f"only {len(inside)} trim codes divide by three, too few for the ring's supply sensitivity")
-
-    # each edge's delay behind the injection, unwrapped across the plateau
-    delays = np.unwrap([row[3] for row in inside]) / (2 * math.pi) * period
-    delay_per_volt = float(np.polyfit([row[1] for row in inside], delays, 1)[0])
-    code = (plateau[0] + plateau[1]) // 2
-    vreg = float(np.interp(code, TRIM_CODES, [row[1] for row in table]))
-    return Trim(code, vreg, delay_per_volt, table, cpu)
+    rows, ring_cpu = trim_search.ring_sweep(corner)
+    low, high, current = trim_search.lock_window([row[:3] for row in rows])
+    law, law_cpu = trim_search.trim_law(corner, current, (low + high) / 2)
+    code = trim_search.choose_code(law, low, high)
+    slope = trim_search.delay_per_volt([(row[0], row[3]) for row in rows], low, high)
+    return Trim(code, law[code], slope, (low, high), law, ring_cpu + law_cpu)
 
 
 # TANK
@@ -643,9 +564,10 @@ def main():
 
     # TRIM
     trim = trim_run(corner)
-    for code, vreg, locked, _ in trim.table:
-        print(f"# trim {code}: vreg {vreg:.4f} V, {'divides by three' if locked else 'not locked'}")
+    print(f"# ring divides by three from {trim.window[0]:.4f} to {trim.window[1]:.4f} V")
+    print("# regulator law (V by code): " + " ".join(f"{level:.4f}" for level in trim.law))
     print(f"trim_code = {trim.code}")
+    print(f"trim_vreg = {trim.vreg:.4f}")
     print(f"ring_delay_ps_per_mv = {trim.delay_per_volt * 1e12 / 1e3:.4f}")
 
     # DCO

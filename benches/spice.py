@@ -1,10 +1,13 @@
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+NGSPICE = ("ngspice", "-b")
+WATCH_POLL = 0.5            # s between looks at a watched log
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # ngspice prints these for a run that must not be trusted
@@ -75,20 +78,31 @@ def stdcell_library(names, work):
     return path
 
 
-def run(deck_text, name, work):
+def run(deck_text, name, work, watch=None):
     """Run one ngspice deck in batch mode and return (log text, CPU seconds).
 
     A non-zero exit, a fatal message in the log or a missing 'done' echo from
-    the deck's control block is a failed simulation."""
+    the deck's control block is a failed simulation. watch, if given, reads
+    the log while ngspice runs and returns an exception that ends the run
+    there, or None."""
     work = Path(work)
     deck = work / f"{name}.sp"
     log = work / f"{name}.log"
     deck.write_text(deck_text)
     # wait4 gives this process's own CPU time, so runs can go side by side
     with log.open("w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=out,
+        process = subprocess.Popen([*NGSPICE, deck.name], cwd=work, stdout=out,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG if watch else 0)
+            if pid:
+                break
+            failure = watch(log.read_text(errors="replace"))
+            if failure:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise type(failure)(f"{deck}: {failure}, see {log}")
+            time.sleep(WATCH_POLL)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
@@ -108,8 +122,9 @@ def run(deck_text, name, work):
 # compatibility mode that signoff's init file sets, and dies on a signal or
 # not by the layout of its heap (the in-lock deck at ss and ff in one build
 # folder, at tt in another). A comment after the title line moves the layout,
-# so a crash is run again with a longer one, a few times.
-CRASH_RETRIES = 3
+# so a crash is run again with a longer one. About half of the paddings tried
+# on the ff in-lock deck crashed, hence eight tries more.
+CRASH_RETRIES = 8
 
 
 def run_retried(deck_text, name, work, retries=CRASH_RETRIES):

@@ -50,6 +50,13 @@ class Trim:
 
 
 def ring_window(corner):
+    rows, cpu = ring_sweep(corner)
+    return lock_window([row[:3] for row in rows]), cpu
+
+
+def ring_sweep(corner):
+    """(vreg, current, divides by three, phase of d3 behind the injection)
+    for each window of the supply ramp, in rising vreg, and the CPU."""
     stop = RAMP_HOLD + RAMP_TIME
     deck = f"""pecsamp trim: ring window against its supply at {corner.name}
 .include {corner.header}
@@ -94,8 +101,27 @@ echo deck done
         # the lock phase follows the ramp, which moves the mean period by up to 0.5%
         ok = divides_by_three(t[inside], wave["d3"][inside], wave["ring"][inside], corner.vdd, vreg, F_TARGET,
                               periods=6, tolerance=1e-2)
-        table.append((vreg, current, ok))
-    return lock_window(table), cpu
+        edges = measure.crossings(t[inside], wave["d3"][inside], corner.vdd / 2, "rise")
+        table.append((vreg, current, ok, edge_phase(edges, 1 / F_TARGET)))
+    return table, cpu
+
+
+def edge_phase(edges, period):
+    """Mean phase of the edges against a clock of the given period, in radians."""
+    if len(edges) == 0:
+        return math.nan
+    return float(np.angle(np.mean(np.exp(2j * math.pi * np.asarray(edges) / period))))
+
+
+def delay_per_volt(rows, low, high, period=1 / F_TARGET):
+    """Slope of d3's delay behind the injection against the ring's supply,
+    from (vreg, phase) rows, over the windows from low to high."""
+    inside = [(vreg, phase) for vreg, phase in rows if low <= vreg <= high]
+    if len(inside) < 3 or not all(math.isfinite(phase) for _, phase in inside):
+        raise MeasurementError(f"{len(inside)} windows with a phase between {low:.3f} and {high:.3f} V, "
+                               f"too few for the ring's delay against its supply")
+    delays = np.unwrap([phase for _, phase in inside]) / (2 * math.pi) * period
+    return float(np.polyfit([vreg for vreg, _ in inside], delays, 1)[0])
 
 
 def lock_window(table):

@@ -107,9 +107,11 @@ Second review
        relock fails or the counts show the divider unlocked.
      - ``logic`` bench, case ``temperature`` (a lock-window step on the
        model after lock, retrim before the band search), at the model's tt
-       defaults. The same case at every corner needs the model's temperature
-       coefficients fitted, which are still defaults (``case-retrim`` in
-       ``signoff/pending``).
+       defaults. The ``model`` bench fits the temperature coefficients of
+       ``vreg`` and the ring's window at each corner from its own decks at the
+       far temperature end and steps the model over the whole span after the
+       relocks: tracking and locked again at tt, ss and ff, with no retrim
+       needed (``temperature_relocked``, ``temperature_retrims``).
    * - R2
      - With the DCO 6% fast, pass 1 centres the ring near 2.57 GHz and the
        band search towards 2.40 GHz leaves the ring's range, so the count
@@ -308,8 +310,13 @@ simulated on copies of the blocks at single corners.
        regulator's operating point, so the reference is placed at 100 ns in
        place of 220 ns; the band jump is truncated, which saves a tuning run
        at tt and ss. The dco, divider, ldo and spur benches took shorter
-       windows and steps where their figures were shown to hold.
-     - The CPU table in the README, from the CI run that made it.
+       windows and steps where their figures were shown to hold. For the
+       wall time, the tuning runs follow the trim run beside the detector
+       run, the in-lock run goes beside the settling run, the dco bench runs
+       its band sweep as three decks side by side, and ``make test`` runs
+       the unit tests and Icarus benches beside signoff.
+     - The CPU and wall-time table in the README, from the CI run that made
+       it.
    * - L11
      - Figures rested on uncommitted files, machine paths and old runs.
      - serious

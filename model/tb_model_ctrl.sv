@@ -1,4 +1,4 @@
-// Model around the whole controller: cold start, then relocks after DCO frequency steps at spread reference phases.
+// Model around the whole controller: cold start, then relocks after DCO frequency steps at spread reference phases or a temperature step.
 `timescale 1ns/1fs
 
 module tb_model_ctrl;
@@ -36,6 +36,8 @@ module tb_model_ctrl;
   int  timeout = 6000;        // cycles a relock may take
   int  cold_timeout = 20000;  // cycles the cold start may take
   real size = 0.01;           // relative DCO step
+  real temperature = 0.0;     // degC from the corner after the last relock, none when 0
+  int  watch = 2000;          // cycles after the temperature step before the wait for tracking
   int  log_file;
   string path;
 
@@ -48,6 +50,8 @@ module tb_model_ctrl;
     if ($value$plusargs("timeout=%d", value)) timeout = value;
     if ($value$plusargs("cold_timeout=%d", value)) cold_timeout = value;
     if ($value$plusargs("size=%f", number)) size = number;
+    if ($value$plusargs("temperature=%f", number)) temperature = number;
+    if ($value$plusargs("watch=%d", value)) watch = value;
     if (!$value$plusargs("log=%s", path)) $fatal(1, "tb_model_ctrl: +log=FILE is needed");
     log_file = $fopen(path, "w");
     if (log_file == 0) $fatal(1, "tb_model_ctrl: cannot write %s", path);
@@ -90,6 +94,23 @@ module tb_model_ctrl;
       source.shift = source.period * ((k + 1) % phases) / phases;
       $fdisplay(log_file, "s %.6f %0d %g %g", $realtime, k, model.dco.step, source.shift);
     end
+
+    // TEMPERATURE STEP
+    // A ring that stays inside its window never leaves tracking, so the wait
+    // for tracking starts after a watch of fixed length.
+    if (temperature != 0.0 && lock && state == 4'd9) begin
+      @(negedge reference);
+      model.temp_step = temperature;
+      $fdisplay(log_file, "d %.6f %g", $realtime, temperature);
+      repeat (watch) @(posedge reference);
+      waited = 0;
+      while (waited < cold_timeout && !(lock && state == 4'd9 && gear == 2'd2)) begin
+        @(posedge reference);
+        waited++;
+      end
+      if (!(lock && state == 4'd9)) $fdisplay(log_file, "t %.6f %0d", $realtime, relocks + 1);
+      repeat (hold) @(posedge reference);
+    end
     $fclose(log_file);
     $finish;
   end
@@ -97,6 +118,7 @@ module tb_model_ctrl;
   // LOG
   always @(posedge reference) $fdisplay(log_file, "r %.6f", $realtime);
   always @(posedge fb) $fdisplay(log_file, "f %.6f", $realtime);
+  always @(trim or armed) if (armed) $fdisplay(log_file, "m %.6f %0d", $realtime, trim);
   always @(posedge clk) if (armed)
     $fdisplay(log_file, "c %.6f %b %0d %b %0d %0d %0d", $realtime, bbpd, gear, lock, $countones(fine), $countones(dith), state);
 

@@ -1,5 +1,6 @@
 import math
 import sys
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -301,13 +302,14 @@ def test_bands_deck_runs_the_start_up_first(tmp_path):
     settings = [dco.Setting(0, 0, 0), dco.Setting(0, 128, 0)]
     deck = dco.sweep_deck(corner, "bands", settings, [dco.WINDOW] * 2, nodes, startup=True)
     assert f"pulse(0 {dco.STARTUP_KICK} " in deck
-    order = [deck.index(text) for text in ("\nop\n", "wrdata startup.txt", "alter @ikick[pulse]", "wrdata run0.txt",
-                                           "wrdata run1.txt")]
+    order = [deck.index(text) for text in ("\nop\n", "wrdata startup.txt", "alter @ikick[pulse]",
+                                           "wrdata bands_0.txt", "wrdata bands_1.txt")]
     assert order == sorted(order)
     assert deck.count("\ntran ") == 3 and deck.count("\nop\n") == 1
 
-    plain = dco.sweep_deck(corner, "fine", settings, [dco.WINDOW] * 2, nodes)
+    plain = dco.sweep_deck(corner, "fine", settings, [dco.WINDOW] * 2, nodes, first=40)
     assert f"pulse(0 {dco.KICK} " in plain and "startup" not in plain
+    assert "wrdata fine_40.txt" in plain and "wrdata fine_41.txt" in plain and "fine_0.txt" not in plain
     with pytest.raises(SimulationError):
         dco.sweep_deck(corner, "fine", [dco.Setting(31, 12, 0)], [dco.WINDOW], nodes)
 
@@ -330,6 +332,57 @@ def test_startup_figures_of_a_known_record_and_of_missing_inputs(tmp_path):
         dco.startup_figures(corner, log.splitlines()[0])
 
 
+# PARTITION
+
+def test_partition_of_the_bands_sweep():
+    run = dco.SETTLE + dco.WINDOW
+    assert dco.partition([run] * 64, 3, dco.STARTUP_WEIGHT) == [(0, 20), (20, 42), (42, 64)]
+    assert dco.partition([run] * 64, 3, dco.STARTUP_STOP) == [(0, 18), (18, 41), (41, 64)]
+
+
+def test_partition_of_the_fine_sweep():
+    runs = [dco.SETTLE + dco.WINDOW] * 3 + [dco.SETTLE + dco.DITHER_WINDOW] * 2
+    assert dco.partition(runs, 3) == [(0, 3), (3, 4), (4, 5)]
+
+
+@pytest.mark.parametrize("durations", [[1.0, 1.0, 4.0, 1.0, 1.0], [4.0, 1.0, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, 1.0, 4.0]])
+def test_partition_covers_every_run_once_in_order(durations):
+    groups = dco.partition(durations, 3)
+    assert groups[0][0] == 0 and groups[-1][1] == len(durations)
+    assert all(previous[1] == following[0] for previous, following in zip(groups, groups[1:]))
+    assert all(stop > start for start, stop in groups)
+    assert max(sum(durations[start:stop]) for start, stop in groups) <= 4.0 + 1.0
+
+
+def test_partition_keeps_the_start_up_deck_and_drops_empty_ones():
+    assert dco.partition([1.0], 3) == [(0, 1)]
+    assert dco.partition([1.0, 1.0], 3, head=100.0) == [(0, 0), (0, 2)]
+    assert dco.partition([1.0, 1.0], 1, head=1.0) == [(0, 2)]
+
+
+@pytest.mark.parametrize("delays", [(0.05, 0.0, 0.02), (0.0, 0.05, 0.02)])
+def test_side_by_side_keeps_the_order(delays):
+    def job(index, delay):
+        return lambda: (time.sleep(delay), index)[1]
+    assert dco.side_by_side(*[job(index, delay) for index, delay in enumerate(delays)]) == [0, 1, 2]
+
+
+def test_side_by_side_passes_a_failure_on():
+    def failing():
+        raise SimulationError("deck failed")
+    with pytest.raises(SimulationError):
+        dco.side_by_side(lambda: 1, failing)
+
+
+def test_partition_fails_on_garbled_input():
+    with pytest.raises(SimulationError):
+        dco.partition([1.0, 0.0], 3)
+    with pytest.raises(SimulationError):
+        dco.partition([1.0, float("nan")], 3)
+    with pytest.raises(SimulationError):
+        dco.partition([1.0], 0)
+
+
 # RUN FILES
 
 def test_read_run_fails_on_missing_and_garbled_files(tmp_path):
@@ -337,14 +390,14 @@ def test_read_run_fails_on_missing_and_garbled_files(tmp_path):
     devices = dco.oxide_devices()
     nodes = dco.probe_nodes(devices)
     with pytest.raises(FileNotFoundError):
-        dco.read_run(corner, 0, nodes, devices)
+        dco.read_run(corner, "run0.txt", nodes, devices)
 
     names = dco.vectors(nodes)
     header = " time " + " ".join(names)
     (tmp_path / "run0.txt").write_text(header + "\n0 " + " ".join(["1.0"] * (len(names) - 1)) + "\n")
     with pytest.raises(MeasurementError):
-        dco.read_run(corner, 0, nodes, devices)
+        dco.read_run(corner, "run0.txt", nodes, devices)
 
     (tmp_path / "run0.txt").write_text(header.replace("v(xfine.fp)", "v(xfine.fq)") + "\n")
     with pytest.raises(MeasurementError):
-        dco.read_run(corner, 0, nodes, devices)
+        dco.read_run(corner, "run0.txt", nodes, devices)

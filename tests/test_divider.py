@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import divider  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 F_IN = 2.4e9
@@ -307,8 +308,8 @@ def test_early_failure_passes_a_sound_or_unfinished_start():
 
 
 def fake_ngspice(monkeypatch, script):
-    monkeypatch.setattr(divider, "NGSPICE", ("sh", "-c", script, "ngspice"))
-    monkeypatch.setattr(divider, "POLL", 0.05)
+    monkeypatch.setattr(spice, "NGSPICE", ("sh", "-c", script, "ngspice"))
+    monkeypatch.setattr(spice, "WATCH_POLL", 0.05)
 
 
 def test_run_ngspice_ends_a_run_whose_search_failed(tmp_path, monkeypatch):

@@ -222,7 +222,7 @@ def test_log_and_detector_error_sign(tmp_path):
     assert missed.size == 0
 
 
-@pytest.mark.parametrize("line", ["c 1.0 0 0 0 64 1\n", "q 1.0\n", "r one\n"])
+@pytest.mark.parametrize("line", ["c 1.0 0 0 0 64 1\n", "q 1.0\n", "r one\n", "m 1.0 high\n", "d 1.0\n"])
 def test_log_garbled(tmp_path, line):
     ref = 1 * NS + np.arange(5) * T
     write_log(tmp_path / "log.txt", ref, ref, [[ref[0], 0, 0, 0, 64, 1, 0]], line)
@@ -308,6 +308,20 @@ def test_settle_after_stopped_fb():
     assert model.settle_after(times, np.zeros(100), 50 * T, 300 * T) is None
 
 
+def test_relock_is_judged_up_to_the_temperature_step(tmp_path):
+    ref = 1 * NS + np.arange(400) * T
+    # a step at edge 50 settles by edge 120; the temperature step at edge 300
+    # throws the error out again
+    late = np.where((np.arange(400) >= 50) & (np.arange(400) < 120), 200 * PS, 0.0)
+    late = np.where(np.arange(400) >= 300, 300 * PS, late)
+    cycles = [[edge + T / 2, 0, 2, 1, 64, 1, 9] for edge in ref]
+    extra = f"s {(ref[50] - T / 2) / NS:.6f} 0 0.01 0\nd {(ref[300] - T / 2) / NS:.6f} -165\n"
+    write_log(tmp_path / "log.txt", ref, ref + 36 * PS + late, cycles, extra)
+    found = model.relocks(model.read_log(tmp_path / "log.txt"), 36 * PS)
+    assert len(found) == 1
+    assert found[0].time == pytest.approx(70.5 * T, abs=1e-15)
+
+
 def test_stage_times_detect_then_band():
     cycles = np.array([[k * T, 0, 0, 0, 64, 1, 9 if k < 10 or k >= 30 else 5] for k in range(40)], dtype=float)
     stages = model.stage_times(cycles, 0.0, 40 * T)
@@ -331,6 +345,168 @@ def test_worst_relock_never_settled(order):
 def test_worst_relock_empty():
     with pytest.raises(MeasurementError):
         model.worst([])
+
+
+# TEMPERATURE
+
+def test_far_end_of_each_corner():
+    assert model.far_end(27.0) == 125.0
+    assert model.far_end(125.0) == -40.0
+    assert model.far_end(-40.0) == 125.0
+
+
+def test_check_temperature():
+    line = "Doing analysis at TEMP = {} and TNOM = 27.000000\n"
+    model.check_temperature(line.format("125.000000") * 3, 125.0, "free")
+    with pytest.raises(MeasurementError):
+        model.check_temperature(line.format("125.000000") + line.format("27.000000"), 125.0, "free")
+    with pytest.raises(MeasurementError):
+        model.check_temperature("deck done\n", 125.0, "free")
+    with pytest.raises(MeasurementError):
+        model.check_temperature(line.format("hot"), 125.0, "free")
+
+
+def test_locking_speed_ratio_known_answer_and_sign():
+    # the window's centre 50 mV higher, at 2 a volt: the ring is 10% slower
+    assert model.locking_speed_ratio(1.15, 1.20, 2.0) == pytest.approx(1 / 1.1, rel=1e-12)
+    assert model.locking_speed_ratio(1.20, 1.15, 2.0) == pytest.approx(1 / 0.9, rel=1e-12)
+    assert model.locking_speed_ratio(1.15, 1.15, 2.0) == 1.0
+
+
+@pytest.mark.parametrize("arguments", [(1.15, 0.5, 2.0), (1.15, math.nan, 2.0), (1.15, 1.2, 0.0), (0.0, 1.2, 2.0)])
+def test_locking_speed_ratio_bad_input(arguments):
+    with pytest.raises(MeasurementError):
+        model.locking_speed_ratio(*arguments)
+
+
+def test_temperature_coefficients_known_answer_and_sign():
+    # warmer: vreg up 44.1 mV over 98 degrees, ring 8% slower
+    vreg_tc, ring_tc = model.temperature_coefficients(1.14, 1.1841, 0.92, 98.0)
+    assert vreg_tc == pytest.approx(0.45e-3, rel=1e-9)
+    assert ring_tc == pytest.approx(-0.08 / 98, rel=1e-9)
+    # colder: vreg down and ring faster give the same signs
+    vreg_tc, ring_tc = model.temperature_coefficients(1.2, 1.1175, 1.1, -165.0)
+    assert vreg_tc == pytest.approx(0.5e-3, rel=1e-9)
+    assert ring_tc == pytest.approx(-0.1 / 165, rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(1.14, 1.18, 0.92, 0.0), (1.14, math.nan, 0.92, 98.0),
+                                       (1.14, 1.18, 0.0, 98.0), (0.0, 1.18, 0.92, 98.0)])
+def test_temperature_coefficients_bad_input(arguments):
+    with pytest.raises(MeasurementError):
+        model.temperature_coefficients(*arguments)
+
+
+def plateau_values(vreg_tc=0.0, ring_tc=0.0):
+    values = {"div_ring_slope_per_v": 2.0, "div_vreg_fit_v": 1.2, "div_vreg_min_v": 0.9,
+              "div_window_low_hz": 2.4e9 / 1.1, "div_window_high_hz": 2.4e9 / 0.9,
+              "ldo_vreg_tc_v_per_c": vreg_tc, "div_ring_tc_per_c": ring_tc}
+    values.update({f"ldo_vreg_code_{code}": 0.905 + 0.01 * code for code in range(64)})
+    return values
+
+
+def test_model_plateau_known_answer():
+    # the ring locks for speeds 0.9 to 1.1, that is vreg 1.15 to 1.25 V
+    assert model.model_plateau(plateau_values(), 0.0) == (25, 34)
+    assert model.model_plateau(plateau_values(vreg_tc=1e-3), 30.0) == (22, 31)
+    assert model.model_plateau(plateau_values(vreg_tc=1e-3), -30.0) == (28, 37)
+
+
+def test_model_plateau_slower_ring_needs_a_higher_code():
+    # 5% slower: vreg 1.1737 to 1.2789 V
+    assert model.model_plateau(plateau_values(ring_tc=-1e-3), 50.0) == (27, 37)
+    assert model.model_plateau(plateau_values(ring_tc=-1e-3), -50.0)[0] < 25
+
+
+def test_model_plateau_none_and_missing():
+    assert model.model_plateau(plateau_values(), 0.0, frequency=5.0e9) is None
+    values = plateau_values()
+    del values["div_ring_tc_per_c"]
+    with pytest.raises(MeasurementError):
+        model.model_plateau(values, 0.0)
+
+
+def test_model_parameters_carry_the_temperature_fit():
+    window = model.Window(1.0, 1.2, 180e-6, False)
+    divider = model.DividerFit([0.8, 1.0, 1.1, 1.2], [0.0, 500e6, 600e6, 700e6], window,
+                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0)
+    dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.414e9}, 200e3, 230e3, 1.0, 0.0,
+                       15, 64, 1.1, 5e-9, 0.0)
+    detector = model.DetectorFit(36e-12, 0.0, 1e-12, 450e-12, 0.0)
+    corner = type("Corner", (), {"vdd": 1.8})()
+    fit = model.TemperatureFit(27.0, 125.0, 15, (1.05, 1.09), 0.4e-3, -800e-6, window, 0.0)
+    values = model.model_parameters(corner, dco, divider, detector, fit)
+    assert values["ldo_vreg_tc_v_per_c"] == pytest.approx(0.4e-3)
+    assert values["div_ring_tc_per_c"] == pytest.approx(-800e-6)
+    assert fit.span == 98.0
+    assert "div_ring_tc_per_c" not in model.model_parameters(corner, dco, divider, detector)
+
+
+def temperature_log(path, states, trims, step_at=100, errors=None, extra=""):
+    """One logic update a reference cycle in the given states, fb 36 ps after
+    ref except where errors says, the temperature step at edge step_at."""
+    count = len(states)
+    ref = 1 * NS + np.arange(count) * T
+    late = np.zeros(count) if errors is None else np.asarray(errors)
+    fb = ref + 36 * PS + late
+    cycles = [[edge + T / 2, 0, 2 if state == 9 else 0, int(state in (8, 9)), 64, 1, state]
+              for edge, state in zip(ref, states)]
+    lines = "".join(f"m {ref[index] / NS:.6f} {code}\n" for index, code in trims)
+    lines += f"d {(ref[step_at] - T / 2) / NS:.6f} 98\n"
+    write_log(path, ref, fb, cycles, lines + extra)
+    return model.read_log(path)
+
+
+def test_temperature_case_with_a_retrim(tmp_path):
+    states = [9] * 100 + [9] * 5 + [5] * 20 + [2] * 40 + [6] * 10 + [7] * 2 + [8] * 20 + [9] * 60
+    errors = np.where((np.arange(257) >= 103) & (np.arange(257) < 200), 300 * PS, 1 * PS)
+    log = temperature_log(tmp_path / "log.txt", states, [(0, 27), (130, 30), (170, 39)], errors=errors)
+    case = model.temperature_case(log, 36 * PS)
+    assert case.relocked and case.misses == []
+    assert case.retrims == 1
+    assert (case.trim_before, case.trim_after) == (27, 39)
+    # the step half a cycle before edge 100, settled from edge 200
+    assert case.time == pytest.approx(100.5 * T, abs=1e-15)
+    assert case.stages["trim"] == pytest.approx(40 * T, abs=1e-15)
+
+
+def test_temperature_case_without_a_retrim(tmp_path):
+    log = temperature_log(tmp_path / "log.txt", [9] * 200, [(0, 27)])
+    case = model.temperature_case(log, 36 * PS)
+    assert case.relocked
+    assert case.retrims == 0
+    assert (case.trim_before, case.trim_after) == (27, 27)
+    assert case.time == pytest.approx(0.5 * T, abs=1e-15)
+
+
+def test_temperature_case_ending_in_a_failure(tmp_path):
+    states = [9] * 105 + [5] * 20 + [2] * 40 + [11] * 35
+    errors = np.where(np.arange(200) >= 103, 300 * PS, 0.0)
+    log = temperature_log(tmp_path / "log.txt", states, [(0, 27), (130, 63)], errors=errors)
+    case = model.temperature_case(log, 36 * PS)
+    assert not case.relocked
+    assert case.time is None
+    assert any("trim_fail" in miss for miss in case.misses)
+
+
+def test_temperature_case_wait_ran_out(tmp_path):
+    log = temperature_log(tmp_path / "log.txt", [9] * 200, [(0, 27)], extra="t 1500.0 1\n")
+    assert not model.temperature_case(log, 36 * PS).relocked
+
+
+def test_temperature_case_absent_or_doubled(tmp_path):
+    ref = 1 * NS + np.arange(20) * T
+    write_log(tmp_path / "log.txt", ref, ref + 36 * PS, [[edge, 0, 2, 1, 64, 1, 9] for edge in ref], "m 1.0 27\n")
+    assert model.temperature_case(model.read_log(tmp_path / "log.txt"), 36 * PS) is None
+    log = temperature_log(tmp_path / "log.txt", [9] * 200, [(0, 27)], extra="d 1500.0 98\n")
+    with pytest.raises(MeasurementError):
+        model.temperature_case(log, 36 * PS)
+
+
+def test_temperature_case_needs_a_trim_record(tmp_path):
+    log = temperature_log(tmp_path / "log.txt", [9] * 200, [])
+    with pytest.raises(MeasurementError):
+        model.temperature_case(log, 36 * PS)
 
 
 # NETLIST HELPERS

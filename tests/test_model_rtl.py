@@ -76,6 +76,20 @@ def test_ring_outside_its_window_runs_free(compiled, tmp_path):
     assert abs(np.mean(np.diff(edges)) - 10.0) > 0.5
 
 
+# the ring runs free at 700 MHz at vreg_fit, with its window well above 2.4 GHz
+FREE = FIT + ("ldo_vreg_code_21 1.2\ndiv_vreg_fit_v 1.2\ndiv_ring_slope_per_v 2.0\ndiv_free_rate_hz 0.7e9\n"
+              "div_window_low_hz 3.0e9\ndiv_window_high_hz 3.5e9\n")
+
+
+@pytest.mark.parametrize("text, speed", [("", 1.0), ("temp_step_c 50\ndiv_ring_tc_per_c -2e-3\n", 0.9),
+                                         ("temp_step_c 50\nldo_vreg_tc_v_per_c 1e-3\n", 1.1),
+                                         ("temp_step_c -50\nldo_vreg_tc_v_per_c 1e-3\n", 0.9)])
+def test_temperature_moves_the_free_ring(compiled, tmp_path, text, speed):
+    edges = fb_edges(run(compiled, tmp_path, FREE + text))
+    assert edges.size >= 10
+    assert np.mean(np.diff(edges)) == pytest.approx(8 / (0.7e9 * speed) * 1e9, rel=1e-6)
+
+
 def test_johnson_order(compiled, tmp_path):
     result = run(compiled, tmp_path, FIT)
     states = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("ph ")]

@@ -44,7 +44,7 @@ def test_crash_runs_again_padded_after_the_title(fake_ngspice, tmp_path):
 
 def test_crash_on_every_try_fails(fake_ngspice, tmp_path):
     fake_ngspice.setenv("PADS", "1000")
-    with pytest.raises(spice.SimulatorCrash, match="crashed 4 times"):
+    with pytest.raises(spice.SimulatorCrash, match="crashed 9 times"):
         spice.run_retried("title\n.end\n", "deck", tmp_path)
 
 

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -33,6 +34,33 @@ def test_lock_window_on_a_falling_supply_fails():
     rows[5], rows[6] = rows[6], rows[5]
     with pytest.raises(MeasurementError):
         trim.lock_window(rows)
+
+
+# RING DELAY AGAINST ITS SUPPLY
+
+def test_edge_phase_of_late_edges():
+    period = 1 / 2.4e9
+    edges = [k * 3 * period + 10e-12 for k in range(8)]
+    assert trim.edge_phase(edges, period) == pytest.approx(2 * math.pi * 10e-12 / period)
+    assert trim.edge_phase([edge - 20e-12 for edge in edges], period) == pytest.approx(-2 * math.pi * 10e-12 / period)
+
+
+def test_delay_slope_across_a_phase_wrap():
+    period = 1 / 2.4e9
+    levels = [1.00 + 0.01 * index for index in range(12)]
+    # 2 ps less delay every 10 mV, wrapping past half a period
+    phases = [math.remainder(2 * math.pi * (215e-12 - 0.2e-9 * (vreg - 1.0)) / period, 2 * math.pi)
+              for vreg in levels]
+    slope = trim.delay_per_volt(list(zip(levels, phases)), 1.02, 1.09)
+    assert slope == pytest.approx(-0.2e-9, rel=1e-6)
+
+
+def test_delay_slope_from_too_few_or_empty_windows_fails():
+    rows = [(1.0, 0.1), (1.01, 0.2), (1.02, math.nan), (1.03, 0.4)]
+    with pytest.raises(MeasurementError):
+        trim.delay_per_volt(rows, 1.0, 1.01)
+    with pytest.raises(MeasurementError):
+        trim.delay_per_volt(rows, 1.0, 1.03)
 
 
 # REGULATOR LAW

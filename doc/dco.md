@@ -116,10 +116,20 @@ and is measured over the next 2 ns (6 ns for the two dither settings), with
 trap steps of 8 ps. A 2 ns window holds four cycles of the lowest band at ss,
 which is the least that gives a frequency from four rising crossings. A run
 from a 1 mV kick at band 0 and fine 0, the lowest tank Q, gives the start-up
-figures. It goes first in the bands deck, and the kick is then raised for the
-settings. The bench runs 70 transients in two ngspice decks: the start-up
-run and the 64 band ends, then three codes of the sweep and the two dither
-settings.
+figures. It goes first in the deck that starts at band 0, and the kick is
+then raised for the settings.
+
+The bench runs 70 transients in six ngspice decks, three at a time, each in
+its own process:
+
+- the 64 band ends, split in order into three decks of about equal cost, with
+  the start-up run counted as about two settings (bands 0 to 9, 10 to 20 and 21
+  to 31);
+- then, because they need the band table, the three codes of the sweep in
+  one deck and the two dither settings in one deck each.
+
+Every setting starts from its own operating point, so the split moves no
+figure. Each deck adds one ngspice start to the CPU time.
 
 The swing is still settling in the window, because the kick starts it below
 its final level, and the frequency follows the swing. A printed frequency
@@ -183,7 +193,8 @@ every corner.
 | clk_out fall, 90 to 10% (ps) | 41.5 | 52.7 | 33.7 |
 | clk_out duty cycle (%) | 50.98 | 50.82 | 50.94 |
 | Injection buffer input oxide (V) | 1.145 | 1.147 | 1.139 |
-| CPU time of the bench (s) | 334.4 | 296.2 | 484.6 |
+| CPU time of the bench (s) | 288.2 | 296.1 | 393.1 |
+| Wall time of the bench (s) | 102 | 107 | 139 |
 
 The sweep at band 31 lies within 11 kHz (tt), 9 kHz (ss) and 22 kHz (ff) of
 its parabola, about a tenth of a fine step, so five codes fix the slope well
@@ -216,9 +227,12 @@ The loop bench tunes the DCO itself. Near 2.4 GHz it will find a fine step of
 kick comes to 60 of the 64 steps available at ss.
 
 The CPU time of the bench moves with the machine's load, and these runs
-shared the machine at a load average of 4 to 8. At ff every operating point
-falls back to gmin stepping (the notes in the ngspice logs of the ff run),
-which adds to the cost of each of the 70 transients there.
+shared the machine at a load average of 3 to 7. It also grows when the
+three decks run side by side, because each ngspice process then runs slower
+on this machine. Three runs at tt took 288, 301 and 344 s of CPU and 102 to
+122 s of wall time, the most at the highest load. At ff every operating
+point falls back to gmin stepping (the notes in the ngspice logs of the ff
+run), which adds to the cost of each of the 70 transients there.
 
 Not run yet: mismatch, the crossings of supply and temperature, and the
 tank on the regulator's own `vreg`. The phase noise is the noise bench's.

@@ -16,14 +16,16 @@ must then be run instead.
 
 ## Runs
 
-The bench makes six transients, each in its own ngspice process. Runs that do
-not depend on each other go side by side, two at a time, and the tuning run
-is two transients in a row.
+The bench makes six or seven transients, each in its own ngspice process,
+two at a time. The trim run and then the tuning runs go beside the detector
+run, and the in-lock run beside the settling run, which has its own folder
+and its own copy of the compiled logic. The tuning run is two or three
+transients in a row.
 
 | Order | Run | Circuit | Result used |
 |---|---|---|---|
 | 1 | trim | the injection buffer, ring and `tspc_div4` on a supply ramp from 0.7 to 1.7 V over 400 ns, injected at 2.4 GHz with the tank's swing through 140 Ω a side, then bias and regulator at an operating point a code, loaded by the ring's current (`benches/trim.py`) | the window of vreg in which `d3` and the ring node `n1` run at 800 MHz, and the code whose settled vreg lies nearest its middle |
-| 1 | detector | `tspc_div4`, `tspc_div2` and the detector, `d3` from a kit `buf_2` standing in for the ring's restorer, run so that `fb` walks past `ref` by 2.5 ps a cycle from 20 ps | the skew at which the decision flips behind the dividers' own `fb` and `fbb`, and the delay of the reference buffer |
+| 1 | detector | `tspc_div4`, `tspc_div2` and the detector, `d3` from a kit `buf_2` standing in for the ring's restorer, run so that `fb` walks past `ref` by 2.5 ps a cycle from 20 ps, placed at 30 ns because no tank or ring has to start | the skew at which the decision flips behind the dividers' own `fb` and `fbb`, and the delay of the reference buffer |
 | 2 | tuning | the whole analog top at fixed codes, first band 0 and band 31, then fine codes 88 and 40 and the dither units at the chosen band | band, fine preset, fine step, dither step with its sign, amplitude, build-up |
 | 3 | in-lock | every analog block on transistors and the logic, 20 reference cycles | count, correction sign and size, power |
 | 3 | settling | behavioural DCO and dividers fitted to the tuning run, the detector on transistors and the logic, 640 reference cycles | acquisition, step recovery, lock and tracking |

@@ -16,7 +16,7 @@ seconds.
 | `bias_model` | `bias` | `ready` rises `bias_settle_ns` after `en` and falls with it |
 | `ldo_model` | `ldo` | `vreg` settles towards the level fitted for the trim code plus `vreg_tc · temp_step`, with the time constant `tau` |
 | `dco_model` | `dco` | 1/f² is piecewise linear in the band code through band 0, the three measured bands and band 31. Each fine unit and dither unit adds its own step, scaled by (f/f_fit)³ across the bands. A share `fast` of a step acts at once and the rest follows the fine bank's AC-coupled rail with `rail_tau`. The phase integrates the frequency and is re-anchored whenever a control line moves |
-| `div3_model` | `div3` | inside the window the ring divides the DCO phase by `ratio`, otherwise it runs free at `free_rate`. The window edges and the free-running rate all scale with the ring speed 1 + `ring_slope` · (vreg − `vreg_fit`) |
+| `div3_model` | `div3` | inside the window the ring divides the DCO phase by `ratio`, otherwise it runs free at `free_rate`. The window edges and the free-running rate all scale with the ring speed (1 + `ring_slope` · (vreg − `vreg_fit`)) · (1 + `ring_tc` · `temp_step`) |
 | `tspc_model` | `tspc` | Johnson state `{ph1, ph0}` steps 00, 01, 11, 10 on each `d3` rise, and `fb` toggles when `ph0` rises. `div_reset` clears both at once |
 | `bbpd_model` | `bbpd` | samples `fb` at `offset` after the `ref` rise, moved by half the hysteresis towards the previous decision, and drives `bbpd_out` `delay` later. Inside the metastable window the decision is drawn from a seeded generator |
 | `ref_model` | (bench) | reference with a period, a phase step from a given edge, sinusoidal phase modulation and seeded jitter |
@@ -55,7 +55,7 @@ run with `$fatal`. Every name can also be given as a plusarg
 the block variable by hierarchical reference, for example
 `tb.model.dco.step = 0.01`, and the block reacts at once.
 
-Defaults are the tt fit of the `model` bench on the blocks as committed at the start of this round, so a bench can run without the file. Fitted
+Defaults are the tt fit of the `model` bench on the blocks as committed at the start of this round, so a bench can run without the file. The two temperature coefficients are the exception and default to 0, so a bench that sets a temperature step must set them too. Fitted
 parameters are written by `benches/model.py`. Knobs are left at their
 defaults by the fit and are there for benches to set.
 
@@ -77,7 +77,7 @@ defaults by the fit and are there for benches to set.
 | `ldo_vreg_code_0` to `ldo_vreg_code_63` | `ldo.levels[0:63]` | V | 0.8635 + 0.0137 a code | fitted | vreg at each trim code with the ring's load (file only, no plusarg) |
 | `ldo_vreg_step_v` | `ldo.vreg_step`, `div3.code_volts` | V | 0.0137 | fitted | mean vreg step a code around the plateau |
 | `ldo_tau_ns` | `ldo.tau` | ns | 35.2 | fitted | settling time constant |
-| `ldo_vreg_tc_v_per_c` | `ldo.vreg_tc` | V/°C | 0 | knob | vreg drift with `temp_step_c` |
+| `ldo_vreg_tc_v_per_c` | `ldo.vreg_tc` | V/°C | 0 | fitted | vreg change a degree at the trim code, every code moved alike |
 | `div_window_low_hz` | `div3.window_low` | Hz | 1.968e9 | fitted | lowest DCO rate divided by three at `div_vreg_fit_v` |
 | `div_window_high_hz` | `div3.window_high` | Hz | 3.076e9 | fitted | highest, same vreg |
 | `div_vreg_fit_v` | `div3.vreg_fit` | V | 1.142 | fitted | vreg at the centre of the trim plateau |
@@ -87,7 +87,7 @@ defaults by the fit and are there for benches to set.
 | `div_mode` | `div3.mode` | | 0 | knob | 0 window law, 1 never locks (runs free), 2 stopped |
 | `div_ratio` | `div3.ratio` | | 3 | knob | DCO cycles a `d3` cycle when locked (6 gives 400 MHz, 2 gives 1.2 GHz) |
 | `div_window_shift_codes` | `div3.window_shift` | codes | 0 | knob | moves the trim plateau up by this many codes |
-| `div_ring_tc_per_c` | `div3.ring_tc` | 1/°C | 0 | knob | relative ring speed change with `temp_step_c` |
+| `div_ring_tc_per_c` | `div3.ring_tc` | 1/°C | 0 | fitted | relative ring speed change a degree at fixed vreg |
 | `tspc_div4_delay_ps` | `tspc.div4_delay` | ps | 93 | fitted | `d3` rise to `ph` |
 | `tspc_div2_delay_ps` | `tspc.div2_delay` | ps | 213 | fitted | `ph0` rise to `fb` |
 | `bbpd_offset_ps` | `bbpd.offset` | ps | 36.0 | fitted | `fb` after `ref` at the balance point |
@@ -112,7 +112,7 @@ The knob cases that the logic bench needs map onto these as follows:
 - a stopped divider: `div_mode = 2`, or a trim code whose vreg is below `div_vreg_min_v`;
 - a divider at 400 MHz or 1.2 GHz: `div_ratio = 6` or `div_ratio = 2`;
 - a plateau that touches code 63: `div_window_shift_codes` equal to 63 less the upper plateau edge;
-- a temperature step: `temp_step_c` with `ldo_vreg_tc_v_per_c` and `div_ring_tc_per_c`, whose defaults of 0 are not fitted and must be set by the bench;
+- a temperature step: `temp_step_c` with `ldo_vreg_tc_v_per_c` and `div_ring_tc_per_c`, which the `model` bench fits at each corner and whose defaults are 0;
 - a DCO frequency step: `dco_step`;
 - a reference phase step: `ref_model` with `shift` and `step_edge`.
 
@@ -141,6 +141,8 @@ runs (about 50 points a cycle) and 5 ps for the detector.
 | `dco_fine_high`, `dco_dither` | the same, 96 fine units from the operating point, then the two neighbouring bands, and 96 units with both dither units from their own operating point | dither step, band law near lock, band and preset of the loop runs |
 | `dco_bands_further` | run only when none of the three bands reaches 2.4 GHz within the fine bank, three more bands in that direction | band law near lock |
 | `detector_coarse`, `detector_fine` | StrongARM with `ref` from an `inv_2` and `fb`, `fbb` from 35 ps edges through 200 Ω, one skew a cycle, 12 ps apart, then 1 ps up and down through the flip | offset, hysteresis, slowest settling |
+| `window_125`, `window_m40` | the `window` deck at the other temperature end, the ramp from 60 mV below the corner's window to 120 mV above it when warmer, 100 mV and 60 mV when cooler | ring temperature coefficient |
+| `regulator_125`, `regulator_m40` | the `regulator` deck at the other temperature end | vreg temperature coefficient |
 
 The trim plateau printed by the bench is the set of codes whose vreg lies in
 the window. It is not a trim search, which the logic makes.
@@ -164,6 +166,9 @@ the window. It is not a trim search, which the logic makes.
   from a step until the phase error stays within ±10 ps, and the bench prints
   the time spent in each sequencer state of that relock. `cold_start_us` runs
   from the reset release.
+- Temperature step (`tb_model_ctrl`, the same run): after the last relock
+  the die steps to the other end of the temperature range, as described
+  below.
 
 A bang-bang loop has no single bandwidth. Its gain falls as the phase
 wander at the detector grows, so the transfer depends on the modulation
@@ -180,6 +185,14 @@ sets the bandwidth at.
 | `lock_time_up_us`, `lock_time_down_us` | the same for the steps that make the DCO fast or slow |
 | `lock_stage_*_us` | time in each sequencer state of the slowest relock (`detect` is tracking before the loss is seen) |
 | `cold_start_us` | reset release to within 10 ps, model |
+| `vreg_tc_mv_per_c`, `ring_tc_ppm_per_c` | fitted temperature coefficients, from the schematic |
+| `div_window_other_low_v`, `div_window_other_high_v` | the divide-by-three window at the other temperature end, from the schematic |
+| `temperature_other_c`, `temperature_step_c` | the other end, and the step from the corner's temperature to it |
+| `temperature_trim_before`, `temperature_trim_after` | trim code at the step and at the end of the run |
+| `temperature_retrims` | entries into TRIM after the step |
+| `temperature_relock_us` | step to a phase error that stays within 10 ps, model |
+| `temperature_relocked` | 1 when the run ends tracking and locked within 10 ps, else 0 with a `# MISS` line |
+| `temperature_fit_cpu_s` | CPU time of the two runs at the other end |
 | `block_cpu_s`, `cpu_s` | CPU time of the block runs and of the whole bench |
 | others | the fitted block figures, from the schematic |
 
@@ -190,8 +203,8 @@ sets the bandwidth at.
   detector is designed to resolve rather than measured.
 - The window ramp runs upwards, so its lower edge is where the ring acquires
   lock and its upper edge where it loses it.
-- The temperature coefficients of vreg and of the ring are knobs, not fits,
-  because the bench runs at one temperature a corner.
+- The temperature coefficients are straight lines through two temperatures,
+  the corner's and the other end, so the model is exact only at those two.
 
 ## Agreement with the transistor loop
 
@@ -309,3 +322,82 @@ The bench costs more than the 4 CPU minutes a corner of the plan. The DCO
 runs take 150 to 190 s of it, because every run carries the whole fine bank
 and each fine code needs its own operating point. At ss the law from three
 bands was two bands out and the bench read three more (`dco_bands_further`).
+
+## Temperature step
+
+The ring is trimmed at whatever temperature the die has at cold start, and
+both its speed and vreg then move as the die warms or cools. The sequencer
+must trim again when the ring leaves its window, because a relock keeps the
+trim. We check this at each corner by fitting the two temperature
+coefficients from the schematic and stepping the model around
+`pecsamp_ctrl` across the temperature range.
+
+The other end is whichever of −40 °C and 125 °C lies farther from the
+corner's temperature: 125 °C at tt (a step of 98 degrees), −40 °C at ss and
+125 °C at ff (165 degrees each). The bench runs two decks there:
+- `regulator_125` or `regulator_m40` gives vreg at the trim code, and the
+  change a degree is `vreg_tc_mv_per_c`. The model moves every code by the
+  same amount.
+- `window_125` or `window_m40` gives the divide-by-three window at the other
+  end. If its centre lies dv above the corner's, the ring at fixed vreg is
+  slower by the factor 1 + `ring_slope` · dv, and the change a degree is
+  `ring_tc_ppm_per_c`.
+
+We take the ring's coefficient from its lock window and not from its
+free-running rate, because the two do not move together. The free-running
+deck, run at 125 °C at tt while this check was built, had the ring faster at
+the plateau centre than at 27 °C, while the window moved up. The bench checks
+in each log that ngspice ran the analysis at the temperature that was set.
+
+The step follows the last relock of the relock run, so it needs no cold start
+of its own, and the last relock is judged only up to the step. At a falling
+reference edge `temp_step` jumps to the whole span, and vreg and the ring see
+the change at once, which is harder on the loop than any real drift. The bench then watches 2000 reference cycles, waits up to
+20000 cycles for tracking in lock and holds 300 more. The case is met when the
+record ends in TRACK with `lock` and the tracking gear, the phase error stays
+within 10 ps, and no wait ran out. A case that fails prints a `# MISS` line and
+`temperature_relocked = 0`, and the bench goes on.
+
+The figures below come from `signoff sim signoff/pecsamp.toml model --corner
+tt`, `--corner ss` and `--corner ff`. The coefficients and windows are from the
+schematic, and the trim codes and the step from the model fitted to it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Corner, other end | 27 °C, 125 °C | 125 °C, −40 °C | −40 °C, 125 °C |
+| Divide-by-three window at the corner | 1.038 to 1.247 V | 1.157 to 1.448 V | 0.956 to 1.103 V |
+| The same at the other end | 1.065 to 1.291 V | 1.123 to 1.336 V | 0.990 to 1.169 V |
+| vreg at the trim code, corner and other end | 1.1402, 1.1845 V (code 27) | 1.3067, 1.2543 V (code 38) | 1.0278, 1.1275 V (code 19) |
+| `vreg_tc_mv_per_c` | 0.452 | 0.318 | 0.604 |
+| `ring_tc_ppm_per_c` | −709 | −687 | −859 |
+| Codes that lock in the model, corner and other end | 19 to 35, 18 to 35 | 27 to 49, 26 to 46 | 14 to 25, 9 to 22 |
+| `temperature_trim_before`, `temperature_trim_after` | 27, 27 | 38, 38 | 19, 19 |
+| `temperature_retrims` | 0 | 0 | 0 |
+| `temperature_relock_us` | 0.01 | 0.01 | 0.00 |
+| `temperature_relocked` | 1 | 1 | 1 |
+| CPU of the two decks (`temperature_fit_cpu_s`) | 23.2 s | 34.8 s | 23.2 s |
+| CPU of the step, its share of the relock run | 0.8 s | 1.3 s | 1.6 s |
+
+At every corner vreg moves the same way as the window's centre, by 0.7 to 2
+times as much, so the trim found at the corner stays inside the window at the
+other end and the loop never leaves tracking. The smallest margin is at ff,
+where vreg at code 19 lies 42 mV below the upper edge of the 125 °C window on
+the schematic, three codes inside the model's plateau. The retrim itself is
+therefore not exercised at the corners. It is exercised by the logic bench's
+`temperature` case, where the ring is slowed by hand at the model's tt
+defaults.
+
+Note the limits of this check:
+- Only one direction is run at each corner, from the corner's temperature
+  to the farther end.
+- The window's upper edge moves 1.6 to 3.3 times as far as its lower edge,
+  and the model moves both with the centre.
+- The ramp at the other end starts nearer the window than the corner's own
+  ramp, and the edge where the ring acquires lock moves by a few millivolts
+  with the ramp's start, which moves `ring_tc_ppm_per_c` by some tens of
+  ppm/°C.
+- Outside its window the model's ring runs free at a rate scaled by the same
+  coefficient, which does not hold on transistors. It matters only for the
+  counts that a trim search takes off the plateau.
+- The DCO has no temperature law in the model, so the fine loop sees no drift
+  of the tank.

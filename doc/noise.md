@@ -53,14 +53,17 @@ after 32 units are switched at the end of the kicks.
 
 ## Trim
 
-The ring's trim code comes from the bench's own trim run. The ring, its
-injection buffer, the regulator and bias are injected at 2.4 GHz with the
-tank's swing (0.55 V a side through 140 Ω), and the code steps from 12 to 52 in
-steps of two, 30 ns each, in one transient. A code divides by three when the
-last 12 ns of both `d3` and the ring node run at 800 MHz. The middle of the
-longest run of such codes is used, and the DCO transient starts with `vreg` at
-the value found there. The band is fixed at 15, the middle of the 32 bands,
-and the phase noise is given at the frequency found there.
+The ring's trim code comes from the settled search of `benches/trim.py`, the
+same as in the loop and spur benches. The ring and its injection buffer,
+injected at 2.4 GHz with the tank's swing (0.55 V a side through 140 Ω), run
+from a supply ramp of 0.7 to 1.7 V over 400 ns, which gives the window of
+`vreg` in which both `d3` and the ring node run at 800 MHz. The regulator's
+operating point at every code under the ring's load then picks the code
+nearest the middle of that window, and the DCO transient starts with `vreg`
+at that code's level. The same ramp gives the ring's delay per volt: the
+phase of the `d3` edges behind the injection in each window of the ramp,
+fitted against `vreg` across the window. The band is fixed at 15, the middle
+of the 32 bands, and the phase noise is given at the frequency found there.
 
 ## Loop
 
@@ -83,48 +86,44 @@ does not apply.
 ## Results at tt
 
 From `signoff sim signoff/pecsamp.toml noise --corner tt`, schematic, with the
-blocks as they stood in the work tree at that run. The bench runs at tt only,
-because both rows carry that corner alone.
+settled trim search. The bench runs at tt only, because both rows carry that
+corner alone. Random jitter is an estimate.
 
 | Figure | Value |
 |---|---|
-| Trim code (plateau) | 30 (26 to 34) |
-| Ring delay per mV of `vreg` | −1.11 ps |
-| `vreg` noise at 100 kHz | 189 nV/√Hz |
-| DCO frequency at band 15, fine code 64 | 2.3727 GHz |
-| Fine step | 25.7 kHz |
-| Peak differential swing | 1.12 V |
-| Crossing misfit of the kick fits | 23 fs rms |
-| Sensitivity of `tp`, mean and first harmonic | −0.0045 and 0.206 rad/pC |
-| DCO phase noise at 1 MHz, free-running | −108.2 dBc/Hz |
+| Ring window, trim code | 1.088 to 1.238 V, code 29 (1.165 V) |
+| Ring delay per mV of `vreg` | −1.31 ps |
+| `vreg` noise at 100 kHz | 186 nV/√Hz |
+| DCO frequency at band 15, fine code 64 | 2.3679 GHz |
+| Fine step | 170.0 kHz |
+| Peak differential swing | 1.115 V |
+| Crossing misfit of the kick fits | 20 fs rms |
+| Sensitivity of `tp`, mean and first harmonic | −0.0048 and 0.206 rad/pC |
+| DCO phase noise at 1 MHz, free-running | −108.3 dBc/Hz |
 | Detector integration time | 44.7 ps |
 | Detector input noise, frozen at a reference gate of 0.8 V | 45 nV/√Hz |
 | Detector jitter | 83 fs rms |
 | Divider jitter (`ph0` and `fb`) | 38 fs rms |
-| Timing error at the detector | 2.2 ps rms |
-| Tracking bandwidth | 0.16 MHz |
-| Random jitter, DCO part | 2.13 ps |
-| Random jitter, regulator part | 0.17 ps |
-| Random jitter, reference part | 0.048 ps |
-| Random jitter, detector and divider parts | 0.008 and 0.004 ps |
-| Random jitter, 10 kHz to 50 MHz (`rj_rms_ps`) | 2.14 ps |
-| CPU time of the bench | 423 s |
+| Timing error at the detector | 0.84 ps rms |
+| Tracking bandwidth | 0.95 MHz |
+| Random jitter, DCO part | 0.584 ps |
+| Random jitter, regulator part | 0.176 ps |
+| Random jitter, reference part | 0.087 ps |
+| Random jitter, detector and divider parts | 0.014 and 0.007 ps |
+| Random jitter, 10 kHz to 50 MHz (`rj_rms_ps`) | 0.616 ps |
+| CPU time of the bench | 374 s |
 
-The row is not met. The fine step on the present tank is 26 kHz, eight times
-below the 200 kHz of the plan, so the tracking gear's bandwidth falls to 0.16
-MHz and the DCO's own noise reaches the output almost unsuppressed. In the
-DCO, the noise of the bias block and of the enable switch on the tail's gate,
-mirrored into the tail, dominates (−108 dBc/Hz at 1 MHz against −128 dBc/Hz
-for the pair and −125 dBc/Hz for the tail device itself). The regulator's part
-comes from the ring's delay moving 1.1 ps per mV of its supply, and it will
-grow with the bandwidth. `doc/notes/noise-rj.md` lists the attempts.
+Both rows are met, `rj` (at most 1.5 ps) and its stretch (at most 1 ps). The
+DCO's own noise is the largest part. In the DCO, the noise of the bias block
+and of the enable switch on the tail's gate, mirrored into the tail,
+dominates (−108.5 dBc/Hz at 1 MHz against −128 dBc/Hz for the pair and
+−125 dBc/Hz for the tail device itself). The regulator's part comes from the
+ring's delay moving 1.3 ps per mV of its supply.
 
 This bias part of the DCO noise is not smooth in offset. It has notches
 between 20 kHz and 2 MHz, which show in the free-running curve, and the
-`.noise` grid resolves them only roughly. With the earlier fixed trim code the
-figure moved from 2.09 to 2.47 ps when the grid went from 3 to 5 points a
-decade. We keep 5 points a decade, which holds the bench inside its CPU budget
-of 8 minutes.
+`.noise` grid resolves them only roughly. We keep 5 points a decade, which
+holds the bench inside its CPU budget of 8 minutes.
 
 `doc/phase_noise.png` shows the output phase noise by source and the
 free-running DCO, drawn by the same run.

@@ -51,8 +51,11 @@ and benches named.
   another name, or with its comments shortened. valgrind shows reads of
   memory freed by a `realloc` while the deck is read. `spice.run_retried`
   runs a crashed deck again with a padding comment after the title, up to
-  three times, and the loop bench prints each crash. By hand the ss deck
+  eight times, and the loop bench prints each crash. By hand the ss deck
   crashed unpadded and with 144 characters of padding, and ran with 48 and 96.
+  The ff deck of a later `signoff sim` crashed with 7 of 16 paddings in steps
+  of 8 characters and with 6 of 9 in steps of 48, each within 4 s, so three
+  tries were too few.
 
 ## Icarus under d_cosim and in testbenches
 
