@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pecsamp.toml
 STAMP := build/setup.stamp
 
-.PHONY: all loop test unit signoff setup headers clean ring-temperature crossings
+.PHONY: all loop test unit signoff setup headers clean ring-temperature crossings fault-model
 
 # MAIN JOB
 all: loop
@@ -43,6 +43,14 @@ crossings: $(STAMP)
 	    --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1 || status=1; \
 	  tail -n 20 build/crossings_$$corner.log; \
 	done; exit $$status
+
+# The fine-unit fault on a copy of the project, through the model bench at tt
+fault-model: $(STAMP)
+	rm -rf build/fault_model && mkdir -p build/fault_model/copy
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/fault_model/copy
+	patch -p1 -d build/fault_model/copy < tests/faults/fine_unit_double.patch
+	cd build/fault_model/copy && signoff sim signoff/pecsamp.toml model --corner tt -j 1 --out ../model_tt \
+	  > ../model_tt.log 2>&1; status=$$?; grep '^row\|^dj_pp\|^fine_step' ../model_tt.log; exit $$status
 
 headers:
 	@mkdir -p build/dev

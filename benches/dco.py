@@ -344,8 +344,9 @@ xfine vdco 0 tp tn
 xout vob 0 vbn tp tn clk_out outbuf
 cload clk_out 0 150f
 xinj vreg 0 tp tn inj injbuf
-xdiv3 vreg vdd 0 inj d3 div3
-cd3 d3 0 13f
+* div3's input, its 100 fF coupling capacitor in series with the three load
+* gates. With the ring itself every figure was the same at tt, for 8% more CPU.
+cinj inj 0 17f
 
 * START-UP PULSE
 * A charge kick, because an .ic on the tank would also charge the bank's coupling

@@ -12,14 +12,17 @@ xld1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58
 xld2 gate mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as xld1
 
 * PASS DEVICE
-xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58 ; saturated at 0.2 V dropout and 0.3 mA, longer than minimum for output resistance
+* At L = 0.5 um the ff device at 125 C carried the ladder's whole current with its gate within
+* 0.1 V of vdd, where the amplifier's load leaves saturation, so the unloaded regulator lost its
+* gain. L = 1 um raises its threshold and costs about 30 mV of dropout at ss.
+xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58.0 as=58.0 pd=400.58 ps=400.58 ; 0.3 mA at 0.2 V dropout, long for low leakage when hot
 xoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns the pass device off with en low
 
 * COMPENSATION
 * The gate pole is dominant. Its capacitor goes to vdd rather than vss so that the gate
 * follows supply ripple above the loop's bandwidth. Most of the output capacitor sits behind
 * xrz, whose zero cancels the output pole, and the rest stays on vreg for the ring's pulses.
-xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36 ; 2.5 pF, sets the crossover near 2.5 MHz stopped and 8.5 MHz running at tt
+xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36 ; 2.5 pF, sets the crossover near 2.2 MHz stopped and 6.7 MHz running at tt
 xcz1 zc vss sky130_fd_pr__cap_mim_m3_1 w=106.07 l=106.07 ; 22.5 pF
 xcz2 zc vss sky130_fd_pr__cap_mim_m3_1 w=106.07 l=106.07 ; 22.5 pF
 xcz3 zc vss sky130_fd_pr__cap_mim_m3_1 w=106.07 l=106.07 ; 22.5 pF

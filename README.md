@@ -128,7 +128,7 @@ cells and faults that are not met or not built yet, which every run prints.
 
 ```
 make          # the closed loop at typical: lock, settling time and power
-make test     # unit tests, logic benches and the whole signoff run (what CI runs)
+make test     # unit tests and logic benches beside the whole signoff run (what CI runs)
 ```
 
 Each sets itself up on a fresh machine (`scripts/setup.sh` installs numpy,
@@ -144,6 +144,7 @@ Longer runs stay outside CI and are recorded where their figures are used:
 | `make ring-temperature` | the ring's plateau against vreg at both temperature ends of each corner | `doc/supply.md` |
 | `make crossings` | the bias, ldo, dco and divider benches at the four crossings of the corners | `doc/crossings.md` |
 | `make loop-dither-sign` | the settling run with the dither step inverted, which must lose lock | `doc/loop.md` |
+| `make fault-model` | the model bench at tt on a copy with the planted fine-unit fault | `doc/model.md` |
 | `make loop-swaps`, `make bbpd-bench` | the loop's block swaps and the detector's own bench | `doc/loop_swaps.md`, `doc/detector.md` |
 
 ## Layout

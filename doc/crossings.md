@@ -58,12 +58,16 @@ The regulator meets `ldo_ripple` at every crossing, with 0.44 mV at most
 The ldo bench's trimmed code lies within two codes of the divider bench's at
 every crossing.
 
-At `ff_hot_low` the regulator with only its ladder as load has 19.3 dB of
+At `ff_hot_low` the regulator with only its ladder as load had 19.3 dB of
 loop gain at 100 Hz, against at least 42.7 dB at every other corner and
-crossing, and its one-code step reads 11.0 mV instead of about 12.5 mV. With
-the divider's running current as load the gain is back at 36.4 dB. The
-regulator's review asks for 30 dB with the divider stopped as well as running,
-so this is listed as a miss.
+crossing, and its one-code step read 11.0 mV instead of about 12.5 mV. With
+the divider's running current as load the gain was back at 36.4 dB. The
+regulator's review asks for 30 dB with the divider stopped as well as
+running. The pass device is now 1 µm long in place of 0.5 µm, which gives
+38.4 and 53.2 dB there (`doc/notes/ldo-idle-leakage.md`). The ldo figures in
+the table above are those of the 0.5 µm device. `doc/supply.md` gives the
+ldo bench's figures at all four crossings with the 1 µm device, every one of
+them met.
 
 At `ss_cold` the ldo sweep found code 28 dividing by three on its own, code 32
 not, and the run of codes 36 to 40. Code 32's vreg read only 17 mV above code
@@ -99,17 +103,13 @@ User and system CPU time of each run made on 155e55a, one core a run:
   bench's own functions, the tank covers 2.057 to 2.511 GHz with 31.5% overlap
   and a fine span of 1.45 band steps, and no device sees more than 1.579 V of
   oxide. The fine-code sweep, which gives the fine step, never ran. It is not
-  mended yet (`crossing-outbuf-cold` in `signoff/pending`).
+  mended yet (`crossing-outbuf-cold` in `signoff/pending`). A larger converter
+  stage met every row here but moved the duty cycle at ff out of its budget,
+  and was not taken (`doc/notes/outbuf-cold-swing.md`).
 - At `ss_passives_low` the cross-coupled pair's gate oxide reaches 2.003 V
   (`xcore.xm2`), and the output buffer's input pair 1.99 V, against 1.95 V.
   Low passives raise the tank's swing at ss, where the pair runs hot with the
   most tail current. This figure is from the dco bench of 9918d77 and was not
   run again. It is not mended yet (`crossing-oxide` in `signoff/pending`).
-- At `ff_hot_low` the regulator's loop gain with the divider stopped is
-  19.3 dB, against the 30 dB that the regulator's review asks for with the
-  divider stopped and running. The pass device still conducts more than the
-  ladder's 32 µA draws at its smallest gate drive, so the stopped copy loses
-  regulation. It is not mended yet (`crossing-ldo-idle` in
-  `signoff/pending`).
 - The ring's false lock at two thirds of its input reaches 13 codes of the
   trim range at `ff_passives_high` (19 at ff), which `div3-island` lists.

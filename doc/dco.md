@@ -102,11 +102,13 @@ at ss 8% and the step at ff 6% inside their limits.
 ## The `dco` bench
 
 `benches/dco.py` runs the DCO cells with their real loads: the output buffer
-into 150 fF, and the injection buffer into `div3`, whose output carries 13 fF
-for the TSPC input and its wire. `vbn` comes from the `bias` block. The ring
-and its buffer run from a 1.2 V bench supply through 1 Ω rather than the
-regulator, because the injection buffer's input impedance barely moves with
-`vreg`. Every code line is driven through 2 kΩ, an estimate of a standard
+into 150 fF, and the injection buffer into 17 fF, the input of `div3` (its
+100 fF coupling capacitor in series with the three load gates). With the ring
+itself in place of the capacitor every figure at tt came out the same, for 8%
+more CPU (`signoff sim signoff/pecsamp.toml dco --corner tt`, both forms).
+`vbn` comes from the `bias` block. The injection buffer runs from a 1.2 V
+bench supply through 1 Ω rather than the regulator, because its input
+impedance barely moves with `vreg`. Every code line is driven through 2 kΩ, an estimate of a standard
 cell's output resistance.
 
 Each setting is its own transient from its own operating point, so the

@@ -323,6 +323,14 @@ runs take 150 to 190 s of it, because every run carries the whole fine bank
 and each fine code needs its own operating point. At ss the law from three
 bands was two bands out and the bench read three more (`dco_bands_further`).
 
+The planted fine-unit fault (`tests/faults/fine_unit_double.patch`, both
+varactors of the fine unit at twice their width) is caught in CI by the `dco`
+bench's `dco_fine_step`. It also moves the model's rows. `make fault-model`
+runs this bench at tt on a patched copy: the fitted fine step is 355.4 kHz
+against 188.9 kHz, `dj_pp_ps` 1.644 against 1.131 ps, `lock_time_us` 13.73
+against 14.80 µs, and `bw_mhz` 2.431 MHz, outside the stretch row's 0.5 to
+2 MHz.
+
 ## Temperature step
 
 The ring is trimmed at whatever temperature the die has at cold start, and

@@ -90,8 +90,12 @@ pfet_01v8_lvt mirror at W = 20 µm, L = 2 µm, wide enough that its diode sits
 close to the pass gate's voltage, which keeps the systematic offset small. The
 tail carries 20 µA from `vbn`. The amplifier's DC gain is about 45 dB.
 
-The pass device is pfet_01v8_lvt, W = 200 µm, L = 0.5 µm, which stays saturated
-at 0.2 V of dropout and 0.3 mA. The loop is compensated at the pass gate:
+The pass device is pfet_01v8_lvt, W = 200 µm, L = 1 µm. At L = 0.5 µm the ff
+device at 125 °C carried the ladder's whole current with its gate within 0.11 V
+of vdd, where the amplifier's load `xld2` leaves saturation, and the regulator
+with only its ladder as load kept 19 dB of loop gain
+(`doc/notes/ldo-idle-leakage.md`). The longer device costs about 27 mV of
+dropout at ss and no current. The loop is compensated at the pass gate:
 
 - 2.5 pF of cap_mim_m3_1 from the gate to vdd makes the gate pole dominant and
   keeps the gate following supply ripple above the loop's bandwidth.
@@ -186,9 +190,10 @@ with other runs.
 
 ## Results
 
-All figures are from the schematic, at the corners of `signoff/pecsamp.toml`,
-from `signoff sim signoff/pecsamp.toml bias` and `signoff sim
-signoff/pecsamp.toml ldo` at each corner.
+All figures are from the schematic, at the corners of `signoff/pecsamp.toml`.
+The bias figures are from `signoff sim signoff/pecsamp.toml bias` and the
+regulator figures from `signoff sim signoff/pecsamp.toml ldo` at each corner,
+run with the L = 1 µm pass device.
 
 | Bias figure | tt | ss | ff |
 |---|---|---|---|
@@ -206,34 +211,82 @@ signoff/pecsamp.toml ldo` at each corner.
 
 | Regulator figure | tt | ss | ff |
 |---|---|---|---|
-| Codes that divide by three (sweep) | 20 to 28 | 36 to 48 | 16 to 20 |
-| Trimmed code | 24 | 42 | 18 |
-| Lowest swept code at which d3 toggles, and the trimmed code's distance from it | 4, 20 codes | 4, 38 codes | 4, 14 codes |
-| Divider load in the ripple run | 171 µA | 237 µA | 155 µA |
-| Own current (amplifier, ladder, trim inverters) | 42.2 µA | 39.1 µA | 47.0 µA |
-| DC loop gain, stopped / running | 58.3 / 60.3 dB | 42.7 / 53.5 dB | 63.5 / 63.3 dB |
-| Phase margin, stopped / running | 57.3 / 52.9° | 59.7 / 58.4° | 57.9 / 48.5° |
-| Crossover, stopped / running | 2.5 / 8.5 MHz | 1.4 / 5.3 MHz | 4.0 / 12.5 MHz |
-| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.34 mV | 0.75 mV | 0.15 mV |
+| Codes that divide by three (sweep) | 20 to 28 | 36 to 48 | 20 |
+| Trimmed code | 24 | 42 | 20 |
+| Lowest swept code at which d3 toggles, and the trimmed code's distance from it | 4, 20 codes | 4, 38 codes | 4, 16 codes |
+| Divider load in the ripple run | 171 µA | 237 µA | 162 µA |
+| Own current (amplifier, ladder, trim inverters) | 42.2 µA | 39.0 µA | 47.0 µA |
+| DC loop gain, stopped / running | 66.5 / 62.4 dB | 58.6 / 54.9 dB | 69.0 / 64.6 dB |
+| Phase margin, stopped / running | 54.6 / 56.4° | 51.8 / 61.4° | 56.1 / 53.7° |
+| Crossover, stopped / running | 2.2 / 6.7 MHz | 1.3 / 4.1 MHz | 3.5 / 9.5 MHz |
+| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.39 mV | 0.79 mV | 0.16 mV |
 | d3 at 800 MHz through the ripple run | yes | yes | yes |
-| One-code step on the unloaded copy, settled within 1 mV | 13.1 mV, 0.30 µs | 13.7 mV, 0.11 µs | 13.3 mV, 0.18 µs |
-| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.102 V | 61, 0.095 V | 63, 0.117 V |
-| Trimmed code below that highest code | 39 codes | 19 codes | 45 codes |
+| One-code step on the unloaded copy, settled within 1 mV | 12.7 mV, 0.35 µs | 13.7 mV, 0.40 µs | 13.1 mV, 0.21 µs |
+| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.104 V | 59, 0.122 V | 63, 0.119 V |
+| Trimmed code below that highest code | 39 codes | 17 codes | 43 codes |
+
+At ff the sweep found only code 20 dividing by three, against 16 to 20 with
+the 0.5 µm pass device. The sweep's vreg has not settled within a code's
+55 ns. With code 16 held for 300 ns at ff (a hand run of the bench's deck with
+the copy removed), d3 and the ring node ran at 800 MHz within 0.3% in every
+22 ns window, within 0.01% from 113 ns on, so code 16 still lies on the
+plateau.
 
 The trim law under the running load, from the bench's second regulator:
 
 | Code | tt | ss | ff |
 |---|---|---|---|
-| 0 | 0.802 V | 0.824 V | 0.791 V |
-| 8 | 0.902 V | 0.925 V | 0.891 V |
-| 16 | 1.003 V | 1.028 V | 0.989 V |
-| 24 | 1.103 V | 1.130 V | 1.089 V |
-| 32 | 1.203 V | 1.232 V | 1.187 V |
-| 40 | 1.303 V | 1.333 V | 1.287 V |
-| 48 | 1.403 V | 1.435 V | 1.386 V |
-| 56 | 1.502 V | 1.535 V | 1.485 V |
-| 63 | 1.589 V | 1.619 V | 1.573 V |
-| mean step | 12.49 mV | 12.61 mV | 12.42 mV |
+| 0 | 0.801 V | 0.822 V | 0.790 V |
+| 8 | 0.901 V | 0.924 V | 0.890 V |
+| 16 | 1.001 V | 1.026 V | 0.989 V |
+| 24 | 1.101 V | 1.128 V | 1.088 V |
+| 32 | 1.201 V | 1.230 V | 1.186 V |
+| 40 | 1.301 V | 1.331 V | 1.286 V |
+| 48 | 1.401 V | 1.433 V | 1.384 V |
+| 56 | 1.501 V | 1.533 V | 1.484 V |
+| 63 | 1.587 V | 1.616 V | 1.572 V |
+| mean step | 12.48 mV | 12.59 mV | 12.41 mV |
+
+Against the 0.5 µm pass device the law is lower by 1.0 to 1.6 mV at tt, 1.6 to
+3.0 mV at ss and 0.8 to 1.3 mV at ff, less than a quarter of a code. The pass
+gate now sits closer to the voltage of the load mirror's diode, so the
+amplifier's systematic offset is smaller.
+
+### Crossings
+
+At the crossing `ff_hot_low` (ff, 1.71 V, 125 °C, low passives) the
+0.5 µm pass device left the regulator with 19.3 dB of loop gain when only its
+ladder loaded it. The figures below are from the schematic, from `signoff sim
+benches/crossings.toml ldo --corner ff_hot_low --samples 0` with each pass
+device.
+
+| Figure at `ff_hot_low` | L = 0.5 µm | L = 1 µm |
+|---|---|---|
+| Codes that divide by three (sweep), trimmed code | 12 to 20, 16 | 16 to 20, 18 |
+| Own current | 58.4 µA | 55.7 µA |
+| DC loop gain, stopped / running | 19.3 / 36.4 dB | 38.4 / 53.2 dB |
+| Phase margin, stopped / running | 108.3 / 61.3° | 75.3 / 59.7° |
+| Crossover, stopped / running | 0.67 / 7.7 MHz | 1.9 / 6.1 MHz |
+| `ripple_mv` | 0.23 mV | 0.12 mV |
+| One-code step on the unloaded copy, settled within 1 mV | 11.0 mV, 0.41 µs | 12.7 mV, 0.11 µs |
+| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 47, 0.211 V | 53, 0.138 V |
+| Law at code 0 / 16 / 32 / 63 | 0.868 / 1.078 / 1.288 / 1.675 V | 0.856 / 1.068 / 1.279 / 1.666 V |
+
+The law with the 0.5 µm device read 9 to 12 mV higher from code 0 to 32,
+because its running loop gain was only 36 dB. The trimmed code is now two codes
+higher.
+
+The other three crossings with the 1 µm device, from the schematic, from
+`signoff sim benches/crossings.toml ldo --samples 0` at each:
+
+| Figure | `ss_cold` | `ss_passives_low` | `ff_passives_high` |
+|---|---|---|---|
+| Codes that divide by three (sweep), trimmed code | 36 to 40, 38 | 20 to 32, 26 | 20 to 24, 22 |
+| DC loop gain, stopped / running | 67.5 / 63.0 dB | 83.9 / 59.2 dB | 66.9 / 63.8 dB |
+| Phase margin, stopped / running | 56.7 / 54.0° | 53.1 / 59.3° | 58.1 / 54.6° |
+| `ripple_mv` | 0.38 mV | 0.36 mV | 0.30 mV |
+| One-code step on the unloaded copy, settled within 1 mV | 13.0 mV, 0.35 µs | 12.2 mV, 0.33 µs | 12.9 mV, 0.33 µs |
+| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.131 V | 44, 0.127 V | 63, 0.200 V |
 
 ## Not covered
 
@@ -243,5 +296,5 @@ The trim law under the running load, from the bench's second regulator:
 - The ldo bench takes up to 4.3 CPU minutes a corner, above its share of 4.
 - The loop gain with the divider running is an AC analysis with the divider's
   average current as a resistor, not a periodic analysis of the running ring.
-- Mismatch and the crossings (slow and cold, fast and hot at low supply) have
-  not been run on either block.
+- Mismatch has not been run on either block. The crossings are run by `make
+  crossings` and reported in `doc/crossings.md`.
