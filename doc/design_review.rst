@@ -314,7 +314,9 @@ simulated on copies of the blocks at single corners.
        wall time, the tuning runs follow the trim run beside the detector
        run, the in-lock run goes beside the settling run, the dco bench runs
        its band sweep as three decks side by side, and ``make test`` runs
-       the unit tests and Icarus benches beside signoff.
+       the unit tests and Icarus benches beside signoff. The last CI run
+       still took 45 minutes and 227 CPU minutes with the third planted
+       fault (``ci-budget`` in ``signoff/pending``).
      - The CPU and wall-time table in the README, from the CI run that made
        it.
    * - L11

@@ -33,10 +33,10 @@ with the reference, and the logic closes the loop on the DCO's fine bank.
 ## Results
 
 Every figure below comes from the CI run of `make test` (`signoff run
-signoff/pecsamp.toml`) on a clean clone of the commit "Loop bench: settled
-trim, fb placed at 100 ns, band jump truncated, crash retry on a padded deck,
-model agreement, div_reset on the analog top, detector fault", on the
-schematic of every block with junction areas and estimated wire loads. The
+signoff/pecsamp.toml`) on a clean clone of the commit "Regulator pass device
+at 1 um for gain with the divider stopped when hot; dco bench loads the
+injection buffer with the ring's input capacitance; fault-model target", on
+the schematic of every block with junction areas and estimated wire loads. The
 corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high resistors and
 capacitors) and ff (1.89 V, −40 °C, low resistors and capacitors). Model
 figures come from the real-number model fitted at the corner by the `model`
@@ -57,15 +57,15 @@ No block is drawn yet, so nothing comes from an extracted layout.
 | `div_high_mismatch`, 4 samples at tt | ≥ 2.52 GHz | ≥ 2.646 (all) | | | met | `divider` | schematic |
 | `div_drift_stretch` (stretch) | 1 | 1 | 1 | 1 | met | `divider` | schematic |
 | `spur_50m` | ≤ −42 dBc (stretch −45) | −58.6 | −59.0 | −58.4 | met | `spur` | schematic |
-| `spur_100m` | ≤ −42 dBc (stretch −45) | −84.4 | −82.6 | −87.1 | met | `spur` | schematic |
-| `ldo_ripple`, 20 mV at 1 MHz | ≤ 1 mV | 0.34 | 0.75 | 0.15 | met | `ldo` | schematic |
-| `dj`, tracking limit cycle | ≤ 5 ps pp | 1.13 | 0.93 | 1.00 | met | `model` | model |
-| `lock_time`, relock from ±1% | ≤ 20 µs | 14.80 | 14.75 | 16.04 | met | `model` | model |
-| `bandwidth` (stretch) | 0.5 to 2 MHz | 1.45 | 1.37 | 1.41 | met | `model` | model |
+| `spur_100m` | ≤ −42 dBc (stretch −45) | −83.4 | −82.6 | −83.5 | met | `spur` | schematic |
+| `ldo_ripple`, 20 mV at 1 MHz | ≤ 1 mV | 0.39 | 0.79 | 0.16 | met | `ldo` | schematic |
+| `dj`, tracking limit cycle | ≤ 5 ps pp | 1.07 | 0.92 | 1.00 | met | `model` | model |
+| `lock_time`, relock from ±1% | ≤ 20 µs | 14.92 | 14.74 | 15.97 | met | `model` | model |
+| `bandwidth` (stretch) | 0.5 to 2 MHz | 1.49 | 1.37 | 1.41 | met | `model` | model |
 | `rj`, 10 kHz to 50 MHz (estimate) | ≤ 1.5 ps rms (stretch 1.0) | 0.58 | | | met | `noise` | model, estimate |
 | `lock_tt`, `lock`, loop on transistors | 1 | 1 | 1 | 1 | met | `loop` | behavioural settling run and schematic in-lock run |
 | `power`, analog blocks in the loop | ≤ 35 mW | 13.95 | | | met | `loop` | schematic |
-| `model_agreement`, phase step | ≤ 20% | 1.8 | 6.5 | 1.5 | met | `loop` | model against schematic |
+| `model_agreement`, phase step | ≤ 20% | 1.8 | 2.2 | 0.5 | met | `loop` | model against schematic |
 | `logic_bench`, failures | 0 | 0 | | | met | `logic` | RTL around the model |
 | `logic_trim_fail` | 1 | 1 | | | met | `logic` | RTL around the model |
 | `reset_unknowns` | 0 | 0 | | | met | `reset` | RTL |
@@ -73,13 +73,19 @@ No block is drawn yet, so nothing comes from an extracted layout.
 
 A "≤" or "≥" divider figure is a bound, because the ring still locked at the
 bench's test 5% beyond the row's limit. Cold start, which is reported and not
-bounded, took 97.9, 150.3 and 108.8 µs in the model at tt, ss and ff. Both
-planted faults were caught: the logic's (`logic_bench` fails) and the
-detector's output taken from the wrong latch node (`make bbpd-bench` reports
-every decision as a failure).
+bounded, took 97.8, 151.1 and 109.5 µs in the model at tt, ss and ff. The
+model bench also steps the die over the whole temperature range after its
+relocks, with the temperature coefficients of vreg and of the ring's window
+fitted at the corner: the loop was tracking and locked again at every corner
+without a new trim. All three planted faults were caught: the logic's
+(`logic_bench` fails), the detector's output taken from the wrong latch node
+(`make bbpd-bench` reports every decision as a failure), and the fine unit's
+varactors at twice their width (`dco_fine_step` reads 452.3, 380.5 and 530.8 kHz;
+`make fault-model` shows the same slip moving `dj` and `bandwidth` in the
+model).
 
 The `loop` bench uses the specification's two-run form, because the whole
-transistor loop would take 91 to 105 CPU minutes a corner, projected from the
+transistor loop would take 113 to 126 CPU minutes a corner, projected from the
 in-lock run's cost. The settling run has behavioural DCO and dividers fitted
 at the corner and the StrongARM detector on transistors. The in-lock run has
 every block on transistors and starts 30 ps late, then steps to 30 ps early,
@@ -93,28 +99,30 @@ setup slack and +0.615 ns of hold slack at the kit's ss_100C_1v60 Liberty
 with a 5% derate (synthesis netlist, ideal clocks). The flow's own figures
 come with the flow.
 
-CPU time of each bench in that run, from the benches' own `cpu_s`:
+CPU and wall time of each bench in that run, from the benches' own `cpu_s`
+and wall-clock lines:
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| `dco` | 353 s | 323 s | 410 s | 3 |
-| `divider` | 150 s | 190 s | 243 s | 3, and 4 mismatch samples of 132 to 143 s |
-| `ldo` | not printed | not printed | not printed | 3 (197 to 262 s each in the bench's own runs, `doc/supply.md`) |
-| `spur` | 390 s | 391 s | 416 s | 3 |
-| `model` | 255 s | 286 s | 284 s | 3 |
-| `noise` | 469 s | | | tt only |
-| `loop` | 1619 s | 1528 s | 1565 s | 3 |
+| `dco` | 384 s, 255 s wall | 368 s, 253 s wall | 463 s, 289 s wall | 3, each as three decks side by side |
+| `divider` | 187 s | 222 s | 281 s | 3, and 4 mismatch samples of 144 to 205 s |
+| `ldo` | not printed | not printed | not printed | 3 |
+| `spur` | 433 s | 398 s | 494 s | 3 |
+| `model` | 317 s | 396 s | 356 s | 3 |
+| `noise` | 417 s | | | tt only |
+| `loop` | 1902 s, 1677 s wall | 1835 s, 1617 s wall | 1864 s, 1654 s wall | 3 |
+| planted faults | | | | 290 s of wall time, the `dco` bench again at three corners (346, 304 and 319 s) |
 
-The run took 46 minutes of wall time and 182 CPU minutes on 8 cores (user
-and system time of the whole `.ci/run`), within the 200 CPU minutes that CI
-may use; spread over 2 cores that would be about 91 minutes. Its verdict was SIGNOFF
-OPEN: every row was met except the three flow rows, which stand in
-`signoff/pending`. At ff ngspice died on signal 11 while it read the in-lock
-deck and ran it to its end with a padding comment
-(`doc/notes/simulator-pitfalls.md`). A second CI run, on the commit "Agreement
-tests build the loop bench's own tuning record" (documents and one test file
-changed), gave every figure the same, SIGNOFF OPEN, in 46 minutes and 184 CPU
-minutes.
+The run took 45 minutes of wall time and 227 CPU minutes on 8 cores (user
+and system time of the whole `.ci/run`), over both the 200 CPU minutes that CI
+may use and the 40 minutes of wall time that we aim for. Its verdict was
+SIGNOFF OPEN: every row was met except the three flow rows, which stand in
+`signoff/pending`. The third planted fault adds the `dco` bench at three
+corners, about 16 CPU minutes. Every bench also took 10 to 25% more CPU time
+than the same decks in the previous session's CI runs (184 CPU minutes), and
+while the first benches ran the machine held up to 17 runnable processes, so
+the divider bench at tt took 322 s of wall time for 187 s of CPU. The budget
+stands open in `signoff/pending` (`ci-budget`).
 
 ## Sign-off
 

@@ -157,20 +157,19 @@ agreement figure compares the model with the in-lock run.
 |---|---|---|---|
 | Trim code (window of vreg that divides by three) | 29 (1.088 to 1.238 V) | 38 (1.175 to 1.438 V) | 20 (1.000 to 1.088 V) |
 | Band, fine preset | 18, 30 | 27, 26 | 6, 76 |
-| `detector_balance_ps` | 54.61 | 74.83 | 42.88 |
-| `inlock_start_late_ps`, `inlock_start_early_ps` | 33.6, −29.3 | 31.6, −30.0 | 31.3, −24.6 |
-| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 7, 7, 0 | 5, 9, 0 | 7, 9, 0 |
-| `inlock_settled`, `inlock_gain_ratio` | 1, 0.980 | 1, 0.927 | 1, 1.011 |
-| `inlock_own_balance_ps` | 53.13 | 73.83 | 43.66 |
-| `inlock_gain_ps`, `model_gain_ps`, `agreement_pct` | 6.137, 6.249, 1.8 | 5.730, 6.104, 6.5 | 6.679, 6.578, 1.5 |
-| `inlock_offset_ps`, `model_offset_ps` | 0.000, −0.340 | −1.090, −0.613 | −0.478, −0.173 |
-| `power_mw` | 13.95 | 13.79 | 14.61 |
-| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 40, 30, 0.79 | 50, 30, 0.66 | 40, 20, 0.93 |
+| `detector_balance_ps` | 52.56 | 75.01 | 42.50 |
+| `inlock_start_late_ps`, `inlock_start_early_ps` | 32.9, −24.8 | 29.7, −33.8 | 32.4, −27.0 |
+| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 8, 5, 0 | 5, 10, 0 | 7, 7, 0 |
+| `inlock_settled`, `inlock_gain_ratio` | 1, 0.985 | 1, 0.973 | 1, 0.998 |
+| `inlock_own_balance_ps` | 54.30 | 73.72 | 42.51 |
+| `inlock_gain_ps`, `model_gain_ps`, `agreement_pct` | 6.140, 6.249, 1.8 | 5.973, 6.104, 2.2 | 6.559, 6.527, 0.5 |
+| `inlock_offset_ps`, `model_offset_ps` | 0.147, −0.353 | −1.273, −0.623 | −0.581, −0.228 |
+| `power_mw` | 13.95 | 13.80 | 14.61 |
+| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 50, 30, 1.21 | 50, 30, 1.05 | 40, 30, 1.21 |
 | `settling_locked`, `locked` | 1, 1 | 1, 1 | 1, 1 |
-| `full_loop_minutes` | 98.4 | 90.7 | 104.9 |
-| `cpu_s` | 1619 | 1528 | 1565 |
+| `full_loop_minutes` | 119.3 | 113.1 | 126.1 |
+| `cpu_s`, wall | 1902 s, 1677 s | 1835 s, 1617 s | 1864 s, 1654 s |
 
-The in-lock run took 837 to 968 CPU seconds of each corner, the tuning runs
-266 to 373, the settling run about 160 and the trim search under 75. At ff
-the in-lock deck crashed ngspice once while it was read and ran with a
-padding comment.
+The in-lock run took 1044 to 1164 CPU seconds of each corner, the tuning runs
+356 to 451, the settling run about 175, the detector run about 100 and the
+trim search under 80. No in-lock deck crashed ngspice in that run.
