@@ -11,15 +11,15 @@ loop: $(STAMP)
 	signoff sim $(CONFIG) loop --corner tt
 
 # CI
-# The unit tests and the Icarus benches run beside signoff's long runs
-test: $(STAMP)
-	$(MAKE) --no-print-directory -j 4 --output-sync=target unit logic-test logic-reset signoff
+test: unit logic-test logic-reset signoff
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# Six benches at a time, because with eight and more runs side by side each
+# bench took 10 to 70% more CPU time than alone (the dco bench 384 s against 228 s)
 signoff: $(STAMP)
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j 6
 
 # SET-UP
 setup: $(STAMP)

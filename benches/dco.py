@@ -32,7 +32,7 @@ STARTUP_WINDOW = 2.5e-9
 STARTUP_WEIGHT = STARTUP_STOP / 2   # in the deck split, as the start-up run costs less CPU a ns than a setting
 SEARCH_WINDOW = 192         # reference cycles of the band search's last counts
 ACQUISITION_KP = 8          # fine steps of the acquisition gear's proportional kick
-DECKS = 3                   # ngspice processes side by side in each sweep
+DECKS = 2                   # ngspice processes side by side in each sweep
 
 
 # DEVICES ON THE TANK

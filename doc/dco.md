@@ -121,17 +121,19 @@ from a 1 mV kick at band 0 and fine 0, the lowest tank Q, gives the start-up
 figures. It goes first in the deck that starts at band 0, and the kick is
 then raised for the settings.
 
-The bench runs 70 transients in six ngspice decks, three at a time, each in
+The bench runs 70 transients in four ngspice decks, two at a time, each in
 its own process:
 
-- the 64 band ends, split in order into three decks of about equal cost, with
-  the start-up run counted as about two settings (bands 0 to 9, 10 to 20 and 21
-  to 31);
+- the 64 band ends, split in order into two decks of about equal cost, with
+  the start-up run counted as about two settings (bands 0 to 15 with the
+  start-up, and 15 to 31);
 - then, because they need the band table, the three codes of the sweep in
-  one deck and the two dither settings in one deck each.
+  one deck and the two dither settings in the other.
 
 Every setting starts from its own operating point, so the split moves no
-figure. Each deck adds one ngspice start to the CPU time.
+figure. Each deck adds one ngspice start to the CPU time. Three decks side by
+side gave the same figures, but in CI, with every other bench running, each
+process then took more CPU time (`DECKS` in `benches/dco.py`).
 
 The swing is still settling in the window, because the kick starts it below
 its final level, and the frequency follows the swing. A printed frequency
@@ -195,8 +197,8 @@ every corner.
 | clk_out fall, 90 to 10% (ps) | 41.5 | 52.7 | 33.7 |
 | clk_out duty cycle (%) | 50.98 | 50.82 | 50.94 |
 | Injection buffer input oxide (V) | 1.145 | 1.147 | 1.139 |
-| CPU time of the bench (s) | 288.2 | 296.1 | 393.1 |
-| Wall time of the bench (s) | 102 | 107 | 139 |
+| CPU time of the bench, three decks side by side (s) | 288.2 | 296.1 | 393.1 |
+| Wall time of the bench, three decks side by side (s) | 102 | 107 | 139 |
 
 The sweep at band 31 lies within 11 kHz (tt), 9 kHz (ss) and 22 kHz (ff) of
 its parabola, about a tenth of a fine step, so five codes fix the slope well
@@ -232,7 +234,9 @@ The CPU time of the bench moves with the machine's load, and these runs
 shared the machine at a load average of 3 to 7. It also grows when the
 three decks run side by side, because each ngspice process then runs slower
 on this machine. Three runs at tt took 288, 301 and 344 s of CPU and 102 to
-122 s of wall time, the most at the highest load. At ff every operating
+122 s of wall time, the most at the highest load. On a quiet machine the
+bench took 228 s of CPU and 83 s of wall time with three decks, and 233 s and
+123 s with two, at tt with `div3` replaced by its input capacitance. At ff every operating
 point falls back to gmin stepping (the notes in the ngspice logs of the ff
 run), which adds to the cost of each of the 70 transients there.
 
