@@ -106,6 +106,10 @@ def run(deck_text, name, work, watch=None):
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
+    # a run can end between two looks, so the watcher reads the whole log too
+    failure = watch(text) if watch else None
+    if failure:
+        raise type(failure)(f"{deck}: {failure}, see {log}")
     if process.returncode != 0:
         crash = SimulatorCrash if process.returncode < 0 else SimulationError
         raise crash(f"{deck}: ngspice exited with {process.returncode}, see {log}")

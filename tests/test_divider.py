@@ -324,6 +324,13 @@ def test_run_ngspice_ends_a_run_whose_search_failed(tmp_path, monkeypatch):
     assert time.time() - started < 20
 
 
+def test_run_ngspice_names_a_failed_search_that_ends_between_looks(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, f"printf '{STEPPING_FAILED}'; exit 1")
+    monkeypatch.setattr(spice, "WATCH_POLL", 5.0)
+    with pytest.raises(divider.OperatingPointError):
+        divider.run_ngspice("deck", "x", tmp_path)
+
+
 def test_run_ngspice_returns_a_finished_log_and_refuses_a_bad_one(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, f"printf '{START.format(0.6)}'; sleep 0.2; echo deck done")
     assert divider.run_ngspice("deck", "x", tmp_path).endswith("deck done\n")
