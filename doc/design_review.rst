@@ -312,11 +312,11 @@ simulated on copies of the blocks at single corners.
        at tt and ss. The dco, divider, ldo and spur benches took shorter
        windows and steps where their figures were shown to hold. For the
        wall time, the tuning runs follow the trim run beside the detector
-       run, the in-lock run goes beside the settling run, the dco bench runs
-       its band sweep as three decks side by side, and ``make test`` runs
-       the unit tests and Icarus benches beside signoff. The last CI run
-       still took 45 minutes and 227 CPU minutes with the third planted
-       fault (``ci-budget`` in ``signoff/pending``).
+       run, the in-lock run goes beside the settling run, and the dco bench
+       runs its sweeps as two decks side by side. signoff runs six benches
+       at a time: with eight and more runs side by side every bench took 10
+       to 70% more CPU time than alone, and a CI run took 227 CPU minutes
+       and 45 minutes of wall time.
      - The CPU and wall-time table in the README, from the CI run that made
        it.
    * - L11

@@ -33,10 +33,9 @@ with the reference, and the logic closes the loop on the DCO's fine bank.
 ## Results
 
 Every figure below comes from the CI run of `make test` (`signoff run
-signoff/pecsamp.toml`) on a clean clone of the commit "Regulator pass device
-at 1 um for gain with the divider stopped when hot; dco bench loads the
-injection buffer with the ring's input capacitance; fault-model target", on
-the schematic of every block with junction areas and estimated wire loads. The
+signoff/pecsamp.toml -j 6`) on a clean clone of the commit "A failed
+operating-point search is named from the finished log too, whatever the
+timing", on the schematic of every block with junction areas and estimated wire loads. The
 corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high resistors and
 capacitors) and ff (1.89 V, −40 °C, low resistors and capacitors). Model
 figures come from the real-number model fitted at the corner by the `model`
@@ -85,7 +84,7 @@ varactors at twice their width (`dco_fine_step` reads 452.3, 380.5 and 530.8 kHz
 model).
 
 The `loop` bench uses the specification's two-run form, because the whole
-transistor loop would take 113 to 126 CPU minutes a corner, projected from the
+transistor loop would take 72 to 81 CPU minutes a corner, projected from the
 in-lock run's cost. The settling run has behavioural DCO and dividers fitted
 at the corner and the StrongARM detector on transistors. The in-lock run has
 every block on transistors and starts 30 ps late, then steps to 30 ps early,
@@ -104,25 +103,24 @@ and wall-clock lines:
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| `dco` | 384 s, 255 s wall | 368 s, 253 s wall | 463 s, 289 s wall | 3, each as three decks side by side |
-| `divider` | 187 s | 222 s | 281 s | 3, and 4 mismatch samples of 144 to 205 s |
+| `dco` | 181 s, 105 s wall | 173 s, 100 s wall | 212 s, 118 s wall | 3, each as two decks side by side |
+| `divider` | 85 s | 105 s | 136 s | 3, and 4 mismatch samples of 74 to 92 s |
 | `ldo` | not printed | not printed | not printed | 3 |
-| `spur` | 433 s | 398 s | 494 s | 3 |
-| `model` | 317 s | 396 s | 356 s | 3 |
-| `noise` | 417 s | | | tt only |
-| `loop` | 1902 s, 1677 s wall | 1835 s, 1617 s wall | 1864 s, 1654 s wall | 3 |
-| planted faults | | | | 290 s of wall time, the `dco` bench again at three corners (346, 304 and 319 s) |
+| `spur` | 247 s | 239 s | 301 s | 3 |
+| `model` | 213 s | 264 s | 235 s | 3 |
+| `noise` | 320 s | | | tt only |
+| `loop` | 1286 s, 1114 s wall | 1165 s, 991 s wall | 1180 s, 1007 s wall | 3 |
+| planted faults | | | | 201 s of wall time, the `dco` bench again at three corners among them |
 
-The run took 45 minutes of wall time and 227 CPU minutes on 8 cores (user
-and system time of the whole `.ci/run`), over both the 200 CPU minutes that CI
-may use and the 40 minutes of wall time that we aim for. Its verdict was
+The run took 32 minutes of wall time and 137 CPU minutes on 8 cores (user
+and system time of the whole `.ci/run`), within the 200 CPU minutes that CI
+may use and the 40 minutes of wall time that we aim for. signoff runs six
+benches at a time. An earlier run of the same benches with eight at a time,
+with the unit tests beside them and the dco sweeps as three decks, held up to
+17 processes on the 8 cores and took 45 minutes and 227 CPU minutes, because
+every bench then took 10 to 70% more CPU time than alone. The verdict was
 SIGNOFF OPEN: every row was met except the three flow rows, which stand in
-`signoff/pending`. The third planted fault adds the `dco` bench at three
-corners, about 16 CPU minutes. Every bench also took 10 to 25% more CPU time
-than the same decks in the previous session's CI runs (184 CPU minutes), and
-while the first benches ran the machine held up to 17 runnable processes, so
-the divider bench at tt took 322 s of wall time for 187 s of CPU. The budget
-stands open in `signoff/pending` (`ci-budget`).
+`signoff/pending`.
 
 ## Sign-off
 
@@ -136,7 +134,7 @@ cells and faults that are not met or not built yet, which every run prints.
 
 ```
 make          # the closed loop at typical: lock, settling time and power
-make test     # unit tests and logic benches beside the whole signoff run (what CI runs)
+make test     # unit tests, logic benches and the whole signoff run, six benches at a time (what CI runs)
 ```
 
 Each sets itself up on a fresh machine (`scripts/setup.sh` installs numpy,

@@ -167,9 +167,9 @@ agreement figure compares the model with the in-lock run.
 | `power_mw` | 13.95 | 13.80 | 14.61 |
 | `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 50, 30, 1.21 | 50, 30, 1.05 | 40, 30, 1.21 |
 | `settling_locked`, `locked` | 1, 1 | 1, 1 | 1, 1 |
-| `full_loop_minutes` | 119.3 | 113.1 | 126.1 |
-| `cpu_s`, wall | 1902 s, 1677 s | 1835 s, 1617 s | 1864 s, 1654 s |
+| `full_loop_minutes` | 79.6 | 71.5 | 80.6 |
+| `cpu_s`, wall | 1286 s, 1114 s | 1165 s, 991 s | 1180 s, 1007 s |
 
-The in-lock run took 1044 to 1164 CPU seconds of each corner, the tuning runs
-356 to 451, the settling run about 175, the detector run about 100 and the
-trim search under 80. No in-lock deck crashed ngspice in that run.
+The in-lock run took 660 to 744 CPU seconds of each corner, the tuning runs
+210 to 333, the settling run about 115, the detector run about 60 and the
+trim search under 55. No in-lock deck crashed ngspice in that run.
