@@ -1,7 +1,6 @@
 import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -290,14 +289,6 @@ def partition(durations, decks, head=0.0):
     return groups
 
 
-def side_by_side(*jobs):
-    """Run independent decks in their own ngspice processes, at most DECKS at
-    once, and return their results in order."""
-    with ThreadPoolExecutor(max_workers=DECKS) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
-
-
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
@@ -476,7 +467,7 @@ def sweep(corner, title, settings, windows, startup=False):
                           startup and part == 0)
         return lambda: spice.run(deck, f"{name}_deck{part}", corner.work)
 
-    runs = side_by_side(*[job(part, start, stop) for part, (start, stop) in enumerate(groups)])
+    runs = spice.side_by_side([job(part, start, stop) for part, (start, stop) in enumerate(groups)], DECKS)
     points, stresses = [], {}
     for index, setting in enumerate(settings):
         frequency, amplitude, current, buffer_current, edges, stress, worst = read_run(

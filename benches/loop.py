@@ -6,7 +6,6 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -101,11 +100,7 @@ def stdcells(corner):
 
 
 def side_by_side(*jobs):
-    """Run independent block runs in their own ngspice processes, at most
-    WORKERS at once, and return their results in order."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
+    return spice.side_by_side(jobs, WORKERS)
 
 
 # TRIM

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -97,16 +98,15 @@ def run(deck_text, name, work, watch=None):
             pid, status, usage = os.wait4(process.pid, os.WNOHANG if watch else 0)
             if pid:
                 break
-            failure = watch(log.read_text(errors="replace"))
-            if failure:
+            if watch(log.read_text(errors="replace")):
                 process.kill()
-                os.wait4(process.pid, 0)
-                raise type(failure)(f"{deck}: {failure}, see {log}")
+                _, status, usage = os.wait4(process.pid, 0)
+                break
             time.sleep(WATCH_POLL)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    # a run can end between two looks, so the watcher reads the whole log too
+    # judged on the whole log, because a run can also end between two looks
     failure = watch(text) if watch else None
     if failure:
         raise type(failure)(f"{deck}: {failure}, see {log}")
@@ -120,6 +120,14 @@ def run(deck_text, name, work, watch=None):
         raise SimulationError(f"{deck}: the control block did not finish, see {log}")
     return text, cpu
 
+
+
+def side_by_side(jobs, workers):
+    """Run independent jobs, each starting its own ngspice process, at most
+    workers at once, and return their results in order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 # ngspice 45 reads freed memory while it reads a large deck under the

@@ -1,6 +1,5 @@
 import math
 import sys
-import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -359,19 +358,6 @@ def test_partition_keeps_the_start_up_deck_and_drops_empty_ones():
     assert dco.partition([1.0, 1.0], 3, head=100.0) == [(0, 0), (0, 2)]
     assert dco.partition([1.0, 1.0], 1, head=1.0) == [(0, 2)]
 
-
-@pytest.mark.parametrize("delays", [(0.05, 0.0, 0.02), (0.0, 0.05, 0.02)])
-def test_side_by_side_keeps_the_order(delays):
-    def job(index, delay):
-        return lambda: (time.sleep(delay), index)[1]
-    assert dco.side_by_side(*[job(index, delay) for index, delay in enumerate(delays)]) == [0, 1, 2]
-
-
-def test_side_by_side_passes_a_failure_on():
-    def failing():
-        raise SimulationError("deck failed")
-    with pytest.raises(SimulationError):
-        dco.side_by_side(lambda: 1, failing)
 
 
 def test_partition_fails_on_garbled_input():

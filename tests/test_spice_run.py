@@ -1,5 +1,6 @@
 import os
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -57,3 +58,17 @@ def test_failed_simulation_is_not_tried_again(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError) as error:
         spice.run_retried("title\n.end\n", "deck", tmp_path)
     assert not isinstance(error.value, spice.SimulatorCrash)
+
+
+@pytest.mark.parametrize("delays", [(0.05, 0.0, 0.02), (0.0, 0.05, 0.02)])
+def test_side_by_side_keeps_the_order(delays):
+    def job(index, delay):
+        return lambda: (time.sleep(delay), index)[1]
+    assert spice.side_by_side([job(index, delay) for index, delay in enumerate(delays)], 3) == [0, 1, 2]
+
+
+def test_side_by_side_passes_a_failure_on():
+    def failing():
+        raise spice.SimulationError("deck failed")
+    with pytest.raises(spice.SimulationError):
+        spice.side_by_side([lambda: 1, failing], 2)
