@@ -59,20 +59,22 @@ foreach t $tcorner -40 125
   op
   let mn1 = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
   let mn2 = @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-  let md = @m.xbias.xmd.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmd.msky130_fd_pr__nfet_01v8[vdsat]
   let mp1 = abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let mp2 = abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mp3 = abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  compose margins values $&mn1 $&mn2 $&md $&mp1 $&mp2 $&mp3
+  let mw2 = @m.xbias.xmw2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbias.xmw2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let pw2 = abs(@m.xbias.xpw2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpw2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let pw3 = abs(@m.xbias.xpw3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xpw3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  compose margins values $&mn1 $&mn2 $&mp1 $&mp2 $&mw2 $&pw2 $&pw3
   let low = vecmin(margins)
-  echo "# $t C: mn1 $&mn1  mn2 $&mn2  md $&md  mp1 $&mp1  mp2 $&mp2  mp3 $&mp3"
+  echo "# $t C: mn1 $&mn1  mn2 $&mn2  mp1 $&mp1  mp2 $&mp2  mw2 $&mw2  pw2 $&pw2  pw3 $&pw3"
   if $index = 0
     echo "sat_mn1_v = $&mn1"
     echo "sat_mn2_v = $&mn2"
-    echo "sat_md_v = $&md"
     echo "sat_mp1_v = $&mp1"
     echo "sat_mp2_v = $&mp2"
-    echo "sat_mp3_v = $&mp3"
+    echo "sat_mw2_v = $&mw2"
+    echo "sat_pw2_v = $&pw2"
+    echo "sat_pw3_v = $&pw3"
     echo "sat_corner_min_v = $&low"
   end
   if $index = 1
@@ -116,12 +118,21 @@ meas ac vref_ripple_1meg_db find rejection at=1meg
 * START-UP FROM ENABLE AND FROM A SUPPLY RAMP
 alter vdd ac = 0
 alter @ven[pwl] = [ 0 0 1u 0 1.1u $vcorner ]
-tran 5n 5u
+tran 5n 40u
 let target = 0.9*v(vbn)[length(v(vbn)) - 1]
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_vbn when v(vbn)=target rise=1
 let start = (t_vbn - t_en)*1e6
 echo "start_en_us = $&start"
+let target = 0.9*v(vref)[length(v(vref)) - 1]
+meas tran t_vref when v(vref)=target rise=1
+let start = (t_vref - t_en)*1e6
+echo "start_vref_en_us = $&start"
+* within half a percent, under one trim step of vreg
+let target = 0.995*v(vref)[length(v(vref)) - 1]
+meas tran t_vref_settled when v(vref)=target rise=1
+let start = (t_vref_settled - t_en)*1e6
+echo "start_vref_settled_us = $&start"
 
 alter @vdd[pwl] = [ 0 0 10u $vcorner ]
 alter @ven[pwl] = [ 0 0 10u $vcorner ]

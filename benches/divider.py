@@ -56,6 +56,8 @@ D3_TOLERANCE = 0.02         # the restorer delay follows a moving vreg
 INTERVAL_SPREAD = 0.03
 ISLAND_TOLERANCE = 0.01     # held at 2/3 it runs up to 0.2% off over a window
 ISLAND_SPREAD = 0.25        # and its intervals alternate by 11 to 13%
+SWING_LOW = 0.4             # of vreg, a ring cycle must pass below this
+SWING_HIGH = 0.6            # and above this
 
 RING_DEVICES = ("xdn1", "xdn2", "xdn3")
 
@@ -80,6 +82,33 @@ def ring_state(ring_edges, d3_edges, f_in, periods=JUDGED_PERIODS):
     if measure.divides_by(ring_edges, 2 * third, ISLAND_TOLERANCE, ISLAND_SPREAD, 2 * periods):
         return "island"
     return "none"
+
+
+def full_swing_rises(t, v, low, high):
+    """Rising crossings of the middle of low and high, each counted only on a
+    swing that came from below low and goes on above high. Near the lower end
+    of the plateau the ring node carries a shoulder between 0.46 and 0.58 of
+    vreg, which crosses the middle once more a cycle and made a ring that
+    divides by three look like one at two thirds of the input."""
+    if not low < high:
+        raise measure.MeasurementError(f"the low level must lie below the high one, got {low} and {high}")
+    middle = (low + high) / 2
+    measure.crossings(t, v, middle, "rise")     # checks the samples
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    rises = []
+    armed, candidate = False, None
+    for index in range(1, v.size):
+        if v[index] <= low:
+            armed, candidate = True, None
+            continue
+        if armed and v[index - 1] < middle <= v[index]:
+            fraction = (middle - v[index - 1]) / (v[index] - v[index - 1])
+            candidate = t[index - 1] + fraction * (t[index] - t[index - 1])
+        if armed and candidate is not None and v[index] >= high:
+            rises.append(candidate)
+            armed, candidate = False, None
+    return np.array(rises)
 
 
 def lock_edge(test, good, first, step, bisections, steps_max=6):
@@ -288,7 +317,7 @@ def window(t, wave, start, stop, vdd):
     if np.count_nonzero(inside) < 2:
         raise measure.MeasurementError(f"no samples between {start:.3e} and {stop:.3e} s")
     vreg = float(np.mean(wave["vreg"][inside]))
-    ring = measure.crossings(t[inside], wave["ring"][inside], vreg / 2, "rise")
+    ring = full_swing_rises(t[inside], wave["ring"][inside], SWING_LOW * vreg, SWING_HIGH * vreg)
     d3 = measure.crossings(t[inside], wave["d3"][inside], vdd / 2, "rise")
     return ring, d3, vreg
 

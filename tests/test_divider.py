@@ -57,6 +57,68 @@ def test_state_needs_d3_as_well_as_the_ring():
     assert divider.ring_state(clock(F_IN / 3), clock(F_IN / 6), F_IN) == "none"
 
 
+# RING EDGES
+
+def periodic(points, period, stop=10e-9, step=5e-12):
+    """Piecewise-linear wave through (fraction of a period, level) points."""
+    t = np.arange(0, stop, step)
+    phase = (t / period) % 1
+    x, y = zip(*points)
+    return t, np.interp(phase, x, y)
+
+
+def test_full_swing_rises_of_a_clean_ring_at_their_times():
+    t = np.arange(0, 10e-9, 5e-12)
+    ring = 0.5 + 0.5 * np.sin(2 * np.pi * 0.8e9 * t)
+    rises = divider.full_swing_rises(t, ring, 0.4, 0.6)
+    # rising through 0.5 at whole periods, not at the half periods where it falls
+    assert rises == pytest.approx(np.arange(1, 8) / 0.8e9, abs=1e-13)
+
+
+def test_full_swing_rises_skip_the_shoulder_near_the_plateau_end():
+    # ff, code 11: up to 0.98, down to 0.46, a shoulder up to 0.58, down to -0.02 (of vreg)
+    shoulder = [(0, -0.02), (0.3, 0.98), (0.55, 0.46), (0.7, 0.58), (1.0, -0.02)]
+    t, ring = periodic(shoulder, 1 / 0.8e9)
+    assert measure.frequency(measure.crossings(t, ring, 0.5, "rise")) == pytest.approx(1.6e9, rel=0.05)
+    rises = divider.full_swing_rises(t, ring, 0.4, 0.6)
+    assert measure.frequency(rises) == pytest.approx(0.8e9, rel=1e-6)
+    assert divider.ring_state(rises, clock(0.8e9), F_IN) == "third"
+
+
+def test_full_swing_rises_keep_a_ring_held_at_two_thirds():
+    # ff, 1.35 V on a stiff supply: two full swings in three input cycles, to 0.84 and 0.96
+    # and down to 0.02 and 0.28
+    island = [(0, 0.02), (0.28, 0.84), (0.56, 0.28), (0.78, 0.96), (1.0, 0.02)]
+    t, ring = periodic(island, 3 / F_IN)
+    rises = divider.full_swing_rises(t, ring, 0.4, 0.6)
+    # two rises in every period of three input cycles
+    assert len(rises) == 16
+    assert (rises[14] - rises[0]) / 7 == pytest.approx(3 / F_IN, rel=1e-6)
+    assert divider.ring_state(rises, clock(0.8e9), F_IN) == "island"
+
+
+def test_full_swing_rises_scale_with_the_levels():
+    t = np.arange(0, 10e-9, 5e-12)
+    ring = 1.2 * (0.5 + 0.5 * np.sin(2 * np.pi * 0.8e9 * t))
+    assert len(divider.full_swing_rises(t, ring, 0.48, 0.72)) == 7
+    # levels that the wave never leaves give no edge at all
+    assert len(divider.full_swing_rises(t, ring, 0.01, 1.19)) == 7
+    assert len(divider.full_swing_rises(t, ring, -0.1, 1.3)) == 0
+
+
+def test_full_swing_rises_reject_garbled_input():
+    t = np.arange(0, 10e-9, 5e-12)
+    ring = 0.5 + 0.5 * np.sin(2 * np.pi * 0.8e9 * t)
+    with pytest.raises(measure.MeasurementError):
+        divider.full_swing_rises(t, ring, 0.6, 0.4)
+    with pytest.raises(measure.MeasurementError):
+        divider.full_swing_rises(t[:-1], ring, 0.4, 0.6)
+    broken = ring.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        divider.full_swing_rises(t, broken, 0.4, 0.6)
+
+
 def test_state_none_for_a_stopped_ring():
     assert divider.ring_state(np.array([]), np.array([]), F_IN) == "none"
 

@@ -86,6 +86,13 @@ A divider state is judged on the last 10 ns of a window:
   hide by dropping every other cycle;
 - `none` otherwise.
 
+A rising edge of `n1` is its crossing of vreg/2 on a swing that comes from
+below 0.4 of vreg and goes on above 0.6. Near the lower end of the plateau the
+node carries a shoulder between about 0.46 and 0.58 of vreg that crosses the
+middle once more a cycle, and a plain crossing count took such a ring for one
+held at two thirds (`doc/notes/divider-ring-shoulder.md`). A ring held at two
+thirds swings fully in both of its cycles and is still counted.
+
 The bench makes these runs in order:
 
 1. A coarse pass up the codes 0, 4, 8 and so on to 63, 20 ns each, in one
@@ -164,49 +171,57 @@ first.
 ## Results
 
 All figures are from the schematic, printed by the `divider` bench through
-`signoff sim signoff/pecsamp.toml divider --corner CORNER -j 1` (samples
-with `--samples 2`, the smallest count that signoff takes).
+`signoff sim signoff/pecsamp.toml divider --corner CORNER --samples 0 -j 1`,
+with the replica reference of `doc/supply.md` and the 7.3 mV trim step.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trim code | 26 | 39 | 18 |
-| Plateau that divides by three | 21 to 32 | 33 to 46 | 17 to 20 |
-| Codes to the plateau ends, below and above | 5, 6 | 6, 7 | 1, 2 |
-| Codes to the range ends, below and above | 26, 37 | 39, 24 | 18, 45 |
-| `vreg` at the trim code | 1.132 V | 1.348 V | 1.015 V |
+| Trim code | 29 | 39 | 21 |
+| Plateau that divides by three | 17 to 42 | 22 to 57 | 11 to 32 |
+| Codes to the plateau ends, below and above | 12, 13 | 17, 18 | 10, 11 |
+| Codes to the range ends, below and above | 29, 34 | 39, 24 | 21, 42 |
+| `vreg` at the trim code | 1.133 V | 1.291 V | 1.018 V |
+| `vreg` at code 63 in the coarse pass | 1.386 V | 1.466 V | 1.320 V |
 | Lowest locked input (row `div_low`, at most 2.28 GHz) | at most 2.166 GHz | at most 2.166 GHz | at most 2.166 GHz |
 | Highest locked input (row `div_high`, at least 2.52 GHz) | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz |
 | 2.4 GHz divides by three at the other temperature end (`div_drift_stretch`) | 1 (−40 and 125 °C) | 1 (−40 °C) | 1 (125 °C) |
-| Codes with the ring at two thirds of the input | 1 (18) | 0 | 18 (45 to 47, 49 to 63) |
-| ngspice runs, CPU time | 8, 148 s | 8, 172 s | 8, 225 s |
-
-The CPU times above were taken on a busy machine. The next section compares
-the bench before and after on an equally loaded one.
+| Codes with the ring at two thirds of the input | 0 | 0 | 0 |
+| ngspice runs, CPU time | 8, 269 s | 7, 276 s | 7, 229 s |
 
 Both edges locked 5% past their limits at every corner, so every lock figure
-is a bound. The bench as it was before the changes in the next section, run
-on the same cells, found the same trim codes and plateaus.
+is a bound. The trim codes of the three corners now lie within 18 codes of
+each other, against 21 before, and every plateau keeps at least six codes to
+either end of the range. At ff the ring ran at two thirds of its input at 18
+codes with the previous reference, and at none now. The CPU times were taken
+with other benches running beside them.
 
-Two mismatch samples at tt (seeds 1 and 2) gave a spread of the ring
-drivers' threshold shifts of 10.0 and 12.9 mV, trim code 26 and the plateau
-21 to 32 in both, and locked at 2.166 and 2.646 GHz, at 142 and 139 s of CPU
-time. The rows ask for four samples, and samples 3 and 4 were not run.
+Two mismatch samples at tt (`--samples 2`) gave a spread of the ring drivers'
+threshold shifts of 30.2 and 13.1 mV, trim codes 31 and 29, plateaus 18 to 45
+and 16 to 43, and locked at 2.166 and 2.646 GHz in both, at 164 and 182 s of
+CPU time. The rows ask for four samples, and samples 3 and 4 were not run. The
+whole run, nominal tt and both samples, took 534 CPU seconds.
 
-The trim law is not monotonic. Where several trim bits change at once,
-`vreg` after 30 ns sits below that of the code before it, by 34 mV at code
-16 at ff and by 106 mV at code 32 at ss. At ff this cuts codes 13 to 15 off
-the plateau, so the trim code sits one code from its lower end, under the
-four codes of margin that the trim range needs. At ss code 32 does not
-divide, and the plateau found starts at 33. Code 21 at ff runs 0.2% slow at
-the end of its window, right at the limit, and was judged either way in
-runs that reached it by different walks.
+At the crossings, from the schematic, from `signoff sim benches/crossings.toml
+divider --corner CORNER --samples 0 -j 1`:
 
-At ff the ring runs at two thirds of the input from code 45 up, except at
-code 48, and above code 55 the restorer hides it in `d3` at most codes. The
-ss plateau reaches code 46, with codes 48 and 49 dividing again, so no end
-of the code range removes the island without cutting the ss plateau.
-`doc/notes/div3-island.md` records the measurements and the fixes that
-remain. The ring was not changed.
+| Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
+|---|---|---|---|---|
+| Trim code | 38 | 18 | 22 | 31 |
+| Plateau that divides by three | 25 to 51 | 6 to 30 | 9 to 36 | 21 to 42 |
+| `vreg` at the trim code | 1.225 V | 1.076 V | 1.286 V | 1.008 V |
+| `div_low`, `div_high` | at most 2.166, at least 2.646 GHz | at most 2.166, at least 2.646 GHz | at most 2.166, at least 2.646 GHz | at most 2.166, at least 2.646 GHz |
+| `div_drift_stretch` | 1 | 1 | 1 | 1 |
+| Codes with the ring at two thirds of the input | 0 | 0 | 0 | 0 |
+| CPU time | 201 s | 192 s | 200 s | 235 s |
+
+Over the seven corners the trim codes lie between 18 and 39, and the
+plateaus between codes 6 and 57. At `ff_passives_high` the ring ran at two
+thirds of its input at 13 codes with the previous reference.
+
+The trim law is not monotonic where several trim bits change at once. After
+the step from code 31 to 32, `vreg` sits 36 mV below code 31 at ff, 38 mV at
+tt and 33 mV at ss, and at ss code 33 is still below code 31. Every one of
+these codes still divides by three.
 
 ## Bench CPU time
 

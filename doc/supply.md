@@ -3,8 +3,10 @@
 The bias gives every block its NMOS mirror gate `vbn` and gives the regulator a
 filtered reference `vref`. The regulator `ldo` powers the divider's vreg domain
 (`injbuf` and `div3` up to its level restorer) from the 1.8 V supply, and its
-6-bit trim moves vreg in steps of about 12.5 mV so that the trim search can
-centre the ring's lock range. Both blocks run from the same 1.8 V supply.
+6-bit trim moves vreg in steps of about 7.3 mV so that the trim search can
+centre the ring's lock range. vref follows the ring's speed over process and
+temperature, so the ring's plateau lands near the same code at every corner.
+Both blocks run from the same 1.8 V supply.
 
 ## Bias
 
@@ -12,30 +14,46 @@ The core is a beta multiplier. The diode `mn1` (nfet_01v8, W = 4 µm, L = 1 µm)
 carries 40 µA, which is the mirror density of 10 µA per µm at L = 1 µm, so
 `vbn` needs no trim. The degenerated device `mn2` is four times as wide at half
 the current, with 8.45 kΩ of res_high_po in its source. The PMOS mirrors are
-pfet_01v8_lvt at L = 2 µm and W = 32 µm (`mp2`, `mp3`) and 64 µm (`mp1`). A
-regular pfet_01v8 needs about 1.3 V of source-gate voltage at this current and
-pushed `mn2` into triode in the first design, so the lvt device is used.
+pfet_01v8_lvt at L = 2 µm and W = 32 µm (`mp2`) and 64 µm (`mp1`). A regular
+pfet_01v8 needs about 1.3 V of source-gate voltage at this current and pushed
+`mn2` into triode in the first design, so the lvt device is used.
 
-`mp3` copies 20 µA into a res_high_po resistor `ra` (8.9 kΩ) in series with a
-diode `md` (nfet_01v8, W = 16 µm, L = 1 µm) in weak inversion. The diode's
-voltage falls with temperature and the drop across `ra` rises with the
-multiplier's current, and their sum `vr` rises by about +330 ppm/K at tt, which
-is the slope the ring needs (see below). A res_high_po divider (150 kΩ and
-400 kΩ) brings `vr` down to `vref` = 0.600 V at tt, and 15 pF of cap_mim_m3_1
-on `vref` sets a pole near 97 kHz against supply ripple.
+`vref` comes from a replica of one ring load. `xmq` is the ring's pfet_01v8_lvt
+(W = 0.92 µm, L = 0.7 µm) with its gate and drain at vss, and its source-gate
+voltage `vr` at about 20 µA is close to the vreg at which the ring divides by
+three. With an ideal current source the replica needs 15.7, 19.6 and 23.5 µA at
+−40, 27 and 125 °C to sit at the middle of the tt plateau, and within 9% of
+that at ss and ff (hand DC runs, schematic). A copy of the core's current would
+not do, because it goes as 1/R² and moves the replica by 19% over the resistor
+corners (`doc/notes/div3-island.md`).
+
+The replica's current comes from a second, weak-inversion multiplier. `xmw1`
+and eight units `xmw2` to `xmw9` (nfet_01v8_lvt, W = 50 µm, L = 1 µm) run at
+a density ratio of 8, so the 28 kΩ resistor `xrw` carries n·Vt·ln(8)/R, about
+75 mV and 2.6 µA at tt. That current rises with temperature as the replica
+needs and follows the resistors only as 1/R. Every branch of its mirror is a
+W = 4 µm, L = 2 µm pfet_01v8_lvt unit, and eight units feed the replica. The
+copies take their gate through 500 kΩ with 2.5 pF to vdd, because the loop's
+own gate line lags the supply by about 7% at 1 MHz. A weak pfet from the
+core's gate line starts the loop with about 0.07 µA, and `en` low holds its
+mirror off.
+
+A res_high_po divider (350 kΩ and 400 kΩ) brings `vr` down to `vref` =
+0.600 V at tt, and 15 pF of cap_mim_m3_1 on `vref` sets a pole near 57 kHz
+against supply ripple.
 
 A weak pfet (W = 0.42 µm, L = 15 µm) charges a kick node while `vbn` is low,
 and the kick device pulls the PMOS gate line down until the loop carries
 current. With `en` low, `vbn` is pulled to vss and the PMOS gate line to vdd.
 `vbn` carries 10 pF of cap_mim_m3_1 against the DCO tail's kickback. The bias
-draws 80 µA at tt.
+draws 86 µA at tt.
 
 | Port | Direction | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.8 V ± 5% |
 | `en` | in | high enables, low pulls `vbn` to vss |
 | `vbn` | out | NMOS mirror gate, 10 µA per µm of width at L = 1 µm at tt |
-| `vref` | out | 0.600 V at tt, drives gates only, about 109 kΩ source resistance |
+| `vref` | out | 0.600 V at tt, drives gates only, about 190 kΩ source resistance |
 
 Note that the mirror current follows the multiplier's temperature law. A
 W = 2 µm, L = 1 µm nfet_01v8 at 0.6 V of drain carries 15.2, 19.0 and 23.6 µA
@@ -62,24 +80,24 @@ therefore known to 25 mV.
 | ff, 1.89 V | 0.975 to 1.075 V | 0.975 to 1.150 V | +37.5 mV, +221 ppm/K |
 
 The figures are from `make ring-temperature` on the schematic. The lower edge
-hardly moves with temperature and the upper edge moves most. We set vref, and
-with it vreg at a fixed code, to rise by about +330 ppm/K. The bias bench
-measures +328 ppm/K at tt, +237 ppm/K at ss and +482 ppm/K at ff (at each
-corner's supply). From these slopes, a code trimmed to the plateau middle at
-one end gives the following vreg at the other end.
+hardly moves with temperature and the upper edge moves most. vreg at a fixed
+code must rise by about +330 ppm/K. The replica's current rises with
+temperature and its threshold falls, and the bias bench measures vref rising
+by +364 ppm/K at tt, +283 ppm/K at ss and +467 ppm/K at ff (at each corner's
+supply). From these slopes, a code trimmed to the plateau middle at one end
+gives the following vreg at the other end.
 
 | Process | Trimmed at −40 °C, vreg at 125 °C | Trimmed at 125 °C, vreg at −40 °C |
 |---|---|---|
-| tt | 1.161 V (plateau 1.050 to 1.275 V) | 1.102 V (plateau 1.025 to 1.175 V) |
-| ss | 1.260 V (plateau 1.150 to 1.425 V) | 1.239 V (plateau 1.125 to 1.300 V) |
-| ff | 1.107 V (plateau 0.975 to 1.150 V) | 0.984 V (plateau 0.975 to 1.075 V) |
+| tt | 1.168 V (plateau 1.050 to 1.275 V) | 1.095 V (plateau 1.025 to 1.175 V) |
+| ss | 1.270 V (plateau 1.150 to 1.425 V) | 1.229 V (plateau 1.125 to 1.300 V) |
+| ff | 1.106 V (plateau 0.975 to 1.150 V) | 0.984 V (plateau 0.975 to 1.075 V) |
 
 Every case stays inside the other end's plateau, by at least 9 mV (ff, trimmed
-hot), which is more than the half step of a whole code (6.25 mV) but less than
-the 25 mV to which the plateau edges are known. The table scales vreg
-with vref alone, because the ladder's ratio does not move with temperature. The
-stretch row `div_drift_stretch` is judged on the divider's own bench,
-which this note does not run.
+hot), which is more than half a code (3.6 mV) but less than the 25 mV to which
+the plateau edges are known. The table scales vreg with vref alone, because
+the ladder's ratio does not move with temperature. The stretch row
+`div_drift_stretch` is judged on the divider's own bench (`doc/divider.md`).
 
 ## Regulator
 
@@ -107,15 +125,31 @@ dropout at ss and no current. The loop is compensated at the pass gate:
   with the divider running was 43° at ff.
 
 The feedback ladder is res_high_po: a fixed top resistor, six binary-weighted
-segments of 500 Ω to 16 kΩ and a 24 kΩ bottom resistor, so the ladder draws
+segments of 292 Ω to 9.3 kΩ and a 24 kΩ bottom resistor, so the ladder draws
 vref / 24 kΩ = 25 µA at every code. Each segment is shorted by an
-nfet_01v8_lvt switch when its bit is low, so vreg rises by vref · 500 Ω / 24 kΩ
-= 12.5 mV a code. The LSB segment sits lowest, which keeps every switch below
-1 V, and the two upper switches have a pfet_01v8_lvt beside them. Each segment
-is longer by its switch's typical on-resistance. The switches carry the ladder
-current, so the trim inverters run from vdd through a 500 kΩ and 10 pF filter,
-because ripple on the switch gates would otherwise reach vreg through the
-on-resistance.
+nfet_01v8_lvt switch when its bit is low, so vreg rises by vref · 292 Ω / 24 kΩ
+= 7.3 mV a code from 0.915 V at code 0. The range is narrow on purpose. Code
+63 gives 1.307 V at ff, below the 1.35 V at which the ff ring starts to run at
+two thirds of its input, while the ss plateau still ends about six codes below
+code 63. The LSB segment sits lowest, which keeps every switch below 1 V, and
+is two resistors in parallel, because a single 292 Ω one would be shorter than
+its contact heads. The two upper switches have a pfet_01v8_lvt beside them.
+Each segment is longer by its switch's typical on-resistance. The switches
+carry the ladder current, so the trim inverters run from vdd through a 500 kΩ
+and 10 pF filter, because ripple on the switch gates would otherwise reach vreg
+through the on-resistance.
+
+A switch that opens leaves its channel charge on the ladder's low end. Without
+a remedy fb fell by 0.17 V at every rising LSB, and at the end of a 30 ns code
+vreg sat 30 to 37 mV above its settled value at the odd codes from 57 to 63 at
+ff (hand run of bias and regulator on a 6 kΩ load, schematic). With a 41 kΩ
+bottom resistor the excess was 50 to 70 mV, enough to reach the two-thirds
+lock at code 63 in the divider bench. With the dummies vreg sits within 7 mV
+of its settled value in the same hand run. Every switch therefore has a dummy nfet with drain and source on its
+lower node, driven in antiphase by an inverter on the same filtered supply.
+The dummies of bits 0 to 3 are as wide as their switches, and those of bits 4
+and 5 half as wide, because the pfets beside those switches already return
+part of the charge.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -124,15 +158,16 @@ on-resistance.
 | `vbn` | in | tail mirror gate from `bias` |
 | `vref` | in | 0.600 V at tt from `bias` |
 | `trim0` to `trim5` | in | binary trim code, `trim5` is the MSB, a higher code gives a higher vreg |
-| `vreg` | out | 0.80 V + 12.5 mV per code at tt, see the trim law below |
+| `vreg` | out | 0.915 V + 7.3 mV per code at tt, see the trim law below |
 
 ## Benches
 
 `benches/bias.sp` prints `vref` at 1.71, 1.80 and 1.89 V and its line
-sensitivity, each core device's Vds − Vdsat at 1.71 V at the corner's
-temperature and at −40 and 125 °C (`sat_margin_min_v` is the smallest of all),
-the temperature law of `vref`, its supply rejection at 1 MHz and the start-up
-time from `en` and from a 10 µs supply ramp.
+sensitivity, the Vds − Vdsat of each core device and of the PTAT loop's
+`xmw2`, `xpw2` and replica copy `xpw3` at 1.71 V at the corner's temperature
+and at −40 and 125 °C (`sat_margin_min_v` is the smallest of all), the
+temperature law of `vref`, its supply rejection at 1 MHz, the start-up time of
+`vbn` and `vref` from `en` and that of `vbn` from a 10 µs supply ramp.
 
 `benches/ldo.sp` puts bias and regulator on one supply behind 1 Ω and loads the
 regulator with `injbuf`, `div3` and `tspc_div4`, injected at 2.4 GHz as above.
@@ -190,111 +225,124 @@ with other runs.
 
 ## Results
 
-All figures are from the schematic, at the corners of `signoff/pecsamp.toml`.
-The bias figures are from `signoff sim signoff/pecsamp.toml bias` and the
-regulator figures from `signoff sim signoff/pecsamp.toml ldo` at each corner,
-run with the L = 1 µm pass device.
+All figures are from the schematic, at the corners of `signoff/pecsamp.toml`,
+with the replica reference and the 7.3 mV ladder. The bias figures are from
+`signoff sim signoff/pecsamp.toml bias` and the regulator figures from
+`signoff sim signoff/pecsamp.toml ldo` at each corner.
 
 | Bias figure | tt | ss | ff |
 |---|---|---|---|
 | `vbn` | 0.868 V | 0.891 V | 0.853 V |
-| `vref` | 0.601 V | 0.613 V | 0.594 V |
-| `vref` line sensitivity | 27.1 mV/V | 29.9 mV/V | 25.0 mV/V |
-| `vref` at −40 / 125 °C | 0.590 / 0.623 V | 0.590 / 0.613 V | 0.594 / 0.643 V |
-| `vref` temperature slope | +328 ppm/K | +237 ppm/K | +482 ppm/K |
-| `vref` for 1 V of supply at 1 MHz | −53.6 dB | −55.7 dB | −51.5 dB |
-| Smallest Vds − Vdsat at 1.71 V, −40 to 125 °C | 0.29 V (`mp2`, 125 °C) | 0.38 V (`mp2`, 125 °C) | 0.21 V (`mp2`, 125 °C) |
-| Smallest of `mn2`, `mp1`, `mp3` | 0.53 V | 0.57 V | 0.46 V |
-| Supply current | 80.6 µA | 85.5 µA | 79.1 µA |
-| `vbn` to 90% after `en` | 0.19 µs | 0.43 µs | 0.09 µs |
+| `vref` | 0.602 V | 0.642 V | 0.570 V |
+| `vref` line sensitivity | 36.4 mV/V | 43.4 mV/V | 34.5 mV/V |
+| `vref` at −40 / 125 °C | 0.587 / 0.623 V | 0.613 / 0.642 V | 0.570 / 0.616 V |
+| `vref` temperature slope | +364 ppm/K | +283 ppm/K | +467 ppm/K |
+| `vref` for 1 V of supply at 1 MHz | −54.1 dB | −53.7 dB | −52.2 dB |
+| Smallest Vds − Vdsat at 1.71 V, −40 to 125 °C | 0.27 V (`pw3`, 125 °C) | 0.25 V (`pw3`, 125 °C) | 0.21 V (`mp2`, 125 °C) |
+| Smallest of `mn2`, `mp1` | 0.53 V | 0.57 V | 0.46 V |
+| Supply current | 86.5 µA | 92.1 µA | 85.4 µA |
+| `vbn` to 90% after `en` | 0.20 µs | 0.43 µs | 0.08 µs |
+| `vref` to 90% after `en` | 15.2 µs | 16.4 µs | 12.3 µs |
 | `vbn` to 90% with a 10 µs supply ramp | 6.6 µs | 6.8 µs | 6.4 µs |
+
+`vbn` is the same as with the previous reference at every corner. `vref`
+now differs by 1.13 between ss and ff, where the ring's plateau middle differs
+by 1.26, and the trim takes the rest, 18 codes between the ss and ff trim
+codes of the divider bench. Most of the remainder comes from the resistors,
+because the replica's current goes as 1/R. `vref` takes 12 to
+16 µs to settle after `en`, against a few µs before, because the PTAT loop
+starts from 0.07 µA and the copies' gate filter and the 15 pF reference filter
+follow it. The sequencer's `power_wait` of 2 µs is shorter than that.
 
 | Regulator figure | tt | ss | ff |
 |---|---|---|---|
-| Codes that divide by three (sweep) | 20 to 28 | 36 to 48 | 20 |
-| Trimmed code | 24 | 42 | 20 |
-| Lowest swept code at which d3 toggles, and the trimmed code's distance from it | 4, 20 codes | 4, 38 codes | 4, 16 codes |
-| Divider load in the ripple run | 171 µA | 237 µA | 162 µA |
-| Own current (amplifier, ladder, trim inverters) | 42.2 µA | 39.0 µA | 47.0 µA |
-| DC loop gain, stopped / running | 66.5 / 62.4 dB | 58.6 / 54.9 dB | 69.0 / 64.6 dB |
-| Phase margin, stopped / running | 54.6 / 56.4° | 51.8 / 61.4° | 56.1 / 53.7° |
-| Crossover, stopped / running | 2.2 / 6.7 MHz | 1.3 / 4.1 MHz | 3.5 / 9.5 MHz |
-| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.39 mV | 0.79 mV | 0.16 mV |
+| Codes that divide by three (sweep) | 16 to 40 | 24 to 52 | 16 to 28 |
+| Trimmed code | 28 | 38 | 22 |
+| Lowest swept code at which d3 toggles, and the trimmed code's distance from it | 4, 24 codes | 4, 34 codes | 4, 18 codes |
+| Divider load in the ripple run | 177 µA | 214 µA | 157 µA |
+| Own current (amplifier, ladder, trim inverters) | 42.2 µA | 40.3 µA | 45.6 µA |
+| DC loop gain, stopped / running | 66.4 / 62.3 dB | 58.7 / 57.2 dB | 69.8 / 65.0 dB |
+| Phase margin, stopped / running | 52.4 / 50.5° | 52.1 / 54.2° | 53.2 / 48.9° |
+| Crossover, stopped / running | 2.2 / 6.6 MHz | 1.4 / 4.6 MHz | 3.3 / 8.9 MHz |
+| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.32 mV | 0.66 mV | 0.19 mV |
 | d3 at 800 MHz through the ripple run | yes | yes | yes |
-| One-code step on the unloaded copy, settled within 1 mV | 12.7 mV, 0.35 µs | 13.7 mV, 0.40 µs | 13.1 mV, 0.21 µs |
-| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.104 V | 59, 0.122 V | 63, 0.119 V |
-| Trimmed code below that highest code | 39 codes | 17 codes | 43 codes |
+| One-code step on the unloaded copy, settled within 1 mV | 7.6 mV, 0.33 µs | 8.3 mV, 0.17 µs | 7.6 mV, 0.21 µs |
+| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.313 V | 63, 0.224 V | 63, 0.383 V |
+| CPU time of the run, one core | not taken | 377 s | 385 s |
 
-At ff the sweep found only code 20 dividing by three, against 16 to 20 with
-the 0.5 µm pass device. The sweep's vreg has not settled within a code's
-55 ns. With code 16 held for 300 ns at ff (a hand run of the bench's deck with
-the copy removed), d3 and the ring node ran at 800 MHz within 0.3% in every
-22 ns window, within 0.01% from 113 ns on, so code 16 still lies on the
-plateau.
+The sweep steps every fourth code from 12 to 52 and at ss still divides at 52,
+so the trimmed code there is the middle of a run cut by the sweep's end. The
+divider bench finds the ss plateau from 22 to 57.
 
 The trim law under the running load, from the bench's second regulator:
 
 | Code | tt | ss | ff |
 |---|---|---|---|
-| 0 | 0.801 V | 0.822 V | 0.790 V |
-| 8 | 0.901 V | 0.924 V | 0.890 V |
-| 16 | 1.001 V | 1.026 V | 0.989 V |
-| 24 | 1.101 V | 1.128 V | 1.088 V |
-| 32 | 1.201 V | 1.230 V | 1.186 V |
-| 40 | 1.301 V | 1.331 V | 1.286 V |
-| 48 | 1.401 V | 1.433 V | 1.384 V |
-| 56 | 1.501 V | 1.533 V | 1.484 V |
-| 63 | 1.587 V | 1.616 V | 1.572 V |
-| mean step | 12.48 mV | 12.59 mV | 12.41 mV |
-
-Against the 0.5 µm pass device the law is lower by 1.0 to 1.6 mV at tt, 1.6 to
-3.0 mV at ss and 0.8 to 1.3 mV at ff, less than a quarter of a code. The pass
-gate now sits closer to the voltage of the load mirror's diode, so the
-amplifier's systematic offset is smaller.
+| 0 | 0.918 V | 0.985 V | 0.868 V |
+| 8 | 0.976 V | 1.045 V | 0.924 V |
+| 16 | 1.034 V | 1.108 V | 0.979 V |
+| 24 | 1.093 V | 1.169 V | 1.035 V |
+| 32 | 1.151 V | 1.233 V | 1.090 V |
+| 40 | 1.210 V | 1.294 V | 1.146 V |
+| 48 | 1.268 V | 1.356 V | 1.201 V |
+| 56 | 1.326 V | 1.417 V | 1.257 V |
+| 63 | 1.377 V | 1.466 V | 1.307 V |
+| mean step | 7.28 mV | 7.64 mV | 6.97 mV |
 
 ### Crossings
 
-At the crossing `ff_hot_low` (ff, 1.71 V, 125 °C, low passives) the
-0.5 µm pass device left the regulator with 19.3 dB of loop gain when only its
-ladder loaded it. The figures below are from the schematic, from `signoff sim
-benches/crossings.toml ldo --corner ff_hot_low --samples 0` with each pass
-device.
+The bias bench at the four crossings, from the schematic, from `signoff sim
+benches/crossings.toml bias --corner CORNER`:
 
-| Figure at `ff_hot_low` | L = 0.5 µm | L = 1 µm |
-|---|---|---|
-| Codes that divide by three (sweep), trimmed code | 12 to 20, 16 | 16 to 20, 18 |
-| Own current | 58.4 µA | 55.7 µA |
-| DC loop gain, stopped / running | 19.3 / 36.4 dB | 38.4 / 53.2 dB |
-| Phase margin, stopped / running | 108.3 / 61.3° | 75.3 / 59.7° |
-| Crossover, stopped / running | 0.67 / 7.7 MHz | 1.9 / 6.1 MHz |
-| `ripple_mv` | 0.23 mV | 0.12 mV |
-| One-code step on the unloaded copy, settled within 1 mV | 11.0 mV, 0.41 µs | 12.7 mV, 0.11 µs |
-| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 47, 0.211 V | 53, 0.138 V |
-| Law at code 0 / 16 / 32 / 63 | 0.868 / 1.078 / 1.288 / 1.675 V | 0.856 / 1.068 / 1.279 / 1.666 V |
+| Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
+|---|---|---|---|---|
+| `vref` | 0.613 V | 0.608 V | 0.703 V | 0.529 V |
+| `vref` line sensitivity | 36.7 mV/V | 41.4 mV/V | 72.8 mV/V | 31.1 mV/V |
+| `vref` for 1 V of supply at 1 MHz | −55.1 dB | −50.3 dB | −42.8 dB | −58.1 dB |
+| Smallest Vds − Vdsat at 1.71 V | 0.25 V | 0.21 V | 0.10 V (`pw3`, 125 °C) | 0.19 V |
+| `vref` to 90% after `en` | 21.6 µs | 8.6 µs | 10.3 µs | 19.1 µs |
 
-The law with the 0.5 µm device read 9 to 12 mV higher from code 0 to 32,
-because its running loop gain was only 36 dB. The trimmed code is now two codes
-higher.
+At `ss_passives_low` the replica sits highest, 1.32 V at 125 °C, and leaves
+the copies only 0.10 V of margin at 1.71 V. Their output conductance then
+passes more supply ripple to `vref`.
 
-The other three crossings with the 1 µm device, from the schematic, from
-`signoff sim benches/crossings.toml ldo --samples 0` at each:
+The ldo bench at the crossings, from the schematic, from `signoff sim
+benches/crossings.toml ldo --corner CORNER --samples 0 -j 1`:
 
-| Figure | `ss_cold` | `ss_passives_low` | `ff_passives_high` |
-|---|---|---|---|
-| Codes that divide by three (sweep), trimmed code | 36 to 40, 38 | 20 to 32, 26 | 20 to 24, 22 |
-| DC loop gain, stopped / running | 67.5 / 63.0 dB | 83.9 / 59.2 dB | 66.9 / 63.8 dB |
-| Phase margin, stopped / running | 56.7 / 54.0° | 53.1 / 59.3° | 58.1 / 54.6° |
-| `ripple_mv` | 0.38 mV | 0.36 mV | 0.30 mV |
-| One-code step on the unloaded copy, settled within 1 mV | 13.0 mV, 0.35 µs | 12.2 mV, 0.33 µs | 12.9 mV, 0.33 µs |
-| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.131 V | 44, 0.127 V | 63, 0.200 V |
+| Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
+|---|---|---|---|---|
+| Codes that divide by three (sweep), trimmed code | 28, 36 to 48, 42 | 12 to 28, 20 | 16 to 36, 26 | 28, 36 to 40, 38 |
+| DC loop gain, stopped / running | 67.6 / 63.2 dB | 39.5 / 54.0 dB | 86.5 / 58.9 dB | 66.8 / 63.5 dB |
+| Phase margin, stopped / running | 55.0 / 46.5° | 74.3 / 55.3° | 51.2 / 53.6° | 54.4 / 50.0° |
+| Crossover, stopped / running | 2.2 / 7.1 MHz | 1.8 / 5.8 MHz | 2.3 / 6.2 MHz | 1.9 / 6.5 MHz |
+| `ripple_mv` | 0.22 mV | 0.15 mV | 0.22 mV | 0.26 mV |
+| d3 at 800 MHz through the ripple run | yes | yes | yes | yes |
+| One-code step on the unloaded copy, settled within 1 mV | 8.1 mV, 0.30 µs | 6.6 mV, 0.14 µs | 7.1 mV, 0.30 µs | 7.7 mV, 0.32 µs |
+| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.288 V | 63, 0.299 V | 58, 0.119 V | 63, 0.479 V |
+| Law at code 0 / 63 | 0.935 / 1.402 V | 0.939 / 1.391 V | 1.088 / 1.606 V | 0.804 / 1.211 V |
+| CPU time of the run, one core | 305 s | 246 s | 263 s | 332 s |
+
+At `ss_cold` and `ff_passives_high` code 32 did not lock in the sweep, because
+vreg dips after the MSB step, so the trimmed code comes from the run above it.
+At `ff_passives_high` that is code 38, against 31 from the divider bench,
+whose one-code walk finds the plateau from 21 to 42.
+
+At `ss_passives_low` codes 59 to 63 keep less than 30 dB of loop gain at
+1.69 V. The ring's plateau there ends at code 36 in the divider bench.
 
 ## Not covered
 
 - The ldo bench finds the trimmed code to two codes. Its swept vreg values are
   not settled, and after the MSB step (code 28 to 32) vreg can dip below the
-  previous code's value, so code 32 read as unlocked inside the ss plateau.
-- The ldo bench takes up to 4.3 CPU minutes a corner, above its share of 4.
+  previous code's value, so code 32 can read as unlocked inside a plateau.
+  Its sweep ends at code 52, below the top of the ss plateau (57).
+- The ldo bench took 377 and 385 CPU seconds at ss and ff with the present
+  cells, above its share of 4 minutes. The previous cells took 197 to 260 s
+  in an earlier run, which was not repeated on the same machine load.
 - The loop gain with the divider running is an AC analysis with the divider's
   average current as a resistor, not a periodic analysis of the running ring.
-- Mismatch has not been run on either block. The crossings are run by `make
-  crossings` and reported in `doc/crossings.md`.
+- The bias and ldo benches were not run with mismatch. The divider bench's
+  two mismatch samples at tt draw mismatch in both blocks as well
+  (`doc/divider.md`). The crossings are run by `make crossings` and reported
+  in `doc/crossings.md`, whose figures are of the previous reference and
+  ladder.
