@@ -27,12 +27,15 @@ REFERENCE_FLOOR = -150.0       # dBc/Hz at 100 MHz
 LINEAR_LIMIT = 10e-12          # detector error beyond which the loop is not in lock
 KP, KI, LATENCY = 1 / 16, 1 / 1024, 0.5
 
-# Kicks into tp, 6.618 cycles apart at 2.4 GHz, so that the golden-ratio
-# fraction spreads their phases over the cycle across the DCO's range.
+# Kicks into tp, 6.618 periods of the tank apart, so that the golden-ratio
+# fraction spreads their phases over the cycle. The period comes from a short
+# run without kicks, because a spacing fixed at 2.4 GHz falls near 6.5 periods
+# when the tank runs 1.7% slow and leaves half the cycle unsampled.
 KICKS = 20
 KICK_CHARGE = 60e-15
 KICK_FIRST = 8e-9
-KICK_SPACING = 6.618 / 2.4e9
+KICK_PERIODS = 6.618
+FREE_WINDOW = 3e-9             # end of the kick-free run measured for the period
 KICK_SETTLE = 1.3e-9
 KICK_EDGES = (3e-12, 4e-12, 3e-12)
 
@@ -43,7 +46,7 @@ FINE_SETTLE = 4e-9
 
 # DCO devices by instance path, first match wins
 DCO_SOURCES = [
-    ("xcore.xm1", "pair"), ("xcore.xm2", "pair"), ("xcore.xm3", "tail"),
+    ("xcore.xm1", "pair"), ("xcore.xm2", "pair"), ("xcore.xm3", "tail"), ("xcore.xmd", "tail"),
     ("xcore.", "bias"), ("xbias.", "bias"), ("xcoarse.", "coarse bank"),
     ("xfine.", "fine bank"), ("xcoil", "coil"), ("xout.", "buffers"),
     ("xinj.", "buffers"), ("xdiv", "buffers"), ("xldo.", "buffers"), ("xpd.", "buffers"),
@@ -217,8 +220,36 @@ def slope_at(t, v, moments):
     return float(np.median(np.interp(moments, t, np.gradient(v, t))))
 
 
+def tank_period(corner, trim):
+    """The tank's period over the last FREE_WINDOW of a kick-free run to KICK_FIRST."""
+    deck = f"""pecsamp noise: DCO period before the kicks at {corner.name}
+{include_lines(corner, ROOT / "spice/coil_pi.sp")}
+
+{tank_circuit(corner, trim)}
+
+* start-up kick, ring supply as it runs
+.ic v(tp)={corner.vdd + 0.3} v(tn)={corner.vdd - 0.3} v(vreg)={trim.vreg:.4f}
+
+.control
+set num_threads=1
+option method=trap
+tran 5p {KICK_FIRST * 1e9:.3f}n 0 5p
+let vd = v(tp) - v(tn)
+wrdata free.txt vd
+rusage cputime
+echo deck done
+.endc
+.end
+"""
+    _, cpu = spice.run(deck, "free", corner.work)
+    t, wave = measure.read_wrdata(corner.work / "free.txt", ["vd"])
+    rising = measure.crossings(t, wave["vd"], 0.0, "rise")
+    return 1 / measure.frequency(rising[rising > KICK_FIRST - FREE_WINDOW]), cpu
+
+
 def tank_run(corner, trim):
-    kick_times = [KICK_FIRST + index * KICK_SPACING for index in range(KICKS)]
+    period, free_cpu = tank_period(corner, trim)
+    kick_times = [KICK_FIRST + index * KICK_PERIODS * period for index in range(KICKS)]
     fine_step = kick_times[-1] + KICK_SETTLE + FINE_SETTLE
     stop = fine_step + 5e-9
     deck = f"""pecsamp noise: DCO impulse sensitivity and divider timing at {corner.name}
@@ -244,6 +275,7 @@ echo deck done
 .end
 """
     _, cpu = spice.run(deck, "tank", corner.work)
+    cpu += free_cpu
     t, wave = measure.read_wrdata(corner.work / "tank.txt", TANK_VECTORS)
     rising = measure.crossings(t, wave["vd"], 0.0, "rise")
     before = rising[(rising > kick_times[0] - 4e-9) & (rising < fine_step)]

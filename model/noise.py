@@ -155,7 +155,8 @@ class HeldNoise:
 
 
 def signed_currents(held):
-    """Signed amplitudes (a_p, a_n) of one device, with the larger side positive."""
+    """Signed amplitudes (a_p, a_n) of one device, with the larger side positive
+    at each bias point and frequency."""
     for name in ("tp", "tn", "both"):
         values = _finite(f"held-node noise {name}", getattr(held, name))
         if np.any(values < 0):
@@ -163,9 +164,11 @@ def signed_currents(held):
     amplitude_p, amplitude_n = np.sqrt(held.tp), np.sqrt(held.tn)
     cross = held.both - held.tp - held.tn
     sign = np.where(cross < 0, -1.0, 1.0)
-    if np.sum(held.tn) > np.sum(held.tp):
-        return sign * amplitude_p, amplitude_n
-    return amplitude_p, sign * amplitude_n
+    # The sign goes on the smaller side point by point. Where one side carries
+    # almost nothing, as a tail's noise at the points where one device of the
+    # pair is off, the cross term is rounding and must not flip the other side.
+    p_smaller = held.tp < held.tn
+    return np.where(p_smaller, sign * amplitude_p, amplitude_p), np.where(p_smaller, amplitude_n, sign * amplitude_n)
 
 
 def dco_jitter_psd(held, weight_p, weight_n, offsets, carrier):

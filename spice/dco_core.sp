@@ -7,12 +7,20 @@ xm1 tp tn tail tail sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 p
 xm2 tn tp tail tail sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=5.8 ps=26.4
 
 * TAIL
-* 445 um, not 500, because the tail's Vds sits 0.2 V above the reference diode and adds 10%,
-* and the DCO must stay within 9 mW at tt
-xm3 tail gate vss vss sky130_fd_pr__nfet_01v8 w=445 l=1 nf=45 ad=66 as=66 pd=26.1 ps=46.4
+* vbn's current rises as 1/R^2 when the resistors fall, which put 2.0 V on the pair's oxide
+* with ss transistors and low passives. The triode device below the mirror does not follow
+* the resistors, so it cuts that rise over ss from 69% to 48%.
+xm3 tail gate deg vss sky130_fd_pr__nfet_01v8 w=960 l=1 nf=96 ad=139.2 as=142.1 pd=55.68 ps=76.26   $ 5.3 mA at ss over the degeneration
+xmd deg vdd vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=6.96 ps=17.54        $ about 20 Ohm, 0.1 V at ss
 
-* ENABLE
-xm4 gate en vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ENABLE AND GATE FILTER
+* vbn carries the bias core's noise, about 64 nV/rtHz at 1 MHz, and the tail turned it into
+* the DCO's largest phase noise. The RC cuts it above 40 kHz, where the loop no longer
+* corrects the DCO. It also slows the tail's turn-on to about 20 us, inside the sequencer's
+* 40 us power wait.
+xm4 vbs en vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrf vbs gate vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 k, no DC current
+xcf gate vss sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71 ; 10 pF beside the mirror's 8 pF of gate
 xm5 gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -21,9 +29,11 @@ xm7 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 cwtp tp vss 15f
 cwtn tn vss 15f
 cwtail tail vss 10f
+cwdeg deg vss 10f
 * The p-well's junction to the deep n-well (400 um2 at about 0.3 fF/um2) is a fixed
 * capacitor because the kit's pw2dn diode slows the transient fourfold.
 cwwell tail vdd 150f
 cwgate gate vss 5f
+cwvbs vbs vss 2f
 
 .ends dco_core

@@ -208,6 +208,26 @@ def test_differential_source_adds_on_opposite_sensitivities():
     assert common[0] == pytest.approx(0.0, abs=1e-6 * single[0])
 
 
+@pytest.mark.parametrize("first", ["tp", "tn"])
+def test_a_side_that_carries_almost_nothing_never_flips_the_other(first):
+    # a tail's noise: all into one side at the first half of the points and all
+    # into the other at the rest, with a trace on the idle side whose cross term
+    # came out negative
+    density, trace = 1e-22, 1e-34
+    points = 8
+    large = np.array([density] * 4 + [trace] * 4)
+    small = large[::-1].copy()
+    tp, tn = (large, small) if first == "tp" else (small, large)
+    both = tp + tn - 2 * trace
+    frequencies = np.geomspace(1e3, 1e10, 29)
+    shape = (points, frequencies.size)
+    source = noise.HeldNoise(frequencies, np.repeat(tp[:, None], 29, axis=1), np.repeat(tn[:, None], 29, axis=1),
+                             np.repeat(both[:, None], 29, axis=1))
+    amplitude_p, amplitude_n = noise.signed_currents(source)
+    assert amplitude_p.shape == shape
+    assert np.all(amplitude_p + amplitude_n > 0.99 * math.sqrt(density))
+
+
 def test_held_noise_with_a_negative_density_fails():
     with pytest.raises(NoiseError, match="negative"):
         noise.signed_currents(held(-1e-22, 0.0, 1e-22))

@@ -18,9 +18,11 @@ of the DCO with its real loads: both buffers with 150 fF on `clk_out`, the
 injection buffer, the ring and the TSPC stages, the detector as a load on
 `fb`, the regulator and bias, and `coil_pi`. The DCO runs at band 15, fine
 code 64 and one dither unit, with the ring at the trim code described below.
-From 8 ns on, 20 charge kicks of 60 fC are injected into `tp`, 6.618 cycles of
-2.4 GHz apart, so that their phases spread over the cycle across the DCO's
-range. Each kick's lasting phase step is fitted from the settled zero
+From 8 ns on, 20 charge kicks of 60 fC are injected into `tp`, 6.618 periods
+of the tank apart, so that their phases spread over the cycle. The period
+comes from a short run of the same circuit without kicks, because a spacing
+fixed at 2.4 GHz fell near 6.5 periods when the tank ran 1.7% slow and left
+half the cycle unsampled. Each kick's lasting phase step is fitted from the settled zero
 crossings on either side of it, with one slope and a step, which keeps the
 DCO's slow drift out of the step. The steps over the charge give the
 sensitivity of `tp` in rad/C, and a five-harmonic series through them gives it
@@ -29,8 +31,9 @@ at any phase. `tn` is taken as the same function half a cycle later.
 The device noise comes from `.noise` at 8 bias points spread over one clean
 cycle before the first kick. At each point `tp` and `tn` are held by sources
 at their transient values, and each device's noise current into `tp`, into
-`tn` and into both together is read. The third gives the sign of the `tn`
-part against the `tp` part. These runs use the Sparse solver, because KLU
+`tn` and into both together is read. The third gives the sign of the
+smaller part against the larger one, at each bias point and frequency
+(`doc/notes/noise-tail-sign.md`). These runs use the Sparse solver, because KLU
 breaks `.noise`.
 
 Each device's current is weighted by the sensitivity of the node it enters.
