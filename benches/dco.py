@@ -22,7 +22,7 @@ LINE_OHMS = 2e3             # output resistance of a code line's driver
 VREG = 1.2                  # ring supply, the middle of the regulator's range
 STEP = 8e-12                # trap, about 50 points a cycle
 KICK = 16e-3                # current of the 100 ps start-up pulse, about 0.7 V across the tank
-SETTLE = 1.0e-9
+SETTLE = 3.0e-9             # the swing within about 0.3% of its final level at ss
 WINDOW = 2.0e-9             # four cycles at 2 GHz, enough rising crossings for a frequency
 DITHER_WINDOW = 6e-9
 STARTUP_KICK = 20e-6        # about 1 mV across the tank
@@ -41,7 +41,7 @@ def oxide_devices():
     devices = [
         ("xcore.xm1", "tn", "tp", "xcore.tail", "xcore.tail"),
         ("xcore.xm2", "tp", "tn", "xcore.tail", "xcore.tail"),
-        ("xcore.xm3", "xcore.gate", "xcore.tail", "0", "0"),
+        ("xcore.xm3", "xcore.gate", "xcore.tail", "xcore.deg", "0"),
     ]
     for bit, unit in enumerate((0, 1, 3, 7, 15)):
         devices.append((f"xcoarse.xu{unit}.xsw", f"xcoarse.on{bit}", f"xcoarse.xu{unit}.plate_p",

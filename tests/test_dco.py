@@ -336,12 +336,12 @@ def test_startup_figures_of_a_known_record_and_of_missing_inputs(tmp_path):
 def test_partition_of_the_bands_sweep():
     run = dco.SETTLE + dco.WINDOW
     assert dco.partition([run] * 64, 3, dco.STARTUP_WEIGHT) == [(0, 20), (20, 42), (42, 64)]
-    assert dco.partition([run] * 64, 3, dco.STARTUP_STOP) == [(0, 18), (18, 41), (41, 64)]
+    assert dco.partition([run] * 64, 3, dco.STARTUP_STOP) == [(0, 19), (19, 42), (42, 64)]
 
 
 def test_partition_of_the_fine_sweep():
     runs = [dco.SETTLE + dco.WINDOW] * 3 + [dco.SETTLE + dco.DITHER_WINDOW] * 2
-    assert dco.partition(runs, 3) == [(0, 3), (3, 4), (4, 5)]
+    assert dco.partition(runs, 3) == [(0, 2), (2, 4), (4, 5)]
 
 
 @pytest.mark.parametrize("durations", [[1.0, 1.0, 4.0, 1.0, 1.0], [4.0, 1.0, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, 1.0, 4.0]])

@@ -17,15 +17,16 @@ dco and divider benches at each of them.
 
 Every figure below is from the schematic, run one bench and one corner at a
 time with `signoff sim benches/crossings.toml BENCH --corner CORNER
---samples 0`. The ldo runs and the dco runs at `ss_cold` and
-`ff_passives_high` were made on commit 155e55a. The bias and divider runs and
-the dco runs at `ff_hot_low` and `ss_passives_low` were made earlier, on the
-commit that added this page (9918d77). The circuits that these benches load
-are the same in both commits, but the dco bench was given shorter windows in
-between.
+--samples 0`. The ldo runs were made on commit 155e55a. The bias and
+divider runs were made earlier, on the commit that added this page (9918d77).
+The circuits that these benches load are the same in both commits. The dco
+runs were made later on the working tree after fcc5f5c, with the DCO's
+degenerated tail (`doc/notes/dco-oxide-crossing.md`) and the output buffer
+with its capacitive input divider and cross-coupled drivers. The buffer's
+self-bias resistors were 10 kΩ in the dco runs at `ss_cold`, `ff_hot_low` and
+`ff_passives_high`, and 20 kΩ in the run at `ss_passives_low`.
 
-Every run finished except the dco bench at `ss_cold`, which stopped on the
-output buffer (see Misses).
+Every run finished.
 
 | Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
 |---|---|---|---|---|
@@ -46,9 +47,11 @@ output buffer (see Misses).
 | ldo crossover, stopped / running | 2.1 / 8.6 MHz | 0.67 / 7.7 MHz | 2.5 / 8.1 MHz | 2.3 / 9.1 MHz |
 | ldo one-code step on the unloaded copy, settled within 1 mV | 13.5 mV, 0.32 µs | 11.0 mV, 0.41 µs | 12.7 mV, 0.21 µs | 13.2 mV, 0.30 µs |
 | ldo highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.130 V | 47, 0.211 V | 45, 0.112 V | 63, 0.199 V |
-| dco `fmin`, `fmax` | bench stopped | 2.297, 2.725 GHz | 2.295, 2.707 GHz | 2.056, 2.530 GHz |
-| dco overlap, fine step, fine span | bench stopped | 43.7%, 233.9 kHz, 1.78 | 37.2%, 204.0 kHz, 1.59 | 38.6%, 255.9 kHz, 1.62 |
-| dco `oxide_max_v` | bench stopped | 1.768 V | **2.003 V** | 1.726 V |
+| dco `fmin`, `fmax` | 2.056, 2.496 GHz | 2.300, 2.735 GHz | 2.297, 2.723 GHz | 2.058, 2.514 GHz |
+| dco overlap, fine step, fine span | 33.7%, 212.7 kHz, 1.50 | 47.5%, 258.1 kHz, 1.90 | 46.4%, 252.6 kHz, 1.86 | 39.7%, 245.9 kHz, 1.66 |
+| dco `oxide_max_v` | 1.592 V | 1.596 V | 1.785 V | 1.743 V |
+| dco swing at 2.4 GHz, current | 1.041 V, 4.26 mA | 1.295 V, 6.50 mA | 1.500 V, 7.64 mA | 1.028 V, 4.34 mA |
+| dco `startup_margin` | 2.32 | 2.50 | 3.05 | 2.65 |
 
 A "≥" figure is a bound, because the divider still locked at the bench's last
 outward step.
@@ -76,40 +79,29 @@ run. At code 52, above the plateau, the sweep's `d17` measure found no 17th
 edge of d3 before the end of the transient, which the bench counts as not
 locked.
 
-At `ff_passives_high` the dco meets every row. The smallest overlap is between
-bands 0 and 1, the smallest fine span is at band 2, the largest oxide voltage
-is on a coarse switch (`xcoarse.xu1.xsw`), and the output buffer's duty cycle
-stays within 49.7 to 51.4% over every setting.
+The dco meets every row at every crossing. At `ss_passives_low` the
+cross-coupled pair sets the largest oxide voltage (`xcore.xm1`). The tail
+mirror alone gave 1.987 V there on the same cells, because the bias core's
+current rises as 1/R² with low passives and the swing follows it. At
+`ff_hot_low` a fine varactor sets it (`xfine.xu0.xn`), and at `ss_cold` and
+`ff_passives_high` a coarse switch (`xcoarse.xu1.xsw`). The output buffer's
+duty cycle over every setting stays within 51.0 to 51.8% at `ff_hot_low`,
+50.0 to 51.3% at `ss_passives_low` and 48.4 to 48.6% at `ff_passives_high`,
+and reaches 53.5 to 54.4% at `ss_cold`. The bench used to stop at `ss_cold`
+on the output buffer's edge check (`doc/notes/outbuf-cold-swing.md`), and
+with the present buffer it finishes.
 
 ### Run time
 
-User and system CPU time of each run made on 155e55a, one core a run:
+User and system CPU time of each run, one core a run for the ldo and two
+decks side by side for the dco:
 
 | Bench | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
 |---|---|---|---|---|
-| ldo | 262 s | 275 s | 188 s | 203 s |
-| dco | 269 s (stopped) | | | 379 s |
+| ldo, on 155e55a | 262 s | 275 s | 188 s | 203 s |
+| dco, on the working tree | 361 s | 273 s | 361 s | 385 s |
 
 ## Misses
 
-- At `ss_cold` the dco bench stops on the output buffer with "a fall edge at
-  2.1782e-09 s does not reach both levels". At band 24, fine 0 (2.368 GHz),
-  `clk_out` falls only to 0.197 V, above the 10% level of 0.171 V that the
-  edge measure needs. 13 of the 64 band settings, all at band 24 or above,
-  fail the same edge check, and the 51 that pass run at a duty cycle of 43.8
-  to 62.2%. The CML outputs still swing from 0.78 to 1.70 V, so the swing is
-  lost in the inverter stages after them. No dco row is measured at this
-  crossing. Read by hand from the band records that the run left, with the
-  bench's own functions, the tank covers 2.057 to 2.511 GHz with 31.5% overlap
-  and a fine span of 1.45 band steps, and no device sees more than 1.579 V of
-  oxide. The fine-code sweep, which gives the fine step, never ran. It is not
-  mended yet (`crossing-outbuf-cold` in `signoff/pending`). A larger converter
-  stage met every row here but moved the duty cycle at ff out of its budget,
-  and was not taken (`doc/notes/outbuf-cold-swing.md`).
-- At `ss_passives_low` the cross-coupled pair's gate oxide reaches 2.003 V
-  (`xcore.xm2`), and the output buffer's input pair 1.99 V, against 1.95 V.
-  Low passives raise the tank's swing at ss, where the pair runs hot with the
-  most tail current. This figure is from the dco bench of 9918d77 and was not
-  run again. It is not mended yet (`crossing-oxide` in `signoff/pending`).
 - The ring's false lock at two thirds of its input reaches 13 codes of the
   trim range at `ff_passives_high` (19 at ff), which `div3-island` lists.

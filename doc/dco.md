@@ -9,7 +9,7 @@ drives the ADC's 150 fF, and the injection buffer of the divide-by-three. The
 ports are those of `doc/blocks.md`. A higher band, fine or dither code raises
 the frequency.
 
-The tank swings about 1.1 V peak differential at 2.4 GHz, above the 0.8 V of
+The tank swings about 1.2 V peak differential at 2.4 GHz, above the 0.8 V of
 the first budget, which assumed a bank Q of 50. We keep the swing for its
 phase noise and set the levels around it so that no
 1.8 V device on the tank sees more than 1.95 V across its gate oxide (SKY130
@@ -20,12 +20,31 @@ device details, 1.8 V NMOS FET, operating voltages).
 | Device | Size | Note |
 |---|---|---|
 | Pair `xm1`, `xm2` | `nfet_01v8`, W = 100 µm, L = 0.15 µm, 10 fingers | 21 mS a device at ss with 2.5 mA each |
-| Tail `xm3` | `nfet_01v8`, W = 445 µm, L = 1 µm, 45 fingers | mirrors `vbn` at 10 µA/µm, about 4.95 mA |
+| Tail `xm3` | `nfet_01v8`, W = 960 µm, L = 1 µm, 96 fingers | mirrors `vbn` above the degeneration, 5.3 mA at ss |
+| Degeneration `xmd` | `nfet_01v8`, W = 60 µm, L = 0.15 µm, 12 fingers, gate on vdd | about 20 Ω in triode, 0.1 V at ss |
+| Gate filter `xrf`, `xcf` | `res_high_po` 0.35 × 200 µm, about 200 kΩ, and a 10 pF MIM | with the mirror's 8 pF of gate, cuts `vbn`'s noise above about 40 kHz |
 | Enable `xm4` to `xm7` | minimum devices | `en` low opens the mirror and grounds the tail gate |
 
 The pair sits in an isolated p-well whose body is tied to the tail. A gate at
 the top of the swing would otherwise see 2.5 V against a substrate at vss at
 ff. The well's junction to the deep n-well is a fixed 150 fF capacitor to vdd.
+
+The tank swings in proportion to the tail current, and `vbn` comes from a
+beta multiplier whose current rises as 1/R² when the resistors fall. With
+ss transistors and low passives the plain mirror gave 8.8 mA and put 1.99 V
+on the pair's oxide (`doc/notes/dco-oxide-crossing.md`). The triode device
+under the mirror does not follow the resistors, so it takes part of that
+rise away. The tail is wide enough to keep today's current at ss, where the
+start-up margin is smallest. The cost is more current at tt and ff, where
+the mirror alone ran below its ss current.
+
+`vbn` carries the bias core's noise, about 64 nV/√Hz at 1 MHz, and through
+the tail it was the DCO's largest phase noise (`doc/notes/noise-tail-sign.md`).
+The tail's gate therefore takes `vbn` through an RC of about 3.6 µs. The
+tail then turns on about 20 µs after `en`, inside the sequencer's 40 µs
+power wait. In the `dco` bench, whose runs last 5 ns from their operating
+point, the gate filter moved the DCO current at 2.4 GHz from 5.48 to 5.31 mA
+at tt with the same operating point, and the frequencies by 0.2% at most.
 
 ## Coarse bank
 
@@ -71,16 +90,48 @@ settles to a steady offset instead of a kick at the reference rate.
 
 ## Output buffer
 
-The tank rests at vdd, so the buffer is AC-coupled. Two 100 fF MIM
-capacitors take `tp` and `tn` onto an NMOS pair (W = 4 µm, L = 0.15 µm)
-biased at 0.8 vdd through 40 kΩ. The pair's p-well is isolated and tied to its
-tail, because its gates reach about 2 V. A 60 µm tail on `vbn` carries 600 µA
-into 1.5 kΩ loads, which swing about 0.9 V. Each CML output is coupled (50 fF)
-into an inverter with a 50 kΩ feedback resistor that rests at its own trip
-point, so the duty cycle holds as the corner moves the threshold. The `xp`
-side drives an 8/20 µm inverter and a 26/66 µm last stage onto `clk_out`, in
-phase with `tp`. The `xn` side drives a copy of the 8/20 µm inverter, so both
-tank nodes carry the same load.
+The tank rests at vdd, so the buffer is AC-coupled. Each tank node drives one
+gate of an NMOS pair (W = 4 µm, L = 0.15 µm) through a 22 fF MIM capacitor,
+with an 11 fF MIM capacitor from the gate to vss. The gates are biased at
+0.8 vdd through 40 kΩ. The pair's p-well is isolated and tied to its tail,
+because its gates rise above vdd. A 60 µm tail on `vbn` carries 600 µA into
+1.5 kΩ loads.
+
+The capacitive divider takes the gate swing down to about half, and the tank
+sees about the load that a 100 fF capacitor onto the bare gate gave. With the
+full swing the pair ran into triode at the peaks, and the tail node rode up
+with the higher gate. The tail's 2f ripple took current from both sides at
+once, so each CML output rose and fell at different rates and was high for 52
+to 57% of the cycle at its own mean (`doc/notes/outbuf-cold-swing.md`). The
+smaller swing reduces that ripple and keeps the pair's oxide well below the
+tank's own devices.
+
+Each CML output is coupled (100 fF) into a 4.8/13 µm inverter with a 20 kΩ
+feedback resistor, which rests at its own trip point, so the duty cycle holds
+as the corner moves the threshold. The bias settles within a few ns of the
+operating point. The `xp` side drives an 8/21 µm driver (`drv`) and a
+26/66 µm last stage onto `clk_out`, in phase with `tp`. The `xn` side drives
+a copy of the driver (`drvb`), so both tank nodes carry the same load. A
+2/5 µm cross-coupled inverter pair between `drv` and `drvb` holds them
+complementary, so both edges of `clk_out` follow the differential crossing of
+the CML outputs rather than each output's own level. The latch is a quarter
+of the driver, because a stronger one held its state at ss and −40 °C with
+the smallest tank swing.
+
+The buffer's rows in the Results table and the figures below come from the
+`dco` bench with this buffer (`signoff sim signoff/pecsamp.toml dco --corner
+CORNER`, and `signoff sim benches/crossings.toml dco --corner CORNER
+--samples 0` at the crossings), schematic. Over every band run the duty
+cycle at `clk_out` stays within 49.51 to 50.09% at tt, 49.79 to 50.27% at ss
+and 48.46 to 49.03% at ff.
+
+| Figure | `ss_cold` | `ss_passives_low` |
+|---|---|---|
+| Output buffer power (mW) | 4.00 | 5.29 |
+| clk_out rise and fall (ps) | 55.8, 44.2 | 55.3, 47.6 |
+| clk_out duty cycle at 2.4 GHz (%) | 52.29 | 50.46 |
+| clk_out duty cycle over every band run (%) | 52.01 to 52.71 | 50.02 to 51.27 |
+| Input pair oxide (V) | 1.218 | 1.585 |
 
 ## Frequency plan
 
@@ -113,7 +164,7 @@ cell's output resistance.
 
 Each setting is its own transient from its own operating point, so the
 plates and rails start settled. A 100 ps current pulse across the tank starts
-the oscillation at about two thirds of its swing. The run settles for 1 ns
+the oscillation at about two thirds of its swing. The run settles for 3 ns
 and is measured over the next 2 ns (6 ns for the two dither settings), with
 trap steps of 8 ps. A 2 ns window holds four cycles of the lowest band at ss,
 which is the least that gives a frequency from four rising crossings. A run
@@ -135,11 +186,15 @@ figure. Each deck adds one ngspice start to the CPU time. Three decks side by
 side gave the same figures, but in CI, with every other bench running, each
 process then took more CPU time (`DECKS` in `benches/dco.py`).
 
-The swing is still settling in the window, because the kick starts it below
-its final level, and the frequency follows the swing. A printed frequency
-therefore belongs to this settle time and window. The band table and the
-code sweep use the same pair, which lets the sweep take its end codes from
-the band runs. The dither step compares two runs with the same window.
+The frequency follows the swing, and the kick starts the swing below its
+final level. We ran the bench on the cells of commit fcc5f5c with `SETTLE`
+at 1, 3 and 12 ns, at ss and ff. Against the 12 ns settle, the 1 ns settle
+read the top band 3 to 4 MHz high and the ss fine span 1.8% wide. The 3 ns
+settle read every row within 0.4% of it, for about 1.6 times the CPU time of
+the band runs. A 24 mA kick with the 1 ns settle matched at ss but read the
+ff fine step 3% low, so the kick stays at 16 mA. The band table and the code sweep use the same settle and window,
+which lets the sweep take its end codes from the band runs. The dither step
+compares two runs with the same window.
 
 | Figure | Definition |
 |---|---|
@@ -166,42 +221,43 @@ vector is missing, or ngspice reports an error.
 
 All figures are from the schematic, with junction areas and estimated wire
 loads, in the `dco` bench (`signoff sim signoff/pecsamp.toml dco --corner
-CORNER`) at each corner. Every row of the specification on the DCO is met at
-every corner.
+CORNER`) at each corner, with the degenerated tail and the output buffer
+with its capacitive input divider and 10 kΩ self-bias resistors. Every row
+of the specification on the DCO is met at every corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lowest frequency (GHz), at most 2.34 | 2.1795 | 2.0509 | 2.3208 |
-| Highest frequency (GHz), at least 2.46 | 2.6221 | 2.4885 | 2.7646 |
-| Smallest band overlap (%), at least 25 | 43.1 | 31.2 | 52.0 |
-| Largest fine step (kHz), at most 300 | 238.3 | 199.6 | 282.6 |
-| Smallest fine span (band steps), at least 1.33 | 1.753 | 1.447 | 2.086 |
-| Largest gate-oxide voltage (V), at most 1.95 | 1.654 | 1.579 | 1.736 |
-| Largest band step (MHz) | 16.94 | 17.06 | 16.74 |
-| Band nearest 2.4 GHz | 17 | 26 | 6 |
-| Fine code there | 96 | 96 | 64 |
-| Fine step there (kHz) | 189.8 | 180.2 | 198.1 |
-| Dither step there (kHz) | 189.2 | 179.1 | 194.2 |
-| Dither step over fine step | 0.997 | 0.994 | 0.980 |
-| Band-search residual plus Kp (fine steps), at most 64 | 51.7 | 60.1 | 44.9 |
-| Swing at 2.4 GHz (V, peak differential) | 1.083 | 1.133 | 1.070 |
-| Smallest swing, any band (V) | 0.847 | 0.757 | 0.985 |
-| Largest swing, any band (V) | 1.224 | 1.174 | 1.296 |
-| DCO current at 2.4 GHz (mA) | 5.002 | 5.311 | 4.866 |
-| DCO power at 2.4 GHz (mW) | 9.00 | 9.08 | 9.20 |
-| Pair gm at band 0 (mS) | 23.94 | 21.54 | 33.07 |
-| Start-up loop gain gm Rp / 2 at band 0 | 2.47 | 2.12 | 3.20 |
-| Build-up to 90% from 1 mV (ns) | 7.99 | 9.94 | 5.56 |
-| Output buffer power (mW) | 4.54 | 4.22 | 4.91 |
-| clk_out rise, 10 to 90% (ps) | 48.8 | 60.6 | 40.2 |
-| clk_out fall, 90 to 10% (ps) | 41.5 | 52.7 | 33.7 |
-| clk_out duty cycle (%) | 50.98 | 50.82 | 50.94 |
-| Injection buffer input oxide (V) | 1.145 | 1.147 | 1.139 |
-| CPU time of the bench, three decks side by side (s) | 288.2 | 296.1 | 393.1 |
-| Wall time of the bench, three decks side by side (s) | 102 | 107 | 139 |
+| Lowest frequency (GHz), at most 2.34 | 2.1759 | 2.0487 | 2.3106 |
+| Highest frequency (GHz), at least 2.46 | 2.6111 | 2.4820 | 2.7487 |
+| Smallest band overlap (%), at least 25 | 44.4 | 34.4 | 50.0 |
+| Largest fine step (kHz), at most 300 | 243.6 | 209.7 | 273.5 |
+| Smallest fine span (band steps), at least 1.33 | 1.795 | 1.519 | 2.000 |
+| Largest gate-oxide voltage (V), at most 1.95 | 1.660 | 1.572 | 1.751 |
+| Largest band step (MHz) | 16.95 | 17.06 | 17.03 |
+| Band nearest 2.4 GHz | 18 | 27 | 7 |
+| Fine code there | 72 | 48 | 72 |
+| Fine step there (kHz) | 195.2 | 191.7 | 193.2 |
+| Dither step there (kHz) | 190.9 | 187.2 | 188.8 |
+| Dither step over fine step | 0.978 | 0.977 | 0.978 |
+| Band-search residual plus Kp (fine steps), at most 64 | 50.3 | 57.4 | 45.4 |
+| Swing at 2.4 GHz (V, peak differential) | 1.210 | 1.157 | 1.295 |
+| Smallest swing, any band (V) | 0.964 | 0.781 | 1.201 |
+| Largest swing, any band (V) | 1.323 | 1.186 | 1.482 |
+| DCO current at 2.4 GHz (mA) | 5.517 | 5.264 | 6.008 |
+| DCO power at 2.4 GHz (mW) | 9.93 | 9.00 | 11.35 |
+| Pair gm at band 0 (mS) | 25.32 | 21.37 | 37.40 |
+| Start-up loop gain gm Rp / 2 at band 0 | 2.59 | 2.11 | 3.46 |
+| Build-up to 90% from 1 mV (ns) | 7.53 | 10.19 | 4.71 |
+| Output buffer power (mW) | 5.22 | 4.89 | 5.81 |
+| clk_out rise, 10 to 90% (ps) | 44.4 | 55.2 | 36.7 |
+| clk_out fall, 90 to 10% (ps) | 37.3 | 47.8 | 29.2 |
+| clk_out duty cycle at 2.4 GHz (%) | 49.87 | 50.26 | 48.62 |
+| Injection buffer input oxide (V) | 1.172 | 1.141 | 1.204 |
+| CPU time of the bench, two decks side by side (s) | 307.6 | 207.3 | 275.1 |
+| Wall time of the bench, two decks side by side (s) | 160 | 108 | 143 |
 
-The sweep at band 31 lies within 11 kHz (tt), 9 kHz (ss) and 22 kHz (ff) of
-its parabola, about a tenth of a fine step, so five codes fix the slope well
+The sweep at band 31 lies within 15 kHz (tt), 8 kHz (ss) and 5 kHz (ff) of
+its parabola, under a tenth of a fine step, so five codes fix the slope well
 inside the row's margin.
 
 The largest gate-oxide voltage of each device on the tank, over every
@@ -209,36 +265,39 @@ measured window of the bench:
 
 | Device | tt (V) | ss (V) | ff (V) |
 |---|---|---|---|
-| Pair `xm1` | 1.296 | 1.271 | 1.328 |
-| Pair `xm2` | 1.291 | 1.277 | 1.331 |
-| Tail `xm3` | 0.880 | 0.902 | 0.866 |
-| Coarse switches | 1.654 | 1.565 | 1.736 |
-| Fine varactors | 1.517 | 1.446 | 1.584 |
-| Output buffer pair `xm1` | 1.463 | 1.579 | 1.340 |
-| Output buffer pair `xm2` | 1.465 | 1.577 | 1.340 |
-| Injection buffer `xnp` | 1.145 | 1.147 | 1.137 |
-| Injection buffer `xpp` | 1.123 | 1.094 | 1.124 |
-| Injection buffer dummy `xnn` | 1.145 | 1.145 | 1.139 |
-| Injection buffer dummy `xpn` | 1.114 | 1.070 | 1.126 |
+| Pair `xm1` | 1.390 | 1.283 | 1.510 |
+| Pair `xm2` | 1.386 | 1.288 | 1.512 |
+| Tail `xm3` | 0.890 | 0.913 | 0.874 |
+| Coarse switches | 1.660 | 1.572 | 1.751 |
+| Fine varactors | 1.558 | 1.453 | 1.671 |
+| Output buffer pair `xm1` | 1.286 | 1.353 | 1.204 |
+| Output buffer pair `xm2` | 1.286 | 1.352 | 1.203 |
+| Injection buffer `xnp` | 1.166 | 1.134 | 1.197 |
+| Injection buffer `xpp` | 1.142 | 1.073 | 1.192 |
+| Injection buffer dummy `xnn` | 1.172 | 1.141 | 1.204 |
+| Injection buffer dummy `xpn` | 1.148 | 1.070 | 1.194 |
 
-The output buffer's input pair sets the largest oxide voltage at ss, and the
-on coarse switches set it at tt and ff. The injection buffer stays below
-1.15 V. The swing is still growing in the window, so these voltages are read
-before it has fully settled.
+The on coarse switches set the largest oxide voltage at every corner. The
+injection buffer stays below 1.21 V.
+
+Against the plain mirror, run in the same bench on the same cells, the
+degenerated tail moves the swing at 2.4 GHz by +11.5% at tt (1.085 to
+1.210 V), +1.9% at ss (1.135 to 1.157 V) and +20.8% at ff (1.072 to
+1.295 V). The DCO's current moves by +10.5%, −0.9% and +23.8%
+(`doc/notes/dco-oxide-crossing.md`).
 
 The loop bench tunes the DCO itself. Near 2.4 GHz it will find a fine step of
-180 to 198 kHz, and the band search's worst residual plus the acquisition
-kick comes to 60 of the 64 steps available at ss.
+191 to 196 kHz, and the band search's worst residual plus the acquisition
+kick comes to 57 of the 64 steps available at ss.
 
-The CPU time of the bench moves with the machine's load, and these runs
-shared the machine at a load average of 3 to 7. It also grows when the
-three decks run side by side, because each ngspice process then runs slower
-on this machine. Three runs at tt took 288, 301 and 344 s of CPU and 102 to
-122 s of wall time, the most at the highest load. On a quiet machine the
-bench took 228 s of CPU and 83 s of wall time with three decks, and 233 s and
-123 s with two, at tt with `div3` replaced by its input capacitance. At ff every operating
-point falls back to gmin stepping (the notes in the ngspice logs of the ff
-run), which adds to the cost of each of the 70 transients there.
+The CPU time of the bench moves with the machine's load. The runs above
+shared the machine at a load average of about 4 to 7. Earlier runs with
+three decks side by side took more CPU time, because each ngspice process
+then runs slower on this machine: three runs at tt took 288, 301 and 344 s
+of CPU. At ff every operating point falls back to gmin stepping (the notes
+in the ngspice logs of the ff run), which adds to the cost of each of the 70
+transients there.
 
-Not run yet: mismatch, the crossings of supply and temperature, and the
-tank on the regulator's own `vreg`. The phase noise is the noise bench's.
+Not run yet: mismatch and the tank on the regulator's own `vreg`. The
+crossings of supply and temperature are in `doc/crossings.md`. The phase
+noise is the noise bench's.
