@@ -34,7 +34,7 @@ module tb_model_ctrl;
   int  phases = 16;           // reference phase positions spread over a period
   int  hold = 300;            // cycles in tracking before the next step
   int  timeout = 6000;        // cycles a relock may take
-  int  cold_timeout = 20000;  // cycles the cold start may take
+  int  cold_timeout = 30000;  // cycles the cold start may take, POWER.power_wait included
   real size = 0.01;           // relative DCO step
   real temperature = 0.0;     // degC from the corner after the last relock, none when 0
   int  watch = 2000;          // cycles after the temperature step before the wait for tracking

@@ -95,7 +95,7 @@ module regs (
       walk_step     <= 5'd4;
       timeout       <= 8'd32;
       gain          <= 12'd125;
-      power_wait    <= 16'd200;
+      power_wait    <= 16'd4000;  // vref within 0.5% 32 us after en at the slowest corner
       preset_band   <= 5'd16;
     end else begin
       restart    <= write && paddr == CTRL && pwdata[3];

@@ -156,6 +156,8 @@ module tb_logic_model;
     // Shorter settling after each trim code: the regulator's time constant
     // is under 40 ns, so 16 cycles are four of them.
     apb_write(8'h20, {3'd0, 5'd4, 8'd2, 8'd8, 8'd16});
+    // The model's bias is ready 50 ns after en, so the wait for vref is cut to 2 us.
+    apb_write(8'h28, {11'd0, 5'd16, 16'd200});
   endtask
 
   // CASES

@@ -72,6 +72,8 @@ it was trimmed. A failure state holds until CTRL.restart or a reset.
 | 12 | BAND_FAIL | as TRIM_FAIL | restart |
 | 13 | LOCK_FAIL | as TRIM_FAIL | restart |
 
+POWER.power_wait resets to 4000 cycles (40 µs), because `vref` comes within 0.5% of its final level 19 to 32 µs after `en` (`benches/bias.sp`, `start_vref_settled_us`, at tt, ss, ff and two crossings, schematic), and the trim search must not start on a moving reference. The model's bias is ready 50 ns after `en`, so the logic bench writes 200 cycles there.
+
 The dividers are held in reset while the loop is loaded with its preset and
 released on a `clk` edge, so the first feedback edge comes a fixed number of
 DCO cycles after a reference edge whatever phase the dividers were in.
@@ -194,7 +196,7 @@ the access.
 | 0x1C | OVERRIDE | RW | [4:0] band (16), [13:8] trim (32), [23:16] fine lines, 0 to 128 (64) |
 | 0x20 | SEARCH | RW | [7:0] trim settle cycles (32), [15:8] band settle cycles (8), [23:16] plateau tolerance in counts (2), [28:24] walk step in bands (4) |
 | 0x24 | GEAR | RW | [7:0] acquisition timeout in 64-cycle windows (32), [19:8] fine steps a count at W = 192 in sixteenths (125) |
-| 0x28 | POWER | RW | [15:0] cycles from `en` to the first trim code (200), [20:16] preset band (16) |
+| 0x28 | POWER | RW | [15:0] cycles from `en` to the first trim code (4000), [20:16] preset band (16) |
 
 GEAR.gain of 125 is 7.8 steps a count, for a 200 kHz fine step at 2.4 GHz.
 
