@@ -437,6 +437,9 @@ def compile_logic(corner, preset):
     return target
 
 
+BRIDGE_WIDTH = 12
+
+
 def logic_lines(vdd, inverted):
     """The loop logic in Icarus and a bridge onto lines fin0 to fin127, din0,
     din1. An inverting bridge feeds inverter drivers."""
@@ -444,15 +447,17 @@ def logic_lines(vdd, inverted):
     analog_in = [f"f{unit}" for unit in range(FINE_UNITS)] + ["d0", "d1", "lockd", "geard"]
     analog_out = [f"fin{unit}" for unit in range(FINE_UNITS)] + ["din0", "din1", "lock", "gear"]
     low, high = (vdd, 0) if inverted else (0, vdd)
+    # Bridges of BRIDGE_WIDTH lines each, because ngspice 45 under signoff's
+    # compatibility mode dies on a signal at about half of the heap layouts
+    # while it reads one bridge of 132 lines on continuation lines.
+    bridges = [f"adrive{index} [ {' '.join(analog_in[k:k + BRIDGE_WIDTH])} ] "
+               f"[ {' '.join(analog_out[k:k + BRIDGE_WIDTH])} ] driver"
+               for index, k in enumerate(range(0, len(analog_in), BRIDGE_WIDTH))]
     return f"""alogic [clk rstn bbpd] [
 {wrap(digital, width=8)}
 + ] loop
 .model loop d_cosim simulation="ivlng" sim_args=["pecsamp_ctrl_loop.vvp"]
-adrive [
-{wrap(analog_in, width=8)}
-+ ] [
-{wrap(analog_out, width=8)}
-+ ] driver
+{chr(10).join(bridges)}
 .model driver dac_bridge out_low={low} out_high={high} out_undef={vdd / 2} t_rise=50p t_fall=50p"""
 
 

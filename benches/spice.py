@@ -23,6 +23,9 @@ class SimulationError(RuntimeError):
     pass
 
 
+CAUGHT_SIGNAL = re.compile(r"^\s*internal error -- (bus error|segmentation fault)", re.MULTILINE)
+
+
 class SimulatorCrash(SimulationError):
     """ngspice itself was ended by a signal, which says nothing of the circuit."""
 
@@ -111,7 +114,9 @@ def run(deck_text, name, work, watch=None):
     if failure:
         raise type(failure)(f"{deck}: {failure}, see {log}")
     if process.returncode != 0:
-        crash = SimulatorCrash if process.returncode < 0 else SimulationError
+        # ngspice catches a bus error itself, says so and exits with 1
+        caught = CAUGHT_SIGNAL.search(text)
+        crash = SimulatorCrash if process.returncode < 0 or caught else SimulationError
         raise crash(f"{deck}: ngspice exited with {process.returncode}, see {log}")
     fatal = FATAL.search(text)
     if fatal:
@@ -135,7 +140,8 @@ def side_by_side(jobs, workers):
 # not by the layout of its heap (the in-lock deck at ss and ff in one build
 # folder, at tt in another). A comment after the title line moves the layout,
 # so a crash is run again with a longer one. About half of the paddings tried
-# on the ff in-lock deck crashed, hence eight tries more.
+# on the ff in-lock deck crashed, hence eight tries more. A long XSPICE bridge
+# on continuation lines set it off (benches/loop.py splits its bridges).
 CRASH_RETRIES = 8
 
 

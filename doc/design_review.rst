@@ -228,12 +228,16 @@ simulated on copies of the blocks at single corners.
        temperature, and ``vreg`` with it. A ring trimmed cold lost lock hot.
      - blocking
      - Every core device saturated with margin from 1.71 V at both
-       temperature ends, ``vref`` filtered, and a ``vref`` temperature law
-       of about +330 ppm/K chosen from the ring's plateau at both ends.
+       temperature ends, and ``vref`` filtered. ``vref`` is the source-gate
+       voltage of a copy of the ring's load device on a PTAT current, so it
+       follows the ring's speed over process and temperature (+283 to
+       +467 ppm/K), and no trim code runs the ring at two thirds of its input
+       at any corner.
      - ``bias`` bench (``vref`` at 1.71, 1.80 and 1.89 V, each core device's
        Vds - Vdsat); ``ring_plateau`` bench through ``make
        ring-temperature``; ``ldo_ripple`` row with bias and regulator on the
-       rippled supply; ``div_drift_stretch`` row (``divider`` bench).
+       rippled supply; ``div_drift_stretch`` row and ``island_codes``
+       (``divider`` bench, and ``make crossings``).
    * - L2
      - A resistor capped the regulator's amplifier gain near 3, and the DC
        loop gain was 3.5 to 8. The bench's resistive load put the trim law
@@ -252,7 +256,8 @@ simulated on copies of the blocks at single corners.
        coarse plates held at vdd/2 when off, the pair and the output
        buffer's input pair in isolated p-wells tied to their tails.
      - ``dco_oxide`` row (``dco`` bench), which names the device that sets
-       it.
+       it; ``make crossings``, where the low passives' crossing needed the
+       degenerated tail (``doc/notes/dco-oxide-crossing.md``).
    * - L4
      - The in-lock run fitted the DCO's and dividers' gain whatever the
        detector and logic did, so a loop that corrects the wrong way passed.

@@ -60,6 +60,16 @@ def test_failed_simulation_is_not_tried_again(tmp_path, monkeypatch):
     assert not isinstance(error.value, spice.SimulatorCrash)
 
 
+def test_a_caught_bus_error_is_a_crash(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text("#!/bin/sh\necho\necho 'internal error -- bus error'\nexit 1\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(spice.SimulatorCrash, match="crashed 9 times"):
+        spice.run_retried("title\n.end\n", "deck", tmp_path)
+
+
 @pytest.mark.parametrize("delays", [(0.05, 0.0, 0.02), (0.0, 0.05, 0.02)])
 def test_side_by_side_keeps_the_order(delays):
     def job(index, delay):

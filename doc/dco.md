@@ -163,8 +163,8 @@ impedance barely moves with `vreg`. Every code line is driven through 2 kΩ, an 
 cell's output resistance.
 
 Each setting is its own transient from its own operating point, so the
-plates and rails start settled. A 100 ps current pulse across the tank starts
-the oscillation at about two thirds of its swing. The run settles for 3 ns
+plates and rails start settled. A 100 ps current pulse of 20 mA across the
+tank starts the oscillation at about four fifths of its swing. The run settles for 2 ns
 and is measured over the next 2 ns (6 ns for the two dither settings), with
 trap steps of 8 ps. A 2 ns window holds four cycles of the lowest band at ss,
 which is the least that gives a frequency from four rising crossings. A run
@@ -187,12 +187,14 @@ side gave the same figures, but in CI, with every other bench running, each
 process then took more CPU time (`DECKS` in `benches/dco.py`).
 
 The frequency follows the swing, and the kick starts the swing below its
-final level. We ran the bench on the cells of commit fcc5f5c with `SETTLE`
-at 1, 3 and 12 ns, at ss and ff. Against the 12 ns settle, the 1 ns settle
-read the top band 3 to 4 MHz high and the ss fine span 1.8% wide. The 3 ns
-settle read every row within 0.4% of it, for about 1.6 times the CPU time of
-the band runs. A 24 mA kick with the 1 ns settle matched at ss but read the
-ff fine step 3% low, so the kick stays at 16 mA. The band table and the code sweep use the same settle and window,
+final level. We ran the bench on the cells of commit fcc5f5c with other
+values of `SETTLE` and `KICK`, at ss and ff. Against a 12 ns settle, a 16 mA
+kick with a 1 ns settle read the top band 3 to 4 MHz high and the ss fine
+span 1.8% wide. A 24 mA kick with the 1 ns settle matched at ss but read the
+ff fine step 3% low. The 20 mA kick with the 2 ns settle reads every row
+within 1% of the 12 ns settle (the ff fine step 1.0% low, the ss overlap 1.0%
+high), for about 1.3 times the CPU time of the band runs. A 3 ns settle with
+the 16 mA kick came within 0.4%, for 1.6 times the CPU time. The band table and the code sweep use the same settle and window,
 which lets the sweep take its end codes from the band runs. The dither step
 compares two runs with the same window.
 

@@ -55,7 +55,15 @@ and benches named.
   crashed unpadded and with 144 characters of padding, and ran with 48 and 96.
   The ff deck of a later `signoff sim` crashed with 7 of 16 paddings in steps
   of 8 characters and with 6 of 9 in steps of 48, each within 4 s, so three
-  tries were too few.
+  tries were too few. In the CI run of 732c4b2 the ss deck crashed on all nine
+  tries, and the ff deck ended on "internal error -- bus error" with exit
+  code 1, which the bench took for a failed simulation. The trigger is the
+  loop logic's single `dac_bridge` of 132 lines on continuation lines: by
+  hand, in the CI's own folders, the ss deck crashed with 15 of 24 paddings
+  and the ff deck with 6 of 12, and with the bridge split into eleven bridges
+  of 12 lines each neither crashed with any of them. The loop bench now writes
+  the split bridges, and `spice.run` also counts ngspice's own bus-error and
+  segmentation-fault messages as a crash.
 
 ## Icarus under d_cosim and in testbenches
 
