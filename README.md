@@ -33,9 +33,9 @@ with the reference, and the logic closes the loop on the DCO's fine bank.
 ## Results
 
 Every figure below comes from the CI run of `make test` (`signoff run
-signoff/pecsamp.toml -j 6`) on a clean clone of the commit "A failed
-operating-point search is named from the finished log too, whatever the
-timing", on the schematic of every block with junction areas and estimated wire loads. The
+signoff/pecsamp.toml -j 6`) on a clean clone of the commit "In-lock deck: the
+logic's output bridge in eleven parts, ...", on the schematic of every block
+with junction areas and estimated wire loads. The
 corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high resistors and
 capacitors) and ff (1.89 V, −40 °C, low resistors and capacitors). Model
 figures come from the real-number model fitted at the corner by the `model`
@@ -44,44 +44,53 @@ No block is drawn yet, so nothing comes from an extracted layout.
 
 | Row | Limit | tt | ss | ff | State | Bench | From |
 |---|---|---|---|---|---|---|---|
-| `dco_low`, lowest frequency | ≤ 2.34 GHz | 2.180 | 2.051 | 2.321 | met | `dco` | schematic |
-| `dco_high`, highest frequency | ≥ 2.46 GHz | 2.622 | 2.489 | 2.765 | met | `dco` | schematic |
-| `dco_overlap`, adjacent bands | ≥ 25% | 43.1 | 31.2 | 52.0 | met | `dco` | schematic |
-| `dco_fine_step`, largest | ≤ 300 kHz | 238.3 | 199.6 | 282.6 | met | `dco` | schematic |
-| `dco_fine_span` | ≥ 1.33 coarse steps | 1.75 | 1.45 | 2.09 | met | `dco` | schematic |
-| `dco_oxide`, 1.8 V devices on the tank | ≤ 1.95 V | 1.654 | 1.579 | 1.736 | met | `dco` | schematic |
+| `dco_low`, lowest frequency | ≤ 2.34 GHz | 2.179 | 2.053 | 2.312 | met | `dco` | schematic |
+| `dco_high`, highest frequency | ≥ 2.46 GHz | 2.609 | 2.481 | 2.744 | met | `dco` | schematic |
+| `dco_overlap`, adjacent bands | ≥ 25% | 43.5 | 34.3 | 46.7 | met | `dco` | schematic |
+| `dco_fine_step`, largest | ≤ 300 kHz | 238.0 | 204.7 | 258.3 | met | `dco` | schematic |
+| `dco_fine_span` | ≥ 1.33 coarse steps | 1.77 | 1.52 | 1.88 | met | `dco` | schematic |
+| `dco_oxide`, 1.8 V devices on the tank | ≤ 1.95 V | 1.662 | 1.574 | 1.760 | met | `dco` | schematic |
 | `div_low`, at the trimmed code | ≤ 2.28 GHz | ≤ 2.166 | ≤ 2.166 | ≤ 2.166 | met | `divider` | schematic |
 | `div_high`, at the trimmed code | ≥ 2.52 GHz | ≥ 2.646 | ≥ 2.646 | ≥ 2.646 | met | `divider` | schematic |
 | `div_low_mismatch`, 4 samples at tt | ≤ 2.28 GHz | ≤ 2.166 (all) | | | met | `divider` | schematic |
 | `div_high_mismatch`, 4 samples at tt | ≥ 2.52 GHz | ≥ 2.646 (all) | | | met | `divider` | schematic |
 | `div_drift_stretch` (stretch) | 1 | 1 | 1 | 1 | met | `divider` | schematic |
-| `spur_50m` | ≤ −42 dBc (stretch −45) | −58.6 | −59.0 | −58.4 | met | `spur` | schematic |
-| `spur_100m` | ≤ −42 dBc (stretch −45) | −83.4 | −82.6 | −83.5 | met | `spur` | schematic |
-| `ldo_ripple`, 20 mV at 1 MHz | ≤ 1 mV | 0.39 | 0.79 | 0.16 | met | `ldo` | schematic |
-| `dj`, tracking limit cycle | ≤ 5 ps pp | 1.07 | 0.92 | 1.00 | met | `model` | model |
-| `lock_time`, relock from ±1% | ≤ 20 µs | 14.92 | 14.74 | 15.97 | met | `model` | model |
-| `bandwidth` (stretch) | 0.5 to 2 MHz | 1.49 | 1.37 | 1.41 | met | `model` | model |
-| `rj`, 10 kHz to 50 MHz (estimate) | ≤ 1.5 ps rms (stretch 1.0) | 0.58 | | | met | `noise` | model, estimate |
+| `spur_50m` | ≤ −42 dBc (stretch −45) | −58.4 | −58.4 | −59.0 | met | `spur` | schematic |
+| `spur_100m` | ≤ −42 dBc (stretch −45) | −82.0 | −78.9 | −81.9 | met | `spur` | schematic |
+| `ldo_ripple`, 20 mV at 1 MHz | ≤ 1 mV | 0.32 | 0.66 | 0.19 | met | `ldo` | schematic |
+| `dj`, tracking limit cycle | ≤ 5 ps pp | 0.95 | 0.78 | 0.96 | met | `model` | model |
+| `lock_time`, relock from ±1% | ≤ 20 µs | 15.16 | 16.90 | 16.45 | met | `model` | model |
+| `bandwidth` (stretch) | 0.5 to 2 MHz | 1.42 | 1.43 | 1.38 | met | `model` | model |
+| `rj`, 10 kHz to 50 MHz (estimate) | ≤ 1.5 ps rms (stretch 1.0) | 0.29 | | | met | `noise` | model, estimate |
 | `lock_tt`, `lock`, loop on transistors | 1 | 1 | 1 | 1 | met | `loop` | behavioural settling run and schematic in-lock run |
-| `power`, analog blocks in the loop | ≤ 35 mW | 13.95 | | | met | `loop` | schematic |
-| `model_agreement`, phase step | ≤ 20% | 1.8 | 2.2 | 0.5 | met | `loop` | model against schematic |
+| `power`, analog blocks in the loop | ≤ 35 mW | 15.64 | | | met | `loop` | schematic |
+| `model_agreement`, phase step | ≤ 20% | 1.4 | 0.6 | 3.3 | met | `loop` | model against schematic |
 | `logic_bench`, failures | 0 | 0 | | | met | `logic` | RTL around the model |
 | `logic_trim_fail` | 1 | 1 | | | met | `logic` | RTL around the model |
 | `reset_unknowns` | 0 | 0 | | | met | `reset` | RTL |
 | `flow_violations`, `flow_setup`, `flow_hold` | 0, ≥ 0, ≥ 0 | not built | | | open | `flow` | |
 
 A "≤" or "≥" divider figure is a bound, because the ring still locked at the
-bench's test 5% beyond the row's limit. Cold start, which is reported and not
-bounded, took 97.8, 151.1 and 109.5 µs in the model at tt, ss and ff. The
-model bench also steps the die over the whole temperature range after its
-relocks, with the temperature coefficients of vreg and of the ring's window
-fitted at the corner: the loop was tracking and locked again at every corner
-without a new trim. All three planted faults were caught: the logic's
-(`logic_bench` fails), the detector's output taken from the wrong latch node
-(`make bbpd-bench` reports every decision as a failure), and the fine unit's
-varactors at twice their width (`dco_fine_step` reads 452.3, 380.5 and 530.8 kHz;
-`make fault-model` shows the same slip moving `dj` and `bandwidth` in the
-model).
+bench's test 5% beyond the row's limit. The divider bench found no trim code
+that runs the ring at two thirds of its input at any corner (`island_codes`
+0), with the trim code at 29, 39 and 21 and the plateau at codes 17 to 42,
+22 to 57 and 11 to 32. Cold start, which is reported and not bounded, took
+148.7, 234.1 and 165.9 µs in the model at tt, ss and ff, with the
+sequencer's 40 µs wait for `vref` included. The model bench also steps the
+die over the whole temperature range after its relocks, with the temperature
+coefficients of vreg and of the ring's window fitted at the corner: the loop
+was tracking and locked again at every corner without a new trim. All three
+planted faults were caught: the logic's (`logic_bench` fails), the detector's
+output taken from the wrong latch node (`make bbpd-bench` reports every
+decision as a failure), and the fine unit's varactors at twice their width
+(`dco_fine_step` reads 395 to 508.4 kHz over the three corners; `make
+fault-model` shows the same slip moving `dj` and `bandwidth` in the model).
+
+The random-jitter estimate of earlier runs (0.58 ps) was not valid: the
+noise estimate's sign rule hid most of the bias noise that the DCO's tail
+mirrors, and with the rule mended the DCO of those runs reads −103.2 dBc/Hz
+at 1 MHz. The tail's gate is now filtered, and the DCO reads −121.2 dBc/Hz
+(`doc/notes/noise-tail-sign.md`, `doc/noise.md`).
 
 The `loop` bench uses the specification's two-run form, because the whole
 transistor loop would take 72 to 81 CPU minutes a corner, projected from the
@@ -103,24 +112,22 @@ and wall-clock lines:
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| `dco` | 181 s, 105 s wall | 173 s, 100 s wall | 212 s, 118 s wall | 3, each as two decks side by side |
-| `divider` | 85 s | 105 s | 136 s | 3, and 4 mismatch samples of 74 to 92 s |
+| `dco` | 333 s, 189 s wall | 307 s, 178 s wall | 382 s, 220 s wall | 3, each as two decks side by side |
+| `divider` | 211 s | 210 s | 199 s | 3, and 4 mismatch samples of 161 to 177 s |
 | `ldo` | not printed | not printed | not printed | 3 |
-| `spur` | 247 s | 239 s | 301 s | 3 |
-| `model` | 213 s | 264 s | 235 s | 3 |
-| `noise` | 320 s | | | tt only |
-| `loop` | 1286 s, 1114 s wall | 1165 s, 991 s wall | 1180 s, 1007 s wall | 3 |
-| planted faults | | | | 201 s of wall time, the `dco` bench again at three corners among them |
+| `spur` | 273 s | 270 s | 344 s | 3 |
+| `model` | 260 s | 327 s | 309 s | 3 |
+| `noise` | 466 s | | | tt only |
+| `loop` | 1713 s, 1546 s wall | 1649 s, 1469 s wall | 1802 s, 1639 s wall | 3 |
+| planted faults | | | | 441 s of wall time, the `dco` bench again at three corners among them |
 
-The run took 32 minutes of wall time and 137 CPU minutes on 8 cores (user
-and system time of the whole `.ci/run`), within the 200 CPU minutes that CI
-may use and the 40 minutes of wall time that we aim for. signoff runs six
-benches at a time. An earlier run of the same benches with eight at a time,
-with the unit tests beside them and the dco sweeps as three decks, held up to
-17 processes on the 8 cores and took 45 minutes and 227 CPU minutes, because
-every bench then took 10 to 70% more CPU time than alone. The verdict was
-SIGNOFF OPEN: every row was met except the three flow rows, which stand in
-`signoff/pending`.
+The run took 50.6 minutes of wall time and 206 CPU minutes on 8 cores (user
+and system time of the whole `.ci/run`). Both are over the 200 CPU minutes
+that CI may use and the 40 minutes of wall time that we aim for, and stand in
+`signoff/pending` as `ci-budget`. The loop bench, whose three corners start
+last and set the wall time, grew from 991 to 1114 s of wall time a corner in
+the run before to 1469 to 1639 s. The verdict was SIGNOFF OPEN: every row was
+met except the three flow rows, which stand in `signoff/pending`.
 
 ## Sign-off
 

@@ -222,48 +222,52 @@ vector is missing, or ngspice reports an error.
 ## Results
 
 All figures are from the schematic, with junction areas and estimated wire
-loads, in the `dco` bench (`signoff sim signoff/pecsamp.toml dco --corner
-CORNER`) at each corner, with the degenerated tail and the output buffer
-with its capacitive input divider and 10 kΩ self-bias resistors. Every row
-of the specification on the DCO is met at every corner.
+loads, in the `dco` bench of the CI run of c3e0c9e (`signoff sim
+signoff/pecsamp.toml dco --corner CORNER` within `make test`), with the
+degenerated and filtered tail and the output buffer with its capacitive input
+divider and cross-coupled drivers. Every row of the specification on the DCO
+is met at every corner. The DCO's power at tt is over the plan's 9.0 mW
+budget and the output buffer's over its 4.7 mW, both inside the
+specification's 35 mW for the whole IP.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lowest frequency (GHz), at most 2.34 | 2.1759 | 2.0487 | 2.3106 |
-| Highest frequency (GHz), at least 2.46 | 2.6111 | 2.4820 | 2.7487 |
-| Smallest band overlap (%), at least 25 | 44.4 | 34.4 | 50.0 |
-| Largest fine step (kHz), at most 300 | 243.6 | 209.7 | 273.5 |
-| Smallest fine span (band steps), at least 1.33 | 1.795 | 1.519 | 2.000 |
-| Largest gate-oxide voltage (V), at most 1.95 | 1.660 | 1.572 | 1.751 |
-| Largest band step (MHz) | 16.95 | 17.06 | 17.03 |
+| Lowest frequency (GHz), at most 2.34 | 2.1793 | 2.0526 | 2.3121 |
+| Highest frequency (GHz), at least 2.46 | 2.6088 | 2.4808 | 2.7437 |
+| Smallest band overlap (%), at least 25 | 43.5 | 34.3 | 46.7 |
+| Largest fine step (kHz), at most 300 | 238.0 | 204.7 | 258.3 |
+| Smallest fine span (band steps), at least 1.33 | 1.766 | 1.516 | 1.876 |
+| Largest gate-oxide voltage (V), at most 1.95 | 1.662 | 1.574 | 1.760 |
+| Largest band step (MHz) | 16.86 | 16.84 | 17.06 |
 | Band nearest 2.4 GHz | 18 | 27 | 7 |
 | Fine code there | 72 | 48 | 72 |
-| Fine step there (kHz) | 195.2 | 191.7 | 193.2 |
-| Dither step there (kHz) | 190.9 | 187.2 | 188.8 |
-| Dither step over fine step | 0.978 | 0.977 | 0.978 |
-| Band-search residual plus Kp (fine steps), at most 64 | 50.3 | 57.4 | 45.4 |
-| Swing at 2.4 GHz (V, peak differential) | 1.210 | 1.157 | 1.295 |
-| Smallest swing, any band (V) | 0.964 | 0.781 | 1.201 |
-| Largest swing, any band (V) | 1.323 | 1.186 | 1.482 |
-| DCO current at 2.4 GHz (mA) | 5.517 | 5.264 | 6.008 |
-| DCO power at 2.4 GHz (mW) | 9.93 | 9.00 | 11.35 |
+| Fine step there (kHz) | 193.2 | 190.3 | 187.4 |
+| Dither step there (kHz) | 192.8 | 189.2 | 187.8 |
+| Dither step over fine step | 0.998 | 0.994 | 1.002 |
+| Band-search residual plus Kp (fine steps), at most 64 | 50.3 | 57.4 | 46.1 |
+| Swing at 2.4 GHz (V, peak differential) | 1.200 | 1.149 | 1.287 |
+| Smallest swing, any band (V) | 1.007 | 0.821 | 1.219 |
+| Largest swing, any band (V) | 1.329 | 1.204 | 1.470 |
+| DCO current at 2.4 GHz (mA) | 5.332 | 5.109 | 5.865 |
+| DCO power at 2.4 GHz (mW) | 9.60 | 8.74 | 11.08 |
 | Pair gm at band 0 (mS) | 25.32 | 21.37 | 37.40 |
-| Start-up loop gain gm Rp / 2 at band 0 | 2.59 | 2.11 | 3.46 |
-| Build-up to 90% from 1 mV (ns) | 7.53 | 10.19 | 4.71 |
-| Output buffer power (mW) | 5.22 | 4.89 | 5.81 |
-| clk_out rise, 10 to 90% (ps) | 44.4 | 55.2 | 36.7 |
-| clk_out fall, 90 to 10% (ps) | 37.3 | 47.8 | 29.2 |
-| clk_out duty cycle at 2.4 GHz (%) | 49.87 | 50.26 | 48.62 |
-| Injection buffer input oxide (V) | 1.172 | 1.141 | 1.204 |
-| CPU time of the bench, two decks side by side (s) | 307.6 | 207.3 | 275.1 |
-| Wall time of the bench, two decks side by side (s) | 160 | 108 | 143 |
+| Start-up loop gain gm Rp / 2 at band 0 | 2.57 | 2.10 | 3.43 |
+| Build-up to 90% from 1 mV (ns) | 7.30 | 10.18 | 4.91 |
+| Output buffer power (mW) | 5.19 | 4.82 | 5.86 |
+| clk_out rise, 10 to 90% (ps) | 44.4 | 55.2 | 36.6 |
+| clk_out fall, 90 to 10% (ps) | 37.3 | 47.8 | 29.3 |
+| clk_out duty cycle at 2.4 GHz (%) | 49.84 | 50.34 | 48.58 |
+| Injection buffer input oxide (V) | 1.174 | 1.149 | 1.195 |
+| CPU time of the bench, two decks side by side (s) | 333.4 | 306.8 | 381.9 |
+| Wall time of the bench, two decks side by side (s) | 189 | 178 | 220 |
 
 The sweep at band 31 lies within 15 kHz (tt), 8 kHz (ss) and 5 kHz (ff) of
 its parabola, under a tenth of a fine step, so five codes fix the slope well
 inside the row's margin.
 
 The largest gate-oxide voltage of each device on the tank, over every
-measured window of the bench:
+measured window of the bench, from the same bench run on the tree before the
+tail's gate filter, with the 1 ns settle:
 
 | Device | tt (V) | ss (V) | ff (V) |
 |---|---|---|---|

@@ -155,21 +155,19 @@ agreement figure compares the model with the in-lock run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trim code (window of vreg that divides by three) | 29 (1.088 to 1.238 V) | 38 (1.175 to 1.438 V) | 20 (1.000 to 1.088 V) |
-| Band, fine preset | 18, 30 | 27, 26 | 6, 76 |
+| Trim code (window of vreg that divides by three) | 34 (1.0875 to 1.2375 V) | 42 (1.1750 to 1.4375 V) | 25 (1.0000 to 1.0875 V) |
+| Band, fine preset | 18, 74 | 27, 55 | 7, 82 |
 | `detector_balance_ps` | 52.56 | 75.01 | 42.50 |
-| `inlock_start_late_ps`, `inlock_start_early_ps` | 32.9, −24.8 | 29.7, −33.8 | 32.4, −27.0 |
-| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 8, 5, 0 | 5, 10, 0 | 7, 7, 0 |
-| `inlock_settled`, `inlock_gain_ratio` | 1, 0.985 | 1, 0.973 | 1, 0.998 |
-| `inlock_own_balance_ps` | 54.30 | 73.72 | 42.51 |
-| `inlock_gain_ps`, `model_gain_ps`, `agreement_pct` | 6.140, 6.249, 1.8 | 5.973, 6.104, 2.2 | 6.559, 6.527, 0.5 |
-| `inlock_offset_ps`, `model_offset_ps` | 0.147, −0.353 | −1.273, −0.623 | −0.581, −0.228 |
-| `power_mw` | 13.95 | 13.80 | 14.61 |
-| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 50, 30, 1.21 | 50, 30, 1.05 | 40, 30, 1.21 |
+| `inlock_start_late_ps`, `inlock_start_early_ps` | 33.1, -24.8 | 30.4, -25.4 | 33.6, -23.2 |
+| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 8, 5, 0 | 6, 8, 0 | 8, 6, 0 |
+| `inlock_settled`, `inlock_gain_ratio` | 1, 0.983 | 1, 1.010 | 1, 1.026 |
+| `inlock_own_balance_ps` | 55.10 | 74.16 | 43.77 |
+| `inlock_gain_ps`, `model_gain_ps`, `agreement_pct` | 6.283, 6.373, 1.4 | 6.476, 6.438, 0.6 | 6.352, 6.141, 3.3 |
+| `inlock_offset_ps`, `model_offset_ps` | 0.135, -0.387 | -0.060, -0.564 | -0.488, -0.554 |
+| `power_mw` | 15.635 | 14.355 | 17.746 |
+| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 50.0, 30.0, 0.59 | 40.0, 20.0, 0.87 | 50.0, 20.0, 0.47 |
 | `settling_locked`, `locked` | 1, 1 | 1, 1 | 1, 1 |
-| `full_loop_minutes` | 79.6 | 71.5 | 80.6 |
-| `cpu_s`, wall | 1286 s, 1114 s | 1165 s, 991 s | 1180 s, 1007 s |
+| `full_loop_minutes` | 110.5 | 98.0 | 113.7 |
+| `cpu_s`, wall | 1713.2 s, 1546 s | 1649.1 s, 1469 s | 1802.3 s, 1639 s |
 
-The in-lock run took 660 to 744 CPU seconds of each corner, the tuning runs
-210 to 333, the settling run about 115, the detector run about 60 and the
-trim search under 55. No in-lock deck crashed ngspice in that run.
+CPU of each corner's runs: tt: trim 44 s, detector 63 s, tuning 476 s, in-lock 1020 s, settling 111 s, model 0.1 s; ss: trim 49 s, detector 78 s, tuning 511 s, in-lock 904 s, settling 107 s, model 0.1 s; ff: trim 65 s, detector 80 s, tuning 519 s, in-lock 1049 s, settling 89 s, model 0.1 s. No in-lock deck crashed ngspice in that run.

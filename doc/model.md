@@ -286,11 +286,9 @@ missing or garbled log, a bench
 that does not compile, and the model bench itself, whose walk must match its
 proportional kick to within 10%.
 
-In the CI run named in the README the figure was 1.8% at tt, 6.5% at ss and
-1.5% at ff (model against the schematic in-lock run). The per-half figures
-were up to 18.3% (ss, early half), where the transistor DCO ran 0.48 ps an
-edge faster than the model, some 115 kHz; `doc/loop.md` lists both gains and
-offsets.
+In the CI run named in the README the figure was 1.4% at tt, 0.6% at ss and
+3.3% at ff (model against the schematic in-lock run). The per-half figures
+were up to 9.9%; `doc/loop.md` lists both gains and offsets.
 
 ## Results
 

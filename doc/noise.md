@@ -88,45 +88,41 @@ does not apply.
 
 ## Results at tt
 
-From `signoff sim signoff/pecsamp.toml noise --corner tt`, schematic, with the
-settled trim search. The bench runs at tt only, because both rows carry that
-corner alone. Random jitter is an estimate.
+From the `noise` bench in the CI run of c3e0c9e (`signoff sim
+signoff/pecsamp.toml noise --corner tt` within `make test`), schematic, with
+the settled trim search. The bench runs at tt only, because both rows carry
+that corner alone. Random jitter is an estimate.
 
 | Figure | Value |
 |---|---|
-| Ring window, trim code | 1.088 to 1.238 V, code 29 (1.165 V) |
+| Ring window, trim code | 1.088 to 1.238 V, code 34 (1.166 V) |
 | Ring delay per mV of `vreg` | −1.31 ps |
-| `vreg` noise at 100 kHz | 186 nV/√Hz |
-| DCO frequency at band 15, fine code 64 | 2.3679 GHz |
-| Fine step | 170.0 kHz |
-| Peak differential swing | 1.115 V |
-| Crossing misfit of the kick fits | 20 fs rms |
-| Sensitivity of `tp`, mean and first harmonic | −0.0048 and 0.206 rad/pC |
-| DCO phase noise at 1 MHz, free-running | −108.3 dBc/Hz |
+| `vreg` noise at 100 kHz | 136 nV/√Hz |
+| DCO frequency at band 15, fine code 64 | 2.3618 GHz |
+| Fine step | 172.9 kHz |
+| Peak differential swing | 1.165 V |
+| Crossing misfit of the kick fits | 10 fs rms |
+| Sensitivity of `tp`, mean and first harmonic | −0.0042 and 0.192 rad/pC |
+| DCO phase noise at 1 MHz, free-running | −121.2 dBc/Hz |
 | Detector integration time | 44.7 ps |
-| Detector input noise, frozen at a reference gate of 0.8 V | 45 nV/√Hz |
 | Detector jitter | 83 fs rms |
 | Divider jitter (`ph0` and `fb`) | 38 fs rms |
-| Timing error at the detector | 0.84 ps rms |
-| Tracking bandwidth | 0.95 MHz |
-| Random jitter, DCO part | 0.584 ps |
-| Random jitter, regulator part | 0.176 ps |
-| Random jitter, reference part | 0.087 ps |
-| Random jitter, detector and divider parts | 0.014 and 0.007 ps |
-| Random jitter, 10 kHz to 50 MHz (`rj_rms_ps`) | 0.616 ps |
-| CPU time of the bench | 374 s |
+| Timing error at the detector | 0.64 ps rms |
+| Tracking bandwidth | 1.22 MHz |
+| Random jitter, DCO part | 0.223 ps |
+| Random jitter, regulator part | 0.149 ps |
+| Random jitter, reference part | 0.098 ps |
+| Random jitter, detector and divider parts | 0.016 and 0.007 ps |
+| Random jitter, 10 kHz to 50 MHz (`rj_rms_ps`) | 0.286 ps |
+| CPU time of the bench | 466 s |
 
-Both rows are met, `rj` (at most 1.5 ps) and its stretch (at most 1 ps). The
-DCO's own noise is the largest part. In the DCO, the noise of the bias block
-and of the enable switch on the tail's gate, mirrored into the tail,
-dominates (−108.5 dBc/Hz at 1 MHz against −128 dBc/Hz for the pair and
-−125 dBc/Hz for the tail device itself). The regulator's part comes from the
-ring's delay moving 1.3 ps per mV of its supply.
-
-This bias part of the DCO noise is not smooth in offset. It has notches
-between 20 kHz and 2 MHz, which show in the free-running curve, and the
-`.noise` grid resolves them only roughly. We keep 5 points a decade, which
-holds the bench inside its CPU budget of 8 minutes.
+Both rows are met, `rj` (at most 1.5 ps) and its stretch (at most 1 ps). In
+the DCO, the tail device (−125.1 dBc/Hz at 1 MHz), the bias block through the
+tail's filtered gate (−125.8 dBc/Hz) and the pair (−128.4 dBc/Hz) are the
+largest parts. Before the tail's gate was filtered, the bias block's noise
+mirrored into the tail dominated, and an error in the estimate's sign rule
+had hidden most of it (`doc/notes/noise-tail-sign.md`). The regulator's part
+comes from the ring's delay moving 1.3 ps per mV of its supply.
 
 `doc/phase_noise.png` shows the output phase noise by source and the
 free-running DCO, drawn by the same run.

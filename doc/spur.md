@@ -167,19 +167,14 @@ of `benches/trim.py` (its ring deck carries the top level's wire loads on
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Ring window | 1.088 to 1.238 V | 1.175 to 1.438 V | 1.000 to 1.088 V |
-| Trim code, vreg | 29, 1.165 V | 38, 1.307 V | 20, 1.040 V |
-| Band | 18 | 27 | 6 |
-| Carrier | 2.40613 GHz | 2.40673 GHz | 2.39766 GHz |
-| Fine step | 183.08 kHz | 178.44 kHz | 183.97 kHz |
-| Tank swing, first against last 20 ns of the record | +1.33% | +0.62% | +1.08% |
-| Spur at 50 MHz, lower and upper | −58.55, −58.56 dBc | −59.00, −59.04 dBc | −58.38, −58.40 dBc |
-| Spur at 100 MHz, lower and upper | −84.35, −84.48 dBc | −82.65, −82.63 dBc | −87.28, −87.06 dBc |
-| Tank spur at 50 and 100 MHz | −58.41, −82.76 dBc | −58.88, −81.05 dBc | −58.07, −82.05 dBc |
-| CPU time of the trim search | 66 s | 65 s | 69 s |
-| CPU time of the band runs | 37 s | 33 s | 53 s |
-| CPU time of the main run | 287 s | 293 s | 294 s |
-| CPU time of the bench (`cpu_s`) | 390 s | 391 s | 416 s |
+| Trim code, vreg | 34, 1.1659 V | 42, 1.3079 V | 25, 1.0426 V |
+| Band | 18 | 27 | 7 |
+| Carrier | 2.39807 GHz | 2.40174 GHz | 2.39681 GHz |
+| Fine step | 190.11 kHz | 188.61 kHz | 180.61 kHz |
+| Spur at 50 MHz, lower and upper | -58.41, -58.43 dBc | -58.44, -58.46 dBc | -59.03, -58.99 dBc |
+| Spur at 100 MHz, lower and upper | -82.64, -82.03 dBc | -78.88, -80.09 dBc | -81.86, -82.30 dBc |
+| Tank spur at 50 and 100 MHz | -58.28, -81.17 dBc | -58.28, -79.68 dBc | -58.81, -80.91 dBc |
+| CPU time of the bench (`cpu_s`) | 273.2 s | 269.6 s | 344.2 s |
 
 Both rows and both stretch rows are met at every corner. In the bench's
 development runs, square FM by the measured fine step alone came within
