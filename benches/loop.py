@@ -28,6 +28,7 @@ LOCK_BAND = 10e-12
 FULL_LOOP_CYCLES = 200
 MAX_LOOP_MINUTES = 30
 WORKERS = 2
+BRIDGE_WIDTH = 12            # lines a dac_bridge of the logic's outputs
 ACQUISITION_KP = 8
 
 # XSPICE drops trtol to 1 when a deck holds A devices, which costs about a
@@ -435,9 +436,6 @@ def compile_logic(corner, preset):
     if status.returncode != 0:
         raise SimulationError(f"iverilog failed: {status.stderr.strip()}")
     return target
-
-
-BRIDGE_WIDTH = 12
 
 
 def logic_lines(vdd, inverted):

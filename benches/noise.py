@@ -220,27 +220,32 @@ def slope_at(t, v, moments):
     return float(np.median(np.interp(moments, t, np.gradient(v, t))))
 
 
-def tank_period(corner, trim):
-    """The tank's period over the last FREE_WINDOW of a kick-free run to KICK_FIRST."""
-    deck = f"""pecsamp noise: DCO period before the kicks at {corner.name}
+def tank_deck(corner, trim, purpose, stop, record, vectors, kicks="", fine_changes=()):
+    extra = f"\n* CHARGE KICKS\n{kicks}\n" if kicks else ""
+    return f"""pecsamp noise: {purpose} at {corner.name}
 {include_lines(corner, ROOT / "spice/coil_pi.sp")}
 
-{tank_circuit(corner, trim)}
-
+{tank_circuit(corner, trim, fine_changes=fine_changes)}
+{extra}
 * start-up kick, ring supply as it runs
 .ic v(tp)={corner.vdd + 0.3} v(tn)={corner.vdd - 0.3} v(vreg)={trim.vreg:.4f}
 
 .control
 set num_threads=1
 option method=trap
-tran 5p {KICK_FIRST * 1e9:.3f}n 0 5p
+tran 5p {stop * 1e9:.3f}n 0 5p
 let vd = v(tp) - v(tn)
-wrdata free.txt vd
+wrdata {record} {" ".join(vectors)}
 rusage cputime
 echo deck done
 .endc
 .end
 """
+
+
+def tank_period(corner, trim):
+    """The tank's period over the last FREE_WINDOW of a kick-free run to KICK_FIRST."""
+    deck = tank_deck(corner, trim, "DCO period before the kicks", KICK_FIRST, "free.txt", ["vd"])
     _, cpu = spice.run(deck, "free", corner.work)
     t, wave = measure.read_wrdata(corner.work / "free.txt", ["vd"])
     rising = measure.crossings(t, wave["vd"], 0.0, "rise")
@@ -252,28 +257,9 @@ def tank_run(corner, trim):
     kick_times = [KICK_FIRST + index * KICK_PERIODS * period for index in range(KICKS)]
     fine_step = kick_times[-1] + KICK_SETTLE + FINE_SETTLE
     stop = fine_step + 5e-9
-    deck = f"""pecsamp noise: DCO impulse sensitivity and divider timing at {corner.name}
-{include_lines(corner, ROOT / "spice/coil_pi.sp")}
-
-{tank_circuit(corner, trim, fine_changes=[(fine_step, FINE_STEP_UNITS)])}
-
-* CHARGE KICKS
-{pulse_train("ikick", "tp", kick_times, KICK_CHARGE)}
-
-* start-up kick, ring supply as it runs
-.ic v(tp)={corner.vdd + 0.3} v(tn)={corner.vdd - 0.3} v(vreg)={trim.vreg:.4f}
-
-.control
-set num_threads=1
-option method=trap
-tran 5p {stop * 1e9:.3f}n 0 5p
-let vd = v(tp) - v(tn)
-wrdata tank.txt {" ".join(TANK_VECTORS)}
-rusage cputime
-echo deck done
-.endc
-.end
-"""
+    deck = tank_deck(corner, trim, "DCO impulse sensitivity and divider timing", stop, "tank.txt", TANK_VECTORS,
+                     kicks=pulse_train("ikick", "tp", kick_times, KICK_CHARGE),
+                     fine_changes=[(fine_step, FINE_STEP_UNITS)])
     _, cpu = spice.run(deck, "tank", corner.work)
     cpu += free_cpu
     t, wave = measure.read_wrdata(corner.work / "tank.txt", TANK_VECTORS)

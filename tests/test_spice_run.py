@@ -49,23 +49,23 @@ def test_crash_on_every_try_fails(fake_ngspice, tmp_path):
         spice.run_retried("title\n.end\n", "deck", tmp_path)
 
 
-def test_failed_simulation_is_not_tried_again(tmp_path, monkeypatch):
+def scripted_ngspice(tmp_path, monkeypatch, script):
     folder = tmp_path / "bin"
     folder.mkdir()
-    (folder / "ngspice").write_text("#!/bin/sh\necho 'Error: unknown subckt'\nexit 1\n")
+    (folder / "ngspice").write_text(script)
     (folder / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_failed_simulation_is_not_tried_again(tmp_path, monkeypatch):
+    scripted_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'Error: unknown subckt'\nexit 1\n")
     with pytest.raises(spice.SimulationError) as error:
         spice.run_retried("title\n.end\n", "deck", tmp_path)
     assert not isinstance(error.value, spice.SimulatorCrash)
 
 
 def test_a_caught_bus_error_is_a_crash(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text("#!/bin/sh\necho\necho 'internal error -- bus error'\nexit 1\n")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    scripted_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho\necho 'internal error -- bus error'\nexit 1\n")
     with pytest.raises(spice.SimulatorCrash, match="crashed 9 times"):
         spice.run_retried("title\n.end\n", "deck", tmp_path)
 
