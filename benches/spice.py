@@ -60,7 +60,9 @@ class Corner:
 def stdcell_library(names, work):
     """Run-time copy of the few kit standard cells a deck uses, so ngspice
     does not parse the whole library."""
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set")
+    source = Path(os.environ["PDK_ROOT"]) / STDCELLS
     if not source.is_file():
         raise SimulationError(f"{source} does not exist")
     wanted = {f"sky130_fd_sc_hd__{name}" for name in names}
