@@ -16,10 +16,14 @@ test: unit logic-test logic-reset signoff
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-# Six benches at a time, because with eight and more runs side by side each
-# bench took 10 to 70% more CPU time than alone (the dco bench 384 s against 228 s)
+# Two cores are left to the loop bench's second worker and the model runs,
+# because with a run on every core each bench took 10 to 70% more CPU time
+# than alone. Two runs at the least, so a 2-core machine still overlaps them.
+CORES := $(shell nproc)
+JOBS := $(shell n=$(CORES); echo $$(( n > 4 ? n - 2 : 2 )))
+
 signoff: $(STAMP)
-	signoff run $(CONFIG) -j 6
+	signoff run $(CONFIG) -j $(JOBS)
 
 # SET-UP
 setup: $(STAMP)
@@ -38,7 +42,7 @@ ring-temperature: $(STAMP)
 # Each block's shortest bench at the crossings of the corners. A failing
 # crossing does not stop the others; the target fails at the end.
 crossings: $(STAMP)
-	status=0; for corner in ss_cold ff_hot_low ss_passives_low ff_passives_high; do \
+	status=0; for corner in ss_cold ff_hot_low ss_passives_low ff_passives_high ss_passives_low_1v89; do \
 	  signoff sim benches/crossings.toml bias ldo dco divider --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1 || status=1; \
 	  tail -n 20 build/crossings_$$corner.log; \

@@ -335,9 +335,16 @@ xfine vdco 0 tp tn
 xout vob 0 vbn tp tn clk_out outbuf
 cload clk_out 0 150f
 xinj vreg 0 tp tn inj injbuf
-* div3's input, its 100 fF coupling capacitor in series with the three load
-* gates. With the ring itself every figure was the same at tt, for 8% more CPU.
-cinj inj 0 17f
+* div3's input, as the injection buffer's copy of it on the dummy side, so both
+* halves of the buffer carry the same load
+xcinj inj ginj sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcginj ginj 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xrginj ginj 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xlinj1 vreg ginj vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7 ad=0.27 as=0.27 pd=2.42 ps=2.42
+xlinj2 vreg ginj vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7 ad=0.27 as=0.27 pd=2.42 ps=2.42
+xlinj3 vreg ginj vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7 ad=0.27 as=0.27 pd=2.42 ps=2.42
+cwginj ginj 0 2f
+cbinj inj 0 1.85f
 
 * START-UP PULSE
 * A charge kick, because an .ic on the tank would also charge the bank's coupling
@@ -453,21 +460,21 @@ def startup_figures(corner, log):
     return min(gm), growth, frequency, amplitude, build_up
 
 
-def sweep(corner, title, settings, windows, startup=False):
-    """Run the settings in up to DECKS decks side by side. Returns the points,
+def sweep(corner, title, settings, windows, startup=False, decks=DECKS):
+    """Run the settings in up to decks decks side by side. Returns the points,
     the worst oxide stress of each device, the log of the first deck (which
     holds the start-up run) and the CPU seconds of each deck."""
     devices = oxide_devices()
     nodes = probe_nodes(devices)
     name = title.replace(" ", "_")
-    groups = partition([SETTLE + window for window in windows], DECKS, STARTUP_WEIGHT if startup else 0.0)
+    groups = partition([SETTLE + window for window in windows], decks, STARTUP_WEIGHT if startup else 0.0)
 
     def job(part, start, stop):
         deck = sweep_deck(corner, title, settings[start:stop], windows[start:stop], nodes, start,
                           startup and part == 0)
         return lambda: spice.run(deck, f"{name}_deck{part}", corner.work)
 
-    runs = spice.side_by_side([job(part, start, stop) for part, (start, stop) in enumerate(groups)], DECKS)
+    runs = spice.side_by_side([job(part, start, stop) for part, (start, stop) in enumerate(groups)], decks)
     points, stresses = [], {}
     for index, setting in enumerate(settings):
         frequency, amplitude, current, buffer_current, edges, stress, worst = read_run(
@@ -476,6 +483,38 @@ def sweep(corner, title, settings, windows, startup=False):
         for device, value in stress.items():
             stresses[device] = max(stresses.get(device, 0.0), value)
     return points, stresses, runs[0][0], [cpu for _, cpu in runs]
+
+
+def top_band_step(codes, frequencies):
+    """Largest fine step of the top band alone, from its code sweep, as
+    (Hz a unit, where). The sweep must start at code 0 and end at the full
+    bank, so its ends give the band's average step."""
+    codes = [int(code) for code in codes]
+    if not codes or codes[0] != 0 or codes[-1] != FINE_UNITS:
+        raise measure.MeasurementError(f"the top band's sweep must run from code 0 to {FINE_UNITS}, not {codes}")
+    value, where = largest_fine_step([frequencies[0]], [frequencies[-1]], codes, frequencies)
+    return value, where.replace("band 0 average", f"band {BANDS - 1} average")
+
+
+def top_band_settings():
+    return [Setting(BANDS - 1, code, 0) for code in SWEEP_CODES]
+
+
+def fine_step_main():
+    """The top band's code sweep alone. The fine step grows with the
+    frequency, so the top band holds the largest step of the whole bench."""
+    started = time.time()
+    corner = spice.Corner.from_environment()
+    settings = top_band_settings()
+    points, _, _, cpu = sweep(corner, "top band", settings, [WINDOW] * len(settings), decks=1)
+    frequencies = [point.frequency for point in points]
+    for point in points:
+        print(f"# band {BANDS - 1} fine {point.setting.fine}: {point.frequency / 1e9:.5f} GHz, {point.amplitude:.3f} V")
+    step, where = top_band_step(SWEEP_CODES, frequencies)
+    print(f"# largest fine step of band {BANDS - 1} from the {where}")
+    print(f"fine_step_khz = {step / 1e3:.1f}")
+    print(f"cpu_s = {sum(cpu):.1f}")
+    print(f"# wall {time.time() - started:.0f} s")
 
 
 def main():
@@ -574,9 +613,15 @@ def main():
     print(f"# wall {wall:.0f} s")
 
 
+MODES = {(): main, ("--fine-step",): fine_step_main}
+
 if __name__ == "__main__":
+    mode = MODES.get(tuple(sys.argv[1:]))
+    if mode is None:
+        print(f"dco: unknown arguments {sys.argv[1:]}; give none, or --fine-step", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        mode()
     except (SimulationError, measure.MeasurementError, FileNotFoundError) as error:
         print(f"dco: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,10 @@
 .subckt dco_coarse tp tn band0 band1 band2 band3 band4 vdd vss
 
 * FIXED TANK CAPACITANCE
-* Sets the top of the range at band 31, where every unit is off
-xcf tp tn sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
+* Sets the top of the range at band 31, where every unit is off. Two halves face opposite
+* ways, so each tank node carries one met3 bottom plate.
+xcfp tp tn sky130_fd_pr__cap_mim_m3_1 w=18.49 l=18.49
+xcfn tn tp sky130_fd_pr__cap_mim_m3_1 w=18.49 l=18.49
 
 * SWITCH DRIVERS
 * An on switch is driven to vsw, 0.9 vdd. Its plates dip about 50 mV below vss with
@@ -83,9 +85,17 @@ xu28 tp tn on4 pbias4 vss dco_coarse_unit
 xu29 tp tn on4 pbias4 vss dco_coarse_unit
 xu30 tp tn on4 pbias4 vss dco_coarse_unit
 
-* WIRING
-cwtp tp vss 30f
-cwtn tn vss 30f
+* TANK WIRING
+* Layout estimate a side, from the kit's nominal extraction figures to substrate (Magic
+* technology file sky130A.tech, extract section), scaled by the kit's field-oxide
+* capacitance factor of the corner (sw_fox_cap, 0.81 to 1.19). A met3 bottom plate
+* overlaps its MIM by 0.14 um on each edge.
+cbfixp tp vss {7.44e-15*sw_fox_cap}      $ bottom plate of xcfn: 18.77 x 18.77 um, 352.3 um2 x 12.37 + 75.08 um x 40.99
+cbfixn tn vss {7.44e-15*sw_fox_cap}      $ bottom plate of xcfp
+cwrailp tp vss {32.8e-15*sw_fox_cap}     $ met4 rail 3 x 330 um over 31 units at 8 um, the fixed halves and the fine coupler: 990 um2 x 8.42 + 666 um x 36.68
+cwrailn tn vss {32.8e-15*sw_fox_cap}
+
+* OTHER WIRING
 cwvhalf vhalf vss 5f
 cwvsw vsw vss 5f
 cwpbias0 pbias0 vss 3f
@@ -99,12 +109,14 @@ cwpbias4 pbias4 vss 18f
 .subckt dco_coarse_unit tp tn on bias vss
 
 * SWITCHED CAPACITORS
-xcp tp plate_p sky130_fd_pr__cap_mim_m3_1 w=5.53 l=5.53
-xcn tn plate_n sky130_fd_pr__cap_mim_m3_1 w=5.53 l=5.53
+* The bottom plates face the switch, where an on unit holds them at its virtual ground
+xcp tp plate_p sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
+xcn tn plate_n sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
 
 * SWITCH
-* 24 um for a low on-resistance against the unit's 61 fF
-xsw plate_p on plate_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=13.16 ps=13.16
+* Its junctions load the off unit's plates. At 24 um they narrowed the range and raised
+* the fine step at ff's top band, so the switch is 16 um.
+xsw plate_p on plate_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
 
 * PLATE BIAS
 * The plates follow the bit's bias line, 0 when the unit is on and vhalf when it is off
@@ -112,5 +124,7 @@ xrp plate_p bias vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrn plate_n bias vss sky130_fd_pr__res_high_po w=0.35 l=100
 cwp plate_p vss 2f
 cwn plate_n vss 2f
+cbp plate_p vss {1.39e-15*sw_fox_cap}    $ bottom plate: 5.87 x 5.87 um, 34.46 um2 x 12.37 + 23.48 um x 40.99
+cbn plate_n vss {1.39e-15*sw_fox_cap}
 
 .ends dco_coarse_unit

@@ -25,9 +25,18 @@ xm5 gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xm6 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* WIRING
-cwtp tp vss 15f
-cwtn tn vss 15f
+* TANK WIRING
+* Layout estimate a side, from the kit's nominal extraction figures to substrate (Magic
+* technology file sky130A.tech, extract section, in aF/um2 of area and aF/um of edge),
+* scaled by the kit's field-oxide capacitance factor of the corner (sw_fox_cap)
+cwpairp tp vss {8.8e-15*sw_fox_cap}      $ pair: met1 drains 15 um2 x 25.78 + 103 um x 40.57 = 4.6f, met2 cross route 30 um2 x 17.5 + 62 um x 37.76 = 2.9f, poly gate bar 4 um2 x 106.13 + 17 um x 55.27 = 1.4f
+cwpairn tn vss {8.8e-15*sw_fox_cap}
+cwbufp tp vss {11.5e-15*sw_fox_cap}      $ both buffers: met3 1 um wide, 40 um to outbuf and 80 um to injbuf, 120 um2 x 12.37 + 244 um x 40.99
+cwbufn tn vss {11.5e-15*sw_fox_cap}
+cwcoilp tp vss {15.7e-15*sw_fox_cap}     $ coil run: met5 5 x 120 um and a 10 x 10 um port, 700 um2 x 6.32 + 290 um x 38.85
+cwcoiln tn vss {15.7e-15*sw_fox_cap}
+
+* OTHER WIRING
 cwtail tail vss 10f
 cwdeg deg vss 10f
 * The p-well's junction to the deep n-well (400 um2 at about 0.3 fF/um2) is a fixed

@@ -156,11 +156,16 @@ xu127 fp fn fine127 vss dco_fine_unit
 xd0 fp fn dith0 vss dco_fine_unit
 xd1 fp fn dith1 vss dco_fine_unit
 
-* WIRING
-cwtp tp vss 5f
-cwtn tn vss 5f
-cwfp fp vss 20f
-cwfn fn vss 20f
+* RAIL WIRING
+* Layout estimate a rail, from the kit's nominal extraction figures to substrate (Magic
+* technology file sky130A.tech, extract section), scaled by the kit's field-oxide
+* capacitance factor of the corner (sw_fox_cap). The couplers' taps are on the tank rails.
+cbfp fp vss {26.7e-15*sw_fox_cap}        $ bottom plate of xccp: 40.28 x 40.28 um, 1622.5 um2 x 12.37 + 161.1 um x 40.99
+cbfn fn vss {26.7e-15*sw_fox_cap}
+cwfp fp vss {49.6e-15*sw_fox_cap}        $ met2 0.5 x 205 um along 130 units, 102.5 um2 x 17.5 + 411 um x 37.76 = 17.3f, and 130 gate taps of poly 0.3 um2 x 106.13 + 2.5 um x 55.27 and met1 0.2 um2 x 25.78 + 1.8 um x 40.57 = 32.3f
+cwfn fn vss {49.6e-15*sw_fox_cap}
+
+* OTHER WIRING
 cwvmid vmid vss 5f
 
 .ends dco_fine

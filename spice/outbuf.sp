@@ -65,10 +65,10 @@ xm10 clk_out drv vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.6
 xm11 clk_out drv vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=12 ad=9.57 as=11.165 pd=69.48 ps=81.06  $ 44 ps rise into 150 fF at tt
 
 * WIRE LOADS
-cwtp tp vss 2f                                                     $ cap bottom plate and route from the tank
-cwtn tn vss 2f
-cwgp gp vss 1f
+cwgp gp vss 1f                                                     $ the route from the tank is in dco_core
 cwgn gn vss 1f
+cbgp gp vss {0.72e-15*sw_fox_cap}                                 $ bottom plate of xcp: 3.48 x 3.48 um, 12.11 um2 x 12.37 + 13.92 um x 40.99
+cbgn gn vss {0.72e-15*sw_fox_cap}
 cwon on vss 2f
 cwop op vss 2f
 cwwell tail vdd 40f                                                $ p-well to deep n-well, 100 um2, a fixed capacitor as in dco_core

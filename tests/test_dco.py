@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -291,6 +293,55 @@ def test_search_residual_fails_outside_the_table():
         dco.search_residual(low, low + 25.6e6, 2)
     with pytest.raises(MeasurementError):
         dco.search_residual(low, low, 0)
+
+
+# TOP BAND ALONE
+
+def top_band_sweep(unit, fixed=1.6e-12):
+    return [lc_frequency(fixed + (128 - code) * unit) for code in dco.SWEEP_CODES]
+
+
+def test_top_band_step_of_a_known_tank_doubles_with_the_unit():
+    steps = []
+    for unit in (0.3e-15, 0.6e-15):
+        step, where = dco.top_band_step(dco.SWEEP_CODES, top_band_sweep(unit))
+        assert step == pytest.approx(lc_frequency(1.6e-12) - lc_frequency(1.6e-12 + unit), rel=0.01)
+        assert where in ("code sweep", "band 31 average")
+        steps.append(step)
+    assert steps[1] / steps[0] == pytest.approx(2, rel=0.01)
+
+
+def test_top_band_step_fails_on_a_partial_or_garbled_sweep():
+    sweep = top_band_sweep(0.3e-15)
+    with pytest.raises(MeasurementError):
+        dco.top_band_step(dco.SWEEP_CODES[1:], sweep[1:])
+    with pytest.raises(MeasurementError):
+        dco.top_band_step(dco.SWEEP_CODES[:-1], sweep[:-1])
+    with pytest.raises(MeasurementError):
+        dco.top_band_step(dco.SWEEP_CODES, sweep[:-1])
+    with pytest.raises(MeasurementError):
+        dco.top_band_step(dco.SWEEP_CODES, sweep[:2] + [np.nan] + sweep[3:])
+    with pytest.raises(MeasurementError):
+        dco.top_band_step([], [])
+
+
+def test_top_band_settings_hold_every_unit_off_at_each_sweep_code():
+    settings = dco.top_band_settings()
+    assert [setting.fine for setting in settings] == dco.SWEEP_CODES
+    assert {(setting.band, setting.dither) for setting in settings} == {(31, 0)}
+    corner = SimpleNamespace(vdd=1.8)
+    lines = dco.setting_lines(corner, settings[0])
+    assert all(f"alter vband{bit} dc = 1.8" in lines for bit in range(5))
+
+
+@pytest.mark.parametrize("arguments, code", [(["--fine-step"], 1), (["--fine"], 2), ([], 1)])
+def test_bench_fails_outside_signoff_and_on_unknown_arguments(arguments, code):
+    script = Path(dco.__file__)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(script), *arguments], capture_output=True, text=True,
+                          env=environment, timeout=60)
+    assert done.returncode == code
+    assert "dco:" in done.stderr
 
 
 # DECKS

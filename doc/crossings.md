@@ -2,7 +2,7 @@
 
 The sign-off corners pair slow transistors with high passives at 125 °C and
 fast transistors with low passives at −40 °C. The crossings that the ranges
-also allow are run outside CI from `benches/crossings.toml`, which adds four
+also allow are run outside CI from `benches/crossings.toml`, which adds five
 corners to the sign-off configuration. `make crossings` runs the bias, ldo,
 dco and divider benches at each of them.
 
@@ -12,14 +12,22 @@ dco and divider benches at each of them.
 | `ff_hot_low` | ff | 1.71 V | 125 °C | low |
 | `ss_passives_low` | ss | 1.71 V | 125 °C | low |
 | `ff_passives_high` | ff | 1.89 V | −40 °C | high |
+| `ss_passives_low_1v89` | ss | 1.89 V | 125 °C | low |
+
+`ss_passives_low_1v89` is `ss_passives_low` at the top of the supply range.
+The bias core's current rises as the resistors fall, and the tank swings with
+the supply, so the DCO's oxide is closest to its limit there.
 
 ## Results
 
-Every figure below is from the schematic, from one `make crossings` run on
-the cells of commit 732c4b2, which runs `signoff sim benches/crossings.toml
-bias ldo dco divider --corner CORNER --samples 0` at each crossing in turn.
-Every run finished and every row that these benches carry is met at every
-crossing.
+Every figure of the first four crossings below is from the schematic, from
+one `make crossings` run on the cells of commit 732c4b2, which runs `signoff
+sim benches/crossings.toml bias ldo dco divider --corner CORNER --samples 0`
+at each crossing in turn. Every run finished and every row that these
+benches carry was met at every crossing. The DCO has changed since
+(`doc/dco.md`, wire loads), and those four crossings were not run again, so
+their dco figures are of the earlier tank with 52 fF a side of round wire
+figures and a 24 µm coarse switch.
 
 | Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
 |---|---|---|---|---|
@@ -71,6 +79,38 @@ there (`doc/notes/dco-oxide-crossing.md`). At `ss_cold` the output buffer
 switches at every band with 1.017 V of swing at 2.4 GHz
 (`doc/notes/outbuf-cold-swing.md`).
 
+### `ss_passives_low_1v89`
+
+Only the dco bench was run at this crossing (`signoff sim
+benches/crossings.toml dco --corner ss_passives_low_1v89 --samples 0`,
+schematic), on the DCO with the itemised wire estimate. The bias, ldo and
+divider benches were not run here. Every row of the dco bench is met.
+
+| Figure | `ss_passives_low_1v89` |
+|---|---|
+| dco `fmin`, `fmax` | 2.2930, 2.7631 GHz |
+| dco overlap, fine step, fine span | 35.8%, 278.6 kHz, 1.547 |
+| dco band-search residual plus Kp | 52.8 fine steps |
+| dco `oxide_max_v`, device | 1.913 V, pair `xm1` |
+| dco oxide of the fine varactors, the coarse switches | 1.912 V, 1.794 V |
+| dco swing at 2.4 GHz, current | 1.549 V, 8.17 mA |
+| dco largest swing, any band | 1.859 V |
+| dco `startup_margin` | 3.03 |
+| output buffer duty cycle over every setting | 50.3 to 51.4% |
+| output buffer pair oxide | 1.710 V |
+| injection buffer oxide | 1.416 V |
+
+The oxide is set by the swing at band 31, where the tank is least loaded.
+The pair's gate-drain voltage is the differential swing itself, and the fine
+varactors see nearly the same. The bench's 2 ns settle reads the swing a
+little short of its final level. A hand run of the bench's deck at band 31,
+fine 0 with a 10 ns settle on the same cells read 1.923 V on the pair, so
+the settled figure also stays below 1.95 V. With the bench's 2 ns settle the
+same hand run read 1.913 V, and 1.879 V on a fine varactor with the DCO cells
+of commit c3e0c9e, before the wire estimate. The new figure is higher because
+the top band runs higher with the smaller coarse switch, and a higher band
+has a larger tank resistance.
+
 ### Run time
 
 User and system CPU time of each run in the `make crossings` run above (the
@@ -80,3 +120,7 @@ benches of one crossing side by side, the dco as two decks):
 |---|---|---|---|---|
 | divider | 224 s | 203 s | 242 s | 223 s |
 | dco | 460 s | 407 s | 429 s | 544 s |
+
+The dco run at `ss_passives_low_1v89` took 118 s of CPU (`cpu_s`, its four
+decks two at a time) in 63 s of wall time, with the machine shared at a load
+average of about 8.

@@ -48,14 +48,16 @@ at tt with the same operating point, and the frequencies by 0.2% at most.
 
 ## Coarse bank
 
-A fixed 26.6 × 26.6 µm MIM capacitor (1.42 pF at typical) across the tank sets
-the top of the range. Below it sit 31 equal units, and bit k switches 2^k of
-them, so every band step is the same unit and the bank is monotonic.
+Two fixed 18.49 × 18.49 µm MIM capacitors across the tank (1.39 pF together
+at typical) set the top of the range. They face opposite ways, so each tank
+node carries one met3 bottom plate. Below them sit 31 equal units, and bit k
+switches 2^k of them, so every band step is the same unit and the bank is
+monotonic.
 
 | Part | Size | Note |
 |---|---|---|
-| Unit capacitors | two `cap_mim_m3_1` of 5.53 × 5.53 µm | 61 fF each at typical, one from each tank node to its plate |
-| Unit switch | `nfet_01v8`, W = 24 µm, L = 0.15 µm, 4 fingers | joins the two plates |
+| Unit capacitors | two `cap_mim_m3_1` of 5.59 × 5.59 µm | 66 fF each at typical, one from each tank node to its plate, bottom plate on the plate |
+| Unit switch | `nfet_01v8`, W = 16 µm, L = 0.15 µm, 4 fingers | joins the two plates |
 | Plate bias | two `res_high_po` 0.35 × 100 µm, about 115 kΩ | from each plate to the bit's bias line |
 | Switch driver | inverter on `vsw` | drives the switch gates to 0.9 vdd when the bit is 0 |
 | Bias driver | inverter on `vhalf` | holds the bias line at vdd/2 when the bit is 1, at vss when it is 0 |
@@ -70,6 +72,13 @@ keeps its oxide below 1.75 V at ff for a tenth less gate drive.
 A band change moves the plates through the 115 kΩ bias resistors, with a time
 constant of about 8 ns against some 70 fF a plate, well inside the band
 search's 640 ns counts.
+
+The switch's junctions load an off unit's plates, and they are in series with
+its capacitors at every band where that unit is off. A 24 µm switch narrowed
+the range and, at ff's top band, made the fine step grow much faster than the
+cube of the frequency (`doc/notes/dco-fine-step-ff.md`), so the switch is
+16 µm. Its higher on-resistance lowers the bank's Q at band 0, where the
+swing at ss is smallest.
 
 ## Fine bank
 
@@ -118,12 +127,12 @@ the CML outputs rather than each output's own level. The latch is a quarter
 of the driver, because a stronger one held its state at ss and −40 °C with
 the smallest tank swing.
 
-The buffer's rows in the Results table and the figures below come from the
-`dco` bench with this buffer (`signoff sim signoff/pecsamp.toml dco --corner
-CORNER`, and `signoff sim benches/crossings.toml dco --corner CORNER
---samples 0` at the crossings), schematic. Over every band run the duty
-cycle at `clk_out` stays within 49.51 to 50.09% at tt, 49.79 to 50.27% at ss
-and 48.46 to 49.03% at ff.
+The buffer's rows in the Results table come from the `dco` bench with this
+buffer (`signoff sim signoff/pecsamp.toml dco --corner CORNER`), schematic.
+Over every band run the duty cycle at `clk_out` stays within 49.58 to 50.12%
+at tt, 50.02 to 50.32% at ss and 48.45 to 49.19% at ff. The two crossings
+below are from `make crossings` on the cells of commit 732c4b2, before the
+itemised wire estimate, and were not run again (`doc/crossings.md`).
 
 | Figure | `ss_cold` | `ss_passives_low` |
 |---|---|---|
@@ -132,6 +141,47 @@ and 48.46 to 49.03% at ff.
 | clk_out duty cycle at 2.4 GHz (%) | 52.29 | 50.46 |
 | clk_out duty cycle over every band run (%) | 52.01 to 52.71 | 50.02 to 51.27 |
 | Input pair oxide (V) | 1.218 | 1.585 |
+
+## Wire loads
+
+The DCO is not drawn, so its wire loads are a layout estimate, itemised in the
+cells with one capacitor a kind. Each item is an area and an edge length times
+the kit's nominal capacitance to substrate, from the Magic technology file
+(`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, extract section, style
+ngspice). Every item is then scaled by the kit's field-oxide capacitance
+factor of the corner, `sw_fox_cap` (1.19 at high capacitors, 0.81 at low,
+`$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_*.spice`), so
+the estimate is largest at ss and smallest at ff. Magic's own high and low
+extraction variants move the edge figures, which carry most of the estimate,
+by 12 to 22%. The floor plan behind the estimate:
+
+- the coarse row holds the 31 units at 8 µm, both fixed halves and the fine
+  couplers, 330 µm in all, with a 3 µm met4 rail for each tank node along it;
+- the 130 fine units sit at 1.5 µm with 0.5 µm met2 rails, 205 µm long;
+- the output buffer's input is 40 µm and the injection buffer's 80 µm of
+  1 µm met3 away, and the coil's port 120 µm of 5 µm met5;
+- a MIM capacitor's met3 bottom plate overlaps it by 0.14 µm on each edge.
+
+| Item | Capacitors | Geometry a side | Nominal a side |
+|---|---|---|---|
+| Fixed capacitor's bottom plate | `dco_coarse` `cbfixp`, `cbfixn` | met3 18.77 × 18.77 µm | 7.44 fF |
+| Tank rail across the coarse row | `dco_coarse` `cwrailp`, `cwrailn` | met4 3 × 330 µm | 32.8 fF |
+| Cross-coupled pair | `dco_core` `cwpairp`, `cwpairn` | met1 drains 15 µm² and 103 µm of edge, met2 route 30 µm² and 62 µm, poly gate bar 4 µm² and 17 µm | 8.8 fF |
+| Routes to both buffers | `dco_core` `cwbufp`, `cwbufn` | met3 1 × 120 µm | 11.5 fF |
+| Run to the coil port | `dco_core` `cwcoilp`, `cwcoiln` | met5 5 × 120 µm and a 10 × 10 µm port | 15.7 fF |
+| On each tank node | | | 76.2 fF |
+| Coarse units' bottom plates | `dco_coarse_unit` `cbp`, `cbn` | met3 5.87 × 5.87 µm on each plate | 1.39 fF a plate |
+| Fine couplers' bottom plates | `dco_fine` `cbfp`, `cbfn` | met3 40.28 × 40.28 µm on each rail | 26.7 fF |
+| Fine rails | `dco_fine` `cwfp`, `cwfn` | met2 0.5 × 205 µm (17.3 fF) and 130 gate taps of 0.25 fF | 49.6 fF |
+| Output buffer's coupling bottom plates | `outbuf` `cbgp`, `cbgn` | met3 3.48 × 3.48 µm on each gate | 0.72 fF |
+
+The coarse units' bottom plates face the switch, so an on unit holds them at
+its virtual ground, and only an off unit shows them, in series with its
+capacitors.
+The fine couplers' bottom plates face the rails, and the tank sees the rails'
+76 fF through the 3.2 pF couplers. The estimate replaced 52 fF a side of
+round figures, which had no bottom plate and no routing across the banks
+(`doc/notes/dco-wire-estimate.md`).
 
 ## Frequency plan
 
@@ -146,18 +196,25 @@ frequency. Two rows pull against each other:
 - the fine step is largest at ff in band 31, the highest frequency of any
   corner.
 
-The fixed capacitor, the unit capacitor and the varactor length set the range
-so that ff still reaches down to 2.32 GHz and ss up to 2.49 GHz, with the span
-at ss 8% and the step at ff 6% inside their limits.
+The range must keep 1% of margin at both ends at every corner with the wire
+estimate (`dco_low_margin`, at most 2.3166 GHz, and `dco_high_margin`, at
+least 2.4846 GHz), so ss's top over ff's bottom must reach 1.0725. The fixed
+capacitors, the unit capacitor, the switch and the varactor length set the
+range so that ff reaches down to 2.3129 GHz and ss up to 2.4901 GHz, a ratio
+of 1.0766. The span at ss is then 5% and the step at ff 8% inside their
+limits, and the band-search residual at ss 59.5 of its 64 steps. A larger
+unit widens the range and narrows the span in band steps, and a smaller fixed
+capacitance raises ff's top band, where the fine step grows faster than the
+cube of the frequency (`doc/notes/dco-fine-step-ff.md`).
 
 ## The `dco` bench
 
 `benches/dco.py` runs the DCO cells with their real loads: the output buffer
-into 150 fF, and the injection buffer into 17 fF, the input of `div3` (its
-100 fF coupling capacitor in series with the three load gates). With the ring
-itself in place of the capacitor every figure at tt came out the same, for 8%
-more CPU (`signoff sim signoff/pecsamp.toml dco --corner tt`, both forms).
-`vbn` comes from the `bias` block. The injection buffer runs from a 1.2 V
+into 150 fF, and the injection buffer into a copy of `div3`'s input (its
+coupling and divider capacitors, gate resistor and three load gates), the same
+copy that the injection buffer carries on its dummy side. An earlier form of
+the bench with the ring itself in place of its input gave the same figures at
+tt for 8% more CPU. `vbn` comes from the `bias` block. The injection buffer runs from a 1.2 V
 bench supply through 1 Ω rather than the regulator, because its input
 impedance barely moves with `vreg`. Every code line is driven through 2 kΩ, an estimate of a standard
 cell's output resistance.
@@ -219,88 +276,103 @@ compares two runs with the same window.
 A run fails when a record holds fewer than four crossings, a probed node or
 vector is missing, or ngspice reports an error.
 
+### Top-band run
+
+`python3 benches/dco.py --fine-step` runs the code sweep of band 31 alone
+(codes 0 to 128 by 32, in one deck) with the same settle, window and loads,
+and prints `fine_step_khz` as the larger of that band's average step and the
+steepest point of its parabola. The fine step grows with the frequency, so the
+top band holds the bench's largest step. It runs as the bench `dco_step`,
+whose row `dco_fine_step_top` holds it to the specification's 300 kHz at tt
+alone. The `dco` bench still judges `dco_fine_step` at every corner. At tt the
+run reads exactly the full bench's figure, 242.8 kHz (`signoff sim
+signoff/pecsamp.toml dco_step --corner tt`, schematic), in about 10 s of CPU
+against about 115 s for the whole bench. It serves the planted fine-unit
+fault (`tests/faults/fine_unit_double.patch`), which reads 474.7 kHz there
+on a patched copy of the project. Any other argument is an error.
+
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire
-loads, in the `dco` bench of the CI run of c3e0c9e (`signoff sim
-signoff/pecsamp.toml dco --corner CORNER` within `make test`), with the
-degenerated and filtered tail and the output buffer with its capacitive input
-divider and cross-coupled drivers. Every row of the specification on the DCO
-is met at every corner. The DCO's power at tt is over the plan's 9.0 mW
-budget and the output buffer's over its 4.7 mW, both inside the
-specification's 35 mW for the whole IP.
+All figures are from the schematic, with junction areas and the itemised wire
+estimate, in `signoff sim signoff/pecsamp.toml dco --corner CORNER -j 1`, one
+corner a run, with the machine shared with other runs at a load average of
+about 5 to 8. Every row of the specification on the DCO and the project's
+own `dco_low_margin`, `dco_high_margin`, `dco_monotonic` and
+`dco_search_residual` are met at every corner. The DCO's power at tt is over
+the plan's 9.0 mW budget and the output buffer's over its 4.7 mW, both inside
+the specification's 35 mW for the whole IP. The tail and its current are as
+before the wire estimate.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lowest frequency (GHz), at most 2.34 | 2.1793 | 2.0526 | 2.3121 |
-| Highest frequency (GHz), at least 2.46 | 2.6088 | 2.4808 | 2.7437 |
-| Smallest band overlap (%), at least 25 | 43.5 | 34.3 | 46.7 |
-| Largest fine step (kHz), at most 300 | 238.0 | 204.7 | 258.3 |
-| Smallest fine span (band steps), at least 1.33 | 1.766 | 1.516 | 1.876 |
-| Largest gate-oxide voltage (V), at most 1.95 | 1.662 | 1.574 | 1.760 |
-| Largest band step (MHz) | 16.86 | 16.84 | 17.06 |
+| Lowest frequency (GHz), at most 2.34 (2.3166 with 1% margin) | 2.1733 | 2.0413 | 2.3129 |
+| Highest frequency (GHz), at least 2.46 (2.4846 with 1% margin) | 2.6297 | 2.4901 | 2.7809 |
+| Smallest band overlap (%), at least 25 | 39.5 | 29.0 | 41.8 |
+| Largest fine step (kHz), at most 300 | 242.8 | 207.5 | 275.3 |
+| Smallest fine span (band steps), at least 1.33 | 1.649 | 1.402 | 1.713 |
+| Largest gate-oxide voltage (V), at most 1.95 | 1.666 | 1.580 | 1.765 |
+| Largest band step (MHz) | 18.46 | 18.03 | 19.36 |
 | Band nearest 2.4 GHz | 18 | 27 | 7 |
-| Fine code there | 72 | 48 | 72 |
-| Fine step there (kHz) | 193.2 | 190.3 | 187.4 |
-| Dither step there (kHz) | 192.8 | 189.2 | 187.8 |
-| Dither step over fine step | 0.998 | 0.994 | 1.002 |
-| Band-search residual plus Kp (fine steps), at most 64 | 50.3 | 57.4 | 46.1 |
-| Swing at 2.4 GHz (V, peak differential) | 1.200 | 1.149 | 1.287 |
-| Smallest swing, any band (V) | 1.007 | 0.821 | 1.219 |
-| Largest swing, any band (V) | 1.329 | 1.204 | 1.470 |
-| DCO current at 2.4 GHz (mA) | 5.332 | 5.109 | 5.865 |
-| DCO power at 2.4 GHz (mW) | 9.60 | 8.74 | 11.08 |
+| Fine code there | 40 | 24 | 48 |
+| Fine step there (kHz) | 193.8 | 191.5 | 186.1 |
+| Dither step there (kHz) | 191.7 | 188.7 | 184.5 |
+| Dither step over fine step | 0.989 | 0.985 | 0.991 |
+| Band-search residual plus Kp (fine steps), at most 64 | 52.4 | 59.5 | 48.4 |
+| Swing at 2.4 GHz (V, peak differential) | 1.186 | 1.139 | 1.273 |
+| Smallest swing, any band (V) | 0.977 | 0.775 | 1.199 |
+| Largest swing, any band (V) | 1.336 | 1.207 | 1.488 |
+| DCO current at 2.4 GHz (mA) | 5.322 | 5.105 | 5.862 |
+| DCO power at 2.4 GHz (mW) | 9.58 | 8.73 | 11.08 |
 | Pair gm at band 0 (mS) | 25.32 | 21.37 | 37.40 |
-| Start-up loop gain gm Rp / 2 at band 0 | 2.57 | 2.10 | 3.43 |
-| Build-up to 90% from 1 mV (ns) | 7.30 | 10.18 | 4.91 |
-| Output buffer power (mW) | 5.19 | 4.82 | 5.86 |
-| clk_out rise, 10 to 90% (ps) | 44.4 | 55.2 | 36.6 |
-| clk_out fall, 90 to 10% (ps) | 37.3 | 47.8 | 29.3 |
-| clk_out duty cycle at 2.4 GHz (%) | 49.84 | 50.34 | 48.58 |
-| Injection buffer input oxide (V) | 1.174 | 1.149 | 1.195 |
-| CPU time of the bench, two decks side by side (s) | 333.4 | 306.8 | 381.9 |
-| Wall time of the bench, two decks side by side (s) | 189 | 178 | 220 |
+| Start-up loop gain gm Rp / 2 at band 0 | 2.51 | 2.01 | 3.47 |
+| Build-up to 90% from 1 mV (ns) | 7.55 | 10.48 | 4.91 |
+| Output buffer power (mW) | 5.19 | 4.82 | 5.85 |
+| clk_out rise, 10 to 90% (ps) | 44.4 | 55.1 | 36.6 |
+| clk_out fall, 90 to 10% (ps) | 37.4 | 47.8 | 29.4 |
+| clk_out duty cycle at 2.4 GHz (%) | 49.77 | 50.24 | 48.55 |
+| Injection buffer input oxide (V) | 1.156 | 1.128 | 1.198 |
+| CPU time of the bench, two decks side by side (s) | 113.6 | 117.1 | 134.5 |
+| Wall time of the bench, two decks side by side (s) | 59 | 61 | 68 |
 
-The sweep at band 31 lies within 15 kHz (tt), 8 kHz (ss) and 5 kHz (ff) of
-its parabola, under a tenth of a fine step, so five codes fix the slope well
-inside the row's margin.
+The sweep at band 31 lies within 22 kHz (tt), 13 kHz (ss) and 48 kHz (ff) of
+its parabola, under a fifth of a fine step.
 
 The largest gate-oxide voltage of each device on the tank, over every
-measured window of the bench, from the same bench run on the tree before the
-tail's gate filter, with the 1 ns settle:
+measured window of the same runs:
 
 | Device | tt (V) | ss (V) | ff (V) |
 |---|---|---|---|
-| Pair `xm1` | 1.390 | 1.283 | 1.510 |
-| Pair `xm2` | 1.386 | 1.288 | 1.512 |
-| Tail `xm3` | 0.890 | 0.913 | 0.874 |
-| Coarse switches | 1.660 | 1.572 | 1.751 |
-| Fine varactors | 1.558 | 1.453 | 1.671 |
-| Output buffer pair `xm1` | 1.286 | 1.353 | 1.204 |
-| Output buffer pair `xm2` | 1.286 | 1.352 | 1.203 |
-| Injection buffer `xnp` | 1.166 | 1.134 | 1.197 |
-| Injection buffer `xpp` | 1.142 | 1.073 | 1.192 |
-| Injection buffer dummy `xnn` | 1.172 | 1.141 | 1.204 |
-| Injection buffer dummy `xpn` | 1.148 | 1.070 | 1.194 |
+| Pair `xm1` | 1.393 | 1.298 | 1.513 |
+| Pair `xm2` | 1.393 | 1.298 | 1.511 |
+| Tail `xm3` | 0.874 | 0.896 | 0.859 |
+| Coarse switches | 1.666 | 1.580 | 1.765 |
+| Fine varactors | 1.553 | 1.458 | 1.665 |
+| Output buffer pair `xm1` | 1.277 | 1.347 | 1.198 |
+| Output buffer pair `xm2` | 1.277 | 1.347 | 1.199 |
+| Injection buffer `xnp` | 1.146 | 1.128 | 1.186 |
+| Injection buffer `xpp` | 1.153 | 1.104 | 1.198 |
+| Injection buffer dummy `xnn` | 1.151 | 1.127 | 1.190 |
+| Injection buffer dummy `xpn` | 1.156 | 1.105 | 1.197 |
 
 The on coarse switches set the largest oxide voltage at every corner. The
-injection buffer stays below 1.21 V.
+injection buffer stays below 1.2 V.
 
-Against the plain mirror, run in the same bench on the same cells, the
-degenerated tail moves the swing at 2.4 GHz by +11.5% at tt (1.085 to
-1.210 V), +1.9% at ss (1.135 to 1.157 V) and +20.8% at ff (1.072 to
-1.295 V). The DCO's current moves by +10.5%, −0.9% and +23.8%
-(`doc/notes/dco-oxide-crossing.md`).
+The degenerated tail's effect on the swing and the current against the plain
+mirror is in `doc/notes/dco-oxide-crossing.md`, on the cells of that time.
 
 The loop bench tunes the DCO itself. Near 2.4 GHz it will find a fine step of
-191 to 196 kHz, and the band search's worst residual plus the acquisition
-kick comes to 57 of the 64 steps available at ss.
+186 to 194 kHz, and the band search's worst residual plus the acquisition
+kick comes to 59.5 of the 64 steps available at ss. Against the tank before
+the wire estimate, the bands nearest 2.4 GHz stayed the same (18, 27 and 7)
+and their fine codes fell by 24 to 32, which the loop, spur, model and noise
+benches see through their own band search and tuning runs.
 
-The CPU time of the bench moves with the machine's load. The runs above
-shared the machine at a load average of about 4 to 7. Earlier runs with
-three decks side by side took more CPU time, because each ngspice process
-then runs slower on this machine: three runs at tt took 288, 301 and 344 s
-of CPU. At ff every operating point falls back to gmin stepping (the notes
+The CPU time of the bench moves with the machine's load. The CI run of
+c3e0c9e, with every other bench beside it, took 307 to 382 s a corner on the
+tank before the wire estimate, and the runs above 114 to 135 s with a few
+other runs on the machine. Earlier runs with three decks side by side took
+more CPU time, because each ngspice process then runs slower on this
+machine. At ff every operating point falls back to gmin stepping (the notes
 in the ngspice logs of the ff run), which adds to the cost of each of the 70
 transients there.
 
