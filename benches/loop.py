@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agreement  # noqa: E402
 import measure  # noqa: E402
+import model as model_bench  # noqa: E402
 import spice  # noqa: E402
 import trim as trim_search  # noqa: E402
 from spice import ROOT, SimulationError  # noqa: E402
@@ -25,7 +26,6 @@ BAND_BITS = 5
 FINE_UNITS = 128
 TRIM_BITS = 6
 LOCK_BAND = 10e-12
-FULL_LOOP_CYCLES = 200
 MAX_LOOP_MINUTES = 30
 WORKERS = 2
 BRIDGE_WIDTH = 12            # lines a dac_bridge of the logic's outputs
@@ -104,19 +104,42 @@ def side_by_side(*jobs):
     return spice.side_by_side(jobs, WORKERS)
 
 
-# TRIM
-# The settled trim search (benches/trim.py): the ring's window of vreg from a
-# slow ramp, and the regulator's operating point at every code under the
-# ring's load, so vreg starts where it settles.
+# BLOCK FITS
+# The model bench's block runs at the corner, in a folder of their own. The
+# ring's window and the regulator's law under the ring's load give the trim
+# code, and the DCO's band law gives the band of the tuning run below. The
+# same fits drive the model in the agreement run.
 
-def divider_instance(name, cell, nets):
-    """A TSPC divider with its reset, if it has one, held low."""
-    ports = subckt_ports(ROOT / "spice" / f"{cell}.sp", cell)
-    known = {"vdd": "vdd", "vss": "0", "rst": "0", **nets}
-    missing = [port for port in ports if port not in known]
-    if missing:
-        raise SimulationError(f"{cell} has ports the loop bench does not know: {missing}")
-    return f"{name} {' '.join(known[port] for port in ports)} {cell}"
+
+@dataclass
+class TrimSetting:
+    code: int
+    vreg: float
+    window: tuple
+    law: list
+
+
+@dataclass
+class Fits:
+    trim: TrimSetting
+    band: int
+    parameters: Path
+    model_trim: int
+    cpu: float
+
+
+def block_fits(corner):
+    fits_corner = dataclasses.replace(corner, work=corner.work / "fits")
+    fits_corner.work.mkdir(exist_ok=True)
+    dco, divider, detector = model_bench.block_fits(fits_corner)
+    law = list(divider.vregs)
+    code = trim_search.choose_code(law, divider.window.low, divider.window.high)
+    trim = TrimSetting(code, law[code], (divider.window.low, divider.window.high), law)
+    values = model_bench.model_parameters(fits_corner, dco, divider, detector)
+    parameters = fits_corner.work / "model_params.txt"
+    model_bench.write_parameters(parameters, values)
+    low, high = divider.plateau
+    return Fits(trim, dco.chosen, parameters, (low + high) // 2, dco.cpu + divider.cpu + detector.cpu)
 
 
 # DCO TUNING
@@ -209,72 +232,68 @@ echo deck done
     return results, cpu, build_up
 
 
-# Windows open 2 ns after a code change, 9 ns after the kick for the build-up.
-# The coarse switches' bias takes some 10 ns to settle after a band change.
-BAND_ENDS_SEGMENTS = [0.0, 25e-9]
-BAND_ENDS_WINDOWS = [(10e-9, 25e-9), (37e-9, 50e-9)]
-BAND_ENDS_STOP = 50e-9
+# Windows open 2 ns after a code change, and the first 11 ns after the kick,
+# which hold the build-up.
 FINE_HIGH, FINE_LOW = 88, 40
 FINE_STARTS = [0.0, 20e-9, 28e-9, 38e-9, 46e-9, 56e-9]
 FINE_WINDOWS = [(11e-9, 20e-9), (22e-9, 28e-9), (30e-9, 38e-9), (40e-9, 46e-9), (48e-9, 56e-9), (58e-9, 66e-9)]
 FINE_STOP = 66e-9
+PRESET_RANGE = (24, 104)    # room for Kp and the integral on both sides
 
 
 def window_centre(index):
     return sum(FINE_WINDOWS[index]) / 2
 
 
-def dco_runs(corner, trim):
-    table = []
-
-    # band from the two ends, linear in 1/f^2 since the coarse units are equal
-    ends = [Setting(0, 64, 1), Setting(31, 64, 1)]
-    found, cpu, build_up = tuning_run(corner, trim, list(zip(BAND_ENDS_SEGMENTS, ends)),
-                                      BAND_ENDS_WINDOWS, BAND_ENDS_STOP, "band_ends")
-    table += [(setting, f, amplitude) for setting, (f, amplitude) in zip(ends, found)]
-    inverse = [1 / f ** 2 for f, _ in found]
-    guess = (1 / F_TARGET ** 2 - inverse[0]) / (inverse[1] - inverse[0]) * 31
-    band = int(min(31, max(0, math.floor(guess))))
-    band_step = (found[1][0] - found[0][0]) / 31
-
-    # The tank still drifts by about a fine step every 10 ns after start-up,
-    # so the high code is taken on both sides of the low one and the dither
-    # units in the order 0, 2, 0, which cancels a linear drift.
-    for _ in range(3):
+def dco_runs(corner, trim, band):
+    """Fine step, dither step and preset at the fit's band, on the whole
+    analog top. The fit's DCO deck lacks the regulator and the rest of the
+    top, and its preset for 2.4 GHz can lie some units from the top's,
+    so the preset comes from this run. A preset outside PRESET_RANGE moves
+    the run one band, once."""
+    table, cpu = [], 0.0
+    for attempt in range(2):
+        # The tank still drifts by about a fine step every 10 ns after
+        # start-up, so the high code is taken on both sides of the low one and
+        # the dither units in the order 0, 2, 0, which cancels a linear drift.
         settings = [Setting(band, FINE_HIGH, 1), Setting(band, FINE_HIGH, 0), Setting(band, FINE_HIGH, 2),
                     Setting(band, FINE_HIGH, 0), Setting(band, FINE_LOW, 1), Setting(band, FINE_HIGH, 1)]
-        found, spent, _ = tuning_run(corner, trim, list(zip(FINE_STARTS, settings)), FINE_WINDOWS,
-                                     FINE_STOP, f"band{band}")
+        found, spent, build_up = tuning_run(corner, trim, list(zip(FINE_STARTS, settings)), FINE_WINDOWS,
+                                            FINE_STOP, f"band{band}")
         cpu += spent
         table += [(setting, f, amplitude) for setting, (f, amplitude) in zip(settings, found)]
         f_high = float(np.interp(window_centre(4), [window_centre(0), window_centre(5)],
                                  [found[0][0], found[5][0]]))
         kfine = (f_high - found[4][0]) / (FINE_HIGH - FINE_LOW)
         kdith = (found[2][0] - (found[1][0] + found[3][0]) / 2) / 2
+        if not kfine > 0:
+            raise SimulationError(f"the fine bank does not raise the frequency at band {band}: "
+                                  f"{kfine:.3e} Hz a unit")
         f_high = found[5][0]
-        preset = FINE_HIGH + 1 + (F_TARGET - f_high) / kfine if kfine > 0 else float("nan")
-        if not 24 <= preset <= 104:
-            if kfine <= 0 or (preset > 104 and band == 31) or (preset < 24 and band == 0):
-                break
-            # jump by the offset in bands, truncated and at least one, because
-            # the ends' average band step is some 10% under the step near
-            # 2.4 GHz and a rounded jump overshot by one band at tt and ss
-            offset = (F_TARGET - (f_high + kfine * (64 - FINE_HIGH - 1))) / band_step
-            jump = int(offset) or (1 if preset > 104 else -1)
-            band = int(min(31, max(0, band + jump)))
-            continue
-        break
-    if not kfine > 0:
-        raise SimulationError(f"the fine bank does not raise the frequency at band {settings[0].band}: "
-                              f"{kfine:.3e} Hz a unit")
-    if not 24 <= preset <= 104:
-        raise SimulationError(f"no band tried puts 2.4 GHz between fine codes 24 and 104: code {preset:.0f} "
-                              f"at band {settings[0].band}, fine step {kfine / 1e3:.1f} kHz")
-    band = settings[0].band
+        preset = FINE_HIGH + 1 + (F_TARGET - f_high) / kfine
+        inside = PRESET_RANGE[0] <= preset <= PRESET_RANGE[1]
+        step = 1 if preset > PRESET_RANGE[1] else -1
+        if inside or attempt or not 0 <= band + step < 2 ** BAND_BITS:
+            break
+        band += step
+    if not inside:
+        raise SimulationError(f"2.4 GHz lies at fine code {preset:.0f} of band {band}, outside "
+                              f"{PRESET_RANGE[0]} to {PRESET_RANGE[1]}")
     preset = int(round(preset))
     f_preset = f_high + kfine * (preset - FINE_HIGH - 1)
-    amplitude = found[5][1]
-    return Tuning(band, preset, f_preset, kfine, kdith, amplitude, build_up, table, cpu)
+    return Tuning(band, preset, f_preset, kfine, kdith, found[5][1], build_up, table, cpu)
+
+
+def divider_instance(name, cell, nets):
+    """A TSPC divider with its reset, if it has one, held low."""
+    ports = subckt_ports(ROOT / "spice" / f"{cell}.sp", cell)
+    known = {"vdd": "vdd", "vss": "0", "rst": "0", **nets}
+    missing = [port for port in ports if port not in known]
+    if missing:
+        raise SimulationError(f"{cell} has ports the loop bench does not know: {missing}")
+    return f"{name} {' '.join(known[port] for port in ports)} {cell}"
+
+
 
 
 # REFERENCE AND PLACEMENT
@@ -294,6 +313,7 @@ DIV_RELEASE = 1e-9 + T_REF / 2
 # within 0.1% after 60 ns at tt and ss, so fb is placed at 100 ns.
 PLACE_AT = 100e-9
 PLACE_MARGIN = 1.5e-9
+PRESET_PERIODS = 3
 
 
 def reference_lines(vdd, cycles_b):
@@ -311,8 +331,10 @@ cw_ref ref 0 3f"""
 def placement_lines(vdd, fb_period, offset, step, cycles_b, place_at=PLACE_AT):
     """Control lines that stop at place_at, place train B so that the next fb
     edge comes `offset` after the ref pin, and train C `step` later in phase.
-    The fb period is the one the DCO was tuned to, because the divider's own
-    edges still carry the start-up."""
+    The fb period is the one the DCO was tuned to, because the dividers' own
+    edges still carry the start-up: the last three fb periods before 100 ns
+    at tt ran 18 ps a period short of the next two, which placed fb 37 ps
+    late."""
     half = vdd / 2
     width = T_REF / 2 - REF_EDGE
     window = place_at - T_REF - 0.5e-9
@@ -575,6 +597,8 @@ class InLock:
     code_range: tuple
     inside_driven: bool
     errors: list
+    codes: list
+    f_preset: float     # Hz, DCO at the preset code before the placement
     power: float
     cpu: float
     cpu_per_cycle: float
@@ -620,21 +644,23 @@ def transistor_run(corner, trim, tuning, detector):
     ph0_per_fb = np.sum((ph0_edges > window[0]) & (ph0_edges <= window[1])) / (ref_edges.size - 1)
     found = measure.phase_errors(ref_edges, fb_edges, period=T_REF)
     count_ok = count.ok and found.missed.size == 0 and abs(ph0_per_fb - 2) < 1e-9
+    f_preset = preset_frequency(fb_edges, ref_edges[0])
     if not count_ok:
         return InLock(False, measure.Corrections(0, 0, ()), (False, False), 0.0, (math.nan, math.nan),
-                      math.nan, None, (math.nan, math.nan), False, [], math.nan, cpu, cpu / (t[-1] / T_REF))
+                      math.nan, None, (math.nan, math.nan), False, [], [], f_preset, math.nan, cpu,
+                      cpu / (t[-1] / T_REF))
     errors = found.errors - detector.balance
 
     # the code each edge sets is read where every line has settled
     codes = np.array([np.interp(edge + T_REF * 0.75, t, wave["code"]) for edge in ref_edges])
-    kp_ps = ACQUISITION_KP * tuning.kfine / tuning.f_preset * T_REF
+    kp_ps = ACQUISITION_KP * tuning.kfine / f_preset * T_REF
     limit_band = 2 * kp_ps
     corrections, settled = judge_in_lock(errors, codes, tuning.preset, INLOCK_CYCLES, limit_band)
 
     # correction gain over both halves, with the reference step taken out
     continuous = errors.copy()
     continuous[INLOCK_CYCLES:] += INLOCK_START
-    expected = -tuning.kfine * T_REF / tuning.f_preset
+    expected = -tuning.kfine * T_REF / f_preset
     gain_ratio = measure.correction_gain(continuous, codes, tuning.preset) / expected
 
     decisions = [int(np.interp(edge + 3e-9, t, wave["bbpd"]) > half) for edge in ref_edges]
@@ -651,7 +677,19 @@ def transistor_run(corner, trim, tuning, detector):
 
     power = measure.average_power(t, corner.vdd, wave["idd"], *window)
     return InLock(True, corrections, settled, limit_band, (errors[0], errors[INLOCK_CYCLES]), gain_ratio,
-                  own_balance, code_range, inside, errors.tolist(), power, cpu, cpu / (t[-1] / T_REF))
+                  own_balance, code_range, inside, errors.tolist(), codes.tolist(), f_preset, power, cpu,
+                  cpu / (t[-1] / T_REF))
+
+
+def preset_frequency(fb_edges, first_ref, periods=PRESET_PERIODS):
+    """DCO frequency at the preset code, from the fb periods up to the fb
+    edge of the first placed reference edge. The logic holds the preset until
+    half a cycle after that edge."""
+    before = fb_edges[fb_edges < first_ref + T_REF / 2]
+    if before.size < periods + 1:
+        raise measure.MeasurementError(f"{before.size} fb edges before the placement, expected {periods + 1}")
+    period = (before[-1] - before[-1 - periods]) / periods
+    return 24 / period
 
 
 # SETTLING RUN
@@ -817,6 +855,14 @@ def judge_settling(t, wave, vdd, cpu):
                     int(tracking.size), tracking_worst, cpu)
 
 
+def full_loop_cycles(settling):
+    """Cycles that the whole loop on transistors would need: up to the
+    settling run's own gear shift, then the tracking hold."""
+    if settling.shift_cycle < 0:
+        raise measure.MeasurementError("the settling run never shifted gear, so the whole loop's length is unknown")
+    return settling.shift_cycle + TRACKING_HOLD
+
+
 def print_settling(settling):
     print(f"settling_balance_ps = {settling.balance * 1e12:.2f}")
     print(f"settling_disagree = {settling.disagree}")
@@ -827,6 +873,27 @@ def print_settling(settling):
     print(f"tracking_cycles = {settling.tracking_cycles}")
     print(f"tracking_worst_ps = {settling.tracking_worst * 1e12:.2f}")
     print(f"settling_locked = {int(settling.verdict.locked)}")
+
+
+# PROGRESS
+# One comment line as each run starts and ends, so a long bench shows where
+# it stands.
+
+def note(line):
+    """One whole line at a time, because two runs report from two threads."""
+    sys.stdout.write(line + "\n")
+    sys.stdout.flush()
+
+
+def reported(name, corner, job, cpu_of):
+    def run():
+        note(f"# {name} at {corner.name}: started")
+        begun = time.time()
+        result = job()
+        note(f"# {name} at {corner.name}: done, {cpu_of(result):.1f} s of CPU, "
+             f"{time.time() - begun:.0f} s of wall time")
+        return result
+    return run
 
 
 def main():
@@ -842,12 +909,11 @@ def main():
     stdcells(corner)
 
     # BLOCK RUNS
-    # the tuning runs need only the trim, so they follow it beside the detector run
-    def trim_and_tuning():
-        trim = trim_search.trim_search(corner)
-        return trim, dco_runs(corner, trim)
-
-    (trim, tuning), detector = side_by_side(trim_and_tuning, lambda: detector_run(corner))
+    # the model bench's fits beside the detector's balance behind the dividers
+    fits, detector = side_by_side(
+        reported("block fits", corner, lambda: block_fits(corner), lambda found: found.cpu),
+        reported("detector balance", corner, lambda: detector_run(corner), lambda found: found.cpu))
+    trim = fits.trim
     print("# regulator law (V by code): " + " ".join(f"{level:.4f}" for level in trim.law))
     print(f"trim_window_low_v = {trim.window[0]:.4f}")
     print(f"trim_window_high_v = {trim.window[1]:.4f}")
@@ -855,14 +921,16 @@ def main():
     print(f"trim_vreg = {trim.vreg:.4f}")
     print(f"detector_balance_ps = {detector.balance * 1e12:.2f}")
     print(f"ref_delay_ps = {detector.ref_delay * 1e12:.1f}")
+    print(f"fit_band = {fits.band}")
 
+    tuning = reported("tuning run", corner, lambda: dco_runs(corner, trim, fits.band), lambda found: found.cpu)()
     for setting, frequency, amplitude in tuning.table:
         print(f"# band {setting.band} fine {setting.fine} dither {setting.dither}: "
               f"{frequency / 1e9:.5f} GHz, {amplitude:.3f} V peak differential")
     print(f"band = {tuning.band}")
     print(f"fine_preset = {tuning.preset}")
     print(f"f_preset_ghz = {tuning.f_preset / 1e9:.6f}")
-    print(f"fine_step_khz = {tuning.kfine / 1e3:.2f}")
+    print(f"tuning_fine_step_khz = {tuning.kfine / 1e3:.2f}")
     print(f"dither_ratio = {tuning.kdith / tuning.kfine:.3f}")
     print(f"amplitude_v = {tuning.amplitude:.3f}")
     if tuning.build_up is None:
@@ -874,16 +942,21 @@ def main():
     compile_logic(corner, tuning.preset)
     if options.dither_sign < 0:
         inverted = dataclasses.replace(tuning, kdith=-tuning.kdith)
-        settling = settling_run(corner, inverted, detector)
+        settling = reported("settling run", corner, lambda: settling_run(corner, inverted, detector),
+                            lambda found: found.cpu)()
         print_settling(settling)
-        print(f"cpu_s = {trim.cpu + detector.cpu + tuning.cpu + settling.cpu:.1f}")
+        print(f"cpu_s = {fits.cpu + detector.cpu + tuning.cpu + settling.cpu:.1f}")
         return
-    settling, inlock = side_by_side(lambda: settling_run(corner, tuning, detector),
-                                    lambda: transistor_run(corner, trim, tuning, detector))
+    settling, inlock = side_by_side(
+        reported("settling run", corner, lambda: settling_run(corner, tuning, detector), lambda found: found.cpu),
+        reported("in-lock run", corner, lambda: transistor_run(corner, trim, tuning, detector),
+                 lambda found: found.cpu))
 
     print("# in-lock run, errors against the detector's balance point (ps): "
           + " ".join(f"{error * 1e12:.1f}" for error in inlock.errors))
+    print("# in-lock run, codes: " + " ".join(f"{code:.2f}" for code in inlock.codes))
     print(f"inlock_count_ok = {int(inlock.count_ok)}")
+    print(f"inlock_f_preset_ghz = {inlock.f_preset / 1e9:.6f}")
     print(f"inlock_start_late_ps = {inlock.starts[0] * 1e12:.1f}")
     print(f"inlock_start_early_ps = {inlock.starts[1] * 1e12:.1f}")
     print(f"inlock_moves_late = {inlock.corrections.late}")
@@ -899,29 +972,42 @@ def main():
     print(f"power_mw = {inlock.power * 1e3:.3f}")
 
     # MODEL AGAINST TRANSISTORS
+    # The fitted model of the corner, with the band, the preset and its
+    # frequency, and both starts, placed from the in-lock run.
+    # The transistor errors are taken against the run's own decisions, as the
+    # model's are against its detector's, because near the balance point every
+    # later edge turns on them: the detector run's balance lay 2.5 ps off the
+    # in-lock run's own at tt.
     compared = None
-    if inlock.count_ok:
-        compared = agreement.compare(corner.work, tuning, inlock.errors, INLOCK_CYCLES, INLOCK_START)
+    if inlock.count_ok and inlock.own_balance is not None:
+        setup = agreement.setup_from(fits.parameters, tuning.band, fits.model_trim, tuning.preset, inlock.f_preset)
+        own = np.array(inlock.errors) + detector.balance - inlock.own_balance
+        print(f"model_trim_code = {fits.model_trim}")
+        compared = reported("model agreement run", corner,
+                            lambda: agreement.compare(corner.work, setup, own, INLOCK_CYCLES, INLOCK_START),
+                            lambda found: found.cpu)()
         agreement.print_agreement(compared)
     else:
-        print("# the in-lock run has no errors, so the model is not compared with it")
-
-    full_minutes = inlock.cpu_per_cycle * FULL_LOOP_CYCLES / 60
-    print(f"full_loop_minutes = {full_minutes:.1f}")
-    if full_minutes <= MAX_LOOP_MINUTES:
-        raise SimulationError(f"the whole transistor loop would take {full_minutes:.1f} minutes here, "
-                              f"so it must be run in place of the two-run form")
+        print("# the in-lock run has no errors or no balance of its own, so the model is not compared with it")
 
     print_settling(settling)
 
     locked = settling.verdict.locked and inlock.ok
     print(f"locked = {int(locked)}")
     model_cpu = compared.cpu if compared else 0.0
-    cpu = trim.cpu + detector.cpu + tuning.cpu + inlock.cpu + settling.cpu + model_cpu
-    print(f"# CPU of the runs: trim {trim.cpu:.0f} s, detector {detector.cpu:.0f} s, tuning {tuning.cpu:.0f} s, "
-          f"in-lock {inlock.cpu:.0f} s, settling {settling.cpu:.0f} s, model {model_cpu:.1f} s")
+    cpu = fits.cpu + detector.cpu + tuning.cpu + inlock.cpu + settling.cpu + model_cpu
+    print(f"# CPU of the runs: block fits {fits.cpu:.0f} s, detector {detector.cpu:.0f} s, "
+          f"tuning {tuning.cpu:.0f} s, in-lock {inlock.cpu:.0f} s, settling {settling.cpu:.0f} s, "
+          f"model {model_cpu:.1f} s")
     print(f"cpu_s = {cpu:.1f}")
     print(f"# wall {time.time() - started:.0f} s")
+
+    # the figures above are printed first, so that a failed projection still shows them
+    full_minutes = inlock.cpu_per_cycle * full_loop_cycles(settling) / 60
+    print(f"full_loop_minutes = {full_minutes:.1f}")
+    if full_minutes <= MAX_LOOP_MINUTES:
+        raise SimulationError(f"the whole transistor loop would take {full_minutes:.1f} minutes here, "
+                              f"so it must be run in place of the two-run form")
 
 
 if __name__ == "__main__":

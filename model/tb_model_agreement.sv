@@ -1,4 +1,4 @@
-// Fine-control loop around the model's DCO, dividers and detector, placed and stepped like the transistor in-lock run.
+// Fitted model around the fine-control loop, placed and stepped like the transistor in-lock run.
 `timescale 1ns/1fs
 
 module tb_model_agreement #(
@@ -8,40 +8,42 @@ module tb_model_agreement #(
   logic         start = 1'b0;
   logic         train = 1'b0;          // reset clocks ahead of the placed edges
   logic         placed, reference, clk, rst_n = 1'b1;
-  logic         bias_ready = 1'b0, div_reset = 1'b1;
+  logic         div_reset = 1'b1;
   logic [4:0]   band = 5'd15;
+  logic [5:0]   trim = 6'd27;
   logic [127:0] fine;
   logic [1:0]   dith, ph;
-  logic         d3, fb, bbpd, lock, gear;
-  real          frequency, phase, anchor;
-  real          vreg;
-  int           version;
+  logic         detected, bbpd, fb, lock, gear;
+  logic [7:0]   pipeline = '0;
 
   // BLOCKS
   ref_model source (.clock(placed), .start);
 
-  dco_model dco (.en(1'b1), .bias_ready, .band, .fine, .dith, .frequency, .phase, .anchor, .version);
-
-  div3_model div3 (.frequency, .phase, .anchor, .version, .vreg, .temp_step(0.0), .d3);
-
-  tspc_model tspc (.d3, .div_reset, .ph, .fb);
-
-  bbpd_model detector (.ref_clk(reference), .fb, .out(bbpd));
+  pecsamp_model model (
+    .en(1'b1), .\ref (reference), .band, .fine, .dith, .trim, .div_reset, .bbpd_out(detected), .ph, .fb
+  );
 
   pecsamp_ctrl_loop #(.PRESET(PRESET)) loop (.clk, .rst_n, .bbpd, .fine, .dith, .lock, .gear);
 
   assign reference = train | placed;
   assign #0.010 clk = ~reference;
 
+  // EXTRA LATENCY
+  // Cycles of delay between the detector and the logic, 0 in the product
+  // comparison. Only the make target that shows what the figure catches sets it.
+  int extra_latency = 0;
+
+  always @(posedge clk) pipeline <= {pipeline[6:0], detected};
+
+  assign bbpd = (extra_latency == 0) ? detected : pipeline[extra_latency - 1];
+
   // RUN SETTINGS
-  real f_preset = 2.4e9;    // Hz at the preset code, one dither unit on
-  real kfine = 190e3;       // Hz a fine unit
-  real kdith = 190e3;       // Hz a dither unit
-  real start_ps = 30.0;     // fb after ref at the first placed edge
+  real f_preset = 2.4e9;    // Hz, the transistor DCO at the preset code
+  real start_ps = 30.0;     // fb after ref at the first placed edge, against the model's balance point
   real step_ps = 30.0;      // later ref edges from step_edge on
   int  step_edge = 10;
   int  edges = 20;
-  real place_after = 60.0;  // ns, once the DCO and dividers run steadily
+  real place_after = 400.0; // ns, once regulator, DCO and ring have settled
   int  log_file;
   string path;
 
@@ -49,58 +51,30 @@ module tb_model_agreement #(
     int value;
     real number;
     if ($value$plusargs("band=%d", value)) band = value;
+    if ($value$plusargs("trim=%d", value)) trim = value;
     if ($value$plusargs("f_preset_hz=%f", number)) f_preset = number;
-    if ($value$plusargs("kfine_hz=%f", number)) kfine = number;
-    if ($value$plusargs("kdith_hz=%f", number)) kdith = number;
     if ($value$plusargs("start_ps=%f", number)) start_ps = number;
     if ($value$plusargs("step_ps=%f", number)) step_ps = number;
     if ($value$plusargs("step_edge=%d", value)) step_edge = value;
     if ($value$plusargs("edges=%d", value)) edges = value;
+    if ($value$plusargs("extra_latency=%d", value)) extra_latency = value;
     if (!$value$plusargs("log=%s", path)) $fatal(1, "tb_model_agreement: +log=FILE is needed");
-    if (f_preset <= 0.0 || edges < 2 || step_edge < 1 || step_edge >= edges)
-      $fatal(1, "tb_model_agreement: f_preset %g Hz, %0d edges, step at edge %0d", f_preset, edges, step_edge);
+    if (f_preset <= 0.0 || edges < 2 || step_edge < 1 || step_edge >= edges || extra_latency < 0 || extra_latency > 8)
+      $fatal(1, "tb_model_agreement: f_preset %g Hz, %0d edges, step at edge %0d, %0d cycles of extra latency",
+             f_preset, edges, step_edge, extra_latency);
     log_file = $fopen(path, "w");
     if (log_file == 0) $fatal(1, "tb_model_agreement: cannot write %s", path);
-
-    // DCO at the tuning run's figures
-    // The tuning run counts a dither unit as one code, so the preset code is
-    // PRESET - 1 lines with one dither unit on, and the band reference sits
-    // one dither step below f_preset.
-    dco.band_fit = band;
-    dco.f_band_fit = f_preset - kdith;
-    dco.fine_ref = PRESET - 1;
-    dco.fine_step = kfine;
-    dco.dith_step = kdith;
-    dco.fast = 1.0;
-    dco.rail_tau = 0.0;
-
-    // Ring locked throughout
-    div3.mode = 0;
-    div3.ratio = 3.0;
-    vreg = div3.vreg_fit;
-    div3.window_low = 0.5 * f_preset;
-    div3.window_high = 2.0 * f_preset;
-
-    // Detector balanced at zero
-    detector.offset = 0.0;
-    detector.hysteresis = 0.0;
-    detector.window = 0.0;
-    detector.noise = 0.0;
-
     source.period = 10.0;
     source.shift = step_ps * 1e-3;
     source.step_edge = step_edge;
-    -> dco.refresh;
-    -> div3.refresh;
   end
 
   // RESET
-  // two reference pulses clock the logic out of reset while the DCO starts,
-  // as in the transistor run, and the placed edges take over later
+  // two reference pulses clock the logic out of reset, as in the transistor
+  // run, and the placed edges take over later
   initial begin
     #0.5 rst_n = 1'b0;
-    #0.5 bias_ready = 1'b1;
-    #1.0 div_reset = 1'b0;
+    #1.5 div_reset = 1'b0;
     #1.0 rst_n = 1'b1;
     repeat (2) begin
       #2.0 train = 1'b1;
@@ -110,14 +84,18 @@ module tb_model_agreement #(
   end
 
   // PLACEMENT
-  // The preset code holds the DCO still, so the fb period read from two
-  // edges places the first reference edge start_ps ahead of an fb edge.
+  // The DCO is set to the transistor run's frequency at the preset code,
+  // which the logic holds until the first placed edge. The fb period read
+  // from two edges then places that edge start_ps ahead of an fb edge, past
+  // the model detector's balance point.
   initial begin : place
     real first_fb, second_fb;
     #(place_after);
+    if (model.dco.frequency <= 0.0) $fatal(1, "tb_model_agreement: the DCO is not running at %.1f ns", $realtime);
+    model.dco.step = f_preset / model.dco.frequency * (1.0 + model.dco.step) - 1.0;
     @(posedge fb) first_fb = $realtime;
     @(posedge fb) second_fb = $realtime;
-    source.first = second_fb + 2.0 * (second_fb - first_fb) - start_ps * 1e-3;
+    source.first = second_fb + 2.0 * (second_fb - first_fb) - start_ps * 1e-3 - model.bbpd.offset;
     start = 1'b1;
   end
 

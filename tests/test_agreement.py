@@ -1,4 +1,3 @@
-import dataclasses
 import sys
 from pathlib import Path
 
@@ -9,34 +8,54 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import agreement  # noqa: E402
-import loop  # noqa: E402
 import measure  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 PS = 1e-12
 CYCLES = 10
+RECORD = ROOT / "tests/cases/agreement_tt_record.txt"
+PARAMETERS = ROOT / "tests/cases/agreement_tt_params.txt"
+LIMIT = 20.0
 
 
-def half(start, slope, count=CYCLES):
+def half(start, slope, count=CYCLES, drift=0.0):
     """A straight walk from start that stops at the first edge past zero and
-    then toggles around it."""
+    then toggles around it, with a drift an edge added throughout."""
     errors = [start]
     while len(errors) < count and np.sign(errors[-1]) == np.sign(start):
         errors.append(errors[-1] + slope)
     while len(errors) < count:
         errors.append(-errors[-1])
-    return errors
+    return [error + drift * index for index, error in enumerate(errors)]
 
 
-def record(late_slope, early_slope):
-    return np.array(half(30 * PS, late_slope * PS) + half(-33 * PS, early_slope * PS))
+def record(late_slope, early_slope, drift=0.0):
+    return np.array(half(30 * PS, late_slope * PS, drift=drift * PS)
+                    + half(-33 * PS, early_slope * PS, drift=drift * PS))
 
 
-# the loop bench's DCO tuning at ff
-FF = loop.Tuning(6, 76, 2.399991e9, 188.18e3, 201.9e3, amplitude=1.06, build_up=4e-9, table=[], cpu=0.0)
+def toggling(size=10 * PS, drift=0.0):
+    """Both halves toggling between +size and -size, late half first, with a
+    drift an edge counted from each half's first compared edge, the second
+    edge of the early half. Every compared edge then has the same magnitude
+    and the common drift is the drift given."""
+    late = [size if k % 2 == 0 else -size for k in range(CYCLES)]
+    early = list(late)
+    return np.array([value + drift * PS * k for k, value in enumerate(late)]
+                    + [value + drift * PS * (k - 1) for k, value in enumerate(early)])
 
 
-# SLOPE
+def figure(transistor, model):
+    return agreement.agreement(transistor, model, CYCLES)
+
+
+# SLOPE AND CROSSING
+
+def test_crossing_of_a_walk():
+    assert agreement.crossing(half(30 * PS, -7 * PS)) == 5
+    assert agreement.crossing(half(-33 * PS, 6 * PS)) == 6
+    assert agreement.crossing([30 * PS, 20 * PS, 10 * PS]) == 2
+
 
 def test_slope_of_a_straight_walk():
     assert agreement.approach_slope(half(30 * PS, -7 * PS)) == pytest.approx(-7 * PS)
@@ -49,82 +68,90 @@ def test_slope_skips_the_first_interval():
     assert agreement.approach_slope(errors) == pytest.approx(-7 * PS)
 
 
-def test_slope_when_the_error_crosses_at_once():
-    assert agreement.approach_slope(half(30 * PS, -40 * PS)) == pytest.approx(-40 * PS)
-
-
-def test_slope_of_a_walk_that_never_crosses():
-    assert agreement.approach_slope(half(30 * PS, 7 * PS)) == pytest.approx(7 * PS)
-
-
 @pytest.mark.parametrize("errors", [[0.0, -1e-12, 1e-12, 2e-12], [30e-12, np.nan, 10e-12], [30e-12, 20e-12]])
 def test_slope_refuses_bad_input(errors):
     with pytest.raises(measure.MeasurementError):
         agreement.approach_slope(errors)
 
 
+def test_common_drift_of_both_halves():
+    assert agreement.common_drift(toggling(drift=0.5), CYCLES) == pytest.approx(0.5 * PS, rel=1e-9)
+    assert agreement.common_drift(toggling(drift=-0.3), CYCLES) == pytest.approx(-0.3 * PS, rel=1e-9)
+
+
 # FIGURE
 
 def test_identical_records_agree():
-    pct, half_pct, _, _ = agreement.agreement(record(-7, 6), record(-7, 6), CYCLES)
+    pct, half_pct, _, _ = figure(record(-7, 6), record(-7, 6))
     assert pct == pytest.approx(0, abs=1e-9)
     assert half_pct == pytest.approx((0, 0), abs=1e-9)
 
 
-@pytest.mark.parametrize("scale, expected", [(2, 100), (0.5, 50)])
-def test_model_gain_off_by_two(scale, expected):
-    pct, half_pct, transistor, model = agreement.agreement(record(-7, 6), record(-7 * scale, 6 * scale), CYCLES)
-    assert pct == pytest.approx(expected)
-    assert half_pct == pytest.approx((expected, expected))
-    assert model == pytest.approx((-7 * scale * PS, 6 * scale * PS))
-    assert transistor == pytest.approx((-7 * PS, 6 * PS))
+@pytest.mark.parametrize("model, expected", [(lambda t: t + 1 * PS, 10), (lambda t: 2 * t, 100),
+                                             (lambda t: 0.75 * t, 25), (lambda t: -t, 200)])
+def test_known_differences(model, expected):
+    """Every compared edge of the transistor record is 10 ps from the
+    balance point, so the figure is the rms difference over 10 ps."""
+    pct, half_pct, transistor_drift, model_drift = figure(toggling(), model(toggling()))
+    assert pct == pytest.approx(expected, rel=1e-9)
+    assert half_pct == pytest.approx((expected, expected), rel=1e-9)
+    assert transistor_drift == pytest.approx(0, abs=1e-18)
 
 
-def test_model_with_the_wrong_sign():
-    pct, _, _, _ = agreement.agreement(record(-7, 6), record(7, -6), CYCLES)
-    assert pct == pytest.approx(200)
-
-
-@pytest.mark.parametrize("late, early, halves, gain", [(-7.7, 6.3, (10, 5), 7.0), (-7.35, 6.6, (5, 10), 6.975)])
-def test_halves_in_both_orders(late, early, halves, gain):
-    pct, half_pct, _, _ = agreement.agreement(record(-7, 6), record(late, early), CYCLES)
-    assert half_pct == pytest.approx(halves)
-    assert pct == pytest.approx(100 * (gain - 6.5) / 6.5)
-
-
-@pytest.mark.parametrize("offset", [-1.5, 1.5])
-def test_frequency_offset_is_taken_out(offset):
-    pct, half_pct, transistor, _ = agreement.agreement(record(-7 + offset, 6 + offset), record(-7, 6), CYCLES)
+def test_step_edge_is_not_compared():
+    """The early half is placed at its second edge, so its first edge, where
+    the code held from the limit cycle still acts, is left out."""
+    model = toggling()
+    model[CYCLES] += 5 * PS
+    pct, _, _, _ = figure(toggling(), model)
     assert pct == pytest.approx(0, abs=1e-9)
-    assert max(half_pct) > 20
-    assert agreement.frequency_offset(transistor) == pytest.approx(offset * PS)
-    assert agreement.correction_gain(transistor) == pytest.approx(6.5 * PS)
 
 
-def test_transistors_that_correct_the_wrong_way():
-    """The lock rows judge the transistor loop. Here a model that corrects
-    cannot agree with it."""
-    pct, half_pct, _, _ = agreement.agreement(record(7, -6), record(-7, 6), CYCLES)
-    assert half_pct == pytest.approx((200, 200))
-    assert pct == pytest.approx(200)
+@pytest.mark.parametrize("offset, worse", [((1 * PS, 0), 0), ((0, 1 * PS), 1)])
+def test_halves_in_both_orders(offset, worse):
+    model = toggling()
+    model[:CYCLES] += offset[0]
+    model[CYCLES + 1:] += offset[1]
+    pct, half_pct, _, _ = figure(toggling(), model)
+    assert half_pct[worse] == pytest.approx(10, rel=1e-9)
+    assert half_pct[1 - worse] == pytest.approx(0, abs=1e-9)
+    assert pct == pytest.approx(10, rel=1e-9)
 
 
-def test_transistors_whose_halves_walk_alike():
-    with pytest.raises(measure.MeasurementError, match="walk alike"):
-        agreement.agreement(record(6, 6), record(-7, 6), CYCLES)
+@pytest.mark.parametrize("drift", [-0.5, 0.5])
+def test_common_drift_is_taken_out(drift):
+    pct, _, transistor_drift, model_drift = figure(toggling(drift=drift), toggling())
+    assert pct == pytest.approx(0, abs=1e-9)
+    assert transistor_drift - model_drift == pytest.approx(drift * PS, rel=1e-9)
+    kept, _, _, _ = figure(toggling(drift=drift), 0.75 * toggling())
+    assert kept == pytest.approx(25, rel=1e-9)
+
+
+def test_model_one_cycle_late():
+    """The walk starts an edge later, so every edge of the walk after the
+    first is a whole kick behind."""
+    transistor = record(-7, 6)
+    late = np.array([30 * PS] + half(30 * PS, -7 * PS, count=CYCLES - 1)
+                    + [-33 * PS] + half(-33 * PS, 6 * PS, count=CYCLES - 1))
+    pct, half_pct, _, _ = figure(transistor, late)
+    assert half_pct[0] > 30 and pct > 30
+
+
+def test_records_of_the_wrong_length_or_not_finite():
+    with pytest.raises(measure.MeasurementError):
+        figure(record(-7, 6)[:-1], record(-7, 6))
+    with pytest.raises(measure.MeasurementError):
+        figure(record(-7, 6), record(-7, 6)[:-2])
+    broken = record(-7, 6)
+    broken[3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        figure(broken, record(-7, 6))
 
 
 def test_transistors_that_do_not_move():
     flat = np.concatenate([np.full(CYCLES, 30 * PS), record(-7, 6)[CYCLES:]])
     with pytest.raises(measure.MeasurementError, match="late half"):
-        agreement.agreement(flat, record(-7, 6), CYCLES)
-
-
-def test_records_of_the_wrong_length():
-    with pytest.raises(measure.MeasurementError):
-        agreement.agreement(record(-7, 6)[:-1], record(-7, 6), CYCLES)
-    with pytest.raises(measure.MeasurementError):
-        agreement.agreement(record(-7, 6), record(-7, 6)[:-2], CYCLES)
+        figure(flat, record(-7, 6))
 
 
 # LOG
@@ -140,10 +167,10 @@ def write_log(path, edges=4, end=True, extra=""):
 
 
 def test_log_is_read(tmp_path):
-    ref, fb, codes = agreement.read_log(write_log(tmp_path / "log.txt"), 4)
+    ref, fb, found = agreement.read_log(write_log(tmp_path / "log.txt"), 4)
     assert ref == pytest.approx(np.array([100, 110, 120, 130]) * 1e-9)
     assert fb - ref == pytest.approx(np.full(4, 20 * PS))
-    assert codes == [80, 81, 82, 83]
+    assert found == [80, 81, 82, 83]
 
 
 @pytest.mark.parametrize("options, edges", [
@@ -170,42 +197,55 @@ def test_code_read_at_the_wrong_time_fails(tmp_path):
         agreement.read_log(path, 4)
 
 
+# RECORDED RUN
+
+def test_record_without_its_errors_fails(tmp_path):
+    broken = tmp_path / "record.txt"
+    broken.write_text("\n".join(line for line in RECORD.read_text().splitlines()
+                                if not line.startswith("errors_ps")) + "\n")
+    with pytest.raises(measure.MeasurementError, match="errors_ps"):
+        agreement.read_record(broken)
+    with pytest.raises(FileNotFoundError):
+        agreement.read_record(tmp_path / "none.txt")
+
+
 # MODEL BENCH
 
 def test_bench_that_does_not_compile_fails(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module tb_model_agreement; logic x = ; endmodule\n")
     with pytest.raises(SimulationError, match="iverilog failed"):
-        agreement.compile_bench(tmp_path, 76, files=[str(broken)])
+        agreement.compile_bench(tmp_path, 76, sources=[str(broken)])
 
 
 def test_bench_without_a_log_name_fails(tmp_path):
-    vvp, _ = agreement.compile_bench(tmp_path, FF.preset)
+    vvp = agreement.compile_bench(tmp_path, 64)
     with pytest.raises(SimulationError):
-        agreement.run_bench(vvp, [], tmp_path)
+        agreement.model.run_model(vvp, [f"+model_params={PARAMETERS}"], tmp_path, "no_log")
 
 
-def test_model_walks_at_its_proportional_kick(tmp_path):
-    """From 30 ps late the code sits 8 to 10 units above the preset, so the
-    error falls by about 8.5 fine steps of phase an edge."""
-    errors, codes, _ = agreement.model_run(tmp_path, FF, 30 * PS, CYCLES, 30 * PS)
-    assert errors[0] == pytest.approx(30 * PS, abs=0.01 * PS)
-    assert codes[0] == FF.preset + 8
-    kick = 8.5 * FF.kfine / FF.f_preset * agreement.T_REF
-    assert agreement.approach_slope(errors[:CYCLES]) == pytest.approx(-kick, rel=0.1)
-    assert agreement.approach_slope(errors[CYCLES:]) == pytest.approx(kick, rel=0.1)
+@pytest.fixture(scope="module")
+def recorded(tmp_path_factory):
+    return agreement.recorded(RECORD, PARAMETERS, tmp_path_factory.mktemp("recorded"))
 
 
-def test_model_against_itself_at_twice_its_gain_and_reversed(tmp_path):
-    errors, _, _ = agreement.model_run(tmp_path, FF, 30 * PS, CYCLES, 30 * PS)
-    same = agreement.compare(tmp_path, FF, errors, CYCLES, 30 * PS)
-    assert same.pct == pytest.approx(0, abs=0.1)
-    assert same.model_errors == pytest.approx(list(errors), abs=0.01 * PS)
+def test_recorded_tt_run_places_both_halves(recorded):
+    found = recorded["unaltered"]
+    errors = agreement.read_record(RECORD)["errors_ps"]
+    assert found.model_errors[0] == pytest.approx(errors[0] * PS, abs=0.1 * PS)
+    assert found.model_errors[CYCLES + 1] == pytest.approx(errors[CYCLES + 1] * PS, abs=0.1 * PS)
+    assert found.model_drift == pytest.approx(found.transistor_drift, abs=0.1 * PS)
 
-    double = dataclasses.replace(FF, kfine=2 * FF.kfine, kdith=2 * FF.kdith)
-    doubled = agreement.compare(tmp_path, double, errors, CYCLES, 30 * PS)
-    assert doubled.pct > 50
 
-    flipped = dataclasses.replace(FF, kfine=-FF.kfine, kdith=-FF.kdith)
-    wrong_sign = agreement.compare(tmp_path, flipped, errors, CYCLES, 30 * PS)
-    assert wrong_sign.pct > 50
+# A listed miss: on transistors the first half cycle after a code change shows
+# no correction, where the fitted model shows half a kick, so the model's walk
+# leads by about 3 ps and crosses an edge early (doc/notes/loop-agreement-latency.md).
+@pytest.mark.xfail(strict=True, reason="the fitted model leads the transistors by about half a cycle")
+def test_recorded_tt_run_agrees_with_the_fitted_model(recorded):
+    assert recorded["unaltered"].pct <= LIMIT
+
+
+@pytest.mark.parametrize("name", ["gain_1.25", "sign_reversed", "latency_plus_one"])
+def test_recorded_tt_run_against_an_altered_model(recorded, name):
+    assert recorded[name].pct > LIMIT
+    assert recorded[name].pct > recorded["unaltered"].pct

@@ -387,3 +387,125 @@ def test_repeated_times_still_refuse_time_going_back(tmp_path):
     path.write_text(" 1.0e-9 0.1\n 2.0e-9 0.2\n 1.5e-9 0.3\n")
     with pytest.raises(MeasurementError):
         measure.read_wrdata(path, ["v"], repeated_times=True)
+
+
+# SETTLING JUDGE
+# A record of the settling run built from its phase errors: ref edges every
+# 10 ns, fb edges the error later, the detector's decision held between edges,
+# and gear and lock as levels.
+
+VDD = 1.8
+BALANCE = 52e-12
+
+
+def load_loop():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop
+    return loop
+
+
+def square(edges, width=5e-9, ramp=20e-12):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, VDD), (edge + width - ramp / 2, VDD),
+                   (edge + width + ramp / 2, 0.0)]
+    return points
+
+
+def level(changes, ramp=20e-12):
+    """A level that starts low and steps at each (time, high) pair."""
+    points, current = [(0.0, 0.0)], 0.0
+    for time, high in changes:
+        target = VDD if high else 0.0
+        points += [(time, current), (time + ramp, target)]
+        current = target
+    return points
+
+
+def settling_wave(errors, shift_cycle=120, lock_at=10, lock_end=True):
+    loop = load_loop()
+    cycles = len(errors)
+    ref = 1.1e-9 + loop.T_REF * np.arange(cycles)
+    fb = ref + BALANCE + np.asarray(errors)
+    decisions = [(edge + 1e-9, error < 0) for edge, error in zip(ref, errors)]
+    lock = [(ref[lock_at] + 5e-9, True)]
+    if not lock_end:
+        lock.append((ref[-3] + 5e-9, False))
+    signals = {"ref": square(ref), "fb": square(fb), "out": level(decisions), "lock": level(lock),
+               "gear": level([] if shift_cycle is None else [(ref[shift_cycle] + 5e-9, True)]),
+               "code": [(0.0, 64.0)]}
+    end = ref[-1] + loop.T_REF
+    t = np.unique(np.concatenate([[time for time, _ in points] for points in signals.values()] + [[end]]))
+    wave = {}
+    for name, points in signals.items():
+        times, values = zip(*points)
+        wave[name] = np.interp(t, times, values)
+    return t, wave
+
+
+def settling_errors(cycles=200):
+    """40 ps at the first active edge, inside 10 ps from the fourth on, a
+    20 ps reference step at cycle 80, recovered two edges later, and a
+    limit cycle of +-2 ps, then +-1 ps in tracking."""
+    errors = np.array([2e-12 if k % 2 else -2e-12 for k in range(cycles)])
+    errors[3:8] = [40e-12, 30e-12, 20e-12, 12e-12, 6e-12]
+    errors[80:83] = [-20e-12, -14e-12, -8e-12]
+    errors[121:] /= 2
+    return errors
+
+
+def test_settling_judge_on_a_locked_record():
+    loop = load_loop()
+    settling = loop.judge_settling(*settling_wave(settling_errors()), VDD, 0.0)
+    assert settling.verdict.locked
+    assert settling.balance == pytest.approx(BALANCE, abs=0.1e-12)
+    assert settling.start_error == pytest.approx(40e-12, abs=0.1e-12)
+    assert settling.settle_ns == pytest.approx(40.0, abs=0.1)
+    assert settling.step_settle_ns == pytest.approx(20.0, abs=0.1)
+    assert settling.shift_cycle == 118
+    assert settling.tracking_cycles == 79
+    assert settling.tracking_worst == pytest.approx(1e-12, abs=0.1e-12)
+
+
+def test_settling_judge_fails_on_an_11_ps_tracking_error():
+    loop = load_loop()
+    errors = settling_errors()
+    errors[125] = 11e-12
+    settling = loop.judge_settling(*settling_wave(errors), VDD, 0.0)
+    assert settling.tracking_worst == pytest.approx(11e-12, abs=0.1e-12)
+    assert not settling.verdict.locked
+
+
+def test_settling_judge_fails_without_a_gear_shift():
+    loop = load_loop()
+    settling = loop.judge_settling(*settling_wave(settling_errors(), shift_cycle=None), VDD, 0.0)
+    assert settling.shift_cycle == -1
+    assert not settling.verdict.locked
+
+
+def test_settling_judge_fails_with_lock_low_at_the_end():
+    loop = load_loop()
+    settling = loop.judge_settling(*settling_wave(settling_errors(), lock_end=False), VDD, 0.0)
+    assert settling.tracking_worst == pytest.approx(1e-12, abs=0.1e-12)
+    assert not settling.verdict.locked
+
+
+def test_settling_judge_refuses_a_record_without_fb():
+    loop = load_loop()
+    t, wave = settling_wave(settling_errors())
+    wave["fb"] = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        loop.judge_settling(t, wave, VDD, 0.0)
+
+
+def test_whole_loop_length_from_the_settling_run():
+    loop = load_loop()
+    settling = loop.judge_settling(*settling_wave(settling_errors()), VDD, 0.0)
+    assert loop.full_loop_cycles(settling) == 118 + loop.TRACKING_HOLD
+
+
+def test_whole_loop_length_unknown_without_a_gear_shift():
+    loop = load_loop()
+    settling = loop.judge_settling(*settling_wave(settling_errors(), shift_cycle=None), VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        loop.full_loop_cycles(settling)

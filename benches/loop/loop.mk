@@ -6,7 +6,7 @@ LOOP_CELLS  := bias ldo dco_core dco_coarse dco_fine outbuf injbuf div3 tspc_div
 LOGIC_TOP   := rtl/tb/pecsamp_ctrl_loop_cosim.sv
 
 .PHONY: loop-behavioural loop-dco-open loop-swaps loop-swap-detector loop-swap-dividers loop-swap-ring \
-        loop-dither-sign bbpd-bench
+        loop-dither-sign loop-agreement-alterations bbpd-bench
 
 # BEHAVIOURAL LOOP
 # Each deck runs in its own folder and reads the compiled logic from there.
@@ -60,6 +60,19 @@ loop-dither-sign: $(RTL_SOURCES) $(LOGIC_TOP) benches/loop.py
 	  SIGNOFF_HEADER=$$PWD/header.spice SIGNOFF_NETLIST=$$PWD/cells.spice SIGNOFF_DIR=$$PWD \
 	  $(PYTHON) $(CURDIR)/benches/loop.py --dither-sign -1 | tee dither_sign.log
 	grep -q '^settling_locked = 0$$' $(LOOP_BUILD)/dither_sign_$(LOOP_CORNER)/dither_sign.log
+
+# AGREEMENT ALTERATIONS
+# The fitted model against a recorded tt in-lock run as it stands, with its
+# fine and dither steps 1.25 times as large, with both reversed, and with one
+# more cycle between detector and logic. The target fails unless the first
+# reads within the agreement row's 20% and every other over it.
+AGREEMENT_CASES := tests/cases/agreement_tt_record.txt tests/cases/agreement_tt_params.txt
+
+loop-agreement-alterations: benches/agreement.py model/tb_model_agreement.sv $(AGREEMENT_CASES)
+	mkdir -p $(LOOP_BUILD)/agreement_alterations
+	$(PYTHON) benches/agreement.py $(AGREEMENT_CASES) $(LOOP_BUILD)/agreement_alterations \
+	  > $(LOOP_BUILD)/agreement_alterations/figures.txt 2>&1; status=$$?; \
+	  cat $(LOOP_BUILD)/agreement_alterations/figures.txt; exit $$status
 
 # DETECTOR BLOCK BENCH
 # The corner's header comes from the same layout as signoff's.

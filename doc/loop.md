@@ -7,36 +7,42 @@ header and the blocks' netlist. Every control line of the IP is driven by a
 kit standard cell, the reference reaches the IP through 50 Ω and a `buf_2`,
 and `clk_out` carries 150 fF.
 
-A whole loop of 200 reference cycles on transistors would cost far more than
-the 30 CPU minutes a corner that the specification allows (the bench prints
-the projection as `full_loop_minutes` from the in-lock run's own cost). The
-bench therefore uses the specification's two-run form, and it stops with an
-error if the projection ever falls under 30 minutes, because the whole loop
-must then be run instead.
+The bench uses the specification's two-run form, which serves where a whole
+loop on transistors would take over 30 CPU minutes a corner. It prints the
+projection of a whole loop of 200 reference cycles as `full_loop_minutes`,
+the in-lock run's CPU time a reference cycle times 200, and stops with an
+error if the projection is 30 minutes or under, because the whole loop must
+then be run instead. Note that the projection follows the machine's load. At tt it read 28.1 minutes in the run below, outside CI, so the bench
+stopped there with that error, and 110.5 minutes inside the CI run of c3e0c9e
+named in the README, on an in-lock deck of the same form.
 
 ## Runs
 
-The bench makes six or seven transients, each in its own ngspice process,
-two at a time. The trim run and then the tuning runs go beside the detector
-run, and the in-lock run beside the settling run, which has its own folder
-and its own copy of the compiled logic. The tuning run is two or three
-transients in a row.
+The bench makes its transients two at a time, each in its own ngspice
+process, and prints a comment line as each run starts and ends, with its
+CPU and wall time.
 
 | Order | Run | Circuit | Result used |
 |---|---|---|---|
-| 1 | trim | the injection buffer, ring and `tspc_div4` on a supply ramp from 0.7 to 1.7 V over 400 ns, injected at 2.4 GHz with the tank's swing through 140 Ω a side, then bias and regulator at an operating point a code, loaded by the ring's current (`benches/trim.py`) | the window of vreg in which `d3` and the ring node `n1` run at 800 MHz, and the code whose settled vreg lies nearest its middle |
+| 1 | block fits | the `model` bench's own block runs (`block_fits` in `benches/model.py`), in the folder `fits` of the run | the ring's window of vreg and the regulator's settled law under the ring's load, which give the trim code (the code whose vreg lies nearest the window's middle), the band of the tuning run, and the model's parameter file for the agreement run |
 | 1 | detector | `tspc_div4`, `tspc_div2` and the detector, `d3` from a kit `buf_2` standing in for the ring's restorer, run so that `fb` walks past `ref` by 2.5 ps a cycle from 20 ps, placed at 30 ns because no tank or ring has to start | the skew at which the decision flips behind the dividers' own `fb` and `fbb`, and the delay of the reference buffer |
-| 2 | tuning | the whole analog top at fixed codes, first band 0 and band 31, then fine codes 88 and 40 and the dither units at the chosen band | band, fine preset, fine step, dither step with its sign, amplitude, build-up |
-| 3 | in-lock | every analog block on transistors and the logic, 20 reference cycles | count, correction sign and size, power |
+| 2 | tuning | the whole analog top at fixed codes at the fit's band: fine codes 88 and 40 and the dither units | fine preset, fine step, dither step with its sign, amplitude, build-up |
+| 3 | in-lock | every analog block on transistors and the logic, 20 reference cycles | count, correction sign and size, power, the record for the agreement run |
 | 3 | settling | behavioural DCO and dividers fitted to the tuning run, the detector on transistors and the logic, 640 reference cycles | acquisition, step recovery, lock and tracking |
+| 4 | model agreement | the model fitted by the block fits, in Icarus | `agreement_pct` (`doc/model.md`) |
 
-The trim run stands in for the logic's plateau search until the sequencer
-runs in the loop. It takes the regulator's settled level at each code, because
-the regulator does not follow a staircase of 30 ns a code, and the plateau
-found on one lay up to four codes off (`doc/notes/div3-trim-staircase.md`).
-The spur bench uses the same search. The tuning run starts with the ring
-supply at the chosen code's settled level, and the in-lock run at the
-regulator's own operating point.
+The fit's DCO deck has the tank, banks, buffers and ring but not the
+regulator and the rest of the top, so its preset for 2.4 GHz can lie a few
+fine units from the top's. The tuning run therefore reads the preset on the
+whole top, at the fit's band only. When the preset falls outside codes 24 to
+104, which leave room for the acquisition gear's kick and integral on both
+sides, the run moves one band and reads again, once. The fit's own choice
+had once left the preset at code 7 (`doc/notes/loop-fit-preset.md`).
+
+The tuning run starts with the ring supply at the chosen code's settled level,
+and the in-lock run at the regulator's own operating point. The trim search
+itself stays with the logic. The fit's window and law stand in for it, as
+the trim run of `benches/trim.py` did before, with the same rule for the code.
 
 ## In-lock run
 
@@ -48,19 +54,30 @@ The in-lock run is one transient on transistors:
   `buf_1` that stands in for the sequencer's flop.
 - At 100 ns the transient stops. The control block finds the last `fb`
   edge, places the next reference train so that `fb` lags the detector's
-  balance point by 30 ps, and resumes. No pre-run is needed, because the
-  `fb` period at the preset is known from the tuning run. The wait is set by
-  the start of the tank and the ring, whose frequency moves by up to 1% in
-  the first few tens of nanoseconds. With vreg started at a set value 20 to
-  30 mV low, the wait had been 220 ns (`doc/notes/loop-regulator-settle.md`).
+  balance point by 30 ps, and resumes. The `fb` period comes from the tuning
+  run's frequency at the preset. The wait is set by the start of the tank
+  and the ring: with vreg at the regulator's operating point, the ring pulls
+  it down as it starts, and in the bench's in-lock run at tt before the block
+  fits `fb` still slowed by 0.8 MHz (at 24 times its own rate) every 10 ns at
+  90 to 100 ns.
 - After ten edges the reference steps 30 ps later, which puts `fb` about
   30 ps ahead of the balance point, and ten more edges follow. The
   acquisition gear pulls in about 6 ps a cycle at ss, so a half of seven
   edges left no room to show the error held inside the limit cycle.
 
+We tried placing the reference from the run's own last three `fb` periods
+before 100 ns instead. At tt they ran 18 ps a period shorter than the next
+two, and `fb` started 67.6 ps late instead of 30 ps (`signoff sim
+signoff/pecsamp.toml loop --corner tt`, schematic), so the tuning run's
+period stayed. The run also prints the DCO frequency at the preset that its
+own `fb` showed over the three periods up to the first placed edge
+(`inlock_f_preset_ghz`), which the agreement run starts from.
+
 This is the cheapest form we found that shows the correction from both sides
 in one run. Separate runs for the two sides would each pay for the operating
-point and the start-up again.
+point and the start-up again. The first 100 ns cost about a third of the
+run's CPU time. They cannot be cut short while vreg and the ring settle as
+above, and the run has no state to start from other than its operating point.
 
 The balance point is the detector run's, taken behind the transistor
 dividers, because the detector flips at a skew that depends on the edge it
@@ -108,9 +125,9 @@ the truncation test let the step grow across the `fb` edge and the decisions
 blurred.
 
 The behavioural `fb` edge is faster than the dividers' own, so the detector
-balances about 10 ps earlier on it (table below). The errors of this run are therefore taken
-against the balance point of its own decisions, the skew that the fewest
-decisions disagree with (`settling_disagree` counts them).
+balances about 10 ps earlier on it. The errors of this run are therefore
+taken against the balance point of its own decisions, the skew that the
+fewest decisions disagree with (`settling_disagree` counts them).
 
 The run is locked when the error settles inside ±10 ps and stays there to the
 end, the lock flag is high at the end, the gear has shifted, and 30 or more
@@ -118,12 +135,18 @@ cycles in the tracking gear stay inside ±10 ps. Acquisition and the step are
 judged on their own parts of the record: `settle_ns` runs from the first
 active edge to the last entry into ±10 ps before the step, and
 `step_settle_ns` from the step to the last entry before the gear shift.
+`tests/test_loop_measure.py` holds the judge to known records: a locked one
+with known settling times, and ones with an 11 ps error in tracking, without
+a gear shift and with `lock` low at the end, each of which must fail.
 
 ## Figures
 
 | Figure | Run | Meaning |
 |---|---|---|
 | `locked` | both | 1 when the settling run is locked and the in-lock run passes |
+| `trim_code`, `fit_band` | block fits | trim code of the loop runs and the fit's band |
+| `band`, `fine_preset`, `f_preset_ghz` | tuning | band, preset and the frequency there on the whole top |
+| `inlock_f_preset_ghz` | in-lock | DCO frequency at the preset from the run's own `fb` before the first placed edge |
 | `inlock_start_late_ps`, `inlock_start_early_ps` | in-lock | error at the first edge of each half |
 | `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | in-lock | judged code moves on each side, and those that went the wrong way |
 | `inlock_settled` | in-lock | 1 when both halves fall into the limit cycle (`inlock_limit_band_ps`) |
@@ -135,39 +158,52 @@ active edge to the last entry into ±10 ps before the step, and
 | `settling_balance_ps`, `settling_start_ps` | settling | balance point of the run's decisions, and the start error against it |
 | `settle_ns`, `step_settle_ns` | settling | acquisition from the start error, and recovery from the 20 ps step |
 | `gear_shift_cycle`, `tracking_cycles`, `tracking_worst_ps` | settling | first cycle in the next gear, cycles in tracking and the largest error there |
+| `agreement_pct` and the figures beside it | model agreement | `doc/model.md` |
+| `full_loop_minutes` | in-lock | projected CPU time of the whole transistor loop |
 | `cpu_s` | all | CPU time of the bench's own simulations |
+
+The block fits also print the `model` bench's own DCO figures
+(`fine_step_khz`, `dither_step_khz`, `fine_fast_share`, `fine_rail_tau_ns`),
+which come from the fit's DCO deck and not from the tuning run.
 
 ## Dither sign
 
 `make loop-dither-sign` runs the block runs and the settling run at tt with
 the measured dither step inverted. A loop whose dither units act against the
 bank still locks in acquisition, so only the tracking gear shows it. The
-target fails unless the settling run loses lock. At tt it passed: with the
-dither step inverted the error took 240 ns to settle, the step 2.79 µs, the
-gear never shifted and `settling_locked` was 0 (`make loop-dither-sign`,
-behavioural settling run, 553 CPU seconds).
+target fails unless the settling run loses lock. It was last run before the
+block fits replaced the trim and band runs: with the dither step inverted the
+error took 240 ns to settle, the step 2.79 µs, the gear never shifted and
+`settling_locked` was 0 (behavioural settling run, 553 CPU seconds). It has
+not been run again since.
 
 ## Results
 
-The figures are from the CI run named in the README, on the schematic of
-every block; the settling run has the behavioural DCO and dividers, and the
-agreement figure compares the model with the in-lock run.
+The figures below come from `signoff sim signoff/pecsamp.toml loop --corner
+tt -j 2`, outside CI, on the schematic of every block. The settling run has
+the behavioural DCO and dividers, and the agreement figure compares the model
+fitted in the same run with the in-lock run. The bench printed every figure
+and then stopped on `full_loop_minutes`, so signoff took the run as failed.
+ss and ff have not been run with this form of the bench.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Trim code (window of vreg that divides by three) | 34 (1.0875 to 1.2375 V) | 42 (1.1750 to 1.4375 V) | 25 (1.0000 to 1.0875 V) |
-| Band, fine preset | 18, 74 | 27, 55 | 7, 82 |
-| `detector_balance_ps` | 52.56 | 75.01 | 42.50 |
-| `inlock_start_late_ps`, `inlock_start_early_ps` | 33.1, -24.8 | 30.4, -25.4 | 33.6, -23.2 |
-| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 8, 5, 0 | 6, 8, 0 | 8, 6, 0 |
-| `inlock_settled`, `inlock_gain_ratio` | 1, 0.983 | 1, 1.010 | 1, 1.026 |
-| `inlock_own_balance_ps` | 55.10 | 74.16 | 43.77 |
-| `inlock_gain_ps`, `model_gain_ps`, `agreement_pct` | 6.283, 6.373, 1.4 | 6.476, 6.438, 0.6 | 6.352, 6.141, 3.3 |
-| `inlock_offset_ps`, `model_offset_ps` | 0.135, -0.387 | -0.060, -0.564 | -0.488, -0.554 |
-| `power_mw` | 15.635 | 14.355 | 17.746 |
-| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 50.0, 30.0, 0.59 | 40.0, 20.0, 0.87 | 50.0, 20.0, 0.47 |
-| `settling_locked`, `locked` | 1, 1 | 1, 1 | 1, 1 |
-| `full_loop_minutes` | 110.5 | 98.0 | 113.7 |
-| `cpu_s`, wall | 1713.2 s, 1546 s | 1649.1 s, 1469 s | 1802.3 s, 1639 s |
+| Figure | tt |
+|---|---|
+| Trim code (window of vreg that divides by three) | 37 (1.1147 to 1.2618 V) |
+| `fit_band`; `band`, `fine_preset` | 18; 18, 43 |
+| `f_preset_ghz`, `inlock_f_preset_ghz` | 2.399946, 2.400159 |
+| `detector_balance_ps`, `inlock_own_balance_ps` | 52.56, 54.74 |
+| `inlock_start_late_ps`, `inlock_start_early_ps` | 33.3, −30.4 |
+| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 9, 5, 0 |
+| `inlock_settled`, `inlock_gain_ratio` | 1, 0.954 |
+| `power_mw` | 15.746 |
+| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 50.0, 40.0, 1.00 |
+| `settling_locked`, `locked` | 1, 1 |
+| `agreement_pct` (late half, early half) | 30.4 (30.4, 11.2) |
+| `full_loop_minutes` | 28.1 |
+| `cpu_s`, wall | 455.3 s, 383 s |
 
-CPU of each corner's runs: tt: trim 44 s, detector 63 s, tuning 476 s, in-lock 1020 s, settling 111 s, model 0.1 s; ss: trim 49 s, detector 78 s, tuning 511 s, in-lock 904 s, settling 107 s, model 0.1 s; ff: trim 65 s, detector 80 s, tuning 519 s, in-lock 1049 s, settling 89 s, model 0.1 s. No in-lock deck crashed ngspice in that run.
+CPU of the runs: block fits 76 s, detector 31 s beside them, tuning 45 s,
+in-lock 259 s, settling 44 s beside it, model 0.5 s. No in-lock deck crashed
+ngspice. The bench's three tuning transients and trim runs of before, which
+the block fits and the one tuning run replace, took about 110 s and 15 s of
+wall time in a run at tt on the same day, outside CI.
