@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+import trim  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 F_TARGET = 2.4e9
@@ -20,22 +21,12 @@ TANK_SWING = 0.55           # V peak on each tank node
 SOURCE_RES = 140            # about half the tank's parallel resistance
 STEPS_PER_CYCLE = 17        # of the input, so 51 a cycle of the ring
 
-# coarse pass, upwards as the logic's first pass
-COARSE_CODES = list(range(0, CODES, 4)) + [CODES - 1]
-COARSE_FIRST = 60e-9        # regulator start-up
-COARSE_SEGMENT = 20e-9
-
-# fine pass, upwards one code at a time
-FINE_FIRST = 60e-9          # from the operating point of a stopped ring
-FINE_SEGMENT = 30e-9          # the regulator settles from a glitch at a multi-bit step
-LAG = 4                     # codes the coarse pass's supply may trail its code
-REACH = 8                   # codes the plateau often runs on above the coarse one
-BEYOND = 2                  # failing codes past each plateau end
-EXTENSION = 8               # codes added above the fine pass in one run
-
-# lock tests at one code, each from the operating point of a stopped ring
+# lock tests, each from the operating point of a stopped ring
 TEST_SETTLE = 60e-9
 TEST_PERIODS = 8
+# The regulator takes about 150 ns to recover from the dip as the ring starts (25 mV
+# at ss), so a run on the regulator is judged only after it.
+REGULATOR_SETTLE = 200e-9
 FIRST_STEP = 0.05           # the row's own limits
 EDGE_STEP = 0.05
 OUTWARD_STEPS = 2
@@ -49,17 +40,35 @@ OPERATING_POINT = ("noopiter gminsteps=20", "gminsteps=40", "noopiter")
 TEMPERATURES = (-40.0, 125.0)
 
 # lock verdict on a window of edges
-JUDGE = 10e-9
-JUDGED_PERIODS = 6
 RATE_TOLERANCE = 2e-3
 D3_TOLERANCE = 0.02         # the restorer delay follows a moving vreg
 INTERVAL_SPREAD = 0.03
 ISLAND_TOLERANCE = 0.01     # held at 2/3 it runs up to 0.2% off over a window
 ISLAND_SPREAD = 0.25        # and its intervals alternate by 11 to 13%
+ISLAND_PERIODS = 12
 SWING_LOW = 0.4             # of vreg, a ring cycle must pass below this
 SWING_HIGH = 0.6            # and above this
 
 RING_DEVICES = ("xdn1", "xdn2", "xdn3")
+
+# stiff ring supply of the lock tests at the trim code, as the regulator's output capacitor
+STIFF_RES = 5
+STIFF_CAP = "100p"
+
+# gate oxide of the 1.8 V devices, at the top trim code
+OXIDE_CODE = CODES - 1
+OXIDE_FROM = 20e-9          # the step of g's mean as the injection starts has decayed
+OXIDE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
+                "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt")
+TERMINALS = ("drain", "gate", "source", "body")
+TERMINAL_PAIRS = (("gate", "source"), ("gate", "drain"), ("drain", "source"), ("gate", "body"))
+
+# the blocks of the divider chain, as the decks instantiate them
+CHAIN = (
+    ("xinj", "injbuf", ("vreg", "0", "tp", "tn", "inj")),
+    ("xdiv3", "div3", ("vreg", "vdd", "0", "inj", "d3")),
+    ("xdiv4", "tspc_div4", ("vdd", "0", "d3", "ph0", "ph1", "rst")),
+)
 
 
 def bits(value, count=TRIM_BITS):
@@ -68,7 +77,7 @@ def bits(value, count=TRIM_BITS):
 
 # CLASSIFICATION
 
-def ring_state(ring_edges, d3_edges, f_in, periods=JUDGED_PERIODS):
+def ring_state(ring_edges, d3_edges, f_in, periods=TEST_PERIODS - 2):
     """What the divider does in one window: 'third' when the ring node and d3
     both run at f_in/3, 'island' when the ring node runs at 2*f_in/3 (the
     restorer can still give d3 at f_in/3 then), otherwise 'none'."""
@@ -79,9 +88,14 @@ def ring_state(ring_edges, d3_edges, f_in, periods=JUDGED_PERIODS):
     d3_third = measure.divides_by(d3_edges, third, D3_TOLERANCE, INTERVAL_SPREAD, periods)
     if ring_third and d3_third:
         return "third"
-    if measure.divides_by(ring_edges, 2 * third, ISLAND_TOLERANCE, ISLAND_SPREAD, 2 * periods):
+    if island(ring_edges, f_in, 2 * periods):
         return "island"
     return "none"
+
+
+def island(ring_edges, f_in, periods=ISLAND_PERIODS):
+    """True when the ring node runs at two thirds of the input."""
+    return measure.divides_by(ring_edges, 2 * f_in / 3, ISLAND_TOLERANCE, ISLAND_SPREAD, periods)
 
 
 def full_swing_rises(t, v, low, high):
@@ -144,6 +158,169 @@ def lock_edge(test, good, first, step, bisections, steps_max=6):
     return good, bad, tried
 
 
+# TRIM PLATEAU ON THE SUPPLY RAMP
+
+def ramp_islands(t, wave, windows):
+    """Mean vreg of each window of the ramp run and whether the ring node runs
+    at two thirds of the input there."""
+    rows = []
+    for inside in windows:
+        vreg = float(np.mean(wave["vreg"][inside]))
+        rises = full_swing_rises(t[inside], wave["ring"][inside], SWING_LOW * vreg, SWING_HIGH * vreg)
+        rows.append((vreg, island(rises, F_TARGET)))
+    return rows
+
+
+def island_codes(law, rows):
+    """Codes whose settled vreg lies nearest a ramp window with the ring at two
+    thirds of its input, from (vreg, island) rows."""
+    if not rows:
+        raise measure.MeasurementError("the ramp run gave no windows")
+    levels = np.array([vreg for vreg, _ in rows])
+    codes = []
+    for code, vreg in enumerate(law):
+        nearest = int(np.argmin(np.abs(levels - vreg)))
+        if rows[nearest][1]:
+            codes.append(code)
+    return codes
+
+
+# GATE OXIDE
+
+def subcircuits(text):
+    """{name: (ports, device lines)} of every .subckt in a netlist, with
+    continuation lines joined and end-of-line comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise measure.MeasurementError(f"continuation line with nothing to continue: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise measure.MeasurementError(f"unexpected .subckt line: {line!r}")
+            current = words[1].lower()
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            cells[current] = (ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise measure.MeasurementError(f".ends without a .subckt: {line!r}")
+            current = None
+        elif current is not None:
+            cells[current][1].append(line)
+    if current is not None:
+        raise measure.MeasurementError(f"subcircuit {current} has no .ends")
+    return cells
+
+
+def oxide_devices(text, chain=CHAIN, models=OXIDE_MODELS):
+    """Every FET of the given models (every kit FET for None) in the chain's
+    instances, as (name, {terminal: node}) with the bench's node names, node 0
+    being ground. Another kit device is skipped, and a subcircuit of our own
+    inside a block fails."""
+    cells = subcircuits(text)
+    devices = []
+    for instance, cell, nodes in chain:
+        if cell not in cells:
+            raise measure.MeasurementError(f"the netlist holds no subcircuit {cell}")
+        ports, lines = cells[cell]
+        if len(ports) != len(nodes):
+            raise measure.MeasurementError(f"{cell} has {len(ports)} ports, the bench connects {len(nodes)}")
+        outside = dict(zip(ports, nodes))
+        for line in lines:
+            words = [word for word in line.split() if "=" not in word]
+            if not words[0].lower().startswith("x"):
+                continue
+            model = words[-1].lower()
+            if not model.startswith("sky130_fd_pr__"):
+                raise measure.MeasurementError(f"{instance}.{words[0]}: {model} is not a kit device")
+            fet = re.match(r"sky130_fd_pr__[np]fet_", model) is not None
+            if not fet or (models is not None and model not in models):
+                continue
+            if len(words) != 6:
+                raise measure.MeasurementError(f"{instance}.{words[0]}: a FET needs four nodes: {line!r}")
+            terminals = {}
+            for terminal, node in zip(TERMINALS, words[1:5]):
+                node = node.lower()
+                terminals[terminal] = outside.get(node, f"{instance}.{node}")
+            devices.append((f"{instance}.{words[0].lower()}", terminals))
+    if not devices:
+        raise measure.MeasurementError("no FET of the given models in the divider chain")
+    return devices
+
+
+def oxide_nodes(devices):
+    nodes = []
+    for _, terminals in devices:
+        for node in terminals.values():
+            if node != "0" and node not in nodes:
+                nodes.append(node)
+    return nodes
+
+
+def oxide_stress(waves, devices):
+    """Largest of |Vgs|, |Vgd|, |Vds| and |Vgb| of each device over the
+    record, as {device: (volts, pair)}. A missing node fails."""
+    stress = {}
+    for name, terminals in devices:
+        def wave(terminal):
+            node = terminals[terminal]
+            if node == "0":
+                return 0.0
+            if node not in waves:
+                raise measure.MeasurementError(f"no waveform for node {node} of {name}")
+            values = np.asarray(waves[node], dtype=float)
+            if values.size == 0 or not np.all(np.isfinite(values)):
+                raise measure.MeasurementError(f"the waveform of node {node} is empty or not finite")
+            return values
+        worst = None
+        for first, second in TERMINAL_PAIRS:
+            value = float(np.max(np.abs(wave(first) - wave(second))))
+            if worst is None or value > worst[0]:
+                worst = (value, f"{first} to {second}")
+        stress[name] = worst
+    return stress
+
+
+def worst_oxide(stress):
+    """(device, volts, pair) of the largest stress."""
+    if not stress:
+        raise measure.MeasurementError("no device to judge")
+    name = max(stress, key=lambda device: stress[device][0])
+    return name, stress[name][0], stress[name][1]
+
+
+def vdd_domain(devices, supply="vdd"):
+    """Names of the devices whose channels connect, through other channels,
+    to the 1.8 V supply: the level shifter, the output driver and the TSPC
+    stage. The rest run from vreg or only switch ground. Every FET must be
+    given, thick-oxide ones too, or a path through them is lost."""
+    links = {}
+    for _, terminals in devices:
+        drain, source = terminals["drain"], terminals["source"]
+        if "0" in (drain, source):
+            continue
+        links.setdefault(drain, set()).add(source)
+        links.setdefault(source, set()).add(drain)
+    reached, todo = {supply}, [supply]
+    while todo:
+        for node in links.get(todo.pop(), ()):
+            if node not in reached:
+                reached.add(node)
+                todo.append(node)
+    return {name for name, terminals in devices
+            if terminals["drain"] in reached or terminals["source"] in reached}
+
+
 # DECKS
 
 @dataclass(frozen=True)
@@ -157,22 +334,17 @@ class Setup:
     sample: bool
 
 
-def trim_sources(codes, starts, vdd):
-    """PWL trim lines stepping from one code to the next with 50 ps edges."""
-    lines = []
-    for bit in range(TRIM_BITS):
-        points = [f"0 {vdd * bits(codes[0])[bit]}"]
-        for before, after, start in zip(codes, codes[1:], starts[1:]):
-            old, new = bits(before)[bit], bits(after)[bit]
-            if old != new:
-                points += [f"{start:.5e} {vdd * old}", f"{start + 50e-12:.5e} {vdd * new}"]
-        lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
-    return "\n".join(lines)
+def trim_lines(code, vdd):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd * level}" for bit, level in enumerate(bits(code)))
 
 
-def deck(setup, name, codes, starts, stop, f_in, temp=None, search=OPERATING_POINT[0]):
-    """Every run has the same elements in the same order, so a mismatch
-    sample draws the same devices in each."""
+def chain_lines():
+    return "\n".join(f"{instance} {' '.join(nodes)} {cell}" for instance, cell, nodes in CHAIN)
+
+
+def deck(setup, name, code, stop, f_in, temp=None, search=OPERATING_POINT[0], record=("v(d3)", "v(xdiv3.n1)")):
+    """The divider chain on the regulator at one trim code. Every run has the
+    same elements in the same order."""
     step = 1 / (STEPS_PER_CYCLE * f_in)
     temperature = "" if temp is None else f"option temp={temp}"
     probes = " ".join(f"@m.xdiv3.{device}.msky130_fd_pr__nfet_01v8_lvt[delvto]" for device in RING_DEVICES)
@@ -183,7 +355,7 @@ def deck(setup, name, codes, starts, stop, f_in, temp=None, search=OPERATING_POI
 * SUPPLIES AND TRIM
 vdd vdd 0 {setup.vdd}
 ven en 0 {setup.vdd}
-{trim_sources(codes, starts, setup.vdd)}
+{trim_lines(code, setup.vdd)}
 
 * TANK
 vtp tps 0 sin({setup.vdd} {TANK_SWING} {f_in:.6e})
@@ -194,9 +366,7 @@ rtn tns tn {SOURCE_RES}
 * DIVIDER CHAIN
 xbias vdd 0 en vbn vref bias
 xldo vdd 0 en vbn vref trim0 trim1 trim2 trim3 trim4 trim5 vreg ldo
-xinj vreg 0 tp tn inj injbuf
-xdiv3 vreg vdd 0 inj d3 div3
-xdiv4 vdd 0 d3 ph0 ph1 rst tspc_div4
+{chain_lines()}
 
 * WIRES AND NEXT STAGES
 * ph0 carries the tspc_div2 clock input, ph1 a logic input
@@ -221,13 +391,63 @@ vrst rst 0 pwl(0 {setup.vdd} 1n {setup.vdd} 1.1n 0)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option method=trap
 optran 0 1 1 100p 2n 0
 option {search}
 option bypass=1
 {temperature}
 tran {step:.4e} {stop:.5e} 0 {step:.4e}
-wrdata {name}.txt v(d3) v(xdiv3.n1) v(vreg) v(vref)
+wrdata {name}.txt v(vreg) v(vref) {' '.join(record)}
+print {probes}
+echo deck done
+.endc
+.end
+"""
+
+
+def stiff_deck(setup, name, vreg, stop, f_in):
+    """The divider chain on a stiff vreg. Its blocks come first and in the
+    order of the trim search's ramp run, so that a mismatch sample draws the
+    same ring in both."""
+    step = 1 / (STEPS_PER_CYCLE * f_in)
+    probes = " ".join(f"@m.xdiv3.{device}.msky130_fd_pr__nfet_01v8_lvt[delvto]" for device in RING_DEVICES)
+    return f"""divider bench {name} on a stiff supply at {setup.corner}
+.include {setup.header}
+.include {setup.netlist}
+
+* SUPPLIES
+vdd vdd 0 {setup.vdd}
+vsup vregs 0 {vreg:.5f}
+rsup vregs vreg {STIFF_RES}
+creg vreg 0 {STIFF_CAP}
+
+* TANK
+vtp tps 0 sin({setup.vdd} {TANK_SWING} {f_in:.6e})
+vtn tns 0 sin({setup.vdd} {-TANK_SWING} {f_in:.6e})
+rtp tps tp {SOURCE_RES}
+rtn tns tn {SOURCE_RES}
+
+* DIVIDER CHAIN
+{chain_lines()}
+
+* WIRES AND NEXT STAGES
+cw_inj inj 0 2f
+cw_d3 d3 0 3f
+cw_ph0 ph0 0 4f
+cdiv2_ph0 ph0 0 4.5f
+clogic_ph0 ph0 0 5f
+clogic_ph1 ph1 0 5f
+vrst rst 0 pwl(0 {setup.vdd} 1n {setup.vdd} 1.1n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+tran {step:.4e} {stop:.5e} 0 {step:.4e}
+wrdata {name}.txt v(vreg) v(d3) v(xdiv3.n1)
 print {probes}
 echo deck done
 .endc
@@ -276,7 +496,7 @@ def early_failure(log):
 def run_ngspice(text, name, work):
     """Log of one ngspice run. A search that failed or found the false
     solution shows in the log within a second or two, and the run is ended
-    there, so that a mismatch sample does not spend a whole staircase on each
+    there, so that a mismatch sample does not spend a whole run on each
     search that fails."""
     return spice.run(text, name, work, watch=early_failure)[0]
 
@@ -297,10 +517,7 @@ def run_deck(text, name, work):
     return log
 
 
-def read_run(setup, name, log):
-    t, wave = measure.read_wrdata(setup.work / f"{name}.txt", ["d3", "ring", "vreg", "vref"])
-    if not VREF_START[0] < wave["vref"][0] < VREF_START[1]:
-        raise StartError(f"{name}: vref starts at {wave['vref'][0]:.3f} V, a false operating point")
+def threshold_shifts(name, log):
     shifts = []
     for device in RING_DEVICES:
         key = f"@m.xdiv3.{device}.msky130_fd_pr__nfet_01v8_lvt[delvto] ="
@@ -308,7 +525,17 @@ def read_run(setup, name, log):
         if len(lines) != 1:
             raise SimulationError(f"{name}: the threshold shift of {device} was not printed once")
         shifts.append(float(lines[0].split("=")[1]))
-    return t, wave, tuple(shifts)
+    return tuple(shifts)
+
+
+def read_run(setup, name, log, names):
+    """Time, {vector: values} and the ring's threshold shifts of one run. A
+    run with vref among its vectors must start with the bias at its working
+    point."""
+    t, wave = measure.read_wrdata(setup.work / f"{name}.txt", names)
+    if "v(vref)" in wave and not VREF_START[0] < wave["v(vref)"][0] < VREF_START[1]:
+        raise StartError(f"{name}: vref starts at {wave['v(vref)'][0]:.3f} V, a false operating point")
+    return t, wave, threshold_shifts(name, log)
 
 
 def window(t, wave, start, stop, vdd):
@@ -316,9 +543,9 @@ def window(t, wave, start, stop, vdd):
     inside = (t > start) & (t <= stop)
     if np.count_nonzero(inside) < 2:
         raise measure.MeasurementError(f"no samples between {start:.3e} and {stop:.3e} s")
-    vreg = float(np.mean(wave["vreg"][inside]))
-    ring = full_swing_rises(t[inside], wave["ring"][inside], SWING_LOW * vreg, SWING_HIGH * vreg)
-    d3 = measure.crossings(t[inside], wave["d3"][inside], vdd / 2, "rise")
+    vreg = float(np.mean(wave["v(vreg)"][inside]))
+    ring = full_swing_rises(t[inside], wave["v(xdiv3.n1)"][inside], SWING_LOW * vreg, SWING_HIGH * vreg)
+    d3 = measure.crossings(t[inside], wave["v(d3)"][inside], vdd / 2, "rise")
     return ring, d3, vreg
 
 
@@ -328,27 +555,39 @@ class Bench:
         self.cpu = 0.0
         self.runs = 0
         self.shifts = None
-        self.table = {}             # code: (vreg, state), the last pass wins
-        self.walked = set()         # codes judged in a one-code walk
         self.search = OPERATING_POINT[0]
 
-    def simulate(self, name, codes, starts, stop, f_in, temp=None):
+    def simulate(self, name, code, stop, f_in, temp=None, record=("v(d3)", "v(xdiv3.n1)")):
+        """One run on the regulator at a trim code, tried with each
+        operating-point search in turn, the one that worked last first."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         failure = None
-
-        # the search that worked last goes first
+        names = ["v(vreg)", "v(vref)", *record]
         searches = sorted(OPERATING_POINT, key=lambda search: search != self.search)
         for search in searches:
             self.runs += 1
-            text = deck(self.setup, name, codes, starts, stop, f_in, temp, search)
+            text = deck(self.setup, name, code, stop, f_in, temp, search, record)
             try:
-                t, wave, shifts = read_run(self.setup, name, run_deck(text, name, self.setup.work))
+                t, wave, shifts = read_run(self.setup, name, run_deck(text, name, self.setup.work), names)
                 self.search = search
                 break
             except (StartError, OperatingPointError) as error:
                 failure = error
         else:
             raise failure
+        self.account(before, name, shifts)
+        return t, wave
+
+    def simulate_stiff(self, name, vreg, stop, f_in):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.runs += 1
+        text = stiff_deck(self.setup, name, vreg, stop, f_in)
+        log = spice.run(text, name, self.setup.work)[0]
+        t, wave, shifts = read_run(self.setup, name, log, ["v(vreg)", "v(d3)", "v(xdiv3.n1)"])
+        self.account(before, name, shifts)
+        return t, wave
+
+    def account(self, before, name, shifts):
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
@@ -357,134 +596,61 @@ class Bench:
             self.shifts = shifts
         elif shifts != self.shifts:
             raise SimulationError(f"{name}: ring threshold shifts {shifts} differ from the first run's {self.shifts}")
-        return t, wave
 
-    def staircase(self, name, codes, durations):
-        """One transient through the codes at 2.4 GHz, each held for its
-        duration and judged over the end of it, so the regulator carries the
-        running ring from one code to the next."""
-        starts = list(np.cumsum([0.0] + durations[:-1]))
-        stop = starts[-1] + durations[-1]
-        t, wave = self.simulate(name, codes, starts, stop, F_TARGET)
-        rows = []
-        for code, begin, duration in zip(codes, starts, durations):
-            ring, d3, vreg = window(t, wave, begin + duration - JUDGE, begin + duration, self.setup.vdd)
-            state = ring_state(ring, d3, F_TARGET)
-            rows.append((code, vreg, state))
-            self.table[code] = (vreg, state)
-        return rows
-
-    def walk(self, name, codes):
-        durations = [FINE_FIRST] + [FINE_SEGMENT] * (len(codes) - 1)
-        self.walked.update(codes)
-        return self.staircase(name, codes, durations)
-
-    def fine(self, low, high):
-        """One code at a time upwards, as the logic's first pass, with more
-        codes below or above while either of the BEYOND codes at an end still
-        divides."""
-        rows = self.walk("fine", list(range(low, high + 1)))
-        extension = 0
-        while low > 0 and any(state == "third" for _, _, state in rows[:BEYOND]):
-            first = max(low - 4, 0)
-            rows = self.walk(f"lower{extension}", list(range(first, low))) + rows
-            low = first
-            extension += 1
-        while high < CODES - 1 and any(state == "third" for _, _, state in rows[-BEYOND:]):
-            last = min(high + EXTENSION, CODES - 1)
-            rows = rows[:-1] + self.walk(f"extend{extension}", list(range(high, last + 1)))
-            high = last
-            extension += 1
-        return rows
-
-    def locks(self, code, f_in, temp=None, name=None):
-        """One start at a fixed code: locked when the ring node and d3 both run
-        at f_in/3 over the last periods."""
+    def locks(self, f_in, code=None, vreg=None, temp=None, name=None):
+        """One start at a fixed vreg on the stiff supply, or at a fixed code on
+        the regulator: locked when the ring node and d3 both run at f_in/3
+        over the last periods."""
         span = TEST_PERIODS * 3 / f_in
-        stop = TEST_SETTLE + span
         name = name or f"lock{self.runs}"
-        t, wave = self.simulate(name, [code], [0.0], stop, f_in, temp)
-        ring, d3, _ = window(t, wave, stop - span, stop, self.setup.vdd)
-        state = ring_state(ring, d3, f_in, periods=TEST_PERIODS - 2)
+        if code is None:
+            stop = TEST_SETTLE + span
+            t, wave = self.simulate_stiff(name, vreg, stop, f_in)
+        else:
+            stop = REGULATOR_SETTLE + span
+            t, wave = self.simulate(name, code, stop, f_in, temp)
+        ring, d3, level = window(t, wave, stop - span, stop, self.setup.vdd)
+        state = ring_state(ring, d3, f_in)
         where = "" if temp is None else f" at {temp:g} C"
-        print(f"# code {code}, {f_in / 1e9:.4f} GHz{where}: {state}")
+        print(f"# {f_in / 1e9:.4f} GHz{where}, vreg {level:.4f} V: {state}")
         return state == "third"
+
+    def oxide(self, devices):
+        """Stress of each device over a run at the top code with the ring
+        injected at 2.4 GHz, from OXIDE_FROM on and from the start, and the
+        mean vreg over the last ring periods."""
+        nodes = oxide_nodes(devices)
+        record = [f"v({node})" for node in nodes if node not in ("vreg", "vref")]
+        span = TEST_PERIODS * 3 / F_TARGET
+        stop = REGULATOR_SETTLE + span
+        t, wave = self.simulate("oxide", OXIDE_CODE, stop, F_TARGET, record=record)
+        waves = {name[2:-1]: values for name, values in wave.items()}
+        running = {node: values[t >= OXIDE_FROM] for node, values in waves.items()}
+        vreg = float(np.mean(waves["vreg"][t > stop - span]))
+        return oxide_stress(running, devices), oxide_stress(waves, devices), vreg
 
 
 def setup_from_environment():
     corner = spice.Corner.from_environment()
     return Setup(corner.name, corner.vdd, corner.temp, corner.header, corner.netlist,
-                 corner.work, bool(os.environ.get("SIGNOFF_SEED", "")))
-
-
-def coarse_plateau(rows):
-    codes = [code for code, _, _ in rows]
-    states = [state for _, _, state in rows]
-    run = measure.longest_run(list(range(len(codes))), [state == "third" for state in states])
-    if run is None:
-        return None
-    return codes[run[0]], codes[run[1]], codes[(run[0] + run[1]) // 2]
-
-
-def island_walk(table, walked):
-    """Codes of a one-code walk across the island codes that no such walk has
-    judged yet, starting LAG + 3 codes below the first, or an empty list."""
-    islands = sorted(code for code, (_, state) in table.items() if state == "island" and code not in walked)
-    if not islands:
-        return []
-    return list(range(max(islands[0] - LAG - 3, 0), min(islands[-1] + 3, CODES - 1) + 1))
+                 corner.work, bool(os.environ.get("SIGNOFF_SEED", ""))), corner
 
 
 def main():
     started = time.time()
-    setup = setup_from_environment()
+    setup, corner = setup_from_environment()
     bench = Bench(setup)
 
-    # COARSE PASS
-    rows = bench.staircase("coarse", COARSE_CODES, [COARSE_FIRST] + [COARSE_SEGMENT] * (len(COARSE_CODES) - 1))
-    spread = max(bench.shifts) - min(bench.shifts)
-    print(f"ring_vth_spread_mv = {spread * 1e3:.3f}")
-    if setup.sample and spread == 0:
-        raise SimulationError("a mismatch sample ran with identical ring devices")
-    found = coarse_plateau(rows)
-    if found is None:
-        # a plateau of three codes can fall between coarse codes
-        shifted = [code + 2 for code in COARSE_CODES[:-1] if code + 2 < CODES]
-        rows = bench.staircase("coarse2", shifted, [COARSE_FIRST] + [COARSE_SEGMENT] * (len(shifted) - 1))
-        found = coarse_plateau(rows)
-
-    # FINE PASS
-    # The regulator trails a fast staircase, so the plateau can start up to LAG
-    # codes below where the coarse pass saw it. After a four-code step the ring
-    # often fails to lock where a one-code walk holds it, so the plateau usually
-    # ends well above the coarse one, by ten codes at ss.
-    if found is not None:
-        low, high, _ = found
-        walked = bench.fine(max(low - 4 - LAG - BEYOND, 0), min(high + REACH + BEYOND, CODES - 1))
-
-    # ISLAND
-    # Only island codes that no one-code walk has judged yet are walked again.
-    # A sample leaves the island out, because no row reads it there.
-    if not setup.sample:
-        codes = island_walk(bench.table, bench.walked)
-        if codes:
-            bench.walk("island", codes)
-    for code in sorted(bench.table):
-        vreg, state = bench.table[code]
-        print(f"# trim {code}: vreg {vreg:.4f} V, {state}")
-    if not setup.sample:
-        print(f"island_codes = {sum(state == 'island' for _, state in bench.table.values())}")
-
-    if found is None:
-        print("# no trim code divides 2.4 GHz by three")
-        print(f"runs = {bench.runs}")
-        print(f"cpu_s = {bench.cpu:.1f}")
-        return
-    plateau = measure.longest_run([code for code, _, _ in walked], [state == "third" for _, _, state in walked])
-    if plateau is None:
-        raise SimulationError("no code divided by three in the fine pass")
-    code = (plateau[0] + plateau[1]) // 2
-    vreg = next(value for known, value, _ in walked if known == code)
+    # TRIM
+    # The settled search of the other benches: the ring's window on a slow
+    # supply ramp, then the regulator's law loaded by the ring's current.
+    t, ramp, cpu_ramp = trim.ring_waves(corner)
+    table = trim.ring_table(t, ramp, corner.vdd)
+    low, high, current = trim.lock_window([row[:3] for row in table])
+    law, cpu_law = trim.trim_law(corner, current, (low + high) / 2)
+    code = trim.choose_code(law, low, high)
+    plateau = trim.window_codes(law, low, high)
+    print(f"# ring window {low:.4f} to {high:.4f} V on the ramp")
     print(f"trim_code = {code}")
     print(f"plateau_low = {plateau[0]}")
     print(f"plateau_high = {plateau[1]}")
@@ -492,28 +658,67 @@ def main():
     print(f"plateau_above = {plateau[1] - code}")
     print(f"range_below = {code}")
     print(f"range_above = {CODES - 1 - code}")
-    print(f"vreg_v = {vreg:.4f}")
+    print(f"vreg_v = {law[code]:.4f}")
+    print(f"vreg_top_v = {law[-1]:.4f}")
+
+    # ISLANDS
+    # A sample leaves them out, because no row reads them there.
+    if not setup.sample:
+        islands = island_codes(law, ramp_islands(t, ramp, trim.ramp_windows(t)))
+        for index, level in enumerate(law):
+            state = "island" if index in islands else ("third" if plateau[0] <= index <= plateau[1] else "none")
+            print(f"# trim {index}: vreg {level:.4f} V, {state}")
+        print(f"island_codes = {len(islands)}")
 
     # LOCK RANGE AT THE TRIM CODE
+    # On a stiff supply at the code's settled vreg. The deck is the shortest
+    # that gives the rows, and a mismatch sample draws the same ring in it as
+    # in its ramp run.
     def test(f_in):
-        return bench.locks(code, f_in)
+        return bench.locks(f_in, vreg=law[code])
 
-    low, low_failed, _ = lock_edge(test, F_TARGET, -FIRST_STEP, -EDGE_STEP, BISECTIONS, OUTWARD_STEPS)
-    high, high_failed, _ = lock_edge(test, F_TARGET, FIRST_STEP, EDGE_STEP, BISECTIONS, OUTWARD_STEPS)
-    print(f"lock_low_ghz = {low / 1e9:.4f}")
-    print(f"lock_high_ghz = {high / 1e9:.4f}")
+    lowest, low_failed, _ = lock_edge(test, F_TARGET, -FIRST_STEP, -EDGE_STEP, BISECTIONS, OUTWARD_STEPS)
+    highest, high_failed, _ = lock_edge(test, F_TARGET, FIRST_STEP, EDGE_STEP, BISECTIONS, OUTWARD_STEPS)
+    print(f"lock_low_ghz = {lowest / 1e9:.4f}")
+    print(f"lock_high_ghz = {highest / 1e9:.4f}")
     for name, failed in (("low", low_failed), ("high", high_failed)):
         if failed is None:
             print(f"# the {name} edge was still locked at the last outward step")
+    spread = max(bench.shifts) - min(bench.shifts)
+    print(f"ring_vth_spread_mv = {spread * 1e3:.3f}")
+    if setup.sample and spread == 0:
+        raise SimulationError("a mismatch sample ran with identical ring devices")
 
-    # OTHER TEMPERATURE END
     if not setup.sample:
+        # OTHER TEMPERATURE END
+        # on the regulator, whose output moves with temperature at a fixed code
         ends = [temp for temp in TEMPERATURES if setup.corner == "tt" or temp != setup.temp]
-        hold = [bench.locks(code, F_TARGET, temp, f"drift{temp:+.0f}") for temp in ends]
+        hold = [bench.locks(F_TARGET, code=code, temp=temp, name=f"drift{temp:+.0f}") for temp in ends]
         print(f"drift_hold = {int(all(hold))}")
 
+        # GATE OXIDE AT THE TOP CODE
+        devices = oxide_devices(setup.netlist.read_text())
+        stress, whole, vreg_top = bench.oxide(devices)
+        print(f"# oxide over {len(devices)} devices at code {OXIDE_CODE} from {OXIDE_FROM * 1e9:.0f} ns on, "
+              f"vreg {vreg_top:.4f} V at the end against {law[OXIDE_CODE]:.4f} V settled")
+        for instance, cell, _ in CHAIN:
+            own = {device: stress[device] for device in stress if device.startswith(instance + ".")}
+            device, volts, terminals = worst_oxide(own)
+            print(f"# oxide of {cell}: {volts:.3f} V, {device}, {terminals}")
+        device, volts, terminals = worst_oxide(whole)
+        print(f"# oxide from the start of the run, as the injection steps on: {volts:.3f} V, {device}, {terminals}")
+        high = vdd_domain(oxide_devices(setup.netlist.read_text(), models=None))
+        for label, members in (("vreg", set(stress) - high), ("vdd", high)):
+            device, volts, terminals = worst_oxide({name: stress[name] for name in members if name in stress})
+            print(f"# oxide of the {label} domain set by {device}, {terminals}")
+            print(f"oxide_{label}_v = {volts:.3f}")
+        device, volts, terminals = worst_oxide(stress)
+        print(f"# oxide_max_v set by {device}, {terminals}")
+        print(f"oxide_max_v = {volts:.3f}")
+
     print(f"runs = {bench.runs}")
-    print(f"cpu_s = {bench.cpu:.1f}")
+    print(f"# CPU of the ramp {cpu_ramp:.1f} s, of the law {cpu_law:.1f} s, of the divider runs {bench.cpu:.1f} s")
+    print(f"cpu_s = {cpu_ramp + cpu_law + bench.cpu:.1f}")
     print(f"# wall {time.time() - started:.0f} s")
 
 

@@ -57,6 +57,12 @@ def ring_window(corner):
 def ring_sweep(corner):
     """(vreg, current, divides by three, phase of d3 behind the injection)
     for each window of the supply ramp, in rising vreg, and the CPU."""
+    t, wave, cpu = ring_waves(corner)
+    return ring_table(t, wave, corner.vdd), cpu
+
+
+def ring_waves(corner):
+    """Time, the ramp run's d3, ring node, vreg and ring current, and the CPU."""
     stop = RAMP_HOLD + RAMP_TIME
     deck = f"""pecsamp trim: ring window against its supply at {corner.name}
 .include {corner.header}
@@ -93,17 +99,79 @@ echo deck done
 """
     _, cpu = spice.run(deck, "ring", corner.work)
     t, wave = measure.read_wrdata(corner.work / "ring.txt", ["d3", "ring", "vreg", "iring"])
-    table = []
+    return t, wave, cpu
+
+
+def ramp_windows(t):
+    """Masks of the ramp's windows, half a window apart."""
     for end in np.arange(RAMP_HOLD + RAMP_WINDOW, t[-1] + 1e-12, RAMP_WINDOW / 2):
-        inside = (t > end - RAMP_WINDOW) & (t <= end)
+        yield (t > end - RAMP_WINDOW) & (t <= end)
+
+
+def ring_table(t, wave, vdd):
+    table = []
+    for inside in ramp_windows(t):
         vreg = float(np.mean(wave["vreg"][inside]))
         current = float(np.mean(wave["iring"][inside]))
         # the lock phase follows the ramp, which moves the mean period by up to 0.5%
-        ok = divides_by_three(t[inside], wave["d3"][inside], wave["ring"][inside], corner.vdd, vreg, F_TARGET,
+        ok = divides_by_three(t[inside], wave["d3"][inside], wave["ring"][inside], vdd, vreg, F_TARGET,
                               periods=6, tolerance=1e-2)
-        edges = measure.crossings(t[inside], wave["d3"][inside], corner.vdd / 2, "rise")
+        edges = measure.crossings(t[inside], wave["d3"][inside], vdd / 2, "rise")
         table.append((vreg, current, ok, edge_phase(edges, 1 / F_TARGET)))
-    return table, cpu
+    return table
+
+
+# LOWEST RUNNING CODE
+# d3 counts as toggling in a window with at least half the rising edges that
+# 800 MHz gives there.
+
+TOGGLE_SHARE = 0.5
+
+
+def toggle_rows(t, wave, vdd):
+    """(vreg, d3 toggles) for each window of the supply ramp."""
+    least = TOGGLE_SHARE * RAMP_WINDOW * F_TARGET / 3
+    rows = []
+    for inside in ramp_windows(t):
+        edges = measure.crossings(t[inside], wave["d3"][inside], vdd / 2, "rise")
+        rows.append((float(np.mean(wave["vreg"][inside])), len(edges) >= least))
+    return rows
+
+
+def toggle_floor(rows, low):
+    """Lowest vreg from which d3 toggles in every window up to the lock
+    window's lower edge low, from (vreg, toggles) rows in rising vreg, and
+    whether that run reaches down to the ramp's start, where the floor is
+    only a bound."""
+    levels = [vreg for vreg, _ in rows]
+    if any(after <= before for before, after in zip(levels, levels[1:])):
+        raise MeasurementError("the ring supply does not rise through the ramp")
+    below = [index for index, level in enumerate(levels) if level <= low]
+    if not below:
+        raise MeasurementError(f"no window of the ramp lies at or below {low:.3f} V")
+    index = below[-1]
+    if not rows[index][1]:
+        raise MeasurementError(f"d3 does not toggle at {levels[index]:.3f} V, where the ring divides by three")
+    while index > 0 and rows[index - 1][1]:
+        index -= 1
+    return levels[index], index == 0
+
+
+def lowest_code(law, level):
+    """First code whose settled vreg reaches level, or 0 when every code does."""
+    for code, vreg in enumerate(law):
+        if vreg >= level:
+            return code
+    raise MeasurementError(f"no trim code reaches {level:.3f} V (code {len(law) - 1} gives {law[-1]:.3f} V)")
+
+
+def window_codes(law, low, high):
+    """First and last code of the longest run of codes whose settled vreg
+    lies in the ring's window."""
+    run = measure.longest_run(list(range(len(law))), [low <= vreg <= high for vreg in law])
+    if run is None:
+        raise MeasurementError(f"no trim code sets vreg between {low:.3f} and {high:.3f} V")
+    return run
 
 
 def edge_phase(edges, period):

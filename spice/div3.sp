@@ -11,8 +11,12 @@ xdn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3
 * INJECTION COUPLING
 * The load gates rest at vss rather than at the injbuf trip point, so the loads have a
 * full vreg of gate drive and f0 moves about 2% a trim code instead of 4%.
-xcc inj g sky130_fd_pr__cap_mim_m3_1 w=7 l=7                 $ 100 fF, about five times the three load gates
-xrg g vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5          $ about 26 k, 2.6 ns with xcc so the lock phase settles fast
+* xcc and xcg divide the injection so that the gates swing at most about 0.4 V below vss
+* at the top trim code, where vreg reaches 1.47 V at ss. Undivided, the loads saw 2.07 V
+* from gate to source there, against the 1.95 V that the 1.8 V devices allow.
+xcc inj g sky130_fd_pr__cap_mim_m3_1 w=7 l=7                 $ 100 fF, about eight times the three load gates
+xcg g vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5             $ 25 fF, 1.84 V of gate oxide at ss code 63 where 12.5 fF gave 1.94 V
+xrg g vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5          $ about 26 k, 3.6 ns with xcc and xcg so the lock phase settles fast
 
 * LOADS AND SYNCHRONIZER
 xlp1 n1 g vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7
@@ -24,7 +28,8 @@ xlp3 n3 g vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7
 cw_n1 n1 vss 1f
 cw_n2 n2 vss 1f
 cw_n3 n3 vss 1f
-cw_g g vss 1f
+cw_g g vss 2f                                                 $ xcc, xcg, xrg and the three load gates
+cbcc inj vss 1.85f                                            $ bottom plate of xcc on inj, met3 to substrate: 53.0 um2 x 12.37 + 29.1 um x 40.99 aF
 
 * RESTORER INPUT, NODE 1
 xan1 a1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -37,10 +42,12 @@ xsn1 x a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ must flip the cross-coupled pair with only 0.9 V of gate drive
 xsn2 y n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ as xsn1, n1 is the complement of a1
-xsp1 x y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42                             $ weak enough to lose to xsn1 at 0.9 V, fast enough at 1.4 GHz
-xsp2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42                             $ as xsp1
+* The pull-ups are thick-oxide devices, because xsn2 couples each fall of n1 onto y, which
+* then dips 0.3 V below vss and put 2.2 V across a 1.8 V device's gate at ff.
+xsp1 x y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ minimum length, loses to xsn1 at 0.85 V and follows the ring up to 1.6 GHz
+xsp2 y x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ as xsp1
 
 * OUTPUT DRIVER
 xon d3 x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

@@ -18,6 +18,7 @@ xpn injd gn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
 
 * COPY OF THE DIV3 INPUT
 xcd injd gd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                 $ as div3 xcc
+xcgd gd vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5             $ as div3 xcg
 xrd gd vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5          $ as div3 xrg
 xld1 vreg gd vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7
 + ad=0.27 as=0.27 pd=2.42 ps=2.42                             $ as div3 xlp1
@@ -26,5 +27,6 @@ xld2 vreg gd vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7
 xld3 vreg gd vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7
 + ad=0.27 as=0.27 pd=2.42 ps=2.42                             $ as div3 xlp3
 cw_injd injd vss 2f                                           $ same route as inj
-cw_gd gd vss 1f
+cw_gd gd vss 2f                                               $ as div3 cw_g
+cbcd injd vss 1.85f                                           $ as div3 cbcc
 .ends injbuf

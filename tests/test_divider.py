@@ -205,90 +205,54 @@ def test_edge_rejects_mixed_steps():
         divider.lock_edge(test, F_IN, 0, 0.03, 4)
 
 
-# PLATEAUS
-
-def test_coarse_plateau_takes_the_longer_run_and_its_middle():
-    rows = [(code, 1.0, "none") for code in range(0, 64, 4)]
-    for index in (2, 3):
-        rows[index] = (rows[index][0], 1.0, "third")
-    for index in (8, 9, 10, 11):
-        rows[index] = (rows[index][0], 1.0, "third")
-    assert divider.coarse_plateau(rows) == (32, 44, 36)
-    flipped = [(code, vreg, "third" if index in (2, 3, 4, 5) else "none")
-               for index, (code, vreg, _) in enumerate(rows)]
-    assert divider.coarse_plateau(flipped) == (8, 20, 12)
-    assert divider.coarse_plateau([(0, 1.0, "none"), (4, 1.0, "island")]) is None
-
-
-# ISLAND WALK
-
-def test_island_walk_covers_only_codes_no_walk_has_judged():
-    table = {code: (1.0, "none") for code in range(0, 64, 4)}
-    table.update({18: (1.0, "island"), 44: (1.4, "island"), 52: (1.5, "island"), 60: (1.6, "third")})
-    walked = set(range(14, 27))
-    assert divider.island_walk(table, walked) == list(range(37, 56))
-    table[63] = (1.6, "island")
-    assert divider.island_walk(table, walked) == list(range(37, 64))
-
-
-def test_island_walk_is_empty_when_every_island_was_walked():
-    table = {18: (1.0, "island"), 19: (1.0, "third"), 2: (0.8, "island")}
-    assert divider.island_walk(table, {2, 18, 19}) == []
-    assert divider.island_walk(table, {18, 19}) == list(range(0, 6))
-    assert divider.island_walk({}, set()) == []
-
-
 # DECKS AND RUNS
-
-def test_trim_sources_step_the_right_bits():
-    lines = divider.trim_sources([5, 6], [0.0, 40e-9], 1.8).splitlines()
-    assert lines[0] == "vtrim0 trim0 0 pwl(0 1.8 4.00000e-08 1.8 4.00500e-08 0.0)"
-    assert lines[1] == "vtrim1 trim1 0 pwl(0 0.0 4.00000e-08 0.0 4.00500e-08 1.8)"
-    assert lines[2] == "vtrim2 trim2 0 pwl(0 1.8)"
-    assert lines[3] == "vtrim3 trim3 0 pwl(0 0.0)"
-
 
 def setup(tmp_path):
     return divider.Setup("tt", 1.8, 27.0, tmp_path / "header", tmp_path / "cells", tmp_path, False)
 
 
+NAMES = ["v(vreg)", "v(vref)", "v(d3)", "v(xdiv3.n1)"]
+
+
 def write_run(tmp_path, name, log_shifts, vref=0.6):
     t = np.linspace(0, 10e-9, 101)
-    rows = np.column_stack([t, np.sin(t * 1e9), t, np.cos(t * 1e9), t, np.full_like(t, 1.2),
-                            t, np.full_like(t, vref)])
-    np.savetxt(tmp_path / f"{name}.txt", rows)
+    rows = np.column_stack([t, np.full_like(t, 1.2), np.full_like(t, vref), np.sin(t * 1e9), np.cos(t * 1e9)])
+    header = "time " + " ".join(NAMES)
+    np.savetxt(tmp_path / f"{name}.txt", rows, header=header, comments="")
     return "\n".join(f"@m.xdiv3.{device}.msky130_fd_pr__nfet_01v8_lvt[delvto] = {shift}"
                      for device, shift in zip(divider.RING_DEVICES, log_shifts))
 
 
 def test_read_run_returns_waves_and_threshold_shifts(tmp_path):
     log = write_run(tmp_path, "run", [-0.01, 0.002, 0.004])
-    t, wave, shifts = divider.read_run(setup(tmp_path), "run", log)
+    t, wave, shifts = divider.read_run(setup(tmp_path), "run", log, NAMES)
     assert shifts == (-0.01, 0.002, 0.004)
-    assert wave["vreg"][0] == pytest.approx(1.2) and t.size == 101
+    assert wave["v(vreg)"][0] == pytest.approx(1.2) and t.size == 101
 
 
 def test_read_run_fails_without_its_shifts_or_its_file(tmp_path):
     log = write_run(tmp_path, "run", [0.0, 0.0, 0.0])
     with pytest.raises(SimulationError):
-        divider.read_run(setup(tmp_path), "run", "\n".join(log.splitlines()[:2]))
+        divider.read_run(setup(tmp_path), "run", "\n".join(log.splitlines()[:2]), NAMES)
     with pytest.raises(SimulationError):
-        divider.read_run(setup(tmp_path), "run", log + "\n" + log)
+        divider.read_run(setup(tmp_path), "run", log + "\n" + log, NAMES)
     with pytest.raises(FileNotFoundError):
-        divider.read_run(setup(tmp_path), "missing", log)
+        divider.read_run(setup(tmp_path), "missing", log, NAMES)
+    with pytest.raises(measure.MeasurementError):
+        divider.read_run(setup(tmp_path), "run", log, NAMES[::-1])
 
 
 def test_read_run_fails_when_the_bias_started_in_its_other_state(tmp_path):
     log = write_run(tmp_path, "run", [0.0, 0.0, 0.0], vref=1.21)
     with pytest.raises(SimulationError):
-        divider.read_run(setup(tmp_path), "run", log)
+        divider.read_run(setup(tmp_path), "run", log, NAMES)
 
 
 def test_window_measures_both_clocks_and_the_supply():
     t = np.arange(0, 40e-9, 10e-12)
-    wave = {"ring": 0.6 + 0.5 * np.sin(2 * np.pi * 0.8e9 * t),
-            "d3": 0.9 + 0.9 * np.sin(2 * np.pi * 0.8e9 * t),
-            "vreg": np.full_like(t, 1.2)}
+    wave = {"v(xdiv3.n1)": 0.6 + 0.5 * np.sin(2 * np.pi * 0.8e9 * t),
+            "v(d3)": 0.9 + 0.9 * np.sin(2 * np.pi * 0.8e9 * t),
+            "v(vreg)": np.full_like(t, 1.2)}
     ring, d3, vreg = divider.window(t, wave, 20.1e-9, 40e-9, 1.8)
     assert vreg == pytest.approx(1.2)
     assert measure.frequency(ring) == pytest.approx(0.8e9, rel=1e-4)
@@ -297,15 +261,29 @@ def test_window_measures_both_clocks_and_the_supply():
         divider.window(t, wave, 50e-9, 60e-9, 1.8)
 
 
+def element_names(text):
+    return [line.split()[0] for line in text.splitlines()
+            if line[:1].isalpha() and not line.startswith(("divider", "set", "option", "tran",
+                                                           "wrdata", "print", "echo", "optran"))]
+
+
 def test_deck_keeps_its_elements_for_every_run(tmp_path):
-    one = divider.deck(setup(tmp_path), "a", [3], [0.0], 50e-9, 2.3e9)
-    two = divider.deck(setup(tmp_path), "b", [40, 41], [0.0, 20e-9], 80e-9, 2.5e9, temp=125)
-    names = [[line.split()[0] for line in text.splitlines()
-              if line[:1].isalpha() and not line.startswith(("divider", "set", "option", "tran",
-                                                             "wrdata", "print", "echo"))]
-             for text in (one, two)]
-    assert names[0] == names[1]
+    one = divider.deck(setup(tmp_path), "a", 3, 50e-9, 2.3e9)
+    two = divider.deck(setup(tmp_path), "b", 41, 80e-9, 2.5e9, temp=125)
+    assert element_names(one) == element_names(two)
     assert "option temp=125" in two and "option temp" not in one
+    # code 41 is 101001 from bit 0 up
+    assert [line for line in two.splitlines() if line.startswith("vtrim")] == [
+        "vtrim0 trim0 0 1.8", "vtrim1 trim1 0 0.0", "vtrim2 trim2 0 0.0",
+        "vtrim3 trim3 0 1.8", "vtrim4 trim4 0 0.0", "vtrim5 trim5 0 1.8"]
+
+
+def test_stiff_deck_puts_the_chain_first_in_the_ramp_run_order(tmp_path):
+    text = divider.stiff_deck(setup(tmp_path), "s", 1.234, 50e-9, 2.4e9)
+    chain = [name for name in element_names(text) if name.startswith("x")]
+    assert chain == ["xinj", "xdiv3", "xdiv4"]
+    assert "vsup vregs 0 1.23400" in text
+    assert "xbias" not in text and "xldo" not in text
 
 
 # OPERATING POINT
@@ -406,3 +384,148 @@ def test_run_ngspice_returns_a_finished_log_and_refuses_a_bad_one(tmp_path, monk
     fake_ngspice(monkeypatch, "echo running")
     with pytest.raises(SimulationError):
         divider.run_ngspice("deck", "x", tmp_path)
+
+
+# ISLANDS ON THE RAMP
+
+def test_island_codes_take_the_nearest_window():
+    law = [0.9 + 0.0073 * code for code in range(64)]
+    rows = [(0.9 + 0.0125 * index, 1.30 <= 0.9 + 0.0125 * index <= 1.33) for index in range(48)]
+    codes = divider.island_codes(law, rows)
+    # windows at 1.300, 1.3125 and 1.325 V hold the codes from 1.29375 V up to 1.33125 V
+    assert codes == list(range(54, 60))
+    assert divider.island_codes(law, [(vreg, False) for vreg, _ in rows]) == []
+    with pytest.raises(measure.MeasurementError):
+        divider.island_codes(law, [])
+
+
+def test_ramp_islands_find_a_ring_at_two_thirds():
+    t = np.arange(0, 40e-9, 5e-12)
+    rate = np.where(t < 20e-9, 0.8e9, 1.6e9)
+    phase = np.cumsum(rate) * 5e-12
+    wave = {"vreg": np.full_like(t, 1.2), "ring": 0.6 + 0.6 * np.sin(2 * np.pi * phase)}
+    windows = [(t > end - 10e-9) & (t <= end) for end in (10e-9, 20e-9, 30e-9, 40e-9)]
+    assert [flag for _, flag in divider.ramp_islands(t, wave, windows)] == [False, False, True, True]
+
+
+# GATE OXIDE
+
+CELLS = (Path(__file__).parent / "cases" / "divider_oxide_cells.sp").read_text()
+TEST_CHAIN = (("xa", "buffer", ("vreg", "0", "tp", "mid")), ("xb", "stage", ("vdd", "0", "mid", "out")))
+
+
+def test_oxide_devices_map_ports_and_skip_other_devices():
+    devices = dict(divider.oxide_devices(CELLS, TEST_CHAIN))
+    assert sorted(devices) == ["xa.xn", "xa.xp", "xb.xs"]
+    every = dict(divider.oxide_devices(CELLS, TEST_CHAIN, models=None))
+    assert sorted(every) == ["xa.xn", "xa.xp", "xb.xh", "xb.xs"]
+    assert every["xb.xh"] == {"drain": "xb.mid", "gate": "mid", "source": "0", "body": "0"}
+    assert devices["xa.xn"] == {"drain": "mid", "gate": "xa.g", "source": "0", "body": "0"}
+    assert devices["xa.xp"] == {"drain": "mid", "gate": "xa.g", "source": "vreg", "body": "vreg"}
+    assert devices["xb.xs"] == {"drain": "out", "gate": "xb.mid", "source": "vdd", "body": "vdd"}
+    assert divider.oxide_nodes(list(devices.items())) == ["mid", "xa.g", "vreg", "out", "xb.mid", "vdd"]
+
+
+def test_oxide_devices_of_the_project_cells():
+    root = Path(__file__).resolve().parents[1] / "spice"
+    text = "\n".join((root / f"{cell}.sp").read_text() for cell in ("injbuf", "div3", "tspc_div4"))
+    devices = dict(divider.oxide_devices(text))
+    assert devices["xdiv3.xlp1"] == {"drain": "xdiv3.n1", "gate": "xdiv3.g", "source": "vreg", "body": "vreg"}
+    assert devices["xdiv4.xm1p2"]["gate"] == "d3"
+    assert len([name for name in devices if name.startswith("xdiv4.")]) == 32
+    # the level shifter's thick-oxide pull-ups are not 1.8 V devices
+    assert "xdiv3.xsp1" not in devices and "xdiv3.xsn1" in devices
+
+
+def test_oxide_devices_refuse_garbled_netlists():
+    with pytest.raises(measure.MeasurementError):
+        divider.oxide_devices(CELLS, (("xa", "missing", ("a",)),))
+    with pytest.raises(measure.MeasurementError):
+        divider.oxide_devices(CELLS, (("xa", "buffer", ("vreg", "0", "tp")),))
+    with pytest.raises(measure.MeasurementError):
+        divider.oxide_devices(CELLS.replace("xn out g vss vss", "xn out g vss"), TEST_CHAIN)
+    with pytest.raises(measure.MeasurementError):
+        divider.oxide_devices(CELLS.replace("sky130_fd_pr__pfet_01v8 w=1", "inverter"), TEST_CHAIN)
+    with pytest.raises(measure.MeasurementError):
+        divider.oxide_devices(CELLS.replace(".ends stage", ""), TEST_CHAIN)
+    with pytest.raises(measure.MeasurementError):
+        divider.oxide_devices("+ w=1\n" + CELLS, TEST_CHAIN)
+
+
+def load_gate(swing, vreg=1.4, drain_high=None):
+    t = np.linspace(0, 2e-9, 401)
+    gate = swing * np.sin(2 * np.pi * 2.4e9 * t)
+    drain = (vreg / 2) * (1 + np.sin(2 * np.pi * 0.8e9 * t)) if drain_high is None else np.full_like(t, drain_high)
+    return {"vreg": np.full_like(t, vreg), "g": gate, "n": drain}
+
+
+LOAD = ("load", {"drain": "n", "gate": "g", "source": "vreg", "body": "vreg"})
+DRIVER = ("driver", {"drain": "m", "gate": "h", "source": "0", "body": "0"})
+
+
+def test_oxide_stress_of_a_load_gate_is_vreg_plus_the_swing():
+    stress = divider.oxide_stress(load_gate(0.48), [LOAD])
+    assert stress["load"][0] == pytest.approx(1.88, abs=2e-3)
+    assert stress["load"][1] == "gate to source"
+    # a drain held above the source sets the gate to drain pair instead
+    stress = divider.oxide_stress(load_gate(0.3, drain_high=1.7), [LOAD])
+    assert stress["load"] == (pytest.approx(2.0, abs=2e-3), "gate to drain")
+
+
+def test_oxide_stress_sees_drain_to_source():
+    waves = load_gate(0.3)
+    waves["m"] = np.linspace(-0.1, 1.9, waves["n"].size)
+    waves["h"] = np.full_like(waves["n"], 0.9)
+    stress = divider.oxide_stress(waves, [DRIVER])
+    assert stress["driver"] == (pytest.approx(1.9), "drain to source")
+
+
+def test_worst_oxide_in_both_orders():
+    waves = load_gate(0.5)
+    waves["n"] = np.full_like(waves["n"], 1.0)
+    waves["h"] = np.full_like(waves["n"], 0.9)
+    waves["m"] = np.full_like(waves["n"], 1.85)
+    for devices in ([LOAD, DRIVER], [DRIVER, LOAD]):
+        name, volts, pair = divider.worst_oxide(divider.oxide_stress(waves, devices))
+        assert name == "load" and volts == pytest.approx(1.9, abs=2e-3) and pair == "gate to source"
+    waves["m"] = np.full_like(waves["n"], 1.95)
+    waves["g"] = 0.9 * waves["g"]
+    for devices in ([LOAD, DRIVER], [DRIVER, LOAD]):
+        name, volts, pair = divider.worst_oxide(divider.oxide_stress(waves, devices))
+        assert name == "driver" and volts == pytest.approx(1.95) and pair == "drain to source"
+
+
+def test_oxide_stress_refuses_missing_or_garbled_waves():
+    waves = load_gate(0.4)
+    del waves["g"]
+    with pytest.raises(measure.MeasurementError):
+        divider.oxide_stress(waves, [LOAD])
+    waves = load_gate(0.4)
+    waves["g"][10] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        divider.oxide_stress(waves, [LOAD])
+    with pytest.raises(measure.MeasurementError):
+        divider.worst_oxide({})
+
+
+def test_vdd_domain_follows_channels_from_the_supply():
+    text = "\n".join((Path(__file__).resolve().parents[1] / "spice" / f"{cell}.sp").read_text()
+                     for cell in ("injbuf", "div3", "tspc_div4"))
+    devices = divider.oxide_devices(text, models=None)
+    high = divider.vdd_domain(devices)
+    assert {"xdiv3.xsp1", "xdiv3.xsn1", "xdiv3.xsn2", "xdiv3.xon", "xdiv3.xop", "xdiv4.xm1p2", "xdiv4.xs1n2"} <= high
+    assert not high & {"xdiv3.xlp1", "xdiv3.xdn1", "xdiv3.xan1", "xdiv3.xgn2", "xinj.xnp", "xinj.xld1"}
+    assert len(high) == 32 + 6
+    # without the thick-oxide pull-ups the level shifter's pull-downs lose their path to vdd
+    assert "xdiv3.xsn1" not in divider.vdd_domain(divider.oxide_devices(text))
+
+
+def test_vdd_domain_of_a_small_chain():
+    devices = [("top", {"drain": "a", "gate": "g", "source": "vdd", "body": "vdd"}),
+               ("middle", {"drain": "b", "gate": "g", "source": "a", "body": "vdd"}),
+               ("bottom", {"drain": "b", "gate": "g", "source": "0", "body": "0"}),
+               ("other", {"drain": "c", "gate": "b", "source": "0", "body": "0"}),
+               ("load", {"drain": "c", "gate": "g", "source": "vreg", "body": "vreg"})]
+    assert divider.vdd_domain(devices) == {"top", "middle", "bottom"}
+    assert divider.vdd_domain(devices[::-1]) == {"top", "middle", "bottom"}
+    assert divider.vdd_domain(devices, supply="vreg") == {"other", "load"}

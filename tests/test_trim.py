@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -104,3 +105,66 @@ def test_window_out_of_the_law_fails():
         trim.choose_code(LAW, 1.70, 1.75)
     with pytest.raises(SimulationError):
         trim.choose_code(LAW, 0.60, 0.65)
+
+
+# LOWEST RUNNING CODE
+
+def ramp_record(rates, vdd=1.8, step=10e-12):
+    """d3 as a square wave at each window's rate (0 for a stopped ring) on a
+    rising vreg, over consecutive 10 ns windows after the ramp's hold."""
+    t = np.arange(0, trim.RAMP_HOLD + trim.RAMP_WINDOW * len(rates) + step / 2, step)
+    index = np.clip(((t - trim.RAMP_HOLD) // trim.RAMP_WINDOW).astype(int), 0, len(rates) - 1)
+    rate = np.array(rates, dtype=float)[index]
+    phase = np.cumsum(rate) * step
+    d3 = np.where(rate > 0, vdd * (np.sin(2 * math.pi * phase) > 0), 0.0)
+    vreg = 0.7 + 0.5 * t / t[-1]
+    return t, {"d3": d3, "vreg": vreg}
+
+
+def test_toggle_rows_count_half_the_800_mhz_edges():
+    t, wave = ramp_record([0, 200e6, 500e6, 800e6])
+    rows = trim.toggle_rows(t, wave, 1.8)
+    # the windows lie half a window apart, so every other one holds a single rate
+    assert [flag for _, flag in rows[::2]] == [False, False, True, True]
+    levels = [level for level, _ in rows]
+    assert all(after > before for before, after in zip(levels, levels[1:]))
+
+
+def flag_rows(flags, start=0.8, step=0.01):
+    return [(start + step * index, flag) for index, flag in enumerate(flags)]
+
+
+def test_toggle_floor_takes_the_unbroken_run_below_the_window():
+    rows = flag_rows([False, True, False, True, True, True, True, False])
+    assert trim.toggle_floor(rows, 0.86) == (pytest.approx(0.83), False)
+    # the window's edge between two windows takes the lower one
+    assert trim.toggle_floor(rows, 0.865) == (pytest.approx(0.83), False)
+    assert trim.toggle_floor(flag_rows([True] * 5), 0.84) == (pytest.approx(0.80), True)
+
+
+def test_toggle_floor_without_toggling_or_on_a_falling_supply_fails():
+    with pytest.raises(MeasurementError):
+        trim.toggle_floor(flag_rows([True, True, False, True]), 0.825)
+    with pytest.raises(MeasurementError):
+        trim.toggle_floor(flag_rows([True] * 4), 0.79)
+    rows = flag_rows([True] * 4)
+    rows[1], rows[2] = rows[2], rows[1]
+    with pytest.raises(MeasurementError):
+        trim.toggle_floor(rows, 0.83)
+
+
+def test_lowest_code_reaching_a_level():
+    assert trim.lowest_code(LAW, 0.9) == 8
+    assert trim.lowest_code(LAW, 0.9001) == 9
+    assert trim.lowest_code(LAW, 0.5) == 0
+    with pytest.raises(MeasurementError):
+        trim.lowest_code(LAW, 1.7)
+
+
+def test_window_codes_on_a_dipping_law():
+    assert trim.window_codes(LAW, 1.09, 1.215) == (24, 33)
+    law = list(LAW)
+    law[30] = 1.0      # a dip after a carry splits the run
+    assert trim.window_codes(law, 1.09, 1.215) == (24, 29)
+    with pytest.raises(MeasurementError):
+        trim.window_codes(LAW, 1.70, 1.75)

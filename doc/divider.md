@@ -15,19 +15,32 @@ act as the common-mode synchronizer of "Design and Modeling of CMOS Circuits
 for Low-Power Millimeter-Wave Frequency Synthesizers", section 2.3. The
 fundamentals of the three phases cancel in the common mode and their third
 harmonics add, so the ring is pulled into step at a third of the input. `g`
-is AC-coupled from `inj` through 100 fF of cap_mim_m3_1 and held at `vss` by
-about 26 kΩ of res_xhigh_po, which gives the loads a full `vreg` of gate
-drive. The trim code moves the ring's free-running rate through `vreg`.
+is AC-coupled from `inj` through 100 fF of cap_mim_m3_1 (`xcc`) and held at
+`vss` by about 26 kΩ of res_xhigh_po, which gives the loads a full `vreg` of
+gate drive. The trim code moves the ring's free-running rate through `vreg`.
+
+`inj` swings nearly from rail to rail of `vreg`, so the gate swing grows with
+the trim code. A 25 fF cap_mim_m3_1 from `g` to `vss` (`xcg`) divides it,
+so that the loads see at most 1.84 V from gate to source at code 63 at ss
+(vreg 1.47 V), against 2.07 V with `xcc` alone and the 1.95 V that the
+SKY130 device details allow (`doc/notes/div3-load-gate-oxide.md`). Both
+capacitors are MIM, so the ratio holds over the passives' corners. The
+divided swing narrows the ring's window in `vreg` by about 45%.
 
 Node `n1` drives the level restorer: an lvt inverter on `vreg`, a
 cross-coupled level shifter on 1.8 V and the `d3` driver. Nodes `n2` and `n3`
 carry copies of the restorer input and of the level-shifter gates, so the
-three phases are loaded equally.
+three phases are loaded equally. The level shifter's cross-coupled pull-ups
+are thick-oxide pfet_g5v0d10v5 (W = 2 µm, L = 0.5 µm), because each fall of
+`n1` couples through the 2 µm pull-down onto `y` and takes it 0.3 V below
+vss, which put 2.2 V across a 1.8 V pull-up's gate at ff
+(`doc/notes/divider-vdd-overshoot.md`). The drawn `div3` needs a thick-oxide
+region for them.
 
 `injbuf` couples the tank node `tp` through 50 fF into an lvt inverter on
 `vreg`, self-biased at its trip point by about 150 kΩ. The `tn` side is the
-same inverter loaded by a copy of the `div3` input, so both tank nodes see
-the same load.
+same inverter loaded by a copy of the `div3` input (`xcd`, `xcgd`, `xrd` and
+three load gates), so both tank nodes see the same load.
 
 ## TSPC dividers
 
@@ -71,14 +84,36 @@ a reference edge before acquisition.
 
 ## Divider bench
 
-The `divider` bench (`benches/divider.py`) runs the bias, the regulator, the
-injection buffer, the ring and `tspc_div4` together. The tank nodes are driven
+The `divider` bench (`benches/divider.py`) finds the trim code with the
+settled search of `benches/trim.py`, which the loop, spur and noise benches
+also use, and then tests the ring at that code. The tank nodes are driven
 with 0.55 V peak a side through 140 Ω, about half the tank's parallel
 resistance, and `ph0` and `ph1` carry the `tspc_div2` clock input and logic
-inputs. Every run uses 17 points a cycle of the input, which is 51 a cycle of
-the ring.
+inputs. The bench makes these runs in order:
 
-A divider state is judged on the last 10 ns of a window:
+1. The ramp run of `benches/trim.py`: `injbuf`, `div3` and `tspc_div4` on a
+   stiff `vreg` that rises from 0.7 to 1.7 V in 400 ns. Windows of 10 ns, half
+   a window apart, give the ring's window in `vreg` that divides 2.4 GHz by
+   three and the current it draws there.
+2. The regulator's operating point at every code, loaded by that current
+   (the law). The trim code is the code whose settled `vreg` lies nearest the
+   middle of the window, and the plateau is the longest run of codes whose
+   settled `vreg` lies in it.
+3. Lock tests at the trim code on a stiff `vreg` at the code's settled level
+   (5 Ω and 100 pF, the regulator's output capacitor), each from the
+   operating point with 70 ns at one input rate and the last eight ring
+   periods judged. Each edge is tried at the row's own limit (2.28 and
+   2.52 GHz) and 5% further, and the first failure is bisected once. An edge
+   that still locks 5% past the limit is printed there, so the figure is a
+   bound.
+4. At nominal corners, a lock test at 2.4 GHz at the other temperature end of
+   the corner's process and supply (both ends at tt), on the regulator at the
+   trim code, judged after 200 ns.
+5. At nominal corners, the oxide run: the whole chain on the regulator at
+   code 63 for 210 ns, injected at 2.4 GHz, with every node of every 1.8 V FET
+   of `injbuf`, `div3` and `tspc_div4` recorded.
+
+A divider state is judged on a window of edges:
 
 - `third` when the ring node `n1` runs at a third of the input within 0.2%
   and `d3` within 2%, with every interval within 3%;
@@ -91,176 +126,151 @@ below 0.4 of vreg and goes on above 0.6. Near the lower end of the plateau the
 node carries a shoulder between about 0.46 and 0.58 of vreg that crosses the
 middle once more a cycle, and a plain crossing count took such a ring for one
 held at two thirds (`doc/notes/divider-ring-shoulder.md`). A ring held at two
-thirds swings fully in both of its cycles and is still counted.
+thirds swings fully in both of its cycles and is still counted. The ramp's
+windows are judged for `third` by `benches/trim.py` (within 1%, because the
+lock phase follows the ramp) and for `island` by the bench, and a code counts
+as an island when the window nearest its settled `vreg` is one.
 
-The bench makes these runs in order:
+The lock tests run on the stiff supply because the regulator recovers slowly
+from the dip when the ring starts from its operating point. At ss and the
+trim code `vreg` fell by 50 mV within 10 ns and was still 25 mV low at 70 ns,
+the time at which the earlier bench judged its lock tests there. The
+temperature and oxide runs need the regulator, whose output moves with
+temperature at a fixed code, so they run for 200 ns, by which `vreg` is
+within 2 mV of the law.
 
-1. A coarse pass up the codes 0, 4, 8 and so on to 63, 20 ns each, in one
-   transient, so the regulator carries the running ring from code to code.
-2. A fine pass up one code at a time, 30 ns each, from ten codes below the
-   lowest coarse code that divides to ten codes above the highest. The pass
-   is extended downwards by four codes or upwards by eight while either of
-   the two codes at an end still divides, so it always ends with two failing
-   codes past each end of the plateau. The regulator trails a fast staircase
-   by several codes, which is why the fine pass starts well below the coarse
-   plateau. After a four-code step the ring often fails to lock at codes
-   where a one-code walk holds it, so the fine plateau can end well above
-   the coarse one (eight codes above at tt and ten at ss). Each code is held for 30 ns, because at 20 ns the
-   dips of `vreg` where several trim bits change at once broke the ff
-   plateau into pieces.
-3. If a code on the island has not been judged by a one-code walk, one more
-   pass up one code at a time across such codes, from seven codes below the
-   first, so that `island_codes` counts every island code.
-4. Lock tests at the trim code, each a run from the operating point, with
-   70 ns at one input rate and the last eight ring periods judged. Each edge
-   is tried at the row's own limit (2.28 and 2.52 GHz) and 5% further, and
-   the first failure is bisected once. An edge that still locks 5% past the
-   limit is printed there, so the figure is a bound.
-5. At nominal corners, a lock test at 2.4 GHz at the other temperature end of
-   the corner's process and supply (both ends at tt), with the trim code
-   unchanged.
+The oxide figure is the largest of |Vgs|, |Vgd|, |Vds| and |Vgb| of each
+device from 20 ns to the end of the oxide run. The devices and their nodes
+are read from the cells of the netlist that signoff passes, so a new device
+is judged without a change to the bench. The bench prints the worst device of
+each block and of each supply domain. A device belongs to the vdd domain when
+its channel connects through other channels to `vdd` (the level shifter,
+the `d3` driver and `tspc_div4`); the rest run from `vreg` or only switch to
+ground. In the first 20 ns the mean of `g` steps as the injection switches on
+at full swing from the operating point, which adds about 0.14 V on the load
+gates at ss (1.980 V). On the chip the injection is already running when the
+search reaches code 63, and it builds up with the DCO at the reset code 32,
+so the bench prints that figure as a comment only.
 
-A mismatch sample makes the same runs without the island pass and the
-temperature test, so it prints neither `island_codes` nor `drift_hold`. No
-row reads either of them in a sample.
+A mismatch sample makes the ramp run, the law and the lock tests, and leaves
+out the islands, the temperature test and the oxide run, which no row reads
+in a sample. The stiff deck has the same blocks in the same order as the ramp
+run, so both draw the same ring (hand runs of both decks from a sample's
+folder printed the same threshold shifts), and the sample's regulator comes
+from its law run. signoff passes a mismatch sample to a command bench as a
+model header with `MC_MM_SWITCH=1` and its own seed, and sets `SIGNOFF_SEED`.
+The bench prints the spread of the three ring drivers' threshold shifts
+(`ring_vth_spread_mv`), stops when a sample has no spread, and stops when a
+later run of the same sample sees other shifts than the first.
 
-The trim code is the middle of the longest run of codes that divide by three
-in the fine pass, the lower one when the run has an even length. Only upward
-steps are used, as in the logic's first pass, because the regulator only
-sources current and only the ring's 0.2 mA pulls `vreg` down.
+The runs on the regulator start from an operating point with `tspc_div4`
+held in reset until 1 ns and with `vref` and `vreg` as nodesets. The default
+search ends at many codes in a false solution with `vref` near 1.2 V, which
+the reference filter would take microseconds to leave. A run whose `vref`
+starts outside 0.45 to 0.75 V, or whose search failed, is repeated with the
+next of three searches (`noopiter gminsteps=20`, `gminsteps=40`, `noopiter`),
+starting with the one that worked last, and the bench fails when all three
+do. A singular matrix met inside a completed source-stepping search is
+accepted. The transient search that ngspice tries after a failed search is
+cut to 2 ns with `optran`, which must come before the `option` line or it
+changes the search. The bench watches the log of each run and ends the run as
+soon as the search has failed or the initial solution has `vref` outside its
+range.
 
-Every run starts from an operating point with `tspc_div4` held in reset until
-1 ns and with `vref` and `vreg` as nodesets. The default search ends at many
-codes in a false solution with `vref` near 1.2 V, which the reference filter
-would take microseconds to leave. A run whose `vref` starts outside 0.45 to
-0.75 V, or whose search failed, is repeated with the next of three searches
-(`noopiter gminsteps=20`, `gminsteps=40`, `noopiter`), starting with the one
-that worked last, and the bench fails when all three do. A singular matrix
-met inside a completed source-stepping search is accepted. The transient
-search that ngspice tries after a failed search is cut to 2 ns with
-`optran`, which must come before the `option` line or it changes the search.
-
-The bench watches the log of each run and ends the run as soon as the
-search has failed (a singular matrix followed by failed source stepping) or
-the initial solution has `vref` outside 0.45 to 0.75 V. Both show within
-about a second, and either would void the run at its end. In mismatch
-samples at tt the first two searches often fail at one code, and before the
-watch each failed attempt cost a whole staircase or lock test.
-
-signoff passes a mismatch sample to a command bench as a model header with
-`MC_MM_SWITCH=1` and its own seed, and sets `SIGNOFF_SEED`. Every run of the
-bench has the same elements in the same order, so the sample draws the same
-devices in each. The bench prints the spread of the three ring drivers'
-threshold shifts (`ring_vth_spread_mv`), stops when a sample has no spread,
-and stops when a later run of the same sample sees other shifts than the
-first.
+At ff every operating point of a deck with `div3` falls back to dynamic gmin
+stepping (268 Newton iterations in a hand run of the chain at ff on a fixed
+`vreg`). Removing `xon` or `xop` from that deck gave 20 and 9 iterations, but
+`xon` at L = 0.18 µm, at W = 0.8 µm, split into two 0.42 µm devices or as an
+lvt device, and nodesets on `x`, `y` and `d3`, all left it at 268, so the
+cause is not the driver's size alone and it is not mended.
 
 | Figure | Meaning |
 |---|---|
-| `trim_code` | middle of the plateau |
-| `plateau_low`, `plateau_high` | ends of the plateau |
+| `trim_code` | code nearest the middle of the ring's window |
+| `plateau_low`, `plateau_high` | ends of the run of codes inside the window |
 | `plateau_below`, `plateau_above` | codes from the trim code to each end of the plateau |
 | `range_below`, `range_above` | codes from the trim code to code 0 and to code 63 |
-| `vreg_v` | ring supply at the trim code in the fine pass |
+| `vreg_v`, `vreg_top_v` | settled `vreg` at the trim code and at code 63 |
 | `lock_low_ghz`, `lock_high_ghz` | lowest and highest input that locks at the trim code (rows `div_low`, `div_high` and their mismatch rows) |
 | `drift_hold` | 1 when 2.4 GHz divides by three at the other temperature end (row `div_drift_stretch`) |
-| `island_codes` | codes at which the ring runs at two thirds of the input |
+| `island_codes` | codes at which the ring runs at two thirds of the input (row `divider_islands`) |
+| `oxide_vreg_v`, `oxide_vdd_v` | largest stress of a 1.8 V device in each supply domain at code 63 |
+| `oxide_max_v` | the larger of the two (row `div_oxide`) |
 | `ring_vth_spread_mv` | spread of the ring drivers' threshold shifts |
-| `runs`, `cpu_s` | ngspice runs and their CPU time |
+| `runs`, `cpu_s` | ngspice runs of the bench's own decks, and the CPU time of every run |
 
 ## Results
 
 All figures are from the schematic, printed by the `divider` bench through
-`signoff sim signoff/pecsamp.toml divider --corner CORNER --samples 0 -j 1`,
-with the replica reference of `doc/supply.md` and the 7.3 mV trim step.
+`signoff sim signoff/pecsamp.toml divider --corner CORNER --samples 0 -j 1`
+at ss and ff, and at tt by the nominal run of the mismatch command below.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trim code | 29 | 39 | 21 |
-| Plateau that divides by three | 17 to 42 | 22 to 57 | 11 to 32 |
-| Codes to the plateau ends, below and above | 12, 13 | 17, 18 | 10, 11 |
-| Codes to the range ends, below and above | 29, 34 | 39, 24 | 21, 42 |
-| `vreg` at the trim code | 1.133 V | 1.291 V | 1.018 V |
-| `vreg` at code 63 in the coarse pass | 1.386 V | 1.466 V | 1.320 V |
-| Lowest locked input (row `div_low`, at most 2.28 GHz) | at most 2.166 GHz | at most 2.166 GHz | at most 2.166 GHz |
+| Ring's window on the ramp | 1.113 to 1.238 V | 1.225 to 1.375 V | 1.050 to 1.125 V |
+| Trim code | 35 | 40 | 31 |
+| Plateau | 27 to 43 | 32 to 49 | 27 to 36 |
+| Codes to the plateau ends, below and above | 8, 8 | 8, 9 | 4, 5 |
+| Codes to the range ends, below and above | 35, 28 | 40, 23 | 31, 32 |
+| `vreg` at the trim code | 1.175 V | 1.299 V | 1.086 V |
+| `vreg` at code 63 | 1.379 V | 1.472 V | 1.307 V |
+| Lowest locked input (row `div_low`, at most 2.28 GHz) | at most 2.166 GHz | 2.223 GHz | 2.223 GHz |
 | Highest locked input (row `div_high`, at least 2.52 GHz) | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz |
-| 2.4 GHz divides by three at the other temperature end (`div_drift_stretch`) | 1 (−40 and 125 °C) | 1 (−40 °C) | 1 (125 °C) |
-| Codes with the ring at two thirds of the input | 0 | 0 | 0 |
-| ngspice runs, CPU time | 8, 269 s | 7, 276 s | 7, 229 s |
+| 2.4 GHz at the other temperature end (`div_drift_stretch`) | 1 (−40 and 125 °C) | 1 (−40 °C) | 0 (125 °C, `vreg` 1.169 V) |
+| Codes with the ring at two thirds of the input (`divider_islands`) | 0 | 0 | 0 |
+| Oxide of the vreg domain at code 63 | 1.784 V, `xlp2` | 1.838 V, `xlp1` | 1.727 V, `xlp2` |
+| Worst 1.8 V device of `div3` on `vdd` | 1.827 V, `xon` drain to source | below 1.838 V | 1.920 V, `xon` drain to source |
+| Oxide of the vdd domain at code 63 (row `div_oxide`, at most 1.95 V) | 2.125 V, `xm1p2` drain to source | 1.946 V, `xm1p2` drain to source | 2.282 V, `xm1p2` drain to source |
+| ngspice runs, CPU time | 7, 65.1 s | 9, 53.3 s | 7, 60.2 s |
 
-Both edges locked 5% past their limits at every corner, so every lock figure
-is a bound. The trim codes of the three corners now lie within 18 codes of
-each other, against 21 before, and every plateau keeps at least six codes to
-either end of the range. At ff the ring ran at two thirds of its input at 18
-codes with the previous reference, and at none now. The CPU times were taken
-with other benches running beside them.
+A lock edge bisected once lies between the printed figure and the next 5%
+step, so the lock range at the trim code is at least −7.4% and +10.3% at ss
+and ff, and −9.8% and +10.3% at tt. The ring's plateau is 17 to 18 codes wide
+at tt and ss and 10 codes at ff, against 22 to 36 codes in the earlier bench
+before the gate swing was divided. The load gates keep 0.11 V of margin at
+ss, where the top code sets them. At ff the ramp run finds the ring at two thirds of its input from
+1.425 to 1.562 V, 0.12 V above the settled `vreg` of code 63, and at tt and
+ss nowhere on the ramp.
 
-Two mismatch samples at tt (`--samples 2`) gave a spread of the ring drivers'
-threshold shifts of 30.2 and 13.1 mV, trim codes 31 and 29, plateaus 18 to 45
-and 16 to 43, and locked at 2.166 and 2.646 GHz in both, at 164 and 182 s of
-CPU time. The rows ask for four samples, and samples 3 and 4 were not run. The
-whole run, nominal tt and both samples, took 534 CPU seconds.
+Two rows are missed:
 
-At the crossings, from the schematic, from `signoff sim benches/crossings.toml
-divider --corner CORNER --samples 0 -j 1`:
+- `div_oxide` at tt and ff, from `tspc_div4` alone. Its internal nodes
+  overshoot the rails by up to 0.27 V at the clock edges, and at ff the
+  supply leaves only 60 mV for that (`doc/notes/divider-vdd-overshoot.md`).
+  At ss the row is met by 4 mV.
+- `div_drift_stretch` at ff. `vreg` at the trim code rises by 84 mV from −40
+  to 125 °C (1.086 to 1.169 V, about +470 ppm/K), while on a stiff supply
+  the ring divides 2.4 GHz by three from 1.000 to 1.125 V at both ends
+  (`signoff sim signoff/pecsamp.toml ring_plateau --corner ff --at
+  temp=-40,125`, schematic, 25 mV steps). With the narrower window, a code
+  trimmed cold at ff holds when hot only if `vreg` rises by at most about
+  220 ppm/K there.
 
-| Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
+Four mismatch samples at tt:
+
+| Sample | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
-| Trim code | 38 | 18 | 22 | 31 |
-| Plateau that divides by three | 25 to 51 | 6 to 30 | 9 to 36 | 21 to 42 |
-| `vreg` at the trim code | 1.225 V | 1.076 V | 1.286 V | 1.008 V |
-| `div_low`, `div_high` | at most 2.166, at least 2.646 GHz | at most 2.166, at least 2.646 GHz | at most 2.166, at least 2.646 GHz | at most 2.166, at least 2.646 GHz |
-| `div_drift_stretch` | 1 | 1 | 1 | 1 |
-| Codes with the ring at two thirds of the input | 0 | 0 | 0 | 0 |
-| CPU time | 201 s | 192 s | 200 s | 235 s |
+| Ring drivers' threshold-shift spread | 23.8 mV | 18.1 mV | 39.4 mV | 24.9 mV |
+| Trim code | 37 | 35 | 39 | 35 |
+| Plateau | 29 to 45 | 28 to 43 | 32 to 46 | 29 to 41 |
+| `vreg` at the trim code | 1.174 V | 1.178 V | 1.194 V | 1.202 V |
+| Lowest locked input (`div_low_mismatch`) | at most 2.166 GHz | at most 2.166 GHz | 2.223 GHz | 2.223 GHz |
+| Highest locked input (`div_high_mismatch`) | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz |
+| CPU time | 34.1 s | 31.2 s | 34.7 s | 34.3 s |
 
-Over the seven corners the trim codes lie between 18 and 39, and the
-plateaus between codes 6 and 57. At `ff_passives_high` the ring ran at two
-thirds of its input at 13 codes with the previous reference.
-
-The trim law is not monotonic where several trim bits change at once. After
-the step from code 31 to 32, `vreg` sits 36 mV below code 31 at ff, 38 mV at
-tt and 33 mV at ss, and at ss code 33 is still below code 31. Every one of
-these codes still divides by three.
+From `signoff sim signoff/pecsamp.toml divider --corner tt --samples 4 -j 1`,
+schematic.
 
 ## Bench CPU time
 
-We cut the bench's CPU time as follows. Every judged figure is still found
-in the same way, with fewer lock tests.
-
-- 17 points a cycle of the input instead of 25, which still gives 51 a
-  cycle of the ring. On the same cells every code kept its state at tt, and
-  at ss all but code 49 above the plateau. `vreg` moved by 3 mV on average,
-  and every lock test kept its verdict. Code 21 at ff, above, divided in one
-  run at 17 points and not at 25 over the same walk, and its ring rate
-  differed by 0.03%. A coarse pass at ff needs 23% fewer Newton iterations
-  than at 25 points.
-- Lock tests stop 5% past each limit and bisect a failure once, which
-  leaves four tests where there were up to nine.
-- The fine pass runs on to ten codes above the coarse plateau and extends
-  by eight codes, which saves runs that each restarted the regulator.
-- The island pass skips island codes that a one-code walk has already
-  judged, which removes it at tt, and mismatch samples leave it out.
-- A run whose search has failed is ended at once.
-
-Through signoff, on a less busy machine, the bench before these changes took
-245, 252 and 273 s at tt, ss and ff and 243 s for sample 1. To compare on an
-equally loaded machine, the bench before and after was run by hand side by
-side on two cores, on the signoff model headers and cells of the runs above.
-
-| Run | Time points before | after | CPU time before | after |
-|---|---|---|---|---|
-| tt | 136 600 | 60 000 | 275 s | 132 s |
-| ss | 147 000 | 79 300 | 249 s | 147 s |
-| ff | 148 700 | 91 600 | 220 s | 155 s |
-| tt, mismatch seed 1 | 95 300 | 54 200 | 291 s | 116 s |
-
-The time points before do not count the runs that a failed search voided,
-which took two whole coarse passes in the sample. Hand runs do not get
-signoff's ngspice settings, and they did not draw the same mismatch as
-signoff's sample 1, whose threshold-shift spread was 10.0 mV against
-19.2 mV by hand. At ff the island pass is 37% of the time points, and it
-is what keeps ff the most expensive corner.
+The bench took 199 to 211 s of CPU a corner and 161 to 177 s a mismatch
+sample in the last CI run, with a staircase of 30 ns a code through about 40
+codes. The settled search costs about 25 s (the ramp run about 23 s and the
+law 2 s), the stiff lock tests about 2 s each, and the runs on the regulator
+about 9 s each. A corner now takes 53 to 65 s and a sample 31 to 35 s, run
+alone. The staircase also read `vreg` before the regulator had followed it,
+so its plateau differed from the settled one by up to four codes. The bench
+and the benches that trim through `benches/trim.py` now find the same code.
 
 ## Reset release
 
