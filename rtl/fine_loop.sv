@@ -24,8 +24,9 @@ module fine_loop #(
   localparam logic [7+FRAC:0] HIGH = (8 + FRAC)'(128) << FRAC;
 
   logic [127:0]    fine_slow, fine_fast, fine_next;
-  logic [5:0][FRAC+1:0] first_slow, second_slow, first_fast, second_fast;
-  logic [5:0]      choice_slow, choice_fast;
+  logic [3:0][FRAC+1:0] first_slow, second_slow, first_fast, second_fast;
+  logic [3:0]      choice_slow, choice_fast;
+  logic signed [1:0] units_slow, units_fast;
   logic [7+FRAC:0] mean, latest, handover;
   logic            ready, agree, window, restart, at_end;
 
@@ -35,11 +36,13 @@ module fine_loop #(
   pi_filter #(.FRAC(FRAC)) filter (
     .clk, .load, .preset, .gear, .bbpd, .mean(handover),
     .code_slow(), .code_fast(), .lines_slow(fine_slow), .lines_fast(fine_fast),
-    .first_slow, .second_slow, .choice_slow, .first_fast, .second_fast, .choice_fast, .effective, .integral
+    .first_slow, .second_slow, .choice_slow, .units_slow, .first_fast, .second_fast, .choice_fast, .units_fast,
+    .effective, .integral
   );
 
-  sdm #(.FRAC(FRAC), .N(6)) modulator (
-    .clk, .load, .bbpd, .first_slow, .second_slow, .choice_slow, .first_fast, .second_fast, .choice_fast, .dith
+  sdm #(.FRAC(FRAC), .N(4)) modulator (
+    .clk, .load, .bbpd, .first_slow, .second_slow, .choice_slow, .units_slow, .first_fast, .second_fast,
+    .choice_fast, .units_fast, .dith
   );
 
   pick #(.W(128)) late (.select(bbpd), .low(fine_slow), .high(fine_fast), .out(fine_next));

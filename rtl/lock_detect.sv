@@ -31,7 +31,7 @@ module lock_detect #(
   logic       spanning, clean, closed, shift, opening;
   logic       phase_steady;
   logic [7:0] phase_first, lock_phase, first_low, first_high;
-  logic signed [7:0] offset, offset_low, offset_high, low_now, high_now, lock_low, lock_high, drift;
+  logic signed [7:0] offset, offset_low, offset_high, low_now, high_now, lock_low, lock_high;
   logic signed [7:0] span, span_q;
   logic       new_low, new_high;
 
@@ -117,16 +117,26 @@ module lock_detect #(
   // divider edge, so one count of wander is normal. A window whose phase
   // spans more than two counts is not balanced. The flag is registered, so
   // the window's last sample counts towards the next window.
-  assign offset   = phase - phase_first;
-  assign drift    = phase - lock_phase;
-  assign new_low  = offset < offset_low;
-  assign new_high = offset > offset_high;
-  assign low_now  = new_low ? offset : offset_low;
-  assign high_now = new_high ? offset : offset_high;
+  // The phases at both ends are kept beside the offsets, so a new end is
+  // found from one subtraction against the phase at that end rather than a
+  // subtraction and a compare, and the same differences give the span
+  // (modulo 256).
+  logic signed [7:0] above_low, below_high;
 
-  // The span is taken modulo 256 from the phases at both ends, which are
-  // kept beside the offsets, to keep a subtraction off the flag's path.
-  assign span = new_high ? phase - first_low : new_low ? first_high - phase : span_q;
+  assign offset     = phase - phase_first;
+  assign above_low  = phase - first_low;
+  assign below_high = first_high - phase;
+  assign new_low    = above_low < 0;
+  assign new_high   = below_high < 0;
+  assign low_now    = new_low ? offset : offset_low;
+  assign high_now   = new_high ? offset : offset_high;
+  assign span       = new_high ? above_low : new_low ? below_high : span_q;
+
+  // Each candidate span is tested before the select, which leaves only the
+  // select on the flag's path.
+  function automatic logic near(input logic signed [7:0] value);
+    return value[7] || (value[6:2] == 5'd0 && !(value[1] && value[0]));  // value <= 2
+  endfunction
 
   always_ff @(posedge clk)
     if (clear || window || restart) begin
@@ -143,7 +153,7 @@ module lock_detect #(
       offset_low   <= low_now;
       offset_high  <= high_now;
       span_q       <= span;
-      phase_steady <= !PHASE || (span <= 8'sd2);
+      phase_steady <= !PHASE || (new_high ? near(above_low) : new_low ? near(below_high) : near(span_q));
     end
 
   // LOCK AND GEAR
@@ -184,9 +194,24 @@ module lock_detect #(
   // Once the gear has left acquisition, a phase that moves two counts past
   // the range of the lock window is loss of lock, and so is an integral at
   // an end of the bank in tracking.
+  //
+  // The bounds are formed a cycle after the lock window that sets them, and
+  // the gear leaves acquisition only windows later, so the phase needs one
+  // subtraction against each bound (modulo 256).
+  logic [7:0]        floor, ceiling;
+  logic signed [7:0] below_floor, above_ceiling;
+
+  always_ff @(posedge clk) begin
+    floor   <= lock_phase + 8'(lock_low) - 8'd1;
+    ceiling <= lock_phase + 8'(lock_high) + 8'd1;
+  end
+
+  assign below_floor   = phase - floor;
+  assign above_ceiling = ceiling - phase;
+
   always_ff @(posedge clk)
     if (clear) loss <= 1'b0;
-    else if (PHASE && gear != ACQUISITION && (drift < lock_low - 8'sd1 || drift > lock_high + 8'sd1)) loss <= 1'b1;
+    else if (PHASE && gear != ACQUISITION && (below_floor < 0 || above_ceiling < 0)) loss <= 1'b1;
     else if (gear == TRACKING && at_end) loss <= 1'b1;
 
   // CHECKS

@@ -30,7 +30,7 @@ module pecsamp_ctrl (
   localparam int FRAC = 12;
 
   logic [1:0]      reset_sync;
-  logic            reset;
+  logic            reset, search_clear, searches_clear;
   logic [15:0]     position, edges;
   logic [7:0]      phase;
   logic            stalled;
@@ -71,14 +71,16 @@ module pecsamp_ctrl (
   );
 
   // SEARCHES
+  assign searches_clear = reset || search_clear;
+
   trim_search trimmer (
-    .clk, .clear(reset), .sweep(trim_sweep), .walk(trim_walk), .settle(trim_settle), .tolerance,
+    .clk, .clear(searches_clear), .sweep(trim_sweep), .walk(trim_walk), .settle(trim_settle), .tolerance,
     .position, .edges, .trim(trim_code), .busy(), .done(trim_done), .fail(trim_fail),
     .low(plateau_low), .high(plateau_high), .plateau
   );
 
   band_search searcher (
-    .clk, .clear(reset), .set(band_set), .value(band_value), .start(band_start), .settle(band_settle),
+    .clk, .clear(searches_clear), .set(band_set), .value(band_value), .start(band_start), .settle(band_settle),
     .gain, .position, .edges, .band(band_code), .busy(), .done(band_done), .fail(band_fail),
     .result(band_count), .preset(band_preset)
   );
@@ -92,11 +94,11 @@ module pecsamp_ctrl (
 
   // SEQUENCER
   seq sequencer (
-    .clk, .reset, .run, .manual, .restart, .power_wait, .preset_band, .walk_step, .timeout,
+    .clk, .reset, .run, .manual, .restart, .hold, .power_wait, .preset_band, .walk_step, .timeout,
     .trim_done, .trim_fail, .plateau, .band_done, .band_fail, .band(band_code), .band_preset,
     .loop_lock, .loop_loss, .gear, .stalled,
     .en(seq_en), .div_reset(seq_div_reset), .trim_sweep, .trim_walk, .band_set, .band_value, .band_start,
-    .loop_load, .loop_preset, .lock, .state_code(state),
+    .loop_load, .loop_preset, .lock, .search_clear, .state_code(state),
     .trim_failed, .band_failed, .lock_failed,
     .lock_event(events[0]), .loss_event(events[1]), .trim_fail_event(events[2]),
     .band_fail_event(events[3]), .lock_fail_event(events[4])

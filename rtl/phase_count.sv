@@ -89,26 +89,62 @@ module phase_count (
     else
       advance = 8'sd8 + 8'(signed'(step_change));
 
+  // ACCUMULATORS
+  // The advance is registered before it is summed, and each 16-bit sum is
+  // split into bytes with the carry registered between them, because the
+  // stock flow maps adders to ripple chains of full adders, which take about
+  // 0.9 ns a bit at ss. The low byte is read a cycle late to meet its high
+  // byte, so the outputs are whole sums, two cycles behind the samples.
+  logic signed [7:0] advance_q;
+  logic [5:0]        count_step_q;
+  logic [8:0]        position_low, edges_low;
+  logic [7:0]        position_high, edges_high, position_low_q, edges_low_q;
+  logic              position_down;
+
   always_ff @(posedge clk)
     if (clear) begin
-      count_q   <= count;
-      step_q    <= step;
-      fb_q      <= fb_sync;
-      settled_q <= 1'b0;
-      quiet     <= '0;
-      position  <= '0;
-      edges     <= '0;
-      phase     <= '0;
+      count_q        <= count;
+      step_q         <= step;
+      fb_q           <= fb_sync;
+      settled_q      <= 1'b0;
+      quiet          <= '0;
+      advance_q      <= 8'sd8;
+      count_step_q   <= '0;
+      position_low   <= '0;
+      position_down  <= 1'b0;
+      position_high  <= '0;
+      position_low_q <= '0;
+      edges_low      <= '0;
+      edges_high     <= '0;
+      edges_low_q    <= '0;
+      phase          <= '0;
     end else begin
-      count_q   <= count;
-      step_q    <= step;
-      fb_q      <= fb_sync;
-      settled_q <= settled;
-      quiet     <= (count_step != 6'd0) ? 2'd0 : (quiet == 2'd3) ? quiet : quiet + 2'd1;
-      position  <= position + 16'(advance);
-      edges     <= edges + 16'(count_step);
-      phase     <= phase + 8'(advance) - 8'd8;
+      count_q        <= count;
+      step_q         <= step;
+      fb_q           <= fb_sync;
+      settled_q      <= settled;
+      quiet          <= (count_step != 6'd0) ? 2'd0 : (quiet == 2'd3) ? quiet : quiet + 2'd1;
+      advance_q      <= advance;
+      count_step_q   <= count_step;
+
+      position_low   <= {1'b0, position_low[7:0]} + {1'b0, advance_q};
+      position_down  <= advance_q[7];
+      position_low_q <= position_low[7:0];
+      case ({position_low[8], position_down})
+        2'b10:   position_high <= position_high + 8'd1;
+        2'b01:   position_high <= position_high - 8'd1;
+        default: ;
+      endcase
+
+      edges_low      <= {1'b0, edges_low[7:0]} + 9'(count_step_q);
+      edges_low_q    <= edges_low[7:0];
+      if (edges_low[8]) edges_high <= edges_high + 8'd1;
+
+      phase          <= phase + 8'(advance_q) - 8'd8;
     end
+
+  assign position = {position_high, position_low_q};
+  assign edges    = {edges_high, edges_low_q};
 
   assign stalled = (quiet == 2'd3);
 

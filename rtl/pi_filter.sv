@@ -14,12 +14,14 @@ module pi_filter #(
   output logic [6:0]           code_fast,     // and if it is 1
   output logic [127:0]         lines_slow,    // the two codes as thermometer lines
   output logic [127:0]         lines_fast,
-  output logic [5:0][FRAC+1:0] first_slow,    // dither input for this edge, 0 to 2, as six cases
-  output logic [5:0][FRAC+1:0] second_slow,   // of two terms each
-  output logic [5:0]           choice_slow,   // one-hot
-  output logic [5:0][FRAC+1:0] first_fast,
-  output logic [5:0][FRAC+1:0] second_fast,
-  output logic [5:0]           choice_fast,
+  output logic [3:0][FRAC+1:0] first_slow,    // dither input for this edge, 0 to 2, as four cases
+  output logic [3:0][FRAC+1:0] second_slow,   // of two terms each
+  output logic [3:0]           choice_slow,   // one-hot
+  output logic signed [1:0]    units_slow,    // whole steps added to the chosen case
+  output logic [3:0][FRAC+1:0] first_fast,
+  output logic [3:0][FRAC+1:0] second_fast,
+  output logic [3:0]           choice_fast,
+  output logic signed [1:0]    units_fast,
   output logic [7+FRAC:0]      effective,     // code + residue taken at the last edge
   output logic [7+FRAC:0]      integral
 );
@@ -173,10 +175,28 @@ module pi_filter #(
 
     // Integral
     assign sum     = (b == 1) ? remainder_q - step_integral : remainder_q + step_integral;
-    assign clamped = (b == 1) ? (base_q == 7'd0 && remainder_q < ONE + step_integral)
-                              : (base_q == 7'd127 && remainder_q > ONE - step_integral);
-    assign up      = (b == 1) ? (remainder_q > TOP + step_integral) : (remainder_q > TOP - step_integral);
-    assign down    = (b == 1) ? (remainder_q < QUARTER + step_integral) : (remainder_q < QUARTER - step_integral);
+    // The limits are constants for each gear, so each compare is against a
+    // constant and the gear only selects, which keeps carry chains off the
+    // select paths.
+    function automatic logic [2:0] limits_of(input logic [R-1:0] value, input logic [R-1:0] step);
+      logic [R-1:0] signed_step;
+      signed_step = (b == 1) ? step : -step;
+      return {(b == 1) ? value < ONE + signed_step : value > ONE + signed_step,
+              value > TOP + signed_step, value < QUARTER + signed_step};
+    endfunction
+
+    logic [2:0] limits;
+
+    always_comb
+      case (gear_q)
+        ACQUISITION:  limits = limits_of(remainder_q, KI_ACQ);
+        INTERMEDIATE: limits = limits_of(remainder_q, KI_MID);
+        default:      limits = limits_of(remainder_q, KI_TRACK);
+      endcase
+
+    assign clamped = limits[2] && ((b == 1) ? base_q == 7'd0 : base_q == 7'd127);
+    assign up      = limits[1];
+    assign down    = limits[0];
 
     always_comb begin
       if (load)         {base_d, remainder_d} = {preset_base, preset_remainder};
@@ -210,23 +230,32 @@ module pi_filter #(
 
     // The sigma-delta adds its accumulator to each candidate before the
     // choice, so the residue goes to it as two terms per case. The second
-    // terms depend on the gear alone and are registered with the gains.
-    logic [5:0][R-1:0] first, second;
-    logic [5:0]        choice;
+    // terms depend on the gear alone and are registered with the gains. A
+    // base change moves the residue by a whole step, which the sigma-delta
+    // adds to the units after the choice.
+    logic [3:0][R-1:0]  first, second;
+    logic [3:0]         choice;
+    logic signed [1:0]  units;
 
-    function automatic logic [5:0][R-1:0] seconds_of(input gains_t g);
+    function automatic logic [3:0][R-1:0] seconds_of(input gains_t g);
       logic [R-1:0] total, restart_term, term;
       total        = (b == 1) ? -g.step_total : g.step_total;
       restart_term = (b == 1) ? -g.proportional_restart : g.proportional_restart;
       term         = (b == 1) ? -g.proportional : g.proportional;
-      return {total, total + ONE, total - ONE, term, restart_term, R'(0)};
+      return {total, term, restart_term, R'(0)};
     endfunction
 
-    always_ff @(posedge clk) second <= seconds_of(gains_of(load ? ACQUISITION : gear));
+    logic [3:0][R-1:0] second_next;
 
-    assign first = {remainder_q, remainder_q, remainder_q, ONE, restart_remainder, preset_remainder};
-    assign choice = load ? 6'b000001 : shift ? 6'b000010 : clamped ? 6'b000100
-                  : up ? 6'b001000 : down ? 6'b010000 : 6'b100000;
+    assign second_next = seconds_of(gains_of(load ? ACQUISITION : gear));
+
+    for (genvar k = 0; k < 4; k++) begin : second_term
+      flops #(.W(R)) bank (.clk, .d(second_next[k]), .q(second[k]));
+    end
+
+    assign first  = {remainder_q, ONE, restart_remainder, preset_remainder};
+    assign choice = load ? 4'b0001 : shift ? 4'b0010 : clamped ? 4'b0100 : 4'b1000;
+    assign units  = (load || shift || clamped) ? 2'sd0 : up ? -2'sd1 : down ? 2'sd1 : 2'sd0;
 
     function automatic logic [6:0] with_step(input logic [6:0] base, input logic signed [8:0] step);
       logic signed [9:0] total;
@@ -276,9 +305,11 @@ module pi_filter #(
   assign first_slow  = outcome[0].first;
   assign second_slow = outcome[0].second;
   assign choice_slow = outcome[0].choice;
+  assign units_slow  = outcome[0].units;
   assign first_fast  = outcome[1].first;
   assign second_fast = outcome[1].second;
   assign choice_fast = outcome[1].choice;
+  assign units_fast  = outcome[1].units;
 
   // FLOPS
   logic [6:0]   base_next, code_next;

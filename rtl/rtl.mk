@@ -1,6 +1,7 @@
 RTL_SOURCES  := $(wildcard rtl/*.sv)
 MODEL_SOURCES = $(filter-out model/tb_%,$(wildcard model/*.sv))
-LOGIC_CASES  := nominal no_lock stopped ratio6 ratio2 edge63 walk outside frequency_step gear_step band_edge temperature
+LOGIC_CASES  := nominal no_lock stopped ratio6 ratio2 edge63 walk outside frequency_step gear_step band_edge temperature \
+                restart_trim restart_band stop_start hold
 LOGIC_BUILD  ?= build/logic
 IVERILOG     ?= iverilog
 VVP          ?= vvp
@@ -33,7 +34,7 @@ logic-reset: $(LOGIC_BUILD)/tb_reset.vvp
 
 # The bench around the model runs each case in its own simulation. A miss
 # is listed and counted in failures, and so is a case that does not reach
-# its summary line, which also fails the target.
+# its summary line. The target fails when failures is not 0.
 $(LOGIC_BUILD)/tb_logic_model.vvp: rtl/tb/tb_logic_model.sv $(RTL_SOURCES) $(MODEL_SOURCES) | $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-vector -o $@ $(RTL_SOURCES) $(MODEL_SOURCES) $<
 
@@ -54,12 +55,12 @@ logic-bench: $(LOGIC_BUILD)/tb_logic_model.vvp
 	done; \
 	echo "failures = $$((missed + broken))"; \
 	grep -h '^trim_fail_reported = ' $(LOGIC_BUILD)/logic_no_lock.log || echo "trim_fail_reported = 0"; \
-	test $$broken -eq 0
+	test $$((missed + broken)) -eq 0
 
 # Gear handover over lock codes, start phases and reference steps, outside CI
 logic-gear-sweep: $(LOGIC_BUILD)/tb_gear_sweep.vvp
 	$(VVP) -N $< | tee $(LOGIC_BUILD)/gear_sweep.log
 
-# Synthesis to the slow Liberty and static timing, before placement
+# The stock flow's synthesis and static timing at ss and ff, before placement
 logic-timing:
 	scripts/logic_timing.sh pecsamp_ctrl $(LOGIC_BUILD)/timing

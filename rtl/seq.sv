@@ -7,6 +7,7 @@ module seq (
   input  logic        run,            // 0 powers the PLL down
   input  logic        manual,         // codes from the override register
   input  logic        restart,        // one cycle, start again from power-up
+  input  logic        hold,           // loop held in acquisition
   input  logic [15:0] power_wait,     // cycles from en to the first trim code
   input  logic [4:0]  preset_band,
   input  logic [4:0]  walk_step,      // bands a walk step, under 3% of the rate
@@ -32,6 +33,7 @@ module seq (
   output logic        loop_load,
   output logic [7:0]  loop_preset,
   output logic        lock,
+  output logic        search_clear,   // searches abandoned, in OFF and MANUAL
   output logic [3:0]  state_code,
   output logic        trim_failed,    // held until restart
   output logic        band_failed,
@@ -261,7 +263,8 @@ module seq (
             end else timer <= timer + 16'd1;
 
           // fb has been stopped for the release, so stalled is ignored until
-          // the counter has seen it run again.
+          // the counter has seen it run again. A loop held in acquisition
+          // stops the time-out for as long as it stays locked.
           ACQUIRE:
             if (gear == 2'd2) begin
               state      <= TRACK;
@@ -270,7 +273,7 @@ module seq (
             end else if (loop_loss || (stalled && timer >= 16'd8) || timer[15:6] >= 10'(timeout)) begin
               loop_load <= 1'b1;
               retrim_or(LOCK_FAIL);
-            end else timer <= timer + 16'd1;
+            end else if (!(hold && loop_lock && timer >= 16'd8)) timer <= timer + 16'd1;
 
           TRACK:
             if (loop_loss || stalled) begin
@@ -296,6 +299,11 @@ module seq (
 
   assign lock       = (state == ACQUIRE || state == TRACK) && loop_lock && !loop_loss;
   assign state_code = state;
+
+  // A restart, run low or manual mode passes through OFF or MANUAL, and the
+  // searches are cleared there, so that a sweep under way cannot finish
+  // into the next calibration.
+  assign search_clear = (state == OFF || state == MANUAL);
 
   // CHECKS
   always @(posedge clk) if (reset === 1'b0) begin

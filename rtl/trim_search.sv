@@ -43,6 +43,17 @@ module trim_search (
   assign close      = on_rate && (difference <= 16'(tolerance));
   assign longer     = running && (!found || run_high - run_low > best_high - best_low);
 
+  // A count is judged in the cycle after it is measured, from registered
+  // compares, because the compares and the walk decisions together do not
+  // fit one cycle at ss.
+  logic judged, close_q, on_rate_q;
+
+  always_ff @(posedge clk) begin
+    judged    <= measured && !clear;
+    close_q   <= close;
+    on_rate_q <= on_rate;
+  end
+
   // A plateau of fewer than three codes, or one that touches code 0 or 63,
   // fails.
   assign middle  = 6'((7'(low) + 7'(high)) >> 1);
@@ -90,8 +101,8 @@ module trim_search (
 
         // PASS 1
         SWEEP:
-          if (measured) begin
-            if (running && close) run_high <= trim;
+          if (judged) begin
+            if (running && close_q) run_high <= trim;
             else begin
               if (longer) begin
                 best_low   <= run_low;
@@ -99,7 +110,7 @@ module trim_search (
                 best_count <= reference;
                 found      <= 1'b1;
               end
-              running   <= on_rate;
+              running   <= on_rate_q;
               run_low   <= trim;
               run_high  <= trim;
               reference <= count;
@@ -128,12 +139,12 @@ module trim_search (
 
         // PASS 2
         CENTRE:
-          if (measured) begin
+          if (judged) begin
             reference <= count;
             plateau   <= count;
             low       <= trim;
             high      <= trim;
-            if (!on_rate) begin
+            if (!on_rate_q) begin
               fail  <= 1'b1;
               state <= FINISH;
             end else if (trim == 6'd63) begin
@@ -146,9 +157,9 @@ module trim_search (
           end
 
         UP:
-          if (measured) begin
-            if (close) high <= trim;
-            if (close && trim != 6'd63) begin
+          if (judged) begin
+            if (close_q) high <= trim;
+            if (close_q && trim != 6'd63) begin
               trim  <= trim + 6'd1;
               start <= 1'b1;
             end else if (low == 6'd0) state <= FINISH;
@@ -160,9 +171,9 @@ module trim_search (
           end
 
         DOWN:
-          if (measured) begin
-            if (close) low <= trim;
-            if (close && trim != 6'd0) begin
+          if (judged) begin
+            if (close_q) low <= trim;
+            if (close_q && trim != 6'd0) begin
               trim  <= trim - 6'd1;
               start <= 1'b1;
             end else state <= FINISH;

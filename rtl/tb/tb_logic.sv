@@ -53,7 +53,8 @@ module tb_logic;
 
   sdm #(.FRAC(FRAC), .N(1)) sdm_dut (
     .clk, .load(sdm_load), .bbpd(sdm_bbpd), .first_slow({1'b0, sdm_slow}), .second_slow('0), .choice_slow(1'b1),
-    .first_fast({1'b0, sdm_fast}), .second_fast('0), .choice_fast(1'b1), .dith(sdm_dith)
+    .units_slow(2'sd0), .first_fast({1'b0, sdm_fast}), .second_fast('0), .choice_fast(1'b1), .units_fast(2'sd0),
+    .dith(sdm_dith)
   );
 
   // The decision picks one of two inputs each cycle, and the units must
@@ -119,8 +120,9 @@ module tb_logic;
   logic [7:0]      pi_preset;
   logic [7+FRAC:0] pi_mean, pi_effective, pi_integral;
   logic [6:0]      pi_code_slow, pi_code_fast;
-  logic [5:0][FRAC+1:0] pi_first_slow, pi_second_slow, pi_first_fast, pi_second_fast;
-  logic [5:0]      pi_choice_slow, pi_choice_fast;
+  logic [3:0][FRAC+1:0] pi_first_slow, pi_second_slow, pi_first_fast, pi_second_fast;
+  logic [3:0]      pi_choice_slow, pi_choice_fast;
+  logic [1:0]      pi_units_slow, pi_units_fast;
   logic [FRAC:0]   pi_residue_slow, pi_residue_fast;
   reference_t      pi_reference;
   int              pi_mean_previous;
@@ -129,26 +131,27 @@ module tb_logic;
     .clk, .load(pi_load), .preset(pi_preset), .gear(pi_gear), .bbpd(pi_bbpd), .mean(pi_mean),
     .code_slow(pi_code_slow), .code_fast(pi_code_fast),
     .first_slow(pi_first_slow), .second_slow(pi_second_slow), .choice_slow(pi_choice_slow),
-    .first_fast(pi_first_fast), .second_fast(pi_second_fast), .choice_fast(pi_choice_fast),
-    .effective(pi_effective), .integral(pi_integral)
+    .units_slow(pi_units_slow), .first_fast(pi_first_fast), .second_fast(pi_second_fast),
+    .choice_fast(pi_choice_fast), .units_fast(pi_units_fast), .effective(pi_effective), .integral(pi_integral)
   );
 
-  // The filter hands the residue over as candidate pairs and a one-hot
-  // choice. A choice that is not one-hot gives a residue of all ones.
-  function automatic logic [FRAC:0] chosen(input logic [5:0][FRAC+1:0] first, input logic [5:0][FRAC+1:0] second,
-                                           input logic [5:0] choice);
+  // The filter hands the residue over as candidate pairs, a one-hot choice
+  // and whole steps of -1 to 1. A choice that is not one-hot, or a step of
+  // 2, gives a residue of all ones.
+  function automatic logic [FRAC:0] chosen(input logic [3:0][FRAC+1:0] first, input logic [3:0][FRAC+1:0] second,
+                                           input logic [3:0] choice, input logic [1:0] units);
     logic [FRAC+1:0] total;
     chosen = '1;
-    if ($onehot(choice))
-      for (int k = 0; k < 6; k++)
+    if ($onehot(choice) && units != 2'b10)
+      for (int k = 0; k < 4; k++)
         if (choice[k]) begin
-          total  = first[k] + second[k];
+          total  = first[k] + second[k] + {units, {FRAC{1'b0}}};
           chosen = (total > (FRAC + 2)'(2 * ONE)) ? '1 : total[FRAC:0];
         end
   endfunction
 
-  assign pi_residue_slow = chosen(pi_first_slow, pi_second_slow, pi_choice_slow);
-  assign pi_residue_fast = chosen(pi_first_fast, pi_second_fast, pi_choice_fast);
+  assign pi_residue_slow = chosen(pi_first_slow, pi_second_slow, pi_choice_slow, pi_units_slow);
+  assign pi_residue_fast = chosen(pi_first_fast, pi_second_fast, pi_choice_fast, pi_units_fast);
 
   // One edge of the design and of the reference; 0 when they differ
   function automatic bit pi_matches(input reference_t expected);

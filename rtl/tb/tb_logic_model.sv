@@ -30,6 +30,7 @@ module tb_logic_model;
   assign #0.010 clk = ~reference;
 
   // SEQUENCER STATES
+  localparam logic [3:0] OFF       = 4'd0;
   localparam logic [3:0] TRIM      = 4'd2;
   localparam logic [3:0] BAND      = 4'd5;
   localparam logic [3:0] ACQUIRE   = 4'd8;
@@ -60,16 +61,34 @@ module tb_logic_model;
 
   always @(negedge rst_n) reset_seen = 1'b1;
 
-  // The dividers must leave reset on a clk edge
-  realtime clk_edge = 0.0;
+  // The dividers must leave reset within 1 ns after a falling edge of the
+  // bench's own reference, which is where clk rises.
+  realtime reference_fall = -100.0, release_delay, worst_release = 0.0;
   int      release_off_edge = 0, releases = 0, walk_seen = 0;
 
-  always @(posedge clk) clk_edge = $realtime;
+  always @(negedge reference) reference_fall = $realtime;
   always @(negedge div_reset) if (reset_seen) begin
     releases++;
-    if ($realtime - clk_edge > 1.0) release_off_edge++;
+    release_delay = $realtime - reference_fall;
+    if (release_delay > worst_release) worst_release = release_delay;
+    if (release_delay < 0.0 || release_delay > 1.0) release_off_edge++;
   end
   always @(state) if (state == 4'd4) walk_seen++;
+
+  // Trim pass 1 runs at the preset band, 16
+  int off_preset = 0;
+
+  always @(posedge clk) if (state == TRIM && band != 5'd16) off_preset++;
+
+  // LOCK_FAIL and retrims after the first acquisition
+  bit acquired = 1'b0;
+  int lock_fails = 0, retrims = 0;
+
+  always @(state) begin
+    if (state == ACQUIRE) acquired = 1'b1;
+    if (state == LOCK_FAIL) lock_fails++;
+    if (acquired && state == TRIM) retrims++;
+  end
 
   always @(posedge clk) if (rst_n && reset_seen) begin
     #1;
@@ -102,6 +121,9 @@ module tb_logic_model;
         1: if (state == TRIM_FAIL || state == BAND_FAIL || state == LOCK_FAIL) break;
         2: if (state != TRACK) break;
         3: if (gear == 2'd1) break;
+        5: if (state == TRIM && trim == 6'd6) break;
+        6: if (state == BAND) break;
+        7: if (state == ACQUIRE && lock) break;
         default: if (state == TRIM) break;
       endcase
       @(posedge clk);
@@ -160,10 +182,23 @@ module tb_logic_model;
     apb_write(8'h28, {11'd0, 5'd16, 16'd200});
   endtask
 
+  // Tracking with lock, the trim at the centre of the model's plateau and the DCO on target
+  task automatic check_tracking(input string when, input int waited);
+    int low, high;
+    check(state == TRACK && lock, $sformatf("%0s: tracking with lock (%0d cycles)", when, waited));
+    plateau_at(model.dco.frequency, low, high);
+    check(low > 0 && high < 63 && trim >= (low + high) / 2 - 1 && trim <= (low + high + 1) / 2 + 1,
+          $sformatf("%0s: trim %0d at the centre of the model's plateau %0d..%0d", when, trim, low, high));
+    check(model.dco.frequency > target * 0.999 && model.dco.frequency < target * 1.001,
+          $sformatf("%0s: DCO at %0.4f GHz", when, model.dco.frequency * 1e-9));
+  endtask
+
   // CASES
   int  waited, low, high, below, first_trim, trim_fail_reported = 0;
   real step, shift_codes, slowing;
   logic [31:0] data;
+  int  held_cycles, held_unlocked;
+  bit  held_acquiring;
 
   initial begin
     if (!$value$plusargs("case=%s", name)) $fatal(1, "tb_logic_model: +case=NAME is needed");
@@ -211,7 +246,7 @@ module tb_logic_model;
               $sformatf("TRIM_FAIL reported in state, STATUS and irq (state %0d after %0d cycles)", state, waited));
         check(lock_seen == 0, $sformatf("lock never rises (%0d edges)", lock_seen));
         if (model.div3.mode == 1) begin
-          trim_fail_reported = (state == TRIM_FAIL && data[8]);
+          trim_fail_reported = (state == TRIM_FAIL && data[8] && irq);
           $display("trim_fail_reported = %0d", trim_fail_reported);
         end
       end
@@ -325,12 +360,82 @@ module tb_logic_model;
               $sformatf("tracking again at trim %0d (was %0d, plateau now %0d..%0d)", trim, first_trim, low, high));
       end
 
+      // A restart at pass-1 code 6 must start a new sweep from code 0. The
+      // power wait goes back to its reset value of 4000 cycles first, over
+      // which a sweep left running would pass the plateau with the dividers
+      // held.
+      "restart_trim": begin
+        power_up();
+        wait_for(5, 20000, waited);
+        check(state == TRIM && trim == 6'd6, $sformatf("pass 1 reaches code 6 (%0d cycles)", waited));
+        apb_write(8'h28, {11'd0, 5'd16, 16'd4000});
+        apb_write(8'h00, 32'h9);
+        wait_for(0, 40000, waited);
+        check_tracking("after a restart in trim pass 1", waited);
+        check(off_preset == 0, $sformatf("trim pass 1 at the preset band (%0d edges off it)", off_preset));
+      end
+
+      // A restart 100 cycles into the band search of the cold start
+      "restart_band": begin
+        power_up();
+        wait_for(6, 30000, waited);
+        check(state == BAND, $sformatf("cold start reaches the band search (%0d cycles)", waited));
+        repeat (100) @(posedge clk);
+        apb_write(8'h28, {11'd0, 5'd16, 16'd4000});
+        apb_write(8'h00, 32'h9);
+        wait_for(0, 40000, waited);
+        check_tracking("after a restart in the band search", waited);
+        check(off_preset == 0, $sformatf("trim pass 1 at the preset band (%0d edges off it)", off_preset));
+      end
+
+      // run low at pass-1 code 6, 50 cycles off, then run high again
+      "stop_start": begin
+        power_up();
+        wait_for(5, 20000, waited);
+        apb_write(8'h28, {11'd0, 5'd16, 16'd4000});
+        apb_write(8'h00, 32'h0);
+        repeat (50) @(posedge clk);
+        check(state == OFF && !en, $sformatf("run low powers down (state %0d, en %0b)", state, en));
+        apb_write(8'h00, 32'h1);
+        wait_for(0, 40000, waited);
+        check_tracking("after a stop and start in trim pass 1", waited);
+        check(off_preset == 0, $sformatf("trim pass 1 at the preset band (%0d edges off it)", off_preset));
+      end
+
+      // The loop held in acquisition for 1.5 times the time-out and released
+      "hold": begin
+        power_up();
+        apb_write(8'h00, 32'h5);
+        wait_for(7, 30000, waited);
+        check(state == ACQUIRE && lock, $sformatf("held loop locks in acquisition (%0d cycles)", waited));
+        held_cycles = 0;
+        held_unlocked = 0;
+        held_acquiring = 1'b1;
+        repeat (3 * 64 * 32 / 2) begin
+          @(posedge clk);
+          held_cycles++;
+          held_acquiring &= (state == ACQUIRE && gear == 2'd0);
+          if (!lock) held_unlocked++;
+        end
+        check(held_acquiring && lock,
+              $sformatf("held %0d cycles in acquisition, over the %0d-cycle time-out, locked at the end (%0d edges unlocked)",
+                        held_cycles, 64 * 32, held_unlocked));
+        apb_write(8'h00, 32'h1);
+        wait_for(0, 6000, waited);
+        check(state == TRACK && lock, $sformatf("released hold reaches tracking (%0d cycles)", waited));
+        apb_read(8'h08, data);
+        check(lock_fails == 0 && retrims == 0 && !data[4],
+              $sformatf("no LOCK_FAIL and no retrim (%0d LOCK_FAIL states, %0d retrims, IRQ_STATUS 0x%02h)",
+                        lock_fails, retrims, data[4:0]));
+      end
+
       default: $fatal(1, "tb_logic_model: no case %0s", name);
     endcase
 
     check(unknown_seen == 0, $sformatf("no unknown output after reset (%0d edges)", unknown_seen));
-    check(release_off_edge == 0, $sformatf("dividers released on a clk edge (%0d of %0d releases off an edge)",
-                                           release_off_edge, releases));
+    check(releases > 0 && release_off_edge == 0,
+          $sformatf("dividers released within 1 ns after a falling reference edge (%0d of %0d off, latest %0.3f ns)",
+                    release_off_edge, releases, worst_release));
     $display("case %0s: %0d checks, %0d missed, %0d cycles", name, checks, failures, cycles);
     $finish(0);
   end

@@ -11,16 +11,18 @@ and `rtl/tb/` the testbenches.
 |---|---|
 | `seq` | sequencer: power-up, trim pass 1, band walk, band search, trim pass 2, divider release, acquisition, tracking, relock, retrim and the three failures |
 | `phase_count` | 6-bit Gray counter clocked by `fb`, synchronizers for the counter, `fb` and `ph`, unwrapped count of ring edges, phase against the reference |
-| `measure` | frequency count over a window after a settling wait |
+| `measure` | frequency count over a window after a settling wait, each difference a byte at a time |
 | `trim_search` | pass 1 over all 64 codes, pass 2 outward from a centre code to both plateau edges |
 | `band_search` | 5-step binary search at W = 64, the chosen band and its neighbour at W = 192, fine preset from the last count |
 | `fine_loop` | the loop on the fine bank: `pi_filter`, `sdm`, two `therm` decoders, `span_mean` and `lock_detect` |
 | `pi_filter` | proportional-integral filter with three gears |
 | `sdm` | first-order sigma-delta of the sub-step code onto `dith[1:0]` |
+| `sum3` | three-word sum as a carry-save layer and a carry-select adder |
 | `therm` | 7-bit code to 128 thermometer lines |
 | `span_mean` | mean effective code over a lock window's span, alone and averaged with the window before |
 | `lock_detect` | detector balance and phase over 64-cycle windows, lock, loss of lock and the gear shifts |
 | `pick` | the select by `bbpd` at the flops, kept as its own module through synthesis |
+| `ripple`, `step_up`, `flops` | an adder, an add of 0 to 3 and a register bank, each kept as its own module through synthesis |
 | `regs` | APB register block |
 | `pecsamp_ctrl_loop` | `fine_loop` alone with a fixed preset, for the loop decks through `d_cosim` |
 
@@ -49,15 +51,18 @@ and `rtl/tb/` the testbenches.
 ## Sequencer
 
 Cold start runs trim pass 1, the band walk, the band search and trim pass 2,
-then releases the dividers and acquires. Relock after a loss of lock keeps the
-trim and runs only the band search and acquisition. A failed band search or
-acquisition, or a stopped `fb`, leads to one full retrim before the failure is
-reported, because the usual cause is a ring that has left its lock range since
-it was trimmed. A failure state holds until CTRL.restart or a reset.
+then releases the dividers and acquires. Relock after a loss of lock keeps
+the trim and runs only the band search and acquisition. A failed band search
+or acquisition, or a stopped `fb`, leads to one full retrim before the
+failure is reported, because the usual cause is a ring that has left its lock
+range since it was trimmed. A failure state holds until CTRL.restart or a
+reset. Every way out of calibration (CTRL.restart, CTRL.run low, CTRL.manual)
+passes through OFF or MANUAL, and both searches are cleared there, so that no
+sweep or band search outlives it.
 
 | Code | State | Outputs | Leaves when |
 |---|---|---|---|
-| 0 | OFF | `en` 0, dividers held | at once while CTRL.run is 1 |
+| 0 | OFF | `en` 0, dividers held, searches cleared | at once while CTRL.run is 1 |
 | 1 | POWER | `en` 1, dividers held, band at POWER.preset_band | POWER.power_wait cycles have passed |
 | 2 | TRIM | pass 1, fine at 64 | pass done: TRIM_FAIL or WALK |
 | 3 | WALK | band steps of SEARCH.walk_step towards the target | plateau count within 3% of 512, 8 steps, or an end band: BAND |
@@ -65,9 +70,9 @@ it was trimmed. A failure state holds until CTRL.restart or a reset.
 | 5 | BAND | band search, fine at 64 | done: retrim or BAND_FAIL on failure, else CENTRE (cold start) or RELEASE (relock) |
 | 6 | CENTRE | pass 2 at the searched band | pass done: TRIM_FAIL or RELEASE |
 | 7 | RELEASE | dividers held for 4 cycles, loop preset from the band search | dividers released on a `clk` edge: ACQUIRE |
-| 8 | ACQUIRE | loop running | tracking gear: TRACK. Loss of lock, a stopped `fb` or GEAR.timeout windows: retrim or LOCK_FAIL |
+| 8 | ACQUIRE | loop running, the time-out stopped while CTRL.hold is set and the loop is locked | tracking gear: TRACK. Loss of lock, a stopped `fb` or GEAR.timeout windows: retrim or LOCK_FAIL |
 | 9 | TRACK | loop running | loss of lock: BAND. A stopped `fb`: retrim or LOCK_FAIL |
-| 10 | MANUAL | codes from OVERRIDE, `en` 1, dividers running | CTRL.manual cleared: OFF |
+| 10 | MANUAL | codes from OVERRIDE, `en` 1, dividers running, searches cleared | CTRL.manual cleared: OFF |
 | 11 | TRIM_FAIL | codes held, fine at 64 | restart |
 | 12 | BAND_FAIL | as TRIM_FAIL | restart |
 | 13 | LOCK_FAIL | as TRIM_FAIL | restart |
@@ -91,7 +96,8 @@ plateau is a run of codes whose counts stay within SEARCH.tolerance counts
 a centre code, measures it, and walks up and then down while the counts stay
 within the tolerance of the centre's. The trim is set to the middle of the
 plateau. A plateau of fewer than three codes, none at all, or one that
-touches code 0 or 63 is TRIM_FAIL.
+touches code 0 or 63 is TRIM_FAIL. A count is judged in the cycle after it is
+taken, from registered compares.
 
 After pass 1 the DCO may be far from 2.4 GHz, and the ring then sits at the
 edge of its range for the target. The sequencer therefore steps the band
@@ -124,6 +130,13 @@ The second rule holds while the divider runs within 25% of its rate. The
 `fb` count and `stalled` (no counter change for three cycles) catch dividers
 that do not.
 
+The advance is registered before it is summed, and the 16-bit position and
+edge counts are each kept as two bytes with the carry between them
+registered. The low byte is read a cycle late to meet its high byte, so
+`position` and `edges` are whole counts two cycles after the samples, and
+`phase` one cycle after. `measure` takes both bytes of each difference on
+every edge and applies the borrow in the cycle after the window closes.
+
 ## Fine loop
 
 The filter works in fine steps with 12 fractional bits.
@@ -154,9 +167,13 @@ hold still while they are needed.
 
 The filter's clamp and base compares settle late in the cycle, so nothing
 wide follows them:
-- the sigma-delta gets each of the six residue cases (load, shift, clamp,
-  base up, base down, base held) as two terms and a one-hot choice, adds its
-  accumulator to every case, and the compares select a finished sum
+- the sigma-delta gets each of the four residue cases (load, shift, clamp,
+  and the moved remainder) as two terms and a one-hot choice, and a base
+  change as a whole step of -1 to 1. It adds its accumulator to every case in
+  a carry-save layer and a carry-select adder (`sum3`), the compares select a
+  finished sum, and the whole step picks one of three line sets
+- the clamp and base compares are made against constants of each gear, and
+  the gear only selects among them
 - the bank lines for the base and its neighbours are the base register's
   thermometer moved by a fixed number of places (the gear's step plus or
   minus one), and the compares select a line set. Line 127 is never set. An
@@ -172,6 +189,13 @@ than 4, and tracking starts from that window's span mean. Once the gear has
 left acquisition, a phase that moves two counts past the lock window's range
 is loss of lock, and so is an integral at 1 or 128 in tracking.
 
+`span_mean` divides with the top six bits of the span total loaded straight
+into the remainder, which saves four steps of the division, and spends them
+on the sum and the difference with the last window's mean, formed a quarter
+of the word a cycle, so the mean is ready 26 cycles after the window as
+before. The span total is kept in four parts with the carries between them
+registered, and the carries are resolved as the division loads.
+
 `pecsamp_ctrl_loop` runs the same loop without the phase count, so its lock
 rests on the detector's balance and is held once the gear has left
 acquisition. Its `gear` output is 1 in tracking only.
@@ -186,7 +210,7 @@ the access.
 
 | Address | Name | Access | Fields (reset value) |
 |---|---|---|---|
-| 0x00 | CTRL | RW | [0] run (1), [1] manual (0), [2] hold in acquisition (0), [3] restart, write 1 |
+| 0x00 | CTRL | RW | [0] run (1), [1] manual (0), [2] hold in acquisition, which also stops the acquisition time-out while locked (0), [3] restart, write 1 |
 | 0x04 | STATUS | RO | [0] lock, [2:1] gear, [7:4] state, [8] TRIM_FAIL, [9] BAND_FAIL, [10] LOCK_FAIL |
 | 0x08 | IRQ_STATUS | RW1C | [0] lock, [1] loss of lock, [2] TRIM_FAIL, [3] BAND_FAIL, [4] LOCK_FAIL |
 | 0x0C | IRQ_ENABLE | RW | [4:0] (0x1F) |
@@ -202,22 +226,47 @@ GEAR.gain of 125 is 7.8 steps a count, for a 200 kHz fine step at 2.4 GHz.
 
 ## Timing
 
-`make logic-timing` synthesizes `pecsamp_ctrl` with Yosys (`read_slang`,
-assertions removed with `chformal -remove`) to
-`sky130_fd_sc_hd__ss_100C_1v60` and runs OpenSTA at 100 MHz with `bbpd` 7 ns
-after the `clk` edge, the APB 3 ns either side and a 5% derate, before
-placement and with ideal clocks. `fb` and `ph` end in synchronizers and are
-not timed against `clk`. ABC maps `pick` first with a 1.5 ns target and the
-rest with 8 ns, because its own delay model leaves out clock to Q, setup and
-the derate. The `pecsamp_ctrl_loop` row is the same script run with that top
-(`scripts/logic_timing.sh pecsamp_ctrl_loop DIR`). Area is the cell area of
-the synthesis netlist. `notes/logic-timing.md` has the attempts and the worst
-remaining paths.
+`make logic-timing` (`scripts/logic_timing.sh pecsamp_ctrl DIR`) runs the
+stock OpenROAD flow's own synthesis step, `make synth` of `$FLOW_HOME` with
+platform sky130hd, on the configuration `rtl/flow/config.mk`, with the flow's
+work folders inside DIR under the build folder. The configuration reads
+`rtl/*.sv` through `read_slang` and gives the flow CORNERS = slow fast with
+the kit's `ss_100C_1v60` and `ff_n40C_1v95` Liberty files. The flow
+synthesizes to the platform's typical Liberty, removes the assertions with
+`chformal -remove`, and maps adders to ripple chains of `fa_1` and `ha_1`
+cells before ABC. OpenSTA then times the flow's netlist at each of the two
+corners, one corner a run, with the flow's own constraints
+(`rtl/flow/constraint.sdc`): 100 MHz, `bbpd` 7 ns after the `clk` edge, the
+APB 3 ns either side and a 5% derate, before placement and with ideal
+clocks. `fb` and `ph` end in synchronizers and are not timed against `clk`.
+The script fails on a missing tool, Liberty file or report line, and on a
+negative slack.
 
-| Top | Setup slack | From `bbpd` | Hold slack | Area |
-|---|---|---|---|---|
-| `pecsamp_ctrl` | +0.467 ns | +0.585 ns | +0.615 ns | 79374 µm² |
-| `pecsamp_ctrl_loop` | +0.584 ns | +0.584 ns | +0.648 ns | 37162 µm² |
+| Top | Corner | Setup slack | From `bbpd` | Hold slack | Area |
+|---|---|---|---|---|---|
+| `pecsamp_ctrl` | ss_100C_1v60 | +0.762 ns | +1.140 ns | +0.615 ns | 91270 µm² |
+| `pecsamp_ctrl` | ff_n40C_1v95 | +2.390 ns | +2.390 ns | +0.179 ns | |
+| `pecsamp_ctrl_loop` | ss_100C_1v60 | +1.140 ns | +1.140 ns | +0.640 ns | 45623 µm² |
+| `pecsamp_ctrl_loop` | ff_n40C_1v95 | +2.390 ns | +2.390 ns | +0.192 ns | |
+
+The `pecsamp_ctrl` rows are from `make logic-timing`, and the
+`pecsamp_ctrl_loop` rows from `scripts/logic_timing.sh pecsamp_ctrl_loop
+DIR`, on the synthesis netlist. Area is the flow's synthesis cell area. The
+flow's placement, repair and routing have not been run here.
+
+A full adder's carry takes about 0.9 ns at ss, so the RTL keeps every carry
+chain that must settle in one cycle to about nine bits, and three rules
+follow from how the flow synthesizes:
+- adders whose sums feed one select would be merged into one adder behind
+  the select, so the halves of a carry-select sum are `ripple` modules kept
+  through synthesis
+- registers that load equal values would be merged, and the merged register
+  then drives dozens of loads, so the sigma-delta's second terms and its
+  accumulator copies are `flops` banks kept through synthesis
+- a kept module receives no constants, so an increment is a `step_up`
+  rather than a `ripple` with a zero operand
+
+`notes/logic-timing.md` has the attempts and the worst remaining paths.
 
 ## Testbenches
 
@@ -230,9 +279,11 @@ remaining paths.
 
 A failed assertion prints an ERROR line in Icarus and carries on, so every
 target fails on such a line, on a non-zero exit and on a missing summary.
-`make logic-test` passes 585 checks (197 s of CPU time), and `make
-logic-reset` passes 16 with `unknown_outputs = 0` (`signoff sim ... reset`,
-7 s).
+`make logic-bench` also exits non-zero when `failures` is not 0, after it
+has printed every case. `signoff sim` then reports its two rows as not
+measured, which fails them, and the figures stay in the bench's log. `make logic-test` passes 585 checks (128 s of CPU
+time), and `make logic-reset` passes 16 with `unknown_outputs = 0`
+(`signoff sim signoff/pecsamp.toml reset`, 3 s).
 
 `tb_logic.sv` covers the thermometer, the sigma-delta's mean with the
 decision picking between two inputs, every filter edge against the bench's
@@ -253,35 +304,48 @@ are read only to place steps and resets in time.
 ### Logic bench cases
 
 Each case is one simulation with the model's knobs set before power-up.
-Figures are from `make logic-bench` at the model's tt defaults.
+Figures are from `signoff sim signoff/pecsamp.toml logic` (RTL around the
+model at its tt defaults), which took 44 s of CPU time.
 
 | Case | Knobs | Expected | Result |
 |---|---|---|---|
-| `nominal` | none | tracking with lock, trim within a code of the model's plateau centre, DCO within 0.1% of 2.4 GHz, lock held 300 cycles | tracking after 9983 cycles, trim 20 on plateau 13 to 27 |
-| `no_lock` | `div3.mode` 1 | TRIM_FAIL in state, STATUS and `irq`, `lock` never high | TRIM_FAIL after pass 1 (6543 cycles) |
+| `nominal` | none | tracking with lock, trim within a code of the model's plateau centre, DCO within 0.1% of 2.4 GHz, lock held 300 cycles | tracking after 10149 cycles, trim 20 on plateau 13 to 27 |
+| `no_lock` | `div3.mode` 1 | TRIM_FAIL in state, STATUS and `irq`, `lock` never high | TRIM_FAIL after pass 1 (6668 cycles) |
 | `stopped` | `div3.mode` 2 | as `no_lock` | TRIM_FAIL |
-| `ratio6`, `ratio2` | `div3.ratio` 6 and 2 (400 MHz and 1.2 GHz) | as `no_lock` | TRIM_FAIL |
+| `ratio2` | `div3.ratio` 2, the ring at 1.2 GHz | as `no_lock` | TRIM_FAIL |
+| `ratio6` | `div3.ratio` 6, the ring at 400 MHz | as `no_lock` | TRIM_FAIL |
 | `edge63` | `div3.window_shift` raised until the plateau reaches code 63 | as `no_lock` | TRIM_FAIL, plateau 48 to 63 |
-| `walk` | `dco.step` 6% | band walk with the trim re-centred, tracking with lock, trim inside the model's plateau | 2 walk steps, tracking after 13458 cycles, trim 20 on 13 to 27 |
-| `outside` | target midway between two bands, fine and dither steps of 2 kHz | LOCK_FAIL or BAND_FAIL, `lock` never high | LOCK_FAIL after a retrim, 21959 cycles |
-| `frequency_step` | `dco.step` of one fine step, then 0.1% | the step is tracked without leaving tracking, 0.1% is back in tracking with lock | relocked 1753 cycles after the 0.1% step |
+| `walk` | `dco.step` 6% | band walk with the trim re-centred, tracking with lock, trim inside the model's plateau | 2 walk steps, tracking after 13694 cycles, trim 20 on 13 to 27 |
+| `outside` | target midway between two bands, fine and dither steps of 2 kHz | LOCK_FAIL or BAND_FAIL, `lock` never high | LOCK_FAIL after a retrim, 22294 cycles |
+| `frequency_step` | `dco.step` of one fine step, then 0.1% | the step is tracked without leaving tracking, 0.1% is back in tracking with lock | relocked 1696 cycles after the 0.1% step |
 | `gear_step` | relock from 1%, 20 ps reference step 20 cycles into the intermediate gear | tracking with lock, held 300 cycles | tracking 136 cycles after the step |
-| `band_edge` | target midway between bands 15 and 16, six relocks from ±1% with the reference moved a sixth of a period each time | every relock tracking with lock on band 15 or 16 | 1753 cycles a relock, all on band 15 |
+| `band_edge` | target midway between bands 15 and 16, six relocks from ±1% with the reference moved a sixth of a period each time | every relock tracking with lock on band 15 or 16 | 1696 cycles a relock, all on band 15 |
 | `temperature` | ring slowed by the least multiple of 5% that takes the trim found cold out of the window (25%) | trim search rerun, tracking again on a new code inside the new plateau | trim 20 to 32, plateau 22 to 42 |
+| `restart_trim` | CTRL.restart at pass-1 code 6, POWER.power_wait back at 4000 | as `nominal`, and pass 1 at the preset band | tracking 13953 cycles after the restart, trim 20 |
+| `restart_band` | CTRL.restart 100 cycles into the cold start's band search, power wait as above | as `restart_trim` | tracking after 13953 cycles, trim 20 |
+| `stop_start` | CTRL.run low for 50 cycles at pass-1 code 6, power wait as above | `en` low while stopped, then as `restart_trim` | tracking after 13952 cycles, trim 20 |
+| `hold` | CTRL.hold from power-up until 3072 cycles after lock in acquisition | acquisition with lock for 1.5 times GEAR.timeout, then tracking once released, no LOCK_FAIL and no retrim | locked in acquisition throughout, tracking 117 cycles after the release |
 
-Every case also requires no unknown output after reset and every release of
-the dividers on a `clk` edge. The figures are from `signoff sim
-signoff/pecsamp.toml logic --corner tt`, which took 88 s of CPU time, with the
-model as it stood then. The bench computes its expectations from the model's
-parameters, so a refit moves the figures and not the checks.
+The restart cases put the power wait back at its reset value because a
+sweep left running through a 4000-cycle wait crosses the whole plateau with
+the dividers held, which is what exposed the searches that a restart did not
+clear (`notes/seq-search-restart.md`). Every case also requires no unknown
+output after reset, at least one release of the dividers, and every release
+within 1 ns after a falling edge of the bench's own reference, where `clk`
+rises (0.010 ns in every case). On a copy whose dividers were released
+from a falling `clk` edge instead, half a cycle late, the `nominal` case
+missed that check with 5.010 ns. The bench computes its expectations from
+the model's parameters, so a refit moves the figures and not the checks.
 
 ### Planted fault
 
 `tests/faults/logic_trim_fail_irq.patch` drops the TRIM_FAIL interrupt event
 when trim pass 1 fails, while the state and STATUS still show the failure.
-On a patched copy, `signoff sim signoff/pecsamp.toml logic --corner tt`
-reports `failures = 5` (the `no_lock`, `stopped`, `ratio6`, `ratio2` and
-`edge63` cases), so the `logic_bench` row fails.
+On a copy of the tree with the patch applied, `make -s logic-bench` reports
+`failures = 5` (the `no_lock`, `stopped`, `ratio6`, `ratio2` and `edge63`
+cases) and `trim_fail_reported = 0`, and exits non-zero. `signoff sim
+signoff/pecsamp.toml logic` on that copy reports the `logic_bench` and
+`logic_trim_fail` rows as not measured, so both fail.
 
 ### Gear handover
 
@@ -289,7 +353,7 @@ reports `failures = 5` (the `no_lock`, `stopped`, `ratio6`, `ratio2` and
 with half a cycle of latency, for lock codes 64.0 to 65.8 in steps of 0.2
 (preset 64 below 65 and 65 above), leads of -40 to 40 ps in steps of 20 ps,
 2000 cycles each, with the acquisition agreement at half a step. It took
-9.5 minutes of CPU time.
+9.0 minutes of CPU time.
 
 | Fine step | Reference step | Starts | Within 10 ps from the shift to tracking | Worst phase in tracking | Worst mean code error, first 256 tracking cycles | First tracking cycle |
 |---|---|---|---|---|---|---|
