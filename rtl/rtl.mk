@@ -34,7 +34,11 @@ logic-reset: $(LOGIC_BUILD)/tb_reset.vvp
 
 # The bench around the model runs each case in its own simulation. A miss
 # is listed and counted in failures, and so is a case that does not reach
-# its summary line. The target fails when failures is not 0.
+# its summary line. The target fails when failures is not 0. signoff gives
+# LOGIC_EXIT=broken, because it reads failures as a figure and a command that
+# exits non-zero gives none, so there only a case that did not finish fails
+# the command.
+LOGIC_EXIT ?= failures
 $(LOGIC_BUILD)/tb_logic_model.vvp: rtl/tb/tb_logic_model.sv $(RTL_SOURCES) $(MODEL_SOURCES) | $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-vector -o $@ $(RTL_SOURCES) $(MODEL_SOURCES) $<
 
@@ -55,7 +59,7 @@ logic-bench: $(LOGIC_BUILD)/tb_logic_model.vvp
 	done; \
 	echo "failures = $$((missed + broken))"; \
 	grep -h '^trim_fail_reported = ' $(LOGIC_BUILD)/logic_no_lock.log || echo "trim_fail_reported = 0"; \
-	test $$((missed + broken)) -eq 0
+	if [ "$(LOGIC_EXIT)" = broken ]; then test $$broken -eq 0; else test $$((missed + broken)) -eq 0; fi
 
 # Gear handover over lock codes, start phases and reference steps, outside CI
 logic-gear-sweep: $(LOGIC_BUILD)/tb_gear_sweep.vvp

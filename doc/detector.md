@@ -46,16 +46,22 @@ loads and one logic input on `fb`. The skew is the `fb` rising edge minus the
 sets `out` to the opposite of the expected decision, so every row shows a real
 transition. `out` is loaded by 5 fF of standard-cell input and 2 fF of wire.
 
-The offset is found by bisection to 0.05 ps, once after a 0 and once after a
-1. A table of skews around that point follows, and the target fails unless
-every row gives the right decision with `out` steady from 2 ns to the next
-edge. Settling is the time for which `out` is more than 10% of the supply
-away from its final value after the `ref` edge.
+The offset is found by bisection to 0.05 ps between −150 and 250 ps, once
+after a 0 and once after a 1. A bisection that never sees both decisions has
+no flip inside its bracket and counts as a failure, because it ends at an end
+of the bracket with nothing measured. A table of skews around the flip point
+follows, and a row fails unless it gives the right decision in both cycles
+with `out` steady from 2 ns to the next edge. Every failure prints a line
+that starts with `FAIL at`, and the target fails unless the bench counts
+none. Settling is the time for which `out` is more than 10% of the supply away from
+its final value after the `ref` edge.
 
 ## Results
 
-Schematic, `make bbpd-bench LOOP_CORNER=tt` (1.80 V, 27 °C). Every row of the
-skew table gave the right decision in both cycles.
+Schematic, `make bbpd-bench LOOP_CORNER=tt` (1.80 V, 27 °C). Both
+bisections flipped, every row of the skew table gave the right decision in
+both cycles, and the target reported no failure. The run took 58 CPU
+seconds (user and system time of `make`).
 
 | Skew from the flip point | Pin skew | Decision | Settling after the `ref` edge | Supply current |
 |---|---|---|---|---|
@@ -82,8 +88,10 @@ near vdd − Vth when the edge lands. Behind the TSPC dividers' own edges the
 flip point is later than with this bench's 48 ps edges (`detector_balance_ps`
 of the loop bench, `doc/loop.md`).
 
-The same target at ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C) gave the right
-decision in every row of the table.
+The same target at ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), `make
+bbpd-bench LOOP_CORNER=ss` and `LOOP_CORNER=ff` on the schematic, flipped in
+both bisections and gave the right decision in every row of the table, in 63
+and 58 CPU seconds.
 
 | Figure | ss | ff |
 |---|---|---|
@@ -94,3 +102,18 @@ decision in every row of the table.
 
 The flip point moves by 29 ps between the corners, which the loop sees as a
 static phase shift of `fb`. The crossings have not been run.
+
+## Planted fault
+
+`tests/faults/bbpd_output_swapped.patch` drives the output inverter from `q`
+and the dummy from `qb`, so every decision comes out inverted. On a copy of
+the tree with the patch applied, `make bbpd-bench` at tt (schematic) fails
+as follows:
+
+- Neither bisection flips. Each ends at the top of its bracket, 250 ps, and
+  reports `FAIL at the bisection ...`.
+- The skew table is then centred on 250 ps, about 200 ps past the true flip
+  point. The four rows below its centre (−200 to −0.1 ps) expect a 1 and get
+  it, while the four above it (+0.1 to +200 ps) expect a 0 and get a 1. Each
+  of these four reports `FAIL at ... from the flip point`.
+- The bench ends with `failures: 6` and the target exits with an error.

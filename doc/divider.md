@@ -44,22 +44,38 @@ three load gates), so both tank nodes see the same load.
 
 ## TSPC dividers
 
-Both blocks use a positive-edge flop made of a non-precharged TSPC P-latch and
-N-latch, because the precharged flop dips its output at every clock edge at
-which it holds a one, and `ph0` clocks `tspc_div2`. In `tspc_div4` the two
-flops form a Johnson ring, and on successive rising edges of `clk` the state
-`{ph1, ph0}` steps through 00, 01, 11 and 10. `tspc_div2` toggles on the
-rising edge of `ph0`. Its phase splitter drives `fb` from an inverter and
-`fbb` from a transmission gate of about the same delay.
+`tspc_div4` is built from two static master-slave flops of transmission
+gates and keeps the name of its first cut. The two flops form a Johnson ring,
+and on successive rising edges of `clk` the state `{ph1, ph0}` steps through
+00, 01, 11 and 10. Every latch node is driven at all times, by the latch
+input through one transmission gate while it is transparent and by a keeper
+inverter through another while it holds. The TSPC latches of the first cut
+left their stacked nodes floating against the clock and data edges, and the
+kicks put 2.28 V across a 1.8 V device at ff
+(`doc/notes/divider-vdd-overshoot.md`).
+
+The transmission gates take two clock phases. `clkb` comes from an inverter
+and `clki` from an always-on transmission gate of about the same delay, so
+that the nmos and pmos gates of each transmission gate switch together and
+their overlap kicks cancel. Each master node, its inverted output, each slave
+node and both keeper nodes carry 4 fF of cap_mim_m3_1 at ff (5 fF at tt,
+6.4 fF at ss) with the bottom plate on `vss`, and `clkb` carries 2 fF. These
+loads and the 1.26/0.64 µm output drivers keep the Miller bumps and the
+clock kicks to about 50 mV past the rails at ff.
+
+`tspc_div2` uses a positive-edge flop made of a non-precharged TSPC P-latch
+and N-latch and toggles on the rising edge of `ph0`. Its phase splitter
+drives `fb` from an inverter and `fbb` from a transmission gate of about the
+same delay. Its latch nodes still overshoot the rails (below).
 
 While `rst` is high, `tspc_div4` holds `ph0 = ph1 = 0` and `tspc_div2` holds
-`fb` low. The reset pulls the N-latch node of each `tspc_div4` flop low and
-cuts its pull-up, and in `tspc_div2` it holds the master low and pulls the
-flop state low. Nothing fights the reset devices, so the state is held with
-the clock running or stopped. After release, the first `ph0` edge comes at
-the next rising edge of `clk`, or at once if `clk` is high, and the first
-`fb` edge is a rising one on that `ph0` edge. The logic must release `rst` on
-a reference edge before acquisition.
+`fb` low. In `tspc_div4` each slave drives its output through a NAND with
+the inverted reset, which holds both flop outputs high. In `tspc_div2` the
+reset holds the master low and pulls the flop state low. Nothing fights the
+reset devices, so the state is held with the clock running or stopped. After
+release, the first `ph0` edge comes at the next rising edge of `clk`, or at
+once if `clk` is high, and the first `fb` edge is a rising one on that `ph0`
+edge. The logic must release `rst` on a reference edge before acquisition.
 
 ## Ports
 
@@ -125,7 +141,7 @@ A rising edge of `n1` is its crossing of vreg/2 on a swing that comes from
 below 0.4 of vreg and goes on above 0.6. Near the lower end of the plateau the
 node carries a shoulder between about 0.46 and 0.58 of vreg that crosses the
 middle once more a cycle, and a plain crossing count took such a ring for one
-held at two thirds (`doc/notes/divider-ring-shoulder.md`). A ring held at two
+held at two thirds. A ring held at two
 thirds swings fully in both of its cycles and is still counted. The ramp's
 windows are judged for `third` by `benches/trim.py` (within 1%, because the
 lock phase follows the ramp) and for `island` by the bench, and a code counts
@@ -218,10 +234,11 @@ at ss and ff, and at tt by the nominal run of the mismatch command below.
 | Highest locked input (row `div_high`, at least 2.52 GHz) | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz |
 | 2.4 GHz at the other temperature end (`div_drift_stretch`) | 1 (−40 and 125 °C) | 1 (−40 °C) | 0 (125 °C, `vreg` 1.169 V) |
 | Codes with the ring at two thirds of the input (`divider_islands`) | 0 | 0 | 0 |
-| Oxide of the vreg domain at code 63 | 1.784 V, `xlp2` | 1.838 V, `xlp1` | 1.727 V, `xlp2` |
-| Worst 1.8 V device of `div3` on `vdd` | 1.827 V, `xon` drain to source | below 1.838 V | 1.920 V, `xon` drain to source |
-| Oxide of the vdd domain at code 63 (row `div_oxide`, at most 1.95 V) | 2.125 V, `xm1p2` drain to source | 1.946 V, `xm1p2` drain to source | 2.282 V, `xm1p2` drain to source |
-| ngspice runs, CPU time | 7, 65.1 s | 9, 53.3 s | 7, 60.2 s |
+| Oxide of the vreg domain at code 63 | 1.785 V, `xlp3` | 1.840 V, `xlp3` | 1.729 V, `xlp3` |
+| Worst 1.8 V device of `div3` on `vdd` | 1.829 V, `xon` drain to source | below 1.747 V | 1.922 V, `xon` drain to source |
+| Oxide of the vdd domain at code 63, set by `tspc_div4` | 1.849 V, `xm1kp` gate to source | 1.747 V, `xm2kp` gate to source | 1.941 V, `xm1tn` gate to source |
+| Larger of the two (row `div_oxide`, at most 1.95 V) | 1.849 V | 1.840 V | 1.941 V |
+| ngspice runs, CPU time | 7, 73.4 s | 7, 62.0 s | 7, 64.6 s |
 
 A lock edge bisected once lies between the printed figure and the next 5%
 step, so the lock range at the trim code is at least −7.4% and +10.3% at ss
@@ -232,12 +249,10 @@ ss, where the top code sets them. At ff the ramp run finds the ring at two third
 1.425 to 1.562 V, 0.12 V above the settled `vreg` of code 63, and at tt and
 ss nowhere on the ramp.
 
-Two rows are missed:
+`div_oxide` is met at every corner since `tspc_div4` was rebuilt from static
+flops, with 9 mV to spare at ff (`doc/notes/divider-vdd-overshoot.md`). One
+row is missed:
 
-- `div_oxide` at tt and ff, from `tspc_div4` alone. Its internal nodes
-  overshoot the rails by up to 0.27 V at the clock edges, and at ff the
-  supply leaves only 60 mV for that (`doc/notes/divider-vdd-overshoot.md`).
-  At ss the row is met by 4 mV.
 - `div_drift_stretch` at ff. `vreg` at the trim code rises by 84 mV from −40
   to 125 °C (1.086 to 1.169 V, about +470 ppm/K), while on a stiff supply
   the ring divides 2.4 GHz by three from 1.000 to 1.125 V at both ends

@@ -37,7 +37,9 @@ fine units from the top's. The tuning run therefore reads the preset on the
 whole top, at the fit's band only. When the preset falls outside codes 24 to
 104, which leave room for the acquisition gear's kick and integral on both
 sides, the run moves one band and reads again, once. The fit's own choice
-had once left the preset at code 7 (`doc/notes/loop-fit-preset.md`).
+had once left the preset at code 7, where the sigma-delta's input assertion
+fired at every edge, because the fit had read bands 19 to 21 only and its DCO
+deck lacks the regulator and the rest of the top.
 
 The tuning run starts with the ring supply at the chosen code's settled level,
 and the in-lock run at the regulator's own operating point. The trim search

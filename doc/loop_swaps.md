@@ -54,5 +54,5 @@ stands.
   step 3 per reference cycle, so the run stops in the acquisition gear. The
   ring divided by exactly three throughout and moved the balance point by
   less than 1 ps. The start was further out than placed because vreg settles
-  from its operating point (`notes/swap-ring-start.md`).
+  from its operating point.
 - Step 5 is the loop bench itself (`doc/loop.md`).

@@ -18,7 +18,7 @@ seconds.
 | `dco_model` | `dco` | 1/f² is piecewise linear in the band code through band 0, the three measured bands and band 31. Each fine unit and dither unit adds its own step, scaled by (f/f_fit)³ across the bands. A share `fast` of a step acts at once and the rest follows the fine bank's AC-coupled rail with `rail_tau`. The phase integrates the frequency and is re-anchored whenever a control line moves |
 | `div3_model` | `div3` | inside the window the ring divides the DCO phase by `ratio`, otherwise it runs free at `free_rate`. The window edges and the free-running rate all scale with the ring speed (1 + `ring_slope` · (vreg − `vreg_fit`)) · (1 + `ring_tc` · `temp_step`) |
 | `tspc_model` | `tspc` | Johnson state `{ph1, ph0}` steps 00, 01, 11, 10 on each `d3` rise, and `fb` toggles when `ph0` rises. `div_reset` clears both at once |
-| `bbpd_model` | `bbpd` | samples `fb` at `offset` after the `ref` rise, moved by half the hysteresis towards the previous decision, and drives `bbpd_out` `delay` later. Inside the metastable window the decision is drawn from a seeded generator |
+| `bbpd_model` | `bbpd` | samples `fb` at `offset` after the `ref` rise, moved by half the hysteresis towards the previous decision and by a normal draw of `noise` rms, and drives `bbpd_out` `delay` later. Inside the metastable window the decision is drawn from the same seeded generator |
 | `ref_model` | (bench) | reference with a period, a phase step from a given edge, sinusoidal phase modulation and seeded jitter |
 
 The window law of the ring follows the divider's behaviour on transistors,
@@ -94,8 +94,8 @@ defaults by the fit and are there for benches to set.
 | `bbpd_hysteresis_ps` | `bbpd.hysteresis` | ps | 0 | fitted | flip point after a 1 less the one after a 0 |
 | `bbpd_window_ps` | `bbpd.window` | ps | 0.2 | fitted | full width of the random decision |
 | `bbpd_delay_ps` | `bbpd.delay` | ps | 446 | fitted | `ref` rise to a settled `bbpd_out` |
-| `bbpd_noise_ps` | `bbpd.noise` | ps rms | 0 | knob | seeded noise on the sampling instant |
-| `bbpd_seed` | `bbpd.random_state` | | 1 | knob | seed of the detector's generator |
+| `bbpd_noise_ps` | `bbpd.noise` | ps rms | 0 | fitted | the detector's input-referred noise on the sampling instant, a new draw every edge |
+| `bbpd_seed` | `bbpd.random_state` | | 1 | knob | seed of the detector's generator, which the fit sets to 1 |
 | `bias_settle_ns` | `bias.settle` | ns | 50 | knob | bias start-up |
 | `temp_step_c` | `temp_step` | °C | 0 | knob | temperature away from the corner, moves vreg and the ring through their coefficients |
 | `dco_fine_units` | `fine_units` | units | 128 | record | bank size, kept for the record |
@@ -135,17 +135,45 @@ runs (about 50 points a cycle) and 5 ps for the detector.
 | `window` | the same with a 2.4 GHz tank sine of 0.55 V a side through 140 Ω, the ring supply ramped at 2.5 mV/ns over the speeds 0.45 to 1.25 of lock, from no lower than 0.8 V | vreg at both ends of the longest span where `d3` and the ring node both divide by three, and the ring's current there |
 | `regulator` | `bias` and `ldo` loaded by a resistor that draws the ring's current at the plateau centre, one operating point a trim code | vreg at every code |
 | `settling` | the same, a four-code trim step | regulator time constant |
-| `tspc` | `tspc_div4` and `tspc_div2` clocked at 800 MHz through 200 Ω, loaded by the detector and logic inputs | `d3` to `ph` and `ph0` to `fb` delays |
+| `tspc` | `tspc_div4` and `tspc_div2` clocked at 800 MHz through 200 Ω, loaded by the detector and logic inputs | `d3` to `ph` and `ph0` to `fb` delays, slope of `fb − fbb` where it rises through zero and the level of `fb` there |
 | `dco_ends` | bias, tank, banks, coil, output buffer on 150 fF, injection buffer and ring, bands 0, 16 and 31 at 64 fine units | band law |
 | `dco_fine_low` | the same at the band nearest 2.4 GHz by that law, 32 fine units from the operating point, then 96 | fine step from the settled rail, share of a step that arrives at once |
 | `dco_fine_high`, `dco_dither` | the same, 96 fine units from the operating point, then the two neighbouring bands, and 96 units with both dither units from their own operating point | dither step, band law near lock, band and preset of the loop runs |
 | `dco_bands_further` | run only when none of the three bands reaches 2.4 GHz within the fine bank, three more bands in that direction | band law near lock |
-| `detector_coarse`, `detector_fine` | StrongARM with `ref` from an `inv_2` and `fb`, `fbb` from 35 ps edges through 200 Ω, one skew a cycle, 12 ps apart, then 1 ps up and down through the flip | offset, hysteresis, slowest settling |
+| `detector_coarse`, `detector_fine` | StrongARM with `ref` from an `inv_2` and `fb`, `fbb` from 35 ps edges through 200 Ω, one skew a cycle, 12 ps apart, then 1 ps up and down through the flip | offset, hysteresis, slowest settling, and from the fine pass the integration time |
+| `frozen` | the `noise` bench's detector copy frozen in its integration phase, inputs equal at the `fb` level of the `tspc` run, `.noise` at each reference gate level from 0.40 to 1.20 V | input-referred noise density |
 | `window_125`, `window_m40` | the `window` deck at the other temperature end, the ramp from 60 mV below the corner's window to 120 mV above it when warmer, 100 mV and 60 mV when cooler | ring temperature coefficient |
 | `regulator_125`, `regulator_m40` | the `regulator` deck at the other temperature end | vreg temperature coefficient |
 
 The trim plateau printed by the bench is the set of codes whose vreg lies in
 the window. It is not a trim search, which the logic makes.
+
+### Detector noise
+
+The detector's input-referred noise is measured at the corner and placed on
+the model's sampling instant, so it is part of `dj_pp_ps`, `bw_mhz` and every
+relock. The `frozen` deck is the `noise` bench's detector copy held in its
+integration phase (`doc/noise.md`), with both inputs at the level where `fb`
+crosses `fbb` in the `tspc` run. A StrongARM decides on the input difference
+integrated over its integration time T, so we read the input-referred density
+at 1/(2T) over a bandwidth of 1/(2T). T runs from the `ref` edge until the
+mean of the latch nodes has fallen by 0.4 V, as the median over the fine pass
+of `detector_fine`, where `fb` stays within 6 ps of the flip. The rms voltage
+over the slope of `fb − fbb` at its crossing in the `tspc` run gives the noise
+in seconds. `bbpd_model` adds a new normal draw of that rms to every sampling
+instant, from the fixed seed 1.
+
+The `.noise` sweep runs to 1 THz, because T is under 50 ps at ff and 1/(2T)
+then lies above 10 GHz. The `noise` bench's own detector figure at tt differs
+from this one, because it takes T and the slope from other edges (a detector
+transient with `fb` leading by 20 ps, and the tank run). The bench prints the
+density, the rms voltage and the time:
+
+| Figure | Meaning |
+|---|---|
+| `detector_noise_nv_rthz` | input-referred density at 1/(2T), nV/√Hz |
+| `detector_noise_mv` | rms over 1/(2T), mV |
+| `detector_noise_fs` | the same at the slope of `fb − fbb`, fs rms, the model's `bbpd_noise_ps` |
 
 ### Model runs
 
@@ -153,27 +181,39 @@ the window. It is not a trim search, which the logic makes.
   preset and trim code, 3000 reference cycles from two starting phases. The
   figure `dj_pp_ps` is the largest peak-to-peak phase error at the detector
   (fb after ref, less the detector's offset), judged from 3 µs after the
-  shift to the tracking gear.
+  shift to the tracking gear, with the detector's noise on.
 - Jitter transfer (`tb_model_loop`): the reference carries a 1 ps sinusoidal
   phase modulation at 0.5, 1, 1.43, 2, 2.86 and 4 MHz. The transfer is
   the tone of the `fb` phase over the tone of the `ref` phase over whole
   modulation periods, and `bw_mhz` is where its magnitude falls through
   −3 dB.
 - Relock and cold start (`tb_model_ctrl`): `pecsamp_ctrl` cold-starts the
-  model, then the DCO is stepped +1%, back, −1% and back, four times over. Each
-  step also moves the reference by a further sixteenth of a period, so the
-  starting phases cover the whole period. `lock_time_us` is the slowest time
-  from a step until the phase error stays within ±10 ps, and the bench prints
-  the time spent in each sequencer state of that relock. `cold_start_us` runs
-  from the reset release.
+  model, and the DCO then steps through a schedule that the bench writes
+  (`relock_schedule.txt`, one DCO step and one reference phase step a line).
+  Sixteen relocks are judged, eight up and eight down, and each starts from
+  exactly 1%. With the i-th of them the reference moves by (7i mod 16)/16 of a
+  period, so the start phases of each direction lie T/8 apart and cover the
+  period. The state that each direction ends at moves in eighths of a band
+  spacing over its eight relocks (the fitted band against the one above,
+  `relock_band_spacing_pct`), so the band search lands at every position
+  between two bands to within an eighth, both ends of its residual among
+  them. Before each judged
+  relock a setup step, which is not judged, places its start, and a last one
+  returns the DCO to its nominal rate for the temperature step.
+  `lock_time_us` is the slowest judged relock from its step until the phase
+  error stays within ±10 ps. The bench prints every relock with its start
+  phase, the fine code that acquisition starts from and the time in each
+  sequencer state, and the stages of the slowest as figures. A setup step that
+  never settles voids `lock_time_us`. `cold_start_us` runs from the reset
+  release.
 - Temperature step (`tb_model_ctrl`, the same run): after the last relock
   the die steps to the other end of the temperature range, as described
   below.
 
 A bang-bang loop has no single bandwidth. Its gain falls as the phase
 wander at the detector grows, so the transfer depends on the modulation
-amplitude. We use 1 ps, which is about the loop's own wander that the plan
-sets the bandwidth at.
+amplitude. We use 1 ps, which is about the loop's own wander, where the
+architecture sets the bandwidth.
 
 ### Figures
 
@@ -184,6 +224,8 @@ sets the bandwidth at.
 | `lock_time_us` | slowest relock from ±1% to within 10 ps, band search included, model |
 | `lock_time_up_us`, `lock_time_down_us` | the same for the steps that make the DCO fast or slow |
 | `lock_stage_*_us` | time in each sequencer state of the slowest relock (`detect` is tracking before the loss is seen) |
+| `relock_band_spacing_pct` | relative step between the fitted band and the one above, over which the relocks' end states move |
+| `relock_preset_low`, `relock_preset_high` | lowest and highest fine code that a judged relock's acquisition started from |
 | `cold_start_us` | reset release to within 10 ps, model |
 | `vreg_tc_mv_per_c`, `ring_tc_ppm_per_c` | fitted temperature coefficients, from the schematic |
 | `div_window_other_low_v`, `div_window_other_high_v` | the divide-by-three window at the other temperature end, from the schematic |
@@ -201,133 +243,226 @@ sets the bandwidth at.
 - The detector run resolves its flip point to 1 ps, so a hysteresis below
   that reads as zero, and the metastable window is set to the 0.2 ps that the
   detector is designed to resolve rather than measured.
+- The detector's noise is an estimate from a frozen bias point, because
+  ngspice's devices are silent in transient. The model draws it white, one
+  value an edge.
 - The window ramp runs upwards, so its lower edge is where the ring acquires
   lock and its upper edge where it loses it.
 - The temperature coefficients are straight lines through two temperatures,
   the corner's and the other end, so the model is exact only at those two.
+
+### Bench and simulator facts
+
+- A band law from bands 0 and 31 alone put 2.4 GHz two bands too high at tt,
+  and one through band 16 as well was still two or more bands out at ss. The
+  bench therefore reads the band nearest its estimate and both neighbours,
+  and three more bands when none of them reaches 2.4 GHz inside the fine bank.
+- The detector runs use a 5 ps maximum step. At 20 ps the StrongARM's
+  regeneration is integrated too coarsely, the flip point moves by several
+  picoseconds and a fine pass around the coarse result misses the flip, and a
+  `reltol` of 1e-4 does not bring it back.
+- The dither units are read from a run of their own that starts at their
+  code. Switched on in the middle of a fine-code run, two units read about
+  twice the fine step, because so small a change is lost in the tank's
+  settling after the line edges.
+- The relock run's earlier form stepped the reference by a further T/16 from
+  where the loop stood at every relock, so every relock started from the same
+  phase error. The schedule above replaces it.
 
 ## Agreement with the transistor loop
 
 The row `model_agreement` compares the model with the transistors on the
 loop's response to a phase step. The transistor side is the `loop` bench's
 in-lock run, with every analog block as transistors and `pecsamp_ctrl_loop`
-in Icarus under `d_cosim`. There fb starts 30 ps late of the detector's
-balance point, and after 10 reference edges a reference step of 30 ps puts it
-about 30 ps early. Right after that run, the same bench calls
-`benches/agreement.py`, which runs `model/tb_model_agreement.sv` in Icarus
-with the same logic and the same `PRESET`.
+in Icarus under `d_cosim`. It is placed at 200 ns, once the regulator has
+settled from the ring's start (`doc/notes/loop-agreement-latency.md`). There
+fb starts 30 ps late of the detector's balance point, and after 10 reference
+edges a reference step of 30 ps puts it about 30 ps early. Right after that
+run, the same bench calls `benches/agreement.py`, which runs
+`model/tb_model_agreement.sv` in Icarus around `pecsamp_model` with the same
+logic and the same `PRESET`.
 
-The model bench is set up from the `loop` bench's own DCO tuning runs at the
-same corner, not from the `model` bench's fit:
-- `dco_model` runs at `f_preset` at the preset code, with the fine step
-  `kfine` and the dither step `kdith`. The tuning run counts a dither unit as
-  one code, so the preset code is `PRESET − 1` lines with one dither unit on.
-- The ring is locked throughout, and the TSPC dividers keep their default
-  delays, which only shift every fb edge by the same amount.
-- The detector samples at zero offset, with no hysteresis, window or noise, so
-  the model's errors are taken against its balance point just as the
-  transistor errors are taken against the StrongARM's.
-- The logic leaves reset on two reference pulses while the DCO starts. Once
-  the dividers run, the first placed reference edge comes the transistor run's
-  first measured error ahead of an fb edge, and the reference steps by the
-  same amount at the same edge.
+The model runs with the parameter file that the `model` bench's own block
+fits give at the corner, which the `loop` bench makes in the same run (benches
+share no results). Only these come from the transistor run:
+- the band and the preset code, and the DCO's frequency at that code, which
+  the model's DCO is scaled to (`dco.step`) 100 ns before the fb period is
+  read for the placement, so that the ring's lock phase has settled;
+- the first error of each half. The first placed reference edge comes that
+  error ahead of an fb edge, past the model detector's balance point. The
+  reference step is then corrected by a second run so that the model passes
+  through the transistor error at the edge after the first stepped edge. The
+  first stepped edge is left out, because the code that the limit cycle left
+  before it still acts for half a cycle and differs between the runs.
 
-Both records are reduced the same way. The errors are fb after ref at every
-reference edge (nearest fb edge, `measure.phase_errors`). In each half of the
-run the acquisition gear's proportional kick walks the error back towards the
-balance point, and we fit a straight line by least squares to that walk. The
-fit runs from the second edge of the half to the first edge whose error has
-the other sign. The first interval is left out because the code from before
-the start still acts for half of it, and it is used only when the error
-crosses at once.
+The trim code is the centre of the model's own plateau.
 
-Half the difference of the two slopes is the correction an edge, the loop's
-gain in time (Kp · kfine / f · T_ref plus the integral's creep). Their mean is
-a frequency offset that drifts both halves alike. On transistors the DCO runs
-up to about a fine step off the frequency its tuning run measured, because
-the tank still drifts after start-up, and the model cannot know it. So the
-row's figure compares the gains:
+### Lock phase of the ring
 
-    agreement_pct = 100 · |gain_model − gain_transistor| / |gain_transistor|
+The ring's lock phase follows its detuning, so its edges fall behind the
+DCO's phase when the DCO speeds up. The model's ring carries this as a lag
+of `div_lag_ps_per_mhz` for every MHz that the DCO runs above the centre of
+its window, reached with the time constant `div_lag_tau_ns`
+(`model/div3_model.sv`). Both are fitted at the corner by
+`benches/fb_response.py` on the whole analog top at the band, preset and
+trim code of the fits. One run steps the fine bank by 8 units at 206 ns,
+the age of the blocks at the in-lock run's first code change, and a second
+run holds it. The lead of each tank, `d3` and `fb` edge of the stepped run
+over the held run's is the step's own effect, with the start-up of tank,
+ring and regulator taken out. The ideal lead is the tank's at the same
+instant, and a first-order lag fitted to the `d3` edges gives both figures.
+`d3` is used because the model's `d3` edges fall on the DCO's phase and its
+dividers add fixed delays, and `fb` reads 0.2 ps more than `d3` by the lead
+gained over the dividers' 0.3 ns.
 
-at most 20% at tt, ss and ff. The per-half figures and both offsets are
-printed beside it. On straight walks a model with twice the gain reads 100%,
-one with half the gain 50%, and one that walks the wrong way 200%. In
-`tests/test_agreement.py` the model bench with its DCO gain reversed reads
-85% against its own record.
+| Figure | tt, recorded cells | Meaning |
+|---|---|---|
+| `fb_step_khz` | 1514.6 | the DCO's settled step, from the tank |
+| `fb_tank_lag_ps` | 0.11 | the tank's lead short of its settled slope |
+| `fb_lag_ps` | 0.59 | `d3` behind the DCO's phase once settled |
+| `fb_lag_tau_ns` | 2.28 | time constant of that lag |
+| `fb_lag_ps_per_mhz` | 0.389 | lag a MHz, `div_lag_ps_per_mhz` |
+| `fb_response_cpu_s` | 293.9 | both runs |
+
+The figures in the middle column come from `benches/fb_response.py 18 43 37
+--step-at 206` on the schematic cells of the recorded tt run below. Until the
+model's parameter reader knows the two names, `benches/agreement.py` takes
+them out of the file and hands them to the testbench as plusargs, and it
+stops with an error when the file lacks them.
+
+### Figure
+
+The transistor DCO still drifts after its frequency was read, so the model's
+frequency is then moved, up to six times, until the common drift of its record matches
+the transistor record's. The common drift of a record is the mean of its two
+halves' approach slopes: the least-squares slope from the second edge of a
+half to the first edge past the balance point. The halves walk in opposite
+directions, so the loop's correction cancels in the mean. A drift of a
+fraction of a picosecond an edge moves every later decision of a bang-bang
+loop, so without this step the figure would turn on the drift more than on
+the model. The transistor errors are taken against the
+in-lock run's own decision boundary, and the model's against its detector's
+offset, so that both records turn at the same place.
+
+Each record's common drift is then taken out of each half, counted from the
+half's first compared edge, and the records are compared edge by edge:
+
+    half_pct = 100 · rms(model − transistor) / rms(transistor)
+
+over the ten edges of the late half and the nine compared edges of the early
+half. `agreement_pct` is the worse half, at most 20% at tt, ss and ff. An
+extra cycle of latency after the step shows in one half only and would be
+diluted by a figure over both.
 
 | Figure | Meaning |
 |---|---|
-| `inlock_slope_late_ps`, `inlock_slope_early_ps` | approach slope of the transistor run in the half that starts late and the one that starts early, ps an edge |
-| `model_slope_late_ps`, `model_slope_early_ps` | the same for the model |
-| `agreement_late_pct`, `agreement_early_pct` | relative difference of the slopes in each half |
-| `inlock_gain_ps`, `model_gain_ps` | correction an edge, half the difference of the slopes |
-| `inlock_offset_ps`, `model_offset_ps` | frequency offset, the mean of the slopes, ps an edge |
-| `agreement_pct` | relative difference of the gains, the row's figure |
-| `agreement_cpu_s` | CPU time of compiling and running the model bench |
+| `agreement_late_pct`, `agreement_early_pct` | figure of each half |
+| `agreement_pct` | the worse half, the row's figure |
+| `inlock_drift_ps`, `model_drift_ps` | common drift of each record, ps an edge |
+| `model_f_preset_ghz` | the model's DCO at the preset once its drift matches |
+| `model_placement_miss_ps` | the model's error less the transistor's at the edge after the first stepped edge |
+| `model_trim_code` | the model's trim code |
+| `agreement_cpu_s` | CPU time of the model runs |
 
 The comparison stops the bench with an error, as a failed simulation does,
-when the model bench does not compile or run, when its log is missing, garbled
-or short, when a model reference edge has no fb edge, when the model's first
-error misses the transistor run's by more than 0.1 ps, or when the transistor
-error moves by less than 0.01 ps an edge in a half. A transistor loop that
-corrects the wrong way still gets a figure, because the lock rows judge the
-loop and this row judges only the model.
+when the model bench does not compile or run, when its log is missing,
+garbled or short, when the parameter file has no lock-phase figures, when a
+model reference edge has no fb edge, when the model's first error misses the
+transistor run's by more than 0.1 ps, or when a transistor half moves by less
+than 0.5 ps. A transistor loop that corrects the wrong way still gets a
+figure, because the lock rows judge the loop and this row judges only the
+model.
 
-Note that the model leaves out what the tuning runs do not measure: the part
-of a fine step that follows the bank's AC-coupled rail, the tank's drift after
-start-up and the detector's metastability. Any of these on transistors shows
-up as a difference in slope.
+### Checks
 
-`tests/test_agreement.py` checks the fit and the figure on straight walks
-with known slopes (identical records, a model at twice and half the gain, the
-wrong sign, unequal halves in both orders, a common offset taken out), a
-missing or garbled log, a bench
-that does not compile, and the model bench itself, whose walk must match its
-proportional kick to within 10%.
+`tests/test_agreement.py` checks the figure on records with known answers (a
+constant offset, twice, three quarters and minus the transistor record, each
+half alone, a common drift taken out, the step edge left out, a walk one edge
+late), on missing or garbled logs and records, a parameter file without the
+lock-phase figures and a bench that does not compile, and runs the model on a
+recorded tt in-lock run (`tests/cases/agreement_tt_record.txt` with the
+fitted parameters of the same run, `tests/cases/agreement_tt_params.txt`).
+The fitted model must read within 20% there, and more than 5 points worse
+with the ring held at a fixed phase. `tests/test_fb_response.py` checks the
+lag fit on edges with known answers (a lag, twice and minus that lag, a
+slower ring, a ring without lag, a ring delay) and on runs that differ before
+the step, slip, end at the step or lack edges, and missing or garbled wave
+files.
 
-In the CI run named in the README the figure was 1.4% at tt, 0.6% at ss and
-3.3% at ff (model against the schematic in-lock run). The per-half figures
-were up to 9.9%; `doc/loop.md` lists both gains and offsets.
+`make loop-agreement-alterations` runs the model on that recorded run once as
+fitted and once with each of three alterations, each made on a copy of the
+parameter file or through a plusarg of the testbench: the fine and dither
+steps 1.25 times as large, both reversed, and one more cycle between the
+detector and the logic (`+extra_latency=1`, which the row leaves at 0). The
+target fails unless the fitted model reads within 20% and every alteration
+over it. The recorded run is the in-lock deck of the tt loop bench run whose
+block fits gave the parameter file, placed at 200 ns (schematic), with the
+lock-phase figures above:
+
+| Model | `agreement_late_pct` | `agreement_early_pct` | `agreement_pct` |
+|---|---|---|---|
+| as fitted | 5.2 | 7.5 | 7.5 |
+| fine and dither steps × 1.25 | 38.6 | 61.4 | 61.4 |
+| fine and dither steps reversed | 296.3 | 521.1 | 521.1 |
+| one more cycle of latency | 20.3 | 82.2 | 82.2 |
+
+BENCH_RUN_PARAGRAPH
 
 ## Results
 
-The `model` bench was run through `signoff sim` at tt, ss and ff on the
-schematic of every block as it stood at the end of this round. Every figure
-below comes from those runs. The loop figures come from the model fitted to
-the block runs, the others from the schematic.
+The figures below come from `signoff sim signoff/pecsamp.toml model --corner
+tt`, `--corner ss` and `--corner ff`, on the schematic of every block as it
+stood at the end of this round. The loop figures come from the model fitted
+to the block runs, the others from the schematic. The row figures
+(`dj_pp_ps`, `bw_mhz` and `lock_time_us`) stand in the README's results table
+and are not repeated here.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Fine step, settled (`fine_step_khz`) | 188.9 kHz | 182.8 kHz | 194.5 kHz |
-| Dither step (`dither_step_khz`) | 191.5 kHz | 184.1 kHz | 197.4 kHz |
-| Band and fine preset of the loop runs | 18, 37 | 27, 27 | 6, 89 |
-| Trim codes whose vreg lies in the divide-by-three window | 19 to 35 | 27 to 49 | 14 to 25 |
+| Fine step, settled (`fine_step_khz`) | 194.2 kHz | 192.8 kHz | 180.7 kHz |
+| Dither step (`dither_step_khz`) | 188.8 kHz | 194.4 kHz | 182.4 kHz |
+| Band and fine preset of the loop runs | 18, 47 | 26, 93 | 7, 50 |
+| Trim codes whose vreg lies in the divide-by-three window | 27 to 46 | 32 to 54 | 25 to 39 |
 | Detector offset, hysteresis | 36.0 ps, below 1 ps | 50.5 ps, below 1 ps | 27.2 ps, below 1 ps |
-| `dj_pp_ps` (row at most 5 ps) | 1.131 ps | 0.928 ps | 1.004 ps |
-| `bw_mhz` (stretch row 0.5 to 2 MHz) | 1.445 MHz | 1.367 MHz | 1.411 MHz |
-| `lock_time_us` (row at most 20 µs) | 14.80 µs | 14.75 µs | 16.04 µs |
-| from +1%, from −1% | 14.76, 14.80 µs | 14.75, 13.78 µs | 16.04, 15.12 µs |
-| slowest relock: loss seen, band search, release, acquisition to 10 ps | 0.26, 7.98, 0.04, 6.51 µs | 0.22, 7.98, 0.04, 6.50 µs | 0.23, 7.98, 0.04, 7.78 µs |
-| `cold_start_us` | 97.9 µs | 150.3 µs | 108.8 µs |
-| CPU time of the bench | 262 s | 316 s | 319 s |
+| Detector integration time, slope of `fb − fbb` | 65.2 ps, 57.0 V/ns | 96.0 ps, 42.8 V/ns | 46.5 ps, 72.0 V/ns |
+| Detector noise, density, rms, in time (`detector_noise_fs`) | 44.6 nV/√Hz, 3.91 mV, 68.6 fs | 54.5 nV/√Hz, 3.94 mV, 92.0 fs | 25.3 nV/√Hz, 2.62 mV, 36.4 fs |
+| Band spacing of the relocks | 0.550% | 0.923% | 0.470% |
+| Fine codes that the judged relocks acquired from | 32 to 94 | 24 to 110 | 40 to 94 |
+| Slowest relock: loss seen, band search, release, acquisition to 10 ps | 0.30, 8.05, 0.04, 7.52 µs | 0.42, 8.05, 0.04, 7.37 µs | 0.29, 8.05, 0.04, 8.11 µs |
+| `cold_start_us` | 142.2 µs | 189.2 µs | 154.8 µs |
+| CPU time of the bench | 120 s | 137 s | 122 s |
 
-The cold start at ss is longer because the ring's window at the preset band
-lies away from 2.4 GHz, so the sequencer walks the band and re-centres the
-trim (47.6 µs) before its band search.
+The judged relocks took 12.3 to 16.5 µs over the three corners. Their band
+search takes a fixed 8.05 µs, and the acquisition (4.1 to 8.1 µs) and the
+loss detection (0.08 to 0.43 µs) depend on the start phase more than on the
+fine code that the search left. Those codes lay up to 32 and 30 codes below
+and above the bank's centre of 64 at tt, 40 and 46 at ss and 24 and 30 at
+ff, which is the residual that the band search leaves at the fitted band
+spacing.
 
-The bench costs more than the 4 CPU minutes a corner of the plan. The DCO
-runs take 150 to 190 s of it, because every run carries the whole fine bank
-and each fine code needs its own operating point. At ss the law from three
-bands was two bands out and the bench read three more (`dco_bands_further`).
+Every cold start includes the sequencer's 40 µs wait for `vref`
+(POWER.power_wait, 4000 cycles) and trim pass 1 (64.0 to 64.7 µs). The model's
+bias is ready 50 ns after `en`, but the sequencer waits the whole time. At ss
+and ff the ring's window at the preset band lies away from 2.4 GHz, so the
+sequencer walks the band and re-centres the trim (47.1 and 17.2 µs) before
+its band search.
+
+The bench took 120 to 137 CPU s a corner when run alone. The block runs are
+78 to 95 s of it, the DCO runs 43 to 58 s among them, because every run
+carries the whole fine bank and each fine code needs its own operating
+point. At ss the law from three bands was two bands out and the bench read
+three more (`dco_bands_further`). The model runs take 30 to 33 s, most of it
+the relock run of 16 judged relocks and 16 setup steps.
 
 The planted fine-unit fault (`tests/faults/fine_unit_double.patch`, both
 varactors of the fine unit at twice their width) is caught in CI by the `dco`
 bench's `dco_fine_step`. It also moves the model's rows. `make fault-model`
-runs this bench at tt on a patched copy: the fitted fine step is 355.4 kHz
-against 188.9 kHz, `dj_pp_ps` 1.644 against 1.131 ps, `lock_time_us` 13.73
-against 14.80 µs, and `bw_mhz` 2.431 MHz, outside the stretch row's 0.5 to
-2 MHz.
+runs this bench at tt on a patched copy of the project. In that run
+(`signoff sim signoff/pecsamp.toml model --corner tt` on the patched copy,
+schematic and model) the fitted fine step is 380.7 kHz, `dj_pp_ps` 2.000 ps,
+`lock_time_us` 15.18 µs and `bw_mhz` 2.865 MHz, outside the stretch row's 0.5
+to 2 MHz. The unpatched figures are in the table above and in the README's
+results table.
 
 ## Temperature step
 
@@ -371,33 +506,33 @@ schematic, and the trim codes and the step from the model fitted to it.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Corner, other end | 27 °C, 125 °C | 125 °C, −40 °C | −40 °C, 125 °C |
-| Divide-by-three window at the corner | 1.038 to 1.247 V | 1.157 to 1.448 V | 0.956 to 1.103 V |
-| The same at the other end | 1.065 to 1.291 V | 1.123 to 1.336 V | 0.990 to 1.169 V |
-| vreg at the trim code, corner and other end | 1.1402, 1.1845 V (code 27) | 1.3067, 1.2543 V (code 38) | 1.0278, 1.1275 V (code 19) |
-| `vreg_tc_mv_per_c` | 0.452 | 0.318 | 0.604 |
-| `ring_tc_ppm_per_c` | −709 | −687 | −859 |
-| Codes that lock in the model, corner and other end | 19 to 35, 18 to 35 | 27 to 49, 26 to 46 | 14 to 25, 9 to 22 |
-| `temperature_trim_before`, `temperature_trim_after` | 27, 27 | 38, 38 | 19, 19 |
-| `temperature_retrims` | 0 | 0 | 0 |
-| `temperature_relock_us` | 0.01 | 0.01 | 0.00 |
+| Divide-by-three window at the corner | 1.115 to 1.262 V | 1.225 to 1.400 V | 1.041 to 1.141 V |
+| The same at the other end | 1.119 to 1.276 V | 1.229 to 1.358 V | 1.026 to 1.167 V |
+| vreg at the plateau's middle code, corner and other end | 1.1824, 1.2273 V (code 36) | 1.3143, 1.2543 V (code 43) | 1.0898, 1.1832 V (code 32) |
+| `vreg_tc_mv_per_c` | 0.458 | 0.364 | 0.566 |
+| `ring_tc_ppm_per_c` | −179 | −164 | −80 |
+| Codes that lock in the model, corner and other end | 27 to 46, 22 to 42 | 32 to 54, 37 to 59 | 25 to 39, 12 to 26 |
+| `temperature_trim_before`, `temperature_trim_after` | 37, 37 | 42, 42 | 32, 19 |
+| `temperature_retrims` | 0 | 0 | 1 |
+| `temperature_relock_us` | 0.00 | 0.00 | 119.52 |
 | `temperature_relocked` | 1 | 1 | 1 |
-| CPU of the two decks (`temperature_fit_cpu_s`) | 23.2 s | 34.8 s | 23.2 s |
-| CPU of the step, its share of the relock run | 0.8 s | 1.3 s | 1.6 s |
+| CPU of the two decks (`temperature_fit_cpu_s`) | 10.2 s | 10.9 s | 9.3 s |
+| CPU of the step, its share of the relock run | 0.7 s | 0.6 s | 3.0 s |
 
-At every corner vreg moves the same way as the window's centre, by 0.7 to 2
-times as much, so the trim found at the corner stays inside the window at the
-other end and the loop never leaves tracking. The smallest margin is at ff,
-where vreg at code 19 lies 42 mV below the upper edge of the 125 °C window on
-the schematic, three codes inside the model's plateau. The retrim itself is
-therefore not exercised at the corners. It is exercised by the logic bench's
-`temperature` case, where the ring is slowed by hand at the model's tt
-defaults.
+vreg moves 3 to 19 times as far as the window's centre, in the same
+direction. At tt and ss the trim that the cold start found stays five codes
+inside the model's plateau at the other end, and the loop never leaves
+tracking. At ff vreg at code 32 rises to 1.183 V at 125 °C, above the upper
+edge of the 125 °C window, so the ring leaves its window. The sequencer
+trims again to code 19 and the loop is tracking and locked within 10 ps
+119.5 µs after the step. The logic bench's `temperature` case exercises the
+retrim as well, with the ring slowed by hand at the model's tt defaults.
 
 Note the limits of this check:
 - Only one direction is run at each corner, from the corner's temperature
   to the farther end.
-- The window's upper edge moves 1.6 to 3.3 times as far as its lower edge,
-  and the model moves both with the centre.
+- The window's edges move by different amounts, at ss and ff in opposite
+  directions, and the model moves both with the centre.
 - The ramp at the other end starts nearer the window than the corner's own
   ramp, and the edge where the ring acquires lock moves by a few millivolts
   with the ramp's start, which moves `ring_tc_ppm_per_c` by some tens of

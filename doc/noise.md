@@ -43,7 +43,35 @@ cycle at the carrier frequency carries its white noise folded down from the
 harmonics. The sum of the two, divided by (2πf)², is the device's phase
 spectrum.
 The same transient also gives the fine step, from the frequency before and
-after 32 units are switched at the end of the kicks.
+after 32 units are switched at the end of the kicks. The bench gives the
+free-running DCO's phase noise at 100 kHz and 1 MHz.
+
+## Ring
+
+The ring is held by its injection, so its own device noise does not build up
+as it would in a free-running ring. It moves the phase at which the ring
+holds the injection instead. We measure that move in one transient of the
+injection buffer and the ring, with the first TSPC stage as load, at the trim
+code's `vreg` and driven by a 2.4 GHz tank sine of 0.55 V a side through
+140 Ω. After 35 ns of settling, 1 µA is pushed into the three ring nodes and
+into the load gates (`g`) at once, for 20 ns at a time, with the signs of the
+four rows of a 4 × 4 Hadamard matrix. The mean phase of `d3` over the last
+5 ns of each segment (four `d3` periods, which average out the TSPC load's
+pattern) gives the four sensitivities by least squares, in seconds of `d3`
+an ampere. They are taken at `d3`, the ring's output, so they carry the
+division by three. The same run gives the ring's response time τ, in which
+the `d3` phase covers 63% of its move at the segment change that moves it
+most, and the lock bandwidth 1/(2πτ).
+
+The noise currents come from `.noise` with the tank nodes, the ring nodes and
+`g` held at 8 bias points over one clean `d3` cycle before the first segment,
+reading the current into each held node (the Sparse solver again). Each
+node's current noise, its power averaged over the bias points, times its
+sensitivity squared and with a single pole at the lock bandwidth, gives the
+`d3` timing spectrum. `fb` samples one `d3` edge a reference cycle, so the
+spectrum below 50 MHz enters the loop at its own offset and the part above
+50 MHz is folded in as white noise (2σ²/f_ref). Both pass through the loop
+as the divider's noise does.
 
 ## Other sources
 
@@ -51,7 +79,8 @@ after 32 units are switched at the end of the kicks.
 |---|---|---|
 | Regulator | `vreg` noise times the ring's delay per volt of `vreg` | `.noise` of `vreg` with the injection buffer and the ring as load. The delay per volt is the slope of the `d3` edges' delay behind the injection against `vreg`, across the trim codes that divide by three in the trim run |
 | Divider | white, once a reference cycle, 2σ²/f_ref | the TSPC outputs `ph0` and `fb` with the clock parked low sit on an on device, so their integrated `.noise` is kT/C of the node. That voltage over the node's slope in the DCO transient is each edge's jitter, and the two add in quadrature |
-| Detector | white, once a reference cycle | a detector copy frozen in its integration phase with equal inputs at the `fb`/`fbb` crossing level. Its reference gate is swept from 0.40 to 1.20 V, and the highest level at which both latch nodes are above 90% of vdd and both pair drains above mid-rail is used. The input-referred density at 1/(2T), over a bandwidth of 1/(2T), is divided by the slope of `fb − fbb`. T runs from the `ref` edge until the latch nodes have fallen by 0.4 V, in a short detector transient with `fb` leading by 20 ps |
+| Detector | white, once a reference cycle | a detector copy frozen in its integration phase with equal inputs at the `fb`/`fbb` crossing level. Its reference gate is swept from 0.40 to 1.20 V, and the highest level at which both latch nodes are above 90% of vdd and both pair drains above mid-rail is used. The input-referred density at 1/(2T), over a bandwidth of 1/(2T), is divided by the slope of `fb − fbb`. T runs from the `ref` edge until the mean of the latch nodes has fallen by 0.4 V, in a short detector transient with `fb` leading by 20 ps. The `.noise` sweep runs to 1 THz, because 1/(2T) lies above 10 GHz. The `model` bench measures the same noise at each corner for its detector |
+| Ring | the `d3` timing spectrum of the ring's own devices, below 50 MHz at its offset and folded as white noise above | the section above |
 | Reference | flat −150 dBc/Hz at 100 MHz | assumed |
 
 ## Trim
@@ -67,6 +96,24 @@ at that code's level. The same ramp gives the ring's delay per volt: the
 phase of the `d3` edges behind the injection in each window of the ramp,
 fitted against `vreg` across the window. The band is fixed at 15, the middle
 of the 32 bands, and the phase noise is given at the frequency found there.
+
+## Bench facts
+
+- Each kick is fitted on its own. One drift polynomial and a step per kick
+  through every crossing of the run left 177 fs of misfit, because the DCO
+  drifts while the regulator takes up the ring's load, and the steps came out
+  as a ramp with the kick number rather than as a function of phase. Its
+  mean read −94 dBc/Hz at 1 MHz from the bias block's flicker noise.
+- Kicks a fixed time apart (3 ns) fell on six phases of the cycle. The
+  golden-ratio spacing and the check on unsampled phase avoid that.
+- The detector must be frozen in its integration phase. With its reference
+  high and equal inputs, its latch has regenerated to mid-rail and the input
+  pair sits in triode, and `.noise` referred 0.2 to 0.5 mV/√Hz to the input,
+  551 fs of jitter.
+- A fixed trim code lost the ring's lock once the regulator changed, and the
+  ring's supply sensitivity read from the drift of `vreg` during the DCO
+  transient had the wrong sign, because tank and regulator settle together.
+  The settled search and the ramp's delay fit replace both.
 
 ## Loop
 
@@ -88,50 +135,65 @@ does not apply.
 
 ## Results at tt
 
-From the `noise` bench in the CI run of c3e0c9e (`signoff sim
-signoff/pecsamp.toml noise --corner tt` within `make test`), schematic, with
-the settled trim search. The bench runs at tt only, because both rows carry
-that corner alone. Random jitter is an estimate.
+From `signoff sim signoff/pecsamp.toml noise --corner tt`, on the schematic
+of every block as it stood at the end of this round, with the settled trim
+search. The bench runs at tt only, because the random-jitter rows carry that
+corner alone. Every figure is an estimate, and the random jitter that the
+rows judge (`rj_rms_ps`) is given once, in the README's results table.
 
 | Figure | Value |
 |---|---|
-| Ring window, trim code | 1.088 to 1.238 V, code 34 (1.166 V) |
-| Ring delay per mV of `vreg` | −1.31 ps |
-| `vreg` noise at 100 kHz | 136 nV/√Hz |
-| DCO frequency at band 15, fine code 64 | 2.3618 GHz |
-| Fine step | 172.9 kHz |
-| Peak differential swing | 1.165 V |
-| Crossing misfit of the kick fits | 10 fs rms |
-| Sensitivity of `tp`, mean and first harmonic | −0.0042 and 0.192 rad/pC |
-| DCO phase noise at 1 MHz, free-running | −121.2 dBc/Hz |
+| Ring window, trim code | 1.125 to 1.250 V, code 37 (1.1875 V) |
+| Ring delay per mV of `vreg` | −2.09 ps |
+| `vreg` noise at 100 kHz | 138 nV/√Hz |
+| DCO frequency at band 15, fine code 64 | 2.3651 GHz |
+| Fine step | 172.3 kHz |
+| Peak differential swing | 1.151 V |
+| Crossing misfit of the kick fits | 9 fs rms |
+| Sensitivity of `tp`, mean and first harmonic | −0.0036 and 0.193 rad/pC |
+| DCO phase noise, free-running, at 100 kHz and 1 MHz | −81.0 and −121.2 dBc/Hz |
 | Detector integration time | 44.7 ps |
 | Detector jitter | 83 fs rms |
 | Divider jitter (`ph0` and `fb`) | 38 fs rms |
-| Timing error at the detector | 0.64 ps rms |
-| Tracking bandwidth | 1.22 MHz |
-| Random jitter, DCO part | 0.223 ps |
-| Random jitter, regulator part | 0.149 ps |
-| Random jitter, reference part | 0.098 ps |
-| Random jitter, detector and divider parts | 0.016 and 0.007 ps |
-| Random jitter, 10 kHz to 50 MHz (`rj_rms_ps`) | 0.286 ps |
-| CPU time of the bench | 466 s |
+| Ring sensitivity to current into `g`, `n1`, `n2`, `n3` | 31.4, 1.3, −7.4, −17.6 ps/µA |
+| Ring response time | 6.7 ns |
+| Ring jitter at `d3`, below 50 MHz and folded from above | 241 and 338 fs rms |
+| Timing error at the detector | 0.83 ps rms |
+| −3 dB point of the linearised loop | 0.98 MHz |
+| Random jitter, DCO part | 0.276 ps |
+| Random jitter, regulator part | 0.232 ps |
+| Random jitter, ring part | 0.156 ps |
+| Random jitter, reference part | 0.088 ps |
+| Random jitter, detector and divider parts | 0.015 and 0.007 ps |
+| CPU time of the bench | 156 s |
 
-Both rows are met, `rj` (at most 1.5 ps) and its stretch (at most 1 ps). In
-the DCO, the tail device (−125.1 dBc/Hz at 1 MHz), the bias block through the
-tail's filtered gate (−125.8 dBc/Hz) and the pair (−128.4 dBc/Hz) are the
-largest parts. Before the tail's gate was filtered, the bias block's noise
-mirrored into the tail dominated, and an error in the estimate's sign rule
-had hidden most of it (`doc/notes/noise-tail-sign.md`). The regulator's part
-comes from the ring's delay moving 1.3 ps per mV of its supply.
+In the DCO, the tail device (−125.0 dBc/Hz at 1 MHz), the bias block
+through the tail's filtered gate (−126.1 dBc/Hz) and the pair (−128.3 dBc/Hz)
+are the largest parts. Below about 300 kHz the free-running DCO rises by
+about 40 dB a decade from the devices' flicker noise, which the loop
+suppresses. The regulator's part comes from the ring's delay moving 2.1 ps
+per mV of its supply. Of the ring's own devices, the current into the load
+gates moves `d3` most, because it moves the gate drive of all three loads.
+Before the tail's gate was filtered, the bias block's noise mirrored into the
+tail dominated, and an error in the estimate's sign rule had hidden most of
+it (`doc/notes/noise-tail-sign.md`).
 
-`doc/phase_noise.png` shows the output phase noise by source and the
-free-running DCO, drawn by the same run.
+The bench's own −3 dB point comes from the linearised loop at the timing
+error it settles to. It is not the `bandwidth` row, which the `model` bench
+measures on the bang-bang loop.
+
+`doc/phase_noise.png` shows the output phase noise by source, the ring among
+them, and the free-running DCO, drawn by the same run.
 
 ## What the estimate leaves out
 
-- The ring's own device noise and that of its level restorer. The ring is
-  injection-locked and follows the tank within its lock range, so only its
-  supply sensitivity is counted.
+- The ring's level restorer, level shifter and output driver, and the
+  injection buffer's devices other than through the load gates' node.
+- The ring's sensitivities are steady-state ones, taken with a single pole
+  at the lock bandwidth, and the noise currents are averaged over the cycle
+  without weighting by phase. Each current segment lasts about three of the
+  ring's response times, so a few percent of the previous segment's move
+  remains in each reading.
 - The TSPC stages' internal nodes, the reference buffer and the logic.
 - The limit cycle, beyond the dither's uniform error of one step.
 - Mismatch, and the ss and ff corners, which the rows do not ask for.

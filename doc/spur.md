@@ -145,7 +145,7 @@ simulator's own error near the reference edges rather than by the circuit,
 and it reads high. The row is judged on that pessimistic figure, which stays
 about 40 dB inside its limit. A finer step was not rerun on the current
 blocks. A 4 ps step stopped at 36 ns with a time step too small
-(`doc/notes/simulator-pitfalls.md`).
+(`doc/simulator.md`).
 
 ## Figures
 

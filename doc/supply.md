@@ -32,9 +32,13 @@ and eight units `xmw2` to `xmw9` (nfet_01v8_lvt, W = 50 µm, L = 1 µm) run at
 a density ratio of 8, so the 28 kΩ resistor `xrw` carries n·Vt·ln(8)/R, about
 75 mV and 2.6 µA at tt. That current rises with temperature as the replica
 needs and follows the resistors only as 1/R. Every branch of its mirror is a
-W = 4 µm, L = 2 µm pfet_01v8_lvt unit, and eight units feed the replica. The
-copies take their gate through 500 kΩ with 2.5 pF to vdd, because the loop's
-own gate line lags the supply by about 7% at 1 MHz. A weak pfet from the
+W = 16 µm, L = 4 µm pfet_01v8_lvt unit, and eight units feed the replica. The
+units are long for output resistance and wide for a low saturation voltage,
+because with ss devices, low resistors and 125 °C the replica leaves the
+copies under 0.4 V of drain-source voltage at 1.71 V
+(`doc/notes/bias-line-crossing.md`). The copies take their gate through
+500 kΩ with 2.5 pF to vdd, because the loop's own gate line lags the supply
+by about 7% at 1 MHz. A weak pfet from the
 core's gate line starts the loop with about 0.07 µA, and `en` low holds its
 mirror off.
 
@@ -46,7 +50,7 @@ A weak pfet (W = 0.42 µm, L = 15 µm) charges a kick node while `vbn` is low,
 and the kick device pulls the PMOS gate line down until the loop carries
 current. With `en` low, `vbn` is pulled to vss and the PMOS gate line to vdd.
 `vbn` carries 10 pF of cap_mim_m3_1 against the DCO tail's kickback. The bias
-draws 86 µA at tt.
+draws 87 µA at tt.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -83,17 +87,18 @@ The figures are from `make ring-temperature` on the schematic. The lower edge
 hardly moves with temperature and the upper edge moves most. vreg at a fixed
 code must rise by about +330 ppm/K. The replica's current rises with
 temperature and its threshold falls, and the bias bench measures vref rising
-by +364 ppm/K at tt, +283 ppm/K at ss and +467 ppm/K at ff (at each corner's
-supply). From these slopes, a code trimmed to the plateau middle at one end
+by +365 ppm/K at tt, +293 ppm/K at ss and +463 ppm/K at ff (at each corner's
+supply, `signoff sim signoff/pecsamp.toml bias`). From these slopes and the
+plateaus of `make ring-temperature`, a code trimmed to the plateau middle at one end
 gives the following vreg at the other end.
 
 | Process | Trimmed at −40 °C, vreg at 125 °C | Trimmed at 125 °C, vreg at −40 °C |
 |---|---|---|
 | tt | 1.168 V (plateau 1.050 to 1.275 V) | 1.095 V (plateau 1.025 to 1.175 V) |
-| ss | 1.270 V (plateau 1.150 to 1.425 V) | 1.229 V (plateau 1.125 to 1.300 V) |
-| ff | 1.106 V (plateau 0.975 to 1.150 V) | 0.984 V (plateau 0.975 to 1.075 V) |
+| ss | 1.272 V (plateau 1.150 to 1.425 V) | 1.227 V (plateau 1.125 to 1.300 V) |
+| ff | 1.106 V (plateau 0.975 to 1.150 V) | 0.985 V (plateau 0.975 to 1.075 V) |
 
-Every case stays inside the other end's plateau, by at least 9 mV (ff, trimmed
+Every case stays inside the other end's plateau, by at least 10 mV (ff, trimmed
 hot), which is more than half a code (3.6 mV) but less than the 25 mV to which
 the plateau edges are known. The table scales vreg with vref alone, because
 the ladder's ratio does not move with temperature. The stretch row
@@ -130,8 +135,8 @@ vref / 24 kΩ = 25 µA at every code. Each segment is shorted by an
 nfet_01v8_lvt switch when its bit is low, so vreg rises by vref · 292 Ω / 24 kΩ
 = 7.3 mV a code from 0.915 V at code 0. The range is narrow on purpose. Code
 63 gives 1.307 V at ff, below the 1.35 V at which the ff ring starts to run at
-two thirds of its input, while the ss plateau still ends about six codes below
-code 63. The LSB segment sits lowest, which keeps every switch below 1 V, and
+two thirds of its input, while the ss plateau ends at code 49 in the ldo
+bench. The LSB segment sits lowest, which keeps every switch below 1 V, and
 is two resistors in parallel, because a single 292 Ω one would be shorter than
 its contact heads. The two upper switches have a pfet_01v8_lvt beside them.
 Each segment is longer by its switch's typical on-resistance. The switches
@@ -167,182 +172,207 @@ sensitivity, the Vds − Vdsat of each core device and of the PTAT loop's
 `xmw2`, `xpw2` and replica copy `xpw3` at 1.71 V at the corner's temperature
 and at −40 and 125 °C (`sat_margin_min_v` is the smallest of all), the
 temperature law of `vref`, its supply rejection at 1 MHz, the start-up time of
-`vbn` and `vref` from `en` and that of `vbn` from a 10 µs supply ramp.
+`vbn` and `vref` from `en` and that of `vbn` from a 10 µs supply ramp. This
+build of ngspice gives only elapsed time from `rusage`, so the deck ends by
+starting a child that reads the simulator's user and system time from its
+`/proc` entry and prints it as `cpu_s`.
 
-`benches/ldo.sp` puts bias and regulator on one supply behind 1 Ω and loads the
-regulator with `injbuf`, `div3` and `tspc_div4`, injected at 2.4 GHz as above.
-It runs as follows:
+`benches/ldo.py` is a command bench with its own deck, `benches/ldo.sp`. It
+runs as follows:
 
-1. A transient holds code 4 for 80 ns and then steps every fourth code from 12
-   to 52, 55 ns each, and judges lock over the last 22 ns of each code as the
-   trim run does. Its 16 ps time step gives 78 points a cycle of d3 and the
-   ring node, the two signals whose periods are judged. The trimmed code is the
-   middle of the longest run of locked codes, rounded down, so it is known to
-   two codes. vreg is not fully settled within 55 ns, so the swept vreg values
-   are printed but not used as the law.
-2. A second regulator on the same bias and supply, with only its ladder as
-   load, gives the stopped loop gain. The loop gain is read as
-   T = x / (1 − x), with x the feedback node's response to an AC signal on its
-   `vref` pin.
-3. With the trimmed code on both regulators and 20 mV at 1 MHz on the supply, a
-   1.15 µs transient gives `ripple_mv`, the 1 MHz amplitude of vreg from a
-   least-squares fit of offset, slope, sine and cosine over the last 1 µs. The
-   copy steps up one code at 0.6 µs for the settling time. This run uses a 32 ps
-   time step, 13 points a cycle at 2.4 GHz and 39 at 800 MHz, and the bench
-   checks that d3 still runs at 800 MHz through it (`ripple_run_divides`). The
-   main regulator's average current in this run, less the copy's own current,
-   is the divider's load.
-4. The copy then takes that load as a resistor and gives the running loop gain,
-   the trim law at every eighth code and at code 63, and at 1.69 V the highest
-   code whose DC loop gain is still 30 dB.
+1. The settled trim search of `benches/trim.py`, the one that the loop, spur
+   and noise benches use. `injbuf`, `div3` and `tspc_div4`, injected at
+   2.4 GHz, run from a slow vreg ramp, which gives the window of vreg in which
+   they divide by three and the current they draw at its middle. The
+   regulator's operating point at every code from 0 to 63, loaded by that
+   current, gives the trim law, and the trimmed code is the one whose settled
+   vreg lies nearest the window's middle. The plateau is the longest run of
+   codes whose settled vreg lies in the window. The lowest running code is the
+   first code whose settled vreg reaches the lowest ramp level from which d3
+   gives at least half the rising edges of 800 MHz in every 10 ns window up to
+   the lock window.
+2. The deck puts bias and regulator on one supply behind 1 Ω and loads the
+   regulator with the same three blocks. A second regulator on the same bias
+   and supply, with only its ladder as load, gives the stopped loop gain. The
+   loop gain is read as T = x / (1 − x), with x the feedback node's response to
+   an AC signal on its `vref` pin.
+3. Two 1.15 µs transients at the trimmed code follow, the first with a quiet
+   supply and the second with 20 mV at 1 MHz on it. `ripple_mv` is the 1 MHz
+   amplitude of the difference of their vreg, from a least-squares fit of
+   offset, slope, sine and cosine over the last 1 µs. The bench fails unless
+   the supply carries its 20 mV (within 5%) in the second run and under
+   0.2 mV in the first. The copy steps up one code at 0.6 µs for the settling
+   time. The main regulator's average current in the second run, less the
+   copy's own current, is the divider's load.
+4. `ripple_run_divides` is 1 when d3 and the ring node both run at 800 MHz on
+   every cycle of the second run from 0.15 µs to its end: an edge within one
+   and a half periods of either end, the mean period within 0.1% and every
+   period within 3%. A divider that stops, slips a cycle or runs at another
+   rate reads 0, and the other figures are still printed.
+5. The copy then takes the divider's load as a resistor and gives the running
+   loop gain, `ripple_ac_mv` from an AC analysis of its output for 20 mV at
+   1 MHz on the supply, and at 1.69 V the highest code whose DC loop gain is
+   still 30 dB.
+
+The ring starts from the operating point in both transients, and vreg still
+settles through the fit window, by about 2.5 mV at ss. Fitted alone, the
+rippled run reads that drift as part of the ripple: 0.89 mV at ss,
+where the quiet run alone reads 0.52 mV and their difference
+0.374 mV. The previous deck fitted the rippled run alone, so its
+`ripple_mv` of 0.32, 0.66 and 0.19 mV at tt, ss and ff in the CI run of
+c3e0c9e carried the drift. `ripple_ac_mv` agrees with `ripple_mv` within
+3% at every corner and crossing below, while the single-run fit
+is up to 9 times higher. The row is judged on `ripple_mv`. Under
+about a thirtieth of the 1 mV limit the figure looks to `signoff` like a
+value printed in volts, as it does at ff, so the bench lists it in
+`as_printed`.
 
 ### Run time
 
-The two transients take nearly all of the bench's CPU time, and neither can be
-made shorter. We ran the previous deck's two transients by hand at tt, the
-ripple run at the trimmed code 24, with their waveforms saved. vreg was still
-rising at the end of the 80 ns lead-in, and the ring locked 22 to 26 ns after
-the step into codes 20 and 24, against the 33 ns left before the judged
-window. Refitting the ripple run's vreg over a 1 µs window that starts at
-0.10 or 0.05 µs instead of 0.15 µs gave 0.41 and 0.58 mV instead of 0.34 mV,
-because vreg still carries its start-up drift.
+The previous deck found its trimmed code with a 685 ns staircase of every
+fourth code at 16 ps, which took about as long as its ripple run, and took
+377 and 385 CPU seconds at ss and ff in `signoff sim signoff/pecsamp.toml
+ldo`. The settled search costs 26 to 28 CPU seconds a corner,
+and the quiet run adds one transient. The CPU times below are `cpu_s`, the
+simulators' own user and system time, of one run a corner on a machine
+shared with other runs.
 
-We coarsened the time steps instead. The previous deck ran the sweep at 8 ps
-and the ripple run at 16 ps. Against it, the present deck finds the same
-locked codes at every corner. The swept vreg values moved by at most 0.7 mV,
-and the worst period error of a locked code by at most 0.17 · 10⁻³ against the
-3 · 10⁻³ that counts as lock. The divider load moved by at most 0.5%, and
-`ripple_mv` by 0.2% (tt), 0.4% (ss) and 0.1% (ff), each upwards.
-
-The CPU times below are user and system time of `signoff sim
-signoff/pecsamp.toml ldo` at each corner, one core a run, on a machine shared
-with other runs.
-
-| CPU time, one core | tt | ss | ff |
+| CPU time | tt | ss | ff |
 |---|---|---|---|
-| Previous deck | 398 s | 401 s | 459 s |
-| Present deck | 260 s | 197 s | 255 s |
+| Settled trim search | 28 s | 26 s | 27 s |
+| Deck (operating points, AC, both transients) | 129 s | 112 s | 136 s |
+| Bench, `cpu_s` | 157 s | 138 s | 163 s |
 
 ## Results
 
-All figures are from the schematic, at the corners of `signoff/pecsamp.toml`,
-with the replica reference and the 7.3 mV ladder. The bias figures are from
-`signoff sim signoff/pecsamp.toml bias` and the regulator figures from
-`signoff sim signoff/pecsamp.toml ldo` at each corner.
+All figures are from the schematic, at the corners of `signoff/pecsamp.toml`.
+The bias figures are from `signoff sim signoff/pecsamp.toml bias --corner
+CORNER` and the regulator figures from `signoff sim signoff/pecsamp.toml ldo
+--corner CORNER`, one corner a run, with the present cells.
 
 | Bias figure | tt | ss | ff |
 |---|---|---|---|
 | `vbn` | 0.868 V | 0.891 V | 0.853 V |
-| `vref` | 0.602 V | 0.642 V | 0.570 V |
-| `vref` line sensitivity | 36.4 mV/V | 43.4 mV/V | 34.5 mV/V |
-| `vref` at −40 / 125 °C | 0.587 / 0.623 V | 0.613 / 0.642 V | 0.570 / 0.616 V |
-| `vref` temperature slope | +364 ppm/K | +283 ppm/K | +467 ppm/K |
-| `vref` for 1 V of supply at 1 MHz | −54.1 dB | −53.7 dB | −52.2 dB |
-| Smallest Vds − Vdsat at 1.71 V, −40 to 125 °C | 0.27 V (`pw3`, 125 °C) | 0.25 V (`pw3`, 125 °C) | 0.21 V (`mp2`, 125 °C) |
-| Smallest of `mn2`, `mp1` | 0.53 V | 0.57 V | 0.46 V |
-| Supply current | 86.5 µA | 92.1 µA | 85.4 µA |
+| `vref` | 0.603 V | 0.645 V | 0.571 V |
+| `vref` line sensitivity | 31.0 mV/V | 33.7 mV/V | 30.2 mV/V |
+| `vref` at −40 / 125 °C | 0.588 / 0.625 V | 0.614 / 0.645 V | 0.571 / 0.616 V |
+| `vref` temperature slope | +365 ppm/K | +293 ppm/K | +463 ppm/K |
+| `vref` for 1 V of supply at 1 MHz | −56.2 dB | −57.1 dB | −54.3 dB |
+| Smallest Vds − Vdsat at 1.71 V, −40 to 125 °C | 0.29 V | 0.31 V | 0.21 V |
+| Supply current | 86.6 µA | 92.4 µA | 85.4 µA |
 | `vbn` to 90% after `en` | 0.20 µs | 0.43 µs | 0.08 µs |
-| `vref` to 90% after `en` | 15.2 µs | 16.4 µs | 12.3 µs |
+| `vref` to 90% / within 0.5% after `en` | 17.2 / 26.8 µs | 18.6 / 30.5 µs | 14.2 / 21.6 µs |
 | `vbn` to 90% with a 10 µs supply ramp | 6.6 µs | 6.8 µs | 6.4 µs |
+| `cpu_s` | 1.5 s | 1.6 s | 1.6 s |
 
-`vbn` is the same as with the previous reference at every corner. `vref`
-now differs by 1.13 between ss and ff, where the ring's plateau middle differs
-by 1.26, and the trim takes the rest, 18 codes between the ss and ff trim
-codes of the divider bench. Most of the remainder comes from the resistors,
-because the replica's current goes as 1/R. `vref` takes 12 to
-16 µs to settle after `en`, against a few µs before, because the PTAT loop
-starts from 0.07 µA and the copies' gate filter and the 15 pF reference filter
-follow it. The sequencer's `power_wait` of 2 µs is shorter than that.
+`vref` differs by 1.13 between ss and ff, where the middles of the
+ring's windows in the ldo bench differ by 1.20, and the trim takes the
+rest. Most of the remainder comes from the resistors, because the replica's
+current goes as 1/R. `vref` takes 14 to
+19 µs to reach 90% after `en`, because the PTAT loop starts from 0.07 µA and
+the copies' gate filter and the 15 pF reference filter follow it. It comes
+within 0.5% of its final level 22 to 31 µs after `en`, inside the sequencer's
+40 µs `power_wait`.
 
 | Regulator figure | tt | ss | ff |
 |---|---|---|---|
-| Codes that divide by three (sweep) | 16 to 40 | 24 to 52 | 16 to 28 |
-| Trimmed code | 28 | 38 | 22 |
-| Lowest swept code at which d3 toggles, and the trimmed code's distance from it | 4, 24 codes | 4, 34 codes | 4, 18 codes |
-| Divider load in the ripple run | 177 µA | 214 µA | 157 µA |
-| Own current (amplifier, ladder, trim inverters) | 42.2 µA | 40.3 µA | 45.6 µA |
-| DC loop gain, stopped / running | 66.4 / 62.3 dB | 58.7 / 57.2 dB | 69.8 / 65.0 dB |
-| Phase margin, stopped / running | 52.4 / 50.5° | 52.1 / 54.2° | 53.2 / 48.9° |
-| Crossover, stopped / running | 2.2 / 6.6 MHz | 1.4 / 4.6 MHz | 3.3 / 8.9 MHz |
-| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.32 mV | 0.66 mV | 0.19 mV |
-| d3 at 800 MHz through the ripple run | yes | yes | yes |
-| One-code step on the unloaded copy, settled within 1 mV | 7.6 mV, 0.33 µs | 8.3 mV, 0.17 µs | 7.6 mV, 0.21 µs |
-| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.313 V | 63, 0.224 V | 63, 0.383 V |
-| CPU time of the run, one core | not taken | 377 s | 385 s |
+| Ring's window of vreg on the ramp | 1.113 to 1.238 V | 1.225 to 1.375 V | 1.050 to 1.125 V |
+| Codes whose settled vreg lies in the window | 27 to 43 | 32 to 49 | 27 to 36 |
+| Trimmed code, its settled vreg | 35, 1.175 V | 40, 1.299 V | 31, 1.086 V |
+| Lowest vreg from which d3 toggles, lowest code, trimmed code's distance | 0.863 V, 0, 35 codes | 0.863 V, 0, 40 codes | 0.812 V, 0, 31 codes |
+| Divider load in the ripple run | 229 µA | 262 µA | 215 µA |
+| Own current (amplifier, ladder, trim inverters) | 42.3 µA | 40.4 µA | 45.7 µA |
+| DC loop gain, stopped / running | 66.2 / 61.3 dB | 58.5 / 55.9 dB | 69.5 / 63.9 dB |
+| Phase margin, stopped / running | 52.0 / 50.6° | 51.9 / 54.6° | 52.4 / 47.3° |
+| Crossover, stopped / running | 2.1 / 6.8 MHz | 1.4 / 4.7 MHz | 3.2 / 9.3 MHz |
+| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.082 mV | 0.374 mV | 0.026 mV |
+| `ripple_raw_mv` / `ripple_quiet_mv`, each run's vreg alone | 0.42 / 0.33 mV | 0.89 / 0.52 mV | 0.23 / 0.21 mV |
+| `ripple_ac_mv`, AC analysis of the loaded copy | 0.083 mV | 0.374 mV | 0.025 mV |
+| `ripple_run_divides` | 1 | 1 | 1 |
+| One-code step on the unloaded copy, settled within 1 mV | 7.6 mV, 0.34 µs | 8.2 mV, 0.17 µs | 4.8 mV, 0.30 µs |
+| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.319 V | 63, 0.219 V | 63, 0.397 V |
+| Law at code 0 / 63 | 0.919 / 1.379 V | 0.989 / 1.472 V | 0.868 / 1.307 V |
+| `cpu_s` | 157 s | 138 s | 163 s |
 
-The sweep steps every fourth code from 12 to 52 and at ss still divides at 52,
-so the trimmed code there is the middle of a run cut by the sweep's end. The
-divider bench finds the ss plateau from 22 to 57.
-
-The trim law under the running load, from the bench's second regulator:
+The one-code step at ff is the carry from code 31 to 32, which the settled
+law also gives as 4.7 mV. The trim law under the ring's current, from the
+settled search:
 
 | Code | tt | ss | ff |
 |---|---|---|---|
-| 0 | 0.918 V | 0.985 V | 0.868 V |
-| 8 | 0.976 V | 1.045 V | 0.924 V |
-| 16 | 1.034 V | 1.108 V | 0.979 V |
-| 24 | 1.093 V | 1.169 V | 1.035 V |
-| 32 | 1.151 V | 1.233 V | 1.090 V |
-| 40 | 1.210 V | 1.294 V | 1.146 V |
-| 48 | 1.268 V | 1.356 V | 1.201 V |
-| 56 | 1.326 V | 1.417 V | 1.257 V |
-| 63 | 1.377 V | 1.466 V | 1.307 V |
-| mean step | 7.28 mV | 7.64 mV | 6.97 mV |
+| 0 | 0.919 V | 0.989 V | 0.868 V |
+| 8 | 0.978 V | 1.050 V | 0.924 V |
+| 16 | 1.036 V | 1.113 V | 0.979 V |
+| 24 | 1.095 V | 1.174 V | 1.036 V |
+| 32 | 1.153 V | 1.239 V | 1.090 V |
+| 40 | 1.212 V | 1.299 V | 1.146 V |
+| 48 | 1.270 V | 1.362 V | 1.201 V |
+| 56 | 1.328 V | 1.423 V | 1.257 V |
+| 63 | 1.379 V | 1.472 V | 1.307 V |
+| mean step | 7.30 mV | 7.67 mV | 6.97 mV |
 
 ### Crossings
 
 The bias bench at the four crossings, from the schematic, from `signoff sim
-benches/crossings.toml bias --corner CORNER`:
+benches/crossings.toml bias --corner CORNER --samples 0 -j 1`:
 
 | Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
 |---|---|---|---|---|
-| `vref` | 0.613 V | 0.608 V | 0.703 V | 0.529 V |
-| `vref` line sensitivity | 36.7 mV/V | 41.4 mV/V | 72.8 mV/V | 31.1 mV/V |
-| `vref` for 1 V of supply at 1 MHz | −55.1 dB | −50.3 dB | −42.8 dB | −58.1 dB |
-| Smallest Vds − Vdsat at 1.71 V | 0.25 V | 0.21 V | 0.10 V (`pw3`, 125 °C) | 0.19 V |
-| `vref` to 90% after `en` | 21.6 µs | 8.6 µs | 10.3 µs | 19.1 µs |
+| `vbn` | 0.850 V | 0.926 V | 1.013 V | 0.806 V |
+| `vref` | 0.614 V | 0.610 V | 0.712 V | 0.529 V |
+| `vref` line sensitivity | 31.9 mV/V | 32.1 mV/V | 46.6 mV/V | 27.4 mV/V |
+| `vref` at −40 / 125 °C | 0.614 / 0.645 V | 0.565 / 0.610 V | 0.657 / 0.712 V | 0.529 / 0.552 V |
+| `vref` temperature slope | +293 ppm/K | +463 ppm/K | +483 ppm/K | +259 ppm/K |
+| `vref` for 1 V of supply at 1 MHz | −56.6 dB | −54.3 dB | −48.0 dB | −59.4 dB |
+| Smallest Vds − Vdsat at 1.71 V, −40 to 125 °C | 0.31 V | 0.21 V | 0.16 V | 0.19 V |
+| Supply current | 60.8 µA | 129.3 µA | 147.9 µA | 58.0 µA |
+| `vbn` to 90% after `en` | 0.15 µs | 0.35 µs | 0.43 µs | 0.09 µs |
+| `vref` to 90% / within 0.5% after `en` | 24.3 / 34.3 µs | 10.3 / 18.7 µs | 12.1 / 19.9 µs | 21.5 / 32.6 µs |
+| `vbn` to 90% with a 10 µs supply ramp | 7.1 µs | 6.3 µs | 6.8 µs | 6.5 µs |
+| `cpu_s` | 1.6 s | 1.6 s | 1.6 s | 1.6 s |
 
-At `ss_passives_low` the replica sits highest, 1.32 V at 125 °C, and leaves
-the copies only 0.10 V of margin at 1.71 V. Their output conductance then
-passes more supply ripple to `vref`.
+At `ss_passives_low` the replica sits highest, about 1.33 V at 125 °C, and
+leaves the copies 0.16 V of margin at 1.71 V. With the previous mirror units
+(W = 4 µm, L = 2 µm) the margin was 0.10 V and `vref` moved by 72.8 mV/V,
+which missed `bias_line` (`doc/notes/bias-line-crossing.md`). The added
+crossing `ss_passives_low_1v89` gives the same margin and line sensitivity,
+because both are taken at 1.71 to 1.89 V.
 
 The ldo bench at the crossings, from the schematic, from `signoff sim
 benches/crossings.toml ldo --corner CORNER --samples 0 -j 1`:
 
 | Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
 |---|---|---|---|---|
-| Codes that divide by three (sweep), trimmed code | 28, 36 to 48, 42 | 12 to 28, 20 | 16 to 36, 26 | 28, 36 to 40, 38 |
-| DC loop gain, stopped / running | 67.6 / 63.2 dB | 39.5 / 54.0 dB | 86.5 / 58.9 dB | 66.8 / 63.5 dB |
-| Phase margin, stopped / running | 55.0 / 46.5° | 74.3 / 55.3° | 51.2 / 53.6° | 54.4 / 50.0° |
-| Crossover, stopped / running | 2.2 / 7.1 MHz | 1.8 / 5.8 MHz | 2.3 / 6.2 MHz | 1.9 / 6.5 MHz |
-| `ripple_mv` | 0.22 mV | 0.15 mV | 0.22 mV | 0.26 mV |
-| d3 at 800 MHz through the ripple run | yes | yes | yes | yes |
-| One-code step on the unloaded copy, settled within 1 mV | 8.1 mV, 0.30 µs | 6.6 mV, 0.14 µs | 7.1 mV, 0.30 µs | 7.7 mV, 0.32 µs |
-| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.288 V | 63, 0.299 V | 58, 0.119 V | 63, 0.479 V |
-| Law at code 0 / 63 | 0.935 / 1.402 V | 0.939 / 1.391 V | 1.088 / 1.606 V | 0.804 / 1.211 V |
-| CPU time of the run, one core | 305 s | 246 s | 263 s | 332 s |
+| Ring's window of vreg on the ramp | 1.250 to 1.337 V | 1.038 to 1.137 V | 1.225 to 1.375 V | 1.062 to 1.125 V |
+| Codes whose settled vreg lies in the window | 42 to 53 | 15 to 27 | 16 to 31 | 41 to 50 |
+| Trimmed code, its settled vreg | 48, 1.295 V | 21, 1.089 V | 24, 1.305 V | 45, 1.094 V |
+| Lowest vreg from which d3 toggles, lowest code, trimmed code's distance | 1.025 V, 12, 36 codes | 0.725 V, 0, 21 codes | 0.912 V, 0, 24 codes | 0.850 V, 8, 37 codes |
+| Divider load in the ripple run | 219 µA | 246 µA | 250 µA | 236 µA |
+| Own current (amplifier, ladder, trim inverters) | 34.9 µA | 54.2 µA | 62.5 µA | 30.9 µA |
+| DC loop gain, stopped / running | 67.3 / 62.2 dB | 39.4 / 54.2 dB | 78.1 / 57.4 dB | 66.7 / 62.5 dB |
+| Phase margin, stopped / running | 54.8 / 46.6° | 74.2 / 55.0° | 51.4 / 53.8° | 53.8 / 48.8° |
+| Crossover, stopped / running | 2.1 / 7.2 MHz | 1.8 / 6.1 MHz | 2.4 / 6.4 MHz | 1.8 / 6.8 MHz |
+| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.136 mV | 0.093 mV | 0.178 mV | 0.095 mV |
+| `ripple_raw_mv` / `ripple_quiet_mv`, each run's vreg alone | 0.37 / 0.24 mV | 0.33 / 0.24 mV | 0.49 / 0.32 mV | 0.40 / 0.30 mV |
+| `ripple_ac_mv`, AC analysis of the loaded copy | 0.140 mV | 0.095 mV | 0.179 mV | 0.097 mV |
+| `ripple_run_divides` | 1 | 1 | 1 | 1 |
+| One-code step on the unloaded copy, settled within 1 mV | 8.0 mV, 0.31 µs | 7.5 mV, 0.14 µs | 6.9 mV, 0.30 µs | 7.1 mV, 0.30 µs |
+| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.285 V | 63, 0.298 V | 55, 0.129 V | 63, 0.493 V |
+| Law at code 0 / 63 | 0.937 / 1.406 V | 0.941 / 1.393 V | 1.102 / 1.624 V | 0.803 / 1.210 V |
+| `cpu_s` | 156 s | 141 s | 150 s | 167 s |
 
-At `ss_cold` and `ff_passives_high` code 32 did not lock in the sweep, because
-vreg dips after the MSB step, so the trimmed code comes from the run above it.
-At `ff_passives_high` that is code 38, against 31 from the divider bench,
-whose one-code walk finds the plateau from 21 to 42.
-
-At `ss_passives_low` codes 59 to 63 keep less than 30 dB of loop gain at
-1.69 V. The ring's plateau there ends at code 36 in the divider bench.
+At `ss_passives_low` codes 56 to 63 keep less than 30 dB of loop gain at
+1.69 V, against a trimmed code of 24.
 
 ## Not covered
 
-- The ldo bench finds the trimmed code to two codes. Its swept vreg values are
-  not settled, and after the MSB step (code 28 to 32) vreg can dip below the
-  previous code's value, so code 32 can read as unlocked inside a plateau.
-  Its sweep ends at code 52, below the top of the ss plateau (57).
-- The ldo bench took 377 and 385 CPU seconds at ss and ff with the present
-  cells, above its share of 4 minutes. The previous cells took 197 to 260 s
-  in an earlier run, which was not repeated on the same machine load.
+- The trim search runs the ring on a stiff vreg ramp, and the plateau in codes
+  follows from the settled law. The ring runs on the regulator only at the
+  trimmed code, in the ripple runs.
+- The ripple is measured at the trimmed code only. Its rise with the code
+  (less dropout at a higher vreg) is not measured yet.
 - The loop gain with the divider running is an AC analysis with the divider's
   average current as a resistor, not a periodic analysis of the running ring.
 - The bias and ldo benches were not run with mismatch. The divider bench's
-  two mismatch samples at tt draw mismatch in both blocks as well
-  (`doc/divider.md`). The crossings are run by `make crossings` and reported
-  in `doc/crossings.md`, whose figures are of the previous reference and
-  ladder.
+  mismatch samples at tt draw mismatch in both blocks as well
+  (`doc/divider.md`).

@@ -59,6 +59,6 @@ and mended these:
 - At the low end of the plateau the ring node carries a shoulder that crosses
   the middle once more a cycle, and the bench counted code 11 at ff as an
   island while d3 ran at 800 MHz. The bench now counts a ring edge only on a
-  swing from below 0.4 to above 0.6 of vreg (`doc/notes/divider-ring-shoulder.md`).
+  swing from below 0.4 to above 0.6 of vreg.
 
 The figures of the kept design are in `doc/supply.md` and `doc/divider.md`.

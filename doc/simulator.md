@@ -1,7 +1,8 @@
-# Simulator pitfalls
+# Simulator facts
 
-Each of these cost us a run before we found it. The fix stands in the decks
-and benches named.
+These are the ngspice and Icarus behaviours that the decks and benches work
+round. Each cost a run before it was found, and the workaround stands in the
+deck or bench named.
 
 ## ngspice
 
