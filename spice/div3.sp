@@ -14,7 +14,7 @@ xdn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3
 * xcc and xcg divide the injection so that the gates swing at most about 0.4 V below vss
 * at the top trim code, where vreg reaches 1.47 V at ss. Undivided, the loads saw 2.07 V
 * from gate to source there, against the 1.95 V that the 1.8 V devices allow.
-xcc inj g sky130_fd_pr__cap_mim_m3_1 w=7 l=7                 $ 100 fF, about eight times the three load gates
+xcc g inj sky130_fd_pr__cap_mim_m3_1 w=7 l=7                 $ 100 fF, about eight times the three load gates, met3 plate (second pin) on inj
 xcg g vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5             $ 25 fF, 1.84 V of gate oxide at ss code 63 where 12.5 fF gave 1.94 V
 xrg g vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5          $ about 26 k, 3.6 ns with xcc and xcg so the lock phase settles fast
 

@@ -17,7 +17,7 @@ xpn injd gn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
 + ad=1.74 as=1.74 pd=12.58 ps=12.58                           $ as xpp
 
 * COPY OF THE DIV3 INPUT
-xcd injd gd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                 $ as div3 xcc
+xcd gd injd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                 $ as div3 xcc
 xcgd gd vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5             $ as div3 xcg
 xrd gd vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5          $ as div3 xrg
 xld1 vreg gd vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7

@@ -1,65 +1,104 @@
 .subckt tspc_div4 vdd vss clk ph0 ph1 rst
-* A non-precharged TSPC flop is used because the precharged nine-transistor
-* flop dips its output on every clock edge at which it holds a one, and ph0
-* clocks tspc_div2.
+* Static transmission-gate flops are used because the stacked nodes of TSPC
+* latches float against the clock and data edges. They were kicked up to
+* 0.27 V past vdd, more than the 1.8 V devices allow at ff. Every node here
+* is driven at all times.
+
+* CLOCK PHASES
+* clki copies clk through a gate of about the inverter's delay, so that the
+* two gates of each transmission gate switch together and their kicks cancel.
+xcbp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sized with xcip so that clkb and clki switch together
+xcbn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the pmos
+xcip clki vss clk vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ sized against the clkb inverter
+xcin clki vdd clk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so that clki falls no sooner than clkb rises
+xcb clkb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2 fF at ff, holds clkb's bump from the d3 edge and its lead on clki
+
+* RESET
+* rst forces each slave's output q high (ph0 = ph1 = 0) through its NAND,
+* whatever clk does. After release the slave evaluates at once if clk is
+* high, so the first ph0 edge comes at release or at the next clk rise.
+xrbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, rst is static
+xrbn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * FIRST FLOP MASTER, transparent while clk is low
-xm1p1 master1_a ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pull-up
-xm1p2 master1_x clk master1_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pull-up
-xm1n1 master1_x ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xm1p3 master1_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pull-up
-xm1p4 master1 master1_x master1_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pull-up
-xm1n2 master1 master1_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm1tp master1 clki ph1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ equal widths so that the gate kicks cancel
+xm1tn master1 clkb ph1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as xm1tp
+xm1ip master1_b master1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ drives the slave gate and the keeper
+xm1in master1_b master1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm1fp master1_k master1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, minimum
+xm1fn master1_k master1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, minimum
+xm1kn master1 clki master1_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
+xm1kp master1 clkb master1_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
 
 * FIRST FLOP SLAVE, transparent while clk is high
-* rst pulls slave1_x low and cuts its pull-up, so q1 is held high (ph0 low)
-* whatever clk does. After release the slave evaluates at once if clk is high,
-* so the first ph0 edge comes at release or at the next clk rise.
-xs1r1 slave1_r rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ reset cut, twice width in the stack
-xs1p1 slave1_x master1 slave1_r vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stacked pair matches the stacked nmos
-xs1n1 slave1_x clk slave1_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pull-down
-xs1n2 slave1_a master1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pull-down
-xs1r2 slave1_x rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, nothing fights it
-xs1p2 q1 slave1_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives both ph0 and master2
-xs1n3 q1 clk slave1_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pull-down
-xs1n4 slave1_b slave1_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pull-down
+xs1tn slave1 clki master1_b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the master gate
+xs1tp slave1 clkb master1_b vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the master gate
+xs1ip q1 slave1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives ph0's driver and master2
+xs1rp q1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset pull-up, minimum
+xs1in q1 slave1 slave1_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair matches the pmos
+xs1rn slave1_a rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ on outside reset, so slave1_a never floats
+xs1fp slave1_k q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, minimum
+xs1fn slave1_k q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, minimum
+xs1kp slave1 clki slave1_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
+xs1kn slave1 clkb slave1_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
 
 * SECOND FLOP MASTER
-xm2p1 master2_a q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the first flop
-xm2p2 master2_x clk master2_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2n1 master2_x q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2p3 master2_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2p4 master2 master2_x master2_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2n2 master2 master2_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2tp master2 clki q1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the first flop
+xm2tn master2 clkb q1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xm2ip master2_b master2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xm2in master2_b master2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2fp master2_k master2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2fn master2_k master2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2kn master2 clki master2_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2kp master2 clkb master2_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SECOND FLOP SLAVE
-xs2r1 slave2_r rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as the first flop
-xs2p1 slave2_x master2 slave2_r vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xs2n1 slave2_x clk slave2_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xs2n2 slave2_a master2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xs2r2 slave2_x rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2p2 q2 slave2_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xs2n3 q2 clk slave2_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n4 slave2_b slave2_x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2tn slave2 clki master2_b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the first flop
+xs2tp slave2 clkb master2_b vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xs2ip q2 slave2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs2rp q2 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2in q2 slave2 slave2_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs2rn slave2_a rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs2fp slave2_k q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2fn slave2_k q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2kp slave2 clki slave2_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2kn slave2 clkb slave2_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* KICK LOADS
+* Each internal node carries 4 fF of MIM (ff, 5 fF at tt), bottom plate on
+* vss. With the junction and gate load alone the clock and data edges kicked
+* these nodes up to 0.12 V past the rails at ff.
+xcm1 master1 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcm1b master1_b vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcm1k master1_k vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcs1 slave1 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcs1k slave1_k vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcm2 master2 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcm2b master2_b vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcm2k master2_k vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcs2 slave2 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcs2k slave2_k vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 
 * OUTPUT DRIVERS
 * ph1 is the inverted second state and closes the Johnson ring into master1.
-xo0p ph0 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp ph0 edge into the tspc_div2 clock
-xo0n ph0 q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos
-xo1p ph1 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as ph0 to match the two delays
-xo1n ph1 q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos
+xo0p ph0 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ tspc_div2 clock, at 2 um ph1 rose 64 mV past vdd
+xo0n ph0 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ half the pmos
+xo1p ph1 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ same as ph0 to match the two delays
+xo1n ph1 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ half the pmos
 
 * WIRING
 cwclk clk vss 2f
-cwq1 q1 vss 1f
+cwclkb clkb vss 1f
+cwclki clki vss 1f
+cwq1 q1 vss 2f
 cwq2 q2 vss 0.5f
 cwph1 ph1 vss 1f
 cwm1 master1 vss 0.3f
 cwm2 master2 vss 0.3f
-cws1 slave1_x vss 0.3f
-cws2 slave2_x vss 0.3f
-cws1r slave1_r vss 0.2f
-cws2r slave2_r vss 0.2f
+cwm1b master1_b vss 0.3f
+cwm2b master2_b vss 0.3f
+cws1 slave1 vss 0.3f
+cws2 slave2 vss 0.3f
 cwrst rst vss 1f
 
 .ends tspc_div4

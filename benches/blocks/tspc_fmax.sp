@@ -42,7 +42,7 @@ set supply = "$&supply"
 set wrong = 0
 set missing = 0
 
-foreach rate 0.8e9 1.2e9 2.4e9 3.2e9 3.6e9 3.8e9 4.0e9
+foreach rate 0.8e9 0.9e9 1.0e9 1.1e9 1.2e9 1.6e9 2.4e9
   let period = 1/$rate
   let width = period/2 - 60e-12
   let step = period/100

@@ -61,12 +61,14 @@ their overlap kicks cancel. Each master node, its inverted output, each slave
 node and both keeper nodes carry 4 fF of cap_mim_m3_1 at ff (5 fF at tt,
 6.4 fF at ss) with the bottom plate on `vss`, and `clkb` carries 2 fF. These
 loads and the 1.26/0.64 µm output drivers keep the Miller bumps and the
-clock kicks to about 50 mV past the rails at ff.
+clock kicks to about 50 mV past the rails at ff (node levels from a hand
+copy of the divider bench's oxide deck, schematic).
 
 `tspc_div2` uses a positive-edge flop made of a non-precharged TSPC P-latch
 and N-latch and toggles on the rising edge of `ph0`. Its phase splitter
 drives `fb` from an inverter and `fbb` from a transmission gate of about the
-same delay. Its latch nodes still overshoot the rails (below).
+same delay. Its latch nodes still float against the clock edges and put
+more than 1.95 V across its devices at ff (`doc/notes/divider-vdd-overshoot.md`).
 
 While `rst` is high, `tspc_div4` holds `ph0 = ph1 = 0` and `tspc_div2` holds
 `fb` low. In `tspc_div4` each slave drives its output through a NAND with
@@ -266,12 +268,12 @@ Four mismatch samples at tt:
 | Sample | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
 | Ring drivers' threshold-shift spread | 23.8 mV | 18.1 mV | 39.4 mV | 24.9 mV |
-| Trim code | 37 | 35 | 39 | 35 |
-| Plateau | 29 to 45 | 28 to 43 | 32 to 46 | 29 to 41 |
-| `vreg` at the trim code | 1.174 V | 1.178 V | 1.194 V | 1.202 V |
-| Lowest locked input (`div_low_mismatch`) | at most 2.166 GHz | at most 2.166 GHz | 2.223 GHz | 2.223 GHz |
+| Trim code | 37 | 35 | 39 | 32 |
+| Plateau | 29 to 45 | 27 to 43 | 32 to 46 | 24 to 41 |
+| `vreg` at the trim code | 1.174 V | 1.178 V | 1.194 V | 1.179 V |
+| Lowest locked input (`div_low_mismatch`) | at most 2.166 GHz | at most 2.166 GHz | 2.223 GHz | at most 2.166 GHz |
 | Highest locked input (`div_high_mismatch`) | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz |
-| CPU time | 34.1 s | 31.2 s | 34.7 s | 34.3 s |
+| CPU time | 41.3 s | 39.4 s | 41.7 s | 38.5 s |
 
 From `signoff sim signoff/pecsamp.toml divider --corner tt --samples 4 -j 1`,
 schematic.
@@ -298,17 +300,19 @@ deck is a hand run from the repository root after `make headers`, at tt.
 
 | Figure | tt |
 |---|---|
-| Largest level of `ph0`, `ph1`, `fb` and of `vdd` minus `fbb` just before release | 0.04 mV |
-| Release to the first rising edge of `fb`, over the four clock phases | 505 to 1169 ps |
-| Release to the third rising edge of `fb`, less 20 ns | 241 to 1179 ps |
+| Largest level of `ph0`, `ph1`, `fb` and of `vdd` minus `fbb` just before release | 7.0 mV |
+| Release to the first rising edge of `fb`, over the four clock phases | 536 to 1191 ps |
+| Release to the third rising edge of `fb`, less 20 ns | 254 to 1192 ps |
 | `fb` period after release | 10.00 ns in every copy |
 
 All figures are from the schematic. The spread of the third edge is three
 quarters of a clock period, as the four phases give, so the `fb` phase after
 release is known to within one period of `d3` (1.25 ns). The first edge of
-the copy released while its clock was high comes 264 ps after the later ones
+the copy released while its clock was high comes 282 ps after the later ones
 would place it, because the slave then evaluates from the reset state rather
-than on a clock edge. It takes 41 s of CPU time.
+than on a clock edge. The 7.0 mV is `ph1` of one copy, which the clock edges
+kick through the master's transmission gate while the state is held. The
+deck takes 21 s of CPU time.
 
 ## Block decks
 
@@ -321,25 +325,35 @@ corners.
 |---|---|---|
 | `div3_tb.sp` with `div3_dut.inc` | `injbuf` and `div3` on a DC `vreg` behind 5 Ω and 100 pF | free-running rate against `vreg`, lock edges at fixed `vreg`, currents, `d3` edges, `tp` input |
 | `tspc_tb.sp` | both TSPC blocks at 800 MHz from an inv_2-sized driver | rates, Gray sequence, `fb` to `fbb` skew, delays, edges, currents |
-| `tspc_fmax.sp` | the same at 0.8 to 4.0 GHz | the ratio at each rate |
+| `tspc_fmax.sp` | the same at 0.8 to 2.4 GHz | the ratio at each rate |
 | `tspc_edge.sp` | the same through 200 Ω with slow edges | the ratio at each edge rate |
 | `tspc_cin.sp` | both TSPC blocks | clock input capacitance |
 
-TSPC figures after the reset was added, from `tspc_tb.sp` on the schematic
-at each corner (about 10 s of CPU each):
+TSPC figures with the static `tspc_div4`, from the decks on the schematic at
+each corner (`tspc_tb.sp` about 7 s of CPU, `tspc_cin.sp` 4 s, `tspc_fmax.sp`
+and `tspc_edge.sp` about 31 s each):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | `ph0`, `ph1`, `fb` rate at `clk` = 800 MHz | 200, 200, 100 MHz | 200, 200, 100 MHz | 200, 200, 100 MHz |
 | Gray steps with other than one bit changed, of 16 | 0 | 0 | 0 |
-| `fbb` minus `fb` at the `fb` rising edge | −1.3 ps | 4.2 ps | −8.6 ps |
-| `fbb` minus `fb` at the `fb` falling edge | 1.4 ps | 6.9 ps | −1.0 ps |
-| `clk` to `fb` rising | 369 ps | 481 ps | 300 ps |
-| `clk` to `fb` falling | 282 ps | 377 ps | 218 ps |
-| `tspc_div4` supply current | 29.2 µA | 28.6 µA | 29.9 µA |
-| `tspc_div2` supply current | 11.4 µA | 11.1 µA | 11.7 µA |
+| `fbb` minus `fb` at the `fb` rising edge | −1.2 ps | 4.3 ps | −8.5 ps |
+| `fbb` minus `fb` at the `fb` falling edge | 1.2 ps | 6.6 ps | −1.2 ps |
+| `clk` to `fb` rising | 661 ps | 900 ps | 502 ps |
+| `clk` to `fb` falling | 579 ps | 801 ps | 425 ps |
+| `tspc_div4` supply current | 56.8 µA | 60.5 µA | 53.9 µA |
+| `tspc_div2` supply current | 11.3 µA | 11.1 µA | 11.6 µA |
+| `tspc_div4` clock input, rising and falling (`tspc_cin.sp`) | 10.5, 11.2 fF | 10.5, 11.2 fF | 11.6, 10.7 fF |
+| Highest rate of those tried that divides correctly (`tspc_fmax.sp`) | 1.6 GHz | 1.1 GHz | 2.4 GHz |
+| Source edges from 60 to 550 ps through 200 Ω (`tspc_edge.sp`) | all divide | all divide | all divide |
 
-`tspc_fmax.sp` at ss still divides correctly at 2.4 GHz and fails at
-3.2 GHz. The `div3_tb.sp` figures of the first cut were made with a supply
+The TSPC `tspc_div4` of the first cut gave 369, 481 and 300 ps from `clk`
+to the rising `fb`, 29.2, 28.6 and 29.9 µA, a clock input of 9.7 and
+10.2 fF at tt and correct division up to 2.4 GHz at ss. The static flops add about 290 ps of
+delay at tt and 420 ps at ss, and twice the supply current (50 µW more at
+tt). At ss the stage fails from 1.2 GHz, so it keeps 33% above the 827 MHz
+of the DCO's top band there.
+
+The `div3_tb.sp` figures of the first cut were made with a supply
 source in place of the regulator and were not run again after the bias and
 regulator changed, so they are not given here.

@@ -80,6 +80,7 @@ own 24.5 ps step, decks not kept), worst 1.8 V device of `tspc_div4`:
 | Without the load on `q2` | 1.942 V, 40 ps less clock-to-output delay at ss |
 | `clkb` pmos at 1.1 and 1.4 µm | 1.947 and 1.955 V |
 | `clki` nmos at L = 0.25 and 0.35 µm | 1.941 V at both |
+| Then 3 fF on `clkb`, slave NAND pmos at 0.64 µm, or output drivers at 1.0/0.5 µm | 1.937 to 1.941 V |
 | An ideal 2 or 5 kΩ before the clock phases | 1.940 and 1.939 V, at 5 kΩ it divides only up to 1.0 GHz at ss |
 
 The capacitance in these runs was ideal until the MIM loads were placed. A
@@ -118,7 +119,18 @@ before, which still covers the 827 MHz that the DCO's top band gives at ss.
 `tspc_div2` has the same TSPC latches and was not changed. Driven by the
 static `tspc_div4` in a hand copy of the oxide deck at ff, with 15 and 10 fF
 on `fb` and `fbb`, its worst device sees 2.215 V (`xmp2` drain to source,
-`master_a` at 2.13 V and `slave_a` at −0.28 V). The same conversion would
-change its clock load on `ph0`, its delay and the `fb` to `fbb` skew that
-the detector sees, so it is left for its own change with the loop bench run
-again.
+`master_a` at 2.13 V and `slave_a` at −0.28 V). At 200 MHz it can afford
+large loads, so MIM loads alone were tried in hand copies (20 fF at ff on
+each node, `fb` to `fbb` skew from `tspc_tb.sp`):
+
+| Loaded nodes | Worst at ff | Skew at tt, ss, ff |
+|---|---|---|
+| none (as committed) | 2.215 V | 1.2, 6.6, 8.5 ps at most |
+| every latch node, `state`, `state_b` and `state_d` | 1.934 V | 35, 53, 52 ps at most |
+| every latch node and `state` | 1.935 V | 14, 35, 4 ps at most |
+| every latch node | 1.957 V, `state` at −0.06 V | 3.4, 10.5, 6.7 ps at most |
+
+A slow `state` edge moves the splitter's inverter and transmission gate
+apart, and without its load `state` is kicked past the rails. The block
+needs the splitter resized with the loads, or the static flop of
+`tspc_div4`, with the detector's skew and the loop bench run again.
