@@ -141,5 +141,10 @@ let target = 0.9*v(vbn)[length(v(vbn)) - 1]
 meas tran t_ramp when v(vbn)=target rise=1
 let start = t_ramp*1e6
 echo "start_ramp_us = $&start"
+
+* OWN CPU TIME
+* This build's rusage gives elapsed time only, so the simulator's user and system time are
+* read from its /proc entry by a child that it starts.
+shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().split(); print('cpu_s', '=', round((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc
 .end

@@ -59,8 +59,8 @@ First review
        1.2 GHz, as locked.
      - serious
      - 6-bit Gray counter of ``fb`` edges plus the Johnson state.
-     - ``logic`` bench, cases ``stopped``, ``ratio2`` (400 MHz) and
-       ``ratio6`` (1.2 GHz).
+     - ``logic`` bench, cases ``stopped``, ``ratio2`` (the ring at 1.2 GHz,
+       dividing by two) and ``ratio6`` (400 MHz, dividing by six).
    * - 6
      - At ss the top trim code sat at the dropout edge, and a plateau cut off
        at code 63 went unreported.
@@ -332,3 +332,102 @@ simulated on copies of the blocks at single corners.
        targets; per-corner copies of block decks are gone; old figures were
        corrected or removed.
      - Reading the documents against the targets.
+
+Review of the corners
+---------------------
+
+The work that met every schematic row at tt, ss and ff was read block by
+block, and the suspect cases were rerun on copies: the regulator and bias at
+ss and ff, the DCO's top band with added tank capacitance, the ring on a stiff
+supply, the logic in Icarus with restart and hold cases, the agreement bench
+with planted model errors, and the logic through the stock OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A restart written during trim pass 1 brought the sequencer back to
+       TRIM while the old sweep ran on, so its start pulse was dropped, and the
+       case ended in TRIM_FAIL. ``trim_search`` and ``band_search`` were
+       cleared only by reset.
+     - serious
+     - The sequencer clears both searches in OFF and MANUAL as well as at
+       reset, so restart, ``run`` low and manual mode all leave calibration
+       clean.
+     - ``logic`` bench cases ``restart_trim``, ``restart_band`` and
+       ``stop_start``, each ending in TRACK on the model's trim code
+       (``logic_bench`` row); each fails on a copy without the fix.
+   * - C2
+     - CTRL.hold stopped the gear shift but not the sequencer's ACQUIRE
+       time-out, which retrimmed and ended in LOCK_FAIL with the loop locked.
+     - serious
+     - ``seq`` takes ``hold`` and stops its time-out while the loop is held
+       and locked.
+     - ``logic`` bench case ``hold``, 3072 cycles held against the 2048-cycle
+       time-out (``logic_bench`` row).
+   * - C3
+     - The stock flow's synthesis maps adders to ripple chains, and the path
+       from ``phase_count``'s synchronised phase into its 16-bit accumulator
+       missed 10 ns at ss by about 3 ns. ``make logic-timing`` passed only
+       with an adder mapping of its own.
+     - serious
+     - The increment is registered and each 16-bit count is split into two
+       bytes, the sigma-delta sums use a carry-select adder, and no carry
+       chain longer than about nine bits is left in one cycle. ``make
+       logic-timing`` runs the stock flow's own synthesis step on
+       ``rtl/flow/config.mk``.
+     - ``make logic-timing``: +0.762 ns setup and +0.615 ns hold at
+       ss_100C_1v60, +2.390 ns and +0.179 ns at ff_n40C_1v95, 5% derate,
+       before placement; the ``flow_setup`` and ``flow_hold`` rows once the
+       flow exists.
+   * - C4
+     - ss's top band read 2.481 GHz against 2.46 GHz, and about 67 fF a side
+       of tank capacitance failed it. The 52 fF of wire estimate had no MIM
+       bottom plate and no bank routing.
+     - serious
+     - The tank's wire loads are an itemised layout estimate in the block
+       files, scaled by the kit's field-oxide factor at each corner, tabled
+       in ``doc/dco.md``. The fixed capacitor is two halves facing opposite
+       ways, the bank was widened and the coarse switch shrunk, so ss's top
+       over ff's bottom is 1.0766 against the 1.0725 that 1% at both ends
+       needs.
+     - ``dco_low_margin`` and ``dco_high_margin`` rows (``dco.fmin_ghz`` at
+       most 2.3166 GHz, ``dco.fmax_ghz`` at least 2.4846 GHz, every corner),
+       with every ``dco`` row; the crossing ``ss_passives_low_1v89`` in
+       ``make crossings``.
+   * - C5
+     - The ring's load gates and their copies in ``injbuf`` rested at vss
+       and swung about ±0.55 V, so their oxide reached 1.41 × vreg, 2.08 V at
+       code 63 at ss.
+     - serious
+     - A 25 fF MIM capacitor from the load gates to vss divides the swing
+       with ``xcc``, and its copy in ``injbuf`` matches it. The oxide figure
+       then showed the level shifter's pull-ups and ``tspc_div4``'s floating
+       TSPC nodes past the rails: the pull-ups are thick-oxide, and
+       ``tspc_div4`` is two static transmission-gate flops with every node
+       driven.
+     - ``div_oxide`` row (``divider.oxide_max_v`` over every 1.8 V device of
+       ``injbuf``, ``div3`` and ``tspc_div4`` at code 63, with the device that
+       sets it), and every divider row measured again.
+   * - C7
+     - ``search_residual_steps``, ``monotonic``, ``island_codes``,
+       ``ripple_run_divides`` and ``temperature_relocked`` were printed and
+       judged by nothing, and the bias bench never ran in CI.
+     - serious
+     - Each is a ``[[spec]]`` row of the project's own in
+       ``signoff/pecsamp.toml``, judged at every corner, with the bias
+       bench's smallest Vds − Vdsat (at least 0.1 V) and ``vref``'s line
+       sensitivity (at most 50 mV/V) and the two DCO margins of C4. The
+       settling run's judge has tests with known records.
+     - ``dco_search_residual``, ``dco_monotonic``, ``divider_islands``,
+       ``ldo_ripple_divides``, ``model_temperature_relock``,
+       ``bias_saturation`` and ``bias_line`` rows; tests
+       ``test_settling_judge_fails_on_an_11_ps_tracking_error``,
+       ``test_settling_judge_fails_without_a_gear_shift`` and
+       ``test_settling_judge_fails_with_lock_low_at_the_end``.

@@ -20,8 +20,8 @@ xmp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.
 * A weak-inversion multiplier of its own sets 2.6 uA at tt as n*Vt*ln(8)/rw. Its current
 * rises with temperature as the ring's load needs and follows the resistors only as 1/R, not
 * as 1/R^2 like the core above.
-xpw1 qg qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit of every mirror branch, equal widths so the ratio holds over temperature
-xpw2 qn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpw1 qg qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; one unit of every mirror branch, equal sizes so the ratio holds over temperature
+xpw2 qn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmw1 qn qn vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; wide for weak inversion at 2.6 uA, lvt for headroom
 xmw2 qg qn rw vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; eight units for a density ratio of 8
 xmw3 qg qn rw vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -35,19 +35,22 @@ xrw rw vss vss sky130_fd_pr__res_high_po w=0.35 l=28 ; 28 k, about 75 mV across 
 
 * RING LOAD REPLICA
 * vr is the source-gate voltage of one ring load, gate and drain at vss, at about 20 uA.
+* The mirror units are long for output resistance and wide for a low saturation voltage,
+* because with ss devices, low resistors and 125 C the replica leaves its copies under
+* 0.4 V at 1.71 V, and at W = 4 um, L = 2 um vref moved by 73 mV/V of supply there.
 * The ring's plateau in vreg follows it within a few percent over process and temperature,
 * so the trim code moves little from corner to corner. The copies take their gate through
 * a low-pass to vdd, because the PTAT loop's gate line lags the supply by about 7% at 1 MHz.
 xrqm qg qm vss sky130_fd_pr__res_high_po w=0.35 l=500 ; 500 k, no DC current
 xcqm qm vdd sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36 ; 2.5 pF, pole near 130 kHz
-xpw3 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; eight units, 20 uA into the replica
-xpw4 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpw5 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpw6 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpw7 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpw8 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpw9 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpw10 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpw3 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; eight units, 20 uA into the replica
+xpw4 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw5 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw6 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw7 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw8 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw9 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw10 vr qm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmq vr vss vss vr sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.7 ad=0.27 as=0.27 pd=2.42 ps=2.42 ; the ring's load device
 
 * REFERENCE FILTER
@@ -75,9 +78,9 @@ cwvbp vbp vss 20f
 cwsrc src vss 5f
 cwqg qg vss 10f
 cwqn qn vss 20f
-cwqm qm vss 5f
+cwqm qm vss 15f
 cwrw rw vss 5f
-cwvr vr vss 10f
+cwvr vr vss 15f
 cwvref vref vss 10f
 cwkick kick vss 2f
 cwenb enb vss 2f

@@ -431,8 +431,8 @@ def test_oxide_devices_of_the_project_cells():
     text = "\n".join((root / f"{cell}.sp").read_text() for cell in ("injbuf", "div3", "tspc_div4"))
     devices = dict(divider.oxide_devices(text))
     assert devices["xdiv3.xlp1"] == {"drain": "xdiv3.n1", "gate": "xdiv3.g", "source": "vreg", "body": "vreg"}
-    assert devices["xdiv4.xm1p2"]["gate"] == "d3"
-    assert len([name for name in devices if name.startswith("xdiv4.")]) == 32
+    assert devices["xdiv4.xcbp"]["gate"] == "d3"
+    assert len([name for name in devices if name.startswith("xdiv4.")]) == 46
     # the level shifter's thick-oxide pull-ups are not 1.8 V devices
     assert "xdiv3.xsp1" not in devices and "xdiv3.xsn1" in devices
 
@@ -513,9 +513,9 @@ def test_vdd_domain_follows_channels_from_the_supply():
                      for cell in ("injbuf", "div3", "tspc_div4"))
     devices = divider.oxide_devices(text, models=None)
     high = divider.vdd_domain(devices)
-    assert {"xdiv3.xsp1", "xdiv3.xsn1", "xdiv3.xsn2", "xdiv3.xon", "xdiv3.xop", "xdiv4.xm1p2", "xdiv4.xs1n2"} <= high
+    assert {"xdiv3.xsp1", "xdiv3.xsn1", "xdiv3.xsn2", "xdiv3.xon", "xdiv3.xop", "xdiv4.xcbp", "xdiv4.xs1in"} <= high
     assert not high & {"xdiv3.xlp1", "xdiv3.xdn1", "xdiv3.xan1", "xdiv3.xgn2", "xinj.xnp", "xinj.xld1"}
-    assert len(high) == 32 + 6
+    assert len(high) == 46 + 6
     # without the thick-oxide pull-ups the level shifter's pull-downs lose their path to vdd
     assert "xdiv3.xsn1" not in divider.vdd_domain(divider.oxide_devices(text))
 

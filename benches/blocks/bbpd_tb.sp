@@ -67,10 +67,16 @@ echo "edges 10-90 % in ps (ref, fb, fbb): $&edges"
 * OFFSET
 * bisect to 0.05 ps with the previous decision at 0 and then at 1
 * the sense amplifier samples about 50 ps after the ref edge, so the bracket is not centred on zero
+* A bisection that never sees both decisions ends at an end of the bracket with no flip
+* inside it, as an inverted output does, so it counts as a failure.
 foreach before 250e-12 -150e-12
   alterparam prior=$before
   set lo = -150e-12
   set hi = 250e-12
+  set pinlo = 0
+  set pinhi = 0
+  set seen_one = 0
+  set seen_zero = 0
   let width = $hi - $lo
   while width gt 0.05e-12
     let mid = ($lo + $hi)/2
@@ -85,14 +91,22 @@ foreach before 250e-12 -150e-12
     if o1 gt $vsup/2
       set lo = $mid
       set pinlo = "$&pin"
+      set seen_one = 1
     else
       set hi = $mid
       set pinhi = "$&pin"
+      set seen_zero = 1
     end
     let width = $hi - $lo
   end
-  let flip = ($pinlo + $pinhi)/2*1e12
-  echo "offset with the previous decision set by skew $before: $&flip ps at the pins"
+  if $seen_one = 1 & $seen_zero = 1
+    let flip = ($pinlo + $pinhi)/2*1e12
+    echo "offset with the previous decision set by skew $before: $&flip ps at the pins"
+  else
+    let f = $fails + 1
+    set fails = "$&f"
+    echo "FAIL at the bisection with the previous decision set by skew $before: no flip between -150 and 250 ps"
+  end
 end
 let center = ($lo + $hi)/2
 set center = "$&center"

@@ -232,16 +232,16 @@ value printed in volts, as it does at ff, so the bench lists it in
 The previous deck found its trimmed code with a 685 ns staircase of every
 fourth code at 16 ps, which took about as long as its ripple run, and took
 377 and 385 CPU seconds at ss and ff in `signoff sim signoff/pecsamp.toml
-ldo`. The settled search costs 26 to 28 CPU seconds a corner,
+ldo`. The settled search costs 29 to 32 CPU seconds a corner,
 and the quiet run adds one transient. The CPU times below are `cpu_s`, the
 simulators' own user and system time, of one run a corner on a machine
 shared with other runs.
 
 | CPU time | tt | ss | ff |
 |---|---|---|---|
-| Settled trim search | 28 s | 26 s | 27 s |
-| Deck (operating points, AC, both transients) | 129 s | 112 s | 136 s |
-| Bench, `cpu_s` | 157 s | 138 s | 163 s |
+| Settled trim search | 29 s | 31 s | 32 s |
+| Deck (operating points, AC, both transients) | 130 s | 123 s | 133 s |
+| Bench, `cpu_s` | 159 s | 154 s | 165 s |
 
 ## Results
 
@@ -279,20 +279,20 @@ within 0.5% of its final level 22 to 31 µs after `en`, inside the sequencer's
 | Ring's window of vreg on the ramp | 1.113 to 1.238 V | 1.225 to 1.375 V | 1.050 to 1.125 V |
 | Codes whose settled vreg lies in the window | 27 to 43 | 32 to 49 | 27 to 36 |
 | Trimmed code, its settled vreg | 35, 1.175 V | 40, 1.299 V | 31, 1.086 V |
-| Lowest vreg from which d3 toggles, lowest code, trimmed code's distance | 0.863 V, 0, 35 codes | 0.863 V, 0, 40 codes | 0.812 V, 0, 31 codes |
+| Lowest vreg from which d3 toggles, lowest code, trimmed code's distance | 0.875 V, 0, 35 codes | 0.900 V, 0, 40 codes | 0.812 V, 0, 31 codes |
 | Divider load in the ripple run | 229 µA | 262 µA | 215 µA |
 | Own current (amplifier, ladder, trim inverters) | 42.3 µA | 40.4 µA | 45.7 µA |
 | DC loop gain, stopped / running | 66.2 / 61.3 dB | 58.5 / 55.9 dB | 69.5 / 63.9 dB |
 | Phase margin, stopped / running | 52.0 / 50.6° | 51.9 / 54.6° | 52.4 / 47.3° |
 | Crossover, stopped / running | 2.1 / 6.8 MHz | 1.4 / 4.7 MHz | 3.2 / 9.3 MHz |
-| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.082 mV | 0.374 mV | 0.026 mV |
+| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.082 mV | 0.374 mV | 0.025 mV |
 | `ripple_raw_mv` / `ripple_quiet_mv`, each run's vreg alone | 0.42 / 0.33 mV | 0.89 / 0.52 mV | 0.23 / 0.21 mV |
 | `ripple_ac_mv`, AC analysis of the loaded copy | 0.083 mV | 0.374 mV | 0.025 mV |
 | `ripple_run_divides` | 1 | 1 | 1 |
 | One-code step on the unloaded copy, settled within 1 mV | 7.6 mV, 0.34 µs | 8.2 mV, 0.17 µs | 4.8 mV, 0.30 µs |
 | Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.319 V | 63, 0.219 V | 63, 0.397 V |
 | Law at code 0 / 63 | 0.919 / 1.379 V | 0.989 / 1.472 V | 0.868 / 1.307 V |
-| `cpu_s` | 157 s | 138 s | 163 s |
+| `cpu_s` | 159 s | 154 s | 165 s |
 
 The one-code step at ff is the carry from code 31 to 32, which the settled
 law also gives as 4.7 mV. The trim law under the ring's current, from the
@@ -346,20 +346,20 @@ benches/crossings.toml ldo --corner CORNER --samples 0 -j 1`:
 | Ring's window of vreg on the ramp | 1.250 to 1.337 V | 1.038 to 1.137 V | 1.225 to 1.375 V | 1.062 to 1.125 V |
 | Codes whose settled vreg lies in the window | 42 to 53 | 15 to 27 | 16 to 31 | 41 to 50 |
 | Trimmed code, its settled vreg | 48, 1.295 V | 21, 1.089 V | 24, 1.305 V | 45, 1.094 V |
-| Lowest vreg from which d3 toggles, lowest code, trimmed code's distance | 1.025 V, 12, 36 codes | 0.725 V, 0, 21 codes | 0.912 V, 0, 24 codes | 0.850 V, 8, 37 codes |
-| Divider load in the ripple run | 219 µA | 246 µA | 250 µA | 236 µA |
+| Lowest vreg from which d3 toggles, lowest code, trimmed code's distance | 1.025 V, 12, 36 codes | 0.725 V, 0, 21 codes | 0.887 V, 0, 24 codes | 0.850 V, 8, 37 codes |
+| Divider load in the ripple run | 219 µA | 246 µA | 250 µA | 235 µA |
 | Own current (amplifier, ladder, trim inverters) | 34.9 µA | 54.2 µA | 62.5 µA | 30.9 µA |
 | DC loop gain, stopped / running | 67.3 / 62.2 dB | 39.4 / 54.2 dB | 78.1 / 57.4 dB | 66.7 / 62.5 dB |
 | Phase margin, stopped / running | 54.8 / 46.6° | 74.2 / 55.0° | 51.4 / 53.8° | 53.8 / 48.8° |
 | Crossover, stopped / running | 2.1 / 7.2 MHz | 1.8 / 6.1 MHz | 2.4 / 6.4 MHz | 1.8 / 6.8 MHz |
-| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.136 mV | 0.093 mV | 0.178 mV | 0.095 mV |
-| `ripple_raw_mv` / `ripple_quiet_mv`, each run's vreg alone | 0.37 / 0.24 mV | 0.33 / 0.24 mV | 0.49 / 0.32 mV | 0.40 / 0.30 mV |
+| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.136 mV | 0.093 mV | 0.178 mV | 0.094 mV |
+| `ripple_raw_mv` / `ripple_quiet_mv`, each run's vreg alone | 0.37 / 0.23 mV | 0.33 / 0.24 mV | 0.49 / 0.32 mV | 0.39 / 0.30 mV |
 | `ripple_ac_mv`, AC analysis of the loaded copy | 0.140 mV | 0.095 mV | 0.179 mV | 0.097 mV |
 | `ripple_run_divides` | 1 | 1 | 1 | 1 |
 | One-code step on the unloaded copy, settled within 1 mV | 8.0 mV, 0.31 µs | 7.5 mV, 0.14 µs | 6.9 mV, 0.30 µs | 7.1 mV, 0.30 µs |
 | Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.285 V | 63, 0.298 V | 55, 0.129 V | 63, 0.493 V |
 | Law at code 0 / 63 | 0.937 / 1.406 V | 0.941 / 1.393 V | 1.102 / 1.624 V | 0.803 / 1.210 V |
-| `cpu_s` | 156 s | 141 s | 150 s | 167 s |
+| `cpu_s` | 160 s | 156 s | 152 s | 175 s |
 
 At `ss_passives_low` codes 56 to 63 keep less than 30 dB of loop gain at
 1.69 V, against a trimmed code of 24.
