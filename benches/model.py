@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import noise as noise_bench  # noqa: E402
 import spice  # noqa: E402
 from spice import ROOT, SimulationError  # noqa: E402
 
@@ -419,7 +420,7 @@ set num_threads=1
 set numdgt=12
 option method=trap
 tran 8p 22n 0 8p
-wrdata tspc.txt v(d3) v(ph0) v(fb)
+wrdata tspc.txt v(d3) v(ph0) v(fb) v(fbb)
 rusage cputime
 echo deck done
 .endc
@@ -441,10 +442,30 @@ def following_delay(causes, effects, limit):
     return float(np.median(delays))
 
 
+@dataclass
+class FeedbackEdge:
+    slope: float    # of fb - fbb where it rises through zero, V/s
+    level: float    # fb at that crossing, V
+
+
+def feedback_edge(t, fb, fbb):
+    """Slope of fb - fbb at its rising zero crossings and the common level
+    there, medians over the crossings."""
+    t, fb, fbb = (np.asarray(values, dtype=float) for values in (t, fb, fbb))
+    difference = fb - fbb
+    crossings = measure.crossings(t, difference, 0.0, "rise")
+    if crossings.size < 1:
+        raise measure.MeasurementError("fb never rises through fbb")
+    slope = float(np.median(np.interp(crossings, t, np.gradient(difference, t))))
+    if not slope > 0:
+        raise measure.MeasurementError(f"fb - fbb rises at {slope:.3e} V/s")
+    return FeedbackEdge(slope, float(np.median(np.interp(crossings, t, fb))))
+
+
 def tspc_run(corner):
     cells = spice.stdcell_library(["buf_1"], corner.work)
     _, cpu = simulate(tspc_deck(corner, cells), "tspc", corner.work)
-    t, wave = read_wave(corner.work / "tspc.txt", ["d3", "ph0", "fb"])
+    t, wave = read_wave(corner.work / "tspc.txt", ["d3", "ph0", "fb", "fbb"])
     half = corner.vdd / 2
     late = t > 5e-9
     d3 = measure.crossings(t[late], wave["d3"][late], half, "rise")
@@ -453,7 +474,8 @@ def tspc_run(corner):
     ph0_rise = measure.crossings(t[late], wave["ph0"][late], half, "rise")
     fb = measure.crossings(t[late], wave["fb"][late], half, "rise")
     limit = 1 / (F_TARGET / 3) / 2
-    return following_delay(d3, ph0, limit), following_delay(ph0_rise, fb, 2 * limit), cpu
+    edge = feedback_edge(t[late], wave["fb"][late], wave["fbb"][late])
+    return following_delay(d3, ph0, limit), following_delay(ph0_rise, fb, 2 * limit), edge, cpu
 
 
 # DCO
@@ -753,7 +775,7 @@ set num_threads=1
 set numdgt=12
 option method=trap
 tran 2p {stop * 1e9:.2f}n 0 {DETECTOR_STEP * 1e12:.0f}p
-wrdata {name}.txt v(ref) v(fb) v(out)
+wrdata {name}.txt v(ref) v(fb) v(out) v(xpd.op) v(xpd.on)
 rusage cputime
 echo deck done
 .endc
@@ -795,12 +817,38 @@ class DetectorFit:
     window: float       # resolution of the fine pass
     delay: float        # slowest settling seen
     cpu: float
+    noise: float = 0.0  # input-referred, s rms at the fb edge
+    noise_fit: object = None
 
 
-def detector_run(corner):
+@dataclass
+class DetectorNoise:
+    level: float        # reference gate of the frozen copy, V
+    density: float      # input-referred at the end of the integration, V^2/Hz
+    bandwidth: float    # Hz, 1/(2T)
+    integration: float  # T, s
+    slope: float        # fb - fbb at its crossing, V/s
+    sigma: float        # s rms
+
+    @property
+    def voltage(self):
+        return math.sqrt(self.density * self.bandwidth)
+
+
+def detector_noise(corner, edge, integration):
+    """Input-referred noise of a detector copy frozen in its integration
+    phase (the noise bench's deck), over 1/(2T) and at the fb edge's slope."""
+    level, (frequencies, psd), cpu = noise_bench.detector_noise(corner, edge.level)
+    sigma, density, bandwidth = noise_bench.model.detector_sigma(frequencies, psd, integration, edge.slope)
+    return DetectorNoise(level, density, bandwidth, integration, edge.slope, sigma), cpu
+
+
+def detector_run(corner, edge=None):
+    """Flip point, hysteresis and delay, and with edge (the fb edge of the
+    TSPC run) also the detector's noise at that edge."""
     cells = spice.stdcell_library(["inv_2"], corner.work)
     _, cpu = simulate(detector_deck(corner, cells, COARSE_SKEWS, "detector_coarse"), "detector_coarse", corner.work)
-    t, wave = read_wave(corner.work / "detector_coarse.txt", ["ref", "fb", "out"])
+    t, wave = read_wave(corner.work / "detector_coarse.txt", ["ref", "fb", "out", "op", "on"])
     coarse = read_sweep(t, wave["ref"], wave["fb"], wave["out"], corner.vdd, len(COARSE_SKEWS))
     flip = measure.balance_point(coarse.skews, coarse.decisions)
     source_flip = flip - float(np.median(coarse.skews - np.array(COARSE_SKEWS)))
@@ -809,14 +857,26 @@ def detector_run(corner):
     upward = [source_flip - FINE_SPAN + FINE_STEP * index for index in range(count)]
     skews = upward + upward[::-1]
     _, spent = simulate(detector_deck(corner, cells, skews, "detector_fine"), "detector_fine", corner.work)
-    t, wave = read_wave(corner.work / "detector_fine.txt", ["ref", "fb", "out"])
+    t, wave = read_wave(corner.work / "detector_fine.txt", ["ref", "fb", "out", "op", "on"])
     fine = read_sweep(t, wave["ref"], wave["fb"], wave["out"], corner.vdd, len(skews))
     after_one, after_zero = flip_points(fine.skews, fine.decisions, count)
     delays = np.concatenate([coarse.delays, fine.delays])
     if delays.size == 0:
         raise measure.MeasurementError("the detector output never changed")
-    return DetectorFit((after_one + after_zero) / 2, after_one - after_zero, FINE_STEP,
-                       float(delays.max()), cpu + spent)
+    found = DetectorFit((after_one + after_zero) / 2, after_one - after_zero, FINE_STEP,
+                        float(delays.max()), cpu + spent)
+    if edge is None:
+        return found
+
+    # NOISE
+    # The fine pass holds fb within a few ps of the flip, which is the bias
+    # point of a decision in lock.
+    integration = noise_bench.integration_time(t, wave["ref"], wave["op"], wave["on"], corner.vdd)
+    noise, spent = detector_noise(corner, edge, integration)
+    found.noise = noise.sigma
+    found.noise_fit = noise
+    found.cpu += spent
+    return found
 
 
 def flip_points(skews, decisions, count):
@@ -1052,6 +1112,7 @@ class DividerFit:
 # The detector run cannot resolve its metastable window, so the model uses
 # the resolution that the detector is designed for, 0.1 ps either side.
 BBPD_WINDOW = 0.2e-12
+DETECTOR_SEED = 1
 
 
 def model_parameters(corner, dco, divider, detector, temperature=None):
@@ -1089,6 +1150,8 @@ def model_parameters(corner, dco, divider, detector, temperature=None):
         "bbpd_hysteresis_ps": detector.hysteresis * 1e12,
         "bbpd_window_ps": BBPD_WINDOW * 1e12,
         "bbpd_delay_ps": detector.delay * 1e12,
+        "bbpd_noise_ps": detector.noise * 1e12,
+        "bbpd_seed": DETECTOR_SEED,
     }
     values.update({f"ldo_vreg_code_{code}": vreg for code, vreg in enumerate(divider.vregs)})
     if temperature is not None:
@@ -1322,6 +1385,14 @@ class Relock:
     start: float      # s
     time: float | None  # s to within the band, None when never
     stages: dict
+    preset: int | None = None  # fine code that acquisition starts from
+
+
+def first_preset(cycles, start, end, acquire=8):
+    """Fine code at the first logic update in ACQUIRE between start and end,
+    or None when the sequencer never got there."""
+    inside = np.flatnonzero((cycles[:, 0] >= start) & (cycles[:, 0] < end) & (cycles[:, 6] == acquire))
+    return None if inside.size == 0 else int(cycles[inside[0], 4])
 
 
 def relocks(log, offset):
@@ -1334,10 +1405,82 @@ def relocks(log, offset):
     found, applied = [], 0.0
     for (start, index, step), end in zip(log.steps, ends):
         took = settle_after(times, errors, start, end)
-        found.append(Relock(index, step - applied, start, took,
-                            stage_times(log.cycles, start, end if took is None else start + took)))
+        found.append(Relock(index, (1 + step) / (1 + applied) - 1, start, took,
+                            stage_times(log.cycles, start, end if took is None else start + took),
+                            first_preset(log.cycles, start, end)))
         applied = step
     return found
+
+
+# RELOCK SCHEDULE
+# Every judged relock starts from exactly 1% in one direction, and ends at a
+# DCO offset that moves across one band spacing from one relock of that
+# direction to the next, so the band search is left with every residual it
+# can leave, both ends among them. A setup step places each start and is not
+# judged. The reference steps by a fraction of a period with each judged step,
+# and these fractions cover the period in each direction.
+
+RELOCK_SIZE = 0.01
+RELOCK_POSITIONS = 8     # band positions a direction
+PHASE_STRIDE = 7
+
+
+@dataclass
+class ScheduledStep:
+    step: float     # relative DCO step in force after it
+    shift: float    # reference phase step, periods
+    judged: bool
+
+
+def relock_schedule(spacing, positions=RELOCK_POSITIONS, size=RELOCK_SIZE):
+    """spacing is the relative frequency step between neighbouring bands."""
+    if not (math.isfinite(spacing) and 0 < spacing < 0.1):
+        raise measure.MeasurementError(f"band spacing of {spacing} is not a small positive fraction")
+    if positions < 1:
+        raise measure.MeasurementError("at least one band position a direction")
+    count = 2 * positions
+    stride = PHASE_STRIDE if math.gcd(PHASE_STRIDE, count) == 1 else 1
+    schedule, current = [], 0.0
+    for index in range(count):
+        direction = 1 if index % 2 == 0 else -1
+        start = -direction * spacing * (index // 2) / positions
+        if abs(start - current) > 1e-12:
+            schedule.append(ScheduledStep(start, 0.0, False))
+        current = (1 + start) * (1 + direction * size) - 1
+        schedule.append(ScheduledStep(current, (stride * index % count) / count, True))
+    schedule.append(ScheduledStep(0.0, 0.0, False))
+    return schedule
+
+
+def write_schedule(path, schedule):
+    Path(path).write_text("".join(f"{item.step:.12g} {item.shift:.12g}\n" for item in schedule))
+
+
+def band_spacing(dco):
+    """Relative step between the fitted band and the band above it."""
+    below, above = dco.bands.get(dco.knot), dco.bands.get(dco.knot + 1)
+    if below is None or above is None or not above > below > 0:
+        raise measure.MeasurementError(f"no band spacing at band {dco.knot}: {dco.bands}")
+    return above / below - 1
+
+
+def judged_relocks(found, schedule):
+    """The judged relocks, and the indices of setup steps that never
+    settled. Each relock must match its scheduled step."""
+    if len(found) != len(schedule):
+        raise measure.MeasurementError(f"{len(found)} relocks for {len(schedule)} scheduled steps")
+    judged, missed = [], []
+    for relock, item in zip(found, schedule):
+        if item.judged:
+            if abs(abs(relock.error) - RELOCK_SIZE) > 1e-6:
+                raise measure.MeasurementError(f"relock {relock.index} starts from {relock.error:+.4%}, "
+                                               f"not {RELOCK_SIZE:.0%}")
+            judged.append(relock)
+        elif relock.time is None:
+            missed.append(relock.index)
+    if not judged:
+        raise measure.MeasurementError("no judged relock")
+    return judged, missed
 
 
 def worst(relocks_found):
@@ -1415,7 +1558,6 @@ SETTLE_AFTER_SHIFT = 3e-6       # tracking time before the record is judged
 PM_AMPLITUDE = 1e-12
 PM_PERIODS = [200, 100, 70, 50, 35, 25]   # reference cycles a modulation period
 PM_CYCLES = 3000
-RELOCKS = 16
 RELOCK_TIMEOUT = 6000           # cycles
 TEMPERATURE_WATCH = 2000        # cycles after the temperature step before the wait for tracking
 
@@ -1442,12 +1584,12 @@ def block_fits(corner):
     partial = DividerFit(FREE_LEVELS, free_rates, window, vregs, 0.0, 0.0, 0.0, 0.0)
     low_code, high_code = partial.plateau
     tau, cpu_settling = settling_run(corner, load, (low_code + high_code) // 2)
-    div4_delay, div2_delay, cpu_tspc = tspc_run(corner)
+    div4_delay, div2_delay, edge, cpu_tspc = tspc_run(corner)
     divider = DividerFit(FREE_LEVELS, free_rates, window, vregs, tau, div4_delay, div2_delay,
                          cpu_free + cpu_window + cpu_regulator + cpu_settling + cpu_tspc)
 
     dco = dco_run(corner, vregs[(low_code + high_code) // 2])
-    detector = detector_run(corner)
+    detector = detector_run(corner, edge)
     return dco, divider, detector
 
 
@@ -1478,6 +1620,14 @@ def print_fits(dco, divider, detector):
     print(f"detector_offset_ps = {detector.offset * 1e12:.2f}")
     print(f"detector_hysteresis_ps = {detector.hysteresis * 1e12:.2f}")
     print(f"detector_delay_ps = {detector.delay * 1e12:.0f}")
+    noise = detector.noise_fit
+    if noise is not None:
+        print(f"# detector frozen with its reference gate at {noise.level} V, integrating for "
+              f"{noise.integration * 1e12:.1f} ps, fb - fbb rising at {noise.slope * 1e-9:.2f} V/ns "
+              f"through {noise.voltage * 1e3:.2f} mV rms of input noise")
+        print(f"detector_noise_nv_rthz = {math.sqrt(noise.density) * 1e9:.2f}")
+        print(f"detector_noise_mv = {noise.voltage * 1e3:.3f}")
+    print(f"detector_noise_fs = {detector.noise * 1e15:.2f}")
 
 
 def loop_runs(corner, parameters, dco, divider, detector):
@@ -1537,15 +1687,16 @@ def loop_runs(corner, parameters, dco, divider, detector):
     return worst_pp, bandwidth, cpu
 
 
-def controller_runs(corner, parameters, temperature):
+def controller_runs(corner, parameters, temperature, schedule):
     """Cold start, relocks and the step to the other temperature end around
     the whole controller. None when pecsamp_ctrl is not there to run."""
     if not (ROOT / "rtl/pecsamp_ctrl.sv").is_file():
         print("# rtl/pecsamp_ctrl.sv does not exist, so cold start, relock and the temperature step are not run")
         return None
     vvp = compile_model(corner.work, "tb_model_ctrl", model_sources("tb_model_ctrl"), "model_ctrl")
-    cpu = run_model(vvp, [f"+model_params={parameters}", "+log=relock.txt", f"+relocks={RELOCKS}",
-                          f"+phases={RELOCKS}", f"+timeout={RELOCK_TIMEOUT}", f"+temperature={temperature.span:g}",
+    write_schedule(corner.work / "relock_schedule.txt", schedule)
+    cpu = run_model(vvp, [f"+model_params={parameters}", "+log=relock.txt", "+schedule=relock_schedule.txt",
+                          f"+timeout={RELOCK_TIMEOUT}", f"+temperature={temperature.span:g}",
                           f"+watch={TEMPERATURE_WATCH}"], corner.work, "relock")
     log = read_log(corner.work / "relock.txt")
     return log, cpu
@@ -1580,11 +1731,14 @@ def main():
     # COLD START AND RELOCK
     # The temperature step follows the last relock in the same run, so it
     # costs no cold start of its own.
-    found = controller_runs(corner, parameters, temperature)
+    spacing = band_spacing(dco)
+    print(f"relock_band_spacing_pct = {spacing * 100:.3f}")
+    schedule = relock_schedule(spacing)
+    found = controller_runs(corner, parameters, temperature, schedule)
     controller_cpu = 0.0
     if found is not None:
         log, controller_cpu = found
-        report_controller(log, detector)
+        report_controller(log, detector, schedule)
         report_temperature(log, detector, temperature, controller_cpu)
 
     model_cpu = loop_cpu + controller_cpu
@@ -1618,7 +1772,7 @@ def report_temperature(log, detector, fit, run_cpu):
     print(f"temperature_relocked = {int(case.relocked)}")
 
 
-def report_controller(log, detector):
+def report_controller(log, detector, schedule):
     times, errors, _ = detector_errors(log, detector.offset)
     first_step = log.steps[0][0] if log.steps else float(log.ref[-1])
     start = float(log.cycles[0, 0])
@@ -1634,18 +1788,34 @@ def report_controller(log, detector):
         return
 
     found = relocks(log, detector.offset)
-    for relock in found:
+    if len(found) != len(schedule):
+        print(f"# MISS the run made {len(found)} of {len(schedule)} scheduled steps, so lock_time is not printed")
+        return
+    for relock, item in zip(found, schedule):
         took = "never" if relock.time is None else f"{relock.time * 1e6:.2f} us"
         stages = ", ".join(f"{name} {spent * 1e6:.2f}" for name, spent in relock.stages.items())
-        print(f"# relock {relock.index} from {relock.error:+.2%}: {took} ({stages} us)")
+        preset = "none" if relock.preset is None else str(relock.preset)
+        if item.judged:
+            print(f"# relock {relock.index} from {relock.error:+.3%}, reference moved {item.shift:.4f} T, "
+                  f"preset {preset}: {took} ({stages} us)")
+        else:
+            print(f"# setup step {relock.index} to {item.step:+.3%}, preset {preset}: {took}")
+    judged, setup_missed = judged_relocks(found, schedule)
+    presets = [relock.preset for relock in judged if relock.preset is not None]
+    if presets:
+        print(f"relock_preset_low = {min(presets)}")
+        print(f"relock_preset_high = {max(presets)}")
     for sign, label in ((1, "up"), (-1, "down")):
-        group = [relock for relock in found if relock.error * sign > 0]
+        group = [relock for relock in judged if relock.error * sign > 0]
         if group:
             slowest = worst(group)
             if slowest.time is not None:
                 print(f"lock_time_{label}_us = {slowest.time * 1e6:.2f}")
-    slowest = worst(found)
-    if slowest.time is None:
+    slowest = worst(judged)
+    if setup_missed:
+        print(f"# MISS setup steps {setup_missed} never settled, so the relocks after them started "
+              f"out of lock and lock_time is not printed")
+    elif slowest.time is None:
         print(f"# relock {slowest.index} never settled within 10 ps, so lock_time is not printed")
     else:
         print(f"lock_time_us = {slowest.time * 1e6:.2f}")
@@ -1656,6 +1826,6 @@ def report_controller(log, detector):
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasurementError, FileNotFoundError) as error:
+    except (SimulationError, measure.MeasurementError, noise_bench.model.NoiseError, FileNotFoundError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -56,6 +56,13 @@ DCO_SOURCES = [
 
 # NETLIST HELPERS
 
+def simulate(deck, name, work):
+    """spice.run, with the run's CPU time printed for the record."""
+    text, cpu = spice.run(deck, name, work)
+    print(f"# {name}: {cpu:.1f} s of CPU")
+    return text, cpu
+
+
 def subckt_ports(netlist, cell):
     lines = netlist.read_text().splitlines()
     for index, line in enumerate(lines):
@@ -246,7 +253,7 @@ echo deck done
 def tank_period(corner, trim):
     """The tank's period over the last FREE_WINDOW of a kick-free run to KICK_FIRST."""
     deck = tank_deck(corner, trim, "DCO period before the kicks", KICK_FIRST, "free.txt", ["vd"])
-    _, cpu = spice.run(deck, "free", corner.work)
+    _, cpu = simulate(deck, "free", corner.work)
     t, wave = measure.read_wrdata(corner.work / "free.txt", ["vd"])
     rising = measure.crossings(t, wave["vd"], 0.0, "rise")
     return 1 / measure.frequency(rising[rising > KICK_FIRST - FREE_WINDOW]), cpu
@@ -260,7 +267,7 @@ def tank_run(corner, trim):
     deck = tank_deck(corner, trim, "DCO impulse sensitivity and divider timing", stop, "tank.txt", TANK_VECTORS,
                      kicks=pulse_train("ikick", "tp", kick_times, KICK_CHARGE),
                      fine_changes=[(fine_step, FINE_STEP_UNITS)])
-    _, cpu = spice.run(deck, "tank", corner.work)
+    _, cpu = simulate(deck, "tank", corner.work)
     cpu += free_cpu
     t, wave = measure.read_wrdata(corner.work / "tank.txt", TANK_VECTORS)
     rising = measure.crossings(t, wave["vd"], 0.0, "rise")
@@ -324,7 +331,7 @@ echo deck done
 .endc
 .end
 """
-    _, cpu = spice.run(deck, "held", corner.work)
+    _, cpu = simulate(deck, "held", corner.work)
     devices, frequencies = {}, None
     for index in range(len(held)):
         for side in ("p", "n", "s"):
@@ -398,15 +405,28 @@ echo deck done
 .endc
 .end
 """
-    _, cpu = spice.run(deck, "detector", corner.work)
+    _, cpu = simulate(deck, "detector", corner.work)
     t, wave = measure.read_wrdata(corner.work / "detector.txt", ["ref", "op", "on"])
-    refs = measure.crossings(t, wave["ref"], corner.vdd / 2, "rise")
-    latch = (wave["op"] + wave["on"]) / 2
-    ends = measure.crossings(t, latch, corner.vdd - INTEGRATION_DROP, "fall")
-    spans = [ends[ends > ref][0] - ref for ref in refs if np.any(ends > ref)]
+    return integration_time(t, wave["ref"], wave["op"], wave["on"], corner.vdd), cpu
+
+
+def integration_time(t, ref, op, on, vdd):
+    """Median time from each ref rise until the mean of the latch nodes has
+    fallen INTEGRATION_DROP below vdd, over the ref edges that have one
+    within a reference period."""
+    t, ref, op, on = (np.asarray(values, dtype=float) for values in (t, ref, op, on))
+    if not (t.size == ref.size == op.size == on.size) or t.size < 2:
+        raise measure.MeasurementError("detector waveforms of unequal or too short length")
+    refs = measure.crossings(t, ref, vdd / 2, "rise")
+    ends = measure.crossings(t, (op + on) / 2, vdd - INTEGRATION_DROP, "fall")
+    spans = []
+    for edge in refs:
+        later = ends[(ends > edge) & (ends < edge + 1 / F_REF)]
+        if later.size:
+            spans.append(later[0] - edge)
     if not spans:
-        raise SimulationError("the detector's latch nodes never fall after a reference edge")
-    return float(np.median(spans)), cpu
+        raise measure.MeasurementError("the detector's latch nodes never fall after a reference edge")
+    return float(np.median(spans))
 
 
 # AT REST
@@ -471,7 +491,7 @@ echo deck done
 .endc
 .end
 """
-    _, cpu = spice.run(deck, "rest", corner.work)
+    _, cpu = simulate(deck, "rest", corner.work)
     found = {"cpu": cpu}
     for name in ["vreg"] + EDGE_NODES:
         table = model.read_table(corner.work / f"rest_{name}.txt")
@@ -490,7 +510,7 @@ def detector_noise(corner, common_level):
         plot += 2
         commands += [f"alter vrefd = {level}", "op", f"echo detector level {level}",
                      "print v(xpd.op) v(xpd.on) v(xpd.dp) v(xpd.dn)",
-                     f"noise v(xpd.op, xpd.on) vin {NOISE_SWEEP}", f"setplot noise{plot - 1}",
+                     f"noise v(xpd.op, xpd.on) vin {EDGE_SWEEP}", f"setplot noise{plot - 1}",
                      f"wrdata frozen_{level}.txt inoise_spectrum"]
     deck = f"""pecsamp noise: detector frozen in its integration phase at {corner.name}
 {include_lines(corner)}
@@ -517,7 +537,7 @@ echo deck done
 .endc
 .end
 """
-    log, cpu = spice.run(deck, "frozen", corner.work)
+    log, cpu = simulate(deck, "frozen", corner.work)
 
     # the highest reference level at which the latch is still high and the
     # pair's drains sit above mid-rail
@@ -547,6 +567,169 @@ def detector_states(log):
     return states
 
 
+# RING
+# The injection buffer and the ring, locked to a 2.4 GHz tank sine (0.55 V a
+# side through 140 ohm) at the trim code's vreg, with the first TSPC stage as
+# load. Once settled, a small current is pushed into the ring nodes and the
+# load gates, and the mean phase of d3 moves with it. That move over the
+# current is each node's sensitivity at d3, the ring's output, where the
+# division by three is already made.
+
+RING_NODES = ["n1", "n2", "n3", "g"]
+RING_SETTLE = 35e-9
+RING_SEGMENT = 20e-9
+RING_JUDGED = 5e-9             # four d3 periods, which average out the TSPC load's pattern
+RING_CURRENT = 1e-6
+RING_STEP = 8e-12              # 52 points a tank cycle, within 0.2% of a 5 ps run's sensitivities
+RING_VECTORS = ["v(d3)", "v(tp)", "v(tn)"] + [f"v(xdiv3.{node})" for node in RING_NODES]
+
+# Every segment pushes the current into all four nodes, with the signs of a
+# row of a Hadamard matrix, so four segments separate the four sensitivities
+# and each can settle for several of the ring's response times.
+RING_SIGNS = [(1, 1, 1, 1), (1, -1, 1, -1), (1, 1, -1, -1), (1, -1, -1, 1)]
+
+
+def ring_segments():
+    """(levels, start, end) of each current segment, levels mapping each
+    node to its sign."""
+    return [(dict(zip(RING_NODES, signs)), RING_SETTLE + index * RING_SEGMENT,
+             RING_SETTLE + (index + 1) * RING_SEGMENT) for index, signs in enumerate(RING_SIGNS)]
+
+
+def ring_deck(corner, trim):
+    sources = []
+    for node in RING_NODES:
+        segments = ring_segments()
+        points = ["0 0", f"{segments[0][1]:.4e} 0"]
+        for levels, start, end in segments:
+            level = levels[node] * RING_CURRENT
+            points += [f"{start + 50e-12:.4e} {level:.3e}", f"{end:.4e} {level:.3e}"]
+        sources.append(f"i{node} 0 xdiv3.{node} pwl({' '.join(points)})")
+    stop = ring_segments()[-1][2]
+    return f"""pecsamp noise: ring sensitivity to current at {corner.name}
+{include_lines(corner)}
+
+* SUPPLIES
+vdd vdd 0 {corner.vdd}
+vvreg vreg 0 {trim.vreg:.4f}
+
+* TANK AT 2.4 GHZ
+vtp tps 0 sin({corner.vdd} {trim_search.TANK_SWING} {F_TARGET})
+vtn tns 0 sin({corner.vdd} {-trim_search.TANK_SWING} {F_TARGET})
+rtp tps tp 140
+rtn tns tn 140
+
+* RING
+{instance(corner.netlist, "xinj", "injbuf", {"vreg": "vreg", "tp": "tp", "tn": "tn", "inj": "inj"})}
+{instance(corner.netlist, "xdiv3", "div3", {"vreg": "vreg", "vdd": "vdd", "inj": "inj", "d3": "d3"})}
+{instance(corner.netlist, "xdiv4", "tspc_div4", {"vdd": "vdd", "clk": "d3", "ph0": "ph0", "ph1": "ph1"})}
+cw_inj inj 0 2f
+cw_d3 d3 0 3f
+cw_ph0 ph0 0 4f
+
+* CURRENT STEPS
+{chr(10).join(sources)}
+
+.control
+set num_threads=1
+option method=trap
+tran {RING_STEP * 1e12:g}p {stop * 1e9:.1f}n 0 {RING_STEP * 1e12:g}p
+wrdata ring.txt {" ".join(RING_VECTORS)}
+rusage cputime
+echo deck done
+.endc
+.end
+"""
+
+
+@dataclass
+class Ring:
+    sensitivity: dict    # node to s of d3 phase an ampere into it
+    response: float      # s, time constant of the d3 phase after a step of current
+    held: list           # bias points, each a dict of node to V
+    cpu: float
+
+    @property
+    def bandwidth(self):
+        return 1 / (2 * math.pi * self.response)
+
+
+def ring_run(corner, trim):
+    _, cpu = simulate(ring_deck(corner, trim), "ring_steps", corner.work)
+    names = ["d3", "tp", "tn"] + RING_NODES
+    t, wave = measure.read_wrdata(corner.work / "ring.txt", names)
+    edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "rise")
+    sensitivity = model.ring_sensitivities(edges, 3 / F_TARGET, ring_segments(), RING_CURRENT, RING_JUDGED,
+                                           (RING_SETTLE - RING_JUDGED, RING_SETTLE))
+
+    step, end = model.largest_change(ring_segments(), sensitivity)
+    response = model.response_time(edges, 3 / F_TARGET, step, end, RING_JUDGED)
+
+    # bias points over one clean cycle just before the first step
+    period = 3 / F_TARGET
+    start = edges[(edges > RING_SETTLE - 2 * period - RING_JUDGED) & (edges < RING_SETTLE - period)][0]
+    moments = start + np.arange(BIAS_POINTS) / BIAS_POINTS * period
+    held = [{name: float(np.interp(moment, t, wave[name])) for name in ["tp", "tn"] + RING_NODES}
+            for moment in moments]
+    return Ring(sensitivity, response, held, cpu)
+
+
+def ring_held_run(corner, trim, held):
+    """.noise of the current into each ring node and the load gates, with
+    them and the tank held at each bias point."""
+    commands, plot = [], 0
+    for index, levels in enumerate(held):
+        commands += [f"alter vh{name} = {levels[name]:.5f}" for name in ["tp", "tn"] + RING_NODES]
+        for node in RING_NODES:
+            plot += 2
+            commands += [f"noise v(y{node}) vdummy {NOISE_SWEEP}", f"setplot noise{plot - 1}",
+                         f"wrdata ring_held_{index}_{node}.txt onoise_spectrum"]
+    first = held[0]
+    holds = [f"vh{name} {name if name in ('tp', 'tn') else 'xdiv3.' + name} 0 {first[name]:.5f}"
+             for name in ["tp", "tn"] + RING_NODES]
+    senses = [f"h{node} y{node} 0 vh{node} 1" for node in RING_NODES]
+    deck = f"""pecsamp noise: ring device noise at {corner.name}
+{include_lines(corner)}
+.options sparse
+
+* SUPPLIES
+vdd vdd 0 {corner.vdd}
+vvreg vreg 0 {trim.vreg:.4f}
+
+* RING
+{instance(corner.netlist, "xinj", "injbuf", {"vreg": "vreg", "tp": "tp", "tn": "tn", "inj": "inj"})}
+{instance(corner.netlist, "xdiv3", "div3", {"vreg": "vreg", "vdd": "vdd", "inj": "inj", "d3": "d3"})}
+cw_inj inj 0 2f
+cw_d3 d3 0 3f
+
+* HELD NODES
+{chr(10).join(holds)}
+{chr(10).join(senses)}
+vdummy dummy 0 dc 0 ac 1
+rdummy dummy 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(commands)}
+rusage cputime
+echo deck done
+.endc
+.end
+"""
+    _, cpu = simulate(deck, "ring_held", corner.work)
+    frequencies, spectra = None, {}
+    for node in RING_NODES:
+        rows = []
+        for index in range(len(held)):
+            table = model.read_table(corner.work / f"ring_held_{index}_{node}.txt")
+            frequencies = table["frequency"]
+            rows.append(table["onoise_spectrum"] ** 2)
+        spectra[node] = np.array(rows)
+    return frequencies, spectra, cpu
+
+
 # PLOT
 
 def draw(path, offsets, parts, dco_free, carrier):
@@ -554,7 +737,7 @@ def draw(path, offsets, parts, dco_free, carrier):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(6.0, 3.6), dpi=80)
     total = sum(parts.values())
     axes.semilogx(offsets, model.jitter_to_dbc(total, carrier), color="black", linewidth=2, label="total")
     for name, psd in parts.items():
@@ -611,21 +794,20 @@ def main():
         name = source_of(path)
         dco_parts[name] = dco_parts.get(name, 0) + psd
     dco_free = sum(dco_parts.values())
+    print(f"dco_pn_100khz_dbc = {float(model.jitter_to_dbc(np.interp(100e3, offsets, dco_free), tank.f0)):.1f}")
     print(f"dco_pn_1mhz_dbc = {float(model.jitter_to_dbc(np.interp(1e6, offsets, dco_free), tank.f0)):.1f}")
     for name, psd in sorted(dco_parts.items()):
         share = float(model.jitter_to_dbc(np.interp(1e6, offsets, psd), tank.f0))
         print(f"# DCO {name}: {share:.1f} dBc/Hz at 1 MHz")
 
     # REGULATOR, DIVIDERS AND DETECTOR
-    integration_time, detector_cpu = detector_run(corner, tank.input_slope)
-    print(f"detector_integration_ps = {integration_time * 1e12:.1f}")
+    integration, detector_cpu = detector_run(corner, tank.input_slope)
+    print(f"detector_integration_ps = {integration * 1e12:.1f}")
     rest = rest_run(corner, trim)
     vreg_density = math.sqrt(float(model.interpolate_loglog(*rest["vreg"], [100e3])[0]))
     print(f"# vreg noise {vreg_density * 1e9:.1f} nV/rtHz at 100 kHz")
     level, frozen, frozen_cpu = detector_noise(corner, tank.common_level)
-    bandwidth = 1 / (2 * integration_time)
-    density = float(model.interpolate_loglog(*frozen, [bandwidth])[0])
-    detector_sigma = math.sqrt(density * bandwidth) / tank.input_slope
+    detector_sigma, density, bandwidth = model.detector_sigma(*frozen, integration, tank.input_slope)
     print(f"# detector frozen with its reference gate at {level} V: "
           f"{math.sqrt(density) * 1e9:.1f} nV/rtHz at the input over {bandwidth / 1e9:.1f} GHz")
     thermal = model.BOLTZMANN * (273.15 + corner.temp)
@@ -641,6 +823,21 @@ def main():
     print(f"detector_jitter_fs = {detector_sigma * 1e15:.2f}")
     print(f"divider_jitter_fs = {divider_sigma * 1e15:.2f}")
 
+    # RING
+    # Above half the reference the ring's noise folds into the band as white
+    # noise, because fb samples d3 once a reference cycle.
+    ring = ring_run(corner, trim)
+    for node, value in ring.sensitivity.items():
+        print(f"ring_sensitivity_{node}_ps_per_ua = {value * 1e12 * 1e-6:.3f}")
+    ring_frequencies, ring_spectra, ring_held_cpu = ring_held_run(corner, trim, ring.held)
+    print(f"ring_response_ns = {ring.response * 1e9:.2f}")
+    ring_psd = model.ring_jitter_psd(ring_frequencies, ring_spectra, ring.sensitivity, ring.bandwidth)
+    ring_folded = model.integrated_rms(ring_frequencies, ring_psd, F_REF / 2, ring_frequencies[-1])
+    ring_in_band = model.integrated_rms(ring_frequencies, ring_psd, model.BAND[0], model.BAND[1])
+    print(f"# ring at d3: {ring_in_band * 1e15:.3f} fs rms from 10 kHz to 50 MHz, "
+          f"{ring_folded * 1e15:.3f} fs rms above 50 MHz folded in as white noise")
+    print(f"ring_jitter_fs = {math.hypot(ring_in_band, ring_folded) * 1e15:.3f}")
+
     # LOOP
     step_time = tank.fine_step / tank.f0 / F_REF
     timing = model.Loop(F_REF, KP, KI, step_time, LATENCY)
@@ -649,6 +846,8 @@ def main():
         "detector": lambda f: np.full_like(f, model.sampled_white(detector_sigma, F_REF)),
         "divider": lambda f: np.full_like(f, model.sampled_white(divider_sigma, F_REF)),
         "regulator": lambda f: trim.delay_per_volt ** 2 * model.interpolate_loglog(*rest["vreg"], f),
+        "ring": lambda f: (model.interpolate_loglog(ring_frequencies, ring_psd, f)
+                           + model.sampled_white(ring_folded, F_REF)),
     }
     dco = {"DCO": lambda f: np.interp(f, offsets, dco_free)}
     dither = step_time / math.sqrt(12)
@@ -667,7 +866,7 @@ def main():
     print(f"rj_rms_ps = {model.integrated_rms(offsets, total) * 1e12:.4f}")
     draw(corner.work / "phase_noise.png", offsets, parts, dco_free, tank.f0)
 
-    print(f"cpu_s = {trim.cpu + tank.cpu + held_cpu + detector_cpu + frozen_cpu + rest['cpu']:.1f}")
+    print(f"cpu_s = {trim.cpu + tank.cpu + held_cpu + detector_cpu + frozen_cpu + rest['cpu'] + ring.cpu + ring_held_cpu:.1f}")
     print(f"# wall {time.time() - started:.0f} s")
 
 

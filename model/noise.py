@@ -196,6 +196,133 @@ def dco_jitter_psd(held, weight_p, weight_n, offsets, carrier):
     return phase_psd / (2 * math.pi * carrier) ** 2
 
 
+# DETECTOR
+# A StrongARM decides on the input difference integrated over its integration
+# time T, so its input-referred density is read over a bandwidth of 1/(2T) at
+# that frequency, and the voltage goes to time at the slope of fb - fbb.
+
+def detector_sigma(frequencies, psd, integration, slope):
+    """Timing noise in s rms, with the density in V^2/Hz and the bandwidth
+    it was read over."""
+    if not (math.isfinite(integration) and integration > 0):
+        raise NoiseError(f"the integration time must be positive, not {integration}")
+    if not (math.isfinite(slope) and slope > 0):
+        raise NoiseError(f"the input slope must be positive, not {slope}")
+    bandwidth = 1 / (2 * integration)
+    frequencies = _finite("frequency grid", frequencies)
+    if not frequencies[0] <= bandwidth <= frequencies[-1]:
+        raise NoiseError(f"the noise table covers {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz, "
+                         f"not {bandwidth:.3g} Hz")
+    density = float(interpolate_loglog(frequencies, psd, [bandwidth])[0])
+    return math.sqrt(density * bandwidth) / slope, density, bandwidth
+
+
+# RING
+# The ring is held by its injection, so a steady current into one of its
+# nodes moves the phase of d3 by a fixed time, the node's sensitivity. Each
+# node's current noise, its power averaged over the cycle's bias points, then
+# moves d3 by that sensitivity at every offset up to the ring's lock bandwidth.
+
+def ring_sensitivities(edges, period, segments, current, judged, baseline):
+    """Sensitivity of the d3 phase to current into each node, in s/A.
+
+    segments holds (levels, start, end), where levels maps each node to the
+    sign of the current pushed into it from start to end. The phase of a
+    segment is the mean of its d3 edges over its last `judged` seconds,
+    against the grid of the first edge of the baseline window, and the
+    sensitivities are fitted to the phases' moves from the baseline by
+    least squares."""
+    edges = np.sort(_finite("d3 edges", edges))
+    if not (current > 0 and judged > 0 and period > 0):
+        raise NoiseError("the current, the judged time and the period must be positive")
+
+    def inside(start, end):
+        found = edges[(edges >= start) & (edges < end)]
+        if found.size < 2:
+            raise NoiseError(f"{found.size} d3 edges between {start:.4e} and {end:.4e} s")
+        return found
+
+    reference = inside(*baseline)[0]
+
+    def phase(start, end):
+        offset = (inside(start, end) - reference) / period
+        return float(np.mean(offset - np.round(offset))) * period
+
+    rest = phase(*baseline)
+    nodes = sorted({node for levels, _, _ in segments for node in levels})
+    if not nodes:
+        raise NoiseError("no current segments")
+    design = np.array([[levels.get(node, 0) * current for node in nodes] for levels, _, _ in segments], dtype=float)
+    if np.linalg.matrix_rank(design) < len(nodes):
+        raise NoiseError(f"the current segments cannot separate the nodes {nodes}")
+    moves = np.array([phase(end - judged, end) - rest for _, _, end in segments])
+    solution, *_ = np.linalg.lstsq(design, moves, rcond=None)
+    return dict(zip(nodes, (float(value) for value in solution)))
+
+
+def largest_change(segments, sensitivity):
+    """(start, end) of the segment whose start moves the d3 phase most, from
+    the one before it or, for the first, from no current."""
+    if not segments:
+        raise NoiseError("no current segments")
+
+    def phase(levels):
+        return sum(sign * sensitivity[node] for node, sign in levels.items())
+
+    before, best, found = 0.0, -1.0, None
+    for levels, start, end in segments:
+        move = abs(phase(levels) - before)
+        if move > best:
+            best, found = move, (start, end)
+        before = phase(levels)
+    return found
+
+
+def response_time(edges, period, step, end, judged, smoothing=4):
+    """Time from step until the d3 phase, averaged over `smoothing` edges,
+    has covered 63% of its move between the settled phase of the `judged`
+    seconds before the step and that of the last `judged` seconds to end."""
+    edges = np.sort(_finite("d3 edges", edges))
+    edges = edges[(edges >= step - judged) & (edges < end)]
+    if edges.size < 2 * smoothing + 2:
+        raise NoiseError(f"{edges.size} d3 edges around the step at {step:.4e} s")
+    offsets = (edges - edges[0]) / period
+    offsets = (offsets - np.round(offsets)) * period
+    before = float(np.mean(offsets[edges < step]))
+    after = float(np.mean(offsets[edges >= end - judged]))
+    if abs(after - before) < 1e-15:
+        raise NoiseError("the d3 phase does not move at the step")
+    kernel = np.ones(smoothing) / smoothing
+    times = np.convolve(edges, kernel, mode="valid")
+    progress = (np.convolve(offsets, kernel, mode="valid") - before) / (after - before)
+    reached = np.flatnonzero((times > step) & (progress >= 1 - math.exp(-1)))
+    if reached.size == 0:
+        raise NoiseError("the d3 phase never covers 63% of its move")
+    return float(times[reached[0]] - step)
+
+
+def ring_jitter_psd(frequencies, spectra, sensitivity, corner=math.inf):
+    """d3 timing spectrum (s^2/Hz) from each node's current noise
+    (rows of bias points, A^2/Hz) and its sensitivity (s/A), which falls off
+    as a single pole at `corner` Hz, the ring's lock bandwidth."""
+    frequencies = _finite("frequency grid", frequencies)
+    if not spectra:
+        raise NoiseError("no ring node noise")
+    total = np.zeros_like(frequencies)
+    for node, rows in spectra.items():
+        if node not in sensitivity:
+            raise NoiseError(f"no sensitivity for ring node {node}")
+        rows = _finite(f"noise of ring node {node}", rows)
+        if rows.ndim != 2 or rows.shape[1] != frequencies.size:
+            raise NoiseError(f"the noise of ring node {node} is not one row a bias point on the frequency grid")
+        if np.any(rows < 0):
+            raise NoiseError(f"the noise of ring node {node} holds a negative density")
+        total = total + sensitivity[node] ** 2 * rows.mean(axis=0)
+    if not corner > 0:
+        raise NoiseError(f"the lock bandwidth must be positive, not {corner}")
+    return total / (1 + (frequencies / corner) ** 2)
+
+
 # LOOP
 # Sampled model at the reference rate, in time units. The detector's gain comes
 # from the timing error that it sees, the controller is Kp + Ki / (1 - 1/z) in

@@ -1,4 +1,4 @@
-// Model around the whole controller: cold start, then relocks after DCO frequency steps at spread reference phases or a temperature step.
+// Model around the whole controller: cold start, then relocks after scheduled DCO steps and reference phase steps, then a temperature step.
 `timescale 1ns/1fs
 
 module tb_model_ctrl;
@@ -30,26 +30,52 @@ module tb_model_ctrl;
   assign #0.010 clk = ~reference;
 
   // RUN SETTINGS
-  int  relocks = 16;          // frequency steps after the cold start
-  int  phases = 16;           // reference phase positions spread over a period
+  localparam int MOST = 256;
+  int  relocks = 0;           // scheduled steps after the cold start
+  real steps [0:MOST-1];      // DCO step in force after each, relative
+  real shifts [0:MOST-1];     // reference moved by this fraction of a period at each
   int  hold = 300;            // cycles in tracking before the next step
   int  timeout = 6000;        // cycles a relock may take
   int  cold_timeout = 30000;  // cycles the cold start may take, POWER.power_wait included
-  real size = 0.01;           // relative DCO step
   real temperature = 0.0;     // degC from the corner after the last relock, none when 0
   int  watch = 2000;          // cycles after the temperature step before the wait for tracking
   int  log_file;
   string path;
 
+  // SCHEDULE
+  // One step a line, the DCO step and the reference shift in periods. A
+  // blank line or one starting with # is skipped, and anything else stops
+  // the run.
+  task automatic read_schedule(input string name);
+    string line, first, rest;
+    real step, shift;
+    int fd, got, number;
+    fd = $fopen(name, "r");
+    if (fd == 0) $fatal(1, "tb_model_ctrl: cannot open %s", name);
+    number = 0;
+    while ($fgets(line, fd) != 0) begin
+      number++;
+      got = $sscanf(line, "%s", first);
+      if (got <= 0 || first.substr(0, 0) == "#") continue;
+      got = $sscanf(line, "%f %f %s", step, shift, rest);
+      if (got != 2) $fatal(1, "tb_model_ctrl: %s line %0d is not a step and a shift", name, number);
+      if (relocks == MOST) $fatal(1, "tb_model_ctrl: %s holds more than %0d steps", name, MOST);
+      if (shift < 0.0 || shift >= 1.0) $fatal(1, "tb_model_ctrl: %s line %0d: shift outside [0, 1)", name, number);
+      steps[relocks] = step;
+      shifts[relocks] = shift;
+      relocks++;
+    end
+    $fclose(fd);
+  endtask
+
   initial begin
     int value;
     real number;
-    if ($value$plusargs("relocks=%d", value)) relocks = value;
-    if ($value$plusargs("phases=%d", value)) phases = value;
+    string name;
+    if ($value$plusargs("schedule=%s", name)) read_schedule(name);
     if ($value$plusargs("hold=%d", value)) hold = value;
     if ($value$plusargs("timeout=%d", value)) timeout = value;
     if ($value$plusargs("cold_timeout=%d", value)) cold_timeout = value;
-    if ($value$plusargs("size=%f", number)) size = number;
     if ($value$plusargs("temperature=%f", number)) temperature = number;
     if ($value$plusargs("watch=%d", value)) watch = value;
     if (!$value$plusargs("log=%s", path)) $fatal(1, "tb_model_ctrl: +log=FILE is needed");
@@ -60,10 +86,9 @@ module tb_model_ctrl;
   end
 
   // SEQUENCE
-  // The steps go +1%, back, -1%, back, so every relock starts from a 1%
-  // error, half of them in each direction. Each step also moves the
-  // reference by the next fraction of a period.
-  initial begin : steps
+  // Each step sets the DCO step and moves every later reference edge by a
+  // fraction of a period, so the relock starts from that phase error.
+  initial begin : relock_sequence
     int waited;
     // an edge on rst_n, because the fb-domain counter resets asynchronously
     #0.5 rst_n = 1'b0;
@@ -90,9 +115,9 @@ module tb_model_ctrl;
       repeat (hold) @(posedge reference);
       if (k == relocks) break;
       @(negedge reference);
-      model.dco.step = (k % 4 == 0) ? size : (k % 4 == 2) ? -size : 0.0;
-      source.shift = source.period * ((k + 1) % phases) / phases;
-      $fdisplay(log_file, "s %.6f %0d %g %g", $realtime, k, model.dco.step, source.shift);
+      model.dco.step = steps[k];
+      source.shift = source.shift + source.period * shifts[k];
+      $fdisplay(log_file, "s %.6f %0d %.9g %.9g", $realtime, k, model.dco.step, source.period * shifts[k]);
     end
 
     // TEMPERATURE STEP

@@ -347,6 +347,171 @@ def test_worst_relock_empty():
         model.worst([])
 
 
+def test_relock_error_is_relative_to_the_step_in_force(tmp_path):
+    ref = 1 * NS + np.arange(200) * T
+    cycles = [[edge + T / 2, 0, 2, 1, 64, 1, 9] for edge in ref]
+    extra = (f"s {(ref[20] - T / 2) / NS:.6f} 0 0.005 0\n"
+             f"s {(ref[100] - T / 2) / NS:.6f} 1 {1.005 * 0.99 - 1:.12g} 0\n")
+    write_log(tmp_path / "log.txt", ref, ref + 36 * PS, cycles, extra)
+    found = model.relocks(model.read_log(tmp_path / "log.txt"), 36 * PS)
+    assert [relock.error for relock in found] == pytest.approx([0.005, -0.01], abs=1e-12)
+
+
+def test_first_preset_is_taken_at_the_entry_to_acquire():
+    states = [9] * 5 + [5] * 10 + [8] * 5 + [9] * 5
+    fine = [64] * 15 + [23, 25, 27, 29, 31] + [40] * 5
+    cycles = np.array([[k * T, 0, 0, 0, fine[k], 0, states[k]] for k in range(25)], dtype=float)
+    assert model.first_preset(cycles, 0.0, 25 * T) == 23
+    assert model.first_preset(cycles, 0.0, 15 * T) is None
+
+
+def scheduled(*judged):
+    return [model.ScheduledStep(0.0, 0.0, flag) for flag in judged]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_slow_setup_step_is_not_judged(order):
+    found = [model.Relock(0, 0.01, 0.0, 12e-6, {}), model.Relock(1, -0.004, 0.0, 19e-6, {}),
+             model.Relock(2, -0.01, 0.0, 15e-6, {})][::order]
+    judged, missed = model.judged_relocks(found, scheduled(True, False, True)[::order])
+    assert model.worst(judged).time == 15e-6
+    assert missed == []
+
+
+def test_a_setup_step_that_never_settles_is_reported():
+    found = [model.Relock(0, 0.01, 0.0, 12e-6, {}), model.Relock(1, -0.004, 0.0, None, {})]
+    assert model.judged_relocks(found, scheduled(True, False))[1] == [1]
+
+
+@pytest.mark.parametrize("found, flags", [
+    ([model.Relock(0, 0.012, 0.0, 12e-6, {})], (True,)),
+    ([model.Relock(0, 0.01, 0.0, 12e-6, {})], (True, False)),
+    ([model.Relock(0, 0.004, 0.0, 12e-6, {})], (False,)),
+])
+def test_judged_relocks_refuse_a_mismatch(found, flags):
+    with pytest.raises(MeasurementError):
+        model.judged_relocks(found, scheduled(*flags))
+
+
+# RELOCK SCHEDULE
+
+def judged_steps(schedule):
+    before, found = 0.0, []
+    for item in schedule:
+        if item.judged:
+            found.append(((1 + item.step) / (1 + before) - 1, item.shift, item.step))
+        before = item.step
+    return found
+
+
+def widest_gap(fractions):
+    ordered = np.sort(np.mod(fractions, 1.0))
+    return float(np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))))
+
+
+def test_relock_start_phases_cover_the_period():
+    judged = judged_steps(model.relock_schedule(0.006))
+    assert len(judged) == 16
+    assert widest_gap([shift for _, shift, _ in judged]) == pytest.approx(1 / 16)
+    for sign in (1, -1):
+        shifts = [shift for error, shift, _ in judged if error * sign > 0]
+        assert len(shifts) == 8
+        assert widest_gap(shifts) == pytest.approx(1 / 8)
+
+
+def test_relocks_start_from_exactly_one_percent_both_ways():
+    judged = judged_steps(model.relock_schedule(0.006))
+    assert sorted(round(error, 12) for error, _, _ in judged) == [-0.01] * 8 + [0.01] * 8
+
+
+@pytest.mark.parametrize("spacing", [0.004, 0.008])
+def test_relocks_end_across_one_band_spacing(spacing):
+    """The states each direction ends at move by a band spacing in all, so
+    the band search leaves its whole range of residuals."""
+    schedule = model.relock_schedule(spacing)
+    judged = judged_steps(schedule)
+    for sign in (1, -1):
+        ends = np.array([end for error, _, end in judged if error * sign > 0])
+        assert np.ptp(ends) == pytest.approx(spacing * 7 / 8, rel=0.02)
+    assert schedule[-1].step == 0.0 and not schedule[-1].judged
+
+
+@pytest.mark.parametrize("spacing", [0.0, -0.006, math.nan, 0.2])
+def test_relock_schedule_bad_spacing(spacing):
+    with pytest.raises(MeasurementError):
+        model.relock_schedule(spacing)
+
+
+def test_schedule_file_round_trip(tmp_path):
+    schedule = model.relock_schedule(0.006, positions=2)
+    model.write_schedule(tmp_path / "schedule.txt", schedule)
+    rows = [line.split() for line in (tmp_path / "schedule.txt").read_text().splitlines()]
+    assert [float(value) for row in rows for value in row] == pytest.approx(
+        [value for item in schedule for value in (item.step, item.shift)], abs=1e-12)
+
+
+def test_band_spacing_from_the_knot():
+    dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.412e9}, 200e3, 230e3, 1.0, 0.0,
+                       15, 64, 1.1, 5e-9, 0.0)
+    assert model.band_spacing(dco) == pytest.approx(0.005)
+    dco.bands = {15: 2.4e9}
+    with pytest.raises(MeasurementError):
+        model.band_spacing(dco)
+
+
+# DETECTOR NOISE
+
+def test_feedback_edge_known_slope_and_level():
+    t = np.linspace(0, 1 * NS, 10001)
+    fb = np.clip(0.9 + 30e9 * (t - 0.5 * NS), 0, 1.8)
+    fbb = 1.8 - np.clip(0.8 + 30e9 * (t - 0.5 * NS), 0, 1.8)
+    edge = model.feedback_edge(t, fb, fbb)
+    assert edge.slope == pytest.approx(60e9, rel=1e-3)
+    # fb - fbb crosses zero where fb has risen 50 mV from 0.9 V
+    assert edge.level == pytest.approx(0.95, abs=1e-3)
+
+
+def test_feedback_edge_needs_a_rising_crossing():
+    t = np.linspace(0, 1 * NS, 101)
+    with pytest.raises(MeasurementError):
+        model.feedback_edge(t, np.zeros_like(t), np.full_like(t, 1.8))
+
+
+def test_integration_time_known_answer():
+    t = np.linspace(0, 30 * NS, 300001)
+    since = np.mod(t - 1 * NS, T)
+    ref = np.where((t > 1 * NS) & (since < T / 2), 1.8, 0.0)
+    # both latch nodes fall 2 mV a ps after each ref rise, so 0.4 V takes 200 ps
+    latch = np.where((t > 1 * NS) & (since < T / 2), np.clip(1.8 - 2e9 * since, 0, 1.8), 1.8)
+    found = model.noise_bench.integration_time(t, ref, latch, latch, 1.8)
+    assert found == pytest.approx(200 * PS, rel=0.01)
+    # one latch node alone falling takes twice as long on the mean
+    found = model.noise_bench.integration_time(t, ref, latch, np.full_like(t, 1.8), 1.8)
+    assert found == pytest.approx(400 * PS, rel=0.01)
+
+
+def test_integration_time_without_a_fall():
+    t = np.linspace(0, 30 * NS, 3001)
+    ref = np.where((t % T) < T / 2, 1.8, 0.0)
+    flat = np.full_like(t, 1.8)
+    with pytest.raises(MeasurementError):
+        model.noise_bench.integration_time(t, ref, flat, flat, 1.8)
+    with pytest.raises(MeasurementError):
+        model.noise_bench.integration_time(t, ref[:-1], flat, flat, 1.8)
+
+
+def test_model_parameters_carry_the_detector_noise():
+    window = model.Window(1.0, 1.2, 180e-6, False)
+    divider = model.DividerFit([0.8, 1.0, 1.1, 1.2], [0.0, 500e6, 600e6, 700e6], window,
+                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0)
+    dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.414e9}, 200e3, 230e3, 1.0, 0.0,
+                       15, 64, 1.1, 5e-9, 0.0)
+    detector = model.DetectorFit(36e-12, 0.0, 1e-12, 450e-12, 0.0, 70e-15)
+    values = model.model_parameters(type("Corner", (), {"vdd": 1.8})(), dco, divider, detector)
+    assert values["bbpd_noise_ps"] == pytest.approx(0.070)
+    assert values["bbpd_seed"] == model.DETECTOR_SEED
+
+
 # TEMPERATURE
 
 def test_far_end_of_each_corner():
@@ -522,3 +687,26 @@ def test_instance_ties_reset_and_refuses_unknown_ports(tmp_path):
     with pytest.raises(model.SimulationError):
         model.instance(netlist, "xdiv4", "tspc_div4", {"vdd": "vdd", "vss": "0", "clk": "d3", "ph0": "a",
                                                        "ph1": "b", "reset_n": "c"})
+
+
+def frozen_log(levels, skip=None):
+    lines = []
+    for level in levels:
+        lines.append(f"detector level {level}")
+        for node, value in (("op", 1.7), ("on", 1.7), ("dp", 1.2), ("dn", 1.2)):
+            if (level, node) != skip:
+                lines.append(f"v(xpd.{node}) = {value}")
+    return "\n".join(lines)
+
+
+def test_frozen_detector_states_read_back():
+    states = model.noise_bench.detector_states(frozen_log(model.noise_bench.DETECTOR_LEVELS))
+    assert states[0.8] == {"op": 1.7, "on": 1.7, "dp": 1.2, "dn": 1.2}
+
+
+@pytest.mark.parametrize("case", ["level missing", "node missing"])
+def test_frozen_detector_states_incomplete(case):
+    levels = model.noise_bench.DETECTOR_LEVELS
+    log = frozen_log(levels[:-1]) if case == "level missing" else frozen_log(levels, skip=(0.8, "dn"))
+    with pytest.raises(model.SimulationError):
+        model.noise_bench.detector_states(log)

@@ -107,3 +107,29 @@ def test_missing_parameter_file_stops_the_run(compiled, tmp_path):
     result = subprocess.run(["vvp", "-N", str(compiled), f"+model_params={tmp_path / 'none.txt'}"],
                             capture_output=True, text=True)
     assert "FATAL" in result.stdout + result.stderr
+
+
+# RELOCK SCHEDULE
+
+@pytest.fixture(scope="module")
+def controller(tmp_path_factory):
+    target = tmp_path_factory.mktemp("ctrl") / "ctrl.vvp"
+    sources = sorted(str(path) for path in (ROOT / "model").glob("*_model.sv"))
+    sources += [str(ROOT / "model/tb_model_ctrl.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tb_model_ctrl"] + sources,
+                   check=True, capture_output=True)
+    return target
+
+
+@pytest.mark.parametrize("text", ["0.01\n", "0.01 0.5 7\n", "0.01 half\n", "0.01 1.0\n", "0.01 -0.25\n"])
+def test_garbled_schedule_stops_the_run(controller, tmp_path, text):
+    (tmp_path / "schedule.txt").write_text("# step shift\n0.01 0.5\n" + text)
+    result = subprocess.run(["vvp", "-N", str(controller), f"+schedule={tmp_path / 'schedule.txt'}",
+                             f"+log={tmp_path / 'log.txt'}", "+cold_timeout=10"], capture_output=True, text=True)
+    assert "FATAL" in result.stdout + result.stderr
+
+
+def test_missing_schedule_stops_the_run(controller, tmp_path):
+    result = subprocess.run(["vvp", "-N", str(controller), f"+schedule={tmp_path / 'none.txt'}",
+                             f"+log={tmp_path / 'log.txt'}", "+cold_timeout=10"], capture_output=True, text=True)
+    assert "FATAL" in result.stdout + result.stderr

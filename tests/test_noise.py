@@ -297,3 +297,154 @@ def test_loop_that_cannot_hold_its_noise_fails():
     loop = noise.Loop(RATE, 1 / 16, 1 / 1024, 0.83 * PS, 0.5)
     with pytest.raises(NoiseError, match="agrees"):
         noise.settle_detector(loop, lambda f: np.full_like(f, 1e-10), np.zeros_like, 0.0)
+
+
+# DETECTOR
+
+def test_detector_sigma_known_answer():
+    frequencies = np.geomspace(1e3, 1e12, 46)
+    psd = np.full_like(frequencies, (40e-9) ** 2)
+    sigma, density, bandwidth = noise.detector_sigma(frequencies, psd, 50 * PS, 50e9)
+    assert bandwidth == pytest.approx(10e9)
+    assert density == pytest.approx(1.6e-15)
+    # 40 nV/rtHz over 10 GHz is 4 mV, which is 80 fs at 50 V/ns
+    assert sigma == pytest.approx(80e-15, rel=1e-9)
+
+
+def test_detector_sigma_scales_with_slope_and_time():
+    frequencies = np.geomspace(1e3, 1e12, 46)
+    psd = np.full_like(frequencies, 1e-15)
+    base, _, _ = noise.detector_sigma(frequencies, psd, 50 * PS, 50e9)
+    assert noise.detector_sigma(frequencies, psd, 50 * PS, 100e9)[0] == pytest.approx(base / 2)
+    assert noise.detector_sigma(frequencies, psd, 200 * PS, 50e9)[0] == pytest.approx(base / 2)
+
+
+@pytest.mark.parametrize("arguments", [(50 * PS, 0.0), (0.0, 50e9), (math.nan, 50e9), (1 * PS, 50e9)])
+def test_detector_sigma_bad_input(arguments):
+    frequencies = np.geomspace(1e3, 1e10, 36)
+    with pytest.raises(NoiseError):
+        noise.detector_sigma(frequencies, np.full_like(frequencies, 1e-15), *arguments)
+
+
+def test_detector_sigma_missing_table(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.read_table(tmp_path / "frozen_0.8.txt")
+
+
+# RING
+
+def ring_edges(shifts, period=1.25e-9, segment=10e-9):
+    """d3 edges that sit at each shift in turn, one segment each."""
+    edges = []
+    for index, shift in enumerate(shifts):
+        count = int(round(segment / period))
+        edges += list(index * segment + np.arange(count) * period + 0.3e-9 + shift)
+    return np.array(edges)
+
+
+def test_ring_sensitivities_known_answer_and_sign():
+    # baseline, then n1 with +1 uA moving d3 3 ps late and -1 uA 3 ps early,
+    # then n2 the other way round by 1 ps
+    edges = ring_edges([0.0, 3 * PS, -3 * PS, -1 * PS, 1 * PS])
+    segments = [({"n1": 1}, 10e-9, 20e-9), ({"n1": -1}, 20e-9, 30e-9), ({"n2": 1}, 30e-9, 40e-9),
+                ({"n2": -1}, 40e-9, 50e-9)]
+    found = noise.ring_sensitivities(edges, 1.25e-9, segments, 1e-6, 5e-9, (0.0, 10e-9))
+    assert found["n1"] == pytest.approx(3e-6, rel=1e-6)
+    assert found["n2"] == pytest.approx(-1e-6, rel=1e-6)
+
+
+def test_ring_sensitivities_from_hadamard_segments():
+    signs = [(1, 1, 1, 1), (1, -1, 1, -1), (1, 1, -1, -1), (1, -1, -1, 1)]
+    nodes = ["n1", "n2", "n3", "g"]
+    truth = np.array([-3e-6, -1e-6, -16e-6, 22e-6])
+    shifts = [0.0] + [float(np.dot(row, truth)) * 1e-6 for row in signs]
+    edges = ring_edges(shifts)
+    segments = [(dict(zip(nodes, row)), 10e-9 * (index + 1), 10e-9 * (index + 2)) for index, row in enumerate(signs)]
+    found = noise.ring_sensitivities(edges, 1.25e-9, segments, 1e-6, 5e-9, (0.0, 10e-9))
+    assert [found[node] for node in nodes] == pytest.approx(truth.tolist(), rel=1e-6)
+
+
+def test_ring_sensitivities_wrap_around_the_period():
+    """A baseline edge just before a grid line and a shift across it."""
+    edges = ring_edges([0.0, 0.62e-9, -0.62e-9 + 1.25e-9])
+    segments = [({"g": 1}, 10e-9, 20e-9), ({"g": -1}, 20e-9, 30e-9)]
+    found = noise.ring_sensitivities(edges, 1.25e-9, segments, 1e-6, 5e-9, (0.0, 10e-9))
+    assert found["g"] == pytest.approx(0.62e-9 / 1e-6, rel=1e-6)
+
+
+def test_ring_sensitivities_need_separable_segments_and_edges():
+    edges = ring_edges([0.0, 3 * PS, 3 * PS])
+    segments = [({"n1": 1, "n2": 1}, 10e-9, 20e-9), ({"n1": -1, "n2": -1}, 20e-9, 30e-9)]
+    with pytest.raises(NoiseError):
+        noise.ring_sensitivities(edges, 1.25e-9, segments, 1e-6, 5e-9, (0.0, 10e-9))
+    segments = [({"n1": 1}, 10e-9, 20e-9), ({"n1": -1}, 20e-9, 30e-9), ({"n2": 1}, 30e-9, 40e-9)]
+    with pytest.raises(NoiseError):
+        noise.ring_sensitivities(edges, 1.25e-9, segments, 1e-6, 5e-9, (0.0, 10e-9))
+
+
+def test_ring_jitter_psd_known_answer():
+    frequencies = np.geomspace(1e3, 1e10, 8)
+    spectra = {"n1": np.array([np.full(8, 1e-22), np.full(8, 3e-22)]), "g": np.full((2, 8), 1e-24)}
+    psd = noise.ring_jitter_psd(frequencies, spectra, {"n1": 2e-6, "g": -10e-6})
+    # 2e-22 A^2/Hz mean at 2 ps/uA, and 1e-24 at 10 ps/uA
+    assert psd == pytest.approx(np.full(8, 4e-12 * 2e-22 + 1e-10 * 1e-24), rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["missing sensitivity", "short row", "negative", "nan", "empty"])
+def test_ring_jitter_psd_bad_input(case):
+    frequencies = np.geomspace(1e3, 1e10, 8)
+    spectra = {"n1": np.full((2, 8), 1e-22)}
+    sensitivity = {"n1": 1e-6}
+    if case == "missing sensitivity":
+        sensitivity = {"n2": 1e-6}
+    elif case == "short row":
+        spectra["n1"] = np.full((2, 7), 1e-22)
+    elif case == "negative":
+        spectra["n1"][1, 3] = -1e-22
+    elif case == "nan":
+        spectra["n1"][0, 0] = math.nan
+    else:
+        spectra = {}
+    with pytest.raises(NoiseError):
+        noise.ring_jitter_psd(frequencies, spectra, sensitivity)
+
+
+def test_ring_jitter_psd_falls_off_at_the_lock_bandwidth():
+    frequencies = np.array([1e6, 30e6, 3e9])
+    spectra = {"n3": np.full((1, 3), 1e-24)}
+    psd = noise.ring_jitter_psd(frequencies, spectra, {"n3": 1e-5}, 30e6)
+    assert psd == pytest.approx(1e-34 / np.array([1 + 1 / 900, 2, 1 + 1e4]), rel=1e-12)
+    with pytest.raises(NoiseError):
+        noise.ring_jitter_psd(frequencies, spectra, {"n3": 1e-5}, 0.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_response_time_known_exponential(sign):
+    period = 1.25e-9
+    count = 80
+    times = 0.3e-9 + np.arange(count) * period
+    step = times[30] - period / 2
+    move = np.where(times > step, sign * 10 * PS * (1 - np.exp(-(times - step) / 4e-9)), 0.0)
+    # the TSPC load's pattern of four edges, which the averaging takes out
+    pattern = np.tile([1.0, -1.0, 0.5, -0.5], count // 4) * PS
+    found = noise.response_time(times + move + pattern, period, step, times[-1] + period / 2, 5e-9)
+    assert found == pytest.approx(4e-9, abs=period)
+
+
+def test_response_time_without_a_move_or_edges():
+    period = 1.25e-9
+    times = 0.3e-9 + np.arange(80) * period
+    with pytest.raises(NoiseError):
+        noise.response_time(times, period, 40e-9, 100e-9, 5e-9)
+    with pytest.raises(NoiseError):
+        noise.response_time(times[:6], period, 4e-9, 8e-9, 5e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_change_in_both_orders(order):
+    sensitivity = {"g": 30e-6, "n3": -17e-6}
+    rows = [{"g": 1, "n3": 1}, {"g": 1, "n3": -1}][::order]
+    segments = [(rows[0], 10e-9, 20e-9), (rows[1], 20e-9, 30e-9)]
+    # from none to the first row, then to the second: +13 then +34 ps/uA in
+    # one order, +47 then -34 in the other
+    assert noise.largest_change(segments, sensitivity) == ((20e-9, 30e-9) if order == 1 else (10e-9, 20e-9))

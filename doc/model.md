@@ -275,7 +275,9 @@ The row `model_agreement` compares the model with the transistors on the
 loop's response to a phase step. The transistor side is the `loop` bench's
 in-lock run, with every analog block as transistors and `pecsamp_ctrl_loop`
 in Icarus under `d_cosim`. It is placed at 200 ns, once the regulator has
-settled from the ring's start (`doc/notes/loop-agreement-latency.md`). There
+settled from the ring's start, and its `d_cosim` holds the logic's outputs
+10 ps rather than its default 1 ns, so that the bank moves when the model's
+does (`doc/notes/loop-agreement-latency.md`). There
 fb starts 30 ps late of the detector's balance point, and after 10 reference
 edges a reference step of 30 ps puts it about 30 ps early. Right after that
 run, the same bench calls `benches/agreement.py`, which runs
@@ -307,25 +309,27 @@ its window, reached with the time constant `div_lag_tau_ns`
 `benches/fb_response.py` on the whole analog top at the band, preset and
 trim code of the fits. One run steps the fine bank by 8 units at 206 ns,
 the age of the blocks at the in-lock run's first code change, and a second
-run holds it. The lead of each tank, `d3` and `fb` edge of the stepped run
+run holds it, both on the whole analog top from its own start, about
+0.8 CPU s a ns each. The lead of each tank, `d3` and `fb` edge of the stepped run
 over the held run's is the step's own effect, with the start-up of tank,
 ring and regulator taken out. The ideal lead is the tank's at the same
 instant, and a first-order lag fitted to the `d3` edges gives both figures.
 `d3` is used because the model's `d3` edges fall on the DCO's phase and its
-dividers add fixed delays, and `fb` reads 0.2 ps more than `d3` by the lead
-gained over the dividers' 0.3 ns.
+dividers add fixed delays. `fb` reads 0.3 to 0.4 ps more than `d3`, the lead
+gained over the delay from `d3` to `fb`.
 
-| Figure | tt, recorded cells | Meaning |
+| Figure | tt | Meaning |
 |---|---|---|
-| `fb_step_khz` | 1514.6 | the DCO's settled step, from the tank |
-| `fb_tank_lag_ps` | 0.11 | the tank's lead short of its settled slope |
+| `fb_step_khz` | 1514.9 | the DCO's settled step, from the tank |
+| `fb_tank_lag_ps` | 0.13 | the tank's lead short of its settled slope |
 | `fb_lag_ps` | 0.59 | `d3` behind the DCO's phase once settled |
-| `fb_lag_tau_ns` | 2.28 | time constant of that lag |
-| `fb_lag_ps_per_mhz` | 0.389 | lag a MHz, `div_lag_ps_per_mhz` |
-| `fb_response_cpu_s` | 293.9 | both runs |
+| `fb_lag_tau_ns` | 2.91 | time constant of that lag |
+| `fb_lag_ps_per_mhz` | 0.391 | lag a MHz, `div_lag_ps_per_mhz` |
+| `fb_response_cpu_s` | 211.6 | both runs |
 
-The figures in the middle column come from `benches/fb_response.py 18 43 37
---step-at 206` on the schematic cells of the recorded tt run below. Until the
+The figures come from the block fits of the loop bench run at tt below
+(schematic, step at 106 ns, band 18, fine 43, trim 36). A step at 206 ns on
+the cells of an earlier run read 0.389 ps a MHz and 2.28 ns. Until the
 model's parameter reader knows the two names, `benches/agreement.py` takes
 them out of the file and hands them to the testbench as plusargs, and it
 stops with an error when the file lacks them.
@@ -382,7 +386,7 @@ late), on missing or garbled logs and records, a parameter file without the
 lock-phase figures and a bench that does not compile, and runs the model on a
 recorded tt in-lock run (`tests/cases/agreement_tt_record.txt` with the
 fitted parameters of the same run, `tests/cases/agreement_tt_params.txt`).
-The fitted model must read within 20% there, and more than 5 points worse
+The fitted model must read within 20% there, and more than 1 point worse
 with the ring held at a fixed phase. `tests/test_fb_response.py` checks the
 lag fit on edges with known answers (a lag, twice and minus that lag, a
 slower ring, a ring without lag, a ring delay) and on runs that differ before
@@ -395,18 +399,27 @@ parameter file or through a plusarg of the testbench: the fine and dither
 steps 1.25 times as large, both reversed, and one more cycle between the
 detector and the logic (`+extra_latency=1`, which the row leaves at 0). The
 target fails unless the fitted model reads within 20% and every alteration
-over it. The recorded run is the in-lock deck of the tt loop bench run whose
-block fits gave the parameter file, placed at 200 ns (schematic), with the
-lock-phase figures above:
+over it. The recorded run is the in-lock run of the tt bench run below,
+with the parameter file of its own block fits:
 
 | Model | `agreement_late_pct` | `agreement_early_pct` | `agreement_pct` |
 |---|---|---|---|
-| as fitted | 5.2 | 7.5 | 7.5 |
-| fine and dither steps × 1.25 | 38.6 | 61.4 | 61.4 |
-| fine and dither steps reversed | 296.3 | 521.1 | 521.1 |
-| one more cycle of latency | 20.3 | 82.2 | 82.2 |
+| as fitted | 2.7 | 3.0 | 3.0 |
+| fine and dither steps × 1.25 | 24.9 | 37.1 | 37.1 |
+| fine and dither steps reversed | 269.3 | 362.4 | 362.4 |
+| one more cycle of latency | 22.6 | 45.4 | 45.4 |
 
-BENCH_RUN_PARAGRAPH
+The fitted model with the ring held at a fixed phase (`div_lag_ps_per_mhz`
+0) reads 5.1% on the same record.
+
+In the bench run itself (`signoff sim signoff/pecsamp.toml loop --corner tt`,
+schematic, in-lock run placed at 200 ns) the figure was 2.9% (late half
+2.7%, early half 2.9%), with common drifts of 0.321 ps an edge in both
+records and the model's DCO at 2.399775 GHz against 2.399606 GHz read from
+the transistor `fb` before the placement. The model set the transistors'
+code at every edge. ss and ff have not been run with this figure.
+The earlier figure, the difference of the two halves' slopes, could not see
+latency at all.
 
 ## Results
 
@@ -419,39 +432,38 @@ and are not repeated here.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Fine step, settled (`fine_step_khz`) | 194.2 kHz | 192.8 kHz | 180.7 kHz |
-| Dither step (`dither_step_khz`) | 188.8 kHz | 194.4 kHz | 182.4 kHz |
-| Band and fine preset of the loop runs | 18, 47 | 26, 93 | 7, 50 |
-| Trim codes whose vreg lies in the divide-by-three window | 27 to 46 | 32 to 54 | 25 to 39 |
+| Fine step, settled (`fine_step_khz`) | 194.2 kHz | 194.5 kHz | 180.7 kHz |
+| Dither step (`dither_step_khz`) | 188.8 kHz | 194.5 kHz | 182.5 kHz |
+| Band and fine preset of the loop runs | 18, 47 | 26, 117 | 7, 50 |
+| Trim codes whose vreg lies in the divide-by-three window | 28 to 45 | 30 to 51 | 20 to 38 |
 | Detector offset, hysteresis | 36.0 ps, below 1 ps | 50.5 ps, below 1 ps | 27.2 ps, below 1 ps |
-| Detector integration time, slope of `fb − fbb` | 65.2 ps, 57.0 V/ns | 96.0 ps, 42.8 V/ns | 46.5 ps, 72.0 V/ns |
-| Detector noise, density, rms, in time (`detector_noise_fs`) | 44.6 nV/√Hz, 3.91 mV, 68.6 fs | 54.5 nV/√Hz, 3.94 mV, 92.0 fs | 25.3 nV/√Hz, 2.62 mV, 36.4 fs |
-| Band spacing of the relocks | 0.550% | 0.923% | 0.470% |
-| Fine codes that the judged relocks acquired from | 32 to 94 | 24 to 110 | 40 to 94 |
-| Slowest relock: loss seen, band search, release, acquisition to 10 ps | 0.30, 8.05, 0.04, 7.52 µs | 0.42, 8.05, 0.04, 7.37 µs | 0.29, 8.05, 0.04, 8.11 µs |
-| `cold_start_us` | 142.2 µs | 189.2 µs | 154.8 µs |
-| CPU time of the bench | 120 s | 137 s | 122 s |
+| Detector integration time, slope of `fb − fbb` | 65.2 ps, 56.9 V/ns | 96.0 ps, 42.6 V/ns | 46.5 ps, 72.2 V/ns |
+| Detector noise, density, rms, in time (`detector_noise_fs`) | 44.6 nV/√Hz, 3.91 mV, 68.6 fs | 54.5 nV/√Hz, 3.93 mV, 92.3 fs | 25.2 nV/√Hz, 2.61 mV, 36.2 fs |
+| Band spacing of the relocks | 0.550% | 0.955% | 0.470% |
+| Fine codes that the judged relocks acquired from | 32 to 94 | 16 to 94 | 40 to 94 |
+| Slowest relock: loss seen, band search, release, acquisition to 10 ps | 0.40, 8.05, 0.04, 6.66 µs | 0.15, 8.05, 0.04, 7.32 µs | 0.18, 8.05, 0.04, 7.83 µs |
+| `cold_start_us` | 141.1 µs | 191.0 µs | 162.6 µs |
+| CPU time of the bench | 123 s | 153 s | 134 s |
 
-The judged relocks took 12.3 to 16.5 µs over the three corners. Their band
-search takes a fixed 8.05 µs, and the acquisition (4.1 to 8.1 µs) and the
+The judged relocks took 11.7 to 16.1 µs over the three corners. Their band
+search takes a fixed 8.05 µs, and the acquisition (3.3 to 7.8 µs) and the
 loss detection (0.08 to 0.43 µs) depend on the start phase more than on the
 fine code that the search left. Those codes lay up to 32 and 30 codes below
-and above the bank's centre of 64 at tt, 40 and 46 at ss and 24 and 30 at
-ff, which is the residual that the band search leaves at the fitted band
-spacing.
+and above the bank's centre of 64 at tt, 48 and 30 at ss and 24 and 30 at
+ff, against half a band spacing of 34, 59 and 31 codes.
 
 Every cold start includes the sequencer's 40 µs wait for `vref`
-(POWER.power_wait, 4000 cycles) and trim pass 1 (64.0 to 64.7 µs). The model's
-bias is ready 50 ns after `en`, but the sequencer waits the whole time. At ss
-and ff the ring's window at the preset band lies away from 2.4 GHz, so the
-sequencer walks the band and re-centres the trim (47.1 and 17.2 µs) before
+(POWER.power_wait, 4000 cycles) and trim pass 1 (64.7 µs). The model's bias
+is ready 50 ns after `en`, but the sequencer waits the whole time. At ss and
+ff the ring's window at the preset band lies away from 2.4 GHz, so the
+sequencer walks the band and re-centres the trim (48.6 and 22.3 µs) before
 its band search.
 
-The bench took 120 to 137 CPU s a corner when run alone. The block runs are
-78 to 95 s of it, the DCO runs 43 to 58 s among them, because every run
+The bench took 123 to 153 CPU s a corner when run alone. The block runs are
+81 to 102 s of it, the DCO runs 45 to 60 s among them, because every run
 carries the whole fine bank and each fine code needs its own operating
 point. At ss the law from three bands was two bands out and the bench read
-three more (`dco_bands_further`). The model runs take 30 to 33 s, most of it
+three more (`dco_bands_further`). The model runs take 31 to 36 s, most of it
 the relock run of 16 judged relocks and 16 setup steps.
 
 The planted fine-unit fault (`tests/faults/fine_unit_double.patch`, both
@@ -459,8 +471,8 @@ varactors of the fine unit at twice their width) is caught in CI by the `dco`
 bench's `dco_fine_step`. It also moves the model's rows. `make fault-model`
 runs this bench at tt on a patched copy of the project. In that run
 (`signoff sim signoff/pecsamp.toml model --corner tt` on the patched copy,
-schematic and model) the fitted fine step is 380.7 kHz, `dj_pp_ps` 2.000 ps,
-`lock_time_us` 15.18 µs and `bw_mhz` 2.865 MHz, outside the stretch row's 0.5
+schematic and model) the fitted fine step is 380.7 kHz, `dj_pp_ps` 2.117 ps,
+`lock_time_us` 15.14 µs and `bw_mhz` 2.574 MHz, outside the stretch row's 0.5
 to 2 MHz. The unpatched figures are in the table above and in the README's
 results table.
 
@@ -506,32 +518,34 @@ schematic, and the trim codes and the step from the model fitted to it.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Corner, other end | 27 °C, 125 °C | 125 °C, −40 °C | −40 °C, 125 °C |
-| Divide-by-three window at the corner | 1.115 to 1.262 V | 1.225 to 1.400 V | 1.041 to 1.141 V |
-| The same at the other end | 1.119 to 1.276 V | 1.229 to 1.358 V | 1.026 to 1.167 V |
-| vreg at the plateau's middle code, corner and other end | 1.1824, 1.2273 V (code 36) | 1.3143, 1.2543 V (code 43) | 1.0898, 1.1832 V (code 32) |
-| `vreg_tc_mv_per_c` | 0.458 | 0.364 | 0.566 |
-| `ring_tc_ppm_per_c` | −179 | −164 | −80 |
-| Codes that lock in the model, corner and other end | 27 to 46, 22 to 42 | 32 to 54, 37 to 59 | 25 to 39, 12 to 26 |
-| `temperature_trim_before`, `temperature_trim_after` | 37, 37 | 42, 42 | 32, 19 |
+| Divide-by-three window at the corner | 1.117 to 1.255 V | 1.216 to 1.391 V | 1.003 to 1.137 V |
+| The same at the other end | 1.091 to 1.266 V | 1.231 to 1.353 V | 1.013 to 1.157 V |
+| vreg at the plateau's middle code, corner and other end | 1.1824, 1.2273 V (code 36) | 1.2994, 1.2354 V (code 40) | 1.0712, 1.1559 V (code 29) |
+| `vreg_tc_mv_per_c` | 0.458 | 0.388 | 0.514 |
+| `ring_tc_ppm_per_c` | +134 | −97 | −244 |
+| Codes that lock in the model, corner and other end | 28 to 45, 21 to 38 | 30 to 51, 37 to 58 | 20 to 38, 9 to 28 |
+| `temperature_trim_before`, `temperature_trim_after` | 37, 37 | 40, 40 | 29, 18 |
 | `temperature_retrims` | 0 | 0 | 1 |
-| `temperature_relock_us` | 0.00 | 0.00 | 119.52 |
+| `temperature_relock_us` | 0.00 | 0.00 | 129.67 |
 | `temperature_relocked` | 1 | 1 | 1 |
-| CPU of the two decks (`temperature_fit_cpu_s`) | 10.2 s | 10.9 s | 9.3 s |
-| CPU of the step, its share of the relock run | 0.7 s | 0.6 s | 3.0 s |
+| CPU of the two decks (`temperature_fit_cpu_s`) | 11.3 s | 15.3 s | 11.3 s |
+| CPU of the step, its share of the relock run | 0.6 s | 0.7 s | 3.6 s |
 
-vreg moves 3 to 19 times as far as the window's centre, in the same
-direction. At tt and ss the trim that the cold start found stays five codes
-inside the model's plateau at the other end, and the loop never leaves
-tracking. At ff vreg at code 32 rises to 1.183 V at 125 °C, above the upper
-edge of the 125 °C window, so the ring leaves its window. The sequencer
-trims again to code 19 and the loop is tracking and locked within 10 ps
-119.5 µs after the step. The logic bench's `temperature` case exercises the
-retrim as well, with the ring slowed by hand at the model's tt defaults.
+vreg moves by 45 to 85 mV over the step, and the window's centre by 7 to
+15 mV, at tt the other way. At tt and ss the trim that the cold start found
+stays one and three codes inside the model's plateau at the other end, and
+the loop never leaves tracking. At ff vreg at code 29 rises to 1.156 V at
+125 °C, just below the window's upper edge on the schematic but one code
+above the model's plateau, so the ring leaves its window in the model. The
+sequencer trims again to code 18, and the loop is tracking and locked within
+10 ps 129.7 µs after the step. The logic bench's `temperature` case
+exercises the retrim as well, with the ring slowed by hand at the model's tt
+defaults.
 
 Note the limits of this check:
 - Only one direction is run at each corner, from the corner's temperature
   to the farther end.
-- The window's edges move by different amounts, at ss and ff in opposite
+- The window's edges move by different amounts, at tt and ss in opposite
   directions, and the model moves both with the centre.
 - The ramp at the other end starts nearer the window than the corner's own
   ramp, and the edge where the ring acquires lock moves by a few millivolts

@@ -143,37 +143,37 @@ rows judge (`rj_rms_ps`) is given once, in the README's results table.
 
 | Figure | Value |
 |---|---|
-| Ring window, trim code | 1.125 to 1.250 V, code 37 (1.1875 V) |
-| Ring delay per mV of `vreg` | −2.09 ps |
-| `vreg` noise at 100 kHz | 138 nV/√Hz |
-| DCO frequency at band 15, fine code 64 | 2.3651 GHz |
-| Fine step | 172.3 kHz |
-| Peak differential swing | 1.151 V |
+| Ring window, trim code | 1.113 to 1.238 V, code 35 (1.1752 V) |
+| Ring delay per mV of `vreg` | −2.30 ps |
+| `vreg` noise at 100 kHz | 130 nV/√Hz |
+| DCO frequency at band 15, fine code 64 | 2.3653 GHz |
+| Fine step | 172.7 kHz |
+| Peak differential swing | 1.148 V |
 | Crossing misfit of the kick fits | 9 fs rms |
-| Sensitivity of `tp`, mean and first harmonic | −0.0036 and 0.193 rad/pC |
-| DCO phase noise, free-running, at 100 kHz and 1 MHz | −81.0 and −121.2 dBc/Hz |
+| Sensitivity of `tp`, mean and first harmonic | −0.0039 and 0.193 rad/pC |
+| DCO phase noise, free-running, at 100 kHz and 1 MHz | −81.1 and −121.3 dBc/Hz |
 | Detector integration time | 44.7 ps |
 | Detector jitter | 83 fs rms |
-| Divider jitter (`ph0` and `fb`) | 38 fs rms |
-| Ring sensitivity to current into `g`, `n1`, `n2`, `n3` | 31.4, 1.3, −7.4, −17.6 ps/µA |
+| Divider jitter (`ph0` and `fb`) | 51 fs rms |
+| Ring sensitivity to current into `g`, `n1`, `n2`, `n3` | 35.2, 2.7, −9.5, −19.9 ps/µA |
 | Ring response time | 6.7 ns |
-| Ring jitter at `d3`, below 50 MHz and folded from above | 241 and 338 fs rms |
-| Timing error at the detector | 0.83 ps rms |
-| −3 dB point of the linearised loop | 0.98 MHz |
-| Random jitter, DCO part | 0.276 ps |
-| Random jitter, regulator part | 0.232 ps |
-| Random jitter, ring part | 0.156 ps |
-| Random jitter, reference part | 0.088 ps |
-| Random jitter, detector and divider parts | 0.015 and 0.007 ps |
-| CPU time of the bench | 156 s |
+| Ring jitter at `d3`, below 50 MHz and folded from above | 275 and 374 fs rms |
+| Timing error at the detector | 0.87 ps rms |
+| −3 dB point of the linearised loop | 0.94 MHz |
+| Random jitter, DCO part | 0.285 ps |
+| Random jitter, regulator part | 0.255 ps |
+| Random jitter, ring part | 0.176 ps |
+| Random jitter, reference part | 0.087 ps |
+| Random jitter, detector and divider parts | 0.014 and 0.009 ps |
+| CPU time of the bench | 150 s |
 
 In the DCO, the tail device (−125.0 dBc/Hz at 1 MHz), the bias block
-through the tail's filtered gate (−126.1 dBc/Hz) and the pair (−128.3 dBc/Hz)
-are the largest parts. Below about 300 kHz the free-running DCO rises by
-about 40 dB a decade from the devices' flicker noise, which the loop
-suppresses. The regulator's part comes from the ring's delay moving 2.1 ps
-per mV of its supply. Of the ring's own devices, the current into the load
-gates moves `d3` most, because it moves the gate drive of all three loads.
+through the tail's filtered gate (−126.2 dBc/Hz) and the pair (−128.2 dBc/Hz)
+are the largest parts. From 1 MHz down to 100 kHz the free-running DCO rises
+by 40 dB with the devices' flicker noise, which the loop suppresses. The
+regulator's part comes from the ring's delay moving 2.3 ps per mV of its
+supply. Of the ring's own devices, the current into the load gates moves
+`d3` most, because it moves the gate drive of all three loads.
 Before the tail's gate was filtered, the bias block's noise mirrored into the
 tail dominated, and an error in the estimate's sign rule had hidden most of
 it (`doc/notes/noise-tail-sign.md`).

@@ -9,33 +9,48 @@ than the model's, so the model crossed the balance point an edge early.
 
 ## Cause
 
+Two faults of the transistor run and one gap of the model, in the order of
+their weight.
+
 The in-lock run was placed while the regulator was still settling. The ring's
 start pulls `vreg` about 120 mV down, and it comes back with an overshoot of
 6 mV at 90 ns that decays until about 170 ns. The ring's lock phase follows
 its detuning, so `fb` slipped against the tank while `vreg` fell back. In a
 run of the analog top with the codes held (band 18, fine 43, trim 37, the
 in-lock run's start and the recorded run's cells, the held deck of
-`benches/fb_response.py` run on to 400 ns), the fb period exceeded
-the tank's 24 periods by 1.4, 2.2, 2.1, 1.6, 1.0 and 0.5 ps in the six
-cycles from 100 ns, about 9 ps in all for 5.5 mV of `vreg`, while the tank's
+`benches/fb_response.py` run on to 400 ns), the fb period exceeded the
+tank's 24 periods by 1.4, 2.2, 2.1, 1.6, 1.0 and 0.5 ps in the six cycles
+from 100 ns, about 9 ps in all for 5.5 mV of `vreg`, while the tank's
 frequency moved by less than 10 kHz. From 180 ns on the excess stays below
 0.1 ps a cycle. The agreement figure takes out a drift that is constant over
 the record, not one that dies away over its first half. Over the three
 cycles from 110 ns the slip came to 5.9 ps, against the 6.0 ps by which the
 transistor record fell short of the model there.
 
-The code step itself was then measured on the same top (`benches/fb_response.py`,
-8 fine units at 206 ns against a run with the codes held). The tank takes
-the step at once (0.11 ps short of its settled slope). The ring's output
-falls behind the DCO's phase by 0.59 ps, reached with a time constant of
-2.3 ns, for a step of 1.515 MHz, which is 0.389 ps a MHz. The fitted model's
-ring had no such lag, so after each change of 16 codes in the limit cycle
-the model moved about 1 ps more than the transistors.
+The in-lock run's logic set the bank 1 ns late. `d_cosim` holds its outputs
+for 1 ns unless told otherwise, so the bank lines switched 6.07 to 6.09 ns
+after each reference edge, where the model's logic sets its bank 5.01 ns
+after it. Each change of 16 codes in the limit cycle therefore moved the
+transistor fb about 1.3 ps less than the model's in the next interval, and
+in the early half of a run placed at 200 ns one decision came out the other
+way.
+
+The ring's lock phase also follows the DCO's own steps, which the model's
+ring did not. `benches/fb_response.py` steps the fine bank by 8 units on the
+analog top against a run with the codes held. The tank takes the step at
+once (0.11 to 0.13 ps short of its settled slope), and the ring's output
+falls behind the DCO's phase by about 0.6 ps for the 1.515 MHz step with a
+time constant of 2.3 to 2.9 ns.
 
 ## Fix
 
 - The in-lock run is placed at 200 ns (`PLACE_AT` in `benches/loop.py`).
-  The run is 100 ns longer, about 85 CPU s more at tt.
+  At tt it took 430 CPU s, against 259 s placed at 100 ns on the cells of
+  the first run, and `full_loop_minutes` still comes from its cost a cycle
+  (71.2 minutes).
+- The in-lock run's `d_cosim` holds its outputs 10 ps, as long as the input
+  bridge. The settling run keeps 1 ns, because with 10 ps Icarus' shim
+  reported 357 time reversals on its 200 ps steps and the run failed.
 - The model's ring follows its detuning with a lag per MHz and a time
   constant (`lag_per_mhz`, `lag_tau` in `model/div3_model.sv`), fitted at the
   corner by `benches/fb_response.py`. The agreement testbench waits 100 ns
@@ -45,15 +60,27 @@ the model moved about 1 ps more than the transistors.
 ## Attempts
 
 Each figure is the model run on a tt in-lock record on the schematic, with
-the block fits of the same loop bench run (`make loop-agreement-alterations`
-for the recorded runs).
+the block fits of the same loop bench run, in the form that `make
+loop-agreement-alterations` uses.
 
-| In-lock record | Model | `agreement_pct` (late, early) | ×1.25 | sign reversed | one more cycle |
+| In-lock record | Model's ring | `agreement_pct` (late, early) | ×1.25 | sign reversed | one more cycle |
 |---|---|---|---|---|---|
-| placed at 100 ns | as fitted, no lag | 30.4 (30.4, 11.7) | 49.1 | 364.8 | 47.4 |
-| placed at 100 ns | with the ring's lag | 29.7 (29.7, 24.0) | 47.9 | 362.7 | 47.7 |
-| placed at 200 ns | as fitted, no lag | 19.1 (7.2, 19.1) | 39.8 | 524.2 | 83.1 |
-| placed at 200 ns | with the ring's lag | 7.5 (5.2, 7.5) | 61.4 | 521.1 | 82.2 |
+| placed at 100 ns, logic 1 ns | no lag | 30.4 (30.4, 11.7) | 49.1 | 364.8 | 47.4 |
+| placed at 100 ns, logic 1 ns | 0.389 ps/MHz, 2.28 ns | 29.7 (29.7, 24.0) | 47.9 | 362.7 | 47.7 |
+| placed at 200 ns, logic 1 ns | no lag | 19.1 (7.2, 19.1) | 39.8 | 524.2 | 83.1 |
+| placed at 200 ns, logic 1 ns | 0.389 ps/MHz, 2.28 ns | 7.5 (5.2, 7.5) | 61.4 | 521.1 | 82.2 |
+| placed at 200 ns, logic 1 ns, later cells | 0.414 ps/MHz, 2.79 ns | 54.7 (5.1, 54.7) | 32.9 | 448.0 | 66.5 |
+| placed at 200 ns, logic 10 ps, later cells | no lag | 5.0 (5.0, 5.0) | 39.8 | 365.0 | 42.7 |
+| placed at 200 ns, logic 10 ps, later cells | 0.391 ps/MHz, 2.91 ns | 2.9 (2.7, 2.9) | 37.1 | 362.4 | 45.4 |
+
+The first four rows are on the cells of the run that first read 30.4%. The
+fifth is on cells with the ring's new level shifter, and the last two also
+with a new `tspc_div4`. The lag figures come from `benches/fb_response.py`
+on the same cells, a step at 206 ns for the first four rows and at 106 ns
+for the others. The last row is the loop bench run at tt with every fix
+(`signoff sim signoff/pecsamp.toml loop --corner tt`, 864.9 CPU s, 678 s of
+wall time), and `make loop-agreement-alterations` on its recorded run reads
+3.0%, 37.1%, 362.4% and 45.4%.
 
 Earlier forms of the figure, on the record placed at 100 ns:
 - The walk and one edge past the crossing, each half's error change from its
