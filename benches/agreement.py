@@ -24,6 +24,10 @@ DRIFT_ROUNDS = 6
 DRIFT_TOLERANCE = 0.01e-12   # s an edge
 MAX_DRIFT_MOVE = 1e-12      # s an edge, about a fine step
 PLACEMENT_ROUNDS = 3
+# The ring's lock-phase figures reach the model through plusargs of the
+# testbench, because the model's own parameter reader stops at names it does
+# not know. They are taken out of the file that the model reads.
+LOCK_PHASE = ("div_lag_ps_per_mhz", "div_lag_tau_ns")
 
 
 @dataclass
@@ -97,6 +101,20 @@ def read_log(path, edges):
     return ref, np.array(fb), [code for _, code in codes]
 
 
+def model_inputs(parameters, work):
+    """The parameter file without the lock-phase figures, and those figures
+    as plusargs. A file without them is refused, because the model would
+    then run with the ring locked at a fixed phase."""
+    values = model.read_parameters(parameters)
+    missing = [name for name in LOCK_PHASE if name not in values]
+    if missing:
+        raise measure.MeasurementError(f"{parameters}: no {', '.join(missing)}")
+    arguments = [f"+{name}={values.pop(name):.9g}" for name in LOCK_PHASE]
+    path = Path(work).resolve() / "model_params_file.txt"
+    model.write_parameters(path, values)
+    return path, arguments
+
+
 def model_run(work, vvp, setup, start, cycles, step, extra=()):
     """One run of the compiled bench. Returns the errors against the model
     detector's balance point, the codes and the CPU seconds."""
@@ -105,7 +123,8 @@ def model_run(work, vvp, setup, start, cycles, step, extra=()):
     log = work / "model_agreement.txt"
     if log.exists():
         log.unlink()
-    arguments = [f"+model_params={Path(setup.parameters).resolve()}", f"+log={log.name}", f"+band={setup.band}",
+    parameters, lock_phase = model_inputs(setup.parameters, work)
+    arguments = [f"+model_params={parameters}", *lock_phase, f"+log={log.name}", f"+band={setup.band}",
                  f"+trim={setup.trim}", f"+f_preset_hz={setup.f_preset:.9e}", f"+start_ps={start * 1e12:.6f}",
                  f"+step_ps={step * 1e12:.6f}", f"+step_edge={cycles}", f"+edges={edges}", *extra]
     cpu = model.run_model(vvp, arguments, work, "model_agreement")

@@ -108,7 +108,8 @@ def side_by_side(*jobs):
 # The model bench's block runs at the corner, in a folder of their own. The
 # ring's window and the regulator's law under the ring's load give the trim
 # code, and the DCO's band law gives the band of the tuning run below. The
-# same fits drive the model in the agreement run.
+# same fits drive the model in the agreement run, with the ring's lock phase
+# from a code step on the analog top (benches/fb_response.py).
 
 
 @dataclass
@@ -136,9 +137,9 @@ def block_fits(corner):
     code = trim_search.choose_code(law, divider.window.low, divider.window.high)
     trim = TrimSetting(code, law[code], (divider.window.low, divider.window.high), law)
     values = model_bench.model_parameters(fits_corner, dco, divider, detector)
+    low, high = divider.plateau
     parameters = fits_corner.work / "model_params.txt"
     model_bench.write_parameters(parameters, values)
-    low, high = divider.plateau
     return Fits(trim, dco.chosen, parameters, (low + high) // 2, dco.cpu + divider.cpu + detector.cpu)
 
 
@@ -308,10 +309,12 @@ RESET_RELEASE = 3e-9
 # the dividers leave reset where the logic's clock rises, on the falling edge
 # of the first reference pulse, as the sequencer releases div_reset
 DIV_RELEASE = 1e-9 + T_REF / 2
-# The in-lock run starts vreg at the regulator's operating point, and the
-# DCO's frequency still moves by up to 1% while the tank and the ring start:
-# within 0.1% after 60 ns at tt and ss, so fb is placed at 100 ns.
-PLACE_AT = 100e-9
+# The in-lock run starts vreg at the regulator's operating point. The ring's
+# start pulls vreg 120 mV down, and it comes back with an overshoot that
+# decays until about 170 ns at tt. The ring's lock phase follows vreg by
+# about 1.6 ps a mV, so fb is placed at 200 ns: placed at 100 ns, fb still
+# slipped by up to 2 ps a cycle against the tank over the first record half.
+PLACE_AT = 200e-9
 PLACE_MARGIN = 1.5e-9
 PRESET_PERIODS = 3
 
@@ -460,7 +463,15 @@ def compile_logic(corner, preset):
     return target
 
 
-def logic_lines(vdd, inverted):
+# d_cosim holds the logic's outputs 1 ns by default, which set the bank of the
+# in-lock run a nanosecond after the model's logic sets its own. The in-lock
+# run takes the input bridge's 10 ps instead. The settling run keeps 1 ns,
+# because on its 200 ps steps Icarus' shim then reports time reversals.
+LOGIC_DELAY = 10e-12
+SETTLING_LOGIC_DELAY = 1e-9
+
+
+def logic_lines(vdd, inverted, delay):
     """The loop logic in Icarus and a bridge onto lines fin0 to fin127, din0,
     din1. An inverting bridge feeds inverter drivers."""
     digital = [f"f{unit}" for unit in reversed(range(FINE_UNITS))] + ["d1", "d0", "lockd", "geard"]
@@ -476,7 +487,7 @@ def logic_lines(vdd, inverted):
     return f"""alogic [clk rstn bbpd] [
 {wrap(digital, width=8)}
 + ] loop
-.model loop d_cosim simulation="ivlng" sim_args=["pecsamp_ctrl_loop.vvp"]
+.model loop d_cosim simulation="ivlng" delay={delay:.3e} sim_args=["pecsamp_ctrl_loop.vvp"]
 {chr(10).join(bridges)}
 .model driver dac_bridge out_low={low} out_high={high} out_undef={vdd / 2} t_rise=50p t_fall=50p"""
 
@@ -546,7 +557,7 @@ xdivrst divrsts 0 0 vddd vddd div_reset sky130_fd_sc_hd__buf_1
 * LOGIC
 abridge [refn rsts bbpd_out] [clk rstn bbpd] threshold
 .model threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-{logic_lines(vdd, inverted=True)}
+{logic_lines(vdd, inverted=True, delay=LOGIC_DELAY)}
 
 * CONTROL LINES
 * inverters on the lines the code can reach, ties on the rest
@@ -778,7 +789,7 @@ abridge [refn rstna out] [clk rstn bbpd] threshold
 .model threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 
 * LOGIC
-{logic_lines(vdd, inverted=False)}
+{logic_lines(vdd, inverted=False, delay=SETTLING_LOGIC_DELAY)}
 
 * EFFECTIVE CODE
 rcode code 0 1

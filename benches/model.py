@@ -4,12 +4,13 @@ import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fb_response  # noqa: E402
 import measure  # noqa: E402
 import noise as noise_bench  # noqa: E402
 import spice  # noqa: E402
@@ -1075,6 +1076,7 @@ class DividerFit:
     div4_delay: float
     div2_delay: float
     cpu: float
+    lock_phase: object = None    # fb_response.Response, the ring's lag behind a DCO step
 
     @property
     def centre(self):
@@ -1154,6 +1156,10 @@ def model_parameters(corner, dco, divider, detector, temperature=None):
         "bbpd_seed": DETECTOR_SEED,
     }
     values.update({f"ldo_vreg_code_{code}": vreg for code, vreg in enumerate(divider.vregs)})
+    if divider.lock_phase is None:
+        raise measure.MeasurementError("the divider fit has no lock-phase run, so the ring's lag is unknown")
+    values["div_lag_ps_per_mhz"] = divider.lock_phase.lag_per_hz * 1e18
+    values["div_lag_tau_ns"] = divider.lock_phase.tau * 1e9
     if temperature is not None:
         values["ldo_vreg_tc_v_per_c"] = temperature.vreg_tc
         values["div_ring_tc_per_c"] = temperature.ring_tc
@@ -1589,6 +1595,8 @@ def block_fits(corner):
                          cpu_free + cpu_window + cpu_regulator + cpu_settling + cpu_tspc)
 
     dco = dco_run(corner, vregs[(low_code + high_code) // 2])
+    lock_phase = fb_response.fb_response(corner, dco.chosen, dco.preset, (low_code + high_code) // 2)
+    divider = replace(divider, lock_phase=lock_phase, cpu=divider.cpu + lock_phase.cpu)
     detector = detector_run(corner, edge)
     return dco, divider, detector
 

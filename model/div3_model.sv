@@ -22,6 +22,11 @@ module div3_model (
   real free_rate   = 0.724e9;  // d3 rate running free at vreg_fit, Hz
   real vreg_min    = 0.90;     // the ring stops below this
   real code_volts  = 0.0137;   // V a trim code
+  // The lock phase follows the ring's detuning, so its edges fall behind the
+  // DCO's phase by lag_per_mhz for every MHz that the DCO runs above the
+  // window's centre, reached with the time constant lag_tau.
+  real lag_per_mhz = 0.0;      // ps a MHz
+  real lag_tau     = 0.0;      // ns
 
   // KNOBS
   int  mode         = 0;       // 0 window law, 1 never locks, 2 stopped
@@ -32,6 +37,9 @@ module div3_model (
   logic locked = 1'b0;
   real  edge_phase = 0.0;      // DCO phase of the next edge while locked
   real  last_edge  = 0.0;      // ns
+  real  lag = 0.0;             // ns, edges behind the DCO's phase
+  real  lag_target = 0.0;      // ns
+  real  lag_time = 0.0;        // ns, when lag was last advanced
   int   ticket = 0;
   int   due = 0;
   event refresh;
@@ -50,6 +58,22 @@ module div3_model (
     return mode == 0 && alive() && frequency >= window_low * speed() && frequency <= window_high * speed();
   endfunction
 
+  // LOCK PHASE
+  function automatic real lag_at(input real t);
+    if (lag_tau <= 0.0) return lag_target;
+    return lag_target + (lag - lag_target) * $exp(-(t - lag_time) / lag_tau);
+  endfunction
+
+  function automatic real detuning_lag();
+    return lag_per_mhz * 1e-9 * (frequency - 0.5 * (window_low + window_high) * speed());
+  endfunction
+
+  task automatic follow();
+    lag = lag_at($realtime);
+    lag_time = $realtime;
+    lag_target = detuning_lag();
+  endtask
+
   function automatic real phase_now();
     return phase + frequency * ($realtime - anchor) * 1e-9;
   endfunction
@@ -60,6 +84,7 @@ module div3_model (
   task automatic schedule();
     real when;
     ticket = ticket + 1;
+    follow();
     if (!alive()) begin
       locked = 1'b0;
       return;
@@ -67,6 +92,7 @@ module div3_model (
     if (locked) begin
       if (frequency <= 0.0) return;
       when = anchor + (edge_phase - phase) / frequency * 1e9;
+      when = when + lag_at(when);
     end else
       when = last_edge + 1e9 / (free_rate * speed());
     if (when < $realtime) when = $realtime;
@@ -82,7 +108,10 @@ module div3_model (
     last_edge = $realtime;
     if (in_window()) begin
       if (locked) edge_phase = edge_phase + ratio;
-      else edge_phase = $floor(phase_now()) + ratio;
+      else begin
+        edge_phase = $floor(phase_now()) + ratio;
+        lag = lag_target;  // a new lock starts settled
+      end
       locked = 1'b1;
       period = ratio / frequency * 1e9;
     end else begin

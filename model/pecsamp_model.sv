@@ -35,7 +35,7 @@ module pecsamp_model (
   bbpd_model bbpd (.ref_clk(\ref ), .fb, .out(bbpd_out));
 
   // PARAMETER NAMES
-  localparam int COUNT = 38;
+  localparam int COUNT = 40;
   string names [0:COUNT-1] = '{
     "dco_f_band_low_hz", "dco_f_band_high_hz", "dco_band_fit", "dco_f_band_below_hz", "dco_f_band_fit_hz",
     "dco_f_band_next_hz",
@@ -44,7 +44,7 @@ module pecsamp_model (
     "ldo_vreg_step_v", "ldo_tau_ns", "ldo_vreg_tc_v_per_c",
     "div_window_low_hz", "div_window_high_hz", "div_vreg_fit_v", "div_ring_slope_per_v",
     "div_free_rate_hz", "div_vreg_min_v", "div_mode", "div_ratio", "div_window_shift_codes",
-    "div_ring_tc_per_c",
+    "div_ring_tc_per_c", "div_lag_ps_per_mhz", "div_lag_tau_ns",
     "tspc_div4_delay_ps", "tspc_div2_delay_ps",
     "bbpd_offset_ps", "bbpd_hysteresis_ps", "bbpd_window_ps", "bbpd_delay_ps", "bbpd_noise_ps",
     "bbpd_seed", "bias_settle_ns", "temp_step_c", "dco_fine_units", "corner_vdd_v"
@@ -90,6 +90,8 @@ module pecsamp_model (
     else if (name == "div_vreg_min_v")         div3.vreg_min     = value;
     else if (name == "div_mode")               div3.mode         = $rtoi(value);
     else if (name == "div_ratio")              div3.ratio        = value;
+    else if (name == "div_lag_ps_per_mhz")     div3.lag_per_mhz  = value;
+    else if (name == "div_lag_tau_ns")         div3.lag_tau      = value;
     else if (name == "div_window_shift_codes") div3.window_shift = value;
     else if (name == "div_ring_tc_per_c")      div3.ring_tc      = value;
     else if (name == "tspc_div4_delay_ps")     tspc.div4_delay   = value * 1e-3;

@@ -44,6 +44,7 @@ module tb_model_agreement #(
   int  step_edge = 10;
   int  edges = 20;
   real place_after = 400.0; // ns, once regulator, DCO and ring have settled
+  real lock_settle = 100.0; // ns after the DCO is set
   int  log_file;
   string path;
 
@@ -58,10 +59,14 @@ module tb_model_agreement #(
     if ($value$plusargs("step_edge=%d", value)) step_edge = value;
     if ($value$plusargs("edges=%d", value)) edges = value;
     if ($value$plusargs("extra_latency=%d", value)) extra_latency = value;
+    if ($value$plusargs("div_lag_ps_per_mhz=%f", number)) model.div3.lag_per_mhz = number;
+    if ($value$plusargs("div_lag_tau_ns=%f", number)) model.div3.lag_tau = number;
     if (!$value$plusargs("log=%s", path)) $fatal(1, "tb_model_agreement: +log=FILE is needed");
     if (f_preset <= 0.0 || edges < 2 || step_edge < 1 || step_edge >= edges || extra_latency < 0 || extra_latency > 8)
       $fatal(1, "tb_model_agreement: f_preset %g Hz, %0d edges, step at edge %0d, %0d cycles of extra latency",
              f_preset, edges, step_edge, extra_latency);
+    if (model.div3.lag_tau < 0.0)
+      $fatal(1, "tb_model_agreement: lock phase time constant %g ns", model.div3.lag_tau);
     log_file = $fopen(path, "w");
     if (log_file == 0) $fatal(1, "tb_model_agreement: cannot write %s", path);
     source.period = 10.0;
@@ -93,6 +98,8 @@ module tb_model_agreement #(
     #(place_after);
     if (model.dco.frequency <= 0.0) $fatal(1, "tb_model_agreement: the DCO is not running at %.1f ns", $realtime);
     model.dco.step = f_preset / model.dco.frequency * (1.0 + model.dco.step) - 1.0;
+    // the ring's lock phase follows the new frequency, so the period is read once it has settled
+    #(lock_settle);
     @(posedge fb) first_fb = $realtime;
     @(posedge fb) second_fb = $realtime;
     source.first = second_fb + 2.0 * (second_fb - first_fb) - start_ps * 1e-3 - model.bbpd.offset;
@@ -100,7 +107,7 @@ module tb_model_agreement #(
   end
 
   initial begin
-    #(place_after + 100.0 + 10.0 * edges);
+    #(place_after + lock_settle + 100.0 + 10.0 * edges);
     $fatal(1, "tb_model_agreement: %0d of %0d placed edges after %.1f ns", source.count, edges, $realtime);
   end
 

@@ -220,8 +220,24 @@ def test_bench_that_does_not_compile_fails(tmp_path):
 
 def test_bench_without_a_log_name_fails(tmp_path):
     vvp = agreement.compile_bench(tmp_path, 64)
-    with pytest.raises(SimulationError):
-        agreement.model.run_model(vvp, [f"+model_params={PARAMETERS}"], tmp_path, "no_log")
+    parameters, lock_phase = agreement.model_inputs(PARAMETERS, tmp_path)
+    with pytest.raises(SimulationError, match="failed"):
+        agreement.model.run_model(vvp, [f"+model_params={parameters}", *lock_phase], tmp_path, "no_log")
+
+
+def test_parameters_without_the_lock_phase_fail(tmp_path):
+    broken = tmp_path / "params.txt"
+    broken.write_text("\n".join(line for line in PARAMETERS.read_text().splitlines()
+                                if not line.startswith("div_lag_tau_ns")) + "\n")
+    with pytest.raises(measure.MeasurementError, match="div_lag_tau_ns"):
+        agreement.model_inputs(broken, tmp_path)
+
+
+def test_lock_phase_goes_to_the_testbench(tmp_path):
+    parameters, lock_phase = agreement.model_inputs(PARAMETERS, tmp_path)
+    values = agreement.model.read_parameters(PARAMETERS)
+    assert lock_phase == [f"+{name}={values[name]:.9g}" for name in ("div_lag_ps_per_mhz", "div_lag_tau_ns")]
+    assert "div_lag" not in parameters.read_text()
 
 
 @pytest.fixture(scope="module")
@@ -237,12 +253,23 @@ def test_recorded_tt_run_places_both_halves(recorded):
     assert found.model_drift == pytest.approx(found.transistor_drift, abs=0.1 * PS)
 
 
-# A listed miss: on transistors the first half cycle after a code change shows
-# no correction, where the fitted model shows half a kick, so the model's walk
-# leads by about 3 ps and crosses an edge early (doc/notes/loop-agreement-latency.md).
-@pytest.mark.xfail(strict=True, reason="the fitted model leads the transistors by about half a cycle")
 def test_recorded_tt_run_agrees_with_the_fitted_model(recorded):
     assert recorded["unaltered"].pct <= LIMIT
+
+
+def test_recorded_tt_run_agrees_with_the_fitted_model(recorded):
+    assert recorded["unaltered"].pct <= LIMIT
+
+
+def test_recorded_tt_run_reads_worse_with_the_ring_at_a_fixed_phase(recorded, tmp_path):
+    values = agreement.model.read_parameters(PARAMETERS)
+    values["div_lag_ps_per_mhz"] = 0.0
+    fixed = tmp_path / "params.txt"
+    agreement.model.write_parameters(fixed, values)
+    record = agreement.read_record(RECORD)
+    setup = agreement.setup_from(fixed, record["band"], record["trim"], record["preset"], record["f_preset_hz"])
+    found = agreement.compare(tmp_path, setup, np.array(record["errors_ps"]) * PS, CYCLES, record["step_ps"] * PS)
+    assert found.pct > recorded["unaltered"].pct + 1
 
 
 @pytest.mark.parametrize("name", ["gain_1.25", "sign_reversed", "latency_plus_one"])

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -20,6 +21,9 @@ def test_parameters_round_trip(tmp_path):
     path = tmp_path / "params.txt"
     model.write_parameters(path, {"dco_fine_step_hz": 200.1e3, "bbpd_offset_ps": -36.5})
     assert model.read_parameters(path) == {"dco_fine_step_hz": 200.1e3, "bbpd_offset_ps": -36.5}
+
+# the ring's lag behind a DCO step, as benches/fb_response.py returns it
+LOCK_PHASE = type("Response", (), {"lag_per_hz": 0.4e-18, "tau": 2.5e-9})()
 
 
 def test_parameters_skip_comments(tmp_path):
@@ -45,7 +49,8 @@ def test_window_edges_not_swapped():
     """The lowest DCO rate that locks comes from the upper vreg edge."""
     window = model.Window(1.0, 1.2, 180e-6, False)
     divider = model.DividerFit([0.8, 1.0, 1.1, 1.2], [0.0, 500e6, 600e6, 700e6], window,
-                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0)
+                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0,
+                               lock_phase=LOCK_PHASE)
     dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.414e9}, 200e3, 230e3, 0.1, 760e-9,
                        15, 64, 1.1, 5e-9, 0.0)
     detector = model.DetectorFit(36e-12, 0.0, 1e-12, 450e-12, 0.0)
@@ -503,7 +508,8 @@ def test_integration_time_without_a_fall():
 def test_model_parameters_carry_the_detector_noise():
     window = model.Window(1.0, 1.2, 180e-6, False)
     divider = model.DividerFit([0.8, 1.0, 1.1, 1.2], [0.0, 500e6, 600e6, 700e6], window,
-                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0)
+                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0,
+                               lock_phase=LOCK_PHASE)
     dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.414e9}, 200e3, 230e3, 1.0, 0.0,
                        15, 64, 1.1, 5e-9, 0.0)
     detector = model.DetectorFit(36e-12, 0.0, 1e-12, 450e-12, 0.0, 70e-15)
@@ -594,7 +600,8 @@ def test_model_plateau_none_and_missing():
 def test_model_parameters_carry_the_temperature_fit():
     window = model.Window(1.0, 1.2, 180e-6, False)
     divider = model.DividerFit([0.8, 1.0, 1.1, 1.2], [0.0, 500e6, 600e6, 700e6], window,
-                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0)
+                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0,
+                               lock_phase=LOCK_PHASE)
     dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.414e9}, 200e3, 230e3, 1.0, 0.0,
                        15, 64, 1.1, 5e-9, 0.0)
     detector = model.DetectorFit(36e-12, 0.0, 1e-12, 450e-12, 0.0)
@@ -710,3 +717,19 @@ def test_frozen_detector_states_incomplete(case):
     log = frozen_log(levels[:-1]) if case == "level missing" else frozen_log(levels, skip=(0.8, "dn"))
     with pytest.raises(model.SimulationError):
         model.noise_bench.detector_states(log)
+
+
+def test_model_parameters_carry_the_ring_lag():
+    window = model.Window(1.0, 1.2, 180e-6, False)
+    divider = model.DividerFit([0.8, 1.0, 1.1, 1.2], [0.0, 500e6, 600e6, 700e6], window,
+                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0,
+                               lock_phase=LOCK_PHASE)
+    dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.414e9}, 200e3, 230e3, 1.0, 0.0,
+                       15, 64, 1.1, 5e-9, 0.0)
+    detector = model.DetectorFit(36e-12, 0.0, 1e-12, 450e-12, 0.0)
+    corner = type("Corner", (), {"vdd": 1.8})()
+    values = model.model_parameters(corner, dco, divider, detector)
+    assert values["div_lag_ps_per_mhz"] == pytest.approx(0.4)
+    assert values["div_lag_tau_ns"] == pytest.approx(2.5)
+    with pytest.raises(MeasurementError):
+        model.model_parameters(corner, dco, dataclasses.replace(divider, lock_phase=None), detector)

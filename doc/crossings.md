@@ -24,10 +24,24 @@ Every figure of the first four crossings below is from the schematic, from
 one `make crossings` run on the cells of commit 732c4b2, which runs `signoff
 sim benches/crossings.toml bias ldo dco divider --corner CORNER --samples 0`
 at each crossing in turn. Every run finished and every row that these
-benches carry was met at every crossing. The DCO has changed since
-(`doc/dco.md`, wire loads), and those four crossings were not run again, so
-their dco figures are of the earlier tank with 52 fF a side of round wire
-figures and a 24 µm coarse switch.
+benches carry was met at every crossing. Several blocks have changed since, and
+only some benches were run again at the crossings:
+
+- The DCO has the itemised wire estimate and a 16 µm coarse switch
+  (`doc/dco.md`). Its bench ran again only at `ss_passives_low_1v89`, so the
+  dco figures of the first four crossings are of the earlier tank.
+- The bias mirrors are longer (`doc/notes/bias-line-crossing.md`), and the
+  ldo bench now runs the settled trim search. Both benches ran again at all
+  five crossings (`signoff sim benches/crossings.toml bias ldo --corner
+  CORNER --samples 0`, schematic): every bias row is met, `vref`'s line
+  sensitivity at `ss_passives_low` is 46.6 mV/V with 0.16 V of saturation
+  margin, and `ldo_ripple` reads 0.136, 0.093, 0.178 and 0.094 mV at
+  `ss_cold`, `ff_hot_low`, `ss_passives_low` and `ff_passives_high`. The bias
+  and ldo rows of the table below are the older run's, and `doc/supply.md`
+  holds the new ones.
+- The ring's load gates are divided down, its level shifter has thick-oxide
+  pull-ups, and `tspc_div4` is built from static flops (`doc/divider.md`).
+  The divider bench was not run again at any crossing.
 
 | Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
 |---|---|---|---|---|
@@ -67,11 +81,6 @@ reference's weak point: its mirror copy keeps only 0.10 V of saturation
 margin there, and `vref` rejects supply ripple by 42.8 dB at 1 MHz against
 50 dB or more elsewhere. The regulator still holds `ldo_ripple` at 0.224 mV
 there.
-
-The ldo bench finds its own trim code with a coarser sweep than the divider
-bench (`ldo-low-code` and `trim-lag` in `signoff/pending`), and its code lies
-2 to 7 codes above the divider bench's. Its ripple run still divides by
-three at every crossing.
 
 At `ss_passives_low` the low passives raise the bias core's current as 1/R²,
 and the DCO's swing with it. The degenerated tail keeps the pair at 1.781 V

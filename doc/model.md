@@ -307,29 +307,30 @@ of `div_lag_ps_per_mhz` for every MHz that the DCO runs above the centre of
 its window, reached with the time constant `div_lag_tau_ns`
 (`model/div3_model.sv`). Both are fitted at the corner by
 `benches/fb_response.py` on the whole analog top at the band, preset and
-trim code of the fits. One run steps the fine bank by 8 units at 206 ns,
-the age of the blocks at the in-lock run's first code change, and a second
-run holds it, both on the whole analog top from its own start, about
-0.8 CPU s a ns each. The lead of each tank, `d3` and `fb` edge of the stepped run
-over the held run's is the step's own effect, with the start-up of tank,
-ring and regulator taken out. The ideal lead is the tank's at the same
+trim code of the fits. One run steps the fine bank by 8 units at 106 ns
+and a second run holds it, both on the whole analog top from its own start,
+about 0.8 CPU s a ns each. The lead of each tank, `d3` and `fb` edge of the
+stepped run over the held run's is the step's own effect, with the start-up
+of tank, ring and regulator taken out, so the step need not wait for the
+regulator to settle. The ideal lead is the tank's at the same
 instant, and a first-order lag fitted to the `d3` edges gives both figures.
 `d3` is used because the model's `d3` edges fall on the DCO's phase and its
 dividers add fixed delays. `fb` reads 0.3 to 0.4 ps more than `d3`, the lead
 gained over the delay from `d3` to `fb`.
 
-| Figure | tt | Meaning |
-|---|---|---|
-| `fb_step_khz` | 1514.9 | the DCO's settled step, from the tank |
-| `fb_tank_lag_ps` | 0.13 | the tank's lead short of its settled slope |
-| `fb_lag_ps` | 0.59 | `d3` behind the DCO's phase once settled |
-| `fb_lag_tau_ns` | 2.91 | time constant of that lag |
-| `fb_lag_ps_per_mhz` | 0.391 | lag a MHz, `div_lag_ps_per_mhz` |
-| `fb_response_cpu_s` | 211.6 | both runs |
+| Figure | tt | ss | ff | Meaning |
+|---|---|---|---|---|
+| `fb_step_khz` | 1514.9 | 1514.7 | 1437.5 | the DCO's settled step, from the tank |
+| `fb_tank_lag_ps` | 0.13 | 0.13 | 0.13 | the tank's lead short of its settled slope |
+| `fb_lag_ps` | 0.59 | 0.72 | 0.57 | `d3` behind the DCO's phase once settled |
+| `fb_lag_tau_ns` | 2.91 | 2.99 | 1.76 | time constant of that lag |
+| `fb_lag_ps_per_mhz` | 0.391 | 0.475 | 0.396 | lag a MHz, `div_lag_ps_per_mhz` |
+| `fb_response_cpu_s` | 211.6 | 193.9 | 206.7 | both runs |
 
-The figures come from the block fits of the loop bench run at tt below
-(schematic, step at 106 ns, band 18, fine 43, trim 36). A step at 206 ns on
-the cells of an earlier run read 0.389 ps a MHz and 2.28 ns. Until the
+The figures come from the block fits of the loop bench runs at tt, ss and
+ff below (schematic). On the cells of an earlier run, fb read 0.71 to 0.80 ps
+behind the DCO's phase after a step at 106 ns and 0.76 to 0.85 ps after one
+at 206 ns, and the later step gave 0.389 ps a MHz and 2.28 ns. Until the
 model's parameter reader knows the two names, `benches/agreement.py` takes
 them out of the file and hands them to the testbench as plusargs, and it
 stops with an error when the file lacks them.
@@ -417,7 +418,10 @@ schematic, in-lock run placed at 200 ns) the figure was 2.9% (late half
 2.7%, early half 2.9%), with common drifts of 0.321 ps an edge in both
 records and the model's DCO at 2.399775 GHz against 2.399606 GHz read from
 the transistor `fb` before the placement. The model set the transistors'
-code at every edge. ss and ff have not been run with this figure.
+code at every edge. At ss the same bench gave no figure, because its ring
+left the divide-by-three lock at about 100 ns, before the placement (fb
+periods of 12.5 ns from 110 ns on, trim code 41). At ff it read 5.5% (late
+half 5.5%, early half 2.2%).
 The earlier figure, the difference of the two halves' slopes, could not see
 latency at all.
 

@@ -71,8 +71,8 @@ for a ring trimmed at one temperature end to stay in lock at the other. We
 measure the ring's lock plateau at both ends with the `ring_plateau` bench
 (`benches/ring_plateau.py`, run by `make ring-temperature` at each corner with
 `--at temp=-40,125`): `injbuf`, `div3` and `tspc_div4` injected at 2.4 GHz
-with 0.55 V peak on each tank node through 140 Ω, as the loop bench's trim run
-does, with vreg from a stiff source through 5 Ω and 100 pF. vreg steps by
+with 0.55 V peak on each tank node through 140 Ω, as the settled trim search of
+`benches/trim.py` does, with vreg from a stiff source through 5 Ω and 100 pF. vreg steps by
 25 mV every 40 ns, and a step counts as locked when d3 and the ring node both
 run at 800 MHz within 0.3% over their last 12 periods. The plateau edges are
 therefore known to 25 mV.

@@ -80,7 +80,9 @@ on the same cells, a step at 206 ns for the first four rows and at 106 ns
 for the others. The last row is the loop bench run at tt with every fix
 (`signoff sim signoff/pecsamp.toml loop --corner tt`, 864.9 CPU s, 678 s of
 wall time), and `make loop-agreement-alterations` on its recorded run reads
-3.0%, 37.1%, 362.4% and 45.4%.
+3.0%, 37.1%, 362.4% and 45.4%. The same bench read 5.5% at ff (late half
+5.5%, early half 2.2%). At ss it gave no figure, because the ring left its
+divide-by-three lock at about 100 ns, before the placement.
 
 Earlier forms of the figure, on the record placed at 100 ns:
 - The walk and one edge past the crossing, each half's error change from its
