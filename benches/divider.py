@@ -373,7 +373,7 @@ xldo vdd 0 en vbn vref trim0 trim1 trim2 trim3 trim4 trim5 vreg ldo
 cw_inj inj 0 2f
 cw_d3 d3 0 3f
 cw_ph0 ph0 0 4f
-cdiv2_ph0 ph0 0 4.5f
+cdiv2_ph0 ph0 0 7.5f
 clogic_ph0 ph0 0 5f
 clogic_ph1 ph1 0 5f
 
@@ -436,7 +436,7 @@ rtn tns tn {SOURCE_RES}
 cw_inj inj 0 2f
 cw_d3 d3 0 3f
 cw_ph0 ph0 0 4f
-cdiv2_ph0 ph0 0 4.5f
+cdiv2_ph0 ph0 0 7.5f
 clogic_ph0 ph0 0 5f
 clogic_ph1 ph1 0 5f
 vrst rst 0 pwl(0 {setup.vdd} 1n {setup.vdd} 1.1n 0)

@@ -16,58 +16,60 @@ xcb clkb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2 fF at ff, holds clkb's bump 
 * RESET
 * rst forces each slave's output q high (ph0 = ph1 = 0) through its NAND,
 * whatever clk does. After release the slave evaluates at once if clk is
-* high, so the first ph0 edge comes at release or at the next clk rise.
+* low, so the first ph0 edge comes at release or at the next clk fall.
 xrbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, rst is static
 xrbn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* FIRST FLOP MASTER, transparent while clk is low
-xm1tp master1 clki ph1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ equal widths so that the gate kicks cancel
-xm1tn master1 clkb ph1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as xm1tp
+* FIRST FLOP MASTER, transparent while clk is high
+xm1tp master1 clkb ph1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ equal widths so that the gate kicks cancel
+xm1tn master1 clki ph1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as xm1tp
 xm1ip master1_b master1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ drives the slave gate and the keeper
 xm1in master1_b master1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xm1fp master1_k master1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, minimum
 xm1fn master1_k master1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, minimum
-xm1kn master1 clki master1_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
-xm1kp master1 clkb master1_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
+xm1kn master1 clkb master1_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
+xm1kp master1 clki master1_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
 
-* FIRST FLOP SLAVE, transparent while clk is high
-xs1tn slave1 clki master1_b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the master gate
-xs1tp slave1 clkb master1_b vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the master gate
+* FIRST FLOP SLAVE, transparent while clk is low
+xs1tn slave1 clkb master1_b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the master gate
+xs1tp slave1 clki master1_b vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the master gate
 xs1ip q1 slave1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives ph0's driver and master2
 xs1rp q1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset pull-up, minimum
 xs1in q1 slave1 slave1_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair matches the pmos
 xs1rn slave1_a rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ on outside reset, so slave1_a never floats
 xs1fp slave1_k q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, minimum
 xs1fn slave1_k q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, minimum
-xs1kp slave1 clki slave1_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
-xs1kn slave1 clkb slave1_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
+xs1kp slave1 clkb slave1_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
+xs1kn slave1 clki slave1_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper gate, minimum
 
 * SECOND FLOP MASTER
-xm2tp master2 clki q1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the first flop
-xm2tn master2 clkb q1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xm2tp master2 clkb q1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the first flop
+xm2tn master2 clki q1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xm2ip master2_b master2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xm2in master2_b master2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2fp master2_k master2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2fn master2_k master2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2kn master2 clki master2_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2kp master2 clkb master2_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2kn master2 clkb master2_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2kp master2 clki master2_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SECOND FLOP SLAVE
-xs2tn slave2 clki master2_b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the first flop
-xs2tp slave2 clkb master2_b vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xs2tn slave2 clkb master2_b vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ as the first flop
+xs2tp slave2 clki master2_b vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xs2ip q2 slave2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs2rp q2 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2in q2 slave2 slave2_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs2rn slave2_a rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs2fp slave2_k q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2fn slave2_k q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2kp slave2 clki slave2_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2kn slave2 clkb slave2_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2kp slave2 clkb slave2_k vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2kn slave2 clki slave2_k vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * KICK LOADS
 * Each internal node carries 4 fF of MIM (ff, 5 fF at tt), bottom plate on
 * vss. With the junction and gate load alone the clock and data edges kicked
 * these nodes up to 0.12 V past the rails at ff.
+xcph0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45     $ as xcph1, so the two outputs keep one delay
+xcph1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45     $ ph1's dip below vss faces clki across xm1tn
 xcm1 master1 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 xcm1b master1_b vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 xcm1k master1_k vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45

@@ -41,7 +41,7 @@ tran 6.25p 101n 0 6.25p
 
 * A failed measure keeps its old value, so each result starts at -1 and is
 * checked at the end.
-set results = ( supply ph0_span ph1_span fb_span first_edge fb_rise fbb_fall fb_fall fbb_rise clk_before_rise clk_before_fall clk_rise clk_fall ph0_rise fb_edge fbb_edge div4_current div2_current )
+set results = ( supply ph0_span ph1_span fb_span first_edge fb_rise fbb_fall fb_fall fbb_rise ph0_before_rise ph0_before_fall clk_before_rise clk_before_fall clk_rise clk_fall ph0_rise fb_edge fbb_edge div4_current div2_current )
 foreach name $results
   let $name = -1
 end
@@ -105,12 +105,21 @@ let skew_fall = (fbb_rise - fb_fall)/1e-12
 echo "fbb minus fb at the fb rising edge $&skew_rise ps, at the fb falling edge $&skew_fall ps"
 
 * CLK TO FB DELAY
-let window = fb_rise - period
+* Taken in two steps, ph0 to fb and clk to ph0, because at ss the sum is
+* longer than a clk period. Each step is shorter than its own clock period.
+let window = fb_rise - 4*period + 0.1e-9
+meas tran ph0_before_rise when v(ph0)=$&half rise=1 td=$&window
+let window = fb_fall - 4*period + 0.1e-9
+meas tran ph0_before_fall when v(ph0)=$&half rise=1 td=$&window
+let window = ph0_before_rise - period + 0.05e-9
 meas tran clk_before_rise when v(clk)=$&half rise=1 td=$&window
-let window = fb_fall - period
+let window = ph0_before_fall - period + 0.05e-9
 meas tran clk_before_fall when v(clk)=$&half rise=1 td=$&window
+let div2_rise = (fb_rise - ph0_before_rise)/1e-12
+let div2_fall = (fb_fall - ph0_before_fall)/1e-12
 let delay_rise = (fb_rise - clk_before_rise)/1e-12
 let delay_fall = (fb_fall - clk_before_fall)/1e-12
+echo "ph0 to fb rising $&div2_rise ps, ph0 to fb falling $&div2_fall ps"
 echo "clk to fb rising $&delay_rise ps, clk to fb falling $&delay_fall ps"
 
 * EDGES

@@ -46,8 +46,10 @@ three load gates), so both tank nodes see the same load.
 
 `tspc_div4` is built from two static master-slave flops of transmission
 gates and keeps the name of its first cut. The two flops form a Johnson ring,
-and on successive rising edges of `clk` the state `{ph1, ph0}` steps through
-00, 01, 11 and 10. Every latch node is driven at all times, by the latch
+and on successive falling edges of `clk` the state `{ph1, ph0}` steps
+through 00, 01, 11 and 10. The masters are transparent while `clk` is high,
+because `d3` is high for about 70% of its period at ss (872 ps of 1.25 ns) and
+the masters need the long phase to settle (`doc/notes/tspc-div4-duty.md`). Every latch node is driven at all times, by the latch
 input through one transmission gate while it is transparent and by a keeper
 inverter through another while it holds. The TSPC latches of the first cut
 left their stacked nodes floating against the clock and data edges, and the
@@ -64,17 +66,22 @@ loads and the 1.26/0.64 µm output drivers keep the Miller bumps and the
 clock kicks to about 50 mV past the rails at ff (node levels from a hand
 copy of the divider bench's oxide deck, schematic).
 
-`tspc_div2` uses a positive-edge flop made of a non-precharged TSPC P-latch
-and N-latch and toggles on the rising edge of `ph0`. Its phase splitter
-drives `fb` from an inverter and `fbb` from a transmission gate of about the
-same delay. Its latch nodes still float against the clock edges and put
-more than 1.95 V across its devices at ff (`doc/notes/divider-vdd-overshoot.md`).
+`tspc_div2` is one static master-slave flop of the same kind, with the
+same two clock phases, and toggles on the rising edge of `ph0`. The slave's
+keeper inverter drives the master's input. Its TSPC latches of the first
+cut put 2.16 V across a 1.8 V device at ff (`doc/notes/tspc-div2-oxide.md`).
+The phase splitter drives `fb` from an inverter and `fbb` from a
+transmission gate of about the same delay. Each latch node carries about
+8 fF of cap_mim_m3_1 at ff, the splitter nodes, `fb` and `fbb` 2 fF each,
+and `fbb` 1.3 fF more in place of the logic's input, which only `fb`
+drives. These loads hold the worst 1.8 V device of the stage to 1.940 V at
+ff in `benches/blocks/tspc_oxide.sp`.
 
 While `rst` is high, `tspc_div4` holds `ph0 = ph1 = 0` and `tspc_div2` holds
 `fb` low. In `tspc_div4` each slave drives its output through a NAND with
-the inverted reset, which holds both flop outputs high. In `tspc_div2` the
-reset holds the master low and pulls the flop state low. Nothing fights the
-reset devices, so the state is held with the clock running or stopped. After
+the inverted reset, which holds both flop outputs high. In `tspc_div2` a
+NAND holds the master's output high and a NOR holds the flop state low, so
+`fb` is low. Nothing fights the reset devices, so the state is held with the clock running or stopped. After
 release, the first `ph0` edge comes at the next rising edge of `clk`, or at
 once if `clk` is high, and the first `fb` edge is a rising one on that `ph0`
 edge. The logic must release `rst` on a reference edge before acquisition.
@@ -238,8 +245,8 @@ at ss and ff, and at tt by the nominal run of the mismatch command below.
 | Codes with the ring at two thirds of the input (`divider_islands`) | 0 | 0 | 0 |
 | Oxide of the vreg domain at code 63 | 1.785 V, `xlp3` | 1.840 V, `xlp3` | 1.729 V, `xlp3` |
 | Worst 1.8 V device of `div3` on `vdd` | 1.829 V, `xon` drain to source | below 1.747 V | 1.922 V, `xon` drain to source |
-| Oxide of the vdd domain at code 63, set by `tspc_div4` | 1.849 V, `xm1kp` gate to source | 1.747 V, `xm2kp` gate to source | 1.941 V, `xm1tn` gate to source |
-| Larger of the two (row `div_oxide`, at most 1.95 V) | 1.849 V | 1.840 V | 1.941 V |
+| Oxide of the vdd domain at code 63, set by `tspc_div4` | 1.859 V, `xm1tn` gate to source | below 1.840 V | 1.940 V, `xcbn` drain to source |
+| Larger of the two (row `div_oxide`, at most 1.95 V) | 1.859 V | 1.840 V | 1.940 V |
 | ngspice runs, CPU time | 7, 73.4 s | 7, 62.0 s | 7, 64.6 s |
 
 A lock edge bisected once lies between the printed figure and the next 5%
@@ -251,8 +258,12 @@ ss, where the top code sets them. At ff the ramp run finds the ring at two third
 1.425 to 1.562 V, 0.12 V above the settled `vreg` of code 63, and at tt and
 ss nowhere on the ramp.
 
-`div_oxide` is met at every corner since `tspc_div4` was rebuilt from static
-flops, with 9 mV to spare at ff (`doc/notes/divider-vdd-overshoot.md`). One
+The oxide rows come from `signoff sim signoff/pecsamp.toml divider --corner
+CORNER --samples 0` with the masters on the long phase of `clk` and 2 fF of
+MIM on `ph0` and `ph1` (schematic); the other rows of the table are from the
+runs before that change, and the tt and ss runs after it gave the same lock
+figures. `div_oxide` is met at every corner since `tspc_div4` was rebuilt from static
+flops, with 10 mV to spare at ff (`doc/notes/divider-vdd-overshoot.md`). One
 row is missed:
 
 - `div_drift_stretch` at ff. `vreg` at the trim code rises by 84 mV from −40
@@ -301,18 +312,18 @@ deck is a hand run from the repository root after `make headers`, at tt.
 | Figure | tt |
 |---|---|
 | Largest level of `ph0`, `ph1`, `fb` and of `vdd` minus `fbb` just before release | 7.0 mV |
-| Release to the first rising edge of `fb`, over the four clock phases | 536 to 1191 ps |
-| Release to the third rising edge of `fb`, less 20 ns | 254 to 1192 ps |
+| Release to the first rising edge of `fb`, over the four clock phases | 830 to 1432 ps |
+| Release to the third rising edge of `fb`, less 20 ns | 495 to 1433 ps |
 | `fb` period after release | 10.00 ns in every copy |
 
 All figures are from the schematic. The spread of the third edge is three
 quarters of a clock period, as the four phases give, so the `fb` phase after
 release is known to within one period of `d3` (1.25 ns). The first edge of
-the copy released while its clock was high comes 282 ps after the later ones
+the copy released while its clock was high comes 335 ps after the later ones
 would place it, because the slave then evaluates from the reset state rather
 than on a clock edge. The 7.0 mV is `ph1` of one copy, which the clock edges
 kick through the master's transmission gate while the state is held. The
-deck takes 21 s of CPU time.
+deck takes 23 s of CPU time.
 
 ## Block decks
 
@@ -328,24 +339,42 @@ corners.
 | `tspc_fmax.sp` | the same at 0.8 to 2.4 GHz | the ratio at each rate |
 | `tspc_edge.sp` | the same through 200 Ω with slow edges | the ratio at each edge rate |
 | `tspc_cin.sp` | both TSPC blocks | clock input capacitance |
+| `tspc_oxide.sp` | both TSPC blocks behind an inverter sized like the `div3` driver, with the detector and the wires of `pecsamp_analog`, at ff | largest of \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| of each `tspc_div2` device from 20 ns on |
 
-TSPC figures with the static `tspc_div4`, from the decks on the schematic at
-each corner (`tspc_tb.sp` about 7 s of CPU, `tspc_cin.sp` 4 s, `tspc_fmax.sp`
-and `tspc_edge.sp` about 31 s each):
+TSPC figures with the static `tspc_div4` and the static `tspc_div2`, from
+the decks on the schematic at each corner, taken while `tspc_div4`'s masters
+were still transparent on the low phase of `clk`. Its outputs now change on
+the falling edge of `clk`, so its delays run from that edge, and these decks
+were not run again after the change (`tspc_tb.sp` about 8 s of CPU,
+`tspc_cin.sp` 4 s, `tspc_fmax.sp` and `tspc_edge.sp` about 35 s each,
+`tspc_oxide.sp` about 40 s):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | `ph0`, `ph1`, `fb` rate at `clk` = 800 MHz | 200, 200, 100 MHz | 200, 200, 100 MHz | 200, 200, 100 MHz |
 | Gray steps with other than one bit changed, of 16 | 0 | 0 | 0 |
-| `fbb` minus `fb` at the `fb` rising edge | −1.2 ps | 4.3 ps | −8.5 ps |
-| `fbb` minus `fb` at the `fb` falling edge | 1.2 ps | 6.6 ps | −1.2 ps |
-| `clk` to `fb` rising | 661 ps | 900 ps | 502 ps |
-| `clk` to `fb` falling | 579 ps | 801 ps | 425 ps |
-| `tspc_div4` supply current | 56.8 µA | 60.5 µA | 53.9 µA |
-| `tspc_div2` supply current | 11.3 µA | 11.1 µA | 11.6 µA |
-| `tspc_div4` clock input, rising and falling (`tspc_cin.sp`) | 10.5, 11.2 fF | 10.5, 11.2 fF | 11.6, 10.7 fF |
+| `fbb` minus `fb` at the `fb` rising edge | −0.8 ps | 3.7 ps | −9.8 ps |
+| `fbb` minus `fb` at the `fb` falling edge | −1.5 ps | 7.9 ps | −4.8 ps |
+| `ph0` to `fb` rising | 499 ps | 714 ps | 353 ps |
+| `ph0` to `fb` falling | 614 ps | 898 ps | 419 ps |
+| `clk` to `fb` rising | 918 ps | 1295 ps | 659 ps |
+| `clk` to `fb` falling | 1031 ps | 1477 ps | 723 ps |
+| `tspc_div4` supply current | 58.0 µA | 61.7 µA | 55.0 µA |
+| `tspc_div2` supply current | 25.5 µA | 27.6 µA | 23.9 µA |
+| `tspc_div4` clock input, rising and falling (`tspc_cin.sp`) | 10.5, 11.2 fF | 10.7, 10.7 fF | 10.4, 11.2 fF |
+| `tspc_div2` clock input, rising and falling (`tspc_cin.sp`) | 7.0, 7.3 fF | 8.3, 7.4 fF | 8.1, 7.8 fF |
 | Highest rate of those tried that divides correctly (`tspc_fmax.sp`) | 1.6 GHz | 1.1 GHz | 2.4 GHz |
 | Source edges from 60 to 550 ps through 200 Ω (`tspc_edge.sp`) | all divide | all divide | all divide |
+| Worst 1.8 V device of `tspc_div2` (`tspc_oxide.sp`, header line changed) | 1.844 V, `xsfp` gate to drain | 1.749 V, `xcbn` drain to source | 1.940 V, `xsfp` gate to drain |
+| Highest `fb` (`tspc_oxide.sp`) | 1.842 V | 1.744 V | 1.937 V |
+
+The TSPC `tspc_div2` of the first cut gave 661, 900 and 502 ps from `clk`
+to the rising `fb` (252, 329 and 206 ps from `ph0`), 11.3, 11.1 and
+11.6 µA, a clock input of 4.9 fF at tt, and 2.043, 1.917 and 2.157 V on its
+worst device. The static flop adds about 250 ps to the rising `fb` and
+450 ps to the falling one at tt, and 14 µA (25 µW at tt). The `fb` to `fbb`
+skew stays within 10 ps at every corner. `tspc_fmax.sp` still stops at
+`tspc_div4`, whose `ph0` divides wrongly from 1.2 GHz at ss.
 
 The TSPC `tspc_div4` of the first cut gave 369, 481 and 300 ps from `clk`
 to the rising `fb`, 29.2, 28.6 and 29.9 µA, a clock input of 9.7 and

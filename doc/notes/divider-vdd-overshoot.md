@@ -116,7 +116,8 @@ The static stage is slower and draws more current than the TSPC one (see
 `doc/divider.md`). It divides correctly up to 1.1 GHz at ss, against 2.4 GHz
 before, which still covers the 827 MHz that the DCO's top band gives at ss.
 
-`tspc_div2` has the same TSPC latches and was not changed. Driven by the
+`tspc_div2` had the same TSPC latches. It is now a static flop of the same
+kind (`doc/notes/tspc-div2-oxide.md`); before that change, driven by the
 static `tspc_div4` in a hand copy of the oxide deck at ff, with 15 and 10 fF
 on `fb` and `fbb`, its worst device sees 2.215 V (`xmp2` drain to source,
 `master_a` at 2.13 V and `slave_a` at −0.28 V). At 200 MHz it can afford
