@@ -212,7 +212,8 @@ def response(held, stepped, step_at, f_dco):
 
 def read_edges(path, vdd):
     t, wave = measure.read_wrdata(path, VECTORS)
-    found = {name: measure.crossings(t, wave[name], vdd / 2, "rise") for name in ("d3", "fb")}
+    # tspc_div4 steps on the falling edge of d3, so that edge carries the lag to fb
+    found = {"d3": measure.crossings(t, wave["d3"], vdd / 2, "fall"), "fb": measure.crossings(t, wave["fb"], vdd / 2, "rise")}
     found["tank"] = measure.crossings(t, wave["vd"], 0.0, "rise")
     return found
 

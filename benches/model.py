@@ -469,7 +469,8 @@ def tspc_run(corner):
     t, wave = read_wave(corner.work / "tspc.txt", ["d3", "ph0", "fb", "fbb"])
     half = corner.vdd / 2
     late = t > 5e-9
-    d3 = measure.crossings(t[late], wave["d3"][late], half, "rise")
+    # tspc_div4 steps on the falling edge of d3
+    d3 = measure.crossings(t[late], wave["d3"][late], half, "fall")
     ph0 = np.sort(np.concatenate([measure.crossings(t[late], wave["ph0"][late], half, edge)
                                   for edge in ("rise", "fall")]))
     ph0_rise = measure.crossings(t[late], wave["ph0"][late], half, "rise")

@@ -658,7 +658,8 @@ def ring_run(corner, trim):
     _, cpu = simulate(ring_deck(corner, trim), "ring_steps", corner.work)
     names = ["d3", "tp", "tn"] + RING_NODES
     t, wave = measure.read_wrdata(corner.work / "ring.txt", names)
-    edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "rise")
+    # tspc_div4 steps on the falling edge of d3, so that edge carries the noise to fb
+    edges = measure.crossings(t, wave["d3"], corner.vdd / 2, "fall")
     sensitivity = model.ring_sensitivities(edges, 3 / F_TARGET, ring_segments(), RING_CURRENT, RING_JUDGED,
                                            (RING_SETTLE - RING_JUDGED, RING_SETTLE))
 

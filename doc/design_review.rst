@@ -431,3 +431,58 @@ with planted model errors, and the logic through the stock OpenROAD flow.
        ``test_settling_judge_fails_on_an_11_ps_tracking_error``,
        ``test_settling_judge_fails_without_a_gear_shift`` and
        ``test_settling_judge_fails_with_lock_low_at_the_end``.
+   * - C6
+     - ``model_agreement`` compared the slope of the acquisition gear's walk,
+       which no latency changes: one extra cycle of detector latency read
+       7.0%. The fitted corner model was never compared with the
+       transistors.
+     - serious
+     - The agreement run takes the ``model`` bench's block fits of the
+       corner, with only the band, the preset and its frequency and the
+       starts placed from the in-lock run, and compares the records edge by
+       edge (rms of the difference over rms of the transistor error, worse
+       half, each record's drift taken out). Comparing them showed three
+       faults: the in-lock run was placed while vreg still settled from the
+       ring's start, the logic's bridge held the bank a nanosecond late, and
+       the model's ring followed a DCO step at once. The run is placed at
+       200 ns, the bridge acts in 10 ps, and the model's divider carries the
+       ring's lock-phase lag fitted from a fine step on the analog top
+       (``benches/fb_response.py``).
+     - ``model_agreement`` row (``loop`` bench); tests in
+       ``tests/test_agreement.py`` on a recorded tt run, where a 25% gain
+       error, a reversed sign and one more cycle of latency each read over
+       20% and the unaltered model within it; ``make
+       loop-agreement-alterations`` (``doc/model.md``).
+   * - C8
+     - CI took 159 to 206 CPU minutes and 40 to 51 minutes of wall time on 8
+       cores before the layout and the flow.
+     - serious
+     - The loop bench runs no trim or band-search transient of its own and
+       takes the model bench's block fits, the fine-unit fault runs the top
+       band alone at tt, the ldo bench takes its code from the settled trim
+       search, the divider's samples run only the lock tests, and ``-j``
+       comes from the core count. The agreement's fixes of C6 and the static
+       TSPC stages added to the loop and model benches again.
+     - The CPU table in the README, from the CI run that made it, and
+       ``ci-budget`` in ``signoff/pending`` while it is over.
+   * - C9
+     - Smaller faults: relocks that all started alike; ``logic_trim_fail``
+       without ``irq``; ``make logic-bench`` exiting 0 on a failure; an R3
+       check that could not fail; the ldo sweep stopping at code 52; the
+       detector fault's README sentence and its bisections that failed
+       nothing; the settling judge without a test; stale figures, machine
+       paths and notes that were no design failures; the ring's noise left
+       out of the random jitter; no crossing of ss passives at 1.89 V.
+     - minor
+     - Relocks from 16 start phases over the period and residuals at both
+       ends of the band search; ``irq`` required; the bench fails on a
+       failed case (under signoff only on a case that did not finish, so
+       ``failures`` stays a figure); R3 measured against the bench's
+       reference edge; the ldo law to code 63; a bisection that never flips
+       fails ``make bbpd-bench``; settling-judge tests; ``PDK_ROOT``
+       required and ngspice's library found beside ngspice; bench notes
+       dropped or moved into their documents; the ring's devices in the
+       estimate; the crossing ``ss_passives_low_1v89``.
+     - ``lock_time`` row; ``logic_trim_fail`` and ``logic_bench`` rows;
+       ``make bbpd-bench``; ``tests/test_loop_measure.py``; ``rj`` row
+       (estimate); ``make crossings``.

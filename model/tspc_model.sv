@@ -9,7 +9,7 @@ module tspc_model (
 );
 
   // FITTED PARAMETERS
-  real div4_delay = 0.093;  // ns, d3 rising to ph
+  real div4_delay = 0.300;  // ns, d3 falling to ph
   real div2_delay = 0.213;  // ns, ph0 rising to fb
 
   logic [1:0] state = 2'b00;
@@ -22,7 +22,7 @@ module tspc_model (
 
   // The outputs follow the states through fixed delays, so a reset never
   // overtakes an edge already on its way.
-  always @(posedge d3 or posedge div_reset) begin
+  always @(negedge d3 or posedge div_reset) begin
     if (div_reset) begin
       state = 2'b00;
       half  = 1'b0;
