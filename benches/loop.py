@@ -496,10 +496,12 @@ def logic_lines(vdd, inverted, delay):
 # Every analog block as transistors, the logic in Icarus. The run starts with
 # fb lagging the detector's balance point by INLOCK_START, and after
 # INLOCK_CYCLES edges a reference step puts fb the same distance ahead, so one
-# run shows the correction from both sides.
+# run shows the correction from both sides. Each half is 12 edges, because
+# at ss the static dividers' latency lets the walk overshoot once past the
+# limit band, and ten edges left only one inside it before the step.
 
 INLOCK_START = 30e-12
-INLOCK_CYCLES = 10
+INLOCK_CYCLES = 12
 INLOCK_VECTORS = ["ref", "refs", "fb", "ph0", "bbpd", "code", "logic", "idd"]
 # Lines this far from the preset are driven by inverters. The others are
 # held by tie cells, because in 14 cycles the acquisition gear moves the

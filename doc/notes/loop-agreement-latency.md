@@ -90,3 +90,23 @@ Earlier forms of the figure, on the record placed at 100 ns:
   read 19.4%, so the figure could not tell them apart.
 - Both halves over every edge, against the detector run's balance point:
   26.3%.
+
+## ss and ff with the static dividers
+
+With both dividers built from static flops and `tspc_div4` on the falling
+edge of `d3`, the same bench at ss and ff (`signoff sim
+signoff/pecsamp.toml loop --corner ss` and `--corner ff`, schematic) reads:
+
+| In-lock halves | tt | ss | ff |
+|---|---|---|---|
+| 10 edges | 2.5% | 28.8% (late half; the in-lock run did not settle) | 9.1% |
+| 12 edges | 3.0% | 37.8% (late half) | 25.8% (late half) |
+
+At ss the transistor error does not move over the first interval after the
+acquisition gear's kick (32.6 to 32.6 ps), where the model's falls by 1.5 ps,
+and 0.7 ps less in the next. The transistors then cross the balance point one
+edge later than the model, and from there the two limit cycles run out of
+step, which the edge-by-edge figure counts in full. The ring's fitted lag at
+ss (0.475 ps a MHz, 3.0 ns) accounts for about 0.7 ps of the 2.2 ps, so a
+slower part of the response after the first kick is still missing from the
+model. Not mended: the row stands in `signoff/pending`.
