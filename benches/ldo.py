@@ -29,24 +29,7 @@ DECK_FIGURES = ("vref_v", "own_ua", "loop_gain_db_stopped", "pm_deg_stopped", "c
 # DECK INPUTS
 
 def link_inputs(corner):
-    """The deck includes its inputs by names of its own, so that it also runs
-    by hand from a folder laid out the same way."""
-    for name, source in (("ldo_header.inc", corner.header), ("ldo_blocks.inc", corner.netlist)):
-        link = corner.work / name
-        source = Path(source).resolve()
-        if link.resolve() == source:
-            continue
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(source)
-
-
-def set_parameters(text, values):
-    for name, value in values.items():
-        text, count = re.subn(rf"(^\.param .*\b{name}=)\S+", rf"\g<1>{value}", text, flags=re.MULTILINE)
-        if count != 1:
-            raise SimulationError(f"benches/ldo.sp has no single parameter {name}")
-    return text
+    spice.link_inputs(corner.work, (("ldo_header.inc", corner.header), ("ldo_blocks.inc", corner.netlist)))
 
 
 # LOG AND RECORD
@@ -166,7 +149,7 @@ def main():
     for record in records:
         if record.exists():
             record.unlink()
-    text, deck_cpu = spice.run(set_parameters(DECK.read_text(), values), "ldo", corner.work)
+    text, deck_cpu = spice.run(spice.set_parameters(DECK.read_text(), values, "benches/ldo.sp"), "ldo", corner.work)
     figures = read_figures(text, DECK_FIGURES)
     runs = []
     for record in records[:2]:

@@ -56,6 +56,13 @@ DCO_SOURCES = [
 
 # NETLIST HELPERS
 
+
+def noise_control(commands):
+    """The control block of a .noise deck: its commands, then the CPU time."""
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands,
+                      "rusage cputime", "echo deck done", ".endc", ".end", ""])
+
+
 def simulate(deck, name, work):
     """spice.run, with the run's CPU time printed for the record."""
     text, cpu = spice.run(deck, name, work)
@@ -321,16 +328,7 @@ def held_run(corner, trim, held):
 
 {tank_circuit(corner, trim, held=held[0])}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(commands)}
-rusage cputime
-echo deck done
-.endc
-.end
-"""
+{noise_control(commands)}"""
     _, cpu = simulate(deck, "held", corner.work)
     devices, frequencies = {}, None
     for index in range(len(held)):
@@ -527,16 +525,7 @@ vin fbd fbbd dc 0 ac 1
 {instance(corner.netlist, "xpd", "bbpd", {"vdd": "vdd", "ref": "refd", "fb": "fbd", "fbb": "fbbd", "out": "outd"})}
 cloadd outd 0 5f
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(commands)}
-rusage cputime
-echo deck done
-.endc
-.end
-"""
+{noise_control(commands)}"""
     log, cpu = simulate(deck, "frozen", corner.work)
 
     # the highest reference level at which the latch is still high and the
@@ -709,16 +698,7 @@ cw_d3 d3 0 3f
 vdummy dummy 0 dc 0 ac 1
 rdummy dummy 0 1k
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(commands)}
-rusage cputime
-echo deck done
-.endc
-.end
-"""
+{noise_control(commands)}"""
     _, cpu = simulate(deck, "ring_held", corner.work)
     frequencies, spectra = None, {}
     for node in RING_NODES:

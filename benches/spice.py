@@ -160,3 +160,27 @@ def run_retried(deck_text, name, work, retries=CRASH_RETRIES):
         except SimulatorCrash as crash:
             crashes.append(str(crash))
     raise SimulatorCrash(f"ngspice crashed {len(crashes)} times on {name}: {crashes[-1]}")
+
+
+# DECK INPUTS
+
+def link_inputs(work, pairs):
+    """Links in work under names of the deck's own, so that a deck also runs
+    by hand from a folder laid out the same way."""
+    for name, source in pairs:
+        link = Path(work) / name
+        source = Path(source).resolve()
+        if link.resolve() == source:
+            continue
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(source)
+
+
+def set_parameters(text, values, deck):
+    """The deck's .param values replaced, each of which must stand once."""
+    for name, value in values.items():
+        text, count = re.subn(rf"(^\.param .*\b{name}=)\S+", rf"\g<1>{value}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise SimulationError(f"{deck} has no single parameter {name}")
+    return text

@@ -191,24 +191,9 @@ def link_inputs(corner):
     """The main deck includes its inputs by names of its own, so that it also
     runs by hand from a folder laid out the same way."""
     spice.stdcell_library(["buf_1", "buf_2", "inv_1"], corner.work)
-    for name, source in (("spur_header.inc", corner.header), ("spur_blocks.inc", corner.netlist),
-                         ("spur_top.inc", ROOT / "spice/pecsamp_analog.sp"),
-                         ("spur_coil.inc", ROOT / "spice/coil_pi.sp")):
-        link = corner.work / name
-        source = Path(source).resolve()
-        if link.resolve() == source:
-            continue
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(source)
-
-
-def set_parameters(text, values):
-    for name, value in values.items():
-        text, count = re.subn(rf"(^\.param .*\b{name}=)\S+", rf"\g<1>{value}", text, flags=re.MULTILINE)
-        if count != 1:
-            raise SimulationError(f"benches/spur.sp has no single parameter {name}")
-    return text
+    spice.link_inputs(corner.work, (("spur_header.inc", corner.header), ("spur_blocks.inc", corner.netlist),
+                                    ("spur_top.inc", ROOT / "spice/pecsamp_analog.sp"),
+                                    ("spur_coil.inc", ROOT / "spice/coil_pi.sp")))
 
 
 def code_lines(names, levels, vdd):
@@ -327,7 +312,7 @@ def spur_run(corner, trim, band):
     values.update({f"T{bit}": level for bit, level in enumerate(bits(trim.code, TRIM_BITS))})
     values["SUPPLY"] = corner.vdd
     values["VREG0"] = f"{trim.vreg:.4f}"
-    deck = set_parameters((ROOT / "benches/spur.sp").read_text(), values)
+    deck = spice.set_parameters((ROOT / "benches/spur.sp").read_text(), values, "benches/spur.sp")
     _, cpu = spice.run(deck, "spur", corner.work)
     t, wave = read_record(corner.work / "spur.txt")
 

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import ldo  # noqa: E402
 from measure import MeasurementError  # noqa: E402
+import spice  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 # RIPPLE FIT
@@ -100,9 +101,9 @@ def test_missing_or_garbled_figure_fails(log):
 
 def test_parameters_set_once_or_fail():
     text = ".param SUPPLY=1.8\n.param T0=0 T1=1\n"
-    assert ldo.set_parameters(text, {"T1": 0, "SUPPLY": 1.71}) == ".param SUPPLY=1.71\n.param T0=0 T1=0\n"
+    assert spice.set_parameters(text, {"T1": 0, "SUPPLY": 1.71}, "deck") == ".param SUPPLY=1.71\n.param T0=0 T1=0\n"
     with pytest.raises(SimulationError):
-        ldo.set_parameters(text, {"T7": 1})
+        spice.set_parameters(text, {"T7": 1}, "deck")
 
 
 # DIVIDER THROUGH THE RIPPLE RUN

@@ -597,7 +597,8 @@ def test_model_plateau_none_and_missing():
         model.model_plateau(values, 0.0)
 
 
-def test_model_parameters_carry_the_temperature_fit():
+def plain_fits():
+    """A corner and block fits with round figures."""
     window = model.Window(1.0, 1.2, 180e-6, False)
     divider = model.DividerFit([0.8, 1.0, 1.1, 1.2], [0.0, 500e6, 600e6, 700e6], window,
                                [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0,
@@ -605,8 +606,12 @@ def test_model_parameters_carry_the_temperature_fit():
     dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.414e9}, 200e3, 230e3, 1.0, 0.0,
                        15, 64, 1.1, 5e-9, 0.0)
     detector = model.DetectorFit(36e-12, 0.0, 1e-12, 450e-12, 0.0)
-    corner = type("Corner", (), {"vdd": 1.8})()
-    fit = model.TemperatureFit(27.0, 125.0, 15, (1.05, 1.09), 0.4e-3, -800e-6, window, 0.0)
+    return type("Corner", (), {"vdd": 1.8})(), dco, divider, detector
+
+
+def test_model_parameters_carry_the_temperature_fit():
+    corner, dco, divider, detector = plain_fits()
+    fit = model.TemperatureFit(27.0, 125.0, 15, (1.05, 1.09), 0.4e-3, -800e-6, divider.window, 0.0)
     values = model.model_parameters(corner, dco, divider, detector, fit)
     assert values["ldo_vreg_tc_v_per_c"] == pytest.approx(0.4e-3)
     assert values["div_ring_tc_per_c"] == pytest.approx(-800e-6)
@@ -720,14 +725,7 @@ def test_frozen_detector_states_incomplete(case):
 
 
 def test_model_parameters_carry_the_ring_lag():
-    window = model.Window(1.0, 1.2, 180e-6, False)
-    divider = model.DividerFit([0.8, 1.0, 1.1, 1.2], [0.0, 500e6, 600e6, 700e6], window,
-                               [0.9 + 0.01 * code for code in range(64)], 35e-9, 90e-12, 200e-12, 0.0,
-                               lock_phase=LOCK_PHASE)
-    dco = model.DcoFit(2.2e9, 2.65e9, 15, {14: 2.386e9, 15: 2.4e9, 16: 2.414e9}, 200e3, 230e3, 1.0, 0.0,
-                       15, 64, 1.1, 5e-9, 0.0)
-    detector = model.DetectorFit(36e-12, 0.0, 1e-12, 450e-12, 0.0)
-    corner = type("Corner", (), {"vdd": 1.8})()
+    corner, dco, divider, detector = plain_fits()
     values = model.model_parameters(corner, dco, divider, detector)
     assert values["div_lag_ps_per_mhz"] == pytest.approx(0.4)
     assert values["div_lag_tau_ns"] == pytest.approx(2.5)

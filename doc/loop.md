@@ -54,21 +54,23 @@ The in-lock run is one transient on transistors:
   preset code. The TSPC dividers are held by the IP's `div_reset` until the
   first reference pulse falls, where the logic's clock rises, through a kit
   `buf_1` that stands in for the sequencer's flop.
-- At 100 ns the transient stops. The control block finds the last `fb`
+- At 200 ns the transient stops. The control block finds the last `fb`
   edge, places the next reference train so that `fb` lags the detector's
   balance point by 30 ps, and resumes. The `fb` period comes from the tuning
   run's frequency at the preset. The wait is set by the start of the tank
   and the ring: with vreg at the regulator's operating point, the ring pulls
-  it down as it starts, and in the bench's in-lock run at tt before the block
-  fits `fb` still slowed by 0.8 MHz (at 24 times its own rate) every 10 ns at
-  90 to 100 ns.
-- After ten edges the reference steps 30 ps later, which puts `fb` about
-  30 ps ahead of the balance point, and ten more edges follow. The
-  acquisition gear pulls in about 6 ps a cycle at ss, so a half of seven
-  edges left no room to show the error held inside the limit cycle.
+  it about 120 mV down as it starts, and it comes back with an overshoot that
+  decays until about 170 ns at tt, while the ring's lock phase follows it
+  (`doc/notes/loop-agreement-latency.md`).
+- After twelve edges the reference steps 30 ps later, which puts `fb` about
+  30 ps ahead of the balance point, and twelve more edges follow. The
+  acquisition gear pulls in about 6 ps a cycle at ss, and the static
+  dividers' latency lets the walk overshoot once past the limit band there,
+  so ten edges left too little room to show the error held inside the limit
+  cycle (`doc/notes/loop-inlock-ss-overshoot.md`).
 
 We tried placing the reference from the run's own last three `fb` periods
-before 100 ns instead. At tt they ran 18 ps a period shorter than the next
+before the placement instead, with the placement at 100 ns. At tt they ran 18 ps a period shorter than the next
 two, and `fb` started 67.6 ps late instead of 30 ps (`signoff sim
 signoff/pecsamp.toml loop --corner tt`, schematic), so the tuning run's
 period stayed. The run also prints the DCO frequency at the preset that its
@@ -77,7 +79,7 @@ own `fb` showed over the three periods up to the first placed edge
 
 This is the cheapest form we found that shows the correction from both sides
 in one run. Separate runs for the two sides would each pay for the operating
-point and the start-up again. The first 100 ns cost about a third of the
+point and the start-up again. The first 200 ns cost about a third of the
 run's CPU time. They cannot be cut short while vreg and the ring settle as
 above, and the run has no state to start from other than its operating point.
 
@@ -87,7 +89,7 @@ sees. The run prints its own balance point from its decisions as a check.
 
 Only the fine lines within 16 codes of the preset are driven by inverters
 from the logic. The others are held by `conb_1` tie cells at the level the
-logic gives them, which saves some 190 devices. In 20 cycles the
+logic gives them, which saves some 190 devices. In 24 cycles the
 acquisition gear moves the code by at most 8 plus 20 integral steps of 1/4,
 and the run fails if the logic's thermometer count leaves the driven lines.
 
@@ -155,7 +157,7 @@ a gear shift and with `lock` low at the end, each of which must fail.
 | `inlock_gain_ratio` | in-lock | fitted correction gain over the tuning run's |
 | `inlock_own_balance_ps` | in-lock | balance point of the run's own decisions, a check on `detector_balance_ps` |
 | `inlock_code_low`, `inlock_code_high` | in-lock | range of the logic's thermometer count |
-| `power_mw` | in-lock | supply power of the analog blocks and the coil's centre tap over the 20 cycles |
+| `power_mw` | in-lock | supply power of the analog blocks and the coil's centre tap over the 24 cycles |
 | `detector_balance_ps` | detector | `fb` after the `ref` pin at which the decision flips |
 | `settling_balance_ps`, `settling_start_ps` | settling | balance point of the run's decisions, and the start error against it |
 | `settle_ns`, `step_settle_ns` | settling | acquisition from the start error, and recovery from the 20 ps step |
@@ -182,30 +184,31 @@ not been run again since.
 ## Results
 
 The figures below come from `signoff sim signoff/pecsamp.toml loop --corner
-tt -j 2`, outside CI, on the schematic of every block. The settling run has
-the behavioural DCO and dividers, and the agreement figure compares the model
-fitted in the same run with the in-lock run. The bench printed every figure
-and then stopped on `full_loop_minutes`, so signoff took the run as failed.
-ss and ff have not been run with this form of the bench.
+CORNER -j 2`, outside CI and with the three corners side by side on one
+machine, on the cells of the commit "In-lock halves of 12 edges, so ss's walk
+settles after its overshoot" and the schematic of every block. The settling
+run has the behavioural DCO and dividers, and the agreement figure compares
+the model fitted in the same run with the in-lock run. The README's table
+holds the rows' figures from the CI run.
 
-| Figure | tt |
-|---|---|
-| Trim code (window of vreg that divides by three) | 37 (1.1147 to 1.2618 V) |
-| `fit_band`; `band`, `fine_preset` | 18; 18, 43 |
-| `f_preset_ghz`, `inlock_f_preset_ghz` | 2.399946, 2.400159 |
-| `detector_balance_ps`, `inlock_own_balance_ps` | 52.56, 54.74 |
-| `inlock_start_late_ps`, `inlock_start_early_ps` | 33.3, −30.4 |
-| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 9, 5, 0 |
-| `inlock_settled`, `inlock_gain_ratio` | 1, 0.954 |
-| `power_mw` | 15.746 |
-| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 50.0, 40.0, 1.00 |
-| `settling_locked`, `locked` | 1, 1 |
-| `agreement_pct` (late half, early half) | 30.4 (30.4, 11.2) |
-| `full_loop_minutes` | 28.1 |
-| `cpu_s`, wall | 455.3 s, 383 s |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Trim code (window of vreg that divides by three) | 36 (1.1117 to 1.2525 V) | 41 (1.2163 to 1.3913 V) | 30 (1.0145 to 1.1365 V) |
+| `fit_band`; `band`, `fine_preset` | 18; 18, 43 | 26; 27, 28 | 7; 7, 50 |
+| `f_preset_ghz`, `inlock_f_preset_ghz` | 2.399954, 2.399598 | 2.400039, 2.399779 | 2.400085, 2.399764 |
+| `detector_balance_ps`, `inlock_own_balance_ps` | 62.56, 61.20 | 87.99, 87.77 | 49.99, 51.39 |
+| `inlock_start_late_ps`, `inlock_start_early_ps` | 33.8, −38.0 | 32.6, −22.6 | 32.3, −30.9 |
+| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 7, 10, 0 | 7, 9, 0 | 9, 6, 0 |
+| `inlock_settled`, `inlock_gain_ratio` | 1, 1.004 | 1, 0.944 | 1, 1.006 |
+| `power_mw` | 15.849 | 14.557 | 17.975 |
+| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 30.0, 40.0, 0.99 | 20.0, 20.0, 0.75 | 40.0, 30.0, 1.15 |
+| `settling_locked`, `locked` | 1, 1 | 1, 1 | 1, 1 |
+| `agreement_pct` (late half, early half) | 3.0 (3.0, 2.0) | 37.8 (37.8, 15.4) | 25.8 (25.8, 6.9) |
+| `full_loop_minutes` | 85.3 | 73.8 | 77.2 |
+| `cpu_s`, wall | 1059.8 s, 846 s | 1014.3 s, 810 s | 1033.7 s, 802 s |
 
-CPU of the runs: block fits 76 s, detector 31 s beside them, tuning 45 s,
-in-lock 259 s, settling 44 s beside it, model 0.5 s. No in-lock deck crashed
-ngspice. The bench's three tuning transients and trim runs of before, which
-the block fits and the one tuning run replace, took about 110 s and 15 s of
-wall time in a run at tt on the same day, outside CI.
+CPU of the runs at tt: block fits 352 s (the fine-step run of
+`benches/fb_response.py` about 200 s of it), detector 42 s beside them,
+tuning 48 s, in-lock 566 s, settling 51 s beside it, model 0.5 s. No in-lock
+deck crashed ngspice. The agreement row is missed at ss and ff
+(`doc/notes/loop-agreement-latency.md`).

@@ -88,7 +88,9 @@ defaults by the fit and are there for benches to set.
 | `div_ratio` | `div3.ratio` | | 3 | knob | DCO cycles a `d3` cycle when locked (6 gives 400 MHz, 2 gives 1.2 GHz) |
 | `div_window_shift_codes` | `div3.window_shift` | codes | 0 | knob | moves the trim plateau up by this many codes |
 | `div_ring_tc_per_c` | `div3.ring_tc` | 1/°C | 0 | fitted | relative ring speed change a degree at fixed vreg |
-| `tspc_div4_delay_ps` | `tspc.div4_delay` | ps | 93 | fitted | `d3` rise to `ph` |
+| `div_lag_ps_per_mhz` | `div3.lag_per_mhz` | ps/MHz | 0 | fitted | the ring's lock phase behind the DCO's for each MHz the DCO runs above the window's centre (`benches/fb_response.py`) |
+| `div_lag_tau_ns` | `div3.lag_tau` | ns | 0 | fitted | time constant with which that lag follows a DCO step |
+| `tspc_div4_delay_ps` | `tspc.div4_delay` | ps | 300 | fitted | `d3` fall to `ph`, since `tspc_div4` steps on the falling edge |
 | `tspc_div2_delay_ps` | `tspc.div2_delay` | ps | 213 | fitted | `ph0` rise to `fb` |
 | `bbpd_offset_ps` | `bbpd.offset` | ps | 36.0 | fitted | `fb` after `ref` at the balance point |
 | `bbpd_hysteresis_ps` | `bbpd.hysteresis` | ps | 0 | fitted | flip point after a 1 less the one after a 0 |
