@@ -338,6 +338,24 @@ def trim_lines(code, vdd):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd * level}" for bit, level in enumerate(bits(code)))
 
 
+def tank_lines(vdd, f_in):
+    return f"""* TANK
+vtp tps 0 sin({vdd} {TANK_SWING} {f_in:.6e})
+vtn tns 0 sin({vdd} {-TANK_SWING} {f_in:.6e})
+rtp tps tp {SOURCE_RES}
+rtn tns tn {SOURCE_RES}"""
+
+
+NEXT_STAGES = """* WIRES AND NEXT STAGES
+* ph0 carries the tspc_div2 clock input, ph1 a logic input
+cw_inj inj 0 2f
+cw_d3 d3 0 3f
+cw_ph0 ph0 0 4f
+cdiv2_ph0 ph0 0 7.5f
+clogic_ph0 ph0 0 5f
+clogic_ph1 ph1 0 5f"""
+
+
 def chain_lines():
     return "\n".join(f"{instance} {' '.join(nodes)} {cell}" for instance, cell, nodes in CHAIN)
 
@@ -357,25 +375,14 @@ vdd vdd 0 {setup.vdd}
 ven en 0 {setup.vdd}
 {trim_lines(code, setup.vdd)}
 
-* TANK
-vtp tps 0 sin({setup.vdd} {TANK_SWING} {f_in:.6e})
-vtn tns 0 sin({setup.vdd} {-TANK_SWING} {f_in:.6e})
-rtp tps tp {SOURCE_RES}
-rtn tns tn {SOURCE_RES}
+{tank_lines(setup.vdd, f_in)}
 
 * DIVIDER CHAIN
 xbias vdd 0 en vbn vref bias
 xldo vdd 0 en vbn vref trim0 trim1 trim2 trim3 trim4 trim5 vreg ldo
 {chain_lines()}
 
-* WIRES AND NEXT STAGES
-* ph0 carries the tspc_div2 clock input, ph1 a logic input
-cw_inj inj 0 2f
-cw_d3 d3 0 3f
-cw_ph0 ph0 0 4f
-cdiv2_ph0 ph0 0 7.5f
-clogic_ph0 ph0 0 5f
-clogic_ph1 ph1 0 5f
+{NEXT_STAGES}
 
 * OPERATING POINT
 * At many codes the default search ends in a false solution with vref near
@@ -423,22 +430,12 @@ vsup vregs 0 {vreg:.5f}
 rsup vregs vreg {STIFF_RES}
 creg vreg 0 {STIFF_CAP}
 
-* TANK
-vtp tps 0 sin({setup.vdd} {TANK_SWING} {f_in:.6e})
-vtn tns 0 sin({setup.vdd} {-TANK_SWING} {f_in:.6e})
-rtp tps tp {SOURCE_RES}
-rtn tns tn {SOURCE_RES}
+{tank_lines(setup.vdd, f_in)}
 
 * DIVIDER CHAIN
 {chain_lines()}
 
-* WIRES AND NEXT STAGES
-cw_inj inj 0 2f
-cw_d3 d3 0 3f
-cw_ph0 ph0 0 4f
-cdiv2_ph0 ph0 0 7.5f
-clogic_ph0 ph0 0 5f
-clogic_ph1 ph1 0 5f
+{NEXT_STAGES}
 vrst rst 0 pwl(0 {setup.vdd} 1n {setup.vdd} 1.1n 0)
 
 .control

@@ -295,8 +295,6 @@ def divider_instance(name, cell, nets):
     return f"{name} {' '.join(known[port] for port in ports)} {cell}"
 
 
-
-
 # REFERENCE AND PLACEMENT
 # Every loop deck drives ref from pulse trains in series, through 50 ohm and a
 # kit buf_2, with an inv_1 as the logic's clock input. Train A clocks the logic
