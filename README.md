@@ -36,7 +36,7 @@ DCO's fine bank.
 
 Every figure below comes from the CI run of `make test` (`signoff run
 signoff/pecsamp.toml -j 6` on 8 cores) on a clean clone of the commit
-"In-lock halves of 12 edges, so ss's walk settles after its overshoot; model_agreement at ss and ff pending", on the schematic of every block with junction areas and estimated
+"Divider decks share one tank and one next-stage block; loop bench spacing; dco_monotonic's about says frequency; crossings not yet rerun on the new cells stand in pending", on the schematic of every block with junction areas and estimated
 wire loads (the tank's as an itemised layout estimate). The corners are tt
 (1.80 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff
 (1.89 V, −40 °C, low resistors and capacitors). Model figures come from the
@@ -136,18 +136,18 @@ and wall-clock lines:
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| `dco` | 152 s, 86 s wall | 141 s, 85 s wall | 167 s, 93 s wall | 3, each as two decks side by side |
-| `dco_step` | 10 s | | | tt only |
-| `divider` | 84 s | 70 s | 81 s | 3, and 4 mismatch samples of 46 to 49 s |
-| `bias` | 1.7 s | 1.7 s | 2.1 s | 3 |
-| `ldo` | 178 s | 159 s | 177 s | 3 |
-| `spur` | 144 s | 133 s | 158 s | 3 |
-| `model` | 448 s | 469 s | 501 s | 3 |
-| `noise` | 199 s, 239 s wall | | | tt only |
-| `loop` | 1152 s, 961 s wall | 1159 s, 980 s wall | 1177 s, 958 s wall | 3 |
-| planted faults | | | | 127 s of wall time |
+| `dco` | 135 s, 77 s wall | 128 s, 72 s wall | 157 s, 89 s wall | 3, each as two decks side by side |
+| `dco_step` | 13 s | | | tt only |
+| `divider` | 74 s | 63 s | 72 s | 3, and 4 mismatch samples of 38 to 42 s |
+| `bias` | 2.0 s | 1.8 s | 2.1 s | 3 |
+| `ldo` | 156 s | 154 s | 162 s | 3 |
+| `spur` | 144 s | 124 s | 149 s | 3 |
+| `model` | 432 s | 412 s | 484 s | 3 |
+| `noise` | 184 s, 221 s wall | | | tt only |
+| `loop` | 1028 s, 841 s wall | 1011 s, 842 s wall | 1030 s, 820 s wall | 3 |
+| planted faults | | | | 113 s of wall time |
 
-The run took 29.8 minutes of wall time and 123.7 CPU minutes on 8 cores (user
+The run took 26.4 minutes of wall time and 111.9 CPU minutes on 8 cores (user
 and system time of the whole `.ci/run`), inside the 130 CPU minutes and 35
 minutes that CI may take before the layout and the flow. The loop bench's
 three corners start last and set the wall time; its block fits include a
