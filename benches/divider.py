@@ -70,6 +70,20 @@ CHAIN = (
     ("xdiv4", "tspc_div4", ("vdd", "0", "d3", "ph0", "ph1", "rst")),
 )
 
+# RELEASE OF THE DIVIDE-BY-8
+# The release run adds tspc_div2 and the detector behind the chain, holds both
+# TSPC stages in reset while the ring pulls in and the regulator recovers, and
+# then judges fb, which must run at 100 MHz.
+RELEASE_CHAIN = CHAIN + (
+    ("xdiv2", "tspc_div2", ("vdd", "0", "ph0", "fb", "fbb", "rst")),
+    ("xpd", "bbpd", ("vdd", "0", "ref", "fb", "fbb", "pd_out")),
+)
+RELEASE_AT = REGULATOR_SETTLE
+FB_SETTLE = 10e-9           # from release to the first fb edge judged
+FB_PERIODS = 7
+F_FB = F_TARGET / 24
+RELEASE_RECORD = ("v(d3)", "v(xdiv3.n1)", "v(ph0)", "v(fb)")
+
 
 def bits(value, count=TRIM_BITS):
     return [(value >> index) & 1 for index in range(count)]
@@ -356,14 +370,36 @@ clogic_ph0 ph0 0 5f
 clogic_ph1 ph1 0 5f"""
 
 
-def chain_lines():
-    return "\n".join(f"{instance} {' '.join(nodes)} {cell}" for instance, cell, nodes in CHAIN)
+def release_stages(vdd):
+    """Loads of pecsamp_analog behind the whole divider, and the detector's
+    reference from an ideal 100 MHz source."""
+    return f"""* WIRES AND NEXT STAGES, as in pecsamp_analog
+* ph0 and ph1 carry logic inputs, fb the logic's input that xcbal stands for on fbb
+cw_inj inj 0 2f
+cw_d3 d3 0 3f
+cw_ph0 ph0 0 4f
+cw_fb fb 0 4f
+cw_fbb fbb 0 3f
+cw_rst rst 0 3f
+clogic_ph0 ph0 0 5f
+clogic_ph1 ph1 0 5f
+clogic_fb fb 0 1.3f
+clogic_pd pd_out 0 5f
+vrefclk ref 0 pulse(0 {vdd} 2.5n 50p 50p {0.5 / F_FB - 50e-12:.4e} {1 / F_FB:.4e})"""
 
 
-def deck(setup, name, code, stop, f_in, temp=None, search=OPERATING_POINT[0], record=("v(d3)", "v(xdiv3.n1)")):
+def chain_lines(chain=CHAIN):
+    return "\n".join(f"{instance} {' '.join(nodes)} {cell}" for instance, cell, nodes in chain)
+
+
+def deck(setup, name, code, stop, f_in, temp=None, search=OPERATING_POINT[0], record=("v(d3)", "v(xdiv3.n1)"),
+         release=None):
     """The divider chain on the regulator at one trim code. Every run has the
-    same elements in the same order."""
+    same elements in the same order, but the release run, which has the
+    whole divider and its loads and holds the reset until `release`."""
     step = 1 / (STEPS_PER_CYCLE * f_in)
+    chain, stages, held = (CHAIN, NEXT_STAGES, 1e-9) if release is None else \
+        (RELEASE_CHAIN, release_stages(setup.vdd), release)
     temperature = "" if temp is None else f"option temp={temp}"
     probes = " ".join(f"@m.xdiv3.{device}.msky130_fd_pr__nfet_01v8_lvt[delvto]" for device in RING_DEVICES)
     return f"""divider bench {name} at {setup.corner}
@@ -380,9 +416,9 @@ ven en 0 {setup.vdd}
 * DIVIDER CHAIN
 xbias vdd 0 en vbn vref bias
 xldo vdd 0 en vbn vref trim0 trim1 trim2 trim3 trim4 trim5 vreg ldo
-{chain_lines()}
+{chain_lines(chain)}
 
-{NEXT_STAGES}
+{stages}
 
 * OPERATING POINT
 * At many codes the default search ends in a false solution with vref near
@@ -393,7 +429,7 @@ xldo vdd 0 en vbn vref trim0 trim1 trim2 trim3 trim4 trim5 vreg ldo
 * ngspice tries last is cut to 2 ns, because its default 10 us ran past the
 * bench's time-out in a mismatch sample. optran must come before the option
 * line, or it turns the stepped gmin search back into the dynamic one.
-vrst rst 0 pwl(0 {setup.vdd} 1n {setup.vdd} 1.1n 0)
+vrst rst 0 pwl(0 {setup.vdd} {held:.4e} {setup.vdd} {held + 100e-12:.4e} 0)
 .nodeset v(vref)=0.6 v(vreg)=1.0
 
 .control
@@ -554,7 +590,7 @@ class Bench:
         self.shifts = None
         self.search = OPERATING_POINT[0]
 
-    def simulate(self, name, code, stop, f_in, temp=None, record=("v(d3)", "v(xdiv3.n1)")):
+    def simulate(self, name, code, stop, f_in, temp=None, record=("v(d3)", "v(xdiv3.n1)"), release=None):
         """One run on the regulator at a trim code, tried with each
         operating-point search in turn, the one that worked last first."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -563,7 +599,7 @@ class Bench:
         searches = sorted(OPERATING_POINT, key=lambda search: search != self.search)
         for search in searches:
             self.runs += 1
-            text = deck(self.setup, name, code, stop, f_in, temp, search, record)
+            text = deck(self.setup, name, code, stop, f_in, temp, search, record, release)
             try:
                 t, wave, shifts = read_run(self.setup, name, run_deck(text, name, self.setup.work), names)
                 self.search = search
@@ -633,22 +669,80 @@ def setup_from_environment():
                  corner.work, bool(os.environ.get("SIGNOFF_SEED", ""))), corner
 
 
+def release_figures(t, wave, vdd, release=RELEASE_AT):
+    """What the whole divider does around the release of its reset: the ring's
+    state and d3's high share over the last ring periods before release, and
+    the rates of ph0 and fb and whether fb runs at 100 MHz after it. A stopped
+    fb has a rate of 0 and does not divide."""
+    span = TEST_PERIODS * 3 / F_TARGET
+    ring, d3, vreg = window(t, wave, release - span, release, vdd)
+    before = (t > release - span) & (t <= release)
+    d3_falls = measure.crossings(t[before], wave["v(d3)"][before], vdd / 2, "fall")
+    after = t > release + FB_SETTLE
+    if np.count_nonzero(after) < 2:
+        raise measure.MeasurementError(f"the record ends {t[-1] * 1e9:.1f} ns, before fb is judged")
+    rates = {}
+    for node in ("ph0", "fb"):
+        edges = measure.crossings(t[after], wave[f"v({node})"][after], vdd / 2, "rise")
+        rates[node] = measure.frequency(edges) if edges.size >= 2 else 0.0
+        if node == "fb":
+            fb_edges = edges
+    return {
+        "ring": ring_state(ring, d3, F_TARGET),
+        "vreg": vreg,
+        "d3_high": measure.high_share(d3, d3_falls),
+        "ph0_hz": rates["ph0"],
+        "fb_hz": rates["fb"],
+        "fb_divides": measure.divides_by(fb_edges, F_FB, RATE_TOLERANCE, INTERVAL_SPREAD, FB_PERIODS),
+    }
+
+
+def trimmed(corner):
+    """The settled search of the other benches: the ring's window on a slow
+    supply ramp, then the regulator's law loaded by the ring's current.
+    Returns the ramp's record, the window, the law, the code and the CPU."""
+    t, ramp, cpu_ramp = trim.ring_waves(corner)
+    table = trim.ring_table(t, ramp, corner.vdd)
+    low, high, current = trim.lock_window([row[:3] for row in table])
+    law, cpu_law = trim.trim_law(corner, current, (low + high) / 2)
+    code = trim.choose_code(law, low, high)
+    print(f"# ring window {low:.4f} to {high:.4f} V on the ramp")
+    print(f"trim_code = {code}")
+    return t, ramp, (low, high), law, code, (cpu_ramp, cpu_law)
+
+
+def release_main():
+    """At the trimmed code, with the ring pulled in at 2.4 GHz on the
+    regulator, div_reset is released and fb must run at 100 MHz."""
+    started = time.time()
+    setup, corner = setup_from_environment()
+    bench = Bench(setup)
+    _, _, _, law, code, (cpu_ramp, cpu_law) = trimmed(corner)
+    print(f"vreg_v = {law[code]:.4f}")
+    stop = RELEASE_AT + FB_SETTLE + (FB_PERIODS + 1.5) / F_FB
+    t, wave = bench.simulate("release", code, stop, F_TARGET, record=RELEASE_RECORD, release=RELEASE_AT)
+    found = release_figures(t, wave, setup.vdd)
+    print(f"# before release at {RELEASE_AT * 1e9:.0f} ns the ring is {found['ring']} at vreg {found['vreg']:.4f} V")
+    print(f"d3_high_pct = {found['d3_high'] * 100:.1f}")
+    print(f"# after release, from {(RELEASE_AT + FB_SETTLE) * 1e9:.0f} to {stop * 1e9:.0f} ns; "
+          f"a rate of 0 is a stage that never rose")
+    print(f"ph0_mhz = {found['ph0_hz'] / 1e6:.2f}")
+    print(f"fb_mhz = {found['fb_hz'] / 1e6:.2f}")
+    print(f"fb_divides = {int(found['fb_divides'])}")
+    print(f"runs = {bench.runs}")
+    print(f"# CPU of the ramp {cpu_ramp:.1f} s, of the law {cpu_law:.1f} s, of the release run {bench.cpu:.1f} s")
+    print(f"cpu_s = {cpu_ramp + cpu_law + bench.cpu:.1f}")
+    print(f"# wall {time.time() - started:.0f} s")
+
+
 def main():
     started = time.time()
     setup, corner = setup_from_environment()
     bench = Bench(setup)
 
     # TRIM
-    # The settled search of the other benches: the ring's window on a slow
-    # supply ramp, then the regulator's law loaded by the ring's current.
-    t, ramp, cpu_ramp = trim.ring_waves(corner)
-    table = trim.ring_table(t, ramp, corner.vdd)
-    low, high, current = trim.lock_window([row[:3] for row in table])
-    law, cpu_law = trim.trim_law(corner, current, (low + high) / 2)
-    code = trim.choose_code(law, low, high)
+    t, ramp, (low, high), law, code, (cpu_ramp, cpu_law) = trimmed(corner)
     plateau = trim.window_codes(law, low, high)
-    print(f"# ring window {low:.4f} to {high:.4f} V on the ramp")
-    print(f"trim_code = {code}")
     print(f"plateau_low = {plateau[0]}")
     print(f"plateau_high = {plateau[1]}")
     print(f"plateau_below = {code - plateau[0]}")
@@ -719,9 +813,15 @@ def main():
     print(f"# wall {time.time() - started:.0f} s")
 
 
+MODES = {(): main, ("--release",): release_main}
+
 if __name__ == "__main__":
+    mode = MODES.get(tuple(sys.argv[1:]))
+    if mode is None:
+        print(f"divider: unknown arguments {sys.argv[1:]}; give none, or --release", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        mode()
     except (SimulationError, measure.MeasurementError, FileNotFoundError) as error:
         print(f"divider: {error}", file=sys.stderr)
         sys.exit(1)

@@ -193,6 +193,21 @@ def frequency(edges):
     return 1.0 / period
 
 
+def high_share(rises, falls):
+    """Share of the period for which a clock is high: the mean time from each
+    rise to the next fall over the mean period between the first and the last
+    rise. Each interval of rises must hold exactly one fall."""
+    rises = _edges(rises, "rising")
+    falls = _edges(falls, "falling")
+    if rises.size < 2:
+        raise MeasurementError("need two rising edges for a duty cycle")
+    inside = [np.count_nonzero((falls > start) & (falls < stop)) for start, stop in zip(rises, rises[1:])]
+    if any(count != 1 for count in inside):
+        raise MeasurementError(f"the rising edges do not alternate with the falling ones ({inside} falls a period)")
+    highs = falls[np.searchsorted(falls, rises[:-1], side="right")] - rises[:-1]
+    return float(np.mean(highs) / np.mean(np.diff(rises)))
+
+
 # PHASE ERROR
 
 @dataclass(frozen=True)

@@ -261,6 +261,57 @@ def test_window_measures_both_clocks_and_the_supply():
         divider.window(t, wave, 50e-9, 60e-9, 1.8)
 
 
+
+# RELEASE OF THE DIVIDE-BY-8
+
+def square(t, rate, high, start=0.0):
+    """A 0 to 1.8 V clock at `rate`, high for the share `high` of each period
+    from `start`, low before it."""
+    phase = ((t - start) * rate) % 1
+    return np.where((t >= start) & (phase < high), 1.8, 0.0)
+
+
+def release_wave(fb_rate, d3_high=0.69, release=divider.RELEASE_AT, stop=330e-9):
+    t = np.arange(0, stop, 10e-12)
+    ring = 0.6 + 0.6 * np.sin(2 * np.pi * 0.8e9 * t)
+    wave = {"v(xdiv3.n1)": ring, "v(d3)": square(t, 0.8e9, d3_high), "v(vreg)": np.full_like(t, 1.2),
+            "v(ph0)": square(t, 2 * fb_rate, 0.5, release + 1e-9) if fb_rate else np.zeros_like(t),
+            "v(fb)": square(t, fb_rate, 0.5, release + 2e-9) if fb_rate else np.zeros_like(t)}
+    return t, wave
+
+
+def test_release_figures_of_a_divider_that_runs_at_100_mhz():
+    found = divider.release_figures(*release_wave(100e6), 1.8)
+    assert found["ring"] == "third"
+    assert found["d3_high"] == pytest.approx(0.69, abs=0.01)
+    assert found["ph0_hz"] == pytest.approx(200e6, rel=1e-3)
+    assert found["fb_hz"] == pytest.approx(100e6, rel=1e-3)
+    assert found["fb_divides"]
+
+
+def test_release_figures_refuse_a_stopped_or_wrong_divider():
+    stopped = divider.release_figures(*release_wave(0), 1.8)
+    assert stopped["fb_hz"] == 0 and stopped["ph0_hz"] == 0 and not stopped["fb_divides"]
+    by_ten = divider.release_figures(*release_wave(80e6), 1.8)
+    assert by_ten["fb_hz"] == pytest.approx(80e6, rel=1e-3) and not by_ten["fb_divides"]
+    by_four = divider.release_figures(*release_wave(200e6), 1.8)
+    assert not by_four["fb_divides"]
+
+
+def test_release_figures_read_d3_high_share_the_right_way_round():
+    found = divider.release_figures(*release_wave(100e6, d3_high=0.31), 1.8)
+    assert found["d3_high"] == pytest.approx(0.31, abs=0.01)
+
+
+def test_release_figures_fail_on_a_short_or_missing_record():
+    t, wave = release_wave(100e6, stop=205e-9)
+    with pytest.raises(measure.MeasurementError):
+        divider.release_figures(t, wave, 1.8)
+    t, wave = release_wave(100e6)
+    del wave["v(fb)"]
+    with pytest.raises((measure.MeasurementError, KeyError)):
+        divider.release_figures(t, wave, 1.8)
+
 def element_names(text):
     return [line.split()[0] for line in text.splitlines()
             if line[:1].isalpha() and not line.startswith(("divider", "set", "option", "tran",

@@ -164,6 +164,28 @@ def test_frequency_ignores_symmetric_jitter_and_needs_two_edges():
         measure.frequency([1e-9])
 
 
+def test_high_share_of_a_clock_high_for_70_percent():
+    # 800 MHz, high for 875 ps of 1.25 ns; the falls passed as rises give the low share
+    period = 1.25 * NS
+    t = uneven_grid(0, 12 * period, 5 * PS, seed=5)
+    wave = np.where((t % period) < 0.7 * period, 1.8, 0.0)
+    rises = measure.crossings(t, wave, 0.9, "rise")
+    falls = measure.crossings(t, wave, 0.9, "fall")
+    assert measure.high_share(rises, falls) == pytest.approx(0.7, abs=0.01)
+    assert measure.high_share(falls, rises) == pytest.approx(0.3, abs=0.01)
+
+
+def test_high_share_rejects_missing_and_garbled_edges():
+    rises = np.arange(6) * 1.25 * NS
+    falls = rises + 0.8 * NS
+    with pytest.raises(MeasurementError, match="two rising edges"):
+        measure.high_share(rises[:1], falls)
+    with pytest.raises(MeasurementError, match="do not alternate"):
+        measure.high_share(rises, falls[::2])
+    with pytest.raises(MeasurementError, match="increasing order"):
+        measure.high_share(rises[::-1], falls)
+
+
 # PHASE ERROR AND EDGE COUNT
 
 def ref_and_fb(lag, cycles=20, drop=None):
