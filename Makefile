@@ -43,7 +43,7 @@ ring-temperature: $(STAMP)
 # crossing does not stop the others; the target fails at the end.
 crossings: $(STAMP)
 	status=0; for corner in ss_cold ff_hot_low ss_passives_low ff_passives_high ss_passives_low_1v89; do \
-	  signoff sim benches/crossings.toml bias ldo dco divider --corner $$corner --samples 0 \
+	  signoff sim benches/crossings.toml bias ldo dco divider release --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1 || status=1; \
 	  tail -n 20 build/crossings_$$corner.log; \
 	done; exit $$status

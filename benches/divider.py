@@ -429,8 +429,10 @@ xldo vdd 0 en vbn vref trim0 trim1 trim2 trim3 trim4 trim5 vreg ldo
 * ngspice tries last is cut to 2 ns, because its default 10 us ran past the
 * bench's time-out in a mismatch sample. optran must come before the option
 * line, or it turns the stepped gmin search back into the dynamic one.
+* The ring's load gates g sit at vss through xrg; without their nodeset, source
+* stepping met a singular matrix at g in every search at ff, 1.71 V, -40 C.
 vrst rst 0 pwl(0 {setup.vdd} {held:.4e} {setup.vdd} {held + 100e-12:.4e} 0)
-.nodeset v(vref)=0.6 v(vreg)=1.0
+.nodeset v(vref)=0.6 v(vreg)=1.0 v(xdiv3.g)=0
 
 .control
 set num_threads=1

@@ -486,3 +486,8 @@ with planted model errors, and the logic through the stock OpenROAD flow.
      - ``lock_time`` row; ``logic_trim_fail`` and ``logic_bench`` rows;
        ``make bbpd-bench``; ``tests/test_loop_measure.py``; ``rj`` row
        (estimate); ``make crossings``.
+   * - C10
+     - ``tspc_div4`` stayed in reset at ss, 1.71 V, −40 and 27 °C.
+     - serious
+     - ``d3`` near 50% duty; stronger ``master*_b`` inverters.
+     - ``fb_release``, ``fb_release_ss`` rows.

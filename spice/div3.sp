@@ -50,10 +50,29 @@ xsp2 y x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ as xsp1
 
 * OUTPUT DRIVER
-xon d3 x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* x falls about 50 ps after a1 rises but rises about 170 ps after a1 falls, through the
+* thick-oxide pull-up, so d3 = not x at a mid-rail trip point is high for about 70% of its
+* period at ss, 1.71 V, -40 C, too long for tspc_div4's slaves in the low phase. Three
+* stages, the first tripping low and the weak rises of xt and xb slowed by their kick
+* loads, bring d3's high share near 50%.
+xtn xt x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                             $ twice xtp, trips low on the slow rise of x
+xtp xt x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                             $ minimum, half the gate load that xon and xop put on x
+xbn xb xt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                             $ minimum
+xbp xb xt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                             $ twice xbn for a mid-rail trip point
+xon d3 xb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                             $ edges near 100 ps into the 10 fF tspc_div4 clock
-xop d3 x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+xop d3 xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.49 as=0.49 pd=3.94 ps=3.94                             $ twice xon for equal edges
+* Kick loads: without them the fast fall of x kicks xt 74 mV below vss, and the edges of
+* xt and xb lift xb and d3 up to 66 mV past vdd at ff.
+xcxt xt vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45          $ 4 fF at ff, as the tspc_div4 kick loads
+xcxb xb vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45          $ as xcxt
+cw_xt xt vss 0.5f                                             $ abutted stages
+cw_xb xb vss 0.5f                                             $ abutted stages
 
 * DUMMY LOADS, NODES 2 AND 3
 * Copies of the restorer input and the gates it drives, because the lock range needs

@@ -564,9 +564,10 @@ def test_vdd_domain_follows_channels_from_the_supply():
                      for cell in ("injbuf", "div3", "tspc_div4"))
     devices = divider.oxide_devices(text, models=None)
     high = divider.vdd_domain(devices)
-    assert {"xdiv3.xsp1", "xdiv3.xsn1", "xdiv3.xsn2", "xdiv3.xon", "xdiv3.xop", "xdiv4.xcbp", "xdiv4.xs1in"} <= high
+    assert {"xdiv3.xsp1", "xdiv3.xsn1", "xdiv3.xsn2", "xdiv3.xtn", "xdiv3.xbp", "xdiv3.xon", "xdiv3.xop", "xdiv4.xcbp",
+            "xdiv4.xs1in"} <= high
     assert not high & {"xdiv3.xlp1", "xdiv3.xdn1", "xdiv3.xan1", "xdiv3.xgn2", "xinj.xnp", "xinj.xld1"}
-    assert len(high) == 46 + 6
+    assert len(high) == 46 + 10
     # without the thick-oxide pull-ups the level shifter's pull-downs lose their path to vdd
     assert "xdiv3.xsn1" not in divider.vdd_domain(divider.oxide_devices(text))
 

@@ -50,10 +50,7 @@ and on successive falling edges of `clk` the state `{ph1, ph0}` steps
 through 00, 01, 11 and 10. The masters are transparent while `clk` is high,
 because `d3` is high for about 70% of its period at ss (872 ps of 1.25 ns) and
 the masters need the long phase to settle (`doc/notes/tspc-div4-duty.md`).
-The divide-by-8 stops at ss and 1.71 V at −40 and 27 °C and divides by 10 at
-70 °C: with `d3` high for about 69% of its period, the slaves do not settle
-in the short low phase, `ph0` and `fb` never leave the reset state at −40
-and 27 °C, and the loop cannot lock there (`signoff/pending`). Every latch node is driven at all times, by the latch
+Every latch node is driven at all times, by the latch
 input through one transmission gate while it is transparent and by a keeper
 inverter through another while it holds. The TSPC latches of the first cut
 left their stacked nodes floating against the clock and data edges, and the
