@@ -107,20 +107,21 @@ echo "fbb minus fb at the fb rising edge $&skew_rise ps, at the fb falling edge 
 * CLK TO FB DELAY
 * Taken in two steps, ph0 to fb and clk to ph0, because at ss the sum is
 * longer than a clk period. Each step is shorter than its own clock period.
+* tspc_div4 steps on the falling edge of clk, so the delay runs from that edge.
 let window = fb_rise - 4*period + 0.1e-9
 meas tran ph0_before_rise when v(ph0)=$&half rise=1 td=$&window
 let window = fb_fall - 4*period + 0.1e-9
 meas tran ph0_before_fall when v(ph0)=$&half rise=1 td=$&window
 let window = ph0_before_rise - period + 0.05e-9
-meas tran clk_before_rise when v(clk)=$&half rise=1 td=$&window
+meas tran clk_before_rise when v(clk)=$&half fall=1 td=$&window
 let window = ph0_before_fall - period + 0.05e-9
-meas tran clk_before_fall when v(clk)=$&half rise=1 td=$&window
+meas tran clk_before_fall when v(clk)=$&half fall=1 td=$&window
 let div2_rise = (fb_rise - ph0_before_rise)/1e-12
 let div2_fall = (fb_fall - ph0_before_fall)/1e-12
 let delay_rise = (fb_rise - clk_before_rise)/1e-12
 let delay_fall = (fb_fall - clk_before_fall)/1e-12
 echo "ph0 to fb rising $&div2_rise ps, ph0 to fb falling $&div2_fall ps"
-echo "clk to fb rising $&delay_rise ps, clk to fb falling $&delay_fall ps"
+echo "clk falling to fb rising $&delay_rise ps, clk falling to fb falling $&delay_fall ps"
 
 * EDGES
 meas tran clk_rise trig v(clk) val=$&low rise=2 td=$&start targ v(clk) val=$&high rise=2 td=$&start

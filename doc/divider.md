@@ -37,6 +37,19 @@ vss, which put 2.2 V across a 1.8 V pull-up's gate at ff
 (`doc/notes/divider-vdd-overshoot.md`). The drawn `div3` needs a thick-oxide
 region for them.
 
+The level shifter's `x` falls about 50 ps after `a1` rises but rises about
+170 ps after `a1` falls, through the weak thick-oxide pull-up, so a single
+inverter at mid-rail made `d3` high for about 70% of its period at ss,
+1.71 V, −40 °C, and `tspc_div4` stayed in reset there
+(`doc/notes/tspc-div4-release-ss-cold.md`). The `d3` driver is three
+stages: the first (0.84/0.42 µm) trips low and takes `d3` down early on the
+slow rise of `x`, the second (0.42/0.84 µm) trips at mid-rail, and the third
+is the 0.84/1.68 µm output stage into the `tspc_div4` clock. The two inner
+nodes carry 4 fF of cap_mim_m3_1 at ff, which holds the kicks of `x`'s fast
+fall and of their own edges inside the rails and slows their weak rises, so
+`d3` is high for 46 to 54% of its period at every point of the release run
+below.
+
 `injbuf` couples the tank node `tp` through 50 fF into an lvt inverter on
 `vreg`, self-biased at its trip point by about 150 kΩ. The `tn` side is the
 same inverter loaded by a copy of the `div3` input (`xcd`, `xcgd`, `xrd` and
@@ -47,9 +60,11 @@ three load gates), so both tank nodes see the same load.
 `tspc_div4` is built from two static master-slave flops of transmission
 gates and keeps the name of its first cut. The two flops form a Johnson ring,
 and on successive falling edges of `clk` the state `{ph1, ph0}` steps
-through 00, 01, 11 and 10. The masters are transparent while `clk` is high,
-because `d3` is high for about 70% of its period at ss (872 ps of 1.25 ns) and
-the masters need the long phase to settle (`doc/notes/tspc-div4-duty.md`).
+through 00, 01, 11 and 10. The masters are transparent while `clk` is high
+and the slaves while it is low (`doc/notes/tspc-div4-duty.md`). Each slave
+node is charged through its transmission gate from the master's output
+inverter, 1.26/0.64 µm, within the low phase of `clk`
+(`doc/notes/tspc-div4-release-ss-cold.md`).
 Every latch node is driven at all times, by the latch
 input through one transmission gate while it is transparent and by a keeper
 inverter through another while it holds. The TSPC latches of the first cut
@@ -83,8 +98,8 @@ While `rst` is high, `tspc_div4` holds `ph0 = ph1 = 0` and `tspc_div2` holds
 the inverted reset, which holds both flop outputs high. In `tspc_div2` a
 NAND holds the master's output high and a NOR holds the flop state low, so
 `fb` is low. Nothing fights the reset devices, so the state is held with the clock running or stopped. After
-release, the first `ph0` edge comes at the next rising edge of `clk`, or at
-once if `clk` is high, and the first `fb` edge is a rising one on that `ph0`
+release, the first `ph0` edge comes at the next falling edge of `clk`, or at
+once if `clk` is low, and the first `fb` edge is a rising one on that `ph0`
 edge. The logic must release `rst` on a reference edge before acquisition.
 
 ## Ports
@@ -139,6 +154,20 @@ inputs. The bench makes these runs in order:
    code 63 for 210 ns, injected at 2.4 GHz, with every node of every 1.8 V FET
    of `injbuf`, `div3` and `tspc_div4` recorded.
 
+The `release` bench (`benches/divider.py --release`) makes the ramp run and
+the law of steps 1 and 2 and then one run of the whole divider at the trim
+code on the regulator: `injbuf`, `div3`, `tspc_div4`, `tspc_div2` and the
+detector with the wires and logic loads of `pecsamp_analog` and an ideal
+100 MHz reference. `rst` is held high for 200 ns, while the ring pulls in
+and the regulator recovers from the ring's start, and then released. The
+ring's state and `d3`'s high share are read over the last eight ring
+periods before the release, and the rates of `ph0` and `fb` from 10 ns after
+it to the end of the run, 85 ns later. `fb_divides` is 1 when the last seven
+`fb` periods run at 100 MHz within 0.2% on average and 3% each. Its rows,
+`fb_release` at 1.71 and 1.89 V and −40 and 125 °C of every corner and
+`fb_release_ss` at ss, 1.71 V, 27 and 70 °C, hold the divide-by-8 to the
+supply and temperature range.
+
 A divider state is judged on a window of edges:
 
 - `third` when the ring node `n1` runs at a third of the input within 0.2%
@@ -190,7 +219,10 @@ The bench prints the spread of the three ring drivers' threshold shifts
 later run of the same sample sees other shifts than the first.
 
 The runs on the regulator start from an operating point with `tspc_div4`
-held in reset until 1 ns and with `vref` and `vreg` as nodesets. The default
+held in reset until 1 ns (200 ns in the release run) and with `vref`,
+`vreg` and the ring's load gates `g` (0 V, their level through `xrg`) as
+nodesets. Without the nodeset on `g`, source stepping met a singular matrix
+at `g` in every search of the release run at ff, 1.71 V, −40 °C. The default
 search ends at many codes in a false solution with `vref` near 1.2 V, which
 the reference filter would take microseconds to leave. A run whose `vref`
 starts outside 0.45 to 0.75 V, or whose search failed, is repeated with the
@@ -224,6 +256,9 @@ cause is not the driver's size alone and it is not mended.
 | `oxide_max_v` | the larger of the two (row `div_oxide`) |
 | `ring_vth_spread_mv` | spread of the ring drivers' threshold shifts |
 | `runs`, `cpu_s` | ngspice runs of the bench's own decks, and the CPU time of every run |
+| `d3_high_pct` | release run: share of `d3`'s period spent high before the release |
+| `ph0_mhz`, `fb_mhz` | release run: rates after the release, 0 for a stage that never rose |
+| `fb_divides` | release run: 1 when `fb` runs at 100 MHz (rows `fb_release`, `fb_release_ss`) |
 
 ## Results
 
@@ -312,19 +347,20 @@ deck is a hand run from the repository root after `make headers`, at tt.
 
 | Figure | tt |
 |---|---|
-| Largest level of `ph0`, `ph1`, `fb` and of `vdd` minus `fbb` just before release | 7.0 mV |
-| Release to the first rising edge of `fb`, over the four clock phases | 830 to 1432 ps |
-| Release to the third rising edge of `fb`, less 20 ns | 495 to 1433 ps |
+| Largest level of `ph0`, `ph1`, `fb` and of `vdd` minus `fbb` just before release | 3.6 mV |
+| Release to the first rising edge of `fb`, over the four clock phases | 851 to 1416 ps |
+| Release to the third rising edge of `fb`, less 20 ns | 479 to 1416 ps |
 | `fb` period after release | 10.00 ns in every copy |
 
 All figures are from the schematic. The spread of the third edge is three
 quarters of a clock period, as the four phases give, so the `fb` phase after
 release is known to within one period of `d3` (1.25 ns). The first edge of
-the copy released while its clock was high comes 335 ps after the later ones
-would place it, because the slave then evaluates from the reset state rather
-than on a clock edge. The 7.0 mV is `ph1` of one copy, which the clock edges
-kick through the master's transmission gate while the state is held. The
-deck takes 23 s of CPU time.
+the copy released in the middle of its clock's low phase comes 386 ps after
+the later ones would place it, because its slaves then evaluate from the
+reset state rather than on a clock edge. The 3.6 mV is `ph1` of one copy,
+which the clock edges kick through the master's transmission gate while the
+state is held. The deck's analysis took 52 s, with other runs sharing the
+machine.
 
 ## Block decks
 
@@ -342,13 +378,9 @@ corners.
 | `tspc_cin.sp` | both TSPC blocks | clock input capacitance |
 | `tspc_oxide.sp` | both TSPC blocks behind an inverter sized like the `div3` driver, with the detector and the wires of `pecsamp_analog`, at ff | largest of \|Vgs\|, \|Vgd\|, \|Vds\| and \|Vgb\| of each `tspc_div2` device from 20 ns on |
 
-TSPC figures with the static `tspc_div4` and the static `tspc_div2`, from
-the decks on the schematic at each corner, taken while `tspc_div4`'s masters
-were still transparent on the low phase of `clk`. Its outputs now change on
-the falling edge of `clk`, so its delays run from that edge, and these decks
-were not run again after the change (`tspc_tb.sp` about 8 s of CPU,
-`tspc_cin.sp` 4 s, `tspc_fmax.sp` and `tspc_edge.sp` about 35 s each,
-`tspc_oxide.sp` about 40 s):
+TSPC figures from the decks on the schematic at each corner, with the
+header line changed, run with other runs sharing the machine. `tspc_div4`
+steps on the falling edge of `clk`, so the delays run from that edge:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -356,33 +388,32 @@ were not run again after the change (`tspc_tb.sp` about 8 s of CPU,
 | Gray steps with other than one bit changed, of 16 | 0 | 0 | 0 |
 | `fbb` minus `fb` at the `fb` rising edge | −0.8 ps | 3.7 ps | −9.8 ps |
 | `fbb` minus `fb` at the `fb` falling edge | −1.5 ps | 7.9 ps | −4.8 ps |
-| `ph0` to `fb` rising | 499 ps | 714 ps | 353 ps |
-| `ph0` to `fb` falling | 614 ps | 898 ps | 419 ps |
-| `clk` to `fb` rising | 918 ps | 1295 ps | 659 ps |
-| `clk` to `fb` falling | 1031 ps | 1477 ps | 723 ps |
-| `tspc_div4` supply current | 58.0 µA | 61.7 µA | 55.0 µA |
+| `ph0` to `fb` rising | 513 ps | 734 ps | 361 ps |
+| `ph0` to `fb` falling | 630 ps | 920 ps | 429 ps |
+| `clk` falling to `fb` rising | 908 ps | 1276 ps | 657 ps |
+| `clk` falling to `fb` falling | 1023 ps | 1461 ps | 722 ps |
+| `tspc_div4` supply current | 62.9 µA | 67.3 µA | 59.3 µA |
 | `tspc_div2` supply current | 25.5 µA | 27.6 µA | 23.9 µA |
-| `tspc_div4` clock input, rising and falling (`tspc_cin.sp`) | 10.5, 11.2 fF | 10.7, 10.7 fF | 10.4, 11.2 fF |
-| `tspc_div2` clock input, rising and falling (`tspc_cin.sp`) | 7.0, 7.3 fF | 8.3, 7.4 fF | 8.1, 7.8 fF |
-| Highest rate of those tried that divides correctly (`tspc_fmax.sp`) | 1.6 GHz | 1.1 GHz | 2.4 GHz |
+| `tspc_div4` clock input, rising and falling (`tspc_cin.sp`) | 11.1, 11.3 fF | 11.0, 11.0 fF | 11.2, 11.1 fF |
+| `tspc_div2` clock input, rising and falling (`tspc_cin.sp`) | 7.0, 7.9 fF | 7.2, 8.0 fF | 6.9, 7.8 fF |
+| Highest rate of those tried that divides correctly (`tspc_fmax.sp`) | 1.6 GHz | 1.2 GHz | 2.4 GHz |
 | Source edges from 60 to 550 ps through 200 Ω (`tspc_edge.sp`) | all divide | all divide | all divide |
-| Worst 1.8 V device of `tspc_div2` (`tspc_oxide.sp`, header line changed) | 1.844 V, `xsfp` gate to drain | 1.749 V, `xcbn` drain to source | 1.940 V, `xsfp` gate to drain |
-| Highest `fb` (`tspc_oxide.sp`) | 1.842 V | 1.744 V | 1.937 V |
+| Worst 1.8 V device of `tspc_div2` (`tspc_oxide.sp`, header line changed) | 1.842 V, `xsfp` gate to drain | 1.758 V, `xfbbn` drain to source | 1.937 V, `xsfp` gate to drain |
+| Highest `fb` (`tspc_oxide.sp`) | 1.823 V | 1.744 V | 1.936 V |
 
-The TSPC `tspc_div2` of the first cut gave 661, 900 and 502 ps from `clk`
-to the rising `fb` (252, 329 and 206 ps from `ph0`), 11.3, 11.1 and
-11.6 µA, a clock input of 4.9 fF at tt, and 2.043, 1.917 and 2.157 V on its
-worst device. The static flop adds about 250 ps to the rising `fb` and
-450 ps to the falling one at tt, and 14 µA (25 µW at tt). The `fb` to `fbb`
-skew stays within 10 ps at every corner. `tspc_fmax.sp` still stops at
-`tspc_div4`, whose `ph0` divides wrongly from 1.2 GHz at ss.
+The TSPC `tspc_div2` of the first cut gave 252, 329 and 206 ps from `ph0`
+to the rising `fb`, 11.3, 11.1 and 11.6 µA, a clock input of 4.9 fF at tt,
+and 2.043, 1.917 and 2.157 V on its worst device. The static flop adds about
+260 ps from `ph0` to the rising `fb` at tt, and 14 µA (25 µW at tt). The
+`fb` to `fbb` skew stays within 10 ps at every corner.
 
-The TSPC `tspc_div4` of the first cut gave 369, 481 and 300 ps from `clk`
-to the rising `fb`, 29.2, 28.6 and 29.9 µA, a clock input of 9.7 and
-10.2 fF at tt and correct division up to 2.4 GHz at ss. The static flops add about 290 ps of
-delay at tt and 420 ps at ss, and twice the supply current (50 µW more at
-tt). At ss the stage fails from 1.2 GHz, so it keeps 33% above the 827 MHz
-of the DCO's top band there.
+The TSPC `tspc_div4` of the first cut gave 369, 481 and 300 ps from its
+clock edge to the rising `fb`, 29.2, 28.6 and 29.9 µA, a clock input of 9.7
+and 10.2 fF at tt and correct division up to 2.4 GHz at ss. The two static
+stages add about 540 ps from the clock edge to the rising `fb` at tt, and
+the static `tspc_div4` draws about twice the current (61 µW more at tt). At
+ss an output stops from 1.6 GHz, and 1.2 GHz, the highest rate tried below
+it, keeps 45% above the 827 MHz of the DCO's top band there.
 
 The `div3_tb.sp` figures of the first cut were made with a supply
 source in place of the regulator and were not run again after the bias and

@@ -338,31 +338,33 @@ which missed `bias_line` (`doc/notes/bias-line-crossing.md`). The added
 crossing `ss_passives_low_1v89` gives the same margin and line sensitivity,
 because both are taken at 1.71 to 1.89 V.
 
-The ldo bench at the crossings, from the schematic, from `signoff sim
-benches/crossings.toml ldo --corner CORNER --samples 0 -j 1`:
+The ldo bench at the five crossings, from the schematic, from the `make
+crossings` run on the cells of commit 428a50b (`signoff sim
+benches/crossings.toml bias ldo dco divider release --corner CORNER
+--samples 0`, the benches of a crossing side by side):
 
-| Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` |
-|---|---|---|---|---|
-| Ring's window of vreg on the ramp | 1.250 to 1.337 V | 1.038 to 1.137 V | 1.225 to 1.375 V | 1.062 to 1.125 V |
-| Codes whose settled vreg lies in the window | 42 to 53 | 15 to 27 | 16 to 31 | 41 to 50 |
-| Trimmed code, its settled vreg | 48, 1.295 V | 21, 1.089 V | 24, 1.305 V | 45, 1.094 V |
-| Lowest vreg from which d3 toggles, lowest code, trimmed code's distance | 1.025 V, 12, 36 codes | 0.725 V, 0, 21 codes | 0.887 V, 0, 24 codes | 0.850 V, 8, 37 codes |
-| Divider load in the ripple run | 219 µA | 246 µA | 250 µA | 235 µA |
-| Own current (amplifier, ladder, trim inverters) | 34.9 µA | 54.2 µA | 62.5 µA | 30.9 µA |
-| DC loop gain, stopped / running | 67.3 / 62.2 dB | 39.4 / 54.2 dB | 78.1 / 57.4 dB | 66.7 / 62.5 dB |
-| Phase margin, stopped / running | 54.8 / 46.6° | 74.2 / 55.0° | 51.4 / 53.8° | 53.8 / 48.8° |
-| Crossover, stopped / running | 2.1 / 7.2 MHz | 1.8 / 6.1 MHz | 2.4 / 6.4 MHz | 1.8 / 6.8 MHz |
-| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.136 mV | 0.093 mV | 0.178 mV | 0.094 mV |
-| `ripple_raw_mv` / `ripple_quiet_mv`, each run's vreg alone | 0.37 / 0.23 mV | 0.33 / 0.24 mV | 0.49 / 0.32 mV | 0.39 / 0.30 mV |
-| `ripple_ac_mv`, AC analysis of the loaded copy | 0.140 mV | 0.095 mV | 0.179 mV | 0.097 mV |
-| `ripple_run_divides` | 1 | 1 | 1 | 1 |
-| One-code step on the unloaded copy, settled within 1 mV | 8.0 mV, 0.31 µs | 7.5 mV, 0.14 µs | 6.9 mV, 0.30 µs | 7.1 mV, 0.30 µs |
-| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.285 V | 63, 0.298 V | 55, 0.129 V | 63, 0.493 V |
-| Law at code 0 / 63 | 0.937 / 1.406 V | 0.941 / 1.393 V | 1.102 / 1.624 V | 0.803 / 1.210 V |
-| `cpu_s` | 160 s | 156 s | 152 s | 175 s |
+| Figure | `ss_cold` | `ff_hot_low` | `ss_passives_low` | `ff_passives_high` | `ss_passives_low_1v89` |
+|---|---|---|---|---|---|
+| Ring's window of vreg on the ramp | 1.262 to 1.337 V | 1.038 to 1.150 V | 1.225 to 1.375 V | 1.062 to 1.125 V | 1.225 to 1.387 V |
+| Codes whose settled vreg lies in the window | 44 to 53 | 15 to 29 | 16 to 31 | 41 to 50 | 15 to 32 |
+| Trimmed code, its settled vreg | 49, 1.302 V | 22, 1.096 V | 24, 1.305 V | 45, 1.094 V | 23, 1.302 V |
+| Lowest vreg from which d3 toggles, lowest code, trimmed code's distance | 1.012 V, 11, 38 codes | 0.725 V, 0, 22 codes | 0.875 V, 0, 24 codes | 0.838 V, 6, 39 codes | 0.875 V, 0, 23 codes |
+| Divider load in the ripple run | 223 µA | 249 µA | 250 µA | 236 µA | 249 µA |
+| Own current (amplifier, ladder, trim inverters) | 34.9 µA | 54.2 µA | 62.5 µA | 30.9 µA | 63.8 µA |
+| DC loop gain, stopped / running | 67.3 / 62.1 dB | 39.4 / 54.2 dB | 78.1 / 57.4 dB | 66.7 / 62.5 dB | 76.2 / 60.8 dB |
+| Phase margin, stopped / running | 54.8 / 46.7° | 74.2 / 55.0° | 51.4 / 53.8° | 53.8 / 48.8° | 52.2 / 51.2° |
+| Crossover, stopped / running | 2.1 / 7.2 MHz | 1.7 / 6.1 MHz | 2.4 / 6.4 MHz | 1.8 / 6.8 MHz | 2.5 / 7.1 MHz |
+| `ripple_mv`, 1 MHz on vreg for 20 mV on the supply | 0.141 mV | 0.094 mV | 0.178 mV | 0.095 mV | 0.056 mV |
+| `ripple_raw_mv` / `ripple_quiet_mv`, each run's vreg alone | 0.37 / 0.23 mV | 0.32 / 0.23 mV | 0.49 / 0.32 mV | 0.39 / 0.30 mV | 0.29 / 0.24 mV |
+| `ripple_ac_mv`, AC analysis of the loaded copy | 0.144 mV | 0.096 mV | 0.179 mV | 0.097 mV | 0.056 mV |
+| `ripple_run_divides` | 1 | 1 | 1 | 1 | 1 |
+| One-code step on the unloaded copy, settled within 1 mV | 8.0 mV, 0.31 µs | 6.5 mV, 0.14 µs | 6.9 mV, 0.30 µs | 7.1 mV, 0.30 µs | 11.8 mV, 0.34 µs |
+| Highest code with 30 dB of loop gain at 1.69 V, its dropout | 63, 0.285 V | 63, 0.298 V | 55, 0.129 V | 63, 0.493 V | 55, 0.129 V |
+| Law at code 0 / 63 | 0.937 / 1.406 V | 0.941 / 1.393 V | 1.102 / 1.624 V | 0.803 / 1.210 V | 1.107 / 1.646 V |
+| `cpu_s` | 193 s | 178 s | 180 s | 176 s | 177 s |
 
-At `ss_passives_low` codes 56 to 63 keep less than 30 dB of loop gain at
-1.69 V, against a trimmed code of 24.
+At `ss_passives_low` and `ss_passives_low_1v89` codes 56 to 63 keep less
+than 30 dB of loop gain at 1.69 V, against trimmed codes of 24 and 23.
 
 ## Not covered
 
