@@ -463,8 +463,8 @@ with planted model errors, and the logic through the stock OpenROAD flow.
        search, the divider's samples run only the lock tests, and ``-j``
        comes from the core count. The agreement's fixes of C6 and the static
        TSPC stages added to the loop and model benches again.
-     - The CPU table in the README, from the CI run that made it: 111.9 CPU
-       minutes and 26.4 minutes of wall time on 8 cores.
+     - The CPU table in the README, from the CI run that made it: 127.9 CPU
+       minutes and 27.0 minutes of wall time on 8 cores.
    * - C9
      - Smaller faults: relocks that all started alike; ``logic_trim_fail``
        without ``irq``; ``make logic-bench`` exiting 0 on a failure; an R3

@@ -131,16 +131,16 @@ The buffer's rows in the Results table come from the `dco` bench with this
 buffer (`signoff sim signoff/pecsamp.toml dco --corner CORNER`), schematic.
 Over every band run the duty cycle at `clk_out` stays within 49.58 to 50.12%
 at tt, 50.02 to 50.32% at ss and 48.45 to 49.19% at ff. The two crossings
-below are from `make crossings` on the cells of commit 732c4b2, before the
-itemised wire estimate, and were not run again (`doc/crossings.md`).
+below are from the `make crossings` run on the cells of commit 428a50b
+(`doc/crossings.md`), schematic.
 
 | Figure | `ss_cold` | `ss_passives_low` |
 |---|---|---|
-| Output buffer power (mW) | 4.00 | 5.29 |
-| clk_out rise and fall (ps) | 55.8, 44.2 | 55.3, 47.6 |
-| clk_out duty cycle at 2.4 GHz (%) | 52.29 | 50.46 |
-| clk_out duty cycle over every band run (%) | 52.01 to 52.71 | 50.02 to 51.27 |
-| Input pair oxide (V) | 1.218 | 1.585 |
+| Output buffer power (mW) | 3.92 | 5.23 |
+| clk_out rise and fall (ps) | 55.6, 44.7 | 55.3, 47.8 |
+| clk_out duty cycle at 2.4 GHz (%) | 52.54 | 50.46 |
+| clk_out duty cycle over every band run (%) | 52.07 to 52.92 | 50.26 to 51.46 |
+| Input pair oxide (V) | 1.214 | 1.606 |
 
 ## Wire loads
 

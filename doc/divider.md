@@ -262,45 +262,37 @@ cause is not the driver's size alone and it is not mended.
 
 ## Results
 
-All figures are from the schematic, printed by the `divider` bench through
-`signoff sim signoff/pecsamp.toml divider --corner CORNER --samples 0 -j 1`
-at ss and ff, and at tt by the nominal run of the mismatch command below.
+All figures are from the schematic, printed by the `divider` bench in the CI
+run of commit 2667bea (`signoff run signoff/pecsamp.toml`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Ring's window on the ramp | 1.113 to 1.238 V | 1.225 to 1.375 V | 1.050 to 1.125 V |
-| Trim code | 35 | 40 | 31 |
+| Ring's window on the ramp | 1.113 to 1.238 V | 1.238 to 1.375 V | 1.050 to 1.125 V |
+| Trim code | 35 | 41 | 31 |
 | Plateau | 27 to 43 | 32 to 49 | 27 to 36 |
-| Codes to the plateau ends, below and above | 8, 8 | 8, 9 | 4, 5 |
-| Codes to the range ends, below and above | 35, 28 | 40, 23 | 31, 32 |
-| `vreg` at the trim code | 1.175 V | 1.299 V | 1.086 V |
+| Codes to the plateau ends, below and above | 8, 8 | 9, 8 | 4, 5 |
+| Codes to the range ends, below and above | 35, 28 | 41, 22 | 31, 32 |
+| `vreg` at the trim code | 1.175 V | 1.306 V | 1.086 V |
 | `vreg` at code 63 | 1.379 V | 1.472 V | 1.307 V |
 | Lowest locked input (row `div_low`, at most 2.28 GHz) | at most 2.166 GHz | 2.223 GHz | 2.223 GHz |
 | Highest locked input (row `div_high`, at least 2.52 GHz) | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz |
 | 2.4 GHz at the other temperature end (`div_drift_stretch`) | 1 (−40 and 125 °C) | 1 (−40 °C) | 0 (125 °C, `vreg` 1.169 V) |
 | Codes with the ring at two thirds of the input (`divider_islands`) | 0 | 0 | 0 |
-| Oxide of the vreg domain at code 63 | 1.785 V, `xlp3` | 1.840 V, `xlp3` | 1.729 V, `xlp3` |
-| Worst 1.8 V device of `div3` on `vdd` | 1.829 V, `xon` drain to source | below 1.747 V | 1.922 V, `xon` drain to source |
-| Oxide of the vdd domain at code 63, set by `tspc_div4` | 1.859 V, `xm1tn` gate to source | below 1.840 V | 1.940 V, `xcbn` drain to source |
-| Larger of the two (row `div_oxide`, at most 1.95 V) | 1.859 V | 1.840 V | 1.940 V |
-| ngspice runs, CPU time | 7, 73.4 s | 7, 62.0 s | 7, 64.6 s |
+| Oxide of the vreg domain at code 63 | 1.785 V, `xlp1` | 1.839 V, `xlp1` | 1.727 V, `xlp3` |
+| Worst 1.8 V device of `div3` on `vdd` | 1.843 V, `xon` drain to source | below 1.748 V | 1.936 V, `xon` drain to source |
+| Oxide of the vdd domain at code 63, set by `tspc_div4` | 1.845 V, `xcbn` drain to source | 1.748 V, `xcbn` drain to source | 1.938 V, `xm1tn` gate to source |
+| Larger of the two (row `div_oxide`, at most 1.95 V) | 1.845 V | 1.839 V | 1.938 V |
+| ngspice runs, CPU time | 7, 76.1 s | 9, 69.2 s | 7, 72.5 s |
 
 A lock edge bisected once lies between the printed figure and the next 5%
 step, so the lock range at the trim code is at least −7.4% and +10.3% at ss
 and ff, and −9.8% and +10.3% at tt. The ring's plateau is 17 to 18 codes wide
 at tt and ss and 10 codes at ff, against 22 to 36 codes in the earlier bench
 before the gate swing was divided. The load gates keep 0.11 V of margin at
-ss, where the top code sets them. At ff the ramp run finds the ring at two thirds of its input from
-1.425 to 1.562 V, 0.12 V above the settled `vreg` of code 63, and at tt and
-ss nowhere on the ramp.
+ss, where the top code sets them.
 
-The oxide rows come from `signoff sim signoff/pecsamp.toml divider --corner
-CORNER --samples 0` with the masters on the long phase of `clk` and 2 fF of
-MIM on `ph0` and `ph1` (schematic); the other rows of the table are from the
-runs before that change, and the tt and ss runs after it gave the same lock
-figures. `div_oxide` is met at every corner since `tspc_div4` was rebuilt from static
-flops, with 10 mV to spare at ff (`doc/notes/divider-vdd-overshoot.md`). One
-row is missed:
+`div_oxide` is met at every corner, with 12 mV to spare at ff
+(`doc/notes/divider-vdd-overshoot.md`). One row is missed:
 
 - `div_drift_stretch` at ff. `vreg` at the trim code rises by 84 mV from −40
   to 125 °C (1.086 to 1.169 V, about +470 ppm/K), while on a stiff supply
@@ -315,26 +307,50 @@ Four mismatch samples at tt:
 | Sample | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
 | Ring drivers' threshold-shift spread | 23.8 mV | 18.1 mV | 39.4 mV | 24.9 mV |
-| Trim code | 37 | 35 | 39 | 32 |
-| Plateau | 29 to 45 | 27 to 43 | 32 to 46 | 24 to 41 |
-| `vreg` at the trim code | 1.174 V | 1.178 V | 1.194 V | 1.179 V |
+| Trim code | 37 | 35 | 39 | 33 |
+| Plateau | 29 to 45 | 27 to 43 | 32 to 46 | 25 to 41 |
+| `vreg` at the trim code | 1.174 V | 1.178 V | 1.194 V | 1.187 V |
 | Lowest locked input (`div_low_mismatch`) | at most 2.166 GHz | at most 2.166 GHz | 2.223 GHz | at most 2.166 GHz |
 | Highest locked input (`div_high_mismatch`) | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz | at least 2.646 GHz |
-| CPU time | 41.3 s | 39.4 s | 41.7 s | 38.5 s |
+| CPU time | 41.6 s | 42.8 s | 48.4 s | 50.9 s |
 
-From `signoff sim signoff/pecsamp.toml divider --corner tt --samples 4 -j 1`,
-schematic.
+From the same CI run, schematic.
+
+### Release of the divide-by-8
+
+The `release` bench in the same CI run, at each point of its rows
+(schematic). `fb` ran at 100 MHz at every point:
+
+| Corner, supply, temperature | Trim code, `vreg` | `d3` high | `ph0`, `fb` | CPU |
+|---|---|---|---|---|
+| tt, 1.71 V, −40 °C | 41, 1.184 V | 50.6% | 200.00, 100.00 MHz | 72.6 s |
+| tt, 1.89 V, −40 °C | 40, 1.187 V | 49.9% | 199.98, 99.99 MHz | 57.1 s |
+| tt, 1.71 V, 125 °C | 32, 1.194 V | 51.6% | 200.00, 100.00 MHz | 54.8 s |
+| tt, 1.89 V, 125 °C | 30, 1.184 V | 50.1% | 200.00, 100.00 MHz | 52.6 s |
+| ss, 1.71 V, −40 °C | 49, 1.303 V | 47.0% | 200.00, 100.00 MHz | 52.4 s |
+| ss, 1.71 V, 27 °C | 45, 1.298 V | 46.8% | 200.00, 100.00 MHz | 58.2 s |
+| ss, 1.71 V, 70 °C | 44, 1.308 V | 47.3% | 200.00, 100.00 MHz | 50.6 s |
+| ss, 1.71 V, 125 °C | 41, 1.306 V | 47.8% | 200.00, 100.00 MHz | 51.8 s |
+| ss, 1.89 V, −40 °C | 46, 1.291 V | 46.1% | 199.99, 100.00 MHz | 52.2 s |
+| ss, 1.89 V, 125 °C | 39, 1.300 V | 46.9% | 200.00, 100.00 MHz | 59.2 s |
+| ff, 1.71 V, −40 °C | 34, 1.095 V | 53.0% | 200.00, 100.00 MHz | 63.4 s |
+| ff, 1.89 V, −40 °C | 31, 1.086 V | 51.5% | 199.99, 100.00 MHz | 69.6 s |
+| ff, 1.71 V, 125 °C | 22, 1.096 V | 53.3% | 200.00, 100.00 MHz | 61.4 s |
+| ff, 1.89 V, 125 °C | 19, 1.083 V | 51.6% | 200.00, 100.00 MHz | 60.7 s |
+
+Of each point's CPU, the ramp run and the law take 30 to 42 s, which every
+point repeats because it is its own process, and the release run 20 to 35 s.
 
 ## Bench CPU time
 
-The bench took 199 to 211 s of CPU a corner and 161 to 177 s a mismatch
-sample in the last CI run, with a staircase of 30 ns a code through about 40
-codes. The settled search costs about 25 s (the ramp run about 23 s and the
-law 2 s), the stiff lock tests about 2 s each, and the runs on the regulator
-about 9 s each. A corner now takes 53 to 65 s and a sample 31 to 35 s, run
-alone. The staircase also read `vreg` before the regulator had followed it,
-so its plateau differed from the settled one by up to four codes. The bench
-and the benches that trim through `benches/trim.py` now find the same code.
+In the CI run of commit 2667bea the bench took 69 to 76 s of CPU a corner
+and 42 to 51 s a mismatch sample: the settled search about 35 s (the ramp
+run 32 to 33 s, the law about 2 s), and the lock tests, the temperature test
+and the oxide run the rest. An earlier bench stepped a staircase of 30 ns a
+code through about 40 codes and took 199 to 211 s a corner. The staircase
+also read `vreg` before the regulator had followed it, so its plateau
+differed from the settled one by up to four codes. The bench and the benches
+that trim through `benches/trim.py` now find the same code.
 
 ## Reset release
 

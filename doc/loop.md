@@ -183,32 +183,31 @@ not been run again since.
 
 ## Results
 
-The figures below come from `signoff sim signoff/pecsamp.toml loop --corner
-CORNER -j 2`, outside CI and with the three corners side by side on one
-machine, on the cells of the commit "In-lock halves of 12 edges, so ss's walk
-settles after its overshoot" and the schematic of every block. The settling
+The figures below come from the `loop` bench in the CI run of commit 2667bea
+(`signoff run signoff/pecsamp.toml -j 6` on 8 cores, the three corners side
+by side with other benches) and the schematic of every block. The settling
 run has the behavioural DCO and dividers, and the agreement figure compares
 the model fitted in the same run with the in-lock run. The README's table
-holds the rows' figures from the CI run.
+holds the rows' figures from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Trim code (window of vreg that divides by three) | 36 (1.1117 to 1.2525 V) | 41 (1.2163 to 1.3913 V) | 30 (1.0145 to 1.1365 V) |
-| `fit_band`; `band`, `fine_preset` | 18; 18, 43 | 26; 27, 28 | 7; 7, 50 |
-| `f_preset_ghz`, `inlock_f_preset_ghz` | 2.399954, 2.399598 | 2.400039, 2.399779 | 2.400085, 2.399764 |
-| `detector_balance_ps`, `inlock_own_balance_ps` | 62.56, 61.20 | 87.99, 87.77 | 49.99, 51.39 |
-| `inlock_start_late_ps`, `inlock_start_early_ps` | 33.8, −38.0 | 32.6, −22.6 | 32.3, −30.9 |
-| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 7, 10, 0 | 7, 9, 0 | 9, 6, 0 |
-| `inlock_settled`, `inlock_gain_ratio` | 1, 1.004 | 1, 0.944 | 1, 1.006 |
-| `power_mw` | 15.849 | 14.557 | 17.975 |
-| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 30.0, 40.0, 0.99 | 20.0, 20.0, 0.75 | 40.0, 30.0, 1.15 |
+| Trim code (window of vreg that divides by three) | 35 (1.0953 to 1.2541 V) | 41 (1.2172 to 1.3912 V) | 29 (1.0032 to 1.1372 V) |
+| `fit_band`; `band`, `fine_preset` | 18; 18, 43 | 26; 27, 28 | 7; 7, 49 |
+| `f_preset_ghz`, `inlock_f_preset_ghz` | 2.399962, 2.399604 | 2.400039, 2.399648 | 2.399912, 2.399589 |
+| `detector_balance_ps`, `inlock_own_balance_ps` | 62.49, 60.97 | 87.91, 86.16 | 50.13, 50.60 |
+| `inlock_start_late_ps`, `inlock_start_early_ps` | 33.4, −39.2 | 33.3, −34.2 | 32.6, −35.5 |
+| `inlock_moves_late`, `inlock_moves_early`, `inlock_wrong_moves` | 7, 8, 0 | 6, 11, 0 | 8, 5, 0 |
+| `inlock_settled`, `inlock_gain_ratio` | 1, 1.019 | 1, 0.981 | 1, 1.004 |
+| `power_mw` | 15.887 | 14.603 | 18.015 |
+| `settle_ns`, `step_settle_ns`, `tracking_worst_ps` | 30.0, 20.0, 1.58 | 20.0, 20.0, 0.66 | 30.0, 30.0, 0.39 |
 | `settling_locked`, `locked` | 1, 1 | 1, 1 | 1, 1 |
-| `agreement_pct` (late half, early half) | 3.0 (3.0, 2.0) | 37.8 (37.8, 15.4) | 25.8 (25.8, 6.9) |
-| `full_loop_minutes` | 85.3 | 73.8 | 77.2 |
-| `cpu_s`, wall | 1059.8 s, 846 s | 1014.3 s, 810 s | 1033.7 s, 802 s |
+| `agreement_pct` (late half, early half) | 2.4 (1.6, 2.4) | 23.7 (23.7, 20.8) | 6.6 (5.3, 6.6) |
+| `full_loop_minutes` | 52.4 | 68.8 | 77.0 |
+| `cpu_s`, wall | 1072.9 s, 875 s | 1050.1 s, 868 s | 1074.3 s, 850 s |
 
-CPU of the runs at tt: block fits 352 s (the fine-step run of
-`benches/fb_response.py` about 200 s of it), detector 42 s beside them,
-tuning 48 s, in-lock 566 s, settling 51 s beside it, model 0.5 s. No in-lock
-deck crashed ngspice. The agreement row is missed at ss and ff
+CPU of the runs at tt: block fits 410 s (the fine-step run of
+`benches/fb_response.py` among them), detector 38 s beside them, tuning
+72 s, in-lock 507 s, settling 44 s beside it, model 0.3 s. No in-lock deck
+crashed ngspice. The agreement row is missed at ss
 (`doc/notes/loop-agreement-latency.md`).

@@ -17,7 +17,7 @@ seconds.
 | `ldo_model` | `ldo` | `vreg` settles towards the level fitted for the trim code plus `vreg_tc · temp_step`, with the time constant `tau` |
 | `dco_model` | `dco` | 1/f² is piecewise linear in the band code through band 0, the three measured bands and band 31. Each fine unit and dither unit adds its own step, scaled by (f/f_fit)³ across the bands. A share `fast` of a step acts at once and the rest follows the fine bank's AC-coupled rail with `rail_tau`. The phase integrates the frequency and is re-anchored whenever a control line moves |
 | `div3_model` | `div3` | inside the window the ring divides the DCO phase by `ratio`, otherwise it runs free at `free_rate`. The window edges and the free-running rate all scale with the ring speed (1 + `ring_slope` · (vreg − `vreg_fit`)) · (1 + `ring_tc` · `temp_step`) |
-| `tspc_model` | `tspc` | Johnson state `{ph1, ph0}` steps 00, 01, 11, 10 on each `d3` rise, and `fb` toggles when `ph0` rises. `div_reset` clears both at once |
+| `tspc_model` | `tspc` | Johnson state `{ph1, ph0}` steps 00, 01, 11, 10 on each `d3` fall, and `fb` toggles when `ph0` rises. `div_reset` clears both at once |
 | `bbpd_model` | `bbpd` | samples `fb` at `offset` after the `ref` rise, moved by half the hysteresis towards the previous decision and by a normal draw of `noise` rms, and drives `bbpd_out` `delay` later. Inside the metastable window the decision is drawn from the same seeded generator |
 | `ref_model` | (bench) | reference with a period, a phase step from a given edge, sinusoidal phase modulation and seeded jitter |
 
@@ -322,15 +322,15 @@ gained over the delay from `d3` to `fb`.
 
 | Figure | tt | ss | ff | Meaning |
 |---|---|---|---|---|
-| `fb_step_khz` | 1514.9 | 1514.7 | 1437.5 | the DCO's settled step, from the tank |
-| `fb_tank_lag_ps` | 0.13 | 0.13 | 0.13 | the tank's lead short of its settled slope |
-| `fb_lag_ps` | 0.59 | 0.72 | 0.57 | `d3` behind the DCO's phase once settled |
-| `fb_lag_tau_ns` | 2.91 | 2.99 | 1.76 | time constant of that lag |
-| `fb_lag_ps_per_mhz` | 0.391 | 0.475 | 0.396 | lag a MHz, `div_lag_ps_per_mhz` |
-| `fb_response_cpu_s` | 211.6 | 193.9 | 206.7 | both runs |
+| `fb_step_khz` | 1514.9 | 1514.7 | 1432.3 | the DCO's settled step, from the tank |
+| `fb_tank_lag_ps` | 0.13 | 0.13 | 0.16 | the tank's lead short of its settled slope |
+| `fb_lag_ps` | 0.62 | 0.77 | 0.57 | `d3` behind the DCO's phase once settled |
+| `fb_lag_tau_ns` | 2.12 | 2.66 | 2.28 | time constant of that lag |
+| `fb_lag_ps_per_mhz` | 0.411 | 0.511 | 0.400 | lag a MHz, `div_lag_ps_per_mhz` |
+| `fb_response_cpu_s` | 321.3 | 308.2 | 277.1 | both runs |
 
-The figures come from the block fits of the loop bench runs at tt, ss and
-ff below (schematic). On the cells of an earlier run, fb read 0.71 to 0.80 ps
+The figures come from the block fits of the loop bench in the CI run of
+commit 2667bea (schematic). On the cells of an earlier run, fb read 0.71 to 0.80 ps
 behind the DCO's phase after a step at 106 ns and 0.76 to 0.85 ps after one
 at 206 ns, and the later step gave 0.389 ps a MHz and 2.28 ns. Until the
 model's parameter reader knows the two names, `benches/agreement.py` takes
@@ -429,31 +429,31 @@ latency at all.
 
 ## Results
 
-The figures below come from `signoff sim signoff/pecsamp.toml model --corner
-tt`, `--corner ss` and `--corner ff`, on the schematic of every block as it
-stood at the end of this round. The loop figures come from the model fitted
-to the block runs, the others from the schematic. The row figures
-(`dj_pp_ps`, `bw_mhz` and `lock_time_us`) stand in the README's results table
-and are not repeated here.
+The figures below come from the `model` bench in the CI run of commit
+2667bea (`signoff run signoff/pecsamp.toml`), on the schematic of every
+block. The loop figures come from the model fitted to the block runs, the
+others from the schematic. The row figures (`dj_pp_ps`, `bw_mhz` and
+`lock_time_us`) stand in the README's results table and are not repeated
+here.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Fine step, settled (`fine_step_khz`) | 194.2 kHz | 194.5 kHz | 180.7 kHz |
-| Dither step (`dither_step_khz`) | 188.8 kHz | 194.5 kHz | 182.5 kHz |
+| Dither step (`dither_step_khz`) | 188.8 kHz | 194.6 kHz | 182.5 kHz |
 | Band and fine preset of the loop runs | 18, 47 | 26, 117 | 7, 50 |
-| Trim codes whose vreg lies in the divide-by-three window | 28 to 45 | 30 to 51 | 20 to 38 |
+| Trim codes whose vreg lies in the divide-by-three window | 25 to 45 | 30 to 51 | 20 to 38 |
 | Detector offset, hysteresis | 36.0 ps, below 1 ps | 50.5 ps, below 1 ps | 27.2 ps, below 1 ps |
-| Detector integration time, slope of `fb − fbb` | 65.2 ps, 56.9 V/ns | 96.0 ps, 42.6 V/ns | 46.5 ps, 72.2 V/ns |
-| Detector noise, density, rms, in time (`detector_noise_fs`) | 44.6 nV/√Hz, 3.91 mV, 68.6 fs | 54.5 nV/√Hz, 3.93 mV, 92.3 fs | 25.2 nV/√Hz, 2.61 mV, 36.2 fs |
+| Detector integration time, slope of `fb − fbb` | 65.2 ps, 40.0 V/ns | 96.0 ps, 27.4 V/ns | 46.5 ps, 55.7 V/ns |
+| Detector noise, density, rms, in time (`detector_noise_fs`) | 45.7 nV/√Hz, 4.00 mV, 100.0 fs | 57.6 nV/√Hz, 4.16 mV, 151.9 fs | 28.4 nV/√Hz, 2.94 mV, 52.8 fs |
 | Band spacing of the relocks | 0.550% | 0.955% | 0.470% |
 | Fine codes that the judged relocks acquired from | 32 to 94 | 16 to 94 | 40 to 94 |
-| Slowest relock: loss seen, band search, release, acquisition to 10 ps | 0.40, 8.05, 0.04, 6.66 µs | 0.15, 8.05, 0.04, 7.32 µs | 0.18, 8.05, 0.04, 7.83 µs |
-| `cold_start_us` | 141.1 µs | 191.0 µs | 162.6 µs |
-| CPU time of the bench | 123 s | 153 s | 134 s |
+| Slowest relock: loss seen, band search, release, acquisition to 10 ps | 0.09, 8.05, 0.04, 6.72 µs | 0.26, 8.05, 0.04, 7.96 µs | 0.28, 8.05, 0.04, 7.36 µs |
+| `cold_start_us` | 142.4 µs | 189.4 µs | 163.8 µs |
+| CPU time of the bench | 395 s | 399 s | 504 s |
 
-The judged relocks took 11.7 to 16.1 µs over the three corners. Their band
-search takes a fixed 8.05 µs, and the acquisition (3.3 to 7.8 µs) and the
-loss detection (0.08 to 0.43 µs) depend on the start phase more than on the
+The judged relocks took 12.2 to 16.3 µs over the three corners. Their band
+search takes a fixed 8.05 µs, and the acquisition (3.8 to 8.0 µs) and the
+loss detection (0.08 to 0.45 µs) depend on the start phase more than on the
 fine code that the search left. Those codes lay up to 32 and 30 codes below
 and above the bank's centre of 64 at tt, 48 and 30 at ss and 24 and 30 at
 ff, against half a band spacing of 34, 59 and 31 codes.
@@ -462,15 +462,15 @@ Every cold start includes the sequencer's 40 µs wait for `vref`
 (POWER.power_wait, 4000 cycles) and trim pass 1 (64.7 µs). The model's bias
 is ready 50 ns after `en`, but the sequencer waits the whole time. At ss and
 ff the ring's window at the preset band lies away from 2.4 GHz, so the
-sequencer walks the band and re-centres the trim (48.6 and 22.3 µs) before
+sequencer walks the band and re-centres the trim (47.6 and 22.3 µs) before
 its band search.
 
-The bench took 123 to 153 CPU s a corner when run alone. The block runs are
-81 to 102 s of it, the DCO runs 45 to 60 s among them, because every run
-carries the whole fine bank and each fine code needs its own operating
-point. At ss the law from three bands was two bands out and the bench read
-three more (`dco_bands_further`). The model runs take 31 to 36 s, most of it
-the relock run of 16 judged relocks and 16 setup steps.
+In the CI run the bench took 395 to 504 CPU s a corner. The block runs are
+335 to 442 s of it, with the fine-step run of the analog top for the ring's
+lag; the DCO runs carry the whole fine bank, and each fine code needs its
+own operating point. At ss the law from three bands was two bands out and
+the bench read three more (`dco_bands_further`). The model runs take 43 to
+47 s, most of it the relock run of 16 judged relocks and 16 setup steps.
 
 The planted fine-unit fault (`tests/faults/fine_unit_double.patch`, both
 varactors of the fine unit at twice their width) is caught in CI by the `dco`
@@ -517,36 +517,44 @@ record ends in TRACK with `lock` and the tracking gear, the phase error stays
 within 10 ps, and no wait ran out. A case that fails prints a `# MISS` line and
 `temperature_relocked = 0`, and the bench goes on.
 
-The figures below come from `signoff sim signoff/pecsamp.toml model --corner
-tt`, `--corner ss` and `--corner ff`. The coefficients and windows are from the
-schematic, and the trim codes and the step from the model fitted to it.
+The figures below come from the `model` bench in the CI run of commit
+2667bea (`signoff run signoff/pecsamp.toml`). The coefficients and windows are
+from the schematic, and the trim codes and the step from the model fitted to
+it.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Corner, other end | 27 °C, 125 °C | 125 °C, −40 °C | −40 °C, 125 °C |
-| Divide-by-three window at the corner | 1.117 to 1.255 V | 1.216 to 1.391 V | 1.003 to 1.137 V |
-| The same at the other end | 1.091 to 1.266 V | 1.231 to 1.353 V | 1.013 to 1.157 V |
-| vreg at the plateau's middle code, corner and other end | 1.1824, 1.2273 V (code 36) | 1.2994, 1.2354 V (code 40) | 1.0712, 1.1559 V (code 29) |
-| `vreg_tc_mv_per_c` | 0.458 | 0.388 | 0.514 |
-| `ring_tc_ppm_per_c` | +134 | −97 | −244 |
-| Codes that lock in the model, corner and other end | 28 to 45, 21 to 38 | 30 to 51, 37 to 58 | 20 to 38, 9 to 28 |
-| `temperature_trim_before`, `temperature_trim_after` | 37, 37 | 40, 40 | 29, 18 |
-| `temperature_retrims` | 0 | 0 | 1 |
-| `temperature_relock_us` | 0.00 | 0.00 | 129.67 |
-| `temperature_relocked` | 1 | 1 | 1 |
-| CPU of the two decks (`temperature_fit_cpu_s`) | 11.3 s | 15.3 s | 11.3 s |
-| CPU of the step, its share of the relock run | 0.6 s | 0.7 s | 3.6 s |
+| Divide-by-three window at the corner | 1.095 to 1.254 V | 1.217 to 1.391 V | 1.003 to 1.137 V |
+| The same at the other end | 1.096 to 1.267 V | 1.230 to 1.351 V | 1.017 to 1.157 V |
+| vreg at the trim code, corner and other end | 1.1752, 1.2191 V (code 35) | 1.2994, 1.2354 V (code 40) | 1.0712, 1.1559 V (code 29) |
+| `vreg_tc_mv_per_c` | 0.449 | 0.388 | 0.514 |
+| `ring_tc_ppm_per_c` | −126 | −113 | −275 |
+| Codes that lock in the model, corner and other end | 25 to 45, 19 to 40 | 30 to 51, 37 to 58 | 20 to 38, 10 to 29 |
+| `temperature_trim_before`, `temperature_trim_after` | 35, 35 | 40, 40 | 29, 29 |
+| `temperature_retrims` | 0 | 0 | 0 |
+| `temperature_relock_us` | 13.24 | 14.40 | none |
+| `temperature_relocked` | 1 | 1 | 0 |
+| CPU of the two decks (`temperature_fit_cpu_s`) | 17.2 s | 19.0 s | 15.3 s |
+| CPU of the step | about 0.9 s | about 0.9 s | about 0.9 s |
 
-vreg moves by 45 to 85 mV over the step, and the window's centre by 7 to
-15 mV, at tt the other way. At tt and ss the trim that the cold start found
-stays one and three codes inside the model's plateau at the other end, and
-the loop never leaves tracking. At ff vreg at code 29 rises to 1.156 V at
-125 °C, just below the window's upper edge on the schematic but one code
-above the model's plateau, so the ring leaves its window in the model. The
-sequencer trims again to code 18, and the loop is tracking and locked within
-10 ps 129.7 µs after the step. The logic bench's `temperature` case
-exercises the retrim as well, with the ring slowed by hand at the model's tt
-defaults.
+vreg moves by 44 to 85 mV over the step. At tt and ss the trim that the
+cold start found stays inside the model's plateau at the other end, the
+loop never leaves tracking, and the phase error is back within 10 ps 13.2
+and 14.4 µs after the step. At ff vreg at code 29 rises to 1.1559 V at
+125 °C, 1.1 mV below the window's upper edge, so code 29 is the last code of
+the model's plateau there and the ring holds lock at the edge of its window.
+Its fitted lag of 0.40 ps/MHz then moves its lock phase by about −178 ps at
+once. The tracking gear takes this up with overshoot (phase error −171,
++127 and −75 ps at 1, 12 and 22 µs after the step), and the record ends 23 µs
+after the step still 75 ps off, so `model_temperature_relock` is missed at ff
+(`signoff/pending`). With the `div3` and `tspc_div4` cells of commit c3e8bcf
+the fitted plateau at 125 °C ended at code 28, the ring left its window, and
+the sequencer retrimmed to code 19 and relocked 126 µs after the step
+(`signoff sim signoff/pecsamp.toml model --corner ff` on those cells). A
+large phase step in the tracking gear is not mended yet. The logic bench's
+`temperature` case exercises the retrim, with the ring slowed by hand at the
+model's tt defaults.
 
 Note the limits of this check:
 - Only one direction is run at each corner, from the corner's temperature

@@ -135,16 +135,16 @@ does not apply.
 
 ## Results at tt
 
-From `signoff sim signoff/pecsamp.toml noise --corner tt`, on the schematic
-of every block as it stood at the end of this round, with the settled trim
-search. The bench runs at tt only, because the random-jitter rows carry that
+From the `noise` bench in the CI run of commit 2667bea (`signoff run
+signoff/pecsamp.toml`), on the schematic of every block, with the settled
+trim search. The bench runs at tt only, because the random-jitter rows carry that
 corner alone. Every figure is an estimate, and the random jitter that the
 rows judge (`rj_rms_ps`) is given once, in the README's results table.
 
 | Figure | Value |
 |---|---|
 | Ring window, trim code | 1.113 to 1.238 V, code 35 (1.1752 V) |
-| Ring delay per mV of `vreg` | −2.30 ps |
+| Ring delay per mV of `vreg` | −2.39 ps |
 | `vreg` noise at 100 kHz | 130 nV/√Hz |
 | DCO frequency at band 15, fine code 64 | 2.3653 GHz |
 | Fine step | 172.7 kHz |
@@ -152,26 +152,26 @@ rows judge (`rj_rms_ps`) is given once, in the README's results table.
 | Crossing misfit of the kick fits | 9 fs rms |
 | Sensitivity of `tp`, mean and first harmonic | −0.0039 and 0.193 rad/pC |
 | DCO phase noise, free-running, at 100 kHz and 1 MHz | −81.1 and −121.3 dBc/Hz |
-| Detector integration time | 44.7 ps |
-| Detector jitter | 83 fs rms |
-| Divider jitter (`ph0` and `fb`) | 51 fs rms |
-| Ring sensitivity to current into `g`, `n1`, `n2`, `n3` | 35.2, 2.7, −9.5, −19.9 ps/µA |
-| Ring response time | 6.7 ns |
-| Ring jitter at `d3`, below 50 MHz and folded from above | 275 and 374 fs rms |
-| Timing error at the detector | 0.87 ps rms |
-| −3 dB point of the linearised loop | 0.94 MHz |
-| Random jitter, DCO part | 0.285 ps |
-| Random jitter, regulator part | 0.255 ps |
-| Random jitter, ring part | 0.176 ps |
+| Detector integration time | 45.3 ps |
+| Detector jitter | 120 fs rms |
+| Divider jitter (`ph0` and `fb`) | 61 fs rms |
+| Ring sensitivity to current into `g`, `n1`, `n2`, `n3` | 26.5, −12.8, −7.9, 1.1 ps/µA |
+| Ring response time | 5.1 ns |
+| Ring jitter at `d3`, below 50 MHz and folded from above | 204 and 365 fs rms |
+| Timing error at the detector | 0.86 ps rms |
+| −3 dB point of the linearised loop | 0.95 MHz |
+| Random jitter, DCO part | 0.283 ps |
+| Random jitter, regulator part | 0.265 ps |
+| Random jitter, ring part | 0.129 ps |
 | Random jitter, reference part | 0.087 ps |
-| Random jitter, detector and divider parts | 0.014 and 0.009 ps |
-| CPU time of the bench | 150 s |
+| Random jitter, detector and divider parts | 0.021 and 0.011 ps |
+| CPU time of the bench | 183 s |
 
 In the DCO, the tail device (−125.0 dBc/Hz at 1 MHz), the bias block
 through the tail's filtered gate (−126.2 dBc/Hz) and the pair (−128.2 dBc/Hz)
 are the largest parts. From 1 MHz down to 100 kHz the free-running DCO rises
 by 40 dB with the devices' flicker noise, which the loop suppresses. The
-regulator's part comes from the ring's delay moving 2.3 ps per mV of its
+regulator's part comes from the ring's delay moving 2.4 ps per mV of its
 supply. Of the ring's own devices, the current into the load gates moves
 `d3` most, because it moves the gate drive of all three loads.
 Before the tail's gate was filtered, the bias block's noise mirrored into the
