@@ -165,9 +165,12 @@ minutes that CI may take before the layout and the flow. The loop bench's
 three corners start last and set the wall time; its block fits include a
 fine-step run of the analog top for the ring's lag, which the model bench
 pays as well. The verdict was SIGNOFF FAIL, because `model_temperature_relock`
-was missed at ff and not yet on the pending list; it stands there now, with
-`model_agreement` at ss and the three flow rows, so the same figures give
-SIGNOFF OPEN.
+was missed at ff and not yet on the pending list. A second CI run on a clean
+clone of commit b9cfd0e, with that row in `signoff/pending` and no circuit or
+bench changed, gave the same figures of every row and SIGNOFF OPEN: every row
+was met except `model_temperature_relock` at ff, `model_agreement` at ss and
+the three flow rows, which stand in `signoff/pending`. It took 24.8 minutes
+of wall time and 115.9 CPU minutes.
 
 ## Sign-off
 
