@@ -164,10 +164,7 @@ def clock_edges(t, v, vdd):
                 raise measure.MeasurementError(f"a {edge} edge at {middle:.4e} s does not reach both levels")
             spans.append(after[0] - before[-1])
         times[edge] = float(np.mean(spans))
-    rises, falls = half["rise"], half["fall"]
-    highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
-    period = float(np.mean(np.diff(rises)))
-    return times["rise"], times["fall"], float(np.mean(highs)) / period
+    return times["rise"], times["fall"], measure.high_share(half["rise"], half["fall"])
 
 
 @dataclass

@@ -360,14 +360,17 @@ rtp tps tp {SOURCE_RES}
 rtn tns tn {SOURCE_RES}"""
 
 
-NEXT_STAGES = """* WIRES AND NEXT STAGES
-* ph0 carries the tspc_div2 clock input, ph1 a logic input
-cw_inj inj 0 2f
+CHAIN_WIRES = """cw_inj inj 0 2f
 cw_d3 d3 0 3f
-cw_ph0 ph0 0 4f
-cdiv2_ph0 ph0 0 7.5f
-clogic_ph0 ph0 0 5f
+cw_ph0 ph0 0 4f"""
+LOGIC_LOADS = """clogic_ph0 ph0 0 5f
 clogic_ph1 ph1 0 5f"""
+
+NEXT_STAGES = f"""* WIRES AND NEXT STAGES
+* ph0 carries the tspc_div2 clock input, ph1 a logic input
+{CHAIN_WIRES}
+cdiv2_ph0 ph0 0 7.5f
+{LOGIC_LOADS}"""
 
 
 def release_stages(vdd):
@@ -375,14 +378,11 @@ def release_stages(vdd):
     reference from an ideal 100 MHz source."""
     return f"""* WIRES AND NEXT STAGES, as in pecsamp_analog
 * ph0 and ph1 carry logic inputs, fb the logic's input that xcbal stands for on fbb
-cw_inj inj 0 2f
-cw_d3 d3 0 3f
-cw_ph0 ph0 0 4f
+{CHAIN_WIRES}
 cw_fb fb 0 4f
 cw_fbb fbb 0 3f
 cw_rst rst 0 3f
-clogic_ph0 ph0 0 5f
-clogic_ph1 ph1 0 5f
+{LOGIC_LOADS}
 clogic_fb fb 0 1.3f
 clogic_pd pd_out 0 5f
 vrefclk ref 0 pulse(0 {vdd} 2.5n 50p 50p {0.5 / F_FB - 50e-12:.4e} {1 / F_FB:.4e})"""
@@ -683,19 +683,15 @@ def release_figures(t, wave, vdd, release=RELEASE_AT):
     after = t > release + FB_SETTLE
     if np.count_nonzero(after) < 2:
         raise measure.MeasurementError(f"the record ends {t[-1] * 1e9:.1f} ns, before fb is judged")
-    rates = {}
-    for node in ("ph0", "fb"):
-        edges = measure.crossings(t[after], wave[f"v({node})"][after], vdd / 2, "rise")
-        rates[node] = measure.frequency(edges) if edges.size >= 2 else 0.0
-        if node == "fb":
-            fb_edges = edges
+    edges = {node: measure.crossings(t[after], wave[f"v({node})"][after], vdd / 2, "rise") for node in ("ph0", "fb")}
+    rates = {node: measure.frequency(found) if found.size >= 2 else 0.0 for node, found in edges.items()}
     return {
         "ring": ring_state(ring, d3, F_TARGET),
         "vreg": vreg,
         "d3_high": measure.high_share(d3, d3_falls),
         "ph0_hz": rates["ph0"],
         "fb_hz": rates["fb"],
-        "fb_divides": measure.divides_by(fb_edges, F_FB, RATE_TOLERANCE, INTERVAL_SPREAD, FB_PERIODS),
+        "fb_divides": measure.divides_by(edges["fb"], F_FB, RATE_TOLERANCE, INTERVAL_SPREAD, FB_PERIODS),
     }
 
 
