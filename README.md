@@ -94,7 +94,8 @@ of the ring are divided down and `tspc_div4` is built from static flops, so
 `div_oxide`, taken at code 63 over every 1.8 V device of `injbuf`, `div3` and
 `tspc_div4`, is met with 12 mV to spare at ff. `div_drift_stretch` is missed
 at ff: vreg at the trimmed code rises 84 mV from −40 to 125 °C there, while
-the ring's window stays at 1.000 to 1.125 V (`doc/divider.md`). Cold start,
+the ring's window on a stiff supply is 1.000 to 1.125 V cold and 1.025 to
+1.125 V hot (`make ring-temperature`, schematic; `doc/divider.md`). Cold start,
 which is reported and not bounded, took 142.4, 189.4 and 163.8 µs in the
 model at tt, ss and ff, with the sequencer's 40 µs wait for `vref` included.
 The model bench also steps the die over the whole temperature range after

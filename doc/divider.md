@@ -40,8 +40,9 @@ region for them.
 The level shifter's `x` falls about 50 ps after `a1` rises but rises about
 170 ps after `a1` falls, through the weak thick-oxide pull-up, so a single
 inverter at mid-rail made `d3` high for about 70% of its period at ss,
-1.71 V, −40 °C, and `tspc_div4` stayed in reset there
-(`doc/notes/tspc-div4-release-ss-cold.md`). The `d3` driver is three
+1.71 V, −40 °C, and `tspc_div4` stayed in reset there (release bench on the
+cells of commit c3e8bcf, edges from a hand run of its deck with `x` and `a1`
+recorded, schematic; `doc/notes/tspc-div4-release-ss-cold.md`). The `d3` driver is three
 stages: the first (0.84/0.42 µm) trips low and takes `d3` down early on the
 slow rise of `x`, the second (0.42/0.84 µm) trips at mid-rail, and the third
 is the 0.84/1.68 µm output stage into the `tspc_div4` clock. The two inner
@@ -296,11 +297,10 @@ ss, where the top code sets them.
 
 - `div_drift_stretch` at ff. `vreg` at the trim code rises by 84 mV from −40
   to 125 °C (1.086 to 1.169 V, about +470 ppm/K), while on a stiff supply
-  the ring divides 2.4 GHz by three from 1.000 to 1.125 V at both ends
-  (`signoff sim signoff/pecsamp.toml ring_plateau --corner ff --at
-  temp=-40,125`, schematic, 25 mV steps). With the narrower window, a code
-  trimmed cold at ff holds when hot only if `vreg` rises by at most about
-  220 ppm/K there.
+  the ring divides 2.4 GHz by three from 1.000 to 1.125 V at −40 °C and from
+  1.025 to 1.125 V at 125 °C (`make ring-temperature` on the cells of commit
+  8df94eb, schematic, 25 mV steps). A code trimmed cold at ff holds when hot
+  only if `vreg` rises by at most about 220 ppm/K there (`signoff/pending`).
 
 Four mismatch samples at tt:
 

@@ -79,13 +79,13 @@ therefore known to 25 mV.
 
 | Process, vdd | −40 °C | 125 °C | Middle, −40 to 125 °C |
 |---|---|---|---|
-| tt, 1.80 V | 1.025 to 1.175 V | 1.050 to 1.275 V | +62.5 mV, +335 ppm/K |
-| ss, 1.71 V | 1.125 to 1.300 V | 1.150 to 1.425 V | +75 mV, +364 ppm/K |
-| ff, 1.89 V | 0.975 to 1.075 V | 0.975 to 1.150 V | +37.5 mV, +221 ppm/K |
+| tt, 1.80 V | 1.100 to 1.200 V | 1.100 to 1.250 V | +25 mV, +130 ppm/K |
+| ss, 1.71 V | 1.225 to 1.325 V | 1.225 to 1.375 V | +25 mV, +118 ppm/K |
+| ff, 1.89 V | 1.000 to 1.125 V | 1.025 to 1.125 V | +12.5 mV, +71 ppm/K |
 
-The figures are from `make ring-temperature` on the schematic. The lower edge
-hardly moves with temperature and the upper edge moves most. vreg at a fixed
-code must rise by about +330 ppm/K. The replica's current rises with
+The figures are from `make ring-temperature` on the cells of commit 8df94eb
+(schematic). The lower edge hardly moves with temperature and the upper edge
+moves most. vreg at a fixed code must rise by about +70 to +130 ppm/K. The replica's current rises with
 temperature and its threshold falls, and the bias bench measures vref rising
 by +365 ppm/K at tt, +293 ppm/K at ss and +463 ppm/K at ff (at each corner's
 supply, `signoff sim signoff/pecsamp.toml bias`). From these slopes and the
@@ -94,13 +94,15 @@ gives the following vreg at the other end.
 
 | Process | Trimmed at −40 °C, vreg at 125 °C | Trimmed at 125 °C, vreg at −40 °C |
 |---|---|---|
-| tt | 1.168 V (plateau 1.050 to 1.275 V) | 1.095 V (plateau 1.025 to 1.175 V) |
-| ss | 1.272 V (plateau 1.150 to 1.425 V) | 1.227 V (plateau 1.125 to 1.300 V) |
-| ff | 1.106 V (plateau 0.975 to 1.150 V) | 0.985 V (plateau 0.975 to 1.075 V) |
+| tt | 1.221 V (plateau 1.100 to 1.250 V) | 1.106 V (plateau 1.100 to 1.200 V) |
+| ss | 1.338 V (plateau 1.225 to 1.375 V) | 1.239 V (plateau 1.225 to 1.325 V) |
+| ff | 1.147 V (plateau 1.025 to 1.125 V) | 0.996 V (plateau 1.000 to 1.125 V) |
 
-Every case stays inside the other end's plateau, by at least 10 mV (ff, trimmed
-hot), which is more than half a code (3.6 mV) but less than the 25 mV to which
-the plateau edges are known. The table scales vreg with vref alone, because
+At tt and ss every case stays inside the other end's plateau, by at least
+6 mV (tt, trimmed hot), less than the 25 mV to which the plateau edges are
+known. At ff both cases leave it, by 22 mV above when trimmed cold and 4 mV
+below when trimmed hot: vref rises by about +460 ppm/K there, against the
++71 ppm/K that the plateau's middle moves. The table scales vreg with vref alone, because
 the ladder's ratio does not move with temperature. The stretch row
 `div_drift_stretch` is judged on the divider's own bench (`doc/divider.md`).
 

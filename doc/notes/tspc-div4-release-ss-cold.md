@@ -11,8 +11,10 @@ Cause: `x` in `div3` rises through the weak thick-oxide pull-up about
 170 ps after `a1` falls but falls 50 ps after `a1` rises, so `d3 = not x`
 was high for about 70% of its period. `tspc_div4`'s slaves, transparent in
 the short low phase, charged their MIM-loaded nodes from a 0.64 µm
-`master*_b` inverter through the transmission gate and reached only 0.95 V
-before the keeper took them back.
+`master*_b` inverter through the transmission gate and reached only about
+0.9 V before the keeper took them back (a hand run of the release bench's
+deck at −40 °C with `x`, `a1` and the slave nodes recorded, same cells,
+schematic).
 
 Fix: `div3` drives `d3` through three stages, the first tripping low, with
 4 fF kick loads on the two inner nodes, so `d3` is high for 46 to 54% of its
